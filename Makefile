@@ -1,0 +1,81 @@
+# Omtix: the library, its tests and its sign-off.
+#   make                  the venv, then every drawn cell into the committed views (cells/, lef/)
+#   make test             unit tests, a clean rebuild of every cell under build/, the whole sign-off
+#   make cell CELL=NAME   one cell from its sources into the committed views
+
+VENV := .venv
+PY := $(VENV)/bin/python
+OMTIX := $(VENV)/bin/omtix
+PYTHON3 ?= python3
+STAMP := $(VENV)/installed.stamp
+NPROC := $(shell nproc)
+
+# The drawn cells; a cell joins this list when its schematic and spec are committed.
+CELLS := cfg_latch_1 lutmux4_1
+
+# What a placement reads besides the cell's own sources.
+TEMPLATE := tech/sky130_template.toml
+PLACER := $(wildcard omtix/*.py) \
+          $(shell find omtix/place omtix/layout -name __pycache__ -prune -o -type f -print)
+
+.DEFAULT_GOAL := all
+.PHONY: all venv place rebuild unit signoff test cell clean FORCE
+
+all: venv
+	$(MAKE) --no-print-directory -j$(NPROC) -O place
+
+# The venv with the pinned packages of pyproject.toml; made again only when pyproject changes.
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PY) -m pip install --disable-pip-version-check --quiet -e .
+	touch $@
+
+# The committed views: cells/CELL.mag, then lef/CELL.lef through Magic.
+place: $(CELLS:%=cells/%.mag) $(CELLS:%=lef/%.lef)
+
+cells/%.mag lef/%.lef: cells/%.cdl cells/%.toml $(TEMPLATE) $(PLACER) | $(STAMP)
+	$(OMTIX) place $* --solver cpsat
+
+# A clean rebuild of every cell under build/, beside the committed views and never over them.
+rebuild: $(CELLS:%=build/mag/%.mag)
+
+build/mag/%.mag build/place/%.json build/gds/%.gds build/lef/%.lef: FORCE | $(STAMP)
+	rm -f build/mag/$*.mag build/place/$*.json build/gds/$*.gds build/lef/$*.lef
+	$(OMTIX) place $* --solver cpsat --out build
+
+FORCE:
+
+# pytest's exit 5 (no test collected) fails like any other non-zero exit.
+unit: | $(STAMP)
+	@$(PY) -m pytest -q tests; rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "unit: pytest collected no test (exit 5): failed"; fi; \
+	exit $$rc
+
+signoff:
+	signoff run signoff/omtix.toml
+
+# unit, rebuild (cells in parallel, one process each), signoff; each stage prints its duration,
+# the first that fails ends the run, and signoff/pending is printed either way.
+test: | $(STAMP)
+	@status=0; \
+	for stage in unit rebuild signoff; do \
+	  start=$$(date +%s); \
+	  if [ $$stage = rebuild ]; then jobs="-j$(NPROC) -O"; else jobs=; fi; \
+	  $(MAKE) --no-print-directory $$jobs $$stage || status=$$?; \
+	  if [ $$status -eq 0 ]; then \
+	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	  else \
+	    echo "stage $$stage: $$(( $$(date +%s) - start )) s, failed (exit $$status)"; break; \
+	  fi; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+cell: | $(STAMP)
+	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }
+	$(OMTIX) place $(CELL) --solver cpsat
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Layout: the solution's grid objects as rectangles, and Magic views."""

@@ -1,0 +1,1 @@
+"""The exact placer and its independent geometry checker."""

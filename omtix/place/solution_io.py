@@ -1,0 +1,117 @@
+"""Read and write the placer's solution file (docs/layout-style.md, "Solution file").
+
+In: a path to a solution JSON (and the template, for the grid's bounds). Out: the solution as a
+dict, checked for its keys, types and grid bounds; `SolutionError` with a clear message
+otherwise. `dump_solution` writes the canonical form: sorted keys, 1-space indent, a trailing
+newline, nothing added (no timestamps).
+"""
+import json
+from pathlib import Path
+
+from omtix import tech
+
+REQUIRED = ("cell", "width_sites", "devices", "pads", "li1", "bridges", "met1", "mcons", "pins")
+# each list's entries: key -> kind ("str", "int", "row")
+ENTRY = {
+    "devices": {"name": "str", "model": "str", "row": "row", "w_nm": "int", "l_nm": "int",
+                "column": "int", "left": "str", "gate": "str", "right": "str"},
+    "pads": {"column": "int", "gate_column": "int", "net": "str"},
+    "li1": {"h": "int", "net": "str"},
+    "bridges": {"edge": "int", "row": "row", "net": "str"},
+    "met1": {"h": "int", "t": "int", "net": "str"},
+    "mcons": {"h": "int", "t": "int", "net": "str"},
+    "pins": {"net": "str", "h": "int"},
+}
+
+
+class SolutionError(Exception):
+    """A solution file that can't serve: missing, not JSON, or with wrong keys, types or bounds."""
+
+
+def load_solution(path, template=None) -> dict:
+    """Read a solution JSON and check it (see `check_solution`); raise SolutionError if it fails."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise SolutionError(f"solution file not found: {path}") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise SolutionError(f"solution file {path} can't be read: {exc}") from None
+    try:
+        sol = json.loads(text)
+    except json.JSONDecodeError as exc:
+        raise SolutionError(f"solution file {path} is not valid JSON: {exc}") from None
+    check_solution(sol, template, where=str(path))
+    return sol
+
+
+def dump_solution(sol: dict, path, template=None) -> None:
+    """Check a solution and write it as canonical JSON (sorted keys, 1-space indent, newline)."""
+    check_solution(sol, template, where="solution to write")
+    Path(path).write_text(json.dumps(sol, sort_keys=True, indent=1) + "\n", encoding="utf-8")
+
+
+def check_solution(sol, template=None, where="solution") -> None:
+    """Keys, types and grid bounds of a solution dict; SolutionError naming the first fault.
+
+    Bounds: columns 0 .. W-1, edges 0 .. W, half-columns 0 .. 2W, met1 and mcon tracks from the
+    template's [met1] tracks, widths up to the row's maximum, models from [devices].
+    """
+    t = template if template is not None else tech.load()
+    raw = t.raw if hasattr(t, "raw") else t
+
+    def fail(msg):
+        raise SolutionError(f"{where}: {msg}")
+
+    if not isinstance(sol, dict):
+        fail(f"top level is {type(sol).__name__}, not an object")
+    missing = [k for k in REQUIRED if k not in sol]
+    if missing:
+        fail(f"missing keys: {', '.join(missing)}")
+    if not isinstance(sol["cell"], str) or not sol["cell"]:
+        fail(f"cell is {sol['cell']!r}, not a name")
+    w = sol["width_sites"]
+    if not _is_int(w) or w <= 0:
+        fail(f"width_sites is {w!r}, not a positive integer")
+    tracks = raw["met1"]["tracks"]
+    bounds = {"column": (0, w - 1), "gate_column": (0, w - 1), "edge": (0, w), "h": (0, 2 * w),
+              "t": (min(tracks), max(tracks))}
+    w_max = {"n": raw["rows"]["nfet_w_max_nm"], "p": raw["rows"]["pfet_w_max_nm"]}
+    for key, fields in ENTRY.items():
+        items = sol[key]
+        if not isinstance(items, list):
+            fail(f"{key} is {type(items).__name__}, not a list")
+        for n, item in enumerate(items):
+            at = f"{key}[{n}]"
+            if not isinstance(item, dict):
+                fail(f"{at} is {type(item).__name__}, not an object")
+            for field, kind in fields.items():
+                if field not in item:
+                    fail(f"{at} lacks {field!r}")
+                v = item[field]
+                if kind == "str" and (not isinstance(v, str) or not v):
+                    fail(f"{at}.{field} is {v!r}, not a name")
+                if kind == "row" and v not in ("n", "p"):
+                    fail(f"{at}.{field} is {v!r}, not 'n' or 'p'")
+                if kind == "int":
+                    if not _is_int(v):
+                        fail(f"{at}.{field} is {v!r}, not an integer")
+                    lo, hi = bounds.get(field, (1, None))
+                    if v < lo or (hi is not None and v > hi):
+                        fail(f"{at}.{field} = {v} is outside {lo} .. "
+                             f"{hi if hi is not None else ''} (width {w} sites)")
+            if key == "devices":
+                dev = raw["devices"].get(item["model"])
+                if dev is None:
+                    fail(f"{at}.model {item['model']!r} is not in the template's [devices]")
+                if dev["row"] != item["row"]:
+                    fail(f"{at} is a {dev['row']} device in row {item['row']!r}")
+                if item["w_nm"] > w_max[item["row"]]:
+                    fail(f"{at}.w_nm = {item['w_nm']} exceeds the row's "
+                         f"{w_max[item['row']]} nm")
+            if key in ("met1", "mcons") and item["t"] not in tracks:
+                fail(f"{at}.t = {item['t']} is not a met1 track {tracks}")
+
+
+def _is_int(v):
+    return isinstance(v, int) and not isinstance(v, bool)

@@ -1,0 +1,47 @@
+# Omtix
+
+Omtix is an eFPGA add-on standard-cell library for SKY130 (sky130A) that sits beside
+sky130_fd_sc_hd: configuration latches, LUT multiplexers and switch-box cells that the kit lacks.
+Every cell drops into hd rows, abuts any hd cell, uses the kit's tap cell, and is tuned for the
+least energy per operation at 1.8 V. Layouts are made by an exact placer (`omtix place`) whose
+solver result is re-checked by an independent geometry checker before Magic writes the views.
+
+## Build
+
+On a fresh machine, from the repository's root:
+
+    make          # .venv with the pinned packages of pyproject.toml, then every drawn cell
+    make test     # unit tests, a clean rebuild of every cell under build/, then the whole sign-off
+    make cell CELL=lutmux4_1   # one cell from its sources
+
+The project needs Python 3.11 (`python3`), Magic, Netgen, KLayout, ngspice, sky130A under
+`$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`).
+`make test` ends with `signoff run signoff/omtix.toml`; only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
+`make test` prints; the library is not signed off until that list is empty. CI runs the same
+command through `.ci/run`.
+
+## Commands
+
+    omtix place CELL --solver cpsat [--out DIR]   # exact placement and li1/met1 routing;
+                                                  # cells/CELL.mag and lef/CELL.lef, or DIR/mag,
+                                                  # DIR/place, DIR/gds, DIR/lef with --out
+    omtix check CELL                              # signoff extract, then sign-off's drawn checks
+
+`--solver z3` runs the same model through Z3. Without `--out` a command writes the committed
+views; CI rebuilds with `--out build`, and sign-off holds the committed views equal to those.
+
+## Repository
+
+    README.md Makefile pyproject.toml
+    omtix/            cli, tech, netlist, place/ (model, cpsat, smt, checker), layout/ (mag writer,
+                      magic/*.tcl), char/ (decks/, runner, liberty, verilog), study/, compare, datasheet
+    tech/             sky130_template.toml: the template, the one place for numbers
+    cells/            CELL.cdl, CELL.toml, CELL.mag
+    lef/ lib/ verilog/ docs/datasheets/ reports/
+    block/            tile RTL, ORFS config.mk, SDC
+    signoff/          omtix.toml, omtix.limits.toml (locked copy), pending
+    tests/            test_*.py, cases/, fixtures/, faults/
+    .ci/run
+
+Parts of this plan not built yet are listed in `signoff/pending`.
