@@ -359,11 +359,13 @@ def inverter_solution():
                     {"name": "MP", "model": PF, "row": "p", "w_nm": 630, "l_nm": 150,
                      "column": 2, "left": "VPWR", "gate": "A", "right": "Y"}],
         "pads": [{"column": 1, "gate_column": 2, "net": "A"}],
-        "li1": [{"h": 3, "net": "A"}, {"h": 5, "net": "Y"}, {"h": 6, "net": "Y"}],
+        "li1": [{"row": "a", "h": 5, "net": "Y"}, {"row": "a", "h": 6, "net": "Y"},
+                {"row": "b", "h": 6, "net": "Y"}],
         "bridges": [{"edge": 3, "row": "n", "net": "Y"}, {"edge": 3, "row": "p", "net": "Y"}],
-        "met1": [{"h": 5, "t": 3, "net": "Y"}, {"h": 6, "t": 3, "net": "Y"}],
-        "mcons": [{"h": 5, "t": 3, "net": "Y"}],
-        "pins": [{"net": "A", "h": 3}, {"net": "Y", "h": 5}],
+        "links": [{"h": 6, "net": "Y"}],
+        "met1": [{"h": 5, "t": 2, "net": "Y"}, {"h": 6, "t": 2, "net": "Y"}],
+        "mcons": [{"h": 5, "t": 2, "net": "Y"}],
+        "pins": [{"net": "A", "row": "b", "h": 3}, {"net": "Y", "row": "a", "h": 5}],
     }
 
 

@@ -1,10 +1,14 @@
-"""A solution file's grid objects as rectangles, per docs/layout-style.md.
+"""A solution file's grid objects as rectangles, per docs/layout-style.md (two li1 rows).
 
 In: a solution (the dict of build/place/CELL.json) and a `omtix.tech.Template`.
 Out: `build` -> list of shapes.Rect in nm; `pins` -> list of Pin label boxes in nm.
 Diffusion comes as one rect per terminal (source/drain piece, with its net); the channel under
 each gate is the `gate` rect (kind = device model), so a row's diffusion is its ndiff/pdiff
-rects together with its gate rects. A solution that breaks the style or is garbled raises
+rects together with its gate rects. Row-A and row-B li1 nodes are the listed ones plus those a
+pad covers (row B, h-1 .. h+1 of its column); a covered node is drawn where something attaches
+to it. The n row is [ndiff_top_nm - w, ndiff_top_nm], or [ndiff_bottom_nm, + w] where the
+template gives that key instead. A solution that breaks the style (including a width whose
+poly or diffusion comes too near the mirrored row above or below) or is garbled raises
 GeometryError (a ValueError) naming the object.
 """
 from typing import NamedTuple
@@ -20,7 +24,8 @@ class GeometryError(ValueError):
 
 
 class Pin(NamedTuple):
-    """A label box in nm: signal pins on li1, VGND/VPWR on met1, VPB on nwell, VNB on the substrate."""
+    """A label box in nm: signal pins on li1, VGND/VPWR on met1, VPB on nwell, VNB on the
+    substrate."""
     net: str
     x0: int
     y0: int
@@ -83,7 +88,8 @@ def _devices(solution, t, width_sites):
             if d["right"] != other["left"]:
                 raise GeometryError(f"devices {d['name']} and {other['name']} share edge {c + 1} "
                                     f"with nets {d['right']} and {other['left']}")
-            if d["w_nm"] != other["w_nm"] or models[d["model"]]["vt"] != models[other["model"]]["vt"]:
+            same_vt = models[d["model"]]["vt"] == models[other["model"]]["vt"]
+            if d["w_nm"] != other["w_nm"] or not same_vt:
                 raise GeometryError(f"devices {d['name']} and {other['name']} share edge {c + 1} "
                                     f"but differ in width or Vt")
         for k in range(2, t.dist.break_cols):
@@ -105,6 +111,65 @@ def _edge_nets(placed):
             if nets.setdefault((row, edge), net) != net:
                 raise GeometryError(f"edge {edge} row {row}: nets {nets[(row, edge)]} and {net}")
     return nets
+
+
+def _h_range(width_sites):
+    """Half-columns that routing uses: 2 .. 2W-2 (docs/layout-style.md, Grid)."""
+    return 2, 2 * width_sites - 2
+
+
+class _Rows:
+    """Row-A and row-B li1 nodes: the listed ones and those a pad covers (row B, h-1..h+1 of
+    the pad's column h). `net(row, h)` is the node's net or None; `use` marks a covered node that
+    something attaches to, so that it is drawn; `drawn()` is {(row, h): net} to draw."""
+
+    def __init__(self, listed, covered):
+        self.listed, self.covered, self.used = listed, covered, set()
+
+    def net(self, row, h):
+        return self.listed.get((row, h), self.covered.get((row, h)))
+
+    def use(self, row, h):
+        self.used.add((row, h))
+
+    def drawn(self):
+        out = dict(self.listed)
+        for key in self.used:
+            out.setdefault(key, self.covered[key] if key in self.covered else self.listed[key])
+        for (row, h), net in list(self.listed.items()):
+            for k in ((row, h - 1), (row, h + 1)):
+                if self.covered.get(k) == net:
+                    out[k] = net
+        return out
+
+
+def _li1_nodes(solution, pad_nets, width_sites):
+    """Check the li1 entries against each other and the pads; return a `_Rows`."""
+    lo, hi = _h_range(width_sites)
+    covered = {}
+    for col, net in pad_nets.items():
+        for h in (2 * col, 2 * col + 1, 2 * col + 2):
+            if covered.setdefault(("b", h), net) != net:
+                raise GeometryError(f"pads of {net} and {covered[('b', h)]} both cover row-B "
+                                    f"node h={h}")
+    listed = {}
+    for n in _list(solution, "li1"):
+        _need(n, ("row", "h", "net"), "li1 node")
+        if n["row"] not in ("a", "b"):
+            raise GeometryError(f"li1 node {n}: row must be 'a' or 'b'")
+        if not lo <= n["h"] <= hi:
+            raise GeometryError(f"li1 node {n}: h outside {lo}..{hi}")
+        key = (n["row"], n["h"])
+        if listed.setdefault(key, n["net"]) != n["net"]:
+            raise GeometryError(f"li1 node row {n['row']} h={n['h']}: two nets")
+        if covered.get(key, n["net"]) != n["net"]:
+            raise GeometryError(f"li1 node {n}: the pad of {covered[key]} covers it")
+    rows = _Rows(listed, covered)
+    for (row, h), net in sorted({**covered, **listed}.items()):
+        other = rows.net(row, h + 1)
+        if other is not None and other != net:
+            raise GeometryError(f"row-{row} li1 nodes of {net} and {other} at h={h},{h + 1}")
+    return rows
 
 
 def build(solution: dict, template) -> list:
@@ -133,10 +198,38 @@ def build(solution: dict, template) -> list:
     def col_x(c):
         return site * c + site // 2
 
+    if ("ndiff_top_nm" in rows) == ("ndiff_bottom_nm" in rows):
+        raise GeometryError("the template's [rows] needs one of ndiff_top_nm and "
+                            "ndiff_bottom_nm")
+
     def row_y(row, w):
+        if row == "n" and "ndiff_bottom_nm" in rows:
+            return rows["ndiff_bottom_nm"], rows["ndiff_bottom_nm"] + w
         if row == "n":
             return rows["ndiff_top_nm"] - w, rows["ndiff_top_nm"]
         return rows["pdiff_bottom_nm"], rows["pdiff_bottom_nm"] + w
+
+    # rows keep to the cell: the row above and below is this cell or a kit cell mirrored about
+    # the rail, so poly keeps half of poly.2 and diffusion half of difftap.3 to y = 0 and height
+    poly_keep = rules["poly_2_spacing"] // 2
+    diff_keep = rules["difftap_edge_margin"]
+    for (row, c), d in sorted(placed.items()):
+        y0, y1 = row_y(row, d["w_nm"])
+        poly_y = y0 - dev_t["poly_endcap_nm"] if row == "n" else y1 + dev_t["poly_endcap_nm"]
+        keep = min(poly_y, height - poly_y)
+        if keep < poly_keep:
+            raise GeometryError(f"device {d['name']}: w {d['w_nm']} nm puts its poly end at "
+                                f"y = {poly_y} nm, {keep} nm from the cell's edge; poly.2 with "
+                                f"the mirrored row needs {poly_keep}")
+        keep = min(y0, height - y1)
+        if keep < diff_keep:
+            raise GeometryError(f"device {d['name']}: w {d['w_nm']} nm puts its diffusion "
+                                f"{keep} nm from the cell's edge; difftap.3 with the mirrored "
+                                f"row needs {diff_keep}")
+        ly0, ly1 = rows["ndiff_licon" if row == "n" else "pdiff_licon"]
+        if ly0 < y0 or ly1 > y1:
+            raise GeometryError(f"device {d['name']}: w {d['w_nm']} nm diffusion "
+                                f"[{y0}, {y1}] does not hold its licon [{ly0}, {ly1}]")
 
     # diffusion pieces, gates, diffusion licons
     gl = dev_t["gate_length_nm"] // 2
@@ -208,34 +301,83 @@ def build(solution: dict, template) -> list:
         if pad_nets.get(col + 1, net) != net:
             raise GeometryError(f"pads of {net} and {pad_nets[col + 1]} in neighbouring columns")
 
-    # li1: rails, channel nodes and their joins, bridges
+    # li1: rails, row-A and row-B nodes, pads' li1, joins, bridges, links
     strip = t["rails"]["li1_strip_half_nm"]
     rects.append(Rect("li1", 0, -strip, width, strip, "VGND"))
     rects.append(Rect("li1", 0, height - strip, width, height + strip, "VPWR"))
-    ly0, ly1 = chan["li1_row"]
-    nodes = {}
-    for n in _list(solution, "li1"):
-        _need(n, ("h", "net"), "li1 node")
-        if not 0 <= n["h"] <= 2 * width_sites:
-            raise GeometryError(f"li1 node {n}: h outside 0..{2 * width_sites}")
-        if nodes.setdefault(n["h"], n["net"]) != n["net"]:
-            raise GeometryError(f"li1 node h={n['h']}: two nets")
-    for col, net in pad_nets.items():
-        if nodes.get(2 * col + 1) != net:
-            raise GeometryError(f"pad of {net} in column {col} has no li1 node of its net")
+    li = _li1_nodes(solution, pad_nets, width_sites)
     li_half = rules["li_1_width"] // 2
-    for h, net in sorted(nodes.items()):
-        rects.append(Rect("li1", half * h - li_half, ly0, half * h + li_half, ly1, net))
-        if h + 1 in nodes:
-            if nodes[h + 1] != net:
-                raise GeometryError(f"li1 nodes of {net} and {nodes[h + 1]} at h={h},{h + 1}")
-            rects.append(Rect("li1", half * h, ly0, half * (h + 1), ly1, net))
+    pad_li = chan["pad_li1_width_nm"] // 2
+    li_row_y = {"a": chan["row_a"], "b": chan["row_b"]}
+    by0, by1 = li_row_y["b"]
+    for col, net in sorted(pad_nets.items()):
+        rects.append(Rect("li1", col_x(col) - pad_li, by0, col_x(col) + pad_li, by1, net))
+    links = []
+    for k in _list(solution, "links"):
+        _need(k, ("h", "net"), "link")
+        if li.net("a", k["h"]) != k["net"] or li.net("b", k["h"]) != k["net"]:
+            raise GeometryError(f"link {k}: needs row-A and row-B nodes of {k['net']} at "
+                                f"h={k['h']}")
+        links.append(k)
+    bridges = []
     for b in _list(solution, "bridges"):
         _need(b, ("edge", "row", "net"), "bridge")
         if edge_nets.get((b["row"], b["edge"])) != b["net"]:
             raise GeometryError(f"bridge {b}: no {b['row']} terminal of {b['net']} at that edge")
-        if nodes.get(2 * b["edge"]) != b["net"]:
-            raise GeometryError(f"bridge {b}: no li1 node of {b['net']} at h={2 * b['edge']}")
+        node_row = {"n": "a", "p": "b"}.get(b["row"])
+        if li.net(node_row, 2 * b["edge"]) != b["net"]:
+            raise GeometryError(f"bridge {b}: no row-{node_row} node of {b['net']} at "
+                                f"h={2 * b['edge']}")
+        bridges.append(b)
+    for k in links:
+        li.use("a", k["h"])
+        li.use("b", k["h"])
+    for b in bridges:
+        li.use("a" if b["row"] == "n" else "b", 2 * b["edge"])
+    mcons = []
+    tracks = {rows["n_via_track"]: "n", rows["p_via_track"]: "p",
+              chan["row_a_track"]: "a", chan["row_b_track"]: "b"}
+    for v in _list(solution, "mcons"):
+        _need(v, ("h", "t", "net"), "mcon")
+        on = tracks.get(v["t"])
+        if on in ("n", "p"):
+            ok = v["h"] % 2 == 0 and edge_nets.get((on, v["h"] // 2)) == v["net"]
+        elif on in ("a", "b"):
+            ok = li.net(on, v["h"]) == v["net"]
+            if ok:
+                li.use(on, v["h"])
+        else:
+            ok = False
+        if not ok:
+            raise GeometryError(f"mcon {v}: no li1 of {v['net']} there (an n stub on track "
+                                f"{rows['n_via_track']}, a row-A node on "
+                                f"{chan['row_a_track']}, a row-B node on "
+                                f"{chan['row_b_track']}, a p stub on {rows['p_via_track']})")
+        mcons.append(v)
+    for i, v in enumerate(mcons):
+        for u in mcons[:i]:
+            if abs(u["h"] - v["h"]) <= 1 and abs(u["t"] - v["t"]) <= 1:
+                raise GeometryError(f"mcons {u} and {v} within one step (mcon.2)")
+    for p in _list(solution, "pins"):
+        if isinstance(p, dict) and p.get("row") in ("a", "b") and isinstance(p.get("h"), int):
+            if li.net(p["row"], p["h"]) is not None:
+                li.use(p["row"], p["h"])
+    attached = {("a", k["h"]) for k in links} | {("b", k["h"]) for k in links}
+    attached |= {("a" if b["row"] == "n" else "b", 2 * b["edge"]) for b in bridges}
+    for (row, h), net in sorted(li.drawn().items()):
+        y0, y1 = li_row_y[row]
+        rects.append(Rect("li1", half * h - li_half, y0, half * h + li_half, y1, net))
+        if (row, h + 1) in li.drawn():
+            rects.append(Rect("li1", half * h, y0, half * (h + 1), y1, net))
+        alone = li.net(row, h - 1) != net and li.net(row, h + 1) != net
+        if alone and (row, h) not in li.covered and (row, h) not in attached:
+            raise GeometryError(f"row-{row} li1 node of {net} at h={h} is alone, with no "
+                                f"bridge, link or pad (li.6)")
+    for k in links:
+        y0, y1 = chan["link"]
+        rects.append(Rect("li1", half * k["h"] - li_half, y0, half * k["h"] + li_half, y1,
+                          k["net"]))
+    for b in bridges:
         by0, by1 = chan["n_bridge" if b["row"] == "n" else "p_bridge"]
         rects.append(Rect("li1", site * b["edge"] - lic, by0, site * b["edge"] + lic, by1,
                           b["net"]))
@@ -248,17 +390,18 @@ def build(solution: dict, template) -> list:
     rail = t["rails"]["met1_width_nm"] // 2
     rects.append(Rect("met1", 0, -rail, width, rail, "VGND"))
     rects.append(Rect("met1", 0, height - rail, width, height + rail, "VPWR"))
+    lo, hi = _h_range(width_sites)
     m1 = {}
     for n in _list(solution, "met1"):
         _need(n, ("h", "t", "net"), "met1 node")
-        if n["t"] not in met1_t["tracks"] or not 1 <= n["h"] <= 2 * width_sites - 1:
+        if n["t"] not in met1_t["tracks"] or not lo <= n["h"] <= hi:
             raise GeometryError(f"met1 node {n}: outside tracks {met1_t['tracks']} or "
-                                f"h 1..{2 * width_sites - 1}")
+                                f"h {lo}..{hi}")
         if m1.setdefault((n["h"], n["t"]), n["net"]) != n["net"]:
             raise GeometryError(f"met1 node {n}: two nets")
     ww = met1_t["wire_width_nm"] // 2
     px, py = met1_t["via_pad_x_nm"] // 2, met1_t["via_pad_y_nm"] // 2
-    vias = {(v.get("h"), v.get("t")) for v in _list(solution, "mcons") if isinstance(v, dict)}
+    vias = {(v["h"], v["t"]) for v in mcons}
     for (h, tr), net in sorted(m1.items()):
         x, y = half * h, t.track_y_nm(tr)
         rects.append(Rect("met1", x - ww, y - ww, x + ww, y + ww, net))
@@ -266,22 +409,18 @@ def build(solution: dict, template) -> list:
         if right is not None:
             if right != net:
                 raise GeometryError(f"met1 nodes of {net} and {right} at h={h},{h + 1} t={tr}")
-            # a join that ends at a via pad is as tall as the pad: a 290 pad and a 140 wire
-            # half a column apart leave a 15 nm notch (met1.2) that this fills
-            jy = py if (h, tr) in vias or (h + 1, tr) in vias else ww
-            rects.append(Rect("met1", x - ww, y - jy, x + half + ww, y + jy, net))
+            rects.append(Rect("met1", x - ww, y - ww, x + half + ww, y + ww, net))
+            # a join that ends at a via pad is as tall as the pad up to the next node: a
+            # 290 pad beside a wire that turns at the next half-column leaves a 15 nm notch
+            # (met1.2) that this fills
+            if (h, tr) in vias:
+                rects.append(Rect("met1", x, y - py, x + half - ww, y + py, net))
+            if (h + 1, tr) in vias:
+                rects.append(Rect("met1", x + ww, y - py, x + half, y + py, net))
         if m1.get((h, tr + 1)) == net:
             rects.append(Rect("met1", x - ww, y - ww, x + ww, t.track_y_nm(tr + 1) + ww, net))
-    li_at = {}
-    for (row, e), net in edge_nets.items():
-        li_at[(2 * e, rows["n_via_track" if row == "n" else "p_via_track"])] = net
-    for h, net in nodes.items():
-        li_at[(h, chan["track"])] = net
-    for v in _list(solution, "mcons"):
-        _need(v, ("h", "t", "net"), "mcon")
+    for v in mcons:
         key = (v["h"], v["t"])
-        if li_at.get(key) != v["net"]:
-            raise GeometryError(f"mcon {v}: no li1 of {v['net']} there")
         if m1.get(key) != v["net"]:
             raise GeometryError(f"mcon {v}: no met1 node of {v['net']} there")
         x, y = half * v["h"], t.track_y_nm(v["t"])
@@ -308,8 +447,9 @@ def build(solution: dict, template) -> list:
 
 
 def pins(solution: dict, template) -> list:
-    """Label boxes (nm): each pin's li1 node (170 square on track 3), VGND/VPWR over their met1
-    rails, VPB on the nwell and VNB on the substrate at column 0's centre, as the kit's cells."""
+    """Label boxes (nm): each pin's li1 node (170 square on row A or B), VGND/VPWR over their
+    met1 rails, VPB on the nwell and VNB on the substrate at column 0's centre, as the kit's
+    cells. A pin sits at a column centre (odd h) in a piece of at least two nodes or on a pad."""
     t = template
     width_sites = solution.get("width_sites")
     if not isinstance(width_sites, int):
@@ -317,15 +457,26 @@ def pins(solution: dict, template) -> list:
     width = t.site_nm * width_sites
     half = t["grid"]["half_column_nm"]
     box = t["rules"]["li_1_width"] // 2
-    y = t.track_y_nm(t["channel"]["track"])
-    nodes = {n.get("h"): n.get("net") for n in _list(solution, "li1") if isinstance(n, dict)}
+    chan = t["channel"]
+    track = {"a": chan["row_a_track"], "b": chan["row_b_track"]}
+    pad_nets = {}
+    for p in _list(solution, "pads"):
+        _need(p, ("column", "gate_column", "net"), "pad")
+        pad_nets[p["column"]] = p["net"]
+    li = _li1_nodes(solution, pad_nets, width_sites)
     out = []
     for p in _list(solution, "pins"):
-        _need(p, ("net", "h"), "pin")
-        if p["h"] % 2 != 1 or nodes.get(p["h"]) != p["net"]:
-            raise GeometryError(f"pin {p}: needs an odd h with a li1 node of its net")
-        x = half * p["h"]
-        out.append(Pin(p["net"], x - box, y - box, x + box, y + box))
+        _need(p, ("net", "row", "h"), "pin")
+        if p["row"] not in track:
+            raise GeometryError(f"pin {p}: row must be 'a' or 'b'")
+        row, h, net = p["row"], p["h"], p["net"]
+        if h % 2 != 1 or li.net(row, h) != net:
+            raise GeometryError(f"pin {p}: needs an odd h with a row-{row} li1 node of its net")
+        if (row, h) not in li.covered and net not in (li.net(row, h - 1), li.net(row, h + 1)):
+            raise GeometryError(f"pin {p}: its node is neither on a pad nor in a piece of two "
+                                f"nodes")
+        x, y = half * h, t.track_y_nm(track[row])
+        out.append(Pin(net, x - box, y - box, x + box, y + box))
     rail = t["rails"]["met1_width_nm"] // 2
     height = t.height_nm
     out.append(Pin("VGND", 0, -rail, width, rail))

@@ -27,7 +27,8 @@ class Encoding:
     """
 
     def __init__(self, prob: pm.Problem, width: int, routing: bool = True,
-                 drop_gate_spacing: bool = False):
+                 drop_gate_spacing: bool = False, mirror_break: bool = True):
+        self.mirror_break = mirror_break
         self.prob = prob
         self.width = width
         self.routing = routing
@@ -134,8 +135,9 @@ class Encoding:
                 if nxt:
                     m.Add(self.pad[g, q] + sum(nxt) <= 1)
         # mirror symmetry: the first device sits in the left half (the least vector does too)
-        d0 = devs[0]
-        m.Add(2 * sum(c * self.x[d0.index, c] for c in cols) <= W - 1)
+        if self.mirror_break:
+            d0 = devs[0]
+            m.Add(2 * sum(c * self.x[d0.index, c] for c in cols) <= W - 1)
 
     def _pair(self, d, e):
         """Two devices of one row: one column apart only when the shared edge is one net (and
@@ -165,151 +167,275 @@ class Encoding:
                                               self.p[e.index, c2, fe].Not()])
 
     # ---------------------------------------------------------------- routing
+    def _interval(self, name, H, has):
+        """An interval [lo, hi] of half-columns, present when `has`; returns {h: covered}."""
+        m = self.m
+        lo = m.NewIntVar(H[0], H[-1], f"lo_{name}")
+        hi = m.NewIntVar(H[0], H[-1], f"hi_{name}")
+        m.Add(lo <= hi)
+        cov = {}
+        for h in H:
+            ge = m.NewBoolVar("")
+            le = m.NewBoolVar("")
+            m.Add(lo <= h).OnlyEnforceIf(ge)
+            m.Add(lo > h).OnlyEnforceIf(ge.Not())
+            m.Add(hi >= h).OnlyEnforceIf(le)
+            m.Add(hi < h).OnlyEnforceIf(le.Not())
+            v = m.NewBoolVar("")
+            m.AddBoolAnd([ge, le, has]).OnlyEnforceIf(v)
+            m.AddBoolOr([ge.Not(), le.Not(), has.Not(), v])
+            cov[h] = v
+        return cov, lo, hi
+
     def _route(self):
+        """Channel routing, exact within its style (docs/layout-style.md): each net has at most
+        one interval on li1 row A, one on row B and one met1 trunk; every terminal reaches one
+        of them; the net's pieces form one tree through links and mcon branches."""
         m, prob, W = self.m, self.prob, self.width
         H = list(prob.half_columns(W))
         self.H = H
         tracks = list(range(prob.track_min, prob.track_max + 1))
         self.tracks = tracks
         nets = prob.routed_nets
-        t_n, t_p, t_c = prob.via_tracks["n"], prob.via_tracks["p"], prob.via_tracks["channel"]
-        # ownership of li1 channel nodes and met1 nodes
-        self.li = {(n, h): m.NewBoolVar(f"li_{n}_{h}") for n in nets for h in H}
-        self.m1 = {(n, h, t): m.NewBoolVar(f"m1_{n}_{h}_{t}") for n in nets for h in H
-                   for t in tracks}
-        for h in H:
-            m.Add(sum(self.li[n, h] for n in nets) <= 1)
-            for t in tracks:
-                m.Add(sum(self.m1[n, h, t] for n in nets) <= 1)
-            if h + 1 in H:
-                for n in nets:
-                    others = [self.li[o, h + 1] for o in nets if o != n]
-                    m.Add(self.li[n, h] + sum(others) <= 1)
-                    for t in tracks:
-                        others = [self.m1[o, h + 1, t] for o in nets if o != n]
-                        m.Add(self.m1[n, h, t] + sum(others) <= 1)
-        # a pad's li1 is its net's channel node
-        for (g, q), v in self.pad.items():
-            if g in nets:
-                m.AddImplication(v, self.li[g, 2 * q + 1])
-        # stubs, bridges, vias
-        self.bridge, self.via = {}, {}
-        for (row, n, e), v in self.edge_net.items():
-            if n not in nets:
-                continue
-            h = 2 * e
-            b = m.NewBoolVar(f"br_{row}_{n}_{e}")
-            m.AddImplication(b, v)
-            m.AddImplication(b, self.li[n, h])
-            self.bridge[row, n, e] = b
-            t = t_n if row == "n" else t_p
-            u = m.NewBoolVar(f"via_{n}_{h}_{t}")
-            m.AddImplication(u, v)
-            m.AddImplication(u, self.m1[n, h, t])
-            self.via[n, h, t] = u
+        t_n, t_p = prob.via_tracks["n"], prob.via_tracks["p"]
+        t_a, t_b = prob.via_tracks["row_a"], prob.via_tracks["row_b"]
+        self.liA, self.liB, self.m1, self.bridge, self.pin = {}, {}, {}, {}, {}
+        via_lits = {}          # (n, h, t) -> literals that put an mcon there
+        link_lits = {}         # (n, h) -> literals that put a link there
+        a_cov = {(n, h): [] for n in nets for h in H}
+        b_cov = {(n, h): [] for n in nets for h in H}
+        m1_cov = {(n, h, t): [] for n in nets for h in H for t in tracks}
+        term_lits = {n: [] for n in nets}
+        self.trk = {}
         for n in nets:
+            hasm = m.NewBoolVar(f"hasm_{n}")
+            trk = {t: m.NewBoolVar(f"trk_{n}_{t}") for t in tracks}
+            m.Add(sum(trk.values()) == hasm)
+            self.trk[n] = trk
+            tge = {t: sum(trk[u] for u in tracks if u >= t) for t in tracks}
+            tle = {t: sum(trk[u] for u in tracks if u <= t) for t in tracks}
+            inm, _, _ = self._interval(f"m_{n}", H, hasm)
             for h in H:
-                u = m.NewBoolVar(f"via_{n}_{h}_{t_c}")
-                m.AddImplication(u, self.li[n, h])
-                m.AddImplication(u, self.m1[n, h, t_c])
-                self.via[n, h, t_c] = u
-        for h in H:
-            if h + 1 in H:
-                m.Add(sum(self.via[n, h, t_c] for n in nets)
-                      + sum(self.via[n, h + 1, t_c] for n in nets) <= 1)
-        # pins: one channel node at a column centre for each signal port
-        self.pin = {}
-        for n in prob.pin_nets:
-            opts = []
+                for t in tracks:
+                    c = m.NewBoolVar("")
+                    m.AddBoolAnd([inm[h], trk[t]]).OnlyEnforceIf(c)
+                    m.AddBoolOr([inm[h].Not(), trk[t].Not(), c])
+                    m1_cov[n, h, t].append(c)
+            hasA = m.NewBoolVar(f"hasA_{n}")
+            hasB = m.NewBoolVar(f"hasB_{n}")
+            inA, la, lb = self._interval(f"a_{n}", H, hasA)
+            inB, ba, bb = self._interval(f"b_{n}", H, hasB)
+            m.Add(lb >= la + 1).OnlyEnforceIf(hasA)      # li.6: two nodes at least
+            m.Add(bb >= ba + 1).OnlyEnforceIf(hasB)
             for h in H:
-                if h % 2:
-                    v = m.NewBoolVar(f"pin_{n}_{h}")
-                    m.AddImplication(v, self.li[n, h])
-                    self.pin[n, h] = v
-                    opts.append(v)
-            m.AddExactlyOne(opts)
-        self._connect()
+                a_cov[n, h].append(inA[h])
+                b_cov[n, h].append(inB[h])
 
-    def _connect(self):
-        """Each routed net is one piece: a flow from one of its terminals to all the others."""
-        m, prob = self.m, self.prob
-        H, tracks = self.H, self.tracks
-        t_n, t_p, t_c = prob.via_tracks["n"], prob.via_tracks["p"], prob.via_tracks["channel"]
-        for n in prob.routed_nets:
-            # nodes and their ownership literal
-            own = {}
-            term = {}
-            for (row, net, e), v in self.edge_net.items():
-                if net == n:
-                    own[row, e] = v
-                    term[row, e] = v
-            for h in H:
-                own["L", h] = self.li[n, h]
+            def branch(h, start, lit, n=n, tge=tge, tle=tle, hasm=hasm, inm=inm):
+                """An mcon on track `start` at h and met1 from it to the trunk, when lit."""
                 for t in tracks:
-                    own["M", h, t] = self.m1[n, h, t]
-            for h in H:
-                lits = []
-                if h % 2 and (n, (h - 1) // 2) in self.pad:
-                    lits.append(self.pad[n, (h - 1) // 2])
-                if (n, h) in self.pin:
-                    lits.append(self.pin[n, h])
-                if lits:
-                    v = m.NewBoolVar(f"termL_{n}_{h}")
-                    for lit in lits:
-                        m.AddImplication(lit, v)
-                    m.AddBoolOr(lits).OnlyEnforceIf(v)
-                    term["L", h] = v
-            if not term:
-                continue
-            cap = len(term)
-            # arcs: (u, v, literal that allows it)
-            arcs = []
-            for h in H:
-                if h + 1 in H:
-                    arcs.append((("L", h), ("L", h + 1), None))
-                    for t in tracks:
-                        arcs.append((("M", h, t), ("M", h + 1, t), None))
-                for t in tracks:
-                    if t + 1 in tracks:
-                        arcs.append((("M", h, t), ("M", h, t + 1), None))
-                if (n, h, t_c) in self.via:
-                    arcs.append((("L", h), ("M", h, t_c), self.via[n, h, t_c]))
+                    c = m.NewBoolVar("")
+                    if t == start:
+                        m.Add(c == lit)
+                    else:
+                        far = tge[t] if t > start else tle[t]
+                        m.AddImplication(c, lit)
+                        m.Add(far >= 1).OnlyEnforceIf(c)
+                        m.Add(far == 0).OnlyEnforceIf([lit, c.Not()])
+                    m1_cov[n, h, t].append(c)
+                m.AddImplication(lit, hasm)
+                m.AddImplication(lit, inm[h])
+                via_lits.setdefault((n, h, start), []).append(lit)
+
+            presence, attach = [], []
             for (row, net, e), v in self.edge_net.items():
                 if net != n:
                     continue
                 h = 2 * e
-                t = t_n if row == "n" else t_p
-                arcs.append(((row, e), ("M", h, t), self.via[n, h, t]))
-                arcs.append(((row, e), ("L", h), self.bridge[row, n, e]))
-            inflow = {k: [] for k in own}
-            outflow = {k: [] for k in own}
-            for (u, v, lit) in arcs:
-                for (a, b) in ((u, v), (v, u)):
-                    f = m.NewIntVar(0, cap, "")
-                    used = m.NewBoolVar("")
-                    m.Add(f <= cap * used)
-                    m.AddImplication(used, own[a])
-                    m.AddImplication(used, own[b])
-                    if lit is not None:
-                        m.AddImplication(used, lit)
-                    outflow[a].append(f)
-                    inflow[b].append(f)
-            roots = []
-            supply = {}
-            for k in own:
-                t_lit = term.get(k)
-                if t_lit is not None:
-                    r = m.NewBoolVar("")
-                    m.AddImplication(r, t_lit)
-                    roots.append(r)
-                    s = m.NewIntVar(0, cap, "")
-                    m.Add(s <= cap * r)
-                    supply[k] = s
-                    m.Add(sum(inflow[k]) - sum(outflow[k]) == t_lit - s)
-                else:
-                    m.Add(sum(inflow[k]) - sum(outflow[k]) == 0)
-            m.AddExactlyOne(roots)
-            m.Add(sum(supply.values()) == sum(term.values()))
+                presence.append(v)
+                term_lits[n].append((h, v))
+                br = m.NewBoolVar(f"br_{row}_{n}_{e}")
+                m.AddImplication(br, v)
+                m.AddImplication(br, inA[h] if row == "n" else inB[h])
+                self.bridge[row, n, e] = br
+                vi = m.NewBoolVar("")
+                m.AddImplication(vi, v)
+                branch(h, t_n if row == "n" else t_p, vi)
+                attach.append((v, [br, vi]))
+            # pads: three row-B nodes each
+            for (g, q), v in self.pad.items():
+                if g != n:
+                    continue
+                hc = 2 * q + 1
+                nodes = [hc - 1, hc, hc + 1]
+                presence.append(v)
+                term_lits[n].append((hc, v))
+                for h in nodes:
+                    b_cov[n, h].append(v)
+                ways = []
+                inside = m.NewBoolVar("")
+                m.AddImplication(inside, v)
+                m.AddBoolOr([inB[h] for h in nodes]).OnlyEnforceIf(inside)
+                ways.append(inside)
+                for h in nodes:
+                    vi = m.NewBoolVar("")
+                    m.AddImplication(vi, v)
+                    branch(h, t_b, vi)
+                    ways.append(vi)
+                    lk = m.NewBoolVar("")
+                    m.AddImplication(lk, v)
+                    m.AddImplication(lk, inA[h])
+                    link_lits.setdefault((n, h), []).append(lk)
+                    ways.append(lk)
+                attach.append((v, ways))
+            # the pin: a column-centre node of row A or B, in an interval or on a pad
+            if n in prob.pin_nets:
+                opts = []
+                for h in H:
+                    if not h % 2:
+                        continue
+                    pa = m.NewBoolVar(f"pin_{n}_a_{h}")
+                    m.AddImplication(pa, inA[h])
+                    self.pin[n, "a", h] = pa
+                    pb = m.NewBoolVar(f"pin_{n}_b_{h}")
+                    lits = [inB[h]]
+                    if (n, (h - 1) // 2) in self.pad:
+                        lits.append(self.pad[n, (h - 1) // 2])
+                    m.AddBoolOr(lits).OnlyEnforceIf(pb)
+                    self.pin[n, "b", h] = pb
+                    opts += [pa, pb]
+                    # a pin inside an interval counts as a terminal
+                    presence.append(pa)
+                    pin_b_free = m.NewBoolVar("")
+                    m.AddImplication(pin_b_free, pb)
+                    m.AddImplication(pin_b_free, inB[h])
+                    presence.append(pin_b_free)
+                    term_lits[n].append((h, pa))
+                    term_lits[n].append((h, pb))
+                m.AddExactlyOne(opts)
+            # the pieces (row A, row B, trunk) form a tree
+            lab = m.NewBoolVar("")
+            lat = m.NewBoolVar("")
+            lbt = m.NewBoolVar("")
+            for lit, ends in ((lab, (hasA, hasB)), (lat, (hasA, hasm)), (lbt, (hasB, hasm))):
+                for e_ in ends:
+                    m.AddImplication(lit, e_)
+            ab, at, bt = [], [], []
+            for h in H:
+                x1 = m.NewBoolVar("")
+                m.AddImplication(x1, inA[h])
+                m.AddImplication(x1, inB[h])
+                link_lits.setdefault((n, h), []).append(x1)
+                ab.append(x1)
+                x2 = m.NewBoolVar("")
+                m.AddImplication(x2, inA[h])
+                branch(h, t_a, x2)
+                at.append(x2)
+                x3 = m.NewBoolVar("")
+                m.AddImplication(x3, inB[h])
+                branch(h, t_b, x3)
+                bt.append(x3)
+            m.Add(sum(ab) == lab)
+            m.Add(sum(at) == lat)
+            m.Add(sum(bt) == lbt)
+            multi = m.NewBoolVar(f"multi_{n}")
+            m.Add(sum(presence) >= 2).OnlyEnforceIf(multi)
+            m.Add(sum(presence) <= 1).OnlyEnforceIf(multi.Not())
+            m.Add(lab + lat + lbt == hasA + hasB + hasm - 1).OnlyEnforceIf(multi)
+            for lit in (hasA, hasB, hasm):
+                m.AddImplication(multi.Not(), lit.Not())
+            for (pres, ways) in attach:
+                m.AddBoolOr(ways).OnlyEnforceIf([pres, multi])
+                for w in ways:
+                    m.AddImplication(w, pres)
+        # ownership
+        self.via, self.link = {}, {}
+        for key, lits in via_lits.items():
+            u = m.NewBoolVar(f"via_{key[0]}_{key[1]}_{key[2]}")
+            for lit in lits:
+                m.AddImplication(lit, u)
+            m.AddBoolOr(lits).OnlyEnforceIf(u)
+            self.via[key] = u
+            m.AddImplication(u, self._m1_lit(key, m1_cov))
+        for key, lits in link_lits.items():
+            u = m.NewBoolVar(f"link_{key[0]}_{key[1]}")
+            for lit in lits:
+                m.AddImplication(lit, u)
+            m.AddBoolOr(lits).OnlyEnforceIf(u)
+            self.link[key] = u
+        for n in nets:
+            for h in H:
+                for store, cov, tag in ((self.liA, a_cov, "A"), (self.liB, b_cov, "B")):
+                    v = m.NewBoolVar(f"li{tag}_{n}_{h}")
+                    lits = cov[n, h]
+                    for lit in lits:
+                        m.AddImplication(lit, v)
+                    m.AddBoolOr(lits).OnlyEnforceIf(v)
+                    store[n, h] = v
+                for t in tracks:
+                    self._m1_lit((n, h, t), m1_cov)
+        # links own both rows' nodes at their h
+        for (n, h), u in self.link.items():
+            m.AddImplication(u, self.liA[n, h])
+            m.AddImplication(u, self.liB[n, h])
+        # spacing on the grid
+        for h in H:
+            for store in (self.liA, self.liB):
+                m.Add(sum(store[n, h] for n in nets) <= 1)
+            for t in tracks:
+                m.Add(sum(self.m1[n, h, t] for n in nets) <= 1)
+            if h + 1 in H:
+                for n in nets:
+                    for store in (self.liA, self.liB):
+                        others = [store[o, h + 1] for o in nets if o != n]
+                        m.Add(store[n, h] + sum(others) <= 1)
+                    for t in tracks:
+                        others = [self.m1[o, h + 1, t] for o in nets if o != n]
+                        m.Add(self.m1[n, h, t] + sum(others) <= 1)
+        anyvia = {}
+        for (n, h, t), u in self.via.items():
+            anyvia.setdefault((h, t), []).append(u)
+        keys = sorted(anyvia)
+        for (h, t) in keys:
+            for dh in (0, 1):
+                for dt in (-1, 0, 1):
+                    if (dh, dt) <= (0, 0):
+                        continue
+                    other = (h + dh, t + dt)
+                    if other in anyvia:
+                        m.Add(sum(anyvia[h, t]) + sum(anyvia[other]) <= 1)
+        # redundant: a cut is crossed by at most one net per track and per li1 row
+        for h in H[:-1]:
+            crossing = []
+            for n in nets:
+                lft = [lit for (hh, lit) in term_lits[n] if hh <= h]
+                rgt = [lit for (hh, lit) in term_lits[n] if hh > h]
+                if not lft or not rgt:
+                    continue
+                l_any = m.NewBoolVar("")
+                m.AddBoolOr(lft).OnlyEnforceIf(l_any)
+                for lit in lft:
+                    m.AddImplication(lit, l_any)
+                r_any = m.NewBoolVar("")
+                m.AddBoolOr(rgt).OnlyEnforceIf(r_any)
+                for lit in rgt:
+                    m.AddImplication(lit, r_any)
+                cr = m.NewBoolVar("")
+                m.AddBoolOr([l_any.Not(), r_any.Not(), cr])
+                crossing.append(cr)
+            if crossing:
+                m.Add(sum(crossing) <= len(tracks) + 2)
+
+    def _m1_lit(self, key, m1_cov):
+        if key not in self.m1:
+            m = self.m
+            v = m.NewBoolVar(f"m1_{key[0]}_{key[1]}_{key[2]}")
+            lits = m1_cov[key]
+            for lit in lits:
+                m.AddImplication(lit, v)
+            m.AddBoolOr(lits).OnlyEnforceIf(v)
+            self.m1[key] = v
+        return self.m1[key]
 
     # ---------------------------------------------------------------- objective
     def cost_expr(self):
@@ -319,9 +445,11 @@ class Encoding:
         for n in prob.routed_nets:
             a = max(1, round(100 * prob.activity[n]))
             node = []
-            node += [c["li1"] * self.li[n, h] for h in self.H]
+            node += [c["li1"] * self.liA[n, h] for h in self.H]
+            node += [c["li1"] * self.liB[n, h] for h in self.H]
             node += [c["met1"] * self.m1[n, h, t] for h in self.H for t in self.tracks]
             node += [c["via"] * v for (net, h, t), v in self.via.items() if net == n]
+            node += [c["bridge"] * v for (net, h), v in self.link.items() if net == n]
             node += [c["bridge"] * v for (row, net, e), v in self.bridge.items() if net == n]
             node += [c["stub"] * v for (row, net, e), v in self.edge_net.items() if net == n]
             terms.append(a * sum(node))
@@ -362,50 +490,32 @@ class Encoding:
                                         "flip": f, "left": left, "gate": d.gate,
                                         "right": right})
         pads = []
-        for (g, q), ys in self.ysel.items():
-            pass
-        for g in prob.gate_nets:
-            for c in self.cols:
-                if not val(self.cg[g, c]):
-                    continue
-        for (g, q), v in sorted(self.pad.items(), key=lambda kv: (kv[0][1], kv[0][0])):
-            if val(v):
-                pads.append({"column": q, "net": g})
-        # which gate column feeds which pad
-        feeds = []
-        for d in devices:
-            pass
+        for (g, q), ys in sorted(self.ysel.items(), key=lambda kv: (kv[0][1], kv[0][0])):
+            for y in ys:
+                if val(y):
+                    delta = int(y.Name().rsplit("_", 1)[1])
+                    pads.append({"column": q, "gate_column": q - delta, "net": g})
         out = {"width_sites": W, "devices": devices, "pads": pads}
-        gate_cols = sorted({(dv["column"], dv["gate"]) for dv in devices})
-        jogs = []
-        for (c, g) in gate_cols:
-            for delta in (-1, 0, 1):
-                name = f"y_{g}_{c}_{delta}"
-                var = self._yvar(g, c, delta)
-                if var is not None and val(var):
-                    jogs.append({"gate_column": c, "column": c + delta, "net": g})
-        out["pad_feeds"] = jogs
         if not self.routing:
             return out
-        out["li1"] = [{"h": h, "net": n} for h in self.H for n in prob.routed_nets
-                      if val(self.li[n, h])]
+        nets = prob.routed_nets
+        out["li1"] = ([{"row": "a", "h": h, "net": n} for h in self.H for n in nets
+                       if val(self.liA[n, h])]
+                      + [{"row": "b", "h": h, "net": n} for h in self.H for n in nets
+                         if val(self.liB[n, h])])
         out["bridges"] = [{"edge": e, "row": row, "net": n}
                           for (row, n, e), v in sorted(self.bridge.items(),
                                                        key=lambda kv: (kv[0][2], kv[0][0]))
                           if val(v)]
+        out["links"] = [{"h": h, "net": n} for (n, h), v in sorted(self.link.items(),
+                                                                   key=lambda kv: kv[0][1])
+                        if val(v)]
         out["met1"] = [{"h": h, "t": t, "net": n} for t in self.tracks for h in self.H
-                       for n in prob.routed_nets if val(self.m1[n, h, t])]
+                       for n in nets if val(self.m1[n, h, t])]
         out["mcons"] = [{"h": h, "t": t, "net": n}
                         for (n, h, t), v in sorted(self.via.items(),
                                                    key=lambda kv: (kv[0][2], kv[0][1]))
                         if val(v)]
-        out["pins"] = [{"net": n, "h": h} for (n, h), v in sorted(self.pin.items())
-                       if val(v)]
+        out["pins"] = [{"net": n, "row": row, "h": h}
+                       for (n, row, h), v in sorted(self.pin.items()) if val(v)]
         return out
-
-    def _yvar(self, g, c, delta):
-        q = c + delta
-        for y in self.ysel.get((g, q), []):
-            if y.Name() == f"y_{g}_{c}_{delta}":
-                return y
-        return None

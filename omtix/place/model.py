@@ -100,7 +100,7 @@ def node_costs(template):
     half = template["grid"]["half_column_nm"] / 1000
     m1w = template["met1"]["wire_width_nm"] / 1000
     li_w = template["rules"]["li_1_width"] / 1000
-    li_row = template["channel"]["li1_row"]
+    li_row = template["channel"]["row_a"]
     li_h = (li_row[1] - li_row[0]) / 1000
     n_stub = template["rows"]["n_stub"]
     stub_len = (n_stub[1] - n_stub[0]) / 1000
@@ -170,5 +170,6 @@ def build(cell, spec, template) -> Problem:
         pin_nets=pins, activity=act, cost=node_costs(template), ports=list(cell.ports),
         track_min=min(template["met1"]["tracks"]), track_max=max(template["met1"]["tracks"]),
         via_tracks={"n": rows["n_via_track"], "p": rows["p_via_track"],
-                    "channel": template["channel"]["track"]},
+                    "row_a": template["channel"]["row_a_track"],
+                    "row_b": template["channel"]["row_b_track"]},
     )

@@ -10,18 +10,21 @@ from pathlib import Path
 
 from omtix import tech
 
-REQUIRED = ("cell", "width_sites", "devices", "pads", "li1", "bridges", "met1", "mcons", "pins")
-# each list's entries: key -> kind ("str", "int", "row")
+REQUIRED = ("cell", "width_sites", "devices", "pads", "li1", "bridges", "links", "met1", "mcons",
+            "pins")
+# each list's entries: key -> kind ("str", "int", "row": n or p, "lirow": a or b)
 ENTRY = {
     "devices": {"name": "str", "model": "str", "row": "row", "w_nm": "int", "l_nm": "int",
                 "column": "int", "left": "str", "gate": "str", "right": "str"},
     "pads": {"column": "int", "gate_column": "int", "net": "str"},
-    "li1": {"h": "int", "net": "str"},
+    "li1": {"row": "lirow", "h": "int", "net": "str"},
     "bridges": {"edge": "int", "row": "row", "net": "str"},
+    "links": {"h": "int", "net": "str"},
     "met1": {"h": "int", "t": "int", "net": "str"},
     "mcons": {"h": "int", "t": "int", "net": "str"},
-    "pins": {"net": "str", "h": "int"},
+    "pins": {"net": "str", "row": "lirow", "h": "int"},
 }
+OPTIONAL = {"devices": {"flip": "bit"}}
 
 
 class SolutionError(Exception):
@@ -55,7 +58,8 @@ def check_solution(sol, template=None, where="solution") -> None:
     """Keys, types and grid bounds of a solution dict; SolutionError naming the first fault.
 
     Bounds: columns 0 .. W-1, edges 0 .. W, half-columns 0 .. 2W, met1 and mcon tracks from the
-    template's [met1] tracks, widths up to the row's maximum, models from [devices].
+    template's [met1] tracks, widths up to the row's maximum, models from [devices]; li1 nodes
+    and pins on row "a" or "b"; a device's optional flip is 0 or 1.
     """
     t = template if template is not None else tech.load()
     raw = t.raw if hasattr(t, "raw") else t
@@ -85,14 +89,20 @@ def check_solution(sol, template=None, where="solution") -> None:
             at = f"{key}[{n}]"
             if not isinstance(item, dict):
                 fail(f"{at} is {type(item).__name__}, not an object")
-            for field, kind in fields.items():
+            for field, kind in {**fields, **OPTIONAL.get(key, {})}.items():
                 if field not in item:
+                    if field in OPTIONAL.get(key, {}):
+                        continue
                     fail(f"{at} lacks {field!r}")
                 v = item[field]
                 if kind == "str" and (not isinstance(v, str) or not v):
                     fail(f"{at}.{field} is {v!r}, not a name")
                 if kind == "row" and v not in ("n", "p"):
                     fail(f"{at}.{field} is {v!r}, not 'n' or 'p'")
+                if kind == "lirow" and v not in ("a", "b"):
+                    fail(f"{at}.{field} is {v!r}, not 'a' or 'b'")
+                if kind == "bit" and (not _is_int(v) or v not in (0, 1)):
+                    fail(f"{at}.{field} is {v!r}, not 0 or 1")
                 if kind == "int":
                     if not _is_int(v):
                         fail(f"{at}.{field} is {v!r}, not an integer")

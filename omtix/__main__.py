@@ -1,0 +1,6 @@
+"""`python -m omtix`: the same as the `omtix` command."""
+import sys
+
+from .cli import main
+
+sys.exit(main())

@@ -1,0 +1,56 @@
+"""The `omtix` command.
+
+In: the command line. Out: the work of one subcommand and its exit status: 0 when done, 1 when
+the work failed (a message on stderr says why), 2 for a bad command line.
+
+    omtix place CELL [--solver cpsat|z3] [--out DIR]
+    omtix check CELL
+"""
+import argparse
+import subprocess
+import sys
+
+
+def _place(args):
+    from . import tech
+    from .place import run
+    try:
+        template = tech.load(args.template)
+        run.place(args.cell, solver=args.solver, out=args.out, template=template)
+    except Exception as exc:           # every failure of the command is a clear message
+        name = type(exc).__name__
+        print(f"omtix place {args.cell}: {name}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _check(args):
+    """signoff extract for the cell, then signoff run on the drawn checks; signoff's own lines
+    and exit status, unchanged."""
+    config = "signoff/omtix.toml"
+    r = subprocess.run(["signoff", "extract", config, args.cell])
+    if r.returncode != 0:
+        return r.returncode
+    r = subprocess.run(["signoff", "run", config, "--only",
+                        "drc,abutment,lvs,pex,lef,original"])
+    return r.returncode
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="omtix", description="Omtix cell library tools")
+    sub = ap.add_subparsers(dest="command", required=True)
+    p = sub.add_parser("place", help="exact placement and routing of one cell")
+    p.add_argument("cell")
+    p.add_argument("--solver", choices=["cpsat", "z3"], default="cpsat")
+    p.add_argument("--out", default=None, help="write under DIR instead of the committed views")
+    p.add_argument("--template", default=None, help=argparse.SUPPRESS)
+    p.set_defaults(func=_place)
+    c = sub.add_parser("check", help="signoff extract and the drawn checks for one cell")
+    c.add_argument("cell")
+    c.set_defaults(func=_check)
+    args = ap.parse_args(argv)
+    return args.func(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+"""`omtix place CELL`: solve, check, write.
+
+In: a cell name (cells/CELL.cdl and cells/CELL.toml), the solver, an output folder or None, and
+the template. Out: DIR/place/CELL.json (the solution with the proof of each step and the work it
+took) and the .mag (cells/CELL.mag, or DIR/mag/CELL.mag), written only when every step is proved
+and the geometry checker passes; then Magic writes the GDS and the LEF. Anything short of a proof
+(budget spent, unknown, feasible but not proved optimal) is a PlaceError and nothing is written.
+"""
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .. import cellspec, netlist, tech
+from ..layout import geometry, mag
+from . import checker, model, solution_io
+
+ROOT = tech.ROOT
+MAGIC_DIR = ROOT / "omtix" / "layout" / "magic"
+
+
+class PlaceError(Exception):
+    """The placer could not prove a layout, or the layout failed the checker."""
+
+
+def cell_sources(cell, cells_dir=None):
+    cells_dir = Path(cells_dir) if cells_dir else ROOT / "cells"
+    cdl = cells_dir / f"{cell}.cdl"
+    spec = cells_dir / f"{cell}.toml"
+    if not cdl.is_file() and not spec.is_file():
+        raise PlaceError(f"unknown cell {cell!r}: no {cdl} or {spec}")
+    return cdl, spec
+
+
+def problem_for(cell, template, cells_dir=None):
+    cdl, spec_path = cell_sources(cell, cells_dir)
+    spec = cellspec.read(spec_path)
+    net = netlist.read(cdl, template, cell)
+    return model.build(net, spec, template), spec
+
+
+def solve(prob, spec, solver="cpsat", drop_gate_spacing=False, max_width=None, log=print):
+    """Width by width from the lower bound; at the least feasible width the least capacitance,
+    then the least vector of columns and flips. Returns (solution dict, proof dict)."""
+    if solver == "z3":
+        raise PlaceError("the Z3 encoding (--solver z3) is not built yet; it is on "
+                         "signoff/pending")
+    if solver != "cpsat":
+        raise PlaceError(f"unknown solver {solver!r} (cpsat or z3)")
+    from . import cpsat
+    budget = float(spec["place"]["budget_work"])
+    seed = int(spec["place"]["seed"])
+    spent = 0.0
+    steps = []
+    lb = prob.lower_bound_sites()
+    width = lb
+    limit = max_width or lb + 12
+    while True:
+        if width > limit:
+            raise PlaceError(f"{prob.cell}: no layout up to {limit} sites")
+        left = budget - spent
+        if left <= 0:
+            raise PlaceError(f"{prob.cell}: work budget {budget} spent at {width} sites; "
+                             f"nothing written")
+        relax = cpsat.Encoding(prob, width, routing=False, drop_gate_spacing=drop_gate_spacing)
+        s, status = relax.solve(left, seed)
+        spent += s.deterministic_time
+        if status == "INFEASIBLE":
+            steps.append({"width_sites": width, "model": "placement", "status": status,
+                          "work": round(s.deterministic_time, 3)})
+            width += 1
+            continue
+        if status != "OPTIMAL":
+            raise PlaceError(f"{prob.cell}: placement at {width} sites not decided ({status}) "
+                             f"within the work budget {budget}; nothing written")
+        left = budget - spent
+        enc = cpsat.Encoding(prob, width, routing=True, drop_gate_spacing=drop_gate_spacing)
+        s, status = enc.solve(left, seed)
+        spent += s.deterministic_time
+        log(f"{prob.cell}: {width} sites, joint model: {status} "
+            f"(work {s.deterministic_time:.1f})")
+        if status == "INFEASIBLE":
+            steps.append({"width_sites": width, "model": "joint", "status": status,
+                          "work": round(s.deterministic_time, 3)})
+            width += 1
+            continue
+        if status != "OPTIMAL":
+            raise PlaceError(f"{prob.cell}: the least capacitance at {width} sites is not "
+                             f"proved ({status}) within the work budget {budget}; nothing "
+                             f"written")
+        cost = int(round(s.ObjectiveValue()))
+        steps.append({"width_sites": width, "model": "joint", "status": "OPTIMAL",
+                      "objective": "switched wire capacitance", "value": cost,
+                      "work": round(s.deterministic_time, 3)})
+        break
+    # canonical tie-break: the least vector of columns and flips in netlist order
+    enc.m.Add(enc.cost == cost)
+    hint_solver = s
+    tie_work = 0.0
+    for d in prob.devices:
+        for what, expr in (("column", enc.column_expr(d)), ("flip", enc.flip_expr(d))):
+            enc.m.ClearHints()
+            for v in enc.p.values():
+                enc.m.AddHint(v, hint_solver.Value(v))
+            enc.m.Minimize(expr)
+            left = budget - spent
+            s2, status = enc.solve(left, seed)
+            spent += s2.deterministic_time
+            tie_work += s2.deterministic_time
+            if status != "OPTIMAL":
+                raise PlaceError(f"{prob.cell}: tie-break on {d.name}'s {what} not proved "
+                                 f"({status}) within the work budget {budget}; nothing written")
+            value = int(round(s2.ObjectiveValue()))
+            enc.m.Add(expr == value)
+            hint_solver = s2
+    steps.append({"width_sites": width, "model": "joint", "status": "OPTIMAL",
+                  "objective": "least vector of columns and flips", "work": round(tie_work, 3)})
+    sol = enc.extract(hint_solver)
+    sol["cell"] = prob.cell
+    sol["solver"] = solver
+    proof = {"lower_bound_sites": lb, "steps": steps, "work_total": round(spent, 3),
+             "budget_work": budget, "seed": seed, "workers": 1}
+    return sol, proof
+
+
+def run_magic(script, cell, mag_dir, out_env):
+    """Run one of the Magic Tcl scripts; raise PlaceError with its log when it fails."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise PlaceError("PDK_ROOT is not set")
+    rc = Path(pdk) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    env = dict(os.environ, CELL=cell, MAG_DIR=str(mag_dir), **out_env)
+    with tempfile.TemporaryDirectory() as tmp:
+        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc),
+                            str(MAGIC_DIR / script)], env=env, cwd=tmp,
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if r.returncode != 0:
+        raise PlaceError(f"magic {script} failed for {cell}:\n{r.stdout[-2000:]}\n"
+                         f"{r.stderr[-2000:]}")
+
+
+def place(cell, solver="cpsat", out=None, template=None, drop_gate_spacing=False,
+          skip_checker=False, log=print, cells_dir=None, magic=True):
+    """The whole command. Returns the solution dict."""
+    template = template or tech.load()
+    prob, spec = problem_for(cell, template, cells_dir)
+    sol, proof = solve(prob, spec, solver, drop_gate_spacing=drop_gate_spacing, log=log)
+    sol["proof"] = proof
+    solution_io.check_solution(sol, template)
+    rects = geometry.build(sol, template)
+    if not skip_checker:
+        findings = checker.check(sol["width_sites"], rects, prob.pin_nets, template)
+        if findings:
+            text = "\n".join(f"  {f}" for f in findings)
+            raise PlaceError(f"{cell}: the geometry checker refused the layout; nothing "
+                             f"written:\n{text}")
+    out = Path(out) if out else None
+    place_dir = (out or ROOT / "build") / "place"
+    mag_dir = out / "mag" if out else ROOT / "cells"
+    gds_dir = (out or ROOT / "build") / "gds"
+    lef_dir = out / "lef" if out else ROOT / "lef"
+    for d in (place_dir, mag_dir, gds_dir, lef_dir):
+        d.mkdir(parents=True, exist_ok=True)
+    solution_io.dump_solution(sol, place_dir / f"{cell}.json")
+    mag.write_mag(cell, rects, geometry.pins(sol, template), template,
+                  mag_dir / f"{cell}.mag", prob.ports)
+    if magic:
+        run_magic("gds.tcl", cell, mag_dir, {"GDS_DIR": str(gds_dir)})
+        run_magic("lef.tcl", cell, mag_dir, {"LEF_DIR": str(lef_dir)})
+    log(f"{cell}: {sol['width_sites']} sites, proved optimal; work {proof['work_total']} of "
+        f"{proof['budget_work']}; wrote {mag_dir / (cell + '.mag')}")
+    return sol

@@ -1,0 +1,5 @@
+* inv_t: a test inverter for the placer (tests/test_place.py). Written for the test.
+.SUBCKT inv_t A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ENDS inv_t

@@ -1,0 +1,70 @@
+"""The template's numbers and the column distances derived from them, against a hand calculation."""
+import shutil
+
+import pytest
+
+from omtix import tech
+
+
+@pytest.fixture(scope="module")
+def t():
+    return tech.load()
+
+
+def test_grid_is_the_hd_grid(t):
+    assert t.site_nm == 460 and t.height_nm == 2720
+    assert t.height_nm == 8 * t["grid"]["track_nm"]
+    assert t.track_y_nm(3) == 1190          # the pin grid: y = (k + 0.5) * 0.34 um
+
+
+def test_diffusion_break_by_hand(t):
+    # A diffusion ends 85 (half a licon) + 60 (licon.5c) = 145 past its contact centre. Contacts
+    # 1 edge apart leave 460 - 290 = 170 < 270 (difftap.3); 2 edges apart leave 920 - 290 = 630.
+    # Gates of the two devices are then (c) and (c + 1 + 2): 3 columns apart.
+    d = t.dist
+    assert d.short_break_gap_nm == 170
+    assert d.break_gap_nm == 630
+    assert d.break_cols == 3
+
+
+def test_vt_change_by_hand(t):
+    # Neighbouring gates are 460 - 150 = 310 apart, under lvtn.3a / hvtp.4's 360 (touching
+    # illegal); one empty column between gives 920 - 150 = 770 >= 360. The diffusions must part as
+    # well, which takes a full break: 3 columns.
+    d = t.dist
+    assert 460 - 150 < 360 <= 920 - 150
+    assert d.vt_change_cols == 3
+
+
+def test_shared_contact_and_stack_by_hand(t):
+    # A contact between gates one site apart keeps (460 - 150 - 170) / 2 = 70 >= 55 (licon.11, lvt).
+    d = t.dist
+    assert d.shared_contact_cols == 1 and d.stack_cols == 1
+
+
+def test_first_and_last_gate_column_by_hand(t):
+    # A gate in column 0 puts diffusion at -145; in column 1 at 460 - 145 = 315 >= 135 (DR-3).
+    d = t.dist
+    assert d.first_gate_col == 1
+    assert d.last_gate_from_right == 2
+
+
+def test_kit_named_nokit_fails(tmp_path):
+    text = tech.DEFAULT_TEMPLATE.read_text().replace('kit = "sky130A"', 'kit = "nokit"')
+    p = tmp_path / "t.toml"
+    p.write_text(text)
+    with pytest.raises(tech.TemplateError, match="nokit"):
+        tech.load(p)
+
+
+def test_missing_and_garbled_template(tmp_path):
+    with pytest.raises(tech.TemplateError, match="not found"):
+        tech.load(tmp_path / "none.toml")
+    p = tmp_path / "g.toml"
+    p.write_text("[grid\nsite_nm = ")
+    with pytest.raises(tech.TemplateError, match="not valid TOML"):
+        tech.load(p)
+    q = tmp_path / "i.toml"
+    q.write_text('kit = "sky130A"\n[grid]\nsite_nm = 460\n')
+    with pytest.raises(tech.TemplateError, match="lacks tables"):
+        tech.load(q)

@@ -1,7 +1,7 @@
 # The layout style of `omtix place`
 
 The placer is exact within this style; every number below lives in `tech/sky130_template.toml`
-(lengths in nm). A layout is a solution file (`build/place/CELL.json`) of grid objects; 
+(lengths in nm). A layout is a solution file (`build/place/CELL.json`) of grid objects;
 `omtix/layout/geometry.py` turns it into rectangles, the geometry checker judges the rectangles,
 and `omtix/layout/mag.py` writes them as Magic's .mag.
 
@@ -9,71 +9,77 @@ and `omtix/layout/mag.py` writes them as Magic's .mag.
 
 - Cell `W` sites wide (x from 0 to 460 W), 2720 high. Site columns `c = 0 .. W-1`, column centre
   x = 460 c + 230. Site edges `e = 0 .. W`, x = 460 e. The router's x grid is the half-column
-  `h = 0 .. 2W`, x = 230 h: even h is edge h/2, odd h is column (h-1)/2.
-- Tracks `t = 0 .. 7`, y = 170 + 340 t. Met1 runs on tracks 1 to 6. Track 3 (y = 1190) is the
-  channel between the rows.
+  `h`, x = 230 h: even h is edge h/2, odd h is column (h-1)/2. Routing uses h = 2 .. 2W-2.
+- Tracks `t`, y = 170 + 340 t. Met1 runs on tracks 1 to 6.
 - Gates sit only in columns 1 .. W-2 (the first and last site column hold no gate).
 
 ## Devices
 
-- N row: diffusion y = [885 - w, 885]; P row: [1485, 1485 + w]. One gate per column and row.
-- A device in column c has its terminals on edges c and c+1; `flip` swaps which terminal is left.
+- N row: diffusion y = [235, 235 + w] (w <= 650); P row: [1510, 1510 + w] (w <= 975), so that
+  poly stays 105 and diffusion 135 from the mirrored rows above and below. One gate per column
+  and row.
+- A device in column c has its terminals on edges c and c+1; `flip` swaps them.
 - Two devices of one row in columns c and c+1 share edge c+1: their touching terminals must be one
-  net (and the devices have one width and one Vt). Otherwise two devices of a row are at least 3
+  net (and the devices one width and one Vt). Otherwise two devices of a row are at least 3
   columns apart (a diffusion break: diffusion ends 145 past its last contact centre, so edges 2
   apart leave 920 - 290 = 630 >= 270; edges 1 apart would leave 170, which fails difftap.3).
 - A Vt change between devices of one row takes a break as well.
-- In one column the N and the P gate, where both exist, are one net (one poly line through the
-  channel).
-- Every terminal has one licon on its edge: N at y [575, 745], P at [1575, 1745]; diffusion runs
-  145 past the contact centre in x (licon.5c) where the diffusion ends.
+- In one column the N and the P gate, where both exist, are one net (one poly line).
+- Every terminal has one licon on its edge: N at y [345, 515], P at [1575, 1745].
 
 ## Poly contacts (pads)
 
-- Each gate column has a pad: a poly 270 x 330 at y [995, 1325] with a licon at [1075, 1245],
-  centred on the column (`pad` = the column) or on a neighbouring column that holds no gate
-  (then a poly jog y [1085, 1235] joins the gate column to the pad).
-- Pads of different nets are never in neighbouring columns (270 wide at 460 pitch leaves 190 < 210,
-  poly.2). Pads never sit in column 0 or W-1.
-- The pad's li1 is the channel-row node of its column (below).
+- Each gate column has a pad: poly 330 x 270 at y [1055, 1325], licon [1105, 1275], centred on the
+  column or on a neighbouring column that holds no gate (a poly jog y [1115, 1265] joins them).
+- Pads of different nets are never in neighbouring columns; never in column 0 or W-1.
+- A pad's li1 is 330 wide on row B, so it covers row-B nodes h-1, h, h+1 of its column h.
 
 ## Li1
 
-- N stub: li1 x = edge +- 85, y [425, 825] over each N contact; P stub: y [1495, 1955].
+- N stub: li1 x = edge +- 85, y [265, 595] over each N contact; P stub: y [1495, 1955].
   VGND stubs run down to the rail strip (y from -85), VPWR stubs up to it (to 2805).
 - Rail strips: li1 y [-85, 85] and [2635, 2805] over the full width, mcon at each column centre.
-- Channel row (track 3): li1 nodes at half-columns h, each 170 wide and y [995, 1325]; nodes of one
-  net at neighbouring h are joined. Nodes of different nets are never at neighbouring h.
-- Bridges at an edge: N bridge y [825, 995] joins the N stub to the channel node at that edge;
-  P bridge y [1325, 1495] joins the P stub to it.
+- Row A (track 2): li1 nodes y [765, 935]; row B (track 3): y [1105, 1275]; a node is 170 wide at
+  its half-column; nodes of one net at neighbouring h on a row are joined; nodes of different nets
+  are never at neighbouring h on a row. A node that is alone on its row is joined to a bridge, a
+  link or a pad (li.6).
+- N bridge at an edge: y [595, 765], N stub to row A. P bridge: y [1275, 1495], row B to P stub.
+  Link at any h: y [935, 1105], row A to row B.
 
 ## Met1 and mcon
 
-- Met1 nodes (h, t), t in 1..6, h in 1 .. 2W-1. Nodes of one net at neighbouring h on a track,
-  or on neighbouring tracks at one h, are joined by a 140 wide wire. Nodes of different nets are
-  never at neighbouring h on one track.
-- An mcon (h, t) joins li1 and met1 of one net: on an N stub (h even, t = 1), a P stub (h even,
-  t = 5) or a channel-row node (t = 3). Its met1 pad is 290 (x) by 230 (y).
-- Two mcons are never at neighbouring h on one track, never at one h on neighbouring tracks, and
-  mcons of different nets are never diagonal neighbours ((h+-1, t+-1)).
+- Met1 nodes (h, t), t in 1..6. Nodes of one net at neighbouring h on a track, or on neighbouring
+  tracks at one h, are joined by a 140 wide wire; a join that ends at an mcon pad is as tall as the
+  pad up to the next node's edge. Nodes of different nets are never at neighbouring h on one track.
+- An mcon (h, t) joins li1 and met1 of one net: on an N stub (h even, t = 1), a row-A node (t = 2),
+  a row-B node (t = 3) or a P stub (h even, t = 5). Its met1 pad is 290 (x) by 230 (y).
+- No two mcons are within one step of each other (|dh| <= 1 and |dt| <= 1): mcon.2 is 190.
+
+## Routing in the model
+
+Channel routing, exact within its style: each net has at most one interval on row A, one on row B
+and one met1 trunk (one track, one interval); each terminal (a stub, a pad, the pin) reaches one
+of them (a bridge, lying in an interval, or an mcon and a vertical met1 branch at its own
+half-column); the net's pieces are joined by links and by mcon branches into one tree.
 
 ## Pins
 
-- A pin is a channel-row li1 node at a column centre (odd h, track 3): x = (n + 0.5) 460,
-  y = 1190, as the template's pin grid asks.
+- A pin is a row-A or row-B li1 node at a column centre (odd h): x = (n + 0.5) 460 and
+  y = 850 or 1190, on the template's pin grid, in a piece of at least two nodes or a pad.
 
 ## Solution file
 
     {
       "cell": "lutmux4_1", "solver": "cpsat", "width_sites": 20,
-      "devices": [{"name": "MN1", "model": "sky130_fd_pr__nfet_01v8", "row": "n",
-                   "w_nm": 420, "l_nm": 150, "column": 3, "left": "A0", "gate": "S0B",
-                   "right": "n0"}],
+      "devices": [{"name": "XMN_A0", "model": "sky130_fd_pr__nfet_01v8", "row": "n",
+                   "w_nm": 420, "l_nm": 150, "column": 3, "flip": 0, "left": "A0",
+                   "gate": "S0B", "right": "N0"}],
       "pads": [{"column": 3, "gate_column": 3, "net": "S0B"}],
-      "li1": [{"h": 7, "net": "S0B"}],
+      "li1": [{"row": "a", "h": 7, "net": "S0B"}],
       "bridges": [{"edge": 4, "row": "n", "net": "X"}],
+      "links": [{"h": 5, "net": "X"}],
       "met1": [{"h": 7, "t": 3, "net": "S0B"}],
       "mcons": [{"h": 7, "t": 3, "net": "S0B"}],
-      "pins": [{"net": "S0", "h": 7}],
-      "objective": {...}, "proof": {...}
+      "pins": [{"net": "S0", "row": "b", "h": 7}],
+      "proof": {...}
     }
