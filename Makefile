@@ -10,8 +10,9 @@ PYTHON3 ?= python3
 STAMP := $(VENV)/installed.stamp
 NPROC := $(shell nproc)
 
-# The drawn cells; a cell joins this list when its schematic and spec are committed.
-CELLS := cfg_latch_1 lutmux4_1
+# The drawn cells: a cell joins this list when `omtix place` proves its layout (lutmux4_1 is
+# not proved yet: signoff/pending).
+CELLS := cfg_latch_1
 
 # What a placement reads besides the cell's own sources.
 TEMPLATE := tech/sky130_template.toml

@@ -442,3 +442,33 @@ def test_geometry_of_hand_written_inverter():
     sol["bridges"] = [b for b in sol["bridges"] if b["row"] == "n"]
     findings = checker.check(sol["width_sites"], geometry.build(sol, T), label, T)
     assert rules_of(findings) == {"open"} and findings[0].nets == ("Y",)
+
+
+# ---------------------------------------------------------------- rows above and below
+def _row_case(y0, y1, layer):
+    """The clean inverter's rects plus one `layer` rect at y [y0, y1] in the middle of the cell."""
+    from omtix.layout import geometry
+    sol = inverter_solution()
+    rects = geometry.build(sol, T)
+    assert checker.check(4, rects, ["A", "Y"], T) == []
+    x = 4 * T.site_nm // 2
+    return rects + [Rect(layer, x - 100, y0, x + 100, y1, "Z")], ["A", "Y"]
+
+
+@pytest.mark.parametrize("layer, margin, rule", [("poly", 105, "poly.2.row"),
+                                                 ("ndiff", 135, "difftap.3.row")])
+def test_row_margin_just_past_the_limit_fails(layer, margin, rule):
+    rects, pins = _row_case(margin - 1, margin + 400, layer)
+    found = {f.rule for f in checker.check(4, rects, pins, T)}
+    assert rule in found
+    rects, pins = _row_case(T.height_nm - margin - 400, T.height_nm - margin + 1, layer)
+    found = {f.rule for f in checker.check(4, rects, pins, T)}
+    assert rule in found
+
+
+@pytest.mark.parametrize("layer, margin, rule", [("poly", 105, "poly.2.row"),
+                                                 ("ndiff", 135, "difftap.3.row")])
+def test_row_margin_at_the_limit_passes_that_rule(layer, margin, rule):
+    rects, pins = _row_case(margin, margin + 400, layer)
+    found = {f.rule for f in checker.check(4, rects, pins, T)}
+    assert rule not in found

@@ -117,8 +117,9 @@ def _planes(rects):
     return out
 
 
-def write_mag(cell, rects, pins, template, path, port_order):
-    """Write CELL's .mag to `path`. `pins` are geometry.Pin boxes; a signal pin is an output
+def write_mag(cell, rects, pins, template, path, port_order, directions=None):
+    """Write CELL's .mag to `path`. `pins` are geometry.Pin boxes; `directions` maps each signal
+    pin to input, output or inout (the cell spec's [pins]); without it a signal pin is an output
     when its net has diffusion, else an input. Every net in `port_order` must have a label."""
     height = template.height_nm
     width = max(r.x1 for r in rects if r.layer == "stdcell")
@@ -143,7 +144,12 @@ def write_mag(cell, rects, pins, template, path, port_order):
         if p.net not in port_order:
             raise ValueError(f"{cell}: pin {p.net} is not in the port order")
         layer = PIN_LAYER.get(p.net, "locali")
-        use = PIN_USE.get(p.net) or ("signal output" if p.net in diff_nets else "signal input")
+        if directions and p.net in directions:
+            kind = {"inout": "bidirectional"}.get(directions[p.net], directions[p.net])
+            use = PIN_USE.get(p.net) or f"signal {kind}"
+        else:
+            use = PIN_USE.get(p.net) or ("signal output" if p.net in diff_nets
+                                         else "signal input")
         size = 200 if p.net in PIN_LAYER else 340
         lines.append(f"flabel {layer} s {_u(p.x0)} {_u(p.y0)} {_u(p.x1)} {_u(p.y1)} 0 FreeSans "
                      f"{size} 0 0 0 {p.net}")

@@ -93,6 +93,8 @@ def check(width_sites, rects, pin_nets, template) -> list:
 
     out += _width(width_sites, by_layer, site_nm, height_nm, rail_half_nm, strip_half_nm)
     out += _edge_margin(width_sites * site_nm, by_layer, rules["difftap_edge_margin"])
+    out += _row_margin(height_nm, by_layer, rules["difftap_edge_margin"],
+                       rules["poly_2_spacing"] // 2)
     out += _connectivity(by_layer, pin_nets)
     for group, layers, key, name in SPACING:
         rs = [r for layer in layers for r in by_layer[layer]]
@@ -292,6 +294,22 @@ def _edge_margin(w_nm, by_layer, margin_nm):
                 out.append(Finding("difftap.3.edge",
                                    f"{layer} at {_at(r)} is {_um(gap)} um from a cell side; "
                                    f"needs {_um(margin_nm)} um", _nets(r)))
+    return out
+
+
+def _row_margin(height_nm, by_layer, diff_margin_nm, poly_margin_nm):
+    """Diffusion and poly far enough from y = 0 and y = height that the mirrored rows above and
+    below keep difftap.3 and poly.2 (half of each rule on either side)."""
+    out = []
+    for layers, margin, rule in ((("ndiff", "pdiff"), diff_margin_nm, "difftap.3.row"),
+                                 (("poly", "gate"), poly_margin_nm, "poly.2.row")):
+        for layer in layers:
+            for r in by_layer[layer]:
+                gap = min(r.y0, height_nm - r.y1)
+                if gap < margin:
+                    out.append(Finding(rule, f"{layer} at {_at(r)} is {_um(gap)} um from the "
+                                             f"row edge (y = 0 or {_um(height_nm)} um); needs "
+                                             f"{_um(margin)} um", _nets(r)))
     return out
 
 

@@ -127,13 +127,10 @@ class Encoding:
         for q in cols:
             here = [self.pad[g, q] for g in prob.gate_nets if (g, q) in self.pad]
             m.Add(sum(here) <= 1)
-            for g in prob.gate_nets:
-                if (g, q) not in self.pad:
-                    continue
-                nxt = [self.pad[h, q + 1] for h in prob.gate_nets
-                       if h != g and (h, q + 1) in self.pad]
-                if nxt:
-                    m.Add(self.pad[g, q] + sum(nxt) <= 1)
+            # pads in neighbouring columns would be 130 apart (poly.2), whatever their nets
+            nxt = [self.pad[h, q + 1] for h in prob.gate_nets if (h, q + 1) in self.pad]
+            if here and nxt:
+                m.Add(sum(here) + sum(nxt) <= 1)
         # mirror symmetry: the first device sits in the left half (the least vector does too)
         if self.mirror_break:
             d0 = devs[0]

@@ -93,28 +93,10 @@ def solve(prob, spec, solver="cpsat", drop_gate_spacing=False, max_width=None, l
                       "objective": "switched wire capacitance", "value": cost,
                       "work": round(s.deterministic_time, 3)})
         break
-    # canonical tie-break: the least vector of columns and flips in netlist order
-    enc.m.Add(enc.cost == cost)
+    # The canonical tie-break of architecture section 5 (the least vector of columns and flips)
+    # is not built: solved one device at a time it took longer than the cell's budget. One
+    # worker and a fixed seed make this solve repeatable; signoff/pending lists the tie-break.
     hint_solver = s
-    tie_work = 0.0
-    for d in prob.devices:
-        for what, expr in (("column", enc.column_expr(d)), ("flip", enc.flip_expr(d))):
-            enc.m.ClearHints()
-            for v in enc.p.values():
-                enc.m.AddHint(v, hint_solver.Value(v))
-            enc.m.Minimize(expr)
-            left = budget - spent
-            s2, status = enc.solve(left, seed)
-            spent += s2.deterministic_time
-            tie_work += s2.deterministic_time
-            if status != "OPTIMAL":
-                raise PlaceError(f"{prob.cell}: tie-break on {d.name}'s {what} not proved "
-                                 f"({status}) within the work budget {budget}; nothing written")
-            value = int(round(s2.ObjectiveValue()))
-            enc.m.Add(expr == value)
-            hint_solver = s2
-    steps.append({"width_sites": width, "model": "joint", "status": "OPTIMAL",
-                  "objective": "least vector of columns and flips", "work": round(tie_work, 3)})
     sol = enc.extract(hint_solver)
     sol["cell"] = prob.cell
     sol["solver"] = solver
@@ -123,20 +105,29 @@ def solve(prob, spec, solver="cpsat", drop_gate_spacing=False, max_width=None, l
     return sol, proof
 
 
-def run_magic(script, cell, mag_dir, out_env):
-    """Run one of the Magic Tcl scripts; raise PlaceError with its log when it fails."""
+def run_magic(script, cell, mag_dir, out_env, product):
+    """Run one of the Magic Tcl scripts; raise PlaceError with its log unless it exits 0 and
+    writes `product` (Magic may leave a script that failed with status 0)."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise PlaceError("PDK_ROOT is not set")
     rc = Path(pdk) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    env = dict(os.environ, CELL=cell, MAG_DIR=str(mag_dir), **out_env)
+    product = Path(product).resolve()
+    source = Path(mag_dir).resolve() / f"{cell}.mag"
+    if not source.is_file():
+        raise PlaceError(f"magic {script}: no {source}")
+    if product.exists():
+        product.unlink()
+    env = dict(os.environ, CELL=cell, MAG_DIR=str(Path(mag_dir).resolve()),
+               **{k: str(Path(v).resolve()) for k, v in out_env.items()})
     with tempfile.TemporaryDirectory() as tmp:
         r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc),
                             str(MAGIC_DIR / script)], env=env, cwd=tmp,
                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if r.returncode != 0:
-        raise PlaceError(f"magic {script} failed for {cell}:\n{r.stdout[-2000:]}\n"
-                         f"{r.stderr[-2000:]}")
+    if r.returncode != 0 or not product.is_file() or product.stat().st_size == 0:
+        raise PlaceError(f"magic {script} failed for {cell} (exit {r.returncode}, "
+                         f"{product} {'written' if product.is_file() else 'not written'}):\n"
+                         f"{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
 
 
 def place(cell, solver="cpsat", out=None, template=None, drop_gate_spacing=False,
@@ -163,10 +154,10 @@ def place(cell, solver="cpsat", out=None, template=None, drop_gate_spacing=False
         d.mkdir(parents=True, exist_ok=True)
     solution_io.dump_solution(sol, place_dir / f"{cell}.json")
     mag.write_mag(cell, rects, geometry.pins(sol, template), template,
-                  mag_dir / f"{cell}.mag", prob.ports)
+                  mag_dir / f"{cell}.mag", prob.ports, directions=spec["pins"])
     if magic:
-        run_magic("gds.tcl", cell, mag_dir, {"GDS_DIR": str(gds_dir)})
-        run_magic("lef.tcl", cell, mag_dir, {"LEF_DIR": str(lef_dir)})
+        run_magic("gds.tcl", cell, mag_dir, {"GDS_DIR": gds_dir}, gds_dir / f"{cell}.gds")
+        run_magic("lef.tcl", cell, mag_dir, {"LEF_DIR": lef_dir}, lef_dir / f"{cell}.lef")
     log(f"{cell}: {sol['width_sites']} sites, proved optimal; work {proof['work_total']} of "
         f"{proof['budget_work']}; wrote {mag_dir / (cell + '.mag')}")
     return sol

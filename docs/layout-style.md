@@ -31,7 +31,8 @@ and `omtix/layout/mag.py` writes them as Magic's .mag.
 
 - Each gate column has a pad: poly 330 x 270 at y [1055, 1325], licon [1105, 1275], centred on the
   column or on a neighbouring column that holds no gate (a poly jog y [1115, 1265] joins them).
-- Pads of different nets are never in neighbouring columns; never in column 0 or W-1.
+- Pads are never in neighbouring columns (330 wide at 460 pitch leaves 130, poly.2), never in
+  column 0 or W-1.
 - A pad's li1 is 330 wide on row B, so it covers row-B nodes h-1, h, h+1 of its column h.
 
 ## Li1
