@@ -80,3 +80,11 @@ cell: | $(STAMP)
 
 clean:
 	rm -rf build
+
+# The second review's case 1 (issue 7): lutmux4_1's A0 capacitance with its path selected and not
+# selected, on the schematic at tt. The deck names $PDK_ROOT and $ROOT; they are filled in here.
+build/review2/lutmux4_1_a0_cap.log: benches/review2/lutmux4_1_a0_cap.sp cells/lutmux4_1.cdl
+	mkdir -p $(@D)
+	sed -e "s|\$$PDK_ROOT|$(PDK_ROOT)|g" -e "s|\$$ROOT|$(CURDIR)|g" $< > $(@D)/deck.sp
+	cd $(@D) && ngspice -b deck.sp > $(@F) 2>&1
+	grep -q "^cap_a0_selected_ff = " $@ && grep -q "^cap_a0_unselected_ff = " $@

@@ -21,4 +21,4 @@ row of `signoff/pending`).
 | DR-12 | every fault copy re-ran the exact placer | not built: the faults | pending `plan:fault:*` |
 | DR-13 | energy counted from VPWR only favours pass-gate cells | not built: the kit comparison | pending `plan:figure:kit-compare` |
 | DR-14 | the placer fault might fail lvs and not drc | not built: the placer faults; the checker's case `diff_break_short` (diffusions 0.17 um apart fail difftap.3) is the geometry that the fault must produce | pending `plan:fault:placer-spacing-drc` |
-| R2-1 | pass-gate data pins have no defined select state for their Liberty capacitance (issue 7, case 1) | not built: characterisation; the rule (measure each pass-gate data pin with its path selected and publish the largest legal-state value) is written in the pending row | pending `plan:review2:case-1` |
+| R2-1 | pass-gate data pins have no defined select state for their Liberty capacitance (second review, case 1): a selected data pin also charges the inner mux nodes and the buffer, so a capacitance taken unselected under-loads its driver in OpenSTA | held: `make build/review2/lutmux4_1_a0_cap.log` gives lutmux4_1 A0 3.88 fF selected against 0.27 fF not (schematic, tt; reports/review2-case1.md). The rule (measure each pass-gate data pin with its path selected, publish the largest legal-state value) waits for characterisation | pending `plan:review2:case-1` |
