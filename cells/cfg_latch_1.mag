@@ -485,7 +485,7 @@ rect 0 561 1380 592
 << labels >>
 flabel locali s 581 153 615 187 0 FreeSans 340 0 0 0 D
 port 1 nsew signal input
-flabel locali s 305 221 339 255 0 FreeSans 340 0 0 0 GATE
+flabel locali s 489 221 523 255 0 FreeSans 340 0 0 0 GATE
 port 2 nsew signal input
 flabel metal1 s 0 -48 1380 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment

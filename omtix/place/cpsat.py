@@ -26,13 +26,10 @@ class Encoding:
     joint model infeasible at that width.
     """
 
-    def __init__(self, prob: pm.Problem, width: int, routing: bool = True,
-                 drop_gate_spacing: bool = False, mirror_break: bool = True):
-        self.mirror_break = mirror_break
+    def __init__(self, prob: pm.Problem, width: int, routing: bool = True):
         self.prob = prob
         self.width = width
         self.routing = routing
-        self.drop_gate_spacing = drop_gate_spacing
         self.m = cp_model.CpModel()
         self._place()
         if routing:
@@ -132,9 +129,8 @@ class Encoding:
             if here and nxt:
                 m.Add(sum(here) + sum(nxt) <= 1)
         # mirror symmetry: the first device sits in the left half (the least vector does too)
-        if self.mirror_break:
-            d0 = devs[0]
-            m.Add(2 * sum(c * self.x[d0.index, c] for c in cols) <= W - 1)
+        d0 = devs[0]
+        m.Add(2 * sum(c * self.x[d0.index, c] for c in cols) <= W - 1)
 
     def _pair(self, d, e):
         """Two devices of one row: one column apart only when the shared edge is one net (and
@@ -148,11 +144,11 @@ class Encoding:
                 if gap == 0 or abs(gap) >= 3:
                     continue
                 if abs(gap) == 2:
-                    if not self.drop_gate_spacing:
-                        m.AddBoolOr([self.p[d.index, c, 0].Not(), self.p[e.index, c2, 0].Not()])
-                        m.AddBoolOr([self.p[d.index, c, 0].Not(), self.p[e.index, c2, 1].Not()])
-                        m.AddBoolOr([self.p[d.index, c, 1].Not(), self.p[e.index, c2, 0].Not()])
-                        m.AddBoolOr([self.p[d.index, c, 1].Not(), self.p[e.index, c2, 1].Not()])
+                    # the gate-spacing constraint: edges one apart leave diffusion 170 apart
+                    m.AddBoolOr([self.p[d.index, c, 0].Not(), self.p[e.index, c2, 0].Not()])
+                    m.AddBoolOr([self.p[d.index, c, 0].Not(), self.p[e.index, c2, 1].Not()])
+                    m.AddBoolOr([self.p[d.index, c, 1].Not(), self.p[e.index, c2, 0].Not()])
+                    m.AddBoolOr([self.p[d.index, c, 1].Not(), self.p[e.index, c2, 1].Not()])
                     continue
                 for fd in (0, 1):
                     for fe in (0, 1):
@@ -205,19 +201,51 @@ class Encoding:
         term_lits = {n: [] for n in nets}
         self.trk = {}
         for n in nets:
-            hasm = m.NewBoolVar(f"hasm_{n}")
-            trk = {t: m.NewBoolVar(f"trk_{n}_{t}") for t in tracks}
-            m.Add(sum(trk.values()) == hasm)
-            self.trk[n] = trk
-            tge = {t: sum(trk[u] for u in tracks if u >= t) for t in tracks}
-            tle = {t: sum(trk[u] for u in tracks if u <= t) for t in tracks}
-            inm, _, _ = self._interval(f"m_{n}", H, hasm)
-            for h in H:
+            trunks = []            # (has, trk, tge, tle, inm) for trunk 1 and, with doglegs, 2
+            for k in ((1, 2) if prob.doglegs else (1,)):
+                has = m.NewBoolVar(f"hasm{k}_{n}")
+                trk = {t: m.NewBoolVar(f"trk{k}_{n}_{t}") for t in tracks}
+                m.Add(sum(trk.values()) == has)
+                tge, tle = {}, {}
                 for t in tracks:
-                    c = m.NewBoolVar("")
-                    m.AddBoolAnd([inm[h], trk[t]]).OnlyEnforceIf(c)
-                    m.AddBoolOr([inm[h].Not(), trk[t].Not(), c])
-                    m1_cov[n, h, t].append(c)
+                    tge[t] = m.NewBoolVar("")
+                    m.Add(tge[t] == sum(trk[u] for u in tracks if u >= t))
+                    tle[t] = m.NewBoolVar("")
+                    m.Add(tle[t] == sum(trk[u] for u in tracks if u <= t))
+                inm, _, _ = self._interval(f"m{k}_{n}", H, has)
+                for h in H:
+                    for t in tracks:
+                        c = m.NewBoolVar("")
+                        m.AddBoolAnd([inm[h], trk[t]]).OnlyEnforceIf(c)
+                        m.AddBoolOr([inm[h].Not(), trk[t].Not(), c])
+                        m1_cov[n, h, t].append(c)
+                trunks.append((has, trk, tge, tle, inm))
+            hasm, trk, tge, tle, inm = trunks[0]
+            self.trk[n] = trk
+            if prob.doglegs:
+                # the second trunk hangs on the first through one vertical jog
+                has2, trk2, tge2, tle2, inm2 = trunks[1]
+                m.AddImplication(has2, hasm)
+                jogs = []
+                for h in H:
+                    j = m.NewBoolVar(f"jog_{n}_{h}")
+                    m.AddImplication(j, inm[h])
+                    m.AddImplication(j, inm2[h])
+                    jogs.append(j)
+                    for t in tracks:
+                        x = m.NewBoolVar("")
+                        m.AddBoolAnd([tge[t], tle2[t]]).OnlyEnforceIf(x)
+                        m.AddBoolOr([tge[t].Not(), tle2[t].Not(), x])
+                        y = m.NewBoolVar("")
+                        m.AddBoolAnd([tle[t], tge2[t]]).OnlyEnforceIf(y)
+                        m.AddBoolOr([tle[t].Not(), tge2[t].Not(), y])
+                        c = m.NewBoolVar("")
+                        m.AddImplication(c, j)
+                        m.AddBoolOr([x, y]).OnlyEnforceIf(c)
+                        m.AddBoolOr([j.Not(), x.Not(), c])
+                        m.AddBoolOr([j.Not(), y.Not(), c])
+                        m1_cov[n, h, t].append(c)
+                m.Add(sum(jogs) == has2)
             hasA = m.NewBoolVar(f"hasA_{n}")
             hasB = m.NewBoolVar(f"hasB_{n}")
             inA, la, lb = self._interval(f"a_{n}", H, hasA)
@@ -228,20 +256,31 @@ class Encoding:
                 a_cov[n, h].append(inA[h])
                 b_cov[n, h].append(inB[h])
 
-            def branch(h, start, lit, n=n, tge=tge, tle=tle, hasm=hasm, inm=inm):
-                """An mcon on track `start` at h and met1 from it to the trunk, when lit."""
+            def branch_to(h, start, lit, trunk, n=n):
+                """met1 from track `start` at h to `trunk`, when lit."""
+                has, _trk, tge_, tle_, inm_ = trunk
                 for t in tracks:
                     c = m.NewBoolVar("")
                     if t == start:
                         m.Add(c == lit)
                     else:
-                        far = tge[t] if t > start else tle[t]
+                        far = tge_[t] if t > start else tle_[t]
                         m.AddImplication(c, lit)
-                        m.Add(far >= 1).OnlyEnforceIf(c)
-                        m.Add(far == 0).OnlyEnforceIf([lit, c.Not()])
+                        m.AddImplication(c, far)
+                        m.AddBoolOr([lit.Not(), far.Not(), c])
                     m1_cov[n, h, t].append(c)
-                m.AddImplication(lit, hasm)
-                m.AddImplication(lit, inm[h])
+                m.AddImplication(lit, has)
+                m.AddImplication(lit, inm_[h])
+
+            def branch(h, start, lit, n=n, trunks=trunks):
+                """An mcon on track `start` at h and met1 from it to a trunk, when lit."""
+                if len(trunks) == 1:
+                    branch_to(h, start, lit, trunks[0])
+                else:
+                    ways = [m.NewBoolVar("") for _ in trunks]
+                    m.Add(sum(ways) == lit)
+                    for w, trunk in zip(ways, trunks):
+                        branch_to(h, start, w, trunk)
                 via_lits.setdefault((n, h, start), []).append(lit)
 
             presence, attach = [], []

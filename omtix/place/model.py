@@ -41,7 +41,8 @@ class Problem:
     ports: list
     track_min: int = 1
     track_max: int = 6
-    via_tracks: dict = field(default_factory=dict)   # "n", "p", "channel" -> track
+    via_tracks: dict = field(default_factory=dict)   # "n", "p", "row_a", "row_b" -> track
+    doglegs: bool = False       # a second met1 trunk a net, joined to the first by one jog
 
     def rows(self):
         return {r: [d for d in self.devices if d.row == r] for r in ("n", "p")}
@@ -169,6 +170,7 @@ def build(cell, spec, template) -> Problem:
         cell=cell.name, devices=devices, gate_nets=gate_nets, routed_nets=routed,
         pin_nets=pins, activity=act, cost=node_costs(template), ports=list(cell.ports),
         track_min=min(template["met1"]["tracks"]), track_max=max(template["met1"]["tracks"]),
+        doglegs=bool(spec["place"].get("doglegs", False)),
         via_tracks={"n": rows["n_via_track"], "p": rows["p_via_track"],
                     "row_a": template["channel"]["row_a_track"],
                     "row_b": template["channel"]["row_b_track"]},

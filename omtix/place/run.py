@@ -39,7 +39,7 @@ def problem_for(cell, template, cells_dir=None):
     return model.build(net, spec, template), spec
 
 
-def solve(prob, spec, solver="cpsat", drop_gate_spacing=False, max_width=None, log=print):
+def solve(prob, spec, solver="cpsat", max_width=None, log=print):
     """Width by width from the lower bound; at the least feasible width the least capacitance,
     then the least vector of columns and flips. Returns (solution dict, proof dict)."""
     if solver == "z3":
@@ -62,7 +62,7 @@ def solve(prob, spec, solver="cpsat", drop_gate_spacing=False, max_width=None, l
         if left <= 0:
             raise PlaceError(f"{prob.cell}: work budget {budget} spent at {width} sites; "
                              f"nothing written")
-        relax = cpsat.Encoding(prob, width, routing=False, drop_gate_spacing=drop_gate_spacing)
+        relax = cpsat.Encoding(prob, width, routing=False)
         s, status = relax.solve(left, seed)
         spent += s.deterministic_time
         if status == "INFEASIBLE":
@@ -74,7 +74,7 @@ def solve(prob, spec, solver="cpsat", drop_gate_spacing=False, max_width=None, l
             raise PlaceError(f"{prob.cell}: placement at {width} sites not decided ({status}) "
                              f"within the work budget {budget}; nothing written")
         left = budget - spent
-        enc = cpsat.Encoding(prob, width, routing=True, drop_gate_spacing=drop_gate_spacing)
+        enc = cpsat.Encoding(prob, width, routing=True)
         s, status = enc.solve(left, seed)
         spent += s.deterministic_time
         log(f"{prob.cell}: {width} sites, joint model: {status} "
@@ -130,21 +130,20 @@ def run_magic(script, cell, mag_dir, out_env, product):
                          f"{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
 
 
-def place(cell, solver="cpsat", out=None, template=None, drop_gate_spacing=False,
-          skip_checker=False, log=print, cells_dir=None, magic=True):
+def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=None,
+          magic=True):
     """The whole command. Returns the solution dict."""
     template = template or tech.load()
     prob, spec = problem_for(cell, template, cells_dir)
-    sol, proof = solve(prob, spec, solver, drop_gate_spacing=drop_gate_spacing, log=log)
+    sol, proof = solve(prob, spec, solver, log=log)
     sol["proof"] = proof
     solution_io.check_solution(sol, template)
     rects = geometry.build(sol, template)
-    if not skip_checker:
-        findings = checker.check(sol["width_sites"], rects, prob.pin_nets, template)
-        if findings:
-            text = "\n".join(f"  {f}" for f in findings)
-            raise PlaceError(f"{cell}: the geometry checker refused the layout; nothing "
-                             f"written:\n{text}")
+    findings = checker.check(sol["width_sites"], rects, prob.pin_nets, template)
+    if findings:
+        text = "\n".join(f"  {f}" for f in findings)
+        raise PlaceError(f"{cell}: the geometry checker refused the layout; nothing "
+                         f"written:\n{text}")
     out = Path(out) if out else None
     place_dir = (out or ROOT / "build") / "place"
     mag_dir = out / "mag" if out else ROOT / "cells"
