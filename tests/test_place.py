@@ -94,3 +94,19 @@ def test_lower_bound_counts_trails(t):
     from omtix import cellspec
     prob = model.build(cell, cellspec.read(CASES / "nand2_t.toml"), t)
     assert prob.lower_bound_sites() == 4      # two devices a row, one trail each, two sides
+
+
+def test_doglegs_never_cost_more(t):
+    # A dogleg only adds ways to route, so with it the optimum is as narrow and as cheap.
+    from omtix import cellspec
+    from omtix.place import run as prun
+    cell = netlist.read(CASES / "nand2_t.cdl", t, "nand2_t")
+    spec = cellspec.read(CASES / "nand2_t.toml")
+    plain = model.build(cell, spec, t)
+    spec_dog = dict(spec, place=dict(spec["place"], doglegs=True))
+    dog = model.build(cell, spec_dog, t)
+    assert dog.doglegs and not plain.doglegs
+    sol_plain, proof_plain = prun.solve(plain, spec, log=_quiet)
+    sol_dog, proof_dog = prun.solve(dog, spec_dog, log=_quiet)
+    assert sol_dog["width_sites"] == sol_plain["width_sites"]
+    assert proof_dog["steps"][-1]["value"] <= proof_plain["steps"][-1]["value"]

@@ -12,7 +12,7 @@ On a fresh machine, from the repository's root:
 
     make          # .venv with the pinned packages of pyproject.toml, then every drawn cell
     make test     # unit tests, a clean rebuild of every cell under build/, then the whole sign-off
-    make cell CELL=lutmux4_1   # one cell from its sources
+    make cell CELL=cfg_latch_1   # one cell from its sources
 
 The project needs Python 3.11 (`python3`), Magic, Netgen, KLayout, ngspice, sky130A under
 `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine (`signoff help`).
@@ -28,14 +28,23 @@ command through `.ci/run`.
                                                   # DIR/place, DIR/gds, DIR/lef with --out
     omtix check CELL                              # signoff extract, then sign-off's drawn checks
 
-`--solver z3` runs the same model through Z3. Without `--out` a command writes the committed
-views; CI rebuilds with `--out build`, and sign-off holds the committed views equal to those.
+`--solver z3` is to run the same model through Z3; it is not built yet and says so. Without
+`--out` a command writes the committed views; CI rebuilds with `--out build`, and sign-off holds
+the committed views equal to those. The layout style that the placer is exact within is
+`docs/layout-style.md`.
+
+## State
+
+Drawn and passing sign-off's drawn checks (drc, abutment, lvs, pex, lef, original): cfg_latch_1.
+Schematic and spec only: lutmux4_1, whose layout the placer does not prove within its budget yet.
+Everything else of the plan is a row of `signoff/pending`.
 
 ## Repository
 
     README.md Makefile pyproject.toml
-    omtix/            cli, tech, netlist, place/ (model, cpsat, smt, checker), layout/ (mag writer,
-                      magic/*.tcl), char/ (decks/, runner, liberty, verilog), study/, compare, datasheet
+    omtix/            cli, tech, netlist, cellspec, place/ (model, cpsat, run, checker, solution_io),
+                      layout/ (geometry, mag writer, magic/*.tcl); later char/, study/, compare
+    benches/          ngspice decks of the project's own studies
     tech/             sky130_template.toml: the template, the one place for numbers
     cells/            CELL.cdl, CELL.toml, CELL.mag
     lef/ lib/ verilog/ docs/datasheets/ reports/

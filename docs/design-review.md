@@ -17,7 +17,7 @@ row of `signoff/pending`).
 | DR-8 | the solver's count limit doesn't bound an optimisation | one deterministic work budget per cell over all its solves (`place.budget_work` in each cell spec, CP-SAT `max_deterministic_time`, one worker, fixed seed); `tests/test_place.py::test_budget_too_small_fails_and_writes_nothing` | fixed for CP-SAT; Z3's rlimit comes with its encoding |
 | DR-9 | the driver-off pin capacitance was checked against the wrong quantity | not built: characterisation, sbtbuf_2 | pending `plan:test:driver-off-capacitance` |
 | DR-10 | characterisation ran one ngspice process per point | not built: `omtix char` | pending `plan:view:liberty-tt`, `plan:view:liberty-ss` |
-| DR-11 | a general grid router can't be proved optimal in budget | channel routing, exact within its style (docs/layout-style.md, "Routing in the model"): one interval a li1 row and one met1 trunk a net; a general node-by-node grid model was tried here first and found no routing for cfg_latch_1 in 30 to 100 units of work, where the channel model proves 15 sites optimal (build/place/cfg_latch_1.json) | fixed for cfg_latch_1; lutmux4_1 is not proved within its budget (pending row) |
+| DR-11 | a general grid router can't be proved optimal in budget | channel routing, exact within its style (docs/layout-style.md, "Routing in the model"): one interval a li1 row and one met1 trunk a net; a general node-by-node grid model (one owner a grid node, connectivity by flow and then by depth) was tried first, in exploratory runs of 2026-12-19 whose scripts are not kept, and found no routing for cfg_latch_1 in 30 to 120 units of work a width, where the channel model proves 15 sites optimal in about 55 (`omtix place cfg_latch_1`, build/place/cfg_latch_1.json) | fixed for cfg_latch_1; lutmux4_1 is not proved within its budget (pending row) |
 | DR-12 | every fault copy re-ran the exact placer | not built: the faults | pending `plan:fault:*` |
 | DR-13 | energy counted from VPWR only favours pass-gate cells | not built: the kit comparison | pending `plan:figure:kit-compare` |
 | DR-14 | the placer fault might fail lvs and not drc | not built: the placer faults; the checker's case `diff_break_short` (diffusions 0.17 um apart fail difftap.3) is the geometry that the fault must produce | pending `plan:fault:placer-spacing-drc` |
