@@ -36,6 +36,14 @@ class Encoding:
             self._route()
             self._objective()
 
+    def _or(self, lits, name=""):
+        """A new literal that is true exactly when one of `lits` is."""
+        v = self.m.NewBoolVar(name)
+        for lit in lits:
+            self.m.AddImplication(lit, v)
+        self.m.AddBoolOr(lits).OnlyEnforceIf(v)
+        return v
+
     # ---------------------------------------------------------------- placement
     def _place(self):
         m, prob, W = self.m, self.prob, self.width
@@ -93,11 +101,7 @@ class Encoding:
                                 srcs.append(self.p[d.index, e, f])
                     if not srcs:
                         continue
-                    v = m.NewBoolVar(f"en_{row}_{n}_{e}")
-                    for s in srcs:
-                        m.AddImplication(s, v)
-                    m.AddBoolOr(srcs).OnlyEnforceIf(v)
-                    self.edge_net[row, n, e] = v
+                    self.edge_net[row, n, e] = self._or(srcs, f"en_{row}_{n}_{e}")
         # poly contacts: each gate column's pad, on the column or a gate-free neighbour
         self.pad = {}
         ysel = {}
@@ -116,11 +120,7 @@ class Encoding:
                 m.Add(sum(opts) == self.cg[g, c])
         self.ysel = ysel
         for (g, q), ys in ysel.items():
-            v = m.NewBoolVar(f"pad_{g}_{q}")
-            for y in ys:
-                m.AddImplication(y, v)
-            m.AddBoolOr(ys).OnlyEnforceIf(v)
-            self.pad[g, q] = v
+            self.pad[g, q] = self._or(ys, f"pad_{g}_{q}")
         for q in cols:
             here = [self.pad[g, q] for g in prob.gate_nets if (g, q) in self.pad]
             m.Add(sum(here) <= 1)
@@ -387,27 +387,15 @@ class Encoding:
         # ownership
         self.via, self.link = {}, {}
         for key, lits in via_lits.items():
-            u = m.NewBoolVar(f"via_{key[0]}_{key[1]}_{key[2]}")
-            for lit in lits:
-                m.AddImplication(lit, u)
-            m.AddBoolOr(lits).OnlyEnforceIf(u)
+            u = self._or(lits, f"via_{key[0]}_{key[1]}_{key[2]}")
             self.via[key] = u
             m.AddImplication(u, self._m1_lit(key, m1_cov))
         for key, lits in link_lits.items():
-            u = m.NewBoolVar(f"link_{key[0]}_{key[1]}")
-            for lit in lits:
-                m.AddImplication(lit, u)
-            m.AddBoolOr(lits).OnlyEnforceIf(u)
-            self.link[key] = u
+            self.link[key] = self._or(lits, f"link_{key[0]}_{key[1]}")
         for n in nets:
             for h in H:
                 for store, cov, tag in ((self.liA, a_cov, "A"), (self.liB, b_cov, "B")):
-                    v = m.NewBoolVar(f"li{tag}_{n}_{h}")
-                    lits = cov[n, h]
-                    for lit in lits:
-                        m.AddImplication(lit, v)
-                    m.AddBoolOr(lits).OnlyEnforceIf(v)
-                    store[n, h] = v
+                    store[n, h] = self._or(cov[n, h], f"li{tag}_{n}_{h}")
                 for t in tracks:
                     self._m1_lit((n, h, t), m1_cov)
         # links own both rows' nodes at their h
@@ -448,14 +436,8 @@ class Encoding:
                 rgt = [lit for (hh, lit) in term_lits[n] if hh > h]
                 if not lft or not rgt:
                     continue
-                l_any = m.NewBoolVar("")
-                m.AddBoolOr(lft).OnlyEnforceIf(l_any)
-                for lit in lft:
-                    m.AddImplication(lit, l_any)
-                r_any = m.NewBoolVar("")
-                m.AddBoolOr(rgt).OnlyEnforceIf(r_any)
-                for lit in rgt:
-                    m.AddImplication(lit, r_any)
+                l_any = self._or(lft)
+                r_any = self._or(rgt)
                 cr = m.NewBoolVar("")
                 m.AddBoolOr([l_any.Not(), r_any.Not(), cr])
                 crossing.append(cr)
@@ -464,13 +446,7 @@ class Encoding:
 
     def _m1_lit(self, key, m1_cov):
         if key not in self.m1:
-            m = self.m
-            v = m.NewBoolVar(f"m1_{key[0]}_{key[1]}_{key[2]}")
-            lits = m1_cov[key]
-            for lit in lits:
-                m.AddImplication(lit, v)
-            m.AddBoolOr(lits).OnlyEnforceIf(v)
-            self.m1[key] = v
+            self.m1[key] = self._or(m1_cov[key], f"m1_{key[0]}_{key[1]}_{key[2]}")
         return self.m1[key]
 
     # ---------------------------------------------------------------- objective
