@@ -1,8 +1,9 @@
-"""Geometry of hand-written solutions in the two-row channel style, and clear errors for
-solutions the style can't draw.
+"""Geometry of hand-written solutions in the channel style (li1 rows A, B and C), and clear
+errors for solutions the style can't draw.
 
-In: tests/cases/geometry/*.json (an inverter and an and2, both signed off by drc, abutment, lvs,
-pex, lef and original when written) and edits of them. Out: pytest results. Expected places come
+In: tests/cases/geometry/*.json (an inverter, an and2, and two nand2s routed over row C, the
+second with two nets on it, each signed off by drc, abutment, lvs, pex, lef and original when
+written) and edits of them. Out: pytest results. Expected places come
 from the template's numbers, so a template change moves them with it.
 """
 import copy
@@ -44,7 +45,8 @@ def boxes(rects, layer, net=None):
             and (net is None or r.net == net)}
 
 
-@pytest.mark.parametrize("name", ["omtix_sinv", "omtix_sand2"])
+@pytest.mark.parametrize("name", ["omtix_sinv", "omtix_sand2", "omtix_snand2c",
+                                  "omtix_snand2x"])
 def test_cases_pass_the_checker(name):
     sol = case(name)
     solution_io.check_solution(sol, T)
@@ -112,6 +114,57 @@ def test_met1_filler_only_beside_a_pad():
     assert filler == [(4 * HALF, y - py, 5 * HALF - ww, y + py)]
 
 
+def test_row_c_rects():
+    """omtix_snand2c: Y's p stubs at edges 2 and 4 go up top bridges to its row-C run h 4..8;
+    the run carries an mcon on track 6 at h 5 and Y's pin at h 7."""
+    sol = case("omtix_snand2c")
+    rects = geometry.build(sol, T)
+    y = boxes(rects, "li1", "Y")
+    c0, c1 = CH["row_c"]
+    for e in (2, 4):
+        x = e * T.site_nm
+        assert (x - LI, CH["p_top_bridge"][0], x + LI, CH["p_top_bridge"][1]) in y
+        assert (x - LI, *ROWS["p_stub"][:1], x + LI, ROWS["p_stub"][1]) in y
+    assert CH["p_top_bridge"] == [ROWS["p_stub"][1], c0]
+    assert {(h * HALF - LI, c0, h * HALF + LI, c1) for h in range(4, 9)} <= y
+    yc = T.track_y_nm(CH["row_c_track"])
+    mc = T["device"]["mcon_nm"] // 2
+    assert (5 * HALF - mc, yc - mc, 5 * HALF + mc, yc + mc) in boxes(rects, "mcon", "Y")
+    assert c0 <= yc - mc and yc + mc <= c1
+    m = T["met1"]
+    px, py = m["via_pad_x_nm"] // 2, m["via_pad_y_nm"] // 2
+    assert (5 * HALF - px, yc - py, 5 * HALF + px, yc + py) in boxes(rects, "met1", "Y")
+    pins = {p.net: tuple(p[1:]) for p in geometry.pins(sol, T)}
+    assert pins["Y"] == (7 * HALF - LI, yc - LI, 7 * HALF + LI, yc + LI)
+    # the VPWR stubs at edges 1 and 5 run through row C, two half-columns from Y's run
+    vpwr = boxes(rects, "li1", "VPWR")
+    for e in (1, 5):
+        assert (e * T.site_nm - LI, ROWS["p_stub"][0], e * T.site_nm + LI,
+                T.height_nm + T["rails"]["li1_strip_half_nm"]) in vpwr
+
+
+def test_row_c_node_with_top_bridge_alone_is_drawn():
+    """A lone row-C node over a top bridge is one li1 piece with the p stub (li.6 holds)."""
+    sol = case("omtix_sinv")
+    sol["li1"].append({"row": "c", "h": 2, "net": "Y"})
+    sol["bridges"].append({"edge": 1, "row": "pt", "net": "Y"})
+    rects = geometry.build(sol, T)
+    assert (2 * HALF - LI, *CH["row_c"][:1], 2 * HALF + LI, CH["row_c"][1]) in \
+        boxes(rects, "li1", "Y")
+    assert checker.check(sol["width_sites"], rects, labels(sol), T) == []
+
+
+def test_row_c_over_a_p_stub_of_another_net():
+    """omtix_snand2x: A's row-C nodes at h 10 (straight above) and h 9 (diagonal) clear Y's p
+    stub at edge 5 by li.3 exactly in y."""
+    rects = geometry.build(case("omtix_snand2x"), T)
+    a, y = boxes(rects, "li1", "A"), boxes(rects, "li1", "Y")
+    x = 5 * T.site_nm
+    assert (x - LI, ROWS["p_stub"][0], x + LI, ROWS["p_stub"][1]) in y
+    assert {(h * HALF - LI, CH["row_c"][0], h * HALF + LI, CH["row_c"][1]) for h in (9, 10)} <= a
+    assert CH["row_c"][0] - ROWS["p_stub"][1] == T["rules"]["li_3_spacing"]
+
+
 def test_mag(tmp_path):
     sol = case("omtix_sinv")
     path = tmp_path / "omtix_sinv.mag"
@@ -145,7 +198,20 @@ def _pad_ok_break(s):
     (lambda s: s["devices"][1].update(gate="B"), "gates A and B differ"),
     (lambda s: s["devices"][0].update(w_nm=T["rows"]["nfet_w_max_nm"] + 5), "outside"),
     (_pad_ok_break, "mixes pFET Vts"),
-    (lambda s: s["li1"][0].update(row="c"), "row must be 'a' or 'b'"),
+    (lambda s: s["li1"][0].update(row="d"), "row must be 'a', 'b' or 'c'"),
+    (lambda s: s["pins"][1].update(row="d"), "row must be 'a', 'b' or 'c'"),
+    (lambda s: s["bridges"][0].update(row="c"), "row must be one of n, p, pt"),
+    (lambda s: s["li1"].append({"row": "c", "h": 4, "net": "Y"}), "VPWR stub at edge 2"),
+    (lambda s: s["li1"].append({"row": "c", "h": 5, "net": "A"}), "VPWR stub at edge 2"),
+    (lambda s: s["bridges"].append({"edge": 1, "row": "pt", "net": "Y"}), "no row-c node"),
+    (lambda s: s["li1"].append({"row": "c", "h": 2, "net": "Y"})
+     or s["bridges"].append({"edge": 1, "row": "pt", "net": "A"}), "no p terminal of A"),
+    (lambda s: s["li1"].append({"row": "c", "h": 2, "net": "Y"}), "alone"),
+    (lambda s: s["met1"].append({"h": 2, "t": 6, "net": "Y"})
+     or s["mcons"].append({"h": 2, "t": 6, "net": "Y"}), "no li1 of Y"),
+    (lambda s: s["li1"].append({"row": "c", "h": 2, "net": "Y"})
+     or s["bridges"].append({"edge": 1, "row": "pt", "net": "Y"})
+     or s["pins"].append({"net": "Y", "row": "c", "h": 3}), "row-c li1 node"),
     (lambda s: s["li1"][0].update(h=1), "h outside 2..6"),
     (lambda s: s["li1"].append({"row": "a", "h": 4, "net": "A"}), "nodes of Y and A"),
     (lambda s: s["li1"].append({"row": "b", "h": 4, "net": "Y"}), "the pad of A covers it"),
@@ -218,7 +284,10 @@ def test_template_widest_device_fits_the_row(row):
 @pytest.mark.parametrize("edit, match", [
     (lambda s: s.pop("links"), "missing keys: links"),
     (lambda s: s["li1"][0].pop("row"), "lacks 'row'"),
-    (lambda s: s["li1"][0].update(row="n"), "not 'a' or 'b'"),
+    (lambda s: s["li1"][0].update(row="n"), "not one of 'a', 'b', 'c'"),
+    (lambda s: s["pins"][0].update(row="pt"), "not one of 'a', 'b', 'c'"),
+    (lambda s: s["bridges"][0].update(row="c"), "not one of 'n', 'p', 'pt'"),
+    (lambda s: s["devices"][0].update(row="pt"), "not one of 'n', 'p'"),
     (lambda s: s["pins"][0].pop("row"), "lacks 'row'"),
     (lambda s: s["links"][0].update(h="2"), "not an integer"),
     (lambda s: s["devices"][0].update(flip=2), "not 0 or 1"),
@@ -230,3 +299,8 @@ def test_solution_file_new_keys(edit, match):
     edit(sol)
     with pytest.raises(solution_io.SolutionError, match=match):
         solution_io.check_solution(sol, T)
+
+
+def test_solution_file_row_c():
+    """Row "c" for li1 nodes and pins, and "pt" for bridges, are accepted."""
+    solution_io.check_solution(case("omtix_snand2c"), T)

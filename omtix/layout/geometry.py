@@ -1,12 +1,13 @@
-"""A solution file's grid objects as rectangles, per docs/layout-style.md (two li1 rows).
+"""A solution file's grid objects as rectangles, per docs/layout-style.md (li1 rows A, B, C).
 
 In: a solution (the dict of build/place/CELL.json) and a `omtix.tech.Template`.
 Out: `build` -> list of shapes.Rect in nm; `pins` -> list of Pin label boxes in nm.
 Diffusion comes as one rect per terminal (source/drain piece, with its net); the channel under
 each gate is the `gate` rect (kind = device model), so a row's diffusion is its ndiff/pdiff
-rects together with its gate rects. Row-A and row-B li1 nodes are the listed ones plus those a
+rects together with its gate rects. Li1 nodes (rows A, B and C) are the listed ones plus those a
 pad covers (row B, h-1 .. h+1 of its column); a covered node is drawn where something attaches
-to it. The n row is [ndiff_top_nm - w, ndiff_top_nm], or [ndiff_bottom_nm, + w] where the
+to it; a row-C node where a VPWR stub crosses row C (h 2e-1 .. 2e+1 at a VPWR edge e) is
+refused. The n row is [ndiff_top_nm - w, ndiff_top_nm], or [ndiff_bottom_nm, + w] where the
 template gives that key instead. A solution that breaks the style (including a width whose
 poly or diffusion comes too near the mirrored row above or below) or is garbled raises
 GeometryError (a ValueError) naming the object.
@@ -17,6 +18,10 @@ from omtix.layout.shapes import Rect
 
 RAIL_NETS = ("VGND", "VPWR")       # met1 rails at y = 0 and y = height
 BODY_NETS = ("VNB", "VPB")         # substrate and nwell
+LI_ROWS = ("a", "b", "c")          # li1 rows: A and B in the channel, C above the p stubs
+# a bridge's row -> (the terminal row it starts from, the li1 row it reaches, its [channel] key)
+BRIDGES = {"n": ("n", "a", "n_bridge"), "p": ("p", "b", "p_bridge"),
+           "pt": ("p", "c", "p_top_bridge")}
 
 
 class GeometryError(ValueError):
@@ -119,7 +124,7 @@ def _h_range(width_sites):
 
 
 class _Rows:
-    """Row-A and row-B li1 nodes: the listed ones and those a pad covers (row B, h-1..h+1 of
+    """Li1 nodes of rows A, B and C: the listed ones and those a pad covers (row B, h-1..h+1 of
     the pad's column h). `net(row, h)` is the node's net or None; `use` marks a covered node that
     something attaches to, so that it is drawn; `drawn()` is {(row, h): net} to draw."""
 
@@ -155,8 +160,8 @@ def _li1_nodes(solution, pad_nets, width_sites):
     listed = {}
     for n in _list(solution, "li1"):
         _need(n, ("row", "h", "net"), "li1 node")
-        if n["row"] not in ("a", "b"):
-            raise GeometryError(f"li1 node {n}: row must be 'a' or 'b'")
+        if n["row"] not in LI_ROWS:
+            raise GeometryError(f"li1 node {n}: row must be 'a', 'b' or 'c'")
         if not lo <= n["h"] <= hi:
             raise GeometryError(f"li1 node {n}: h outside {lo}..{hi}")
         key = (n["row"], n["h"])
@@ -306,9 +311,15 @@ def build(solution: dict, template) -> list:
     rects.append(Rect("li1", 0, -strip, width, strip, "VGND"))
     rects.append(Rect("li1", 0, height - strip, width, height + strip, "VPWR"))
     li = _li1_nodes(solution, pad_nets, width_sites)
+    for (row, e), net in sorted(edge_nets.items()):
+        if row == "p" and net == "VPWR":
+            for h in (2 * e - 1, 2 * e, 2 * e + 1):
+                if li.net("c", h) is not None:
+                    raise GeometryError(f"row-c li1 node of {li.net('c', h)} at h={h}: the "
+                                        f"VPWR stub at edge {e} crosses row C there")
     li_half = rules["li_1_width"] // 2
     pad_li = chan["pad_li1_width_nm"] // 2
-    li_row_y = {"a": chan["row_a"], "b": chan["row_b"]}
+    li_row_y = {"a": chan["row_a"], "b": chan["row_b"], "c": chan["row_c"]}
     by0, by1 = li_row_y["b"]
     for col, net in sorted(pad_nets.items()):
         rects.append(Rect("li1", col_x(col) - pad_li, by0, col_x(col) + pad_li, by1, net))
@@ -322,9 +333,11 @@ def build(solution: dict, template) -> list:
     bridges = []
     for b in _list(solution, "bridges"):
         _need(b, ("edge", "row", "net"), "bridge")
-        if edge_nets.get((b["row"], b["edge"])) != b["net"]:
-            raise GeometryError(f"bridge {b}: no {b['row']} terminal of {b['net']} at that edge")
-        node_row = {"n": "a", "p": "b"}.get(b["row"])
+        if not isinstance(b["row"], str) or b["row"] not in BRIDGES:
+            raise GeometryError(f"bridge {b}: row must be one of {', '.join(BRIDGES)}")
+        term_row, node_row, _ = BRIDGES[b["row"]]
+        if edge_nets.get((term_row, b["edge"])) != b["net"]:
+            raise GeometryError(f"bridge {b}: no {term_row} terminal of {b['net']} at that edge")
         if li.net(node_row, 2 * b["edge"]) != b["net"]:
             raise GeometryError(f"bridge {b}: no row-{node_row} node of {b['net']} at "
                                 f"h={2 * b['edge']}")
@@ -333,16 +346,16 @@ def build(solution: dict, template) -> list:
         li.use("a", k["h"])
         li.use("b", k["h"])
     for b in bridges:
-        li.use("a" if b["row"] == "n" else "b", 2 * b["edge"])
+        li.use(BRIDGES[b["row"]][1], 2 * b["edge"])
     mcons = []
     tracks = {rows["n_via_track"]: "n", rows["p_via_track"]: "p",
-              chan["row_a_track"]: "a", chan["row_b_track"]: "b"}
+              chan["row_a_track"]: "a", chan["row_b_track"]: "b", chan["row_c_track"]: "c"}
     for v in _list(solution, "mcons"):
         _need(v, ("h", "t", "net"), "mcon")
         on = tracks.get(v["t"])
         if on in ("n", "p"):
             ok = v["h"] % 2 == 0 and edge_nets.get((on, v["h"] // 2)) == v["net"]
-        elif on in ("a", "b"):
+        elif on in LI_ROWS:
             ok = li.net(on, v["h"]) == v["net"]
             if ok:
                 li.use(on, v["h"])
@@ -352,18 +365,19 @@ def build(solution: dict, template) -> list:
             raise GeometryError(f"mcon {v}: no li1 of {v['net']} there (an n stub on track "
                                 f"{rows['n_via_track']}, a row-A node on "
                                 f"{chan['row_a_track']}, a row-B node on "
-                                f"{chan['row_b_track']}, a p stub on {rows['p_via_track']})")
+                                f"{chan['row_b_track']}, a p stub on {rows['p_via_track']}, "
+                                f"a row-C node on {chan['row_c_track']})")
         mcons.append(v)
     for i, v in enumerate(mcons):
         for u in mcons[:i]:
             if abs(u["h"] - v["h"]) <= 1 and abs(u["t"] - v["t"]) <= 1:
                 raise GeometryError(f"mcons {u} and {v} within one step (mcon.2)")
     for p in _list(solution, "pins"):
-        if isinstance(p, dict) and p.get("row") in ("a", "b") and isinstance(p.get("h"), int):
+        if isinstance(p, dict) and p.get("row") in LI_ROWS and isinstance(p.get("h"), int):
             if li.net(p["row"], p["h"]) is not None:
                 li.use(p["row"], p["h"])
     attached = {("a", k["h"]) for k in links} | {("b", k["h"]) for k in links}
-    attached |= {("a" if b["row"] == "n" else "b", 2 * b["edge"]) for b in bridges}
+    attached |= {(BRIDGES[b["row"]][1], 2 * b["edge"]) for b in bridges}
     for (row, h), net in sorted(li.drawn().items()):
         y0, y1 = li_row_y[row]
         rects.append(Rect("li1", half * h - li_half, y0, half * h + li_half, y1, net))
@@ -378,7 +392,7 @@ def build(solution: dict, template) -> list:
         rects.append(Rect("li1", half * k["h"] - li_half, y0, half * k["h"] + li_half, y1,
                           k["net"]))
     for b in bridges:
-        by0, by1 = chan["n_bridge" if b["row"] == "n" else "p_bridge"]
+        by0, by1 = chan[BRIDGES[b["row"]][2]]
         rects.append(Rect("li1", site * b["edge"] - lic, by0, site * b["edge"] + lic, by1,
                           b["net"]))
 
@@ -447,7 +461,7 @@ def build(solution: dict, template) -> list:
 
 
 def pins(solution: dict, template) -> list:
-    """Label boxes (nm): each pin's li1 node (170 square on row A or B), VGND/VPWR over their
+    """Label boxes (nm): each pin's li1 node (170 square on row A, B or C), VGND/VPWR over their
     met1 rails, VPB on the nwell and VNB on the substrate at column 0's centre, as the kit's
     cells. A pin sits at a column centre (odd h) in a piece of at least two nodes or on a pad."""
     t = template
@@ -458,7 +472,7 @@ def pins(solution: dict, template) -> list:
     half = t["grid"]["half_column_nm"]
     box = t["rules"]["li_1_width"] // 2
     chan = t["channel"]
-    track = {"a": chan["row_a_track"], "b": chan["row_b_track"]}
+    track = {"a": chan["row_a_track"], "b": chan["row_b_track"], "c": chan["row_c_track"]}
     pad_nets = {}
     for p in _list(solution, "pads"):
         _need(p, ("column", "gate_column", "net"), "pad")
@@ -468,7 +482,7 @@ def pins(solution: dict, template) -> list:
     for p in _list(solution, "pins"):
         _need(p, ("net", "row", "h"), "pin")
         if p["row"] not in track:
-            raise GeometryError(f"pin {p}: row must be 'a' or 'b'")
+            raise GeometryError(f"pin {p}: row must be 'a', 'b' or 'c'")
         row, h, net = p["row"], p["h"], p["net"]
         if h % 2 != 1 or li.net(row, h) != net:
             raise GeometryError(f"pin {p}: needs an odd h with a row-{row} li1 node of its net")

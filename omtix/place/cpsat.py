@@ -192,11 +192,13 @@ class Encoding:
         nets = prob.routed_nets
         t_n, t_p = prob.via_tracks["n"], prob.via_tracks["p"]
         t_a, t_b = prob.via_tracks["row_a"], prob.via_tracks["row_b"]
-        self.liA, self.liB, self.m1, self.bridge, self.pin = {}, {}, {}, {}, {}
+        t_c = prob.via_tracks["row_c"]
+        self.liA, self.liB, self.liC, self.m1, self.bridge, self.pin = {}, {}, {}, {}, {}, {}
         via_lits = {}          # (n, h, t) -> literals that put an mcon there
         link_lits = {}         # (n, h) -> literals that put a link there
         a_cov = {(n, h): [] for n in nets for h in H}
         b_cov = {(n, h): [] for n in nets for h in H}
+        c_cov = {(n, h): [] for n in nets for h in H}
         m1_cov = {(n, h, t): [] for n in nets for h in H for t in tracks}
         term_lits = {n: [] for n in nets}
         self.trk = {}
@@ -255,6 +257,12 @@ class Encoding:
             for h in H:
                 a_cov[n, h].append(inA[h])
                 b_cov[n, h].append(inB[h])
+            if prob.row_c:
+                hasC = m.NewBoolVar(f"hasC_{n}")
+                inC, ca, cb = self._interval(f"c_{n}", H, hasC)
+                m.Add(cb >= ca + 1).OnlyEnforceIf(hasC)
+                for h in H:
+                    c_cov[n, h].append(inC[h])
 
             def branch_to(h, start, lit, trunk, n=n):
                 """met1 from track `start` at h to `trunk`, when lit."""
@@ -297,7 +305,14 @@ class Encoding:
                 vi = m.NewBoolVar("")
                 m.AddImplication(vi, v)
                 branch(h, t_n if row == "n" else t_p, vi)
-                attach.append((v, [br, vi]))
+                ways = [br, vi]
+                if row == "p" and prob.row_c:
+                    top = m.NewBoolVar(f"br_pt_{n}_{e}")
+                    m.AddImplication(top, v)
+                    m.AddImplication(top, inC[h])
+                    self.bridge["pt", n, e] = top
+                    ways.append(top)
+                attach.append((v, ways))
             # pads: three row-B nodes each
             for (g, q), v in self.pad.items():
                 if g != n:
@@ -340,6 +355,13 @@ class Encoding:
                     m.AddBoolOr(lits).OnlyEnforceIf(pb)
                     self.pin[n, "b", h] = pb
                     opts += [pa, pb]
+                    if prob.row_c:
+                        pc = m.NewBoolVar(f"pin_{n}_c_{h}")
+                        m.AddImplication(pc, inC[h])
+                        self.pin[n, "c", h] = pc
+                        presence.append(pc)
+                        term_lits[n].append((h, pc))
+                        opts.append(pc)
                     # a pin inside an interval counts as a terminal
                     presence.append(pa)
                     pin_b_free = m.NewBoolVar("")
@@ -353,10 +375,14 @@ class Encoding:
             lab = m.NewBoolVar("")
             lat = m.NewBoolVar("")
             lbt = m.NewBoolVar("")
-            for lit, ends in ((lab, (hasA, hasB)), (lat, (hasA, hasm)), (lbt, (hasB, hasm))):
+            pairs = [(lab, (hasA, hasB)), (lat, (hasA, hasm)), (lbt, (hasB, hasm))]
+            if prob.row_c:
+                lct = m.NewBoolVar("")
+                pairs.append((lct, (hasC, hasm)))
+            for lit, ends in pairs:
                 for e_ in ends:
                     m.AddImplication(lit, e_)
-            ab, at, bt = [], [], []
+            ab, at, bt, ct = [], [], [], []
             for h in H:
                 x1 = m.NewBoolVar("")
                 m.AddImplication(x1, inA[h])
@@ -371,14 +397,23 @@ class Encoding:
                 m.AddImplication(x3, inB[h])
                 branch(h, t_b, x3)
                 bt.append(x3)
+                if prob.row_c:
+                    x4 = m.NewBoolVar("")
+                    m.AddImplication(x4, inC[h])
+                    branch(h, t_c, x4)
+                    ct.append(x4)
             m.Add(sum(ab) == lab)
             m.Add(sum(at) == lat)
             m.Add(sum(bt) == lbt)
+            if prob.row_c:
+                m.Add(sum(ct) == lct)
             multi = m.NewBoolVar(f"multi_{n}")
             m.Add(sum(presence) >= 2).OnlyEnforceIf(multi)
             m.Add(sum(presence) <= 1).OnlyEnforceIf(multi.Not())
-            m.Add(lab + lat + lbt == hasA + hasB + hasm - 1).OnlyEnforceIf(multi)
-            for lit in (hasA, hasB, hasm):
+            pieces = [hasA, hasB, hasm] + ([hasC] if prob.row_c else [])
+            joins = [lab, lat, lbt] + ([lct] if prob.row_c else [])
+            m.Add(sum(joins) == sum(pieces) - 1).OnlyEnforceIf(multi)
+            for lit in pieces:
                 m.AddImplication(multi.Not(), lit.Not())
             for (pres, ways) in attach:
                 m.AddBoolOr(ways).OnlyEnforceIf([pres, multi])
@@ -394,7 +429,7 @@ class Encoding:
             self.link[key] = self._or(lits, f"link_{key[0]}_{key[1]}")
         for n in nets:
             for h in H:
-                for store, cov, tag in ((self.liA, a_cov, "A"), (self.liB, b_cov, "B")):
+                for store, cov, tag in self._rows(a_cov, b_cov, c_cov):
                     store[n, h] = self._or(cov[n, h], f"li{tag}_{n}_{h}")
                 for t in tracks:
                     self._m1_lit((n, h, t), m1_cov)
@@ -403,14 +438,22 @@ class Encoding:
             m.AddImplication(u, self.liA[n, h])
             m.AddImplication(u, self.liB[n, h])
         # spacing on the grid
+        # a VPWR stub crosses row C at its edge
+        for (row, net, e), v in self.edge_net.items():
+            if row == "p" and net == "VPWR" and prob.row_c:
+                for h in (2 * e - 1, 2 * e, 2 * e + 1):
+                    if h in H:
+                        for n in nets:
+                            m.AddImplication(v, self.liC[n, h].Not())
+        stores = [st for st, _cov, _tag in self._rows(a_cov, b_cov, c_cov)]
         for h in H:
-            for store in (self.liA, self.liB):
+            for store in stores:
                 m.Add(sum(store[n, h] for n in nets) <= 1)
             for t in tracks:
                 m.Add(sum(self.m1[n, h, t] for n in nets) <= 1)
             if h + 1 in H:
                 for n in nets:
-                    for store in (self.liA, self.liB):
+                    for store in stores:
                         others = [store[o, h + 1] for o in nets if o != n]
                         m.Add(store[n, h] + sum(others) <= 1)
                     for t in tracks:
@@ -442,7 +485,14 @@ class Encoding:
                 m.AddBoolOr([l_any.Not(), r_any.Not(), cr])
                 crossing.append(cr)
             if crossing:
-                m.Add(sum(crossing) <= len(tracks) + 2)
+                m.Add(sum(crossing) <= len(tracks) + len(stores))
+
+    def _rows(self, a_cov, b_cov, c_cov):
+        """The li1 rows in use: (store, coverage, tag); row C only where the cell takes it."""
+        rows = [(self.liA, a_cov, "A"), (self.liB, b_cov, "B")]
+        if self.prob.row_c:
+            rows.append((self.liC, c_cov, "C"))
+        return rows
 
     def _m1_lit(self, key, m1_cov):
         if key not in self.m1:
@@ -459,6 +509,7 @@ class Encoding:
             node = []
             node += [c["li1"] * self.liA[n, h] for h in self.H]
             node += [c["li1"] * self.liB[n, h] for h in self.H]
+            node += [c["li1"] * self.liC[n, h] for h in self.H if (n, h) in self.liC]
             node += [c["met1"] * self.m1[n, h, t] for h in self.H for t in self.tracks]
             node += [c["via"] * v for (net, h, t), v in self.via.items() if net == n]
             node += [c["bridge"] * v for (net, h), v in self.link.items() if net == n]
@@ -514,7 +565,9 @@ class Encoding:
         out["li1"] = ([{"row": "a", "h": h, "net": n} for h in self.H for n in nets
                        if val(self.liA[n, h])]
                       + [{"row": "b", "h": h, "net": n} for h in self.H for n in nets
-                         if val(self.liB[n, h])])
+                         if val(self.liB[n, h])]
+                      + [{"row": "c", "h": h, "net": n} for h in self.H for n in nets
+                         if (n, h) in self.liC and val(self.liC[n, h])])
         out["bridges"] = [{"edge": e, "row": row, "net": n}
                           for (row, n, e), v in sorted(self.bridge.items(),
                                                        key=lambda kv: (kv[0][2], kv[0][0]))

@@ -43,6 +43,7 @@ class Problem:
     track_max: int = 6
     via_tracks: dict = field(default_factory=dict)   # "n", "p", "row_a", "row_b" -> track
     doglegs: bool = False       # a second met1 trunk a net, joined to the first by one jog
+    row_c: bool = False         # li1 row C above the p stubs
 
     def rows(self):
         return {r: [d for d in self.devices if d.row == r] for r in ("n", "p")}
@@ -171,7 +172,9 @@ def build(cell, spec, template) -> Problem:
         pin_nets=pins, activity=act, cost=node_costs(template), ports=list(cell.ports),
         track_min=min(template["met1"]["tracks"]), track_max=max(template["met1"]["tracks"]),
         doglegs=bool(spec["place"].get("doglegs", False)),
+        row_c=bool(spec["place"].get("row_c", False)),
         via_tracks={"n": rows["n_via_track"], "p": rows["p_via_track"],
                     "row_a": template["channel"]["row_a_track"],
-                    "row_b": template["channel"]["row_b_track"]},
+                    "row_b": template["channel"]["row_b_track"],
+                    "row_c": template["channel"]["row_c_track"]},
     )

@@ -12,19 +12,21 @@ from omtix import tech
 
 REQUIRED = ("cell", "width_sites", "devices", "pads", "li1", "bridges", "links", "met1", "mcons",
             "pins")
-# each list's entries: key -> kind ("str", "int", "row": n or p, "lirow": a or b)
+# each list's entries: key -> kind ("str", "int", "row": n or p, "lirow": a, b or c,
+# "bridgerow": n, p or pt, the p top bridge)
 ENTRY = {
     "devices": {"name": "str", "model": "str", "row": "row", "w_nm": "int", "l_nm": "int",
                 "column": "int", "left": "str", "gate": "str", "right": "str"},
     "pads": {"column": "int", "gate_column": "int", "net": "str"},
     "li1": {"row": "lirow", "h": "int", "net": "str"},
-    "bridges": {"edge": "int", "row": "row", "net": "str"},
+    "bridges": {"edge": "int", "row": "bridgerow", "net": "str"},
     "links": {"h": "int", "net": "str"},
     "met1": {"h": "int", "t": "int", "net": "str"},
     "mcons": {"h": "int", "t": "int", "net": "str"},
     "pins": {"net": "str", "row": "lirow", "h": "int"},
 }
 OPTIONAL = {"devices": {"flip": "bit"}}
+KINDS = {"row": ("n", "p"), "lirow": ("a", "b", "c"), "bridgerow": ("n", "p", "pt")}
 
 
 class SolutionError(Exception):
@@ -59,7 +61,8 @@ def check_solution(sol, template=None, where="solution") -> None:
 
     Bounds: columns 0 .. W-1, edges 0 .. W, half-columns 0 .. 2W, met1 and mcon tracks from the
     template's [met1] tracks, widths up to the row's maximum, models from [devices]; li1 nodes
-    and pins on row "a" or "b"; a device's optional flip is 0 or 1.
+    and pins on row "a", "b" or "c"; bridges on row "n", "p" or "pt"; a device's optional flip
+    is 0 or 1.
     """
     t = template if template is not None else tech.load()
     raw = t.raw if hasattr(t, "raw") else t
@@ -97,10 +100,9 @@ def check_solution(sol, template=None, where="solution") -> None:
                 v = item[field]
                 if kind == "str" and (not isinstance(v, str) or not v):
                     fail(f"{at}.{field} is {v!r}, not a name")
-                if kind == "row" and v not in ("n", "p"):
-                    fail(f"{at}.{field} is {v!r}, not 'n' or 'p'")
-                if kind == "lirow" and v not in ("a", "b"):
-                    fail(f"{at}.{field} is {v!r}, not 'a' or 'b'")
+                if kind in KINDS and v not in KINDS[kind]:
+                    fail(f"{at}.{field} is {v!r}, not one of "
+                         + ", ".join(repr(k) for k in KINDS[kind]))
                 if kind == "bit" and (not _is_int(v) or v not in (0, 1)):
                     fail(f"{at}.{field} is {v!r}, not 0 or 1")
                 if kind == "int":

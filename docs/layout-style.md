@@ -46,6 +46,12 @@ and `omtix/layout/mag.py` writes them as Magic's .mag.
   link or a pad (li.6).
 - N bridge at an edge: y [595, 765], N stub to row A. P bridge: y [1275, 1495], row B to P stub.
   Link at any h: y [935, 1105], row A to row B.
+- Row C (track 6), where the cell spec takes it (`[place] row_c = true`): li1 nodes y [2125, 2295]
+  above the P stubs, h = 2 .. 2W-2, under the same rules as rows A and B. P top bridge at an edge: y [1955, 2125], P stub (top 1955) to the row-C
+  node at that edge; it serves a P stub that a pad beside it keeps off row B. A row-C node clears
+  a P stub of another net below it by 170 (li.3).
+- A VPWR stub crosses row C: no row-C node at h = 2e-1, 2e or 2e+1 of a VPWR edge e (a node at
+  2e+-1 would leave 60 to the stub; at 2e+-2 it leaves 290).
 
 ## Met1 and mcon
 
@@ -53,20 +59,26 @@ and `omtix/layout/mag.py` writes them as Magic's .mag.
   tracks at one h, are joined by a 140 wide wire; a join that ends at an mcon pad is as tall as the
   pad up to the next node's edge. Nodes of different nets are never at neighbouring h on one track.
 - An mcon (h, t) joins li1 and met1 of one net: on an N stub (h even, t = 1), a row-A node (t = 2),
-  a row-B node (t = 3) or a P stub (h even, t = 5). Its met1 pad is 290 (x) by 230 (y).
+  a row-B node (t = 3), a P stub (h even, t = 5) or a row-C node (t = 6). Its met1 pad is 290 (x)
+  by 230 (y); on track 6 it is y [2095, 2325], 155 below the VPWR rail (met1 from 2480).
 - No two mcons are within one step of each other (|dh| <= 1 and |dt| <= 1): mcon.2 is 190.
 
 ## Routing in the model
 
-Channel routing, exact within its style: each net has at most one interval on row A, one on row B
-and one met1 trunk (one track, one interval); each terminal (a stub, a pad, the pin) reaches one
-of them (a bridge, lying in an interval, or an mcon and a vertical met1 branch at its own
-half-column); the net's pieces are joined by links and by mcon branches into one tree.
+Channel routing, exact within its style: each net has at most one interval on row A, one on row
+B, one on row C (where the cell takes it) and one met1 trunk (one track, one interval); each terminal (a stub, a pad, the
+pin) reaches one of them (a bridge, lying in an interval, or an mcon and a vertical met1 branch
+at its own half-column); the net's pieces are joined by links (rows A and B) and by mcon branches
+into one tree. Row C meets the rest of its net through P top bridges and mcon branches only.
+Row C and doglegs are extensions that a cell takes in its spec: with them the model is larger and
+its proofs longer (cfg_latch_1's proof at 15 sites took 55 units of work without row C and was not
+done after 276 with it, `omtix place cfg_latch_1`, 2026-12-19), so a cell takes them only where
+the two-row style can't route it.
 
 ## Pins
 
-- A pin is a row-A or row-B li1 node at a column centre (odd h): x = (n + 0.5) 460 and
-  y = 850 or 1190, on the template's pin grid, in a piece of at least two nodes or a pad.
+- A pin is a row-A, row-B or row-C li1 node at a column centre (odd h): x = (n + 0.5) 460 and
+  y = 850, 1190 or 2210, on the template's pin grid, in a piece of at least two nodes or a pad.
 
 ## Solution file
 
@@ -77,10 +89,13 @@ half-column); the net's pieces are joined by links and by mcon branches into one
                    "gate": "S0B", "right": "N0"}],
       "pads": [{"column": 3, "gate_column": 3, "net": "S0B"}],
       "li1": [{"row": "a", "h": 7, "net": "S0B"}],
-      "bridges": [{"edge": 4, "row": "n", "net": "X"}],
+      "bridges": [{"edge": 4, "row": "n", "net": "X"}, {"edge": 6, "row": "pt", "net": "Y"}],
       "links": [{"h": 5, "net": "X"}],
       "met1": [{"h": 7, "t": 3, "net": "S0B"}],
       "mcons": [{"h": 7, "t": 3, "net": "S0B"}],
       "pins": [{"net": "S0", "row": "b", "h": 7}],
       "proof": {...}
     }
+
+`li1` and `pins` rows are "a", "b" or "c"; `bridges` rows are "n" (N stub to row A), "p" (row B
+to P stub) or "pt" (P stub up to row C).
