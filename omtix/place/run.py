@@ -39,6 +39,15 @@ def problem_for(cell, template, cells_dir=None):
     return model.build(net, spec, template), spec
 
 
+def _infeasible(steps, width, model_name, s, status):
+    """Record a proof that `width` is infeasible; True when it is one."""
+    if status != "INFEASIBLE":
+        return False
+    steps.append({"width_sites": width, "model": model_name, "status": status,
+                  "work": round(s.deterministic_time, 3)})
+    return True
+
+
 def solve(prob, spec, solver="cpsat", max_width=None, log=print):
     """Width by width from the lower bound; at the least feasible width the least capacitance,
     then the least vector of columns and flips. Returns (solution dict, proof dict)."""
@@ -65,9 +74,7 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print):
         relax = cpsat.Encoding(prob, width, routing=False)
         s, status = relax.solve(left, seed)
         spent += s.deterministic_time
-        if status == "INFEASIBLE":
-            steps.append({"width_sites": width, "model": "placement", "status": status,
-                          "work": round(s.deterministic_time, 3)})
+        if _infeasible(steps, width, "placement", s, status):
             width += 1
             continue
         if status != "OPTIMAL":
@@ -79,9 +86,7 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print):
         spent += s.deterministic_time
         log(f"{prob.cell}: {width} sites, joint model: {status} "
             f"(work {s.deterministic_time:.1f})")
-        if status == "INFEASIBLE":
-            steps.append({"width_sites": width, "model": "joint", "status": status,
-                          "work": round(s.deterministic_time, 3)})
+        if _infeasible(steps, width, "joint", s, status):
             width += 1
             continue
         if status != "OPTIMAL":
