@@ -182,8 +182,9 @@ class Encoding:
 
     def _route(self):
         """Channel routing, exact within its style (docs/layout-style.md): each net has at most
-        one interval on li1 row A, one on row B and one met1 trunk; every terminal reaches one
-        of them; the net's pieces form one tree through links and mcon branches."""
+        one interval on each li1 row (A, B, and C where the cell takes it) and one met1 trunk
+        (two with doglegs); every terminal reaches one of them; the net's pieces form one tree
+        through links, jogs and mcon branches."""
         m, prob, W = self.m, self.prob, self.width
         H = list(prob.half_columns(W))
         self.H = H

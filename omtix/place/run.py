@@ -49,8 +49,8 @@ def _infeasible(steps, width, model_name, s, status):
 
 
 def solve(prob, spec, solver="cpsat", max_width=None, log=print):
-    """Width by width from the lower bound; at the least feasible width the least capacitance,
-    then the least vector of columns and flips. Returns (solution dict, proof dict)."""
+    """Width by width from the lower bound; at the least feasible width the least capacitance.
+    Returns (solution dict, proof dict). The canonical tie-break is not built (signoff/pending)."""
     if solver == "z3":
         raise PlaceError("the Z3 encoding (--solver z3) is not built yet; it is on "
                          "signoff/pending")
@@ -101,8 +101,7 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print):
     # The canonical tie-break of architecture section 5 (the least vector of columns and flips)
     # is not built: solved one device at a time it took longer than the cell's budget. One
     # worker and a fixed seed make this solve repeatable; signoff/pending lists the tie-break.
-    hint_solver = s
-    sol = enc.extract(hint_solver)
+    sol = enc.extract(s)
     sol["cell"] = prob.cell
     sol["solver"] = solver
     proof = {"lower_bound_sites": lb, "steps": steps, "work_total": round(spent, 3),
