@@ -1,9 +1,6 @@
-"""The cell template and the column distances derived from its rule values.
-
-In: `tech/sky130_template.toml` (or another template path). Out: a `Template` with the raw
-tables and the derived distances, in columns and nm, that the placer and the checker use.
-A template that names a kit not under $PDK_ROOT, or lacks a table, is an error.
-"""
+# ---------------------------------------------------------------------------------------------
+# tech.py: the cell template and distances derived from it
+# ---------------------------------------------------------------------------------------------
 import math
 import os
 import tomllib
@@ -12,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_TEMPLATE = ROOT / "tech" / "sky130_template.toml"
-REQUIRED = ("grid", "rails", "bands", "rows", "channel", "met1", "device", "rules", "devices",
-            "capacitance")
+REQUIRED = ("grid", "rails", "bands", "rows", "channel", "contacts", "met1", "device", "rules",
+            "devices", "capacitance")
 
 
 class TemplateError(Exception):
@@ -31,6 +28,7 @@ class Distances:
     last_gate_from_right: int     # W - this is the last column that may hold a gate
     break_gap_nm: int             # diffusion gap that a break leaves
     short_break_gap_nm: int       # the gap one column short of a break
+    level_gap: int                # least level steps between poly of two nets in one column
 
 
 class Template:
@@ -58,6 +56,31 @@ class Template:
 
     def half_x_nm(self, h: int) -> int:
         return self.raw["grid"]["half_column_nm"] * h
+
+    def contact_window(self, n_w_nm=None, p_w_nm=None):
+        """Least and greatest poly licon centre y beside an n device of width n_w_nm and a p
+        device of width p_w_nm (None: no device of that row)."""
+        return contact_window(self.raw, n_w_nm, p_w_nm)
+
+    def levels(self, n_w_nm=None, p_w_nm=None):
+        """The contact levels (licon centre y) that such devices allow."""
+        lo, hi = self.contact_window(n_w_nm, p_w_nm)
+        return [y for y in self.raw["contacts"]["levels_nm"] if lo <= y <= hi]
+
+
+def contact_window(raw, n_w_nm=None, p_w_nm=None):
+    """licon.14 keeps a poly licon 190 from n diffusion; licon.9 (110 to psdm) and psdm.5a (125
+    around p diffusion) keep it 235 from p diffusion. Without a device the window is open."""
+    rows, rules, bands = raw["rows"], raw["rules"], raw["bands"]
+    half = raw["device"]["licon_nm"] // 2
+    lo, hi = -10 ** 9, 10 ** 9
+    if n_w_nm is not None:
+        lo = rows["ndiff_bottom_nm"] + n_w_nm + rules["licon_14_poly_contact_to_diff"] + half
+    if p_w_nm is not None:
+        keep = max(rules["licon_14_poly_contact_to_diff"],
+                   rules["licon_9_psdm_spacing"] + bands["psdm_pdiff_enclosure_nm"])
+        hi = rows["pdiff_top_nm"] - p_w_nm - keep - half
+    return lo, hi
 
 
 def derive(raw: dict) -> Distances:
@@ -88,6 +111,20 @@ def derive(raw: dict) -> Distances:
     margin = rules["difftap_edge_margin"]
     # a gate in column c puts diffusion at 460 c - end; it must stay margin inside x = 0
     first = math.ceil((end + margin) / site)
+
+    # two pads, a pad and a jog or two jogs of different nets in one column, or two pads in
+    # neighbouring columns (which overlap in x), keep poly.2 in y
+    con = raw["contacts"]
+    levels = con["levels_nm"]
+    steps = {b - a for a, b in zip(levels, levels[1:])}
+    if len(steps) != 1:
+        raise TemplateError(f"contact levels {levels} are not evenly spaced")
+    step = steps.pop()
+    if site - con["pad_poly_x_nm"] >= rules["poly_2_spacing"]:
+        raise TemplateError("pads in neighbouring columns keep poly.2 in x; the style assumes "
+                            "they do not")
+    reach = max(con["pad_poly_y_nm"], con["jog_poly_y_nm"]) + rules["poly_2_spacing"]
+    level_gap = math.ceil(reach / step)
     return Distances(
         shared_contact_cols=1,
         stack_cols=1,
@@ -97,6 +134,7 @@ def derive(raw: dict) -> Distances:
         last_gate_from_right=first + 1,
         break_gap_nm=edges * site - 2 * end,
         short_break_gap_nm=(edges - 1) * site - 2 * end,
+        level_gap=level_gap,
     )
 
 

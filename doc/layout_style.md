@@ -1,0 +1,205 @@
+# Omtix layout style 2
+
+The placer `omtix place` is exact within the style described here. P diffusion is drawn from the
+top of the cell and N diffusion from the bottom, as in the kit's mux4_1 and dlxtp_1, so that four
+li1 rows fit between them. The N and the P gate of one column may be different nets, and poly
+contacts sit at several heights. Every number lives in `tech/sky130_template.toml` (lengths in
+nm); the values below are those of the committed template.
+
+A layout is a solution file (`build/place/CELL.json`) of grid objects.
+`omtix/layout/geometry.py` turns it into rectangles, the geometry checker judges the rectangles,
+and `omtix/layout/mag.py` writes them as Magic's .mag.
+
+## 1. Grid
+
+A cell is `W` sites wide (x from 0 to 460 W) and 2720 high. The grid is defined as follows.
+
+| object | index | position |
+|---|---|---|
+| site column | c = 0 .. W-1 | centre x = 460 c + 230 |
+| site edge | e = 0 .. W | x = 460 e |
+| half-column (router x grid) | h = 2 .. 2W-2 | x = 230 h; even h is edge h/2, odd h is column (h-1)/2 |
+| track | t = 0 .. 7 | y = 170 + 340 t |
+| contact level | L in `contacts.levels_nm` | licon centre y: 1020, 1190, 1360, 1530, 1700 |
+
+Gates sit only in columns 1 .. W-2, so the first and the last site column hold no gate (DR-3).
+
+## 2. Devices and diffusion
+
+N diffusion spans y = [235, 235 + w] (w <= 650) and P diffusion y = [2485 - w, 2485] (w <= 975).
+Poly ends 130 beyond the diffusion (poly.8), which is 105 from y = 0 and from y = 2720, half of
+poly.2 towards the mirrored row.
+
+- A device in column c has its terminals on edges c and c+1; `flip` swaps them.
+- Two devices of one row in columns c and c+1 share edge c+1. Their touching terminals must be
+  one net, and the devices one width and one Vt.
+- Otherwise two devices of one row are at least 3 columns apart (a diffusion break). Diffusion
+  ends 145 past its last contact centre, so edges 2 apart leave 920 - 290 = 630 >= 270
+  (difftap.3); edges 1 apart would leave 170.
+- A Vt change between devices of one row takes a break as well.
+- The N row and the P row are ordered independently: a column may hold an N device, a P device,
+  both, or neither.
+- Every terminal has one licon on its edge: N at y [345, 515], P at [2205, 2375].
+
+## 3. Gates, split gates and poly contacts
+
+A column whose N and P gates are one net, or which holds one device, has one gate piece. A column
+whose N and P gates are different nets is split: its N piece runs up from the N diffusion and its
+P piece down from the P diffusion, and the two are cut apart (poly.2).
+
+Every gate piece reaches exactly one pad. A pad is a poly contact at one contact level L in one
+column q (1 <= q <= W-2): licon 170 square centred at (460 q + 230, L), poly 330 x 270 around it
+(licon.8a in x, licon.8 in y), li1 over it (section 4). A piece reaches a pad in one of two ways:
+
+- in its own column, the piece running up (N) or down (P) to the pad;
+- through a jog: a poly bar 150 tall at the pad's level from the piece's column c to the pad in
+  column q = c +- 1. Column q holds no gate of another net at that level. Where column q holds a
+  piece of the pad's net, the jog is a poly bar shared by neighbouring gates of one net.
+
+The heights allowed follow from the widths of the devices in columns q-1 .. q+1, whose diffusion
+comes within one licon of the pad in x:
+
+| rule | from | keeps the licon centre |
+|---|---|---|
+| licon.14 | N diffusion | >= 235 + w_N + 190 + 85 |
+| licon.9 + psdm.5a (Magic) | P diffusion | <= 2485 - w_P - 235 - 85 |
+
+Two 0.42 um devices allow licon centres from 930 to 1745, so all five levels. An N 0.65 um under
+a P 1.0 um device allows 1160 to 1165, where no level lies (DR-17, section 10).
+
+Poly of different nets keeps poly.2 (210) in y. A piece in a column occupies the levels it
+spans: an N piece every level up to its pad or jog, a P piece every level down from its pad or
+jog, a single piece every level. A pad or a jog occupies its level in each column it touches. Two
+nets' poly in one column, and two nets' pads in neighbouring columns (330 wide at a 460 pitch,
+so 130 apart in x), keep 3 levels apart: 3 x 170 = 510 >= 270 + 210, and 2 x 170 = 340 fails
+even for a jog (150 / 2 + 270 / 2 + 210 = 420). A split column therefore has its N pad on 1020
+with its P pad on 1530 or 1700, or its N pad on 1190 with its P pad on 1700.
+
+A pad keeps 220 in x from the gate lines of the neighbouring columns, so pads and gate lines of
+neighbouring columns never meet.
+
+## 4. Li1
+
+Li1 in the channel lies on four rows, on tracks 2 to 5:
+
+| row | track | y |
+|---|---|---|
+| a | 2 | [765, 935] |
+| b | 3 | [1105, 1275] |
+| c | 4 | [1445, 1615] |
+| d | 5 | [1785, 1955] |
+
+- A node is 170 wide at its half-column h on one row. Nodes of one net at neighbouring h on a
+  row are joined; nodes of different nets are never at neighbouring h on a row. A node that is
+  alone on its row is joined to a bridge, a link or a pad (li.6).
+- N stub: li1 x = edge +- 85, y [265, 595] over each N contact; P stub: y [2125, 2455]. VGND
+  stubs run down to the rail strip (from -85), VPWR stubs up to it (to 2805).
+- Rail strips: li1 y [-85, 85] and [2635, 2805] over the full width, mcon at each column centre.
+- N bridge at an edge: y [595, 765], N stub to the row-A node at h = 2e. P bridge: y [1955,
+  2125], the row-D node at h = 2e to the P stub.
+- Link at any h: li1 joining nodes of one net on neighbouring rows, y [935, 1105] (a-b),
+  [1275, 1445] (b-c) or [1615, 1785] (c-d).
+- A pad at level L covers the nodes h = 2q, 2q+1, 2q+2 of the rows in `contacts.level_rows`:
+
+| level | rows | li1 of the pad |
+|---|---|---|
+| 1020 | a and b | x [460 q - 85, 460 q + 545], y [935, 1105] |
+| 1190 | b | x [460 q + 65, 460 q + 395] on row b |
+| 1360 | b and c | x [460 q - 85, 460 q + 545], y [1275, 1445] |
+| 1530 | c | x [460 q + 65, 460 q + 395] on row c |
+| 1700 | c and d | x [460 q - 85, 460 q + 545], y [1615, 1785] |
+
+  A pad between two rows joins their covered nodes, as a link does. A covered node is drawn
+  where something attaches to it (a bridge, a link, an mcon, a pin or a listed node of the net).
+
+## 5. Met1 and mcon
+
+- Met1 nodes (h, t), t in 1 .. 6. Nodes of one net at neighbouring h on a track, or on
+  neighbouring tracks at one h, are joined by a 140 wide wire; a join that ends at an mcon pad
+  is as tall as the pad up to the next node's edge. Nodes of different nets are never at
+  neighbouring h on one track.
+- An mcon (h, t) joins li1 and met1 of one net: on an N stub (h even, t = 1), a row-a, -b, -c or
+  -d node (t = 2, 3, 4, 5) or a P stub (h even, t = 6). Its met1 pad is 290 (x) by 230 (y); on
+  track 1 it is y [395, 625] and on track 6 [2095, 2325], 155 from the rails.
+- No two mcons are within one step of each other (|dh| <= 1 and |dt| <= 1): mcon.2 is 190.
+
+## 6. Implants and markers
+
+The bands run over the full width of the cell.
+
+| layer | y | reason |
+|---|---|---|
+| nwell | [1305, 2910], x from -190 to width + 190 | as every hd cell |
+| nsdm | [-190, 1015] | as every hd cell |
+| psdm | from 125 under the lowest P diffusion (psdm.5a) to 2910 | kit abutment |
+| hvtp | [1250, 2720], where every PMOS is hvt | as the kit's hvt cells |
+| npc | from 100 under the lowest pad licon to 100 over the highest, and at least [975, 1345] | licon.15; meets any hd cell's band (DR-20) |
+| areaid.standardc | [0, 2720] | the kit's marker |
+
+psdm keeps 110 from every poly licon (licon.9, coded in neither sign-off deck). Where a pad's
+licon comes within 110 of the band, the band is notched around it: a notch is the licon grown by
+110, up to 110 over the licon's top; notches less than 380 apart (psdm.1) are merged. With two
+0.42 um P devices the band starts at 1940, above every level's licon (1785 + 110), so no notch is
+drawn. The geometry checker re-derives licon.9.
+
+## 7. Routing in the model
+
+Channel routing, exact within its style. Each net has at most one interval on each of the rows a
+to d and one met1 trunk (one track, one interval), or two trunks joined by one jog where the cell
+takes doglegs (`[place] doglegs = true`). Each terminal (an N or a P stub, a pad) reaches one of
+the net's pieces: a stub through its bridge (N to row a, row d to P) or an mcon and a met1 branch
+at its own half-column to the trunk; a pad through a covered node inside an interval of one of
+its rows, a link from a covered node to a neighbouring row's interval, or an mcon on a covered
+node and a branch. The net's pieces and terminals are joined into one connected whole by links,
+pads between rows, mcon branches and terminals that reach two pieces.
+
+## 8. Pins
+
+A pin is a li1 node at a column centre (odd h) on row a, b, c or d: x = (n + 0.5) 460 and y =
+850, 1190, 1530 or 1870, on the template's pin grid. It lies in a piece of at least two nodes or
+on a pad's covered node.
+
+## 9. Solution file
+
+A solution file holds the following lists, each entry an object with these keys.
+
+| list | keys |
+|---|---|
+| devices | name, model, row (n or p), w_nm, l_nm, column, flip (0 or 1), left, gate, right |
+| pads | column, level (licon centre y in nm), net, gates (the columns whose piece of the net reaches the pad: the pad's own column and its jogs) |
+| li1 | row (a, b, c or d), h, net |
+| bridges | edge, row (n: N stub to row a; p: row d to P stub), net |
+| links | h, rows (ab, bc or cd), net |
+| met1 | h, t, net |
+| mcons | h, t, net |
+| pins | net, row, h |
+
+An example:
+
+    {
+      "cell": "lutmux4_1", "solver": "reference", "width_sites": 20,
+      "devices": [{"name": "XMN_A0", "model": "sky130_fd_pr__nfet_01v8", "row": "n",
+                   "w_nm": 420, "l_nm": 150, "column": 3, "flip": 0, "left": "A0",
+                   "gate": "S0B", "right": "N0"}],
+      "pads": [{"column": 3, "level": 1020, "net": "S0B", "gates": [3]}],
+      "li1": [{"row": "a", "h": 7, "net": "S0B"}],
+      "bridges": [{"edge": 4, "row": "n", "net": "N0"}],
+      "links": [{"h": 5, "rows": "cd", "net": "N0"}],
+      "met1": [{"h": 7, "t": 3, "net": "S0B"}],
+      "mcons": [{"h": 7, "t": 3, "net": "S0B"}],
+      "pins": [{"net": "S0", "row": "b", "h": 7}],
+      "proof": {}
+    }
+
+A pad lists in `gates` every column whose piece of its net reaches it. In the pad's own column
+that is the column's piece of the net, if it has one. In a neighbouring column it is a jog at the
+pad's level. Every gate piece appears in exactly one pad's `gates`.
+
+## 10. What the style does not draw yet
+
+- A column whose devices allow no contact level: an N 0.65 um under a P 1.0 um device leaves
+  licon centres 1160 to 1165 (DR-17). The kit draws such a contact at 1160; the style's levels
+  are 170 apart and have none there. Such a cell is refused with a message.
+- Folding: a device wider than its row's limit is refused.
+- Mixed pFET Vt in one cell, and an lvt nfet under an hvt pfet (lvtn.9), are refused until the
+  Vt study draws them.
