@@ -20,7 +20,7 @@ PLACER := $(wildcard omtix/*.py) \
           $(shell find omtix/place omtix/layout -name __pycache__ -prune -o -type f -print)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv place rebuild unit signoff test cell clean FORCE
+.PHONY: all venv place rebuild unit signoff test cell reference clean FORCE
 
 all: venv
 	$(MAKE) --no-print-directory -j$(NPROC) -O place
@@ -80,6 +80,15 @@ cell: | $(STAMP)
 
 clean:
 	rm -rf build
+
+# lutmux4_1's reference layout, a solution file written without the solver, drawn and taken
+# through sign-off's drawn checks (reports/lutmux4_1-reference.md)
+REFERENCE := tests/cases/reference/lutmux4_1.json
+
+reference: | $(STAMP)
+	rm -rf build/reference
+	$(OMTIX) draw $(REFERENCE) --out build/reference
+	signoff run signoff/reference.toml --only drc,abutment,lvs,pex
 
 # The second review's case 1 (issue 7): lutmux4_1's A0 capacitance with its path selected and not
 # selected, on the schematic at tt. The deck names $PDK_ROOT and $ROOT; they are filled in here.

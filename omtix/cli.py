@@ -1,11 +1,6 @@
-"""The `omtix` command.
-
-In: the command line. Out: the work of one subcommand and its exit status: 0 when done, 1 when
-the work failed (a message on stderr says why), 2 for a bad command line.
-
-    omtix place CELL [--solver cpsat|z3] [--out DIR]
-    omtix check CELL
-"""
+# ---------------------------------------------------------------------------------------------
+# cli.py: the omtix command
+# ---------------------------------------------------------------------------------------------
 import argparse
 import subprocess
 import sys
@@ -20,6 +15,16 @@ def _place(args):
     except Exception as exc:           # every failure of the command is a clear message
         name = type(exc).__name__
         print(f"omtix place {args.cell}: {name}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _draw(args):
+    from . import draw, tech
+    try:
+        draw.draw(args.solution, args.out, template=tech.load(args.template))
+    except Exception as exc:           # every failure of the command is a clear message
+        print(f"omtix draw {args.solution}: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     return 0
 
@@ -45,6 +50,11 @@ def main(argv=None):
     p.add_argument("--out", default=None, help="write under DIR instead of the committed views")
     p.add_argument("--template", default=None, help=argparse.SUPPRESS)
     p.set_defaults(func=_place)
+    d = sub.add_parser("draw", help="a solution file drawn as .mag and GDS, checked first")
+    d.add_argument("solution")
+    d.add_argument("--out", required=True, help="writes DIR/mag and DIR/gds")
+    d.add_argument("--template", default=None, help=argparse.SUPPRESS)
+    d.set_defaults(func=_draw)
     c = sub.add_parser("check", help="signoff extract and the drawn checks for one cell")
     c.add_argument("cell")
     c.set_defaults(func=_check)

@@ -1,4 +1,6 @@
-"""The template's numbers and the column distances derived from them, against a hand calculation."""
+# ---------------------------------------------------------------------------------------------
+# test_tech.py: template numbers against hand calculations
+# ---------------------------------------------------------------------------------------------
 import shutil
 
 import pytest
@@ -47,6 +49,40 @@ def test_first_and_last_gate_column_by_hand(t):
     d = t.dist
     assert d.first_gate_col == 1
     assert d.last_gate_from_right == 2
+
+
+def test_contact_heights_for_two_042_devices_by_hand(t):
+    # N diffusion [235, 655]: a poly licon's bottom keeps 190 (licon.14), so its centre is at
+    # least 655 + 190 + 85 = 930. P diffusion [2065, 2485]: its top keeps 110 (licon.9) + 125
+    # (psdm.5a) = 235, so the centre is at most 2065 - 235 - 85 = 1745.
+    assert t.contact_window(420, 420) == (930, 1745)
+    assert t.levels(420, 420) == [1020, 1190, 1360, 1530, 1700]
+
+
+def test_contact_heights_for_wide_devices_by_hand(t):
+    # N 0.65 um: 235 + 650 + 190 + 85 = 1160. P 1.0 um: 2485 - 1000 - 235 - 85 = 1165. One
+    # height is left (DR-17), and no level of the style lies in it.
+    assert t.contact_window(650, 1000) == (1160, 1165)
+    assert t.levels(650, 1000) == []
+    # one row alone limits one side only
+    assert t.contact_window(650, None)[0] == 1160
+    assert t.contact_window(None, 1000)[1] == 1165
+
+
+def test_level_gap_by_hand(t):
+    # Pads are 270 tall (licon 170 + 2 x 50, licon.8) and keep 210 (poly.2): centres 480 apart,
+    # which is 3 levels of 170 (510); 2 levels (340) leave 70.
+    assert 2 * 170 < 270 + 210 <= 3 * 170
+    assert t.dist.level_gap == 3
+
+
+def test_uneven_levels_fail(tmp_path):
+    text = tech.DEFAULT_TEMPLATE.read_text().replace("levels_nm = [1020, 1190, 1360, 1530, 1700]",
+                                                     "levels_nm = [1020, 1190, 1360, 1530, 1710]")
+    p = tmp_path / "t.toml"
+    p.write_text(text)
+    with pytest.raises(tech.TemplateError, match="evenly"):
+        tech.load(p)
 
 
 def test_kit_named_nokit_fails(tmp_path):

@@ -1,0 +1,170 @@
+Omtix design review
+===================
+
+1. Findings and their cover
+---------------------------
+
+The plan was reviewed twice before design work: the first round (Design review of the Omtix
+plan, findings DR-1 to DR-14), a second review of one case (R2-1), and a second round on layout
+style 2 (DR-15 to DR-20). Each finding is listed below with its failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. Where the part that carries a
+fix is not built yet, that part is a row of ``signoff/pending`` and is named here.
+
+Severity is high where the finding would let a wrong or unbuildable cell pass sign-off or stop CI,
+medium where it costs area, energy or time against the plan's budgets, and low where it only
+weakens a figure's meaning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR-1
+     - CI's rebuild writes cells/ and lef/ in place, so ``[[rebuilt]]`` compares each file with
+       itself and a stale LEF passes
+     - high
+     - every command writes under ``--out DIR`` when given; CI rebuilds under build/ only and
+       ``[[rebuilt]]`` pairs each committed view with its build/ twin
+     - ``tests/test_place.py::test_out_never_touches_committed_views``; ``make test`` (stage
+       rebuild) and ``[[rebuilt]]`` for cells/*.mag and lef/*.lef in ``signoff run``. Liberty
+       and Verilog pairs come with those views (pending ``plan:view:rebuilt-lib-verilog``)
+   * - DR-2
+     - ``omtix place sbtbuf_2 --solver z3`` returns a mirrored layout of equal cost, and the
+       committed .mag no longer equals CI's CP-SAT rebuild
+     - high
+     - replaced by DR-18: the committed layout is CP-SAT's deterministic result; Z3 is compared
+       by width and cost
+     - not built: the Z3 encoding (pending ``plan:placer:z3``)
+   * - DR-3
+     - a device in column 0 puts diffusion at x = -0.125 um, which fails difftap.3 beside any hd
+       cell while the checker, looking inside the cell, passes
+     - high
+     - diffusion at least 0.135 um inside each side; the first and last columns hold no gate
+     - ``tests/test_tech.py::test_first_and_last_gate_column_by_hand``; checker cases
+       ``edge_0130`` (fails) and ``edge_0135`` (passes); abutment in ``signoff run``
+   * - DR-4
+     - an lvt pass nfet beside a std nfet, gates 0.31 um apart, breaks lvtn.3a and lvtn.3b; hvt
+       beside std pfet breaks hvtp.4; lvt nfet under hvt pfet needs lvtn.9's 0.74 um
+     - high
+     - a Vt change costs a break; the checker re-derives the Vt rules; the model refuses mixes
+       that it can't draw yet
+     - ``tests/test_tech.py::test_vt_change_by_hand``; checker cases ``vt_lvt_031`` and
+       ``vt_hvt_031``. lvtn.3b, lvtn.2 and poly.7 are not re-derived yet (pending
+       ``plan:checker:vt-rules``)
+   * - DR-5
+     - a stage table summed on 8 cores runs past 100 minutes on 2
+     - high
+     - budgets for 2 cores, measured under ``taskset -c 0,1``
+     - ``reports/ci-budget.md``
+   * - DR-6
+     - two sbtbuf_2 on one track stop Yosys's ``check -assert`` in ORFS synthesis
+     - high
+     - the tile's netlist goes in as ``SYNTH_NETLIST_FILES``
+     - not built: the tile (pending ``plan:block:tile``)
+   * - DR-7
+     - an unused one-hot mux with every select low floats its output; all-zero configuration
+       turns every track driver on at power-up
+     - high
+     - no S high is legal with X = 0; track-driver enables come from resettable storage
+     - not built: sbmux4_1 and the tile (pending ``plan:cell:sbmux4_1``, ``plan:block:tile``)
+   * - DR-8
+     - CP-SAT's conflict limit applies to each internal solve, so a width-by-width search can run
+       until CI is killed
+     - high
+     - one deterministic work budget per cell over all its solves, one worker, fixed seed
+     - ``tests/test_place.py::test_budget_too_small_fails_and_writes_nothing``; each cell
+       spec's ``[place]`` table
+   * - DR-9
+     - sbtbuf_2's Z with TE_B high is junction and overlap capacitance; a gate-capacitance hand
+       figure would fail a correct value
+     - medium
+     - second simulation (small-signal admittance, driver off) within 20%, and a driver-on case
+       that must differ
+     - not built: characterisation and sbtbuf_2 (pending
+       ``plan:test:driver-off-capacitance``)
+   * - DR-10
+     - one ngspice process per point: about 15,000 runs, about 2 hours on 2 cores
+     - high
+     - one ngspice process per cell, related pin and corner, sweeping in ``.control`` loops
+     - not built: ``omtix char`` (pending ``plan:view:liberty-tt``, ``plan:view:liberty-ss``)
+   * - DR-11
+     - a general grid router can't be proved optimal for sbmux8_1 in budget
+     - high
+     - channel routing, exact within its style (``doc/layout_style.md``, section 7)
+     - ``omtix place cfg_latch_1`` (the proof in ``cells/cfg_latch_1.toml``); lutmux4_1 is
+       not proved yet (pending ``plan:placer:lutmux4_1``)
+   * - DR-12
+     - three swap faults each re-ran the exact placer, about 15 minutes of sign-off
+     - medium
+     - a swap fault patches the CDL and the committed .mag's labels, so only extraction reruns
+     - not built: the faults (pending ``plan:fault:*``)
+   * - DR-13
+     - energy counted from VPWR only lets three of ten pass-gate cells gain while a fabric
+       spends more
+     - medium
+     - the kit comparison drives both cells through one kit buf_1 and counts every supply
+     - not built: the kit comparison (pending ``plan:figure:kit-compare``)
+   * - DR-14
+     - with the spacing constraint gone, two diffusions of different nets could merge, which
+       fails lvs and not drc
+     - medium
+     - the placer fault's expected failure is drc (difftap.3, diffusions 0.17 um apart)
+     - checker case ``diff_break_short`` is the geometry that the fault must produce; the fault
+       itself is not built (pending ``plan:fault:placer-spacing-drc``)
+   * - R2-1
+     - a selected pass-gate data pin also charges the inner mux nodes and the buffer: lutmux4_1
+       A0 is 3.88 fF selected and 0.27 fF not
+     - medium
+     - each pass-gate data pin is measured with its path selected and the largest legal-state
+       value is published
+     - ``make build/review2/lutmux4_1_a0_cap.log`` (``reports/review2-case1.md``); the rule
+       waits for characterisation (pending ``plan:review2:case-1``)
+   * - DR-15
+     - a split column's P contact needs its licon at 1.325 um or more, inside a psdm band from
+       1.355; licon.9 asks 0.11 and neither sign-off deck codes it
+     - high
+     - psdm starts 0.125 under the lowest P diffusion and is notched around any poly licon
+       within 0.11; the geometry checker holds licon.9
+     - CHECKER_LICON9
+   * - DR-16
+     - two split columns side by side (A0-N0-A1) leave no room for each other's contacts, the
+       crossing that sank the first style
+     - high
+     - contacts at five levels, jogs to gate-free columns and poly bars; poly of two nets keeps
+       3 levels apart; a reference layout of lutmux4_1 is drawn without the solver
+     - ``tests/test_tech.py::test_level_gap_by_hand``; CHECKER_POLY2; REFERENCE
+   * - DR-17
+     - an N 0.65 um under a P 1.0 um device leaves licon centres 1.160 to 1.165 um, and the
+       listed heights break licon.14 there
+     - medium
+     - the heights allowed follow from the widths of the devices beside the contact; a column
+       with none is refused
+     - ``tests/test_tech.py::test_contact_heights_for_two_042_devices_by_hand`` and
+       ``::test_contact_heights_for_wide_devices_by_hand``; drawing such a column is pending
+       (``plan:style:one-height-columns``)
+   * - DR-18
+     - a trunk on another free track or a contact's height changes neither cost nor the vector
+       of columns and flips, so CP-SAT and Z3 return different files; the tie-break ran past
+       cfg_latch_1's whole budget
+     - medium
+     - no tie-break; the committed layout is CP-SAT's deterministic result; Z3 proves the same
+       width and least cost
+     - a second rebuild gives an identical .mag and LEF (``[[rebuilt]]`` in ``signoff run``);
+       the Z3 comparison is not built (pending ``plan:placer:z3``)
+   * - DR-19
+     - lutmux4_1's cap of 2000 units at 0.9 to 1.7 s a unit is 30 to 56 minutes against a
+       place row of 6
+     - high
+     - every cell's cap, times the seconds a unit measured in CI, fits the place row
+     - ``reports/ci-budget.md`` (seconds a unit); lutmux4_1 enters CI only with a proof that
+       fits (pending ``plan:placer:lutmux4_1``)
+   * - DR-20
+     - a cell whose contacts are all high starts npc at 1.36 um, 0.015 um from a kit
+       neighbour's band
+     - medium
+     - the npc band always contains 0.975 to 1.345 um
+     - CHECKER_NPC
