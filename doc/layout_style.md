@@ -65,7 +65,7 @@ comes within one licon of the pad in x:
 | licon.9 + psdm.5a (Magic) | P diffusion | <= 2485 - w_P - 235 - 85 |
 
 Two 0.42 um devices allow licon centres from 930 to 1745, so all five levels. An N 0.65 um under
-a P 1.0 um device allows 1160 to 1165, where no level lies (DR-17, section 10).
+a P 1.0 um device allows 1160 to 1165, where no level lies (DR-17, section 11).
 
 Poly of different nets keeps poly.2 (210) in y. A piece in a column occupies the levels it
 spans: an N piece every level up to its pad or jog, a P piece every level down from its pad or
@@ -142,7 +142,31 @@ licon comes within 110 of the band, the band is notched around it: a notch is th
 0.42 um P devices the band starts at 1940, above every level's licon (1785 + 110), so no notch is
 drawn. The geometry checker re-derives licon.9.
 
-## 7. Routing in the model
+## 7. Rule values
+
+The style's numbers follow from these rule values, taken from Magic's sky130A tech file
+(`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`), as the template records them.
+
+| rule | value | where the style uses it |
+|---|---|---|
+| difftap.3 | 270 | diffusion breaks, the cell edge margin (half of it) |
+| poly.2 | 210 | split gates, pads, jogs, the poly end at the cell's edge (half of it) |
+| poly.8 | 130 | poly beyond the diffusion |
+| licon.2 | 170 | pads in neighbouring columns |
+| licon.5c | 60 | diffusion beyond a contact (145 from its centre) |
+| licon.8, licon.8a | 50, 80 | the pad's poly around its licon |
+| licon.9 + psdm.5a | 110 + 125 | a poly licon to P diffusion (235) and to psdm (110) |
+| licon.11 | 50 | a diffusion licon to a gate, the standard-cell value (55 for lvt gates) |
+| licon.14 | 190 | a poly licon to N diffusion |
+| li.3, li.5, li.6 | 170, 80, 0.0561 um2 | li1 rows, pads' li1, single nodes |
+| mcon.2, met1.2, met1.4, met1.5 | 190, 140, 30, 60 | mcons and met1 |
+| npc (licon.15) | 100 | the npc band around the pad licons |
+
+Magic relaxes licon.11 to 50 for the standard-cell device types (scnfet, scpfet, scpfethvt), which
+is the value that the style uses for std and hvt gates. LVT devices have no standard-cell type in
+Magic, so they keep 55.
+
+## 8. Routing in the model
 
 Channel routing, exact within its style. Each net has at most one interval on each of the rows a
 to d and one met1 trunk (one track, one interval), or two trunks joined by one jog where the cell
@@ -153,13 +177,13 @@ its rows, a link from a covered node to a neighbouring row's interval, or an mco
 node and a branch. The net's pieces and terminals are joined into one connected whole by links,
 pads between rows, mcon branches and terminals that reach two pieces.
 
-## 8. Pins
+## 9. Pins
 
 A pin is a li1 node at a column centre (odd h) on row a, b, c or d: x = (n + 0.5) 460 and y =
 850, 1190, 1530 or 1870, on the template's pin grid. It lies in a piece of at least two nodes or
 on a pad's covered node.
 
-## 9. Solution file
+## 10. Solution file
 
 A solution file holds the following lists, each entry an object with these keys.
 
@@ -195,7 +219,7 @@ A pad lists in `gates` every column whose piece of its net reaches it. In the pa
 that is the column's piece of the net, if it has one. In a neighbouring column it is a jog at the
 pad's level. Every gate piece appears in exactly one pad's `gates`.
 
-## 10. What the style does not draw yet
+## 11. What the style does not draw yet
 
 - A column whose devices allow no contact level: an N 0.65 um under a P 1.0 um device leaves
   licon centres 1160 to 1165 (DR-17). The kit draws such a contact at 1160; the style's levels
