@@ -1,9 +1,7 @@
-"""Tests of the geometry checker and the solution file reader.
-
-In: hand-laid rect cases under tests/cases/checker/*.json and pairs built here from the
-template's rule values. Out: pytest results. Each case names the rules it must fail (`expect`);
-an empty `expect` must pass. Nothing here runs the placer.
-"""
+# ---------------------------------------------------------------------------------------------
+# test_checker.py: the geometry checker's rules and hand-laid cases
+# ---------------------------------------------------------------------------------------------
+import copy
 import json
 import math
 from pathlib import Path
@@ -12,11 +10,14 @@ import pytest
 
 from omtix import tech
 from omtix.layout.shapes import Rect
-from omtix.place import checker, solution_io
+from omtix.place import checker
 
 CASES = Path(__file__).parent / "cases" / "checker"
+BAD_CASES = CASES / "bad"
 T = tech.load()
 R = T["rules"]
+B = T["bands"]
+LICON = T["device"]["licon_nm"]
 NF = "sky130_fd_pr__nfet_01v8"
 NL = "sky130_fd_pr__nfet_01v8_lvt"
 PF = "sky130_fd_pr__pfet_01v8"
@@ -28,9 +29,9 @@ def _rect(row):
     return Rect(*row)
 
 
-def load_case(name):
+def load_case(name, folder=CASES):
     """A case's width, rects, pins and expected rules; a `base` case is edited by remove/add."""
-    case = json.loads((CASES / name).read_text())
+    case = json.loads((folder / name).read_text())
     if "base" in case:
         base = json.loads((CASES / case["base"]).read_text())
         rows = [r for r in base["rects"] if r not in case.get("remove", [])]
@@ -64,8 +65,75 @@ def test_cases_cover_the_brief():
     names = {p.name for p in CASES.glob("*.json")}
     for must in ("inv_clean.json", "diff_break_short.json", "vt_lvt_031.json", "vt_hvt_031.json",
                  "edge_0130.json", "edge_0135.json", "inv_open.json", "inv_short_li1.json",
-                 "inv_wide_claim.json"):
+                 "inv_wide_claim.json",
+                 # layout style 2
+                 "tg_clean.json", "inv2_clean.json",
+                 "tg_cut_205.json", "tg_cut_210.json",
+                 "tg_licon14_185.json", "tg_licon14_190.json",
+                 "inv2_pads_2_levels.json",
+                 "tg_licon9_100.json", "tg_licon9_105.json", "tg_licon9_110.json",
+                 "tg_psdm_notch.json", "tg_psdm_notch_100.json",
+                 "tg_npc_095.json", "tg_npc_short_x.json", "inv2_npc_980.json"):
         assert must in names
+
+
+def test_style_2_cases_sit_at_their_limits():
+    """Each failing style 2 case is one 5 nm step past the template's limit (the psdm case of the
+    plan two steps), and its twin is at the limit."""
+    def gap(name, a, b):
+        """Least spacing by Magic's corner convention between rects picked by a and by b."""
+        rects = load_case(name)[1]
+        return min(max(checker._gaps(p, q)) for p in rects if a(p) for q in rects if b(q))
+
+    def poly_of(net):
+        return lambda r: r.layer in ("poly", "gate") and r.net == net
+
+    def pad_licon(net):
+        return lambda r: r.layer == "licon" and r.net == net
+
+    def is_layer(layer):
+        return lambda r: r.layer == layer
+
+    step = 5
+    s2, s14, s9, e15 = (R["poly_2_spacing"], R["licon_14_poly_contact_to_diff"],
+                        R["licon_9_psdm_spacing"], B["npc_licon_enclosure_nm"])
+    assert gap("tg_cut_205.json", poly_of("C"), poly_of("CB")) == s2 - step
+    assert gap("tg_cut_210.json", poly_of("C"), poly_of("CB")) == s2
+    assert gap("tg_licon14_185.json", is_layer("ndiff"), pad_licon("C")) == s14 - step
+    assert gap("tg_licon14_190.json", is_layer("ndiff"), pad_licon("C")) == s14
+    assert gap("tg_licon9_100.json", pad_licon("CB"), is_layer("psdm")) == s9 - 2 * step
+    assert gap("tg_licon9_105.json", pad_licon("CB"), is_layer("psdm")) == s9 - step
+    assert gap("tg_licon9_110.json", pad_licon("CB"), is_layer("psdm")) == s9
+    assert gap("tg_psdm_notch_100.json", is_layer("psdm"), pad_licon("CB")) == s9 - 2 * step
+    assert gap("tg_psdm_notch.json", is_layer("psdm"), pad_licon("CB")) == s9
+
+    def npc_over_cb(name):
+        rects = load_case(name)[1]
+        return max(r.y1 for r in rects if r.layer == "npc") - \
+            max(r.y1 for r in rects if pad_licon("CB")(r))
+    assert npc_over_cb("tg_clean.json") == e15
+    assert npc_over_cb("tg_npc_095.json") == e15 - step
+    core = B["npc_core"]
+    assert min(r.y0 for r in load_case("inv2_npc_980.json")[1] if r.layer == "npc") \
+        == core[0] + step
+
+    levels = T["contacts"]["levels_nm"]
+    for name, apart in (("inv2_pads_2_levels.json", 2), ("inv2_clean.json", 3)):
+        a, b = (next(r for r in load_case(name)[1] if pad_licon(net)(r)) for net in "AB")
+        assert b.y0 - a.y0 == apart * (levels[1] - levels[0])
+
+
+def test_bad_case_files_fail_clearly():
+    """A garbled case file and a case whose base is missing raise; they are never read as
+    passing."""
+    with pytest.raises(json.JSONDecodeError):
+        load_case("garbled.json", BAD_CASES)
+    with pytest.raises(FileNotFoundError):
+        load_case("missing_base.json", BAD_CASES)
+    with pytest.raises(FileNotFoundError):
+        load_case("no_such_case.json", BAD_CASES)
+    with pytest.raises(AssertionError, match="removes rects not in its base"):
+        load_case("remove_unknown.json", BAD_CASES)
 
 
 def test_diff_break_short_is_one_column_short():
@@ -176,7 +244,8 @@ def contact_by_gate(gap, kind, vt_layer=None):
     rects = frame() + [Rect("ndiff", 1000, y0, g0, y1, "S"),
                        Rect("gate", g0, y0, g1, y1, "G", kind),
                        Rect("ndiff", g1, y0, g1 + 500, y1, "D"),
-                       Rect("licon", g0 - gap - lic, 575, g0 - gap, 575 + lic, "S")]
+                       Rect("licon", g0 - gap - lic, 575, g0 - gap, 575 + lic, "S"),
+                       Rect("li1", g0 - gap - lic, 495, g0 - gap, 655 + lic, "S")]
     if vt_layer:
         rects.append(Rect(vt_layer, g0 - 70, y0 - 70, g1 + 70, y1 + 70))
     return rects
@@ -196,11 +265,273 @@ def test_licon_14_poly_contact_to_diff():
     lic = T["device"]["licon_nm"]
 
     def rects(gap):
+        y0 = 885 + gap
         return frame() + [Rect("ndiff", 1000, 465, 1600, 885, "S"),
-                          Rect("poly", 1100, 885 + gap - 80, 1370, 885 + gap + lic + 80, "G"),
-                          Rect("licon", 1150, 885 + gap, 1150 + lic, 885 + gap + lic, "G")]
+                          Rect("poly", 1100, y0 - 80, 1370, y0 + lic + 80, "G"),
+                          Rect("licon", 1150, y0, 1150 + lic, y0 + lic, "G"),
+                          Rect("li1", 1150, y0 - 80, 1150 + lic, y0 + lic + 80, "G"),
+                          Rect("npc", 0, 900, W_SITES * T.site_nm, 1500)]
     assert checker.check(W_SITES, rects(s), [], T) == []
     assert rules_of(checker.check(W_SITES, rects(s - 1), [], T)) == {"licon.14"}
+
+
+# ---- poly contacts of layout style 2 --------------------------------------------------------
+
+PAD_X, PAD_Y = 2300, 2000          # licon centre of the pad tests, clear of the npc core band
+
+
+def grown(layer, r, margins, net="G"):
+    """Rect r grown by (left, bottom, right, top) on `layer`."""
+    left, bottom, right, top = margins
+    return Rect(layer, r.x0 - left, r.y0 - bottom, r.x1 + right, r.y1 + top, net)
+
+
+def pad(poly=None, li1=None, npc=None, extra=()):
+    """A lone poly contact of net G at (PAD_X, PAD_Y) with its poly, li1 and npc grown by the
+    given (left, bottom, right, top) margins, and the npc core band over the full width."""
+    e8, e8a = R["licon_8_poly_enclosure"], R["licon_8a_poly_enclosure"]
+    e5 = R["li_5_licon_enclosure"]
+    e15 = B["npc_licon_enclosure_nm"]
+    h = LICON // 2
+    licon = Rect("licon", PAD_X - h, PAD_Y - h, PAD_X + h, PAD_Y + h, "G")
+    core = B["npc_core"]
+    return frame() + [licon,
+                      grown("poly", licon, poly or (e8a, e8, e8a, e8)),
+                      grown("li1", licon, li1 or (e5, 0, e5, 0)),
+                      grown("npc", licon, npc or (e15,) * 4, None),
+                      Rect("npc", 0, core[0], W_SITES * T.site_nm, core[1])] + list(extra)
+
+
+def shrink(margins, side):
+    return tuple(m - 1 if k == side else m for k, m in enumerate(margins))
+
+
+def test_pad_is_clean():
+    assert checker.check(W_SITES, pad(), [], T) == []
+
+
+@pytest.mark.parametrize("side", [0, 1, 2, 3])
+def test_licon_8_and_8a_each_side(side):
+    """Poly 80 in x and 50 in y passes, and so does 50 in x and 80 in y. One nm less on an 80
+    side breaks licon.8a alone, one nm less on a 50 side breaks licon.8 alone."""
+    e8, e8a = R["licon_8_poly_enclosure"], R["licon_8a_poly_enclosure"]
+    for margins in ((e8a, e8, e8a, e8), (e8, e8a, e8, e8a)):
+        assert checker.check(W_SITES, pad(poly=margins), [], T) == []
+        want = "licon.8a" if margins[side] == e8a else "licon.8"
+        assert rules_of(checker.check(W_SITES, pad(poly=shrink(margins, side)), [], T)) == {want}
+
+
+def test_licon_8a_needs_both_sides_of_one_direction():
+    """80 on the left and at the bottom, 50 on the right and at the top: Magic's licon.8a
+    fails, because neither direction has 80 on both sides."""
+    e8, e8a = R["licon_8_poly_enclosure"], R["licon_8a_poly_enclosure"]
+    assert rules_of(checker.check(W_SITES, pad(poly=(e8a, e8a, e8, e8)), [], T)) == {"licon.8a"}
+
+
+@pytest.mark.parametrize("side", [0, 1, 2, 3])
+def test_li_5_each_side(side):
+    """li1 80 past the licon on both sides of one direction passes; 79 on either side fails.
+    The far side runs 300 past, so li.6 holds when a side is one short."""
+    e5 = R["li_5_licon_enclosure"]
+    base = [0, 0, 0, 0]
+    base[side], base[(side + 2) % 4] = e5, e5 + 300
+    base = tuple(base)
+    assert checker.check(W_SITES, pad(li1=base), [], T) == []
+    assert rules_of(checker.check(W_SITES, pad(li1=shrink(base, side)), [], T)) == {"li.5"}
+
+
+def test_li_5_licon_not_covered():
+    """li1 that leaves one nm of the licon bare fails li.5, whatever it reaches elsewhere."""
+    e5 = R["li_5_licon_enclosure"]
+    assert rules_of(checker.check(W_SITES, pad(li1=(e5, -1, e5, 300)), [], T)) == {"li.5"}
+
+
+def test_li_5_on_a_diffusion_contact():
+    """A diffusion licon under an li1 stub 80 past it in y passes; 79 at the top fails."""
+    e5 = R["li_5_licon_enclosure"]
+
+    def rects(top):
+        return frame() + [Rect("ndiff", 1000, 235, 1300, 655, "S"),
+                          Rect("licon", 1060, 345, 1060 + LICON, 515, "S"),
+                          Rect("li1", 1060, 345 - e5 - 300, 1060 + LICON, 515 + top, "S")]
+    assert checker.check(W_SITES, rects(e5), [], T) == []
+    assert rules_of(checker.check(W_SITES, rects(e5 - 1), [], T)) == {"li.5"}
+
+
+def psdm_at(gx, gy):
+    """psdm to the right of the pad's licon (gy None), above it (gx None), or off its upper right
+    corner."""
+    h = LICON // 2
+    x1, y1 = PAD_X + h, PAD_Y + h
+    if gy is None:
+        return Rect("psdm", x1 + gx, PAD_Y - 600, x1 + gx + 800, PAD_Y + 600)
+    if gx is None:
+        return Rect("psdm", PAD_X - 600, y1 + gy, PAD_X + 600, y1 + gy + 400)
+    return Rect("psdm", x1 + gx, y1 + gy, x1 + gx + 800, y1 + gy + 400)
+
+
+def test_licon_9_x_and_y():
+    s = R["licon_9_psdm_spacing"]
+    assert checker.check(W_SITES, pad(extra=[psdm_at(s, None)]), [], T) == []
+    assert rules_of(checker.check(W_SITES, pad(extra=[psdm_at(s - 1, None)]), [], T)) \
+        == {"licon.9"}
+    assert checker.check(W_SITES, pad(extra=[psdm_at(None, s)]), [], T) == []
+    assert rules_of(checker.check(W_SITES, pad(extra=[psdm_at(None, s - 1)]), [], T)) \
+        == {"licon.9"}
+
+
+def test_licon_9_corner_and_overlap():
+    """Manhattan corner convention: both gaps short fail, one at the spacing passes; psdm over
+    the licon fails."""
+    s = R["licon_9_psdm_spacing"]
+    assert rules_of(checker.check(W_SITES, pad(extra=[psdm_at(s - 1, s - 1)]), [], T)) \
+        == {"licon.9"}
+    assert checker.check(W_SITES, pad(extra=[psdm_at(s, s - 1)]), [], T) == []
+    assert checker.check(W_SITES, pad(extra=[psdm_at(s - 1, s)]), [], T) == []
+    over = Rect("psdm", PAD_X - 400, PAD_Y - 400, PAD_X + 400, PAD_Y + 400)
+    findings = checker.check(W_SITES, pad(extra=[over]), [], T)
+    assert rules_of(findings) == {"licon.9"}
+    assert findings[0].nets == ("G",) and "(2.215, 1.915)-(2.385, 2.085) um" in \
+        findings[0].message
+
+
+def test_licon_9_to_p_diffusion():
+    """Magic grows psdm 125 around p diffusion, so a poly licon keeps 110 + 125 = 235 from it:
+    234 fails that rule alone (licon.14's 190 holds), in x and in y."""
+    s = R["licon_9_psdm_spacing"] + B["psdm_pdiff_enclosure_nm"]
+    h = LICON // 2
+
+    def right(g):
+        return Rect("pdiff", PAD_X + h + g, PAD_Y - 300, PAD_X + h + g + 420, PAD_Y + 300, "P")
+
+    def below(g):
+        return Rect("pdiff", PAD_X - 300, PAD_Y - h - g - 420, PAD_X + 300, PAD_Y - h - g, "P")
+    for side in (right, below):
+        assert checker.check(W_SITES, pad(extra=[side(s)]), [], T) == []
+        assert rules_of(checker.check(W_SITES, pad(extra=[side(s - 1)]), [], T)) \
+            == {"licon.9+psdm.5a"}
+    ndiff = Rect("ndiff", PAD_X + h + s - 1, PAD_Y - 300, PAD_X + h + s + 419, PAD_Y + 300, "P")
+    assert checker.check(W_SITES, pad(extra=[ndiff]), [], T) == []
+
+
+@pytest.mark.parametrize("side", [0, 1, 2, 3])
+def test_licon_15_each_side(side):
+    e15 = B["npc_licon_enclosure_nm"]
+    assert checker.check(W_SITES, pad(npc=(e15,) * 4), [], T) == []
+    findings = checker.check(W_SITES, pad(npc=shrink((e15,) * 4, side)), [], T)
+    assert rules_of(findings) == {"licon.15"} and findings[0].nets == ("G",)
+
+
+def band(y0, y1, x0=0, x1=W_SITES * T.site_nm):
+    return Rect("npc", x0, y0, x1, y1)
+
+
+BAND_PAD_Y = 1160                  # a licon that the core band alone encloses by 100
+
+
+def band_case(*npc, own_npc=True):
+    """A poly contact at BAND_PAD_Y with the band rects `npc` and, where own_npc, its own npc
+    100 around it, so that a band one nm short breaks the band rule alone."""
+    h = LICON // 2
+    e15 = B["npc_licon_enclosure_nm"]
+    licon = Rect("licon", PAD_X - h, BAND_PAD_Y - h, PAD_X + h, BAND_PAD_Y + h, "G")
+    own = [grown("npc", licon, (e15,) * 4, None)] if own_npc else []
+    e8, e8a, e5 = (R["licon_8_poly_enclosure"], R["licon_8a_poly_enclosure"],
+                   R["li_5_licon_enclosure"])
+    return frame() + [licon, grown("poly", licon, (e8a, e8, e8a, e8)),
+                      grown("li1", licon, (e5, 0, e5, 0))] + own + list(npc)
+
+
+def test_npc_band_each_edge():
+    """The band's y limits and the cell's sides, each at the limit and one nm short."""
+    lo, hi = B["npc_core"]
+    right = W_SITES * T.site_nm
+    e15 = B["npc_licon_enclosure_nm"]
+    assert lo + e15 <= BAND_PAD_Y - LICON // 2 and BAND_PAD_Y + LICON // 2 + e15 <= hi
+    assert checker.check(W_SITES, band_case(band(lo, hi)), [], T) == []
+    for short in (band(lo + 1, hi), band(lo, hi - 1), band(lo, hi, x0=1),
+                  band(lo, hi, x1=right - 1)):
+        findings = checker.check(W_SITES, band_case(short), [], T)
+        assert rules_of(findings) == {"npc.band"}, "\n".join(map(str, findings))
+
+
+def test_npc_band_of_pieces():
+    """Two npc rects that meet cover the band; a gap of one nm between them does not."""
+    lo, hi = B["npc_core"]
+    mid = 2000
+    assert checker.check(W_SITES, band_case(band(lo, hi, x1=mid), band(lo, hi, x0=mid)), [], T) \
+        == []
+    findings = checker.check(W_SITES, band_case(band(lo, hi, x1=mid), band(lo, hi, x0=mid + 1)),
+                             [], T)
+    assert rules_of(findings) == {"npc.band"}
+    assert "(2.000, 0.975)-(2.001, 1.345) um" in findings[0].message
+
+
+def test_npc_band_without_poly_contacts():
+    """A cell with no poly licon and no npc needs no band; one with npc at all needs the whole
+    band; a poly licon without any npc fails the band and licon.15."""
+    lo, hi = B["npc_core"]
+    assert checker.check(W_SITES, frame(), [], T) == []
+    assert checker.check(W_SITES, frame() + [band(lo, hi)], [], T) == []
+    assert rules_of(checker.check(W_SITES, frame() + [band(lo, hi - 5)], [], T)) == {"npc.band"}
+    assert rules_of(checker.check(W_SITES, band_case(own_npc=False), [], T)) \
+        == {"npc.band", "licon.15"}
+
+
+def test_npc_band_follows_the_frame_not_the_claim():
+    """A width claim one site wide of the stdcell is a width finding only."""
+    width, rects, pins, _e = load_case("tg_clean.json")
+    assert rules_of(checker.check(width + 1, rects, pins, T)) == {"width"}
+
+
+def test_style_2_findings_name_rule_place_and_nets():
+    width, rects, pins, _e = load_case("tg_licon9_100.json")
+    (f,) = checker.check(width, rects, pins, T)
+    assert f.rule == "licon.9" and f.nets == ("CB",)
+    assert "(0.605, 1.445)-(0.775, 1.615) um" in f.message and "needs 0.110 um" in f.message
+    width, rects, pins, _e = load_case("tg_npc_short_x.json")
+    (f,) = checker.check(width, rects, pins, T)
+    assert f.rule == "npc.band" and "(1.375, 0.975)-(1.380, 1.345) um" in f.message
+    width, rects, pins, _e = load_case("inv2_pads_2_levels.json")
+    (f,) = checker.check(width, rects, pins, T)
+    assert f.rule == "poly.2" and f.nets == ("A", "B") and "x 0.130 um, y 0.070 um" in f.message
+
+
+# ---- template and rects that can't serve ----------------------------------------------------
+
+@pytest.mark.parametrize("table,key,value", [
+    ("rules", "licon_8_poly_enclosure", None),
+    ("rules", "licon_8a_poly_enclosure", None),
+    ("rules", "li_5_licon_enclosure", None),
+    ("rules", "licon_9_psdm_spacing", None),
+    ("bands", "npc_licon_enclosure_nm", None),
+    ("bands", "psdm_pdiff_enclosure_nm", None),
+    ("bands", "npc_core", None),
+    ("rules", "licon_9_psdm_spacing", "110"),
+    ("bands", "npc_licon_enclosure_nm", -100),
+    ("bands", "npc_core", [1345, 975]),
+    ("bands", "npc_core", [975]),
+    ("bands", "npc_core", "975 1345"),
+])
+def test_template_that_cannot_serve(table, key, value):
+    """A missing or garbled limit is one template finding; the check does not run without it."""
+    raw = copy.deepcopy(T.raw)
+    if value is None:
+        del raw[table][key]
+    else:
+        raw[table][key] = value
+    width, rects, pins, _e = load_case("tg_clean.json")
+    findings = checker.check(width, rects, pins, raw)
+    assert rules_of(findings) == {"template"} and len(findings) == 1
+
+
+@pytest.mark.parametrize("bad", [Rect("via9", 0, 0, 170, 170),
+                                 Rect("licon", "605", 935, 775, 1105, "C"),
+                                 Rect("licon", 605.5, 935, 775, 1105, "C"),
+                                 Rect("npc", 0, 1715, 1380, 835)])
+def test_garbled_rect_fails(bad):
+    width, rects, pins, _e = load_case("tg_clean.json")
+    assert "rect" in rules_of(checker.check(width, rects + [bad], pins, T))
 
 
 # ---- Vt -------------------------------------------------------------------------------------

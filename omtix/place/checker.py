@@ -1,27 +1,18 @@
-"""The geometry checker: a cell's rectangles judged against the template's rule values.
-
-In: the claimed width in sites, a list of `shapes.Rect` (nm), the pins (net names, or
-`(net, x_nm, y_nm)` label points that must sit on li1 of that net) and the template
-(`omtix.tech.Template` or its raw dict). Out: a list of `Finding` (rule, message with coordinates
-in um, nets involved); an empty list means the cell passes. `check_or_raise` raises `CheckError`
-carrying every finding.
-
-Independent of the placer: it reads rectangles only, and every limit from the template's [grid],
-[rails], [rules] and [devices] tables. Rects of one layer that touch along an edge or overlap are
-one piece. A gate rect is poly: it joins poly, never the diffusion on either side of it.
-Spacing uses Magic's Manhattan corner rule: two pieces fail when both the x gap and the y gap are
-below the spacing. Pairwise work runs as a sort-and-sweep by x.
-"""
+# ---------------------------------------------------------------------------------------------
+# checker.py: a cell's rectangles judged against the template's rules
+# ---------------------------------------------------------------------------------------------
 from dataclasses import dataclass
 
-from omtix.layout.shapes import LAYERS
+from omtix.layout.shapes import LAYERS, Rect
 
 # conductor class of each layer: a gate is poly for joining and for poly.2
 CONDUCTOR = {"ndiff": "ndiff", "pdiff": "pdiff", "poly": "poly", "gate": "poly",
              "licon": "licon", "li1": "li1", "mcon": "mcon", "met1": "met1"}
 # contacts: which classes a contact joins where it overlaps them
 CONTACT_JOINS = {"licon": ("ndiff", "pdiff", "poly", "li1"), "mcon": ("li1", "met1")}
-# spacing between different pieces of one layer group: (group, layers, [rules] key, rule name)
+# spacing between different pieces of one layer group: (group, layers, [rules] key, rule name).
+# Spacing follows Magic's corner convention: two shapes fail only when both their x gap and their
+# y gap are below the rule, so diagonal neighbours are not judged by Euclidean distance.
 SPACING = (("diff", ("ndiff", "pdiff"), "difftap_3_diff_spacing", "difftap.3"),
            ("poly", ("poly", "gate"), "poly_2_spacing", "poly.2"),
            ("li1", ("li1",), "li_3_spacing", "li.3"),
@@ -32,6 +23,13 @@ WIDTH = (("li1", "li_1_width", "li.1"), ("met1", "met1_1_width", "met1.1"))
 AREA = (("li1", "li_6_area_nm2", "li.6"), ("met1", "met1_6_area_nm2", "met1.6"))
 # layers that must stay between x = 0 and x = width (rails excepted)
 INSIDE = ("ndiff", "pdiff", "poly", "gate", "licon", "li1", "mcon", "met1")
+# rule name: (template table, key) of each contact and implant limit
+CONTACT_LIMITS = {"licon.8": ("rules", "licon_8_poly_enclosure"),
+                  "licon.8a": ("rules", "licon_8a_poly_enclosure"),
+                  "li.5": ("rules", "li_5_licon_enclosure"),
+                  "licon.9": ("rules", "licon_9_psdm_spacing"),
+                  "psdm.5a": ("bands", "psdm_pdiff_enclosure_nm"),
+                  "licon.15": ("bands", "npc_licon_enclosure_nm")}
 
 
 @dataclass(frozen=True)
@@ -61,7 +59,11 @@ def check_or_raise(width_sites, rects, pin_nets, template):
 
 
 def check(width_sites, rects, pin_nets, template) -> list:
-    """Every finding of the cell's rects against the template's rules; empty means it passes."""
+    """Every finding of the cell's rects against the template's rules; empty means it passes.
+
+    `pin_nets` holds net names, or (net, x_nm, y_nm) points that must sit on li1 of that net;
+    `template` is an `omtix.tech.Template` or its raw dict.
+    """
     raw = template.raw if hasattr(template, "raw") else template
     try:
         rules = raw["rules"]
@@ -77,7 +79,8 @@ def check(width_sites, rects, pin_nets, template) -> list:
                     "lvtn_3a_fet_spacing", "hvtp_4_fet_spacing", "lvtn_9_lvtn_hvtp",
                     "difftap_edge_margin"):
             rules[key]
-    except (KeyError, TypeError) as exc:
+        limits = _contact_limits(raw)
+    except (KeyError, TypeError, ValueError) as exc:
         return [Finding("template", f"the template lacks {exc}; the check can't run")]
 
     out = []
@@ -85,6 +88,9 @@ def check(width_sites, rects, pin_nets, template) -> list:
     for r in rects:
         if getattr(r, "layer", None) not in LAYERS:
             out.append(Finding("rect", f"unknown layer in {r!r}"))
+        elif not all(_whole(v) for v in (r.x0, r.y0, r.x1, r.y1)):
+            out.append(Finding("rect", f"{r.layer} rect {r!r} has coordinates that are not "
+                                       f"whole nm", _nets(r)))
         elif r.x1 <= r.x0 or r.y1 <= r.y0:
             out.append(Finding("rect", f"{r.layer} rect at {_at(r)} is empty", _nets(r)))
         else:
@@ -107,9 +113,52 @@ def check(width_sites, rects, pin_nets, template) -> list:
         out += _min_area(layer, rs, _pieces(rs), rules[key], name)
     gates, unknown = _gates(by_layer["gate"], devices)
     out += unknown
-    out += _contacts(by_layer, gates, rules)
+    diff_cts, poly_cts = _licons(by_layer)
+    out += _contacts(by_layer, diff_cts, poly_cts, gates, rules)
+    out += _enclosures(by_layer, diff_cts, poly_cts, limits)
+    out += _implants(by_layer, poly_cts, limits)
+    span = _span(by_layer, height_nm, rail_half_nm)
+    if span is None and _whole_sites(width_sites):
+        span = (0, width_sites * site_nm)
+    if span is not None:
+        out += _npc_band(by_layer, poly_cts, span, limits)
     out += _vt(gates, by_layer, rules)
     return out
+
+
+def _contact_limits(raw):
+    """The contact and implant limits in nm by rule name; KeyError, TypeError or ValueError
+    where the template lacks one or gives a value that can't serve."""
+    limits = {}
+    for name, (table, key) in CONTACT_LIMITS.items():
+        value = raw[table][key]
+        if not _whole(value) or value < 0:
+            raise ValueError(f"a usable {table}.{key} (got {value!r})")
+        limits[name] = value
+    core = raw["bands"]["npc_core"]
+    if not (isinstance(core, list) and len(core) == 2 and all(_whole(v) for v in core)
+            and core[0] < core[1]):
+        raise ValueError(f"a usable bands.npc_core (got {core!r}; needs [y0, y1], y0 < y1)")
+    limits["npc.band"] = tuple(core)
+    return limits
+
+
+def _whole(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) \
+        and float(value).is_integer()
+
+
+def _span(by_layer, height_nm, rail_half_nm):
+    """The cell's x extent from its stdcell rects, else from its met1 rails; None without both."""
+    rail_ys = {(-rail_half_nm, rail_half_nm), (height_nm - rail_half_nm, height_nm + rail_half_nm)}
+    frame = by_layer["stdcell"] or [r for r in by_layer["met1"] if (r.y0, r.y1) in rail_ys]
+    if not frame:
+        return None
+    return min(r.x0 for r in frame), max(r.x1 for r in frame)
+
+
+def _whole_sites(width_sites):
+    return isinstance(width_sites, int) and not isinstance(width_sites, bool) and width_sites > 0
 
 
 # ---- geometry helpers -------------------------------------------------------------------------
@@ -452,17 +501,21 @@ def _gates(gate_rects, devices):
     return gates, out
 
 
-def _contacts(by_layer, gates, rules):
-    """licon.11 (diffusion contact to gate; the lvt value by an lvt gate) and licon.14 (poly
-    contact to diffusion)."""
-    out = []
+def _licons(by_layer):
+    """Diffusion licons (over ndiff or pdiff) and poly licons (over poly and no diffusion)."""
     licons = by_layer["licon"]
     diffs = by_layer["ndiff"] + by_layer["pdiff"]
     polys = by_layer["poly"] + by_layer["gate"]
     on_diff = set(i for i, k in _pairs(licons, diffs) if _overlaps(licons[i], diffs[k]))
     on_poly = set(i for i, k in _pairs(licons, polys) if _overlaps(licons[i], polys[k]))
-    diff_cts = [licons[i] for i in sorted(on_diff)]
-    poly_cts = [licons[i] for i in sorted(on_poly - on_diff)]
+    return [licons[i] for i in sorted(on_diff)], [licons[i] for i in sorted(on_poly - on_diff)]
+
+
+def _contacts(by_layer, diff_cts, poly_cts, gates, rules):
+    """licon.11 (diffusion contact to gate; the lvt value by an lvt gate) and licon.14 (poly
+    contact to diffusion)."""
+    out = []
+    diffs = by_layer["ndiff"] + by_layer["pdiff"]
     std, lvt = rules["licon_11_to_gate"], rules["licon_11_to_gate_lvt"]
     grs = [g for g, _row, _vt in gates]
     for i, k in _pairs(diff_cts, grs, reach=max(std, lvt)):
@@ -482,6 +535,113 @@ def _contacts(by_layer, gates, rules):
                                            f"um from diffusion {_at(d)}; needs {_um(s)} um",
                                _nets(a, d)))
     return out
+
+
+def _grow(r, dx, dy):
+    return r._replace(x0=r.x0 - dx, y0=r.y0 - dy, x1=r.x1 + dx, y1=r.y1 + dy)
+
+
+def _uncovered(r, cover):
+    """The parts of rect r that no rect of `cover` holds."""
+    parts = [r]
+    for c in cover:
+        parts = [q for p in parts for q in _subtract(p, c)]
+        if not parts:
+            break
+    return parts
+
+
+def _near(rs, cover, reach):
+    """For each rect of rs, the rects of `cover` within `reach` of it in x and y."""
+    near = [[] for _ in rs]
+    for i, k in _pairs(rs, cover, reach=reach):
+        gx, gy = _gaps(rs[i], cover[k])
+        if gx <= reach and gy <= reach:
+            near[i].append(cover[k])
+    return near
+
+
+def _short_side(r, cover, margin):
+    """Where `cover` misses rect r grown by `margin`, as text; None where it holds all of it."""
+    parts = _uncovered(_grow(r, margin, margin), cover)
+    if not parts:
+        return None
+    return ", ".join(_at(p) for p in sorted(parts, key=lambda p: (p.x0, p.y0)))
+
+
+def _enclosures(by_layer, diff_cts, poly_cts, limits):
+    """licon.8 and licon.8a (poly around a poly licon) and li.5 (li1 around every licon).
+
+    A directional rule (licon.8a, li.5) holds when the cover reaches the margin on both sides in
+    x or on both sides in y, which is how Magic's `directional` surround reads.
+    """
+    out = []
+    polys = by_layer["poly"] + by_layer["gate"]
+    e8, e8a, e5 = limits["licon.8"], limits["licon.8a"], limits["li.5"]
+    for a, near in zip(poly_cts, _near(poly_cts, polys, max(e8, e8a))):
+        missing = _short_side(a, near, e8)
+        if missing:
+            out.append(Finding("licon.8", f"poly encloses poly licon {_at(a)} by less than "
+                                          f"{_um(e8)} um; no poly at {missing}", _nets(a)))
+        if not _directional(a, near, e8a):
+            out.append(Finding("licon.8a", f"poly encloses poly licon {_at(a)} by less than "
+                                           f"{_um(e8a)} um on both sides in x and in y",
+                               _nets(a)))
+    licons = diff_cts + poly_cts
+    for a, near in zip(licons, _near(licons, by_layer["li1"], e5)):
+        if not _directional(a, near, e5):
+            out.append(Finding("li.5", f"li1 encloses licon {_at(a)} by less than {_um(e5)} um "
+                                       f"on both sides in x and in y", _nets(a)))
+    return out
+
+
+def _directional(r, cover, margin):
+    return not _uncovered(_grow(r, margin, 0), cover) or \
+        not _uncovered(_grow(r, 0, margin), cover)
+
+
+def _implants(by_layer, poly_cts, limits):
+    """licon.9: a poly licon keeps its spacing from psdm, and that spacing plus psdm.5a from p
+    diffusion, since Magic grows psdm around every p diffusion when it writes the GDS
+    (Magic's licon.9 + psdm.5a). licon.15: npc encloses every poly licon on every side."""
+    out = []
+    s9, e5a = limits["licon.9"], limits["psdm.5a"]
+    for layer, rule, s in (("psdm", "licon.9", s9), ("pdiff", "licon.9+psdm.5a", s9 + e5a)):
+        rs = by_layer[layer]
+        flagged = set()
+        for i, k in _pairs(poly_cts, rs, reach=s):
+            a, p = poly_cts[i], rs[k]
+            gx, gy = _gaps(a, p)
+            if gx < s and gy < s and i not in flagged:
+                flagged.add(i)
+                out.append(Finding(rule, f"poly licon {_at(a)} is x {_um(gx)} um, y {_um(gy)} "
+                                         f"um from {layer} {_at(p)}; needs {_um(s)} um",
+                                   _nets(a, p)))
+    e15 = limits["licon.15"]
+    for a, near in zip(poly_cts, _near(poly_cts, by_layer["npc"], e15)):
+        missing = _short_side(a, near, e15)
+        if missing:
+            out.append(Finding("licon.15", f"npc encloses poly licon {_at(a)} by less than "
+                                           f"{_um(e15)} um; no npc at {missing}", _nets(a)))
+    return out
+
+
+def _npc_band(by_layer, poly_cts, span, limits):
+    """npc holds the core band over the cell's full width, so that it meets any hd neighbour's
+    band (DR-20). The width is the stdcell or rail extent, which leaves a wrong claim to the
+    width check. A cell with neither a poly licon nor npc needs no band, because nothing of it
+    can come near a neighbour's npc. Any npc at all must hold the band, or its edge could fall
+    within npc.2 of the neighbour's."""
+    if not poly_cts and not by_layer["npc"]:
+        return []
+    y0, y1 = limits["npc.band"]
+    x0, x1 = span
+    parts = _uncovered(Rect("npc", x0, y0, x1, y1), by_layer["npc"])
+    if not parts:
+        return []
+    where = ", ".join(_at(p) for p in sorted(parts, key=lambda p: (p.x0, p.y0)))
+    return [Finding("npc.band", f"npc misses the band y {_um(y0)} to {_um(y1)} um over the "
+                                f"cell's width (x {_um(x0)} to {_um(x1)} um) at {where}")]
 
 
 def _covered(r, cover):
