@@ -129,14 +129,18 @@ weakens a figure's meaning.
      - high
      - psdm starts 0.125 under the lowest P diffusion and is notched around any poly licon
        within 0.11; the geometry checker holds licon.9
-     - CHECKER_LICON9
+     - checker cases ``tg_licon9_100`` and ``tg_licon9_105`` (licon.9 in y) and
+       ``tg_psdm_notch_100`` (in x, beside a notch) fail, ``tg_licon9_110`` and
+       ``tg_psdm_notch`` pass; Magic and the KLayout deck pass all five, so the checker holds
+       the rule
    * - DR-16
      - two split columns side by side (A0-N0-A1) leave no room for each other's contacts, the
        crossing that sank the first style
      - high
      - contacts at five levels, jogs to gate-free columns and poly bars; poly of two nets keeps
        3 levels apart; a reference layout of lutmux4_1 is drawn without the solver
-     - ``tests/test_tech.py::test_level_gap_by_hand``; CHECKER_POLY2; REFERENCE
+     - ``tests/test_tech.py::test_level_gap_by_hand``; checker cases ``tg_cut_205`` (a split cut one step short) and ``inv2_pads_2_levels``
+       (neighbouring pads 2 levels apart) fail poly.2, ``tg_cut_210`` and ``inv2_clean`` pass; REFERENCE
    * - DR-17
      - an N 0.65 um under a P 1.0 um device leaves licon centres 1.160 to 1.165 um, and the
        listed heights break licon.14 there
@@ -167,4 +171,5 @@ weakens a figure's meaning.
        neighbour's band
      - medium
      - the npc band always contains 0.975 to 1.345 um
-     - CHECKER_NPC
+     - checker cases ``inv2_npc_980`` (the band 5 nm short in y) and ``tg_npc_short_x`` (5 nm
+       short of the side) fail npc.band, ``inv2_clean`` passes

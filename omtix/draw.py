@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# draw.py: a solution file drawn as .mag and GDS
+# draw.py: a solution file drawn as .mag, GDS and LEF
 # ---------------------------------------------------------------------------------------------
 from pathlib import Path
 
@@ -13,7 +13,7 @@ class DrawError(Exception):
 
 
 def draw(solution_path, out, template=None, cells_dir=None, magic=True, log=print):
-    """Check a hand-written or saved solution and write OUT/mag/CELL.mag and OUT/gds/CELL.gds.
+    """Check a hand-written or saved solution and write OUT/mag, OUT/gds and OUT/lef.
     Nothing is written when the geometry checker refuses the layout."""
     template = template or tech.load()
     sol = solution_io.load_solution(solution_path, template)
@@ -39,13 +39,14 @@ def draw(solution_path, out, template=None, cells_dir=None, magic=True, log=prin
                         f"{text}")
 
     out = Path(out)
-    mag_dir, gds_dir = out / "mag", out / "gds"
-    for folder in (mag_dir, gds_dir):
+    mag_dir, gds_dir, lef_dir = out / "mag", out / "gds", out / "lef"
+    for folder in (mag_dir, gds_dir, lef_dir):
         folder.mkdir(parents=True, exist_ok=True)
     mag.write_mag(cell, rects, geometry.pins(sol, template), template, mag_dir / f"{cell}.mag",
                   net.ports, directions=spec["pins"])
     if magic:
         run.run_magic("gds.tcl", cell, mag_dir, {"GDS_DIR": gds_dir}, gds_dir / f"{cell}.gds")
+        run.run_magic("lef.tcl", cell, mag_dir, {"LEF_DIR": lef_dir}, lef_dir / f"{cell}.lef")
     log(f"{cell}: {sol['width_sites']} sites, geometry checker passed; wrote "
         f"{mag_dir / (cell + '.mag')}")
     return sol

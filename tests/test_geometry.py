@@ -1,14 +1,8 @@
-"""Geometry of hand-written solutions in the channel style (li1 rows A, B and C), and clear
-errors for solutions the style can't draw.
-
-In: tests/cases/geometry/*.json (an inverter, an and2, and two nand2s routed over row C, the
-second with two nets on it, each signed off by drc, abutment, lvs, pex, lef and original when
-written) and edits of them. Out: pytest results. Expected places come
-from the template's numbers, so a template change moves them with it.
-"""
+# ---------------------------------------------------------------------------------------------
+# test_geometry.py: rectangles of hand-written style 2 solutions
+# ---------------------------------------------------------------------------------------------
 import copy
 import json
-from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -19,20 +13,30 @@ from omtix.place import checker, solution_io
 
 CASES = Path(__file__).parent / "cases" / "geometry"
 T = tech.load()
-CH, ROWS = T["channel"], T["rows"]
+SITE, HEIGHT = T.site_nm, T.height_nm
 HALF = T["grid"]["half_column_nm"]
+ROWS, CH, CON, BANDS = T["rows"], T["channel"], T["contacts"], T["bands"]
 LI = T["rules"]["li_1_width"] // 2
-
-
-def n_row(w_nm):
-    """The n diffusion's y range for a width, as the template places the row."""
-    if "ndiff_bottom_nm" in ROWS:
-        return ROWS["ndiff_bottom_nm"], ROWS["ndiff_bottom_nm"] + w_nm
-    return ROWS["ndiff_top_nm"] - w_nm, ROWS["ndiff_top_nm"]
+LIC = T["device"]["licon_nm"] // 2
+GL = T["device"]["gate_length_nm"] // 2
+ENDCAP = T["device"]["poly_endcap_nm"]
+PAD_X, PAD_Y = CON["pad_poly_x_nm"] // 2, CON["pad_poly_y_nm"] // 2
+JOG_Y = CON["jog_poly_y_nm"] // 2
+N_END = ROWS["ndiff_bottom_nm"] - ENDCAP
+P_END = ROWS["pdiff_top_nm"] + ENDCAP
+CELLS = ["omtix_inv", "omtix_nand2", "omtix_tgate", "omtix_tgwide", "omtix_buf"]
 
 
 def case(name):
     return json.loads((CASES / f"{name}.json").read_text())
+
+
+def col_x(c):
+    return SITE * c + SITE // 2
+
+
+def p_bottom(w_nm):
+    return ROWS["pdiff_top_nm"] - w_nm
 
 
 def labels(sol):
@@ -45,8 +49,24 @@ def boxes(rects, layer, net=None):
             and (net is None or r.net == net)}
 
 
-@pytest.mark.parametrize("name", ["omtix_sinv", "omtix_sand2", "omtix_snand2c",
-                                  "omtix_snand2x"])
+def node(h, row):
+    y0, y1 = CH[f"row_{row}"]
+    return (HALF * h - LI, y0, HALF * h + LI, y1)
+
+
+def pad_poly(q, level):
+    return (col_x(q) - PAD_X, level - PAD_Y, col_x(q) + PAD_X, level + PAD_Y)
+
+
+def with_rules(**values):
+    raw = copy.deepcopy(T.raw)
+    raw["rules"].update(values)
+    return tech.Template(raw, T.path)
+
+
+# ---- the cases pass -------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", CELLS)
 def test_cases_pass_the_checker(name):
     sol = case(name)
     solution_io.check_solution(sol, T)
@@ -54,186 +74,304 @@ def test_cases_pass_the_checker(name):
     assert checker.check(sol["width_sites"], rects, labels(sol), T) == []
 
 
-def test_inverter_rects():
-    sol = case("omtix_sinv")
-    rects = geometry.build(sol, T)
-    assert Counter(r.layer for r in rects) == {
-        "li1": 15, "mcon": 8, "licon": 5, "poly": 3, "ndiff": 2, "pdiff": 2, "gate": 2,
-        "met1": 2, "nwell": 1, "nsdm": 1, "psdm": 1, "npc": 1, "stdcell": 1, "hvtp": 1}
-    n, p = sol["devices"]
-    x = T.site_nm + T.site_nm // 2
-    gl = T["device"]["gate_length_nm"] // 2
-    assert {(r.x0, r.y0, r.x1, r.y1) for r in rects if r.layer == "gate"} == {
-        (x - gl, n_row(n["w_nm"])[0], x + gl, n_row(n["w_nm"])[1]),
-        (x - gl, ROWS["pdiff_bottom_nm"], x + gl, ROWS["pdiff_bottom_nm"] + p["w_nm"])}
-    pad_x, pw = 2 * T.site_nm + T.site_nm // 2, CH["pad_poly_width_nm"] // 2
-    poly = boxes(rects, "poly")
-    assert (pad_x - pw, CH["pad_poly"][0], pad_x + pw, CH["pad_poly"][1]) in poly
-    assert (x - gl, CH["jog_poly"][0], pad_x + gl, CH["jog_poly"][1]) in poly
+# ---- rectangles at hand-computed places -----------------------------------------------------
+
+def test_inverter_devices_and_terminals():
+    rects = geometry.build(case("omtix_inv"), T)
+    x = col_x(1)
+    n_top = ROWS["ndiff_bottom_nm"] + 420
+    assert boxes(rects, "gate") == {(x - GL, ROWS["ndiff_bottom_nm"], x + GL, n_top),
+                                    (x - GL, p_bottom(630), x + GL, ROWS["pdiff_top_nm"])}
+    end = T["device"]["contact_to_diff_end_nm"]
+    assert (SITE - end, ROWS["ndiff_bottom_nm"], SITE + SITE // 2 - GL, n_top) in \
+        boxes(rects, "ndiff", "VGND")
+    assert (2 * SITE - LIC, ROWS["pdiff_licon"][0], 2 * SITE + LIC, ROWS["pdiff_licon"][1]) in \
+        boxes(rects, "licon", "Y")
+    strip = T["rails"]["li1_strip_half_nm"]
+    assert (SITE - LIC, -strip, SITE + LIC, ROWS["n_stub"][1]) in boxes(rects, "li1", "VGND")
+    assert (SITE - LIC, ROWS["p_stub"][0], SITE + LIC, HEIGHT + strip) in \
+        boxes(rects, "li1", "VPWR")
     y = boxes(rects, "li1", "Y")
-    e = T.site_nm                                    # edge 1 = h 2
-    assert (e - LI, *CH["n_bridge"][:1], e + LI, CH["n_bridge"][1]) in y
-    assert (e - LI, CH["link"][0], e + LI, CH["link"][1]) in y
-    assert (e - LI, CH["p_bridge"][0], e + LI, CH["p_bridge"][1]) in y
-    pl = CH["pad_li1_width_nm"] // 2
-    assert (pad_x - pl, CH["row_b"][0], pad_x + pl, CH["row_b"][1]) in boxes(rects, "li1", "A")
-    assert all(r.net for r in rects if r.layer in ("ndiff", "pdiff", "poly", "licon", "li1",
-                                                   "mcon", "met1", "gate"))
+    assert (2 * SITE - LIC, *CH["n_bridge"][:1], 2 * SITE + LIC, CH["n_bridge"][1]) in y
+    assert (2 * SITE - LIC, *CH["p_bridge"][:1], 2 * SITE + LIC, CH["p_bridge"][1]) in y
+    assert CH["n_bridge"] == [ROWS["n_stub"][1], CH["row_a"][0]]
+    assert CH["p_bridge"] == [CH["row_d"][1], ROWS["p_stub"][0]]
+    assert {node(4, "a"), node(5, "a"), node(4, "d")} <= y
 
 
-def test_inverter_pins():
-    sol = case("omtix_sinv")
-    pins = {p.net: tuple(p[1:]) for p in geometry.pins(sol, T)}
-    ya, yb = T.track_y_nm(CH["row_a_track"]), T.track_y_nm(CH["row_b_track"])
-    assert pins["A"] == (5 * HALF - LI, yb - LI, 5 * HALF + LI, yb + LI)
-    assert pins["Y"] == (3 * HALF - LI, ya - LI, 3 * HALF + LI, ya + LI)
-    rail = T["rails"]["met1_width_nm"] // 2
-    assert pins["VGND"] == (0, -rail, 4 * T.site_nm, rail)
+def test_inverter_pad_on_a_row():
+    """Level 1190 lies on row b: the pad's li1 is the 330 wide box on the row."""
+    rects = geometry.build(case("omtix_inv"), T)
+    x = col_x(1)
+    assert boxes(rects, "poly", "A") == {(x - GL, N_END, x + GL, P_END), pad_poly(1, 1190)}
+    assert (x - LIC, 1190 - LIC, x + LIC, 1190 + LIC) in boxes(rects, "licon", "A")
+    half_box = CON["pad_li1_x_nm"] // 2
+    assert (x - half_box, *CH["row_b"][:1], x + half_box, CH["row_b"][1]) in \
+        boxes(rects, "li1", "A")
+    assert node(3, "b") in boxes(rects, "li1", "A")          # the pin's covered node
+    assert node(2, "b") not in boxes(rects, "li1", "A")      # covered, nothing attached
 
 
-def test_pad_covered_node_is_drawn_where_used():
-    """n0's row-B run 10..11 meets its pad at column 6 (h 13): the covered node 12 is drawn and
-    joined; the covered node 14 (unused) is not."""
-    rects = geometry.build(case("omtix_sand2"), T)
-    b0, b1 = CH["row_b"]
-    n0 = boxes(rects, "li1", "n0")
-    assert (12 * HALF - LI, b0, 12 * HALF + LI, b1) in n0
-    assert (11 * HALF, b0, 12 * HALF, b1) in n0
-    assert (14 * HALF - LI, b0, 14 * HALF + LI, b1) not in n0
-
-
-def test_met1_filler_only_beside_a_pad():
-    """A join from an mcon pad is pad-tall only up to the next node's edge (the notch that
-    Magic's met1.2 finds), never over the whole join."""
-    rects = geometry.build(case("omtix_sand2"), T)
-    m = T["met1"]
-    ww, py = m["wire_width_nm"] // 2, m["via_pad_y_nm"] // 2
-    y = T.track_y_nm(T["rows"]["p_via_track"])
-    filler = [r for r in boxes(rects, "met1", "n0") if r[3] - r[1] == 2 * py
-              and r[2] - r[0] != m["via_pad_x_nm"]]
-    assert filler == [(4 * HALF, y - py, 5 * HALF - ww, y + py)]
-
-
-def test_row_c_rects():
-    """omtix_snand2c: Y's p stubs at edges 2 and 4 go up top bridges to its row-C run h 4..8;
-    the run carries an mcon on track 6 at h 5 and Y's pin at h 7."""
-    sol = case("omtix_snand2c")
+def test_pad_between_rows_b_and_c():
+    """The inverter's pad at 1360: its li1 is the block between rows b and c over h 2..4."""
+    sol = case("omtix_inv")
+    sol["pads"][0]["level"] = 1360
     rects = geometry.build(sol, T)
-    y = boxes(rects, "li1", "Y")
-    c0, c1 = CH["row_c"]
-    for e in (2, 4):
-        x = e * T.site_nm
-        assert (x - LI, CH["p_top_bridge"][0], x + LI, CH["p_top_bridge"][1]) in y
-        assert (x - LI, *ROWS["p_stub"][:1], x + LI, ROWS["p_stub"][1]) in y
-    assert CH["p_top_bridge"] == [ROWS["p_stub"][1], c0]
-    assert {(h * HALF - LI, c0, h * HALF + LI, c1) for h in range(4, 9)} <= y
-    yc = T.track_y_nm(CH["row_c_track"])
-    mc = T["device"]["mcon_nm"] // 2
-    assert (5 * HALF - mc, yc - mc, 5 * HALF + mc, yc + mc) in boxes(rects, "mcon", "Y")
-    assert c0 <= yc - mc and yc + mc <= c1
-    m = T["met1"]
-    px, py = m["via_pad_x_nm"] // 2, m["via_pad_y_nm"] // 2
-    assert (5 * HALF - px, yc - py, 5 * HALF + px, yc + py) in boxes(rects, "met1", "Y")
-    pins = {p.net: tuple(p[1:]) for p in geometry.pins(sol, T)}
-    assert pins["Y"] == (7 * HALF - LI, yc - LI, 7 * HALF + LI, yc + LI)
-    # the VPWR stubs at edges 1 and 5 run through row C, two half-columns from Y's run
-    vpwr = boxes(rects, "li1", "VPWR")
-    for e in (1, 5):
-        assert (e * T.site_nm - LI, ROWS["p_stub"][0], e * T.site_nm + LI,
-                T.height_nm + T["rails"]["li1_strip_half_nm"]) in vpwr
-
-
-def test_row_c_node_with_top_bridge_alone_is_drawn():
-    """A lone row-C node over a top bridge is one li1 piece with the p stub (li.6 holds)."""
-    sol = case("omtix_sinv")
-    sol["li1"].append({"row": "c", "h": 2, "net": "Y"})
-    sol["bridges"].append({"edge": 1, "row": "pt", "net": "Y"})
-    rects = geometry.build(sol, T)
-    assert (2 * HALF - LI, *CH["row_c"][:1], 2 * HALF + LI, CH["row_c"][1]) in \
-        boxes(rects, "li1", "Y")
+    y0, y1 = CH["link_bc"]
+    assert (2 * HALF - LI, y0, 4 * HALF + LI, y1) in boxes(rects, "li1", "A")
+    assert y0 <= 1360 - LIC and 1360 + LIC <= y1
+    assert pad_poly(1, 1360) in boxes(rects, "poly", "A")
     assert checker.check(sol["width_sites"], rects, labels(sol), T) == []
 
 
-def test_row_c_over_a_p_stub_of_another_net():
-    """omtix_snand2x: A's row-C nodes at h 10 (straight above) and h 9 (diagonal) clear Y's p
-    stub at edge 5 by li.3 exactly in y."""
-    rects = geometry.build(case("omtix_snand2x"), T)
-    a, y = boxes(rects, "li1", "A"), boxes(rects, "li1", "Y")
-    x = 5 * T.site_nm
-    assert (x - LI, ROWS["p_stub"][0], x + LI, ROWS["p_stub"][1]) in y
-    assert {(h * HALF - LI, CH["row_c"][0], h * HALF + LI, CH["row_c"][1]) for h in (9, 10)} <= a
-    assert CH["row_c"][0] - ROWS["p_stub"][1] == T["rules"]["li_3_spacing"]
+def test_inverter_pins():
+    pins = {p.net: tuple(p[1:]) for p in geometry.pins(case("omtix_inv"), T)}
+    yb, ya = T.track_y_nm(CH["row_tracks"][1]), T.track_y_nm(CH["row_tracks"][0])
+    assert pins["A"] == (3 * HALF - LI, yb - LI, 3 * HALF + LI, yb + LI)
+    assert pins["Y"] == (5 * HALF - LI, ya - LI, 5 * HALF + LI, ya + LI)
+    rail = T["rails"]["met1_width_nm"] // 2
+    assert pins["VGND"] == (0, -rail, 4 * SITE, rail)
+    assert pins["VPWR"] == (0, HEIGHT - rail, 4 * SITE, HEIGHT + rail)
 
 
-def test_mag(tmp_path):
-    sol = case("omtix_sinv")
-    path = tmp_path / "omtix_sinv.mag"
-    mag.write_mag("omtix_sinv", geometry.build(sol, T), geometry.pins(sol, T), T, path,
-                  ["A", "Y", "VGND", "VNB", "VPB", "VPWR"])
-    text = path.read_text()
-    assert text.startswith("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n")
-    for line in ("<< scnmos >>", "<< scpmoshvt >>", "<< polycont >>",
-                 f"string FIXED_BBOX 0 0 {4 * T.site_nm // 5} {T.height_nm // 5}",
-                 "port 1 nsew signal input", "port 2 nsew signal output",
-                 "string generator omtix place"):
-        assert line in text
+def test_split_column():
+    """omtix_tgate column 4: the N piece of EN runs up to its pad at 1020, the P piece of ENB
+    down to its pad at 1530, and the two keep poly.2."""
+    rects = geometry.build(case("omtix_tgate"), T)
+    x = col_x(4)
+    en, enb = boxes(rects, "poly", "EN"), boxes(rects, "poly", "ENB")
+    assert (x - GL, N_END, x + GL, 1020 + PAD_Y) in en
+    assert pad_poly(4, 1020) in en
+    assert enb == {(x - GL, 1530 - PAD_Y, x + GL, P_END), pad_poly(4, 1530)}
+    assert (1530 - PAD_Y) - (1020 + PAD_Y) >= T["rules"]["poly_2_spacing"]
+    y0, y1 = CH["link_ab"]
+    assert (8 * HALF - LI, y0, 10 * HALF + LI, y1) in boxes(rects, "li1", "EN")
+    half_box = CON["pad_li1_x_nm"] // 2
+    assert (x - half_box, *CH["row_c"][:1], x + half_box, CH["row_c"][1]) in \
+        boxes(rects, "li1", "ENB")
+    gates = {(r.x0, r.y0, r.x1, r.y1): r.net for r in rects if r.layer == "gate"}
+    assert gates[(x - GL, ROWS["ndiff_bottom_nm"], x + GL, ROWS["ndiff_bottom_nm"] + 420)] == "EN"
+    assert gates[(x - GL, p_bottom(420), x + GL, ROWS["pdiff_top_nm"])] == "ENB"
 
 
-def test_tiles_disjoint():
-    tiles = mag.tiles([(0, 0, 10, 10), (5, 5, 20, 20)], [(8, 8, 12, 12)])
-    area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in tiles)
-    assert area == 100 + 225 - 25 - 16
+def test_pad_covered_node_is_drawn_where_used():
+    """EN's row-b run h 5..7 meets its pads' covered nodes 4 and 8; the other covered nodes
+    (rows a and b, h 2, 3, 9, 10) are not drawn."""
+    rects = geometry.build(case("omtix_tgate"), T)
+    en = boxes(rects, "li1", "EN")
+    b0, b1 = CH["row_b"]
+    assert {node(h, "b") for h in (4, 5, 6, 7, 8)} <= en
+    assert (4 * HALF, b0, 5 * HALF, b1) in en and (7 * HALF, b0, 8 * HALF, b1) in en
+    assert not {node(h, r) for h in (2, 3, 9, 10) for r in "ab"} & en
 
 
-def _pad_ok_break(s):
-    s["width_sites"] = 7
-    s["devices"].append(dict(s["devices"][1], name="MP1", model="sky130_fd_pr__pfet_01v8",
-                             column=4))
+def test_jog_and_shared_bar():
+    """omtix_buf: n1's gates in columns 1 and 2 share a bar at 1700 to the pad in column 2; A
+    jogs from column 3 to its pad in the gate-free column 4 at 1020."""
+    rects = geometry.build(case("omtix_buf"), T)
+    n1, a = boxes(rects, "poly", "n1"), boxes(rects, "poly", "A")
+    assert n1 == {(col_x(1) - GL, N_END, col_x(1) + GL, P_END),
+                  (col_x(2) - GL, N_END, col_x(2) + GL, P_END),
+                  pad_poly(2, 1700),
+                  (col_x(1) - GL, 1700 - JOG_Y, col_x(2) + GL, 1700 + JOG_Y)}
+    assert a == {(col_x(3) - GL, N_END, col_x(3) + GL, P_END), pad_poly(4, 1020),
+                 (col_x(3) - GL, 1020 - JOG_Y, col_x(4) + GL, 1020 + JOG_Y)}
+    assert (col_x(4) - LIC, 1020 - LIC, col_x(4) + LIC, 1020 + LIC) in boxes(rects, "licon", "A")
+    li = boxes(rects, "li1", "n1")
+    d0, d1 = CH["row_d"]
+    assert node(6, "d") in li and (6 * HALF, d0, 7 * HALF, d1) in li
+    assert node(4, "c") not in li
+    y0, y1 = CH["link_cd"]
+    assert (4 * HALF - LI, y0, 6 * HALF + LI, y1) in li
 
 
-@pytest.mark.parametrize("change, says", [
+def test_no_pad_keeps_poly_2_to_a_neighbouring_gate_line():
+    """A pad's poly keeps 220 in x from the gate lines of the neighbouring columns."""
+    gap = (col_x(2) - GL) - (col_x(1) + PAD_X)
+    assert gap == 220 and gap >= T["rules"]["poly_2_spacing"]
+
+
+# ---- psdm and npc bands ---------------------------------------------------------------------
+
+def test_psdm_band_without_notch():
+    rects = geometry.build(case("omtix_tgate"), T)
+    y0 = p_bottom(420) - BANDS["psdm_pdiff_enclosure_nm"]
+    assert boxes(rects, "psdm") == {(0, y0, 7 * SITE, BANDS["psdm_top_nm"])}
+
+
+def test_psdm_notch():
+    """omtix_tgwide: a 0.975 um pFET lowers the band to 1385, so ENB's licon at 1530 in
+    column 4 takes a notch of licon.9 around it."""
+    rects = geometry.build(case("omtix_tgwide"), T)
+    y0 = p_bottom(975) - BANDS["psdm_pdiff_enclosure_nm"]
+    keep = T["rules"]["licon_9_psdm_spacing"]
+    x0, x1 = col_x(4) - LIC - keep, col_x(4) + LIC + keep
+    top = BANDS["psdm_top_nm"]
+    assert boxes(rects, "psdm") == {(0, y0, x0, top), (x0, 1530 + LIC + keep, x1, top),
+                                    (x1, y0, 7 * SITE, top)}
+
+
+def _inverter_wide_p():
+    sol = case("omtix_inv")
+    sol["devices"][1]["w_nm"] = 975
+    return sol
+
+
+def test_psdm_notch_at_and_past_the_limit():
+    """Band at 1385 and the pad's licon top at 1275: exactly licon.9 apart, no notch; with
+    licon.9 5 nm larger the licon needs one."""
+    sol = _inverter_wide_p()
+    y0 = p_bottom(975) - BANDS["psdm_pdiff_enclosure_nm"]
+    assert 1190 + LIC + T["rules"]["licon_9_psdm_spacing"] == y0
+    assert boxes(geometry.build(sol, T), "psdm") == {(0, y0, 4 * SITE, BANDS["psdm_top_nm"])}
+    keep = T["rules"]["licon_9_psdm_spacing"] + 5
+    psdm = boxes(geometry.build(sol, with_rules(licon_9_psdm_spacing=keep)), "psdm")
+    assert (col_x(1) - LIC - keep, 1190 + LIC + keep, col_x(1) + LIC + keep,
+            BANDS["psdm_top_nm"]) in psdm
+    assert len(psdm) == 3
+
+
+def _two_notches():
+    """omtix_buf with 0.975 um pFETs and n1's two pieces on pads of their own in columns 1 and
+    2 at 1360 and 1700: two notches 70 nm apart. Such pads break poly.2, which the checker
+    judges; the builder draws them."""
+    sol = case("omtix_buf")
+    for d in sol["devices"]:
+        if d["row"] == "p":
+            d["w_nm"] = 975
+    sol["pads"][0] = {"column": 1, "level": 1360, "net": "n1", "gates": [1]}
+    sol["pads"].append({"column": 2, "level": 1700, "net": "n1", "gates": [2]})
+    return sol
+
+
+def _notch_x(q):
+    keep = T["rules"]["licon_9_psdm_spacing"]
+    return col_x(q) - LIC - keep, col_x(q) + LIC + keep
+
+
+def test_psdm_notches_merge():
+    rects = geometry.build(_two_notches(), T)
+    keep = T["rules"]["licon_9_psdm_spacing"]
+    y0, top = p_bottom(975) - BANDS["psdm_pdiff_enclosure_nm"], BANDS["psdm_top_nm"]
+    assert boxes(rects, "psdm") == {(0, y0, _notch_x(1)[0], top),
+                                    (_notch_x(1)[0], 1700 + LIC + keep, _notch_x(2)[1], top),
+                                    (_notch_x(2)[1], y0, 6 * SITE, top)}
+
+
+@pytest.mark.parametrize("width, merged", [(70, False), (71, True)])
+def test_psdm_notch_merge_limit(width, merged):
+    """The notches are 70 nm apart: merged when psdm.1 asks more, kept apart otherwise."""
+    assert _notch_x(2)[0] - _notch_x(1)[1] == 70
+    psdm = boxes(geometry.build(_two_notches(), with_rules(psdm_1_width=width)), "psdm")
+    assert len(psdm) == (3 if merged else 5)
+
+
+def test_psdm_notches_need_psdm_1():
+    raw = copy.deepcopy(T.raw)
+    raw["rules"].pop("psdm_1_width", None)
+    with pytest.raises(geometry.GeometryError, match="psdm_1_width"):
+        geometry.build(_two_notches(), tech.Template(raw, T.path))
+
+
+@pytest.mark.parametrize("name, levels", [("omtix_inv", [1190]), ("omtix_tgate", [1020, 1530]),
+                                          ("omtix_buf", [1020, 1700])])
+def test_npc_band(name, levels):
+    sol = case(name)
+    enc = BANDS["npc_licon_enclosure_nm"]
+    core = BANDS["npc_core"]
+    want = (0, min(core[0], min(levels) - LIC - enc), sol["width_sites"] * SITE,
+            max(core[1], max(levels) + LIC + enc))
+    assert boxes(geometry.build(sol, T), "npc") == {want}
+
+
+def test_npc_band_holds_the_core():
+    """A pad at 1190 alone would start the band at 1005; it starts at the core's 975."""
+    (band,) = boxes(geometry.build(case("omtix_inv"), T), "npc")
+    assert 1190 - LIC - BANDS["npc_licon_enclosure_nm"] > BANDS["npc_core"][0]
+    assert band[1] == BANDS["npc_core"][0] and band[3] > BANDS["npc_core"][1]
+
+
+# ---- faults the builder draws for the checker -----------------------------------------------
+
+def test_split_pads_two_levels_apart_reach_the_checker():
+    """EN at 1190 and ENB at 1530 in one column: 70 nm of poly between them, drawn as given."""
+    sol = case("omtix_tgate")
+    sol["pads"][1]["level"] = 1190
+    rects = geometry.build(sol, T)
+    found = {f.rule for f in checker.check(sol["width_sites"], rects, labels(sol), T)}
+    assert "poly.2" in found
+
+
+def test_level_outside_the_window_reaches_the_checker():
+    """A 0.65 um nFET under the pad at 1020 leaves 50 nm to the licon (licon.14)."""
+    sol = case("omtix_tgate")
+    sol["devices"][0]["w_nm"] = 650
+    rects = geometry.build(sol, T)
+    found = {f.rule for f in checker.check(sol["width_sites"], rects, labels(sol), T)}
+    assert "licon.14" in found
+
+
+# ---- solutions the style can't draw ---------------------------------------------------------
+
+def _pad(s, i, **values):
+    s["pads"][i].update(values)
+
+
+def _no_pad_for(s, net):
+    s["pads"] = [p for p in s["pads"] if p["net"] != net]
+
+
+GARBLED_TGATE = [
     (lambda s: s.pop("width_sites"), "width_sites"),
     (lambda s: s["devices"][0].update(model="nfet"), "unknown model"),
     (lambda s: s["devices"][0].pop("gate"), "lacks gate"),
-    (lambda s: s["devices"][1].update(gate="B"), "gates A and B differ"),
-    (lambda s: s["devices"][0].update(w_nm=T["rows"]["nfet_w_max_nm"] + 5), "outside"),
-    (_pad_ok_break, "mixes pFET Vts"),
-    (lambda s: s["li1"][0].update(row="d"), "row must be 'a', 'b' or 'c'"),
-    (lambda s: s["pins"][1].update(row="d"), "row must be 'a', 'b' or 'c'"),
-    (lambda s: s["bridges"][0].update(row="c"), "row must be one of n, p, pt"),
-    (lambda s: s["li1"].append({"row": "c", "h": 4, "net": "Y"}), "VPWR stub at edge 2"),
-    (lambda s: s["li1"].append({"row": "c", "h": 5, "net": "A"}), "VPWR stub at edge 2"),
-    (lambda s: s["bridges"].append({"edge": 1, "row": "pt", "net": "Y"}), "no row-c node"),
-    (lambda s: s["li1"].append({"row": "c", "h": 2, "net": "Y"})
-     or s["bridges"].append({"edge": 1, "row": "pt", "net": "A"}), "no p terminal of A"),
-    (lambda s: s["li1"].append({"row": "c", "h": 2, "net": "Y"}), "alone"),
-    (lambda s: s["met1"].append({"h": 2, "t": 6, "net": "Y"})
-     or s["mcons"].append({"h": 2, "t": 6, "net": "Y"}), "no li1 of Y"),
-    (lambda s: s["li1"].append({"row": "c", "h": 2, "net": "Y"})
-     or s["bridges"].append({"edge": 1, "row": "pt", "net": "Y"})
-     or s["pins"].append({"net": "Y", "row": "c", "h": 3}), "row-c li1 node"),
-    (lambda s: s["li1"][0].update(h=1), "h outside 2..6"),
-    (lambda s: s["li1"].append({"row": "a", "h": 4, "net": "A"}), "nodes of Y and A"),
-    (lambda s: s["li1"].append({"row": "b", "h": 4, "net": "Y"}), "the pad of A covers it"),
-    (lambda s: s["li1"].append({"row": "b", "h": 3, "net": "Y"}), "nodes of Y and A"),
-    (lambda s: s["li1"].append({"row": "a", "h": 5, "net": "A"}), "alone"),
-    (lambda s: s["links"].append({"h": 3, "net": "Y"}), "link"),
-    (lambda s: s["bridges"].append({"edge": 2, "row": "n", "net": "VGND"}), "no row-a node"),
-    (lambda s: s["pins"][1].update(h=2), "odd h"),
-    (lambda s: s["pins"][1].update(row="b"), "row-b li1 node"),
-    (lambda s: s["li1"].pop(1) and s["pins"][1].update(h=3, row="b"), "row-b li1 node"),
-    (lambda s: s["mcons"].append({"h": 3, "t": 2, "net": "Y"}), "no met1 node"),
-    (lambda s: s["mcons"].append({"h": 3, "t": 4, "net": "Y"}), "no li1 of Y"),
-    (lambda s: s["mcons"].append({"h": 4, "t": 1, "net": "Y"}), "no li1 of Y"),
-    (lambda s: s["met1"].extend([{"h": 2, "t": 1, "net": "Y"}, {"h": 3, "t": 1, "net": "A"}]),
-     "met1 nodes of Y and A"),
-    (lambda s: s["met1"].append({"h": 7, "t": 1, "net": "Y"}), "h 2..6"),
-    (lambda s: s["met1"].extend([{"h": 2, "t": 1, "net": "Y"}, {"h": 3, "t": 2, "net": "Y"}])
-     or s["mcons"].extend([{"h": 2, "t": 1, "net": "Y"}, {"h": 3, "t": 2, "net": "Y"}]),
-     "within one step"),
-])
-def test_garbled(change, says):
-    sol = case("omtix_sinv")
+    (lambda s: s["devices"][0].update(w_nm=ROWS["nfet_w_max_nm"] + 5), "outside"),
+    (lambda s: s["devices"][1].update(model="sky130_fd_pr__pfet_01v8"), "mixes pFET Vts"),
+    (lambda s: s["devices"][2].update(column=3), "2 columns apart"),
+    (lambda s: s["devices"][2].update(model="sky130_fd_pr__nfet_01v8_lvt"),
+     "column 4: the lvt nfet MN_T under the hvt pfet MP_T"),
+    (lambda s: _pad(s, 0, level=1000), "not a contact level"),
+    (lambda s: _pad(s, 0, column=0, gates=[1]), "column outside 1..5"),
+    (lambda s: _pad(s, 0, gates=[]), "non-empty list"),
+    (lambda s: _pad(s, 0, gates="1"), "non-empty list"),
+    (lambda s: _pad(s, 0, gates=[1, 1]), "twice"),
+    (lambda s: _pad(s, 0, column=3, gates=[1]), "spans more than one column"),
+    (lambda s: _pad(s, 0, gates=[1, 2]), "column 2 holds no gate piece of EN"),
+    (lambda s: _pad(s, 2, net="EN"), "reached by two pads"),
+    (lambda s: _no_pad_for(s, "ENB"), "P gate piece of ENB in column 4 is reached by no pad"),
+    (lambda s: s["pads"].pop(0), "single gate piece of EN in column 1 is reached by no pad"),
+    (lambda s: (_pad(s, 1, level=1530), _pad(s, 2, level=1020)), "poly of"),
+    (lambda s: _pad(s, 2, column=3, level=1020), "meet"),
+    (lambda s: s["li1"].append({"row": "e", "h": 4, "net": "EN"}), "'a', 'b', 'c' or 'd'"),
+    (lambda s: s["pins"][0].update(row="e"), "'a', 'b', 'c' or 'd'"),
+    (lambda s: s["li1"].append({"row": "b", "h": 5, "net": "A"}), "two nets"),
+    (lambda s: s["li1"].append({"row": "d", "h": 9, "net": "A"}), "nodes of A and Z"),
+    (lambda s: s["li1"].append({"row": "a", "h": 9, "net": "A"}), "the pad of EN covers it"),
+    (lambda s: s["li1"].append({"row": "a", "h": 12, "net": "Z"}), "alone"),
+    (lambda s: s["li1"][0].update(h=1), "h outside 2..12"),
+    (lambda s: s["bridges"].append({"edge": 4, "row": "pt", "net": "A"}),
+     "row must be one of n, p"),
+    (lambda s: s["bridges"].append({"edge": 4, "row": "n", "net": "A"}), "no row-a node of A"),
+    (lambda s: s["bridges"].append({"edge": 3, "row": "p", "net": "A"}), "no p terminal of A"),
+    (lambda s: s["links"].append({"h": 7, "rows": "ac", "net": "A"}), "rows must be one of"),
+    (lambda s: s["links"].append({"h": 7, "rows": "cd", "net": "A"}),
+     "needs row-c and row-d nodes of A"),
+    (lambda s: s["links"].append({"h": 7, "net": "A"}), "lacks rows"),
+    (lambda s: s["mcons"].append({"h": 7, "t": 3, "net": "A"}), "no li1 of A"),
+    (lambda s: s["mcons"].append({"h": 9, "t": 1, "net": "A"}), "no li1 of A"),
+    (lambda s: s["mcons"].append({"h": 6, "t": 3, "net": "EN"}), "no met1 node"),
+    (lambda s: s["met1"].append({"h": 7, "t": 5, "net": "A"})
+     or s["mcons"].append({"h": 7, "t": 5, "net": "A"}), "within one step"),
+    (lambda s: s["met1"].append({"h": 9, "t": 1, "net": "A"}), "met1 nodes of A and Z"),
+    (lambda s: s["met1"].append({"h": 13, "t": 1, "net": "A"}), "h 2..12"),
+    (lambda s: s["pins"][1].update(h=4), "odd h"),
+    (lambda s: s["pins"][0].update(row="c"), "row-c li1 node"),
+]
+
+
+@pytest.mark.parametrize("change, says", GARBLED_TGATE)
+def test_refused(change, says):
+    sol = case("omtix_tgate")
     change(sol)
     with pytest.raises(geometry.GeometryError) as err:
         geometry.build(sol, T)
@@ -241,66 +379,104 @@ def test_garbled(change, says):
     assert says in str(err.value)
 
 
+def test_jog_into_a_column_of_another_net():
+    """omtix_buf: A's pad moved into column 2, whose gate is n1."""
+    sol = case("omtix_buf")
+    sol["pads"][1].update(column=2, gates=[3])
+    with pytest.raises(geometry.GeometryError, match="poly of .* n1 .* meet"):
+        geometry.build(sol, T)
+
+
+def test_piece_touching_a_second_pad():
+    """omtix_buf: column 2's own pad at 1190 while the bar from column 1 still ends on a pad in
+    column 2 at 1700: column 2's piece reaches both."""
+    sol = case("omtix_buf")
+    sol["pads"][0]["gates"] = [1]
+    sol["pads"].append({"column": 2, "level": 1190, "net": "n1", "gates": [2]})
+    with pytest.raises(geometry.GeometryError, match="column 2 is reached by two pads"):
+        geometry.build(sol, T)
+
+
+def test_pads_of_two_nets_on_one_node():
+    """omtix_nand2 with B one level above A's: the poly keeps clear, row b's node 4 does not."""
+    sol = case("omtix_nand2")
+    sol["pads"][1]["level"] = 1190
+    with pytest.raises(geometry.GeometryError, match="pads of B and A both cover row-b node h=4"):
+        geometry.build(sol, T)
+
+
 def test_pin_needs_two_nodes_or_a_pad():
-    """Z's nodes at h 9 on rows A and B are joined by a link (li.6 holds), but a pin there sits
-    in a piece of one node a row: refused."""
-    sol = case("omtix_sinv")
-    sol["width_sites"] = 6
-    sol["li1"] += [{"row": "a", "h": 9, "net": "Z"}, {"row": "b", "h": 9, "net": "Z"}]
-    sol["links"].append({"h": 9, "net": "Z"})
+    """Nodes of Z at h 13 on rows c and d are joined by a link, so li.6 holds, but a pin there
+    sits in a piece of one node a row."""
+    sol = case("omtix_tgate")
+    sol["width_sites"] = 8
+    sol["li1"] += [{"row": "c", "h": 13, "net": "Z"}, {"row": "d", "h": 13, "net": "Z"}]
+    sol["links"].append({"h": 13, "rows": "cd", "net": "Z"})
     geometry.build(sol, T)
-    sol["pins"].append({"net": "Z", "row": "a", "h": 9})
+    sol["pins"].append({"net": "Z", "row": "d", "h": 13})
     with pytest.raises(geometry.GeometryError, match="neither on a pad nor in a piece"):
         geometry.pins(sol, T)
 
 
-def test_row_abutment_guard():
-    """A pfet width whose poly end comes within half of poly.2 of the cell's top (the mirrored
-    row above) is refused; the widest that keeps it passes."""
-    sol = case("omtix_sinv")
-    p = sol["devices"][1]
-    w = (T.height_nm - T["rules"]["poly_2_spacing"] // 2 - T["device"]["poly_endcap_nm"]
-         - ROWS["pdiff_bottom_nm"])
+@pytest.mark.parametrize("key, value", [("ndiff_bottom_nm", ROWS["ndiff_bottom_nm"] - 5),
+                                        ("pdiff_top_nm", ROWS["pdiff_top_nm"] + 5)])
+def test_row_abutment_guard(key, value):
+    """Poly 5 nm past half of poly.2 from the cell's edge is refused."""
+    geometry.build(case("omtix_inv"), T)
     raw = copy.deepcopy(T.raw)
-    raw["rows"]["pfet_w_max_nm"] = w + 5            # past the template's own limit
-    p["w_nm"] = w + 5
-    with pytest.raises(geometry.GeometryError, match="poly.2"):
-        geometry.build(sol, tech.Template(raw, T.path))
-    p["w_nm"] = w
+    raw["rows"][key] = value
+    with pytest.raises(geometry.GeometryError, match="poly.2 with the mirrored row"):
+        geometry.build(case("omtix_inv"), tech.Template(raw, T.path))
+
+
+def test_widest_devices_draw():
+    """The template's widest nFET and pFET draw; their levels are the checker's to judge."""
+    sol = case("omtix_inv")
+    sol["devices"][0]["w_nm"] = ROWS["nfet_w_max_nm"]
+    sol["devices"][1]["w_nm"] = ROWS["pfet_w_max_nm"]
     geometry.build(sol, T)
 
 
-@pytest.mark.parametrize("row", ["n", "p"])
-def test_template_widest_device_fits_the_row(row):
-    """The template's widest nfet and pfet draw without breaking row abutment (poly.2 and
-    difftap.3 with the mirrored row): else the placer may pick a width that signoff's abutment
-    check refuses."""
-    sol = case("omtix_sinv")
-    d = sol["devices"][0 if row == "n" else 1]
-    d["w_nm"] = ROWS["nfet_w_max_nm" if row == "n" else "pfet_w_max_nm"]
-    geometry.build(sol, T)
+# ---- the .mag writer ------------------------------------------------------------------------
+
+PORTS = {"omtix_inv": ["A", "Y"], "omtix_tgwide": ["A", "EN", "Z"]}
 
 
-@pytest.mark.parametrize("edit, match", [
-    (lambda s: s.pop("links"), "missing keys: links"),
-    (lambda s: s["li1"][0].pop("row"), "lacks 'row'"),
-    (lambda s: s["li1"][0].update(row="n"), "not one of 'a', 'b', 'c'"),
-    (lambda s: s["pins"][0].update(row="pt"), "not one of 'a', 'b', 'c'"),
-    (lambda s: s["bridges"][0].update(row="c"), "not one of 'n', 'p', 'pt'"),
-    (lambda s: s["devices"][0].update(row="pt"), "not one of 'n', 'p'"),
-    (lambda s: s["pins"][0].pop("row"), "lacks 'row'"),
-    (lambda s: s["links"][0].update(h="2"), "not an integer"),
-    (lambda s: s["devices"][0].update(flip=2), "not 0 or 1"),
-    (lambda s: s["devices"][0].update(flip=True), "not 0 or 1"),
-])
-def test_solution_file_new_keys(edit, match):
-    sol = case("omtix_sinv")
-    solution_io.check_solution(sol, T)
-    edit(sol)
-    with pytest.raises(solution_io.SolutionError, match=match):
-        solution_io.check_solution(sol, T)
+def _write(name, path):
+    sol = case(name)
+    mag.write_mag(name, geometry.build(sol, T), geometry.pins(sol, T), T, path,
+                  PORTS[name] + ["VGND", "VNB", "VPB", "VPWR"])
+    return path.read_text()
 
 
-def test_solution_file_row_c():
-    """Row "c" for li1 nodes and pins, and "pt" for bridges, are accepted."""
-    solution_io.check_solution(case("omtix_snand2c"), T)
+def test_mag(tmp_path):
+    text = _write("omtix_inv", tmp_path / "a.mag")
+    assert text.startswith("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n")
+    for line in ("<< scnmos >>", "<< scpmoshvt >>", "<< polycont >>",
+                 f"string FIXED_BBOX 0 0 {4 * SITE // 5} {HEIGHT // 5}",
+                 "port 1 nsew signal input", "port 2 nsew signal output",
+                 "string generator omtix place"):
+        assert line in text
+    assert _write("omtix_inv", tmp_path / "b.mag") == text
+
+
+def test_mag_psdm_notch_and_npc(tmp_path):
+    text = _write("omtix_tgwide", tmp_path / "w.mag")
+    props = dict(line.split(" ", 2)[1:] for line in text.splitlines()
+                 if line.startswith("string MASKHINTS_"))
+    psdm = [int(v) * 5 for v in props["MASKHINTS_PSDM"].split()]
+    quads = sorted(tuple(psdm[i:i + 4]) for i in range(0, len(psdm), 4))
+    keep = T["rules"]["licon_9_psdm_spacing"]
+    x0, x1 = col_x(4) - LIC - keep, col_x(4) + LIC + keep
+    y0, top = p_bottom(975) - BANDS["psdm_pdiff_enclosure_nm"], BANDS["psdm_top_nm"]
+    assert quads == sorted([(0, y0, x0, 1530 + LIC + keep), (x1, y0, 7 * SITE, 1530 + LIC + keep),
+                            (0, 1530 + LIC + keep, 7 * SITE, top)])
+    npc = [int(v) * 5 for v in props["MASKHINTS_NPC"].split()]
+    assert npc == [0, 1020 - LIC - BANDS["npc_licon_enclosure_nm"], 7 * SITE,
+                   1530 + LIC + BANDS["npc_licon_enclosure_nm"]]
+
+
+def test_tiles_disjoint():
+    tiles = mag.tiles([(0, 0, 10, 10), (5, 5, 20, 20)], [(8, 8, 12, 12)])
+    area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in tiles)
+    assert area == 100 + 225 - 25 - 16

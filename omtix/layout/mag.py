@@ -1,11 +1,10 @@
-"""Rectangles as Magic's own .mag (tech sky130A, magscale 1 2: one unit is 5 nm).
-
-In: the cell name, shapes.Rect list and geometry.Pin list (nm), the template, the output path
-and the port order (net names; port N is the N-th). Out: the .mag file. Tiles of one plane do
-not overlap: contacts (ndiffc, pdiffc, polycont, viali) are written as drawn, and the layers
-around them are cut out. Implants, Vt layers, npc and areaid.standardc go into
-`<< properties >>` as MASKHINTS_*, which Magic ORs into the GDS layers it generates itself.
-"""
+# ---------------------------------------------------------------------------------------------
+# mag.py: rectangles as Magic's .mag for sky130A
+# ---------------------------------------------------------------------------------------------
+# magscale 1 2: one unit is 5 nm. Tiles of one plane must not overlap, so contacts (ndiffc,
+# pdiffc, polycont, viali) are written as drawn and cut out of the layers around them. Implants,
+# Vt layers, npc and areaid.standardc go into the properties as MASKHINTS_*, which Magic ORs
+# into the GDS layers it generates itself.
 from pathlib import Path
 
 from omtix.layout.shapes import Rect

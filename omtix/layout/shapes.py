@@ -1,10 +1,6 @@
-"""Rectangles in nm on the layers that the layout style uses.
-
-In: nothing. Out: the `Rect` record shared by the geometry builder, the checker and the .mag
-writer. Layers are neutral names: ndiff, pdiff, poly, gate, licon, li1, mcon, met1, nwell, nsdm,
-psdm, hvtp, lvtn, npc, stdcell. Rects of one layer may overlap; `net` names the net a conductor
-belongs to (None for wells and implants); a `gate` rect carries the device's model in `kind`.
-"""
+# ---------------------------------------------------------------------------------------------
+# shapes.py: rectangles in nm on the style's layers
+# ---------------------------------------------------------------------------------------------
 from typing import NamedTuple, Optional
 
 LAYERS = ("ndiff", "pdiff", "poly", "gate", "licon", "li1", "mcon", "met1",
@@ -12,6 +8,7 @@ LAYERS = ("ndiff", "pdiff", "poly", "gate", "licon", "li1", "mcon", "met1",
 
 
 class Rect(NamedTuple):
+    """One rectangle. `net` is None on wells and implants; a gate carries its model in `kind`."""
     layer: str
     x0: int
     y0: int

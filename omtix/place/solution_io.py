@@ -1,10 +1,6 @@
-"""Read and write the placer's solution file (docs/layout-style.md, "Solution file").
-
-In: a path to a solution JSON (and the template, for the grid's bounds). Out: the solution as a
-dict, checked for its keys, types and grid bounds; `SolutionError` with a clear message
-otherwise. `dump_solution` writes the canonical form: sorted keys, 1-space indent, a trailing
-newline, nothing added (no timestamps).
-"""
+# ---------------------------------------------------------------------------------------------
+# solution_io.py: read, check and write placer solution files
+# ---------------------------------------------------------------------------------------------
 import json
 from pathlib import Path
 
@@ -12,21 +8,21 @@ from omtix import tech
 
 REQUIRED = ("cell", "width_sites", "devices", "pads", "li1", "bridges", "links", "met1", "mcons",
             "pins")
-# each list's entries: key -> kind ("str", "int", "row": n or p, "lirow": a, b or c,
-# "bridgerow": n, p or pt, the p top bridge)
+
+# entry keys and their kinds
 ENTRY = {
     "devices": {"name": "str", "model": "str", "row": "row", "w_nm": "int", "l_nm": "int",
                 "column": "int", "left": "str", "gate": "str", "right": "str"},
-    "pads": {"column": "int", "gate_column": "int", "net": "str"},
-    "li1": {"row": "lirow", "h": "int", "net": "str"},
-    "bridges": {"edge": "int", "row": "bridgerow", "net": "str"},
-    "links": {"h": "int", "net": "str"},
-    "met1": {"h": "int", "t": "int", "net": "str"},
-    "mcons": {"h": "int", "t": "int", "net": "str"},
-    "pins": {"net": "str", "row": "lirow", "h": "int"},
+    "pads":    {"column": "int", "level": "level", "net": "str", "gates": "columns"},
+    "li1":     {"row": "lirow", "h": "int", "net": "str"},
+    "bridges": {"edge": "int", "row": "row", "net": "str"},
+    "links":   {"h": "int", "rows": "linkrows", "net": "str"},
+    "met1":    {"h": "int", "t": "int", "net": "str"},
+    "mcons":   {"h": "int", "t": "int", "net": "str"},
+    "pins":    {"net": "str", "row": "lirow", "h": "int"},
 }
 OPTIONAL = {"devices": {"flip": "bit"}}
-KINDS = {"row": ("n", "p"), "lirow": ("a", "b", "c"), "bridgerow": ("n", "p", "pt")}
+KINDS = {"row": ("n", "p"), "lirow": ("a", "b", "c", "d"), "linkrows": ("ab", "bc", "cd")}
 
 
 class SolutionError(Exception):
@@ -34,7 +30,7 @@ class SolutionError(Exception):
 
 
 def load_solution(path, template=None) -> dict:
-    """Read a solution JSON and check it (see `check_solution`); raise SolutionError if it fails."""
+    """Read a solution JSON and check it (see `check_solution`)."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -51,7 +47,8 @@ def load_solution(path, template=None) -> dict:
 
 
 def dump_solution(sol: dict, path, template=None) -> None:
-    """Check a solution and write it as canonical JSON (sorted keys, 1-space indent, newline)."""
+    """Check a solution and write it as canonical JSON (sorted keys, 1-space indent, newline,
+    nothing added)."""
     check_solution(sol, template, where="solution to write")
     Path(path).write_text(json.dumps(sol, sort_keys=True, indent=1) + "\n", encoding="utf-8")
 
@@ -59,10 +56,10 @@ def dump_solution(sol: dict, path, template=None) -> None:
 def check_solution(sol, template=None, where="solution") -> None:
     """Keys, types and grid bounds of a solution dict; SolutionError naming the first fault.
 
-    Bounds: columns 0 .. W-1, edges 0 .. W, half-columns 0 .. 2W, met1 and mcon tracks from the
-    template's [met1] tracks, widths up to the row's maximum, models from [devices]; li1 nodes
-    and pins on row "a", "b" or "c"; bridges on row "n", "p" or "pt"; a device's optional flip
-    is 0 or 1.
+    Bounds: columns 0 .. W-1, edges 0 .. W, half-columns 0 .. 2W, met1 and mcon tracks from
+    [met1] tracks, pad levels from [contacts] levels_nm, widths up to the row's maximum, models
+    from [devices]. Entries carry exactly their keys, so that a file of the first style (a pad's
+    gate_column, a bridge on row pt) is refused by name.
     """
     t = template if template is not None else tech.load()
     raw = t.raw if hasattr(t, "raw") else t
@@ -81,37 +78,31 @@ def check_solution(sol, template=None, where="solution") -> None:
     if not _is_int(w) or w <= 0:
         fail(f"width_sites is {w!r}, not a positive integer")
     tracks = raw["met1"]["tracks"]
-    bounds = {"column": (0, w - 1), "gate_column": (0, w - 1), "edge": (0, w), "h": (0, 2 * w),
+    levels = raw["contacts"]["levels_nm"]
+    bounds = {"column": (0, w - 1), "edge": (0, w), "h": (0, 2 * w),
               "t": (min(tracks), max(tracks))}
     w_max = {"n": raw["rows"]["nfet_w_max_nm"], "p": raw["rows"]["pfet_w_max_nm"]}
+
     for key, fields in ENTRY.items():
         items = sol[key]
         if not isinstance(items, list):
             fail(f"{key} is {type(items).__name__}, not a list")
+        optional = OPTIONAL.get(key, {})
         for n, item in enumerate(items):
             at = f"{key}[{n}]"
             if not isinstance(item, dict):
                 fail(f"{at} is {type(item).__name__}, not an object")
-            for field, kind in {**fields, **OPTIONAL.get(key, {})}.items():
+            extra = sorted(set(item) - set(fields) - set(optional))
+            if extra:
+                fail(f"{at} has unknown keys {', '.join(map(repr, extra))}; a {key} entry "
+                     f"holds {', '.join(list(fields) + list(optional))}")
+            for field, kind in {**fields, **optional}.items():
                 if field not in item:
-                    if field in OPTIONAL.get(key, {}):
+                    if field in optional:
                         continue
                     fail(f"{at} lacks {field!r}")
-                v = item[field]
-                if kind == "str" and (not isinstance(v, str) or not v):
-                    fail(f"{at}.{field} is {v!r}, not a name")
-                if kind in KINDS and v not in KINDS[kind]:
-                    fail(f"{at}.{field} is {v!r}, not one of "
-                         + ", ".join(repr(k) for k in KINDS[kind]))
-                if kind == "bit" and (not _is_int(v) or v not in (0, 1)):
-                    fail(f"{at}.{field} is {v!r}, not 0 or 1")
-                if kind == "int":
-                    if not _is_int(v):
-                        fail(f"{at}.{field} is {v!r}, not an integer")
-                    lo, hi = bounds.get(field, (1, None))
-                    if v < lo or (hi is not None and v > hi):
-                        fail(f"{at}.{field} = {v} is outside {lo} .. "
-                             f"{hi if hi is not None else ''} (width {w} sites)")
+                _check_field(fail, f"{at}.{field}", field, kind, item[field], bounds, levels, w)
+
             if key == "devices":
                 dev = raw["devices"].get(item["model"])
                 if dev is None:
@@ -123,6 +114,32 @@ def check_solution(sol, template=None, where="solution") -> None:
                          f"{w_max[item['row']]} nm")
             if key in ("met1", "mcons") and item["t"] not in tracks:
                 fail(f"{at}.t = {item['t']} is not a met1 track {tracks}")
+
+
+def _check_field(fail, at, field, kind, v, bounds, levels, w):
+    if kind == "str" and (not isinstance(v, str) or not v):
+        fail(f"{at} is {v!r}, not a name")
+    if kind in KINDS and v not in KINDS[kind]:
+        fail(f"{at} is {v!r}, not one of " + ", ".join(repr(k) for k in KINDS[kind]))
+    if kind == "bit" and (not _is_int(v) or v not in (0, 1)):
+        fail(f"{at} is {v!r}, not 0 or 1")
+    if kind == "level" and (not _is_int(v) or v not in levels):
+        fail(f"{at} is {v!r}, not a contact level {levels}")
+    if kind == "columns":
+        if not isinstance(v, list) or not v:
+            fail(f"{at} is {v!r}, not a non-empty list of columns")
+        for c in v:
+            if not _is_int(c) or not 0 <= c <= w - 1:
+                fail(f"{at} holds {c!r}, not a column 0 .. {w - 1} (width {w} sites)")
+        if len(set(v)) != len(v):
+            fail(f"{at} lists a column twice: {v}")
+    if kind == "int":
+        if not _is_int(v):
+            fail(f"{at} is {v!r}, not an integer")
+        lo, hi = bounds.get(field, (1, None))
+        if v < lo or (hi is not None and v > hi):
+            fail(f"{at} = {v} is outside {lo} .. {hi if hi is not None else ''} "
+                 f"(width {w} sites)")
 
 
 def _is_int(v):
