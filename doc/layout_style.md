@@ -78,6 +78,12 @@ with its P pad on 1530 or 1700, or its N pad on 1190 with its P pad on 1700.
 A pad keeps 220 in x from the gate lines of the neighbouring columns, so pads and gate lines of
 neighbouring columns never meet.
 
+A column that holds one device runs its gate piece from that device's diffusion to its pad or
+jog, 10 nm in x from the other row's diffusion of a neighbouring column. That piece keeps poly.4
+(75) from it in y: an N-only piece's poly ends at least 75 below the P diffusion of columns c-1
+and c+1, and a P-only piece's at least 75 above their N diffusion. With 0.42 um devices every
+level keeps it.
+
 ## 4. Li1
 
 Li1 in the channel lies on four rows, on tracks 2 to 5:
@@ -134,6 +140,10 @@ The bands run over the full width of the cell.
 | psdm | from 125 under the lowest P diffusion (psdm.5a) to 2910 | kit abutment |
 | hvtp | [1250, 2720], where every PMOS is hvt | as the kit's hvt cells |
 | npc | from 100 under the lowest pad licon to 100 over the highest, and at least [975, 1345] | licon.15; meets any hd cell's band (DR-20) |
+
+The npc band keeps 90 from every gate (npc.4), which neither sign-off deck codes and the kit's
+cells keep. Its core [975, 1345] always does, because a 0.65 um nFET ends at 885 and a 0.975 um
+pFET starts at 1510. A pad whose band would cover a gate of a wide device is refused.
 | areaid.standardc | [0, 2720] | the kit's marker |
 
 psdm keeps 110 from every poly licon (licon.9, coded in neither sign-off deck). Where a pad's
@@ -158,6 +168,8 @@ The style's numbers follow from these rule values, taken from Magic's sky130A te
 | licon.9 + psdm.5a | 110 + 125 | a poly licon to P diffusion (235) and to psdm (110) |
 | licon.11 | 50 | a diffusion licon to a gate, the standard-cell value (55 for lvt gates) |
 | licon.14 | 190 | a poly licon to N diffusion |
+| poly.4 | 75 | a single-row gate piece to the other row's diffusion |
+| npc.4 | 90 | the npc band to gates |
 | li.3, li.5, li.6 | 170, 80, 0.0561 um2 | li1 rows, pads' li1, single nodes |
 | mcon.2, met1.2, met1.4, met1.5 | 190, 140, 30, 60 | mcons and met1 |
 | npc (licon.15) | 100 | the npc band around the pad licons |
@@ -225,5 +237,7 @@ pad's level. Every gate piece appears in exactly one pad's `gates`.
   licon centres 1160 to 1165 (DR-17). The kit draws such a contact at 1160; the style's levels
   are 170 apart and have none there. Such a cell is refused with a message.
 - Folding: a device wider than its row's limit is refused.
+- An npc band that comes within 90 of a gate (a wide device under a pad level near it) is
+  refused; the kit cuts its npc around such gates, and the style does not yet.
 - Mixed pFET Vt in one cell, and an lvt nfet under an hvt pfet (lvtn.9), are refused until the
   Vt study draws them.
