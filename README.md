@@ -26,12 +26,16 @@ command through `.ci/run`.
     omtix place CELL --solver cpsat [--out DIR]   # exact placement and li1/met1 routing;
                                                   # cells/CELL.mag and lef/CELL.lef, or DIR/mag,
                                                   # DIR/place, DIR/gds, DIR/lef with --out
+    omtix draw SOLUTION.json --out DIR            # a solution file (hand-written or saved), checked
+                                                  # by the geometry checker, as DIR/mag, gds, lef
     omtix check CELL                              # signoff extract, then sign-off's drawn checks
 
 `--solver z3` is to run the same model through Z3; it is not built yet and says so. Without
 `--out` a command writes the committed views; CI rebuilds with `--out build`, and sign-off holds
 the committed views equal to those. The layout style that the placer is exact within is
-`docs/layout-style.md`.
+`doc/layout_style.md` (layout style 2: P diffusion from the top, split gates, contacts at five
+levels). `make reference` draws lutmux4_1's reference layout, a solution file written without
+the solver, and takes it through sign-off's drawn checks (`signoff/reference.toml`).
 
 ## State
 
@@ -42,14 +46,16 @@ Everything else of the plan is a row of `signoff/pending`.
 ## Repository
 
     README.md Makefile pyproject.toml
-    omtix/            cli, tech, netlist, cellspec, place/ (model, cpsat, run, checker, solution_io),
+    omtix/            cli, tech, netlist, cellspec, draw, place/ (model, cpsat, run, checker,
+                      solution_io),
                       layout/ (geometry, mag writer, magic/*.tcl); later char/, study/, compare
     benches/          ngspice decks of the project's own studies
     tech/             sky130_template.toml: the template, the one place for numbers
     cells/            CELL.cdl, CELL.toml, CELL.mag
-    lef/ lib/ verilog/ docs/datasheets/ reports/
+    lef/ lib/ verilog/ reports/
+    doc/              layout_style.md, design_review.rst (the review table), later datasheets/
     block/            tile RTL, ORFS config.mk, SDC
-    signoff/          omtix.toml, omtix.limits.toml (locked copy), pending
+    signoff/          omtix.toml, omtix.limits.toml (locked copy), reference.toml, pending
     tests/            test_*.py, cases/, fixtures/, faults/
     .ci/run
 
