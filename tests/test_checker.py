@@ -73,7 +73,11 @@ def test_cases_cover_the_brief():
                  "inv2_pads_2_levels.json",
                  "tg_licon9_100.json", "tg_licon9_105.json", "tg_licon9_110.json",
                  "tg_psdm_notch.json", "tg_psdm_notch_100.json",
-                 "tg_npc_095.json", "tg_npc_short_x.json", "inv2_npc_980.json"):
+                 "tg_npc_095.json", "tg_npc_short_x.json", "inv2_npc_980.json",
+                 "poly4_jog_n_070.json", "poly4_jog_n_075.json", "poly4_jog_n_band.json",
+                 "poly4_jog_p_070.json", "poly4_jog_p_075.json",
+                 "tg_npc4_n_085.json", "tg_npc4_n_090.json", "tg_npc4_p_085.json",
+                 "tg_npc4_p_090.json", "tg_npc4_x_085.json", "tg_npc4_x_090.json"):
         assert must in names
 
 
@@ -116,6 +120,16 @@ def test_style_2_cases_sit_at_their_limits():
     core = B["npc_core"]
     assert min(r.y0 for r in load_case("inv2_npc_980.json")[1] if r.layer == "npc") \
         == core[0] + step
+
+    s4, s_npc = R["poly_4_diff_spacing"], R["npc_4_gate_spacing"]
+    for name, diff in (("poly4_jog_n_075.json", "pdiff"), ("poly4_jog_p_075.json", "ndiff")):
+        assert gap(name, poly_of("B"), is_layer(diff)) == s4
+        assert gap(name.replace("075", "070"), poly_of("B"), is_layer(diff)) == s4 - step
+    for side in "npx":
+        assert gap(f"tg_npc4_{side}_090.json", is_layer("npc"), is_layer("gate")) == s_npc
+        assert gap(f"tg_npc4_{side}_085.json", is_layer("npc"), is_layer("gate")) == s_npc - step
+    assert gap("tg_licon14_190.json", is_layer("npc"), is_layer("gate")) == s_npc
+    assert gap("tg_licon14_185.json", is_layer("npc"), is_layer("gate")) == s_npc - step
 
     levels = T["contacts"]["levels_nm"]
     for name, apart in (("inv2_pads_2_levels.json", 2), ("inv2_clean.json", 3)):
@@ -497,6 +511,144 @@ def test_style_2_findings_name_rule_place_and_nets():
     assert f.rule == "poly.2" and f.nets == ("A", "B") and "x 0.130 um, y 0.070 um" in f.message
 
 
+# ---- poly.4 and npc.4 --------------------------------------------------------------------
+
+DIFF_AT = (2000, 1000, 2420, 1420)           # the diffusion of the poly.4 tests
+
+
+def poly_by_diff(layer, gx, gy, where):
+    """A diffusion rect of net D and a 150 x 400 poly rect of net G, x gap gx to its left
+    (where "x"), y gap gy under it ("y"), or off its lower left corner ("corner")."""
+    x0, y0, x1, y1 = DIFF_AT
+    if where == "x":
+        poly = Rect("poly", x0 - gx - 150, y0, x0 - gx, y0 + 400, "G")
+    elif where == "y":
+        poly = Rect("poly", x0 + 100, y0 - gy - 400, x0 + 250, y0 - gy, "G")
+    else:
+        poly = Rect("poly", x0 - gx - 150, y0 - gy - 400, x0 - gx, y0 - gy, "G")
+    return frame() + [Rect(layer, x0, y0, x1, y1, "D"), poly]
+
+
+@pytest.mark.parametrize("layer", ["ndiff", "pdiff"])
+@pytest.mark.parametrize("where", ["x", "y"])
+def test_poly_4_limit(layer, where):
+    s = R["poly_4_diff_spacing"]
+    assert checker.check(W_SITES, poly_by_diff(layer, s, s, where), [], T) == []
+    findings = checker.check(W_SITES, poly_by_diff(layer, s - 1, s - 1, where), [], T)
+    assert rules_of(findings) == {"poly.4"} and findings[0].nets == ("D", "G")
+
+
+@pytest.mark.parametrize("layer", ["ndiff", "pdiff"])
+def test_poly_4_corner(layer):
+    s = R["poly_4_diff_spacing"]
+    assert rules_of(checker.check(W_SITES, poly_by_diff(layer, s - 1, s - 1, "corner"), [], T)) \
+        == {"poly.4"}
+    assert checker.check(W_SITES, poly_by_diff(layer, s - 1, s, "corner"), [], T) == []
+    assert checker.check(W_SITES, poly_by_diff(layer, s, s - 1, "corner"), [], T) == []
+
+
+def test_poly_4_poly_over_diffusion_without_gate():
+    """Poly across diffusion with no gate rect there is poly that gates nothing: poly.4."""
+    x0, y0, x1, y1 = DIFF_AT
+    rects = frame() + [Rect("ndiff", x0, y0, x1, y1, "D"),
+                       Rect("poly", x0 + 100, y0 - 130, x0 + 250, y1 + 130, "G")]
+    assert rules_of(checker.check(W_SITES, rects, [], T)) == {"poly.4"}
+
+
+def device_with_neighbour(gap, rect="poly"):
+    """An nFET of gate G (diffusion S and D) whose poly line runs up from 105 to 1775, and the
+    p diffusion P of another device to the right of the line, `gap` above its top. With rect =
+    "gate" the lone gate rect of another device stands in for the line's top."""
+    g0, g1 = 1500, 1650
+    rects = frame() + [Rect("ndiff", 1200, 235, g0, 655, "S"),
+                       Rect("gate", g0, 235, g1, 655, "G", NF),
+                       Rect("ndiff", g1, 235, 1950, 655, "D"),
+                       Rect("pdiff", g1 + 10, 1775 + gap, 2100, 2485, "P")]
+    if rect == "poly":
+        rects.append(Rect("poly", g0, 105, g1, 1775, "G"))
+    else:
+        rects += [Rect("poly", g0, 105, g1, 1000, "G"),
+                  Rect("gate", g0, 1355, g1, 1775, "H", PF)]
+    return rects
+
+
+def test_poly_4_spares_the_own_device_only():
+    """A gate line is not judged against the diffusion of its own device, which it touches at
+    the gate's corners; it is judged against another device's diffusion 10 nm away in x, as
+    where an N-only column's piece runs up beside a P diffusion."""
+    s = R["poly_4_diff_spacing"]
+    assert checker.check(W_SITES, device_with_neighbour(s), [], T) == []
+    findings = checker.check(W_SITES, device_with_neighbour(s - 1), [], T)
+    assert rules_of(findings) == {"poly.4"} and findings[0].nets == ("G", "P")
+    assert "x 0.010 um, y 0.074 um" in findings[0].message
+
+
+def test_poly_4_poly_past_its_gate():
+    """A line one nm wider than its gate lies over its own device's diffusion outside the gate:
+    poly.4. One diffusion rect under the gate, with the line exactly over the gate, passes."""
+    rects = device_with_neighbour(R["poly_4_diff_spacing"])
+    line = next(r for r in rects if r.layer == "poly")
+    wide = [r for r in rects if r is not line] + [line._replace(x1=line.x1 + 1)]
+    findings = checker.check(W_SITES, wide, [], T)
+    assert rules_of(findings) == {"poly.4"} and findings[0].nets == ("D", "G")
+    whole = [r for r in rects if r.layer != "ndiff"] + [Rect("ndiff", 1200, 235, 1950, 655)]
+    assert checker.check(W_SITES, whole, [], T) == []
+
+
+def test_poly_4_judges_gate_rects():
+    """A gate rect keeps poly.4 from diffusion that it does not touch."""
+    s = R["poly_4_diff_spacing"]
+    assert checker.check(W_SITES, device_with_neighbour(s, "gate"), [], T) == []
+    findings = checker.check(W_SITES, device_with_neighbour(s - 1, "gate"), [], T)
+    assert rules_of(findings) == {"poly.4"} and findings[0].nets == ("H", "P")
+
+
+def test_poly_4_one_finding_a_piece_and_diffusion():
+    """The jog and the line of one piece past the limit are one finding."""
+    width, rects, pins, _e = load_case("poly4_jog_n_070.json")
+    findings = checker.check(width, rects, pins, T)
+    assert len(findings) == 1 and findings[0].nets == ("B", "VPWR")
+
+
+def npc_by_gate(gx, gy, where):
+    """The gate of an nFET and an npc rect at x gap gx to its right ("x"), y gap gy above it
+    ("y"), or off its upper right corner ("corner"), with the core band far above the gate."""
+    g = Rect("gate", 1500, 235, 1650, 655, "G", NF)
+    if where == "x":
+        npc = Rect("npc", g.x1 + gx, 235, g.x1 + gx + 400, 655)
+    elif where == "y":
+        npc = Rect("npc", 1000, g.y1 + gy, 2500, g.y1 + gy + 400)
+    else:
+        npc = Rect("npc", g.x1 + gx, g.y1 + gy, g.x1 + gx + 400, g.y1 + gy + 400)
+    return frame() + [g, npc, band(*B["npc_core"])]
+
+
+@pytest.mark.parametrize("where", ["x", "y"])
+def test_npc_4_limit(where):
+    s = R["npc_4_gate_spacing"]
+    assert checker.check(W_SITES, npc_by_gate(s, s, where), [], T) == []
+    findings = checker.check(W_SITES, npc_by_gate(s - 1, s - 1, where), [], T)
+    assert rules_of(findings) == {"npc.4"} and findings[0].nets == ("G",)
+
+
+def test_npc_4_corner_and_cover():
+    s = R["npc_4_gate_spacing"]
+    assert rules_of(checker.check(W_SITES, npc_by_gate(s - 1, s - 1, "corner"), [], T)) \
+        == {"npc.4"}
+    assert checker.check(W_SITES, npc_by_gate(s - 1, s, "corner"), [], T) == []
+    assert checker.check(W_SITES, npc_by_gate(s, s - 1, "corner"), [], T) == []
+    findings = checker.check(W_SITES, npc_by_gate(-10, -10, "corner"), [], T)
+    assert rules_of(findings) == {"npc.4"} and "covers the gate" in findings[0].message
+
+
+def test_npc_4_covering_fails_at_zero_spacing():
+    """npc over a gate fails even where the template asks no spacing."""
+    raw = copy.deepcopy(T.raw)
+    raw["rules"]["npc_4_gate_spacing"] = 0
+    assert checker.check(W_SITES, npc_by_gate(0, 0, "y"), [], raw) == []
+    assert rules_of(checker.check(W_SITES, npc_by_gate(-1, -1, "corner"), [], raw)) == {"npc.4"}
+
+
 # ---- template and rects that can't serve ----------------------------------------------------
 
 @pytest.mark.parametrize("table,key,value", [
@@ -512,6 +664,10 @@ def test_style_2_findings_name_rule_place_and_nets():
     ("bands", "npc_core", [1345, 975]),
     ("bands", "npc_core", [975]),
     ("bands", "npc_core", "975 1345"),
+    ("rules", "poly_4_diff_spacing", None),
+    ("rules", "poly_4_diff_spacing", "75"),
+    ("rules", "npc_4_gate_spacing", None),
+    ("rules", "npc_4_gate_spacing", -90),
 ])
 def test_template_that_cannot_serve(table, key, value):
     """A missing or garbled limit is one template finding; the check does not run without it."""

@@ -200,10 +200,11 @@ def test_psdm_band_without_notch():
 
 
 def test_psdm_notch():
-    """omtix_tgwide: a 0.975 um pFET lowers the band to 1385, so ENB's licon at 1530 in
-    column 4 takes a notch of licon.9 around it."""
+    """omtix_tgwide: a 0.65 um pFET lowers the band to 1710, 95 nm over ENB's licon at 1530 in
+    column 4, which takes a notch of licon.9 around it."""
     rects = geometry.build(case("omtix_tgwide"), T)
-    y0 = p_bottom(975) - BANDS["psdm_pdiff_enclosure_nm"]
+    y0 = p_bottom(650) - BANDS["psdm_pdiff_enclosure_nm"]
+    assert y0 - (1530 + LIC) == 95
     keep = T["rules"]["licon_9_psdm_spacing"]
     x0, x1 = col_x(4) - LIC - keep, col_x(4) + LIC + keep
     top = BANDS["psdm_top_nm"]
@@ -232,15 +233,15 @@ def test_psdm_notch_at_and_past_the_limit():
 
 
 def _two_notches():
-    """omtix_buf with 0.975 um pFETs and n1's two pieces on pads of their own in columns 1 and
-    2 at 1360 and 1700: two notches 70 nm apart. Such pads break poly.2, which the checker
-    judges; the builder draws them."""
+    """omtix_buf with 0.82 um pFETs and n1's two pieces on pads of their own in columns 1 and
+    2, both at 1360: the band starts at 1540, so each licon takes a notch, and the notches are
+    70 nm apart. The npc band ends 120 under the pFETs' gates."""
     sol = case("omtix_buf")
     for d in sol["devices"]:
         if d["row"] == "p":
-            d["w_nm"] = 975
+            d["w_nm"] = 820
     sol["pads"][0] = {"column": 1, "level": 1360, "net": "n1", "gates": [1]}
-    sol["pads"].append({"column": 2, "level": 1700, "net": "n1", "gates": [2]})
+    sol["pads"].append({"column": 2, "level": 1360, "net": "n1", "gates": [2]})
     return sol
 
 
@@ -252,9 +253,9 @@ def _notch_x(q):
 def test_psdm_notches_merge():
     rects = geometry.build(_two_notches(), T)
     keep = T["rules"]["licon_9_psdm_spacing"]
-    y0, top = p_bottom(975) - BANDS["psdm_pdiff_enclosure_nm"], BANDS["psdm_top_nm"]
+    y0, top = p_bottom(820) - BANDS["psdm_pdiff_enclosure_nm"], BANDS["psdm_top_nm"]
     assert boxes(rects, "psdm") == {(0, y0, _notch_x(1)[0], top),
-                                    (_notch_x(1)[0], 1700 + LIC + keep, _notch_x(2)[1], top),
+                                    (_notch_x(1)[0], 1360 + LIC + keep, _notch_x(2)[1], top),
                                     (_notch_x(2)[1], y0, 6 * SITE, top)}
 
 
@@ -303,12 +304,136 @@ def test_split_pads_two_levels_apart_reach_the_checker():
 
 
 def test_level_outside_the_window_reaches_the_checker():
-    """A 0.65 um nFET under the pad at 1020 leaves 50 nm to the licon (licon.14)."""
-    sol = case("omtix_tgate")
-    sol["devices"][0]["w_nm"] = 650
+    """The inverter with a 0.85 um pFET and its pad at 1360: the licon is 190 under the P
+    diffusion (licon.9 + psdm.5a asks 235), while the npc band keeps npc.4 exactly."""
+    sol = _npc_gap_p(850)
     rects = geometry.build(sol, T)
     found = {f.rule for f in checker.check(sol["width_sites"], rects, labels(sol), T)}
-    assert "licon.14" in found
+    assert found == {"licon.9+psdm.5a"}
+
+
+# ---- npc.4 and poly.4 -----------------------------------------------------------------------
+
+NPC_4 = T["rules"]["npc_4_gate_spacing"]
+POLY_4 = T["rules"]["poly_4_diff_spacing"]
+
+
+def _npc_gap_n(w_nm):
+    """omtix_tgate with its inverter's nFET `w_nm` wide under EN's pad at 1020."""
+    sol = case("omtix_tgate")
+    sol["devices"][0]["w_nm"] = w_nm
+    return sol
+
+
+def _npc_gap_p(w_nm):
+    """omtix_inv with its pFET `w_nm` wide and A's pad at 1360 in its own column."""
+    sol = case("omtix_inv")
+    sol["devices"][1]["w_nm"] = w_nm
+    sol["pads"][0]["level"] = 1360
+    return sol
+
+
+def test_npc_4_under_an_nfet_gate():
+    """EN's pad at 1020 starts the band at 835: a 0.51 um nFET's gate ends 90 under it, a
+    0.515 um one 85 under it."""
+    band_y0 = 1020 - LIC - BANDS["npc_licon_enclosure_nm"]
+    assert band_y0 - (ROWS["ndiff_bottom_nm"] + 510) == NPC_4
+    (band,) = boxes(geometry.build(_npc_gap_n(510), T), "npc")
+    assert band[1] == band_y0
+    with pytest.raises(geometry.GeometryError) as err:
+        geometry.build(_npc_gap_n(515), T)
+    assert str(err.value) == ("the npc band y [835, 1715], whose edge at 835 is set by the pad "
+                              "of EN at column 1, level 1020, is 85 nm from the gate of device "
+                              "MN_I (y [235, 750]); npc.4 needs 90")
+
+
+def test_npc_4_over_a_pfet_gate():
+    """A's pad at 1360 ends the band at 1545: a 0.85 um pFET's gate starts 90 over it, a
+    0.855 um one 85 over it."""
+    band_y1 = 1360 + LIC + BANDS["npc_licon_enclosure_nm"]
+    assert p_bottom(850) - band_y1 == NPC_4
+    (band,) = boxes(geometry.build(_npc_gap_p(850), T), "npc")
+    assert band[3] == band_y1
+    with pytest.raises(geometry.GeometryError, match="edge at 1545 is set by the pad of A at "
+                       "column 1, level 1360, is 85 nm from the gate of device MP0"):
+        geometry.build(_npc_gap_p(855), T)
+
+
+def test_npc_4_core_band_at_the_widest_devices():
+    """The core band is 90 over a 0.65 um nFET's gate and 165 under a 0.975 um pFET's; the
+    inverter with both and its pad at 1190 draws the band from the core's 975."""
+    lo, hi = BANDS["npc_core"]
+    assert lo - (ROWS["ndiff_bottom_nm"] + ROWS["nfet_w_max_nm"]) == NPC_4
+    assert p_bottom(ROWS["pfet_w_max_nm"]) - hi == 165
+    sol = case("omtix_inv")
+    sol["devices"][0]["w_nm"] = ROWS["nfet_w_max_nm"]
+    sol["devices"][1]["w_nm"] = ROWS["pfet_w_max_nm"]
+    enclosure = BANDS["npc_licon_enclosure_nm"]
+    assert boxes(geometry.build(sol, T), "npc") == {(0, lo, 4 * SITE, 1190 + LIC + enclosure)}
+
+
+def test_old_tgwide_is_refused():
+    """The first omtix_tgwide, with a 0.975 um pFET under EN's pad in column 1: the npc band up
+    to 1715 over ENB's pad covers that pFET's gate from 1510."""
+    sol = case("omtix_tgwide")
+    sol["devices"][1]["w_nm"] = 975
+    with pytest.raises(geometry.GeometryError, match=r"edge at 1715 is set by the pad of ENB at "
+                       r"column 4, level 1530, covers 205 nm of the gate of device MP_I "
+                       r"\(y \[1510, 2485\]\); npc.4 needs 90"):
+        geometry.build(sol, T)
+
+
+@pytest.mark.parametrize("name, device", [("poly4_jog_n", "MP_A"), ("poly4_jog_p", "MN_A")])
+def test_poly_4_at_the_limit(name, device):
+    """A single-row piece whose jog ends 75 from the other row's diffusion passes poly.4, which
+    the builder judges first; the full-width npc band then covers the gate of that diffusion."""
+    sol = case(name)
+    solution_io.check_solution(sol, T)
+    with pytest.raises(geometry.GeometryError) as err:
+        geometry.build(sol, T)
+    assert str(err.value).startswith("the npc band") and f"device {device} " in str(err.value)
+    assert "poly.4" not in str(err.value)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("poly4_jog_n", "N gate piece of B in column 2, run to its jog at 1700: its poly is x 10 nm, "
+                    "y 70 nm from the P diffusion of MP_A at edge 3, which it does not gate; "
+                    "poly.4 needs 75"),
+    ("poly4_jog_p", "P gate piece of B in column 2, run to its jog at 1020: its poly is x 10 nm, "
+                    "y 70 nm from the N diffusion of MN_A at edge 3, which it does not gate; "
+                    "poly.4 needs 75")])
+def test_poly_4_past_the_limit(name, says):
+    """The other row's device 5 nm wider: the piece's poly ends 70 from its diffusion."""
+    sol = case(name)
+    for d in sol["devices"]:
+        if d["name"].endswith("_A"):
+            d["w_nm"] += 5
+    with pytest.raises(geometry.GeometryError) as err:
+        geometry.build(sol, T)
+    assert str(err.value) == says
+
+
+def test_poly_4_names_the_pad():
+    """The inverter's pad is 400 over the N diffusion: a template that asks 401 for poly.4
+    refuses it, naming the pad."""
+    geometry.build(case("omtix_inv"), with_rules(poly_4_diff_spacing=400))
+    with pytest.raises(geometry.GeometryError, match=r"^pad of A at column 1, level 1190: its "
+                       r"poly is x 0 nm, y 400 nm from the N diffusion of MN0 at edge 1"):
+        geometry.build(case("omtix_inv"), with_rules(poly_4_diff_spacing=401))
+
+
+@pytest.mark.parametrize("key, value", [("poly_4_diff_spacing", None),
+                                        ("poly_4_diff_spacing", "75"),
+                                        ("npc_4_gate_spacing", None),
+                                        ("npc_4_gate_spacing", -90)])
+def test_poly_4_and_npc_4_need_the_template(key, value):
+    raw = copy.deepcopy(T.raw)
+    if value is None:
+        del raw["rules"][key]
+    else:
+        raw["rules"][key] = value
+    with pytest.raises(geometry.GeometryError, match=f"needs {key}"):
+        geometry.build(case("omtix_inv"), tech.Template(raw, T.path))
 
 
 # ---- solutions the style can't draw ---------------------------------------------------------
@@ -468,7 +593,7 @@ def test_mag_psdm_notch_and_npc(tmp_path):
     quads = sorted(tuple(psdm[i:i + 4]) for i in range(0, len(psdm), 4))
     keep = T["rules"]["licon_9_psdm_spacing"]
     x0, x1 = col_x(4) - LIC - keep, col_x(4) + LIC + keep
-    y0, top = p_bottom(975) - BANDS["psdm_pdiff_enclosure_nm"], BANDS["psdm_top_nm"]
+    y0, top = p_bottom(650) - BANDS["psdm_pdiff_enclosure_nm"], BANDS["psdm_top_nm"]
     assert quads == sorted([(0, y0, x0, 1530 + LIC + keep), (x1, y0, 7 * SITE, 1530 + LIC + keep),
                             (0, 1530 + LIC + keep, 7 * SITE, top)])
     npc = [int(v) * 5 for v in props["MASKHINTS_NPC"].split()]

@@ -77,6 +77,14 @@ def _h_range(width_sites):
     return 2, 2 * width_sites - 2
 
 
+def _rule(rules, key, name):
+    value = rules.get(key)
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise GeometryError(f"the template's [rules] needs {key} ({name}) in whole nm, got "
+                            f"{value!r}")
+    return value
+
+
 # ---- devices ----------------------------------------------------------------------------------
 
 def _devices(solution, t, width_sites):
@@ -384,6 +392,7 @@ def build(solution: dict, template) -> list:
     # ---- diffusion, terminals and channels ----------------------------------------------------
     end = dev_t["contact_to_diff_end_nm"]
     widths = {}
+    diffusion = {}
     for (row, c), d in placed.items():
         for e in (c, c + 1):
             widths.setdefault((row, e), []).append(d["w_nm"])
@@ -391,7 +400,8 @@ def build(solution: dict, template) -> list:
         y0, y1 = row_y(row, max(widths[(row, e)]))
         x0 = site * e - (site // 2 - gl) if (row, e - 1) in placed else site * e - end
         x1 = site * e + (site // 2 - gl) if (row, e) in placed else site * e + end
-        rects.append(Rect("ndiff" if row == "n" else "pdiff", x0, y0, x1, y1, net))
+        diffusion[(row, e)] = Rect("ndiff" if row == "n" else "pdiff", x0, y0, x1, y1, net)
+        rects.append(diffusion[(row, e)])
         ly0, ly1 = rows["ndiff_licon" if row == "n" else "pdiff_licon"]
         rects.append(Rect("licon", site * e - lic, ly0, site * e + lic, ly1, net))
         sy0, sy1 = rows["n_stub" if row == "n" else "p_stub"]
@@ -463,7 +473,27 @@ def build(solution: dict, template) -> list:
                     and _touch(line, b):
                 raise GeometryError(f"{owner} is reached by two pads: {_pad_name(mine)} and "
                                     f"{what_b}")
+
+    # poly.4 against diffusion that the poly does not gate
+    space = _rule(rules, "poly_4_diff_spacing", "poly.4")
+    for line, what, owner in poly:
+        gated = set()
+        if isinstance(owner, Piece):
+            p = pads[reached_by[owner]]
+            what = f"{owner}, run to its {'pad' if p['column'] == owner.column else 'jog'} " \
+                   f"at {p['level']}"
+            gated = {(row, e) for row in owner.rows for e in (owner.column, owner.column + 1)}
+        for (row, e), area in sorted(diffusion.items()):
+            gx = max(area.x0 - line.x1, line.x0 - area.x1)
+            gy = max(area.y0 - line.y1, line.y0 - area.y1)
+            if (row, e) not in gated and gx < space and gy < space:
+                names = " and ".join(sorted(d["name"] for (r, c), d in placed.items()
+                                            if r == row and e in (c, c + 1)))
+                raise GeometryError(f"{what}: its poly is x {max(gx, 0)} nm, y {max(gy, 0)} nm "
+                                    f"from the {row.upper()} diffusion of {names} at edge {e}, "
+                                    f"which it does not gate; poly.4 needs {space}")
     rects += [r for r, _, _ in poly]
+
     pad_licons = []
     for p in pads:
         x, level = col_x(p["column"]), p["level"]
@@ -620,9 +650,26 @@ def build(solution: dict, template) -> list:
         p_widths = [min(m["w_min_nm"] for m in models.values() if m["row"] == "p")]
     rects += _psdm(t, width, row_y("p", max(p_widths))[0], pad_licons)
     npc_y0, npc_y1 = bands["npc_core"]
+    low = high = "the core band"
     enclosure = bands["npc_licon_enclosure_nm"]
-    for _, ly0, _, ly1 in pad_licons:
-        npc_y0, npc_y1 = min(npc_y0, ly0 - enclosure), max(npc_y1, ly1 + enclosure)
+    for p, (_, ly0, _, ly1) in zip(pads, pad_licons):
+        if ly0 - enclosure < npc_y0:
+            npc_y0, low = ly0 - enclosure, f"the {_pad_name(p)}"
+        if ly1 + enclosure > npc_y1:
+            npc_y1, high = ly1 + enclosure, f"the {_pad_name(p)}"
+
+    # npc.4: the band runs the full width, so it is judged against every gate of the cell
+    space = _rule(rules, "npc_4_gate_spacing", "npc.4")
+    for (row, c), d in sorted(placed.items()):
+        y0, y1 = row_y(row, d["w_nm"])
+        above = y0 + y1 > npc_y0 + npc_y1
+        apart = y0 - npc_y1 if above else npc_y0 - y1
+        if apart < space:
+            edge, by = (npc_y1, high) if above else (npc_y0, low)
+            where = f"covers {-apart} nm of" if apart < 0 else f"is {apart} nm from"
+            raise GeometryError(f"the npc band y [{npc_y0}, {npc_y1}], whose edge at {edge} is "
+                                f"set by {by}, {where} the gate of device {d['name']} "
+                                f"(y [{y0}, {y1}]); npc.4 needs {space}")
     rects.append(Rect("npc", 0, npc_y0, width, npc_y1))
     if p_vts == {"hvt"}:
         rects.append(Rect("hvtp", 0, bands["hvtp"][0], width, bands["hvtp"][1]))

@@ -23,13 +23,15 @@ WIDTH = (("li1", "li_1_width", "li.1"), ("met1", "met1_1_width", "met1.1"))
 AREA = (("li1", "li_6_area_nm2", "li.6"), ("met1", "met1_6_area_nm2", "met1.6"))
 # layers that must stay between x = 0 and x = width (rails excepted)
 INSIDE = ("ndiff", "pdiff", "poly", "gate", "licon", "li1", "mcon", "met1")
-# rule name: (template table, key) of each contact and implant limit
+# rule name: (template table, key) of each limit whose value is checked before use
 CONTACT_LIMITS = {"licon.8": ("rules", "licon_8_poly_enclosure"),
                   "licon.8a": ("rules", "licon_8a_poly_enclosure"),
                   "li.5": ("rules", "li_5_licon_enclosure"),
                   "licon.9": ("rules", "licon_9_psdm_spacing"),
                   "psdm.5a": ("bands", "psdm_pdiff_enclosure_nm"),
-                  "licon.15": ("bands", "npc_licon_enclosure_nm")}
+                  "licon.15": ("bands", "npc_licon_enclosure_nm"),
+                  "poly.4": ("rules", "poly_4_diff_spacing"),
+                  "npc.4": ("rules", "npc_4_gate_spacing")}
 
 
 @dataclass(frozen=True)
@@ -115,6 +117,8 @@ def check(width_sites, rects, pin_nets, template) -> list:
     out += unknown
     diff_cts, poly_cts = _licons(by_layer)
     out += _contacts(by_layer, diff_cts, poly_cts, gates, rules)
+    out += _poly_to_diff(by_layer, limits["poly.4"])
+    out += _npc_to_gates(by_layer, limits["npc.4"])
     out += _enclosures(by_layer, diff_cts, poly_cts, limits)
     out += _implants(by_layer, poly_cts, limits)
     span = _span(by_layer, height_nm, rail_half_nm)
@@ -534,6 +538,57 @@ def _contacts(by_layer, diff_cts, poly_cts, gates, rules):
             out.append(Finding("licon.14", f"poly licon {_at(a)} is x {_um(gx)} um, y {_um(gy)} "
                                            f"um from diffusion {_at(d)}; needs {_um(s)} um",
                                _nets(a, d)))
+    return out
+
+
+def _poly_to_diff(by_layer, space_nm):
+    """poly.4: poly and gates keep their spacing from diffusion that they do not form a device
+    with. A gate forms a device with the diffusion that touches it, and a poly rect with the
+    diffusion of the gates that it touches, as long as the poly over that diffusion is all
+    gate."""
+    gates = by_layer["gate"]
+    diffs = by_layer["ndiff"] + by_layer["pdiff"]
+    polys = by_layer["poly"] + gates
+    device = [set() for _ in gates]
+    for k, j in _pairs(gates, diffs):
+        if _touch(gates[k], diffs[j]):
+            device[k].add(j)
+    own = [set() for _ in polys]
+    for i, k in _pairs(polys, gates):
+        if _touch(polys[i], gates[k]):
+            own[i] |= device[k]
+    piece = _pieces(polys)
+    out = []
+    seen = set()
+    for i, j in _pairs(polys, diffs, reach=space_nm):
+        a, d = polys[i], diffs[j]
+        if (piece[i], j) in seen:
+            continue
+        if j in own[i] and not (_overlaps(a, d) and _uncovered(_clip(a, d), gates)):
+            continue
+        gx, gy = _gaps(a, d)
+        if _overlaps(a, d) or (gx < space_nm and gy < space_nm):
+            seen.add((piece[i], j))
+            out.append(Finding("poly.4", f"{a.layer} {_at(a)} is x {_um(gx)} um, y {_um(gy)} um "
+                                         f"from {d.layer} {_at(d)}, which it does not gate; "
+                                         f"needs {_um(space_nm)} um", _nets(a, d)))
+    return out
+
+
+def _npc_to_gates(by_layer, space_nm):
+    """npc.4: npc keeps its spacing from every gate, and never covers one."""
+    npc, gates = by_layer["npc"], by_layer["gate"]
+    out = []
+    flagged = set()
+    for i, k in _pairs(npc, gates, reach=space_nm):
+        n, g = npc[i], gates[k]
+        gx, gy = _gaps(n, g)
+        covers = _overlaps(n, g)
+        if (covers or (gx < space_nm and gy < space_nm)) and k not in flagged:
+            flagged.add(k)
+            what = "covers" if covers else f"is x {_um(gx)} um, y {_um(gy)} um from"
+            out.append(Finding("npc.4", f"npc {_at(n)} {what} the gate {_at(g)}; needs "
+                                        f"{_um(space_nm)} um", _nets(g)))
     return out
 
 
