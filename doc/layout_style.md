@@ -143,7 +143,10 @@ The bands run over the full width of the cell.
 
 The npc band keeps 90 from every gate (npc.4), which neither sign-off deck codes and the kit's
 cells keep. Its core [975, 1345] always does, because a 0.65 um nFET ends at 885 and a 0.975 um
-pFET starts at 1510. A pad whose band would cover a gate of a wide device is refused.
+pFET starts at 1510. Because the band runs the full width, it limits every pad level of the cell
+by the cell's widest devices: 510 + w_N <= L <= 2210 - w_P (the licon's half, 100 of npc and 90
+to the gate). With 0.42 um devices every level is allowed; a pFET wider than 0.68 um leaves no
+level above 1360, so no split column. A pad whose band would cover a gate is refused.
 | areaid.standardc | [0, 2720] | the kit's marker |
 
 psdm keeps 110 from every poly licon (licon.9, coded in neither sign-off deck). Where a pad's
