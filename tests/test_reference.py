@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------------------------
+# test_reference.py: lutmux4_1's hand-written reference layout
+# ---------------------------------------------------------------------------------------------
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from omtix import netlist, tech
+from omtix.layout import geometry
+from omtix.place import checker, solution_io
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE = ROOT / "tests" / "cases" / "reference" / "lutmux4_1.json"
+CDL = ROOT / "cells" / "lutmux4_1.cdl"
+WIDTH_SITES = 22
+T = tech.load()
+
+
+def load():
+    return solution_io.load_solution(REFERENCE, T)
+
+
+def schematic():
+    return netlist.read(CDL, T, "lutmux4_1")
+
+
+def device_keys(sol):
+    return sorted((d["name"], d["model"], d["gate"], frozenset((d["left"], d["right"])),
+                   d["w_nm"], d["l_nm"]) for d in sol["devices"])
+
+
+def schematic_keys(cell):
+    return sorted((d.name, d.model, d.gate, frozenset((d.drain, d.source)), d.w_nm, d.l_nm)
+                  for d in cell.devices)
+
+
+def findings(sol):
+    cell = schematic()
+    pins = [p for p in cell.ports if p not in geometry.RAIL_NETS + geometry.BODY_NETS]
+    rects = geometry.build(sol, T)
+    return checker.check(sol["width_sites"], rects, pins, T)
+
+
+# ---- the reference ----------------------------------------------------------------------------
+
+def test_reference_is_the_hand_written_file():
+    sol = load()
+    assert sol["cell"] == "lutmux4_1"
+    assert sol["solver"] == "reference"
+    assert sol["width_sites"] == WIDTH_SITES
+
+
+def test_reference_devices_are_the_schematic():
+    assert device_keys(load()) == schematic_keys(schematic())
+
+
+def test_reference_passes_the_geometry_checker():
+    assert findings(load()) == []
+
+
+# ---- inputs that must fail --------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(solution_io.SolutionError):
+        solution_io.load_solution(tmp_path / "lutmux4_1.json", T)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "lutmux4_1.json"
+    path.write_text(REFERENCE.read_text()[:500], encoding="utf-8")
+    with pytest.raises(solution_io.SolutionError):
+        solution_io.load_solution(path, T)
+
+
+def test_a_device_on_the_wrong_gate_differs_from_the_schematic():
+    sol = copy.deepcopy(load())
+    device = next(d for d in sol["devices"] if d["name"] == "XMN_A0")
+    device["gate"] = "S0"
+    assert device_keys(sol) != schematic_keys(schematic())
+
+
+def test_a_missing_device_differs_from_the_schematic():
+    sol = copy.deepcopy(load())
+    sol["devices"] = [d for d in sol["devices"] if d["name"] != "XMP_B2"]
+    assert device_keys(sol) != schematic_keys(schematic())
+
+
+def test_m_one_half_column_nearer_the_s1_pad_fails():
+    # M leaves the second level on row b at h = 34, one free half-column from S1's pad (h 30..32)
+    sol = copy.deepcopy(load())
+    assert {"row": "b", "h": 34, "net": "M"} in sol["li1"]
+    sol["li1"].append({"row": "b", "h": 33, "net": "M"})
+    with pytest.raises(geometry.GeometryError):
+        findings(sol)
+
+
+def test_an_open_select_line_is_a_finding():
+    sol = copy.deepcopy(load())
+    sol["li1"] = [n for n in sol["li1"] if not (n["net"] == "S1" and n["row"] == "b"
+                                               and n["h"] == 27)]
+    assert findings(sol)
+
+
+def test_the_reference_is_not_a_json_list(tmp_path):
+    path = tmp_path / "lutmux4_1.json"
+    path.write_text(json.dumps([load()]), encoding="utf-8")
+    with pytest.raises(solution_io.SolutionError):
+        solution_io.load_solution(path, T)
