@@ -140,7 +140,9 @@ weakens a figure's meaning.
      - contacts at five levels, jogs to gate-free columns and poly bars; poly of two nets keeps
        3 levels apart; a reference layout of lutmux4_1 is drawn without the solver
      - ``tests/test_tech.py::test_level_gap_by_hand``; checker cases ``tg_cut_205`` (a split cut one step short) and ``inv2_pads_2_levels``
-       (neighbouring pads 2 levels apart) fail poly.2, ``tg_cut_210`` and ``inv2_clean`` pass; REFERENCE
+       (neighbouring pads 2 levels apart) fail poly.2, ``tg_cut_210`` and ``inv2_clean`` pass; the reference layout of lutmux4_1,
+       routed at 22 sites without the solver, passes drc, abutment, lvs and pex (``make
+       reference``, ``reports/lutmux4_1-reference.md``, ``tests/test_reference.py``)
    * - DR-17
      - an N 0.65 um under a P 1.0 um device leaves licon centres 1.160 to 1.165 um, and the
        listed heights break licon.14 there

@@ -97,8 +97,8 @@ The reference uses every object of the solution format and several that a model 
   (20, 5) and (24, 5) over the S0B and S1B mcons on track 4, N1 at (28, 6) and (32, 6) over the N0
   and M mcons on track 5), 155 nm apart in y against met1.2's 140
 
-A model that keeps to section 8 of the style page as written cannot produce this layout, because of N1's second
-row-a interval and N0's dogleg.
+A model that keeps to section 8 of the style page as written cannot produce this layout, because
+of N1's second row-a interval and N0's dogleg.
 
 ## 5. Narrower widths
 
