@@ -12,6 +12,18 @@ class DrawError(Exception):
     """A solution file that can't be drawn, or whose layout the geometry checker refuses."""
 
 
+def device_keys(sol):
+    """The solution's devices as (name, model, gate, terminals, w, l), sorted."""
+    return sorted((d["name"], d["model"], d["gate"], frozenset((d["left"], d["right"])),
+                   d["w_nm"], d["l_nm"]) for d in sol["devices"])
+
+
+def schematic_keys(cell):
+    """The schematic's devices in the same form."""
+    return sorted((d.name, d.model, d.gate, frozenset((d.drain, d.source)), d.w_nm, d.l_nm)
+                  for d in cell.devices)
+
+
 def draw(solution_path, out, template=None, cells_dir=None, magic=True, log=print):
     """Check a hand-written or saved solution and write OUT/mag, OUT/gds and OUT/lef.
     Nothing is written when the geometry checker refuses the layout."""
@@ -23,11 +35,7 @@ def draw(solution_path, out, template=None, cells_dir=None, magic=True, log=prin
     net = netlist.read(cdl, template, cell)
 
     # the solution's devices against the schematic
-    drawn = sorted((d["name"], d["model"], d["gate"], frozenset((d["left"], d["right"])),
-                    d["w_nm"], d["l_nm"]) for d in sol["devices"])
-    wanted = sorted((d.name, d.model, d.gate, frozenset((d.drain, d.source)), d.w_nm, d.l_nm)
-                    for d in net.devices)
-    if drawn != wanted:
+    if device_keys(sol) != schematic_keys(net):
         raise DrawError(f"{solution_path}: its devices differ from {cdl}")
 
     rects = geometry.build(sol, template)

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from omtix import netlist, tech
+from omtix.draw import device_keys, schematic_keys
 from omtix.layout import geometry
 from omtix.place import checker, solution_io
 
@@ -24,16 +25,6 @@ def load():
 
 def schematic():
     return netlist.read(CDL, T, "lutmux4_1")
-
-
-def device_keys(sol):
-    return sorted((d["name"], d["model"], d["gate"], frozenset((d["left"], d["right"])),
-                   d["w_nm"], d["l_nm"]) for d in sol["devices"])
-
-
-def schematic_keys(cell):
-    return sorted((d.name, d.model, d.gate, frozenset((d.drain, d.source)), d.w_nm, d.l_nm)
-                  for d in cell.devices)
 
 
 def findings(sol):

@@ -1,0 +1,69 @@
+# ---------------------------------------------------------------------------------------------
+# test_draw.py: omtix draw on the reference and on bad input
+# ---------------------------------------------------------------------------------------------
+import json
+from pathlib import Path
+
+import pytest
+
+from omtix import cli, draw, tech
+from omtix.place import solution_io
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE = ROOT / "tests" / "cases" / "reference" / "lutmux4_1.json"
+T = tech.load()
+
+
+def quiet(*_):
+    pass
+
+
+def edited(tmp_path, change):
+    sol = json.loads(REFERENCE.read_text())
+    change(sol)
+    path = tmp_path / "edited.json"
+    path.write_text(json.dumps(sol))
+    return path
+
+
+def test_reference_is_drawn(tmp_path):
+    sol = draw.draw(REFERENCE, tmp_path, template=T, magic=False, log=quiet)
+    text = (tmp_path / "mag" / "lutmux4_1.mag").read_text()
+    assert sol["width_sites"] == 22
+    assert text.startswith("magic\ntech sky130A\n")
+    assert "flabel locali" in text and " S0\n" in text
+
+
+def test_device_not_in_the_schematic_writes_nothing(tmp_path):
+    def swap(sol):
+        sol["devices"][0]["gate"] = "S1"
+    out = tmp_path / "out"
+    with pytest.raises(draw.DrawError, match="differ"):
+        draw.draw(edited(tmp_path, swap), out, template=T, magic=False, log=quiet)
+    assert not out.exists()
+
+
+def test_checker_refusal_writes_nothing(tmp_path):
+    # one node out of S1's lane: the builder draws it, the checker finds S1 open
+    def cut(sol):
+        sol["li1"] = [n for n in sol["li1"]
+                      if (n["net"], n["row"], n["h"]) != ("S1", "b", 27)]
+    path = edited(tmp_path, cut)
+    out = tmp_path / "out"
+    with pytest.raises(draw.DrawError, match="open"):
+        draw.draw(path, out, template=T, magic=False, log=quiet)
+    assert not out.exists()
+
+
+def test_missing_and_garbled_solution(tmp_path):
+    with pytest.raises(solution_io.SolutionError, match="not found"):
+        draw.draw(tmp_path / "none.json", tmp_path / "out", template=T, magic=False, log=quiet)
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"cell": "lutmux4_1", "width_sites": ')
+    with pytest.raises(solution_io.SolutionError, match="not valid JSON"):
+        draw.draw(bad, tmp_path / "out", template=T, magic=False, log=quiet)
+
+
+def test_command_reports_failure(tmp_path, capsys):
+    assert cli.main(["draw", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 1
+    assert "not found" in capsys.readouterr().err
