@@ -1,12 +1,14 @@
-"""The placer: widths against hand calculations, budgets, bad input, and --out (DR-1, DR-8)."""
+# ---------------------------------------------------------------------------------------------
+# test_place.py: the exact placer against hand calculations and bad input
+# ---------------------------------------------------------------------------------------------
 import hashlib
-import json
 from pathlib import Path
 
 import pytest
+from ortools.sat.python import cp_model
 
-from omtix import netlist, tech
-from omtix.place import model, run
+from omtix import cellspec, netlist, tech
+from omtix.place import cpsat, model, run
 
 CASES = Path(__file__).parent / "cases" / "place"
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,31 +23,149 @@ def _quiet(*_):
     pass
 
 
-def test_inverter_width_by_hand(t, tmp_path):
-    # One N and one P device share a gate column; the side columns hold no gate: 3 sites. The pad
-    # covers row-B nodes 2..4, so Y's P stub takes an mcon and a branch; its N stub bridges to row
-    # A, where the pin sits at h = 3. Nothing is narrower than 3 sites.
-    sol = run.place("inv_t", out=tmp_path, template=t, cells_dir=CASES, log=_quiet, magic=False)
+def _problem(t, cell, cells_dir=CASES):
+    prob, spec = run.problem_for(cell, t, cells_dir)
+    return prob, spec
+
+
+def _pad_levels(prob, width, net_order):
+    """Every set of pad levels (in the order of `net_order`) that the placement relaxation
+    allows at `width`, with the columns of the devices."""
+    enc = cpsat.Encoding(prob, width, routing=False)
+    seen = set()
+
+    class Collect(cp_model.CpSolverSolutionCallback):
+        def on_solution_callback(self):
+            levels = []
+            for net in net_order:
+                levels += [prob.levels_nm[lv] for (g, _q, lv), v in enc.padlev.items()
+                           if g == net and self.BooleanValue(v)]
+            columns = tuple(sorted(c for (_d, c), v in enc.x.items() if self.BooleanValue(v)))
+            seen.add((tuple(levels), columns))
+
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.enumerate_all_solutions = True
+    solver.parameters.max_deterministic_time = 20.0
+    assert solver.Solve(enc.m, Collect()) == cp_model.OPTIMAL
+    return seen
+
+
+# =============================================================================================
+# Widths worked out by hand
+# =============================================================================================
+def test_inverter_width_by_hand(t):
+    # One device a row on one trail: 1 gate column plus the two gate-free side columns, so 3
+    # sites, and no narrower width exists.
+    prob, spec = _problem(t, "inv_t")
+    sol, proof = run.solve(prob, spec, log=_quiet)
+    assert proof["lower_bound_sites"] == 3
     assert sol["width_sites"] == 3
-    steps = sol["proof"]["steps"]
-    assert steps[0]["status"] == "OPTIMAL" and steps[0]["width_sites"] == 3
-    assert (tmp_path / "place" / "inv_t.json").is_file()
-    assert (tmp_path / "mag" / "inv_t.mag").is_file()
+    assert [s["status"] for s in proof["steps"]] == ["OPTIMAL"]
+    assert [d["column"] for d in sol["devices"]] == [1, 1]
+    assert len(sol["pads"]) == 1 and sol["pads"][0]["gates"] == [1]
 
 
-def test_two_stack_width_by_hand(t, tmp_path):
-    # Gates A and B in neighbouring columns (the N stack shares N1, the P pair shares Y): their
-    # pads can't be neighbours (poly.2), so one pad moves to a gate-free column, and pads never sit
-    # in the side columns: 4 sites can't hold it (proved by the placement relaxation), 5 can.
-    sol = run.place("nand2_t", out=tmp_path, template=t, cells_dir=CASES, log=_quiet,
-                    magic=False)
-    steps = sol["proof"]["steps"]
-    assert steps[0] == {"width_sites": 4, "model": "placement", "status": "INFEASIBLE",
-                        "work": steps[0]["work"]}
-    assert sol["width_sites"] == 5
+def test_two_stack_width_by_hand(t):
+    # Each row is one Euler trail (N: Y-N1-VGND, P: VPWR-Y-VPWR), so 2 gate columns and 2
+    # side columns: 4 sites. A and B are full columns in 1 and 2, so each pad sits in its own
+    # column, and the two pads are neighbours: 3 levels apart, (1020, 1530), (1020, 1700) or
+    # (1190, 1700) in either order. So 4 sites place, and they route.
+    prob, spec = _problem(t, "nand2_t")
+    assert prob.lower_bound_sites() == 4
+    sol, proof = run.solve(prob, spec, log=_quiet)
+    assert sol["width_sites"] == 4
+    assert [s["status"] for s in proof["steps"]] == ["OPTIMAL"]
+    levels = {p["net"]: p["level"] for p in sol["pads"]}
+    assert abs(levels["A"] - levels["B"]) >= 3 * 170
 
 
-def test_budget_too_small_fails_and_writes_nothing(t, tmp_path, monkeypatch):
+def test_neighbouring_pads_keep_three_levels(t):
+    # The relaxation at 4 sites allows exactly the level pairs 3 or 4 steps apart.
+    prob, _spec = _problem(t, "nand2_t")
+    pairs = {levels for levels, _cols in _pad_levels(prob, 4, ["A", "B"])}
+    far = {(a, b) for a in prob.levels_nm for b in prob.levels_nm if abs(a - b) >= 510}
+    assert pairs == far
+
+
+def test_three_stack_fills_neighbouring_columns(t):
+    # N row: Y-N1-N2-VGND, one trail of three devices in columns 1, 2 and 3 (one diffusion,
+    # the middle column filled); P row: three devices between Y and VPWR, one trail. So
+    # 3 + 2 = 5 sites.
+    prob, spec = _problem(t, "nand3_t")
+    sol, proof = run.solve(prob, spec, log=_quiet)
+    assert sol["width_sites"] == 5 == proof["lower_bound_sites"]
+    n_cols = sorted(d["column"] for d in sol["devices"] if d["row"] == "n")
+    assert n_cols == [1, 2, 3]
+
+
+def test_diffusion_break_one_column_short_fails(t):
+    # Devices of different widths can't share an edge, so they stand a break apart: columns 1
+    # and 4, 6 sites. At 5 sites they would be 2 columns apart with nothing between them,
+    # which leaves 170 nm of diffusion gap (difftap.3 needs 270).
+    prob, _spec = _problem(t, "brk_t")
+    assert cpsat.Encoding(prob, 5, routing=False).solve(20.0, 1)[1] == "INFEASIBLE"
+    assert cpsat.Encoding(prob, 6, routing=False).solve(20.0, 1)[1] == "OPTIMAL"
+
+
+def test_transmission_gate_split_column(t):
+    # One N and one P device with gates G and GB. At 3 sites both stand in column 1, the only
+    # gate column, which is split: the N pad on level L and the P pad on level M >= L + 3, so
+    # (1020, 1530), (1020, 1700) or (1190, 1700), and nothing else.
+    prob, spec = _problem(t, "tg_t")
+    found = _pad_levels(prob, 3, ["G", "GB"])
+    assert {levels for levels, _cols in found} == {(1020, 1530), (1020, 1700), (1190, 1700)}
+    assert {cols for _levels, cols in found} == {(1, 1)}
+    # Routing at 3 sites: H = 2 .. 4, and pins sit on odd h, so only h = 3. The two pads
+    # cover h = 2 .. 4 on three of the four rows, which leaves one node at h = 3 for the two
+    # pins of A and Y: the joint model fails at 3 sites. At 4 sites the pads move to column 2
+    # through jogs and A and Y each take a row node pair: 4 sites.
+    sol, proof = run.solve(prob, spec, log=_quiet)
+    assert [(s["width_sites"], s["model"], s["status"]) for s in proof["steps"]] == \
+        [(3, "joint", "INFEASIBLE"), (4, "joint", "OPTIMAL")]
+    assert sol["width_sites"] == 4
+
+
+def test_one_contact_level_for_wide_devices(t):
+    # N 0.65 um: licon centre >= 235 + 650 + 190 + 85 = 1160. P 0.975 um: <= 2485 - 975 -
+    # 235 - 85 = 1190. Only the 1190 level remains.
+    prob, spec = _problem(t, "wide_ok_t")
+    sol, _proof = run.solve(prob, spec, log=_quiet)
+    assert [p["level"] for p in sol["pads"]] == [1190]
+
+
+def test_no_contact_level_is_refused(t, tmp_path):
+    # P 0.98 um: <= 2485 - 980 - 320 = 1185, under the N 0.65 um device's 1160 .. no level.
+    text = tech.DEFAULT_TEMPLATE.read_text().replace("pfet_w_max_nm = 975",
+                                                     "pfet_w_max_nm = 1000")
+    path = tmp_path / "wide.toml"
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match="no contact level lies"):
+        _problem(tech.load(path), "wide_t")
+    with pytest.raises(model.ModelError, match="folding"):
+        _problem(t, "wide_t")
+
+
+# =============================================================================================
+# Lower bound
+# =============================================================================================
+@pytest.mark.parametrize("cell, cells_dir, sites", [
+    ("nand2_t", CASES, 4),
+    ("tg_t", CASES, 3),
+    # 7 devices a row on 3 trails (2 breaks of 2 columns) and 2 side columns
+    ("cfg_latch_1", ROOT / "cells", 13),
+    # 10 devices a row on 5 trails (4 breaks)
+    ("lutmux4_1", ROOT / "cells", 20),
+])
+def test_lower_bound(t, cell, cells_dir, sites):
+    prob, _spec = _problem(t, cell, cells_dir)
+    assert prob.lower_bound_sites() == sites
+
+
+# =============================================================================================
+# Budgets, bad input and outputs
+# =============================================================================================
+def test_budget_too_small_fails_and_writes_nothing(t, tmp_path):
     spec = (CASES / "nand2_t.toml").read_text().replace("budget_work = 200.0",
                                                         "budget_work = 0.001")
     cells = tmp_path / "cells"
@@ -53,19 +173,9 @@ def test_budget_too_small_fails_and_writes_nothing(t, tmp_path, monkeypatch):
     (cells / "nand2_t.toml").write_text(spec)
     (cells / "nand2_t.cdl").write_text((CASES / "nand2_t.cdl").read_text())
     out = tmp_path / "out"
-    with pytest.raises(run.PlaceError, match="budget"):
+    with pytest.raises(run.PlaceError, match="work budget 0.001"):
         run.place("nand2_t", out=out, template=t, cells_dir=cells, log=_quiet, magic=False)
-    assert not out.exists() or not any(out.rglob("*.*"))
-
-
-def test_out_never_touches_committed_views(t, tmp_path):
-    committed = sorted(p for d in ("cells", "lef") for p in (ROOT / d).glob("*")
-                       if p.is_file())
-    before = {p: hashlib.sha256(p.read_bytes()).hexdigest() for p in committed}
-    run.place("inv_t", out=tmp_path, template=t, cells_dir=CASES, log=_quiet, magic=False)
-    after = {p: hashlib.sha256(p.read_bytes()).hexdigest() for p in committed}
-    assert before == after
-    assert not (ROOT / "cells" / "inv_t.mag").exists()
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("cell, error, words", [
@@ -80,33 +190,81 @@ def test_bad_input_fails_clearly_and_writes_nothing(t, tmp_path, cell, error, wo
     assert not any(tmp_path.rglob("*.*"))
 
 
+def test_garbled_spec_fails(t, tmp_path):
+    (tmp_path / "inv_t.cdl").write_text((CASES / "inv_t.cdl").read_text())
+    (tmp_path / "inv_t.toml").write_text("cell = \"inv_t\"\npins = {\n")
+    with pytest.raises(cellspec.CellSpecError, match="not valid TOML"):
+        run.place("inv_t", out=tmp_path / "out", template=t, cells_dir=tmp_path, log=_quiet,
+                  magic=False)
+
+
+def test_unknown_place_key_is_refused(t, tmp_path):
+    (tmp_path / "inv_t.cdl").write_text((CASES / "inv_t.cdl").read_text())
+    spec = (CASES / "inv_t.toml").read_text().replace("seed = 1", "seed = 1, row_c = true")
+    (tmp_path / "inv_t.toml").write_text(spec)
+    with pytest.raises(model.ModelError, match="row_c"):
+        _problem(t, "inv_t", tmp_path)
+
+
 def test_template_naming_nokit_fails(tmp_path):
     text = tech.DEFAULT_TEMPLATE.read_text().replace('kit = "sky130A"', 'kit = "nokit"')
-    p = tmp_path / "t.toml"
-    p.write_text(text)
+    path = tmp_path / "t.toml"
+    path.write_text(text)
     with pytest.raises(tech.TemplateError, match="nokit"):
-        run.place("inv_t", out=tmp_path / "o", template=tech.load(p), cells_dir=CASES,
+        run.place("inv_t", out=tmp_path / "o", template=tech.load(path), cells_dir=CASES,
                   log=_quiet, magic=False)
 
 
-def test_lower_bound_counts_trails(t):
-    cell = netlist.read(CASES / "nand2_t.cdl", t, "nand2_t")
-    from omtix import cellspec
-    prob = model.build(cell, cellspec.read(CASES / "nand2_t.toml"), t)
-    assert prob.lower_bound_sites() == 4      # two devices a row, one trail each, two sides
+def test_unknown_solver_fails(t):
+    prob, spec = _problem(t, "inv_t")
+    with pytest.raises(run.PlaceError, match="unknown solver"):
+        run.solve(prob, spec, solver="minisat", log=_quiet)
+
+
+def test_out_never_touches_committed_views(t, tmp_path):
+    committed = sorted(p for d in ("cells", "lef") for p in (ROOT / d).glob("*") if p.is_file())
+    before = {p: hashlib.sha256(p.read_bytes()).hexdigest() for p in committed}
+    run.place("inv_t", out=tmp_path, template=t, cells_dir=CASES, log=_quiet, magic=False)
+    after = {p: hashlib.sha256(p.read_bytes()).hexdigest() for p in committed}
+    assert before == after
+    assert (tmp_path / "place" / "inv_t.json").is_file()
+    assert (tmp_path / "mag" / "inv_t.mag").is_file()
+    assert not (ROOT / "cells" / "inv_t.mag").exists()
 
 
 def test_doglegs_never_cost_more(t):
     # A dogleg only adds ways to route, so with it the optimum is as narrow and as cheap.
-    from omtix import cellspec
-    from omtix.place import run as prun
     cell = netlist.read(CASES / "nand2_t.cdl", t, "nand2_t")
     spec = cellspec.read(CASES / "nand2_t.toml")
     plain = model.build(cell, spec, t)
     spec_dog = dict(spec, place=dict(spec["place"], doglegs=True))
     dog = model.build(cell, spec_dog, t)
     assert dog.doglegs and not plain.doglegs
-    sol_plain, proof_plain = prun.solve(plain, spec, log=_quiet)
-    sol_dog, proof_dog = prun.solve(dog, spec_dog, log=_quiet)
+    sol_plain, proof_plain = run.solve(plain, spec, log=_quiet)
+    sol_dog, proof_dog = run.solve(dog, spec_dog, log=_quiet)
     assert sol_dog["width_sites"] == sol_plain["width_sites"]
     assert proof_dog["steps"][-1]["value"] <= proof_plain["steps"][-1]["value"]
+
+
+def _relaxation_allows(prob, width, net, level_nm):
+    """Whether the placement relaxation at `width` has a pad of `net` on `level_nm`."""
+    enc = cpsat.Encoding(prob, width, routing=False)
+    lv = prob.levels_nm.index(level_nm)
+    enc.m.AddBoolOr([v for (g, _q, level), v in enc.padlev.items() if g == net and level == lv])
+    _solver, status = enc.solve(20.0, 1)
+    assert status in ("OPTIMAL", "INFEASIBLE")
+    return status == "OPTIMAL"
+
+
+def test_npc_band_limits_every_pad(t):
+    # The 0.68 um pFET keeps the licons of the pads beside it at or under 2485 - 680 - 320 =
+    # 1485, and the npc band, which runs the full width, keeps every pad of the cell at or
+    # under 2485 - 680 - 90 - 100 - 85 = 1530. The P devices differ in width, so they stand a
+    # break apart (6 sites), and the inverter's pad may sit two columns from the wide device,
+    # where only npc.4 keeps it off 1700.
+    prob, _spec = _problem(t, "npc_t")
+    assert prob.cell_levels == {0, 1, 2, 3}
+    assert _relaxation_allows(prob, 6, "A", 1530)
+    assert not _relaxation_allows(prob, 6, "A", 1700)
+    prob.cell_levels = set(range(len(prob.levels_nm)))
+    assert _relaxation_allows(prob, 6, "A", 1700)

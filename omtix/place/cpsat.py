@@ -1,10 +1,6 @@
-"""The CP-SAT encoding of the placer's model (`--solver cpsat`).
-
-In: a `model.Problem`, a width in sites and a work budget. Out: an `Encoding` whose `solve`
-returns the status and, when there is one, the solution's grid objects (devices with column and
-flip, pads, li1 channel nodes, bridges, met1 nodes, mcons, pins). Limits are CP-SAT's
-deterministic work units (`max_deterministic_time`), one worker, a fixed seed; never seconds.
-"""
+# ---------------------------------------------------------------------------------------------
+# cpsat.py: CP-SAT encoding of the exact placer
+# ---------------------------------------------------------------------------------------------
 from ortools.sat.python import cp_model
 
 from . import model as pm
@@ -20,71 +16,74 @@ def _terms(d, flip):
 
 
 class Encoding:
-    """One width of one problem, as a CP-SAT model.
-
-    `routing=False` keeps the placement part alone: a relaxation whose infeasibility proves the
-    joint model infeasible at that width.
-    """
+    """One width of one problem. With `routing=False` it is the placement relaxation: devices,
+    gate pieces, pads and poly, whose infeasibility proves the joint model infeasible."""
 
     def __init__(self, prob: pm.Problem, width: int, routing: bool = True):
         self.prob = prob
         self.width = width
         self.routing = routing
         self.m = cp_model.CpModel()
+        self.cols = list(prob.gate_columns(width))
+        self.nlev = len(prob.levels_nm)
         self._place()
+        self._gates()
         if routing:
             self._route()
             self._objective()
 
+    # =========================================================================================
+    # Literal helpers
+    # =========================================================================================
     def _or(self, lits, name=""):
-        """A new literal that is true exactly when one of `lits` is."""
+        """A literal that is true exactly when one of `lits` is."""
+        if len(lits) == 1:
+            return lits[0]
         v = self.m.NewBoolVar(name)
         for lit in lits:
             self.m.AddImplication(lit, v)
         self.m.AddBoolOr(lits).OnlyEnforceIf(v)
         return v
 
-    # ---------------------------------------------------------------- placement
+    def _one_of(self, lits, name=""):
+        """A literal equal to the sum of `lits`, of which at most one is ever true."""
+        if len(lits) == 1:
+            return lits[0]
+        v = self.m.NewBoolVar(name)
+        self.m.Add(v == sum(lits))
+        return v
+
+    def _implies_all(self, lits):
+        """A literal that implies every one of `lits` (a witness)."""
+        v = self.m.NewBoolVar("")
+        self.m.AddBoolAnd(lits).OnlyEnforceIf(v)
+        return v
+
+    # =========================================================================================
+    # Devices
+    # =========================================================================================
     def _place(self):
-        m, prob, W = self.m, self.prob, self.width
-        cols = list(prob.gate_columns(W))
-        self.cols = cols
-        devs = prob.devices
-        self.p = {}
-        for d in devs:
-            lits = []
+        m, prob, W, cols = self.m, self.prob, self.width, self.cols
+        self.p, self.x = {}, {}
+        for d in prob.devices:
             for c in cols:
                 for f in (0, 1):
-                    v = m.NewBoolVar(f"p_{d.index}_{c}_{f}")
-                    self.p[d.index, c, f] = v
-                    lits.append(v)
-            m.AddExactlyOne(lits)
-        self.x = {(d.index, c): self.p[d.index, c, 0] + self.p[d.index, c, 1]
-                  for d in devs for c in cols}
+                    self.p[d.index, c, f] = m.NewBoolVar(f"p_{d.index}_{c}_{f}")
+                self.x[d.index, c] = self._one_of(
+                    [self.p[d.index, c, 0], self.p[d.index, c, 1]], f"x_{d.index}_{c}")
+            m.AddExactlyOne([self.p[d.index, c, f] for c in cols for f in (0, 1)])
+
         rows = prob.rows()
+        self.filled = {}
         for row, rdevs in rows.items():
             for c in cols:
                 if rdevs:
-                    m.Add(sum(self.x[d.index, c] for d in rdevs) <= 1)
-            # neighbours in a row: share an edge with one net, or keep a diffusion break
+                    self.filled[row, c] = self._one_of([self.x[d.index, c] for d in rdevs],
+                                                       f"filled_{row}_{c}")
             for i, d in enumerate(rdevs):
                 for e in rdevs[i + 1:]:
                     self._pair(d, e)
-        # one gate net per column; the column's poly line
-        self.cg = {}
-        for g in prob.gate_nets:
-            for c in cols:
-                v = m.NewBoolVar(f"cg_{g}_{c}")
-                gd = [d for d in devs if d.gate == g]
-                for d in gd:
-                    m.AddImplication(self.p[d.index, c, 0], v)
-                    m.AddImplication(self.p[d.index, c, 1], v)
-                m.Add(v <= sum(self.x[d.index, c] for d in gd))
-                self.cg[g, c] = v
-        self.anygate = {}
-        for c in cols:
-            m.Add(sum(self.cg[g, c] for g in prob.gate_nets) <= 1)
-            self.anygate[c] = sum(self.cg[g, c] for g in prob.gate_nets)
+
         # nets on each edge of each row
         self.edge_net = {}
         for row, rdevs in rows.items():
@@ -99,187 +98,307 @@ class Encoding:
                                 srcs.append(self.p[d.index, e - 1, f])
                             if left == n and (d.index, e, f) in self.p:
                                 srcs.append(self.p[d.index, e, f])
-                    if not srcs:
-                        continue
-                    self.edge_net[row, n, e] = self._or(srcs, f"en_{row}_{n}_{e}")
-        # poly contacts: each gate column's pad, on the column or a gate-free neighbour
-        self.pad = {}
-        ysel = {}
-        for g in prob.gate_nets:
-            for c in cols:
-                opts = []
-                for delta in (-1, 0, 1):
-                    q = c + delta
-                    if q not in cols:
-                        continue
-                    y = m.NewBoolVar(f"y_{g}_{c}_{delta}")
-                    opts.append(y)
-                    ysel.setdefault((g, q), []).append(y)
-                    if delta:
-                        m.Add(self.anygate[q] == 0).OnlyEnforceIf(y)
-                m.Add(sum(opts) == self.cg[g, c])
-        self.ysel = ysel
-        for (g, q), ys in ysel.items():
-            self.pad[g, q] = self._or(ys, f"pad_{g}_{q}")
-        for q in cols:
-            here = [self.pad[g, q] for g in prob.gate_nets if (g, q) in self.pad]
-            m.Add(sum(here) <= 1)
-            # pads in neighbouring columns would be 130 apart (poly.2), whatever their nets
-            nxt = [self.pad[h, q + 1] for h in prob.gate_nets if (h, q + 1) in self.pad]
-            if here and nxt:
-                m.Add(sum(here) + sum(nxt) <= 1)
-        # mirror symmetry: the first device sits in the left half (the least vector does too)
-        d0 = devs[0]
+                    if srcs:
+                        self.edge_net[row, n, e] = self._or(srcs, f"en_{row}_{n}_{e}")
+
+        # mirror symmetry: the first device in the left half
+        d0 = prob.devices[0]
         m.Add(2 * sum(c * self.x[d0.index, c] for c in cols) <= W - 1)
 
     def _pair(self, d, e):
-        """Two devices of one row: one column apart only when the shared edge is one net (and
-        one width and Vt); otherwise at least a diffusion break apart."""
-        m = self.m
-        cols = self.cols
+        """Two devices of one row: neighbours only when they share an edge of one net, one
+        width and one Vt; closer than a diffusion break only with every column between them
+        filled (one diffusion); of different Vt at least a Vt change apart."""
+        m, prob, cols = self.m, self.prob, self.cols
         same_kind = d.w_nm == e.w_nm and d.vt == e.vt
         for c in cols:
             for c2 in cols:
-                gap = c2 - c
-                if gap == 0 or abs(gap) >= 3:
+                gap = abs(c2 - c)
+                if gap == 0:
                     continue
-                if abs(gap) == 2:
-                    # the gate-spacing constraint: edges one apart leave diffusion 170 apart
-                    m.AddBoolOr([self.p[d.index, c, 0].Not(), self.p[e.index, c2, 0].Not()])
-                    m.AddBoolOr([self.p[d.index, c, 0].Not(), self.p[e.index, c2, 1].Not()])
-                    m.AddBoolOr([self.p[d.index, c, 1].Not(), self.p[e.index, c2, 0].Not()])
-                    m.AddBoolOr([self.p[d.index, c, 1].Not(), self.p[e.index, c2, 1].Not()])
+                pair = [self.x[d.index, c].Not(), self.x[e.index, c2].Not()]
+                if d.vt != e.vt:
+                    if gap < prob.vt_change_cols:
+                        m.AddBoolOr(pair)
+                    continue
+                if gap >= prob.break_cols:
+                    continue
+                if gap > 1:
+                    # a chain: each column between holds a device of the row
+                    for k in range(min(c, c2) + 1, max(c, c2)):
+                        m.AddBoolOr(pair + [self.filled[d.row, k]])
+                    continue
+                if not same_kind:
+                    m.AddBoolOr(pair)
                     continue
                 for fd in (0, 1):
                     for fe in (0, 1):
                         ld, rd = _terms(d, fd)
                         le, re_ = _terms(e, fe)
-                        ok = same_kind and ((gap == 1 and rd == le) or (gap == -1 and re_ == ld))
-                        if not ok:
-                            self.m.AddBoolOr([self.p[d.index, c, fd].Not(),
-                                              self.p[e.index, c2, fe].Not()])
+                        if (c2 == c + 1 and rd == le) or (c2 == c - 1 and re_ == ld):
+                            continue
+                        m.AddBoolOr([self.p[d.index, c, fd].Not(), self.p[e.index, c2, fe].Not()])
 
-    # ---------------------------------------------------------------- routing
-    def _interval(self, name, H, has):
-        """An interval [lo, hi] of half-columns, present when `has`; returns {h: covered}."""
+    # =========================================================================================
+    # Gate pieces, pads and poly
+    # =========================================================================================
+    def _gates(self):
+        m, prob, cols = self.m, self.prob, self.cols
+        levels = range(self.nlev)
+        rows = prob.rows()
+        self.gn, self.gp, self.piece = {}, {}, {}
+        self.reach = {}                 # (g, c, q, l): the piece of g in c reaches pad (q, l)
+        for g in prob.gate_nets:
+            ndevs = [d for d in rows["n"] if d.gate == g]
+            pdevs = [d for d in rows["p"] if d.gate == g]
+            for c in cols:
+                gn = self._one_of([self.x[d.index, c] for d in ndevs]) if ndevs else None
+                gp = self._one_of([self.x[d.index, c] for d in pdevs]) if pdevs else None
+                self.gn[g, c], self.gp[g, c] = gn, gp
+                self.piece[g, c] = self._or([v for v in (gn, gp) if v is not None],
+                                            f"piece_{g}_{c}")
+                opts = []
+                for q in (c - 1, c, c + 1):
+                    if q not in cols:
+                        continue
+                    for lv in levels:
+                        v = m.NewBoolVar(f"r_{g}_{c}_{q}_{lv}")
+                        self.reach[g, c, q, lv] = v
+                        opts.append(v)
+                m.Add(sum(opts) == self.piece[g, c])
+
+        # pads
+        self.padlev, self.pad = {}, {}
+        for g in prob.gate_nets:
+            for q in cols:
+                for lv in levels:
+                    srcs = [self.reach[g, c, q, lv] for c in (q - 1, q, q + 1)
+                            if (g, c, q, lv) in self.reach]
+                    self.padlev[g, q, lv] = self._or(srcs, f"pad_{g}_{q}_{lv}")
+                self.pad[g, q] = self._one_of([self.padlev[g, q, lv] for lv in levels],
+                                              f"pad_{g}_{q}")
+                # a pad in a column that holds a piece of its net is that piece's pad
+                for lv in levels:
+                    m.AddBoolOr([self.padlev[g, q, lv].Not(), self.piece[g, q].Not(),
+                                 self.reach[g, q, q, lv]])
+
+        # poly occupancy of each net in each column
+        occ = {}
+        for g in prob.gate_nets:
+            for c in cols:
+                for lv in levels:
+                    occ[g, c, lv] = m.NewBoolVar("")
+                    m.AddImplication(self.padlev[g, c, lv], occ[g, c, lv])
+                gn, gp = self.gn[g, c], self.gp[g, c]
+                if gn is not None and gp is not None:
+                    for lv in levels:
+                        m.AddBoolOr([gn.Not(), gp.Not(), occ[g, c, lv]])
+                for q in (c - 1, c, c + 1):
+                    for top in levels:
+                        r = self.reach.get((g, c, q, top))
+                        if r is None:
+                            continue
+                        if gn is not None:
+                            for lv in levels:
+                                if lv <= top:
+                                    m.AddBoolOr([r.Not(), gn.Not(), occ[g, c, lv]]
+                                                + ([gp] if gp is not None else []))
+                        if gp is not None:
+                            for lv in levels:
+                                if lv >= top:
+                                    m.AddBoolOr([r.Not(), gp.Not(), occ[g, c, lv]]
+                                                + ([gn] if gn is not None else []))
+        gap = prob.level_gap
+        windows = [range(s, min(s + gap, self.nlev)) for s in range(max(1, self.nlev - gap + 1))]
+        for c in cols:
+            for window in windows:
+                here = []
+                for g in prob.gate_nets:
+                    w = m.NewBoolVar("")
+                    for lv in window:
+                        m.AddImplication(occ[g, c, lv], w)
+                    here.append(w)
+                m.AddAtMostOne(here)
+        # pads in neighbouring columns, of any nets
+        for q in cols:
+            if q + 1 not in cols:
+                continue
+            for lv in levels:
+                for lv2 in levels:
+                    if abs(lv - lv2) < gap:
+                        m.Add(sum(self.padlev[g, q, lv] for g in prob.gate_nets)
+                              + sum(self.padlev[g, q + 1, lv2] for g in prob.gate_nets) <= 1)
+        # levels that the cell's npc band allows
+        for (g, q, lv), v in self.padlev.items():
+            if lv not in prob.cell_levels:
+                m.Add(v == 0)
+        # a single-row piece ends poly.4 away from the other row's diffusion beside it
+        for (g, c, q, lv), r in self.reach.items():
+            kind = "pad" if q == c else "jog"
+            for row, own, other in (("n", self.gn[g, c], self.gp[g, c]),
+                                    ("p", self.gp[g, c], self.gn[g, c])):
+                if own is None:
+                    continue
+                for d in prob.devices:
+                    if d.row == row or lv not in prob.beside[d.index, kind]:
+                        continue
+                    for c2 in (c - 1, c, c + 1):
+                        if c2 in cols:
+                            m.AddBoolOr([r.Not(), own.Not(), self.x[d.index, c2].Not()]
+                                        + ([other] if other is not None else []))
+        # levels that the widths of the devices in columns q-1 .. q+1 allow
+        for d in prob.devices:
+            banned = [lv for lv in levels if lv not in prob.allowed[d.index]]
+            for c in cols:
+                for q in (c - 1, c, c + 1):
+                    if q not in cols:
+                        continue
+                    for lv in banned:
+                        for g in prob.gate_nets:
+                            m.AddBoolOr([self.x[d.index, c].Not(),
+                                         self.padlev[g, q, lv].Not()])
+
+    # =========================================================================================
+    # Routing
+    # =========================================================================================
+    def _interval(self, name, H, lits=None):
+        """Node literals along H that form at most one interval; returns (nodes, present)."""
         m = self.m
-        lo = m.NewIntVar(H[0], H[-1], f"lo_{name}")
-        hi = m.NewIntVar(H[0], H[-1], f"hi_{name}")
-        m.Add(lo <= hi)
-        cov = {}
-        for h in H:
-            ge = m.NewBoolVar("")
-            le = m.NewBoolVar("")
-            m.Add(lo <= h).OnlyEnforceIf(ge)
-            m.Add(lo > h).OnlyEnforceIf(ge.Not())
-            m.Add(hi >= h).OnlyEnforceIf(le)
-            m.Add(hi < h).OnlyEnforceIf(le.Not())
-            v = m.NewBoolVar("")
-            m.AddBoolAnd([ge, le, has]).OnlyEnforceIf(v)
-            m.AddBoolOr([ge.Not(), le.Not(), has.Not(), v])
-            cov[h] = v
-        return cov, lo, hi
+        nodes = lits or {h: m.NewBoolVar(f"{name}_{h}") for h in H}
+        starts = []
+        for i, h in enumerate(H):
+            if i == 0:
+                starts.append(nodes[h])
+                continue
+            s = m.NewBoolVar("")
+            m.AddImplication(s, nodes[h])
+            m.AddImplication(s, nodes[H[i - 1]].Not())
+            m.AddBoolOr([nodes[h].Not(), nodes[H[i - 1]], s])
+            starts.append(s)
+        present = m.NewBoolVar(f"has_{name}")
+        m.Add(present == sum(starts))
+        return nodes, present
+
+    def _trunk(self, n, k, H):
+        """A met1 trunk of net n: one interval on one track."""
+        m, tracks = self.m, self.tracks
+        trk = {t: m.NewBoolVar(f"trk{k}_{n}_{t}") for t in tracks}
+        node = {(h, t): m.NewBoolVar(f"tr{k}_{n}_{h}_{t}") for h in H for t in tracks}
+        for (h, t), v in node.items():
+            m.AddImplication(v, trk[t])
+        along = {h: self._one_of([node[h, t] for t in tracks]) for h in H}
+        along, has = self._interval(f"m{k}_{n}", H, along)
+        m.Add(sum(trk.values()) == has)
+        tge = {t: self._one_of([trk[u] for u in tracks if u >= t]) for t in tracks}
+        tle = {t: self._one_of([trk[u] for u in tracks if u <= t]) for t in tracks}
+        return {"has": has, "trk": trk, "node": node, "along": along, "tge": tge, "tle": tle}
 
     def _route(self):
-        """Channel routing, exact within its style (docs/layout-style.md): each net has at most
-        one interval on each li1 row (A, B, and C where the cell takes it) and one met1 trunk
-        (two with doglegs); every terminal reaches one of them; the net's pieces form one tree
-        through links, jogs and mcon branches."""
-        m, prob, W = self.m, self.prob, self.width
-        H = list(prob.half_columns(W))
+        m, prob = self.m, self.prob
+        H = list(prob.half_columns(self.width))
         self.H = H
-        tracks = list(range(prob.track_min, prob.track_max + 1))
+        rows = prob.li_rows
+        self.pairs = [rows[i] + rows[i + 1] for i in range(len(rows) - 1)]
+        tracks = prob.tracks
         self.tracks = tracks
         nets = prob.routed_nets
-        t_n, t_p = prob.via_tracks["n"], prob.via_tracks["p"]
-        t_a, t_b = prob.via_tracks["row_a"], prob.via_tracks["row_b"]
-        t_c = prob.via_tracks["row_c"]
-        self.liA, self.liB, self.liC, self.m1, self.bridge, self.pin = {}, {}, {}, {}, {}, {}
-        via_lits = {}          # (n, h, t) -> literals that put an mcon there
-        link_lits = {}         # (n, h) -> literals that put a link there
-        a_cov = {(n, h): [] for n in nets for h in H}
-        b_cov = {(n, h): [] for n in nets for h in H}
-        c_cov = {(n, h): [] for n in nets for h in H}
+        cols = self.cols
+        levels = range(self.nlev)
+        between = {k: lv for lv, k in enumerate(prob.level_rows) if len(k) == 2}
+
+        # rows that each pad covers
+        self.padrow = {}
+        cover = {}              # (n, r, h) -> [(q, padrow literal)]
+        for g in prob.gate_nets:
+            for q in cols:
+                for r in rows:
+                    lits = [self.padlev[g, q, lv] for lv in levels if r in prob.level_rows[lv]]
+                    if not lits:
+                        continue
+                    self.padrow[g, q, r] = self._one_of(lits, f"padrow_{g}_{q}_{r}")
+                    for h in (2 * q, 2 * q + 1, 2 * q + 2):
+                        cover.setdefault((g, r, h), []).append((q, self.padrow[g, q, r]))
+        self.cover = cover
+
+        self.inI, self.has, self.own, self.link, self.bridge = {}, {}, {}, {}, {}
+        self.pin, self.drawn, self.trunks = {}, {}, {}
+        via_lits = {}
         m1_cov = {(n, h, t): [] for n in nets for h in H for t in tracks}
-        term_lits = {n: [] for n in nets}
-        self.trk = {}
+        self.terms = {n: [] for n in nets}       # (h, rank, literal) of each terminal
+
         for n in nets:
-            trunks = []            # (has, trk, tge, tle, inm) for trunk 1 and, with doglegs, 2
-            for k in ((1, 2) if prob.doglegs else (1,)):
-                has = m.NewBoolVar(f"hasm{k}_{n}")
-                trk = {t: m.NewBoolVar(f"trk{k}_{n}_{t}") for t in tracks}
-                m.Add(sum(trk.values()) == has)
-                tge, tle = {}, {}
-                for t in tracks:
-                    tge[t] = m.NewBoolVar("")
-                    m.Add(tge[t] == sum(trk[u] for u in tracks if u >= t))
-                    tle[t] = m.NewBoolVar("")
-                    m.Add(tle[t] == sum(trk[u] for u in tracks if u <= t))
-                inm, _, _ = self._interval(f"m{k}_{n}", H, has)
+            # li1 intervals and the nodes each net owns
+            for r in rows:
+                nodes, self.has[n, r] = self._interval(f"li_{n}_{r}", H)
                 for h in H:
-                    for t in tracks:
-                        c = m.NewBoolVar("")
-                        m.AddBoolAnd([inm[h], trk[t]]).OnlyEnforceIf(c)
-                        m.AddBoolOr([inm[h].Not(), trk[t].Not(), c])
-                        m1_cov[n, h, t].append(c)
-                trunks.append((has, trk, tge, tle, inm))
-            hasm, trk, tge, tle, inm = trunks[0]
-            self.trk[n] = trk
+                    self.inI[n, r, h] = nodes[h]
+                    pads_here = [lit for _q, lit in cover.get((n, r, h), [])]
+                    self.own[n, r, h] = self._or([nodes[h]] + pads_here, f"own_{n}_{r}_{h}")
+            # an interval next to a covered node of its net takes that node in
+            for (g, q, r), lit in self.padrow.items():
+                if g != n:
+                    continue
+                for outside, inside in ((2 * q - 1, 2 * q), (2 * q + 3, 2 * q + 2)):
+                    if outside in H:
+                        m.AddBoolOr([self.inI[n, r, outside].Not(), lit.Not(),
+                                     self.inI[n, r, inside]])
+            for k in self.pairs:
+                for h in H:
+                    v = m.NewBoolVar(f"link_{n}_{k}_{h}")
+                    m.AddImplication(v, self.own[n, k[0], h])
+                    m.AddImplication(v, self.own[n, k[1], h])
+                    self.link[n, k, h] = v
+                # two links of one net side by side leave a 60 nm slot (li.3)
+                for h in H[:-1]:
+                    m.AddBoolOr([self.link[n, k, h].Not(), self.link[n, k, h + 1].Not()])
+                if k in between:
+                    for q in cols:
+                        if (n, q, k[0]) not in self.padrow:
+                            continue
+                        for h in (2 * q - 1, 2 * q + 3):
+                            if h in H:
+                                m.AddBoolOr([self.padlev[n, q, between[k]].Not(),
+                                             self.link[n, k, h].Not()])
+
+            # met1 trunks
+            trunks = [self._trunk(n, k, H) for k in ((1, 2) if prob.doglegs else (1,))]
+            self.trunks[n] = trunks
+            for trunk in trunks:
+                for (h, t), v in trunk["node"].items():
+                    m1_cov[n, h, t].append(v)
             if prob.doglegs:
                 # the second trunk hangs on the first through one vertical jog
-                has2, trk2, tge2, tle2, inm2 = trunks[1]
-                m.AddImplication(has2, hasm)
+                one, two = trunks
+                m.AddImplication(two["has"], one["has"])
                 jogs = []
                 for h in H:
                     j = m.NewBoolVar(f"jog_{n}_{h}")
-                    m.AddImplication(j, inm[h])
-                    m.AddImplication(j, inm2[h])
+                    m.AddImplication(j, one["along"][h])
+                    m.AddImplication(j, two["along"][h])
                     jogs.append(j)
                     for t in tracks:
-                        x = m.NewBoolVar("")
-                        m.AddBoolAnd([tge[t], tle2[t]]).OnlyEnforceIf(x)
-                        m.AddBoolOr([tge[t].Not(), tle2[t].Not(), x])
-                        y = m.NewBoolVar("")
-                        m.AddBoolAnd([tle[t], tge2[t]]).OnlyEnforceIf(y)
-                        m.AddBoolOr([tle[t].Not(), tge2[t].Not(), y])
+                        up = self._implies_all([one["tge"][t], two["tle"][t]])
+                        down = self._implies_all([one["tle"][t], two["tge"][t]])
                         c = m.NewBoolVar("")
                         m.AddImplication(c, j)
-                        m.AddBoolOr([x, y]).OnlyEnforceIf(c)
-                        m.AddBoolOr([j.Not(), x.Not(), c])
-                        m.AddBoolOr([j.Not(), y.Not(), c])
+                        m.AddBoolOr([up, down]).OnlyEnforceIf(c)
+                        m.AddBoolOr([j.Not(), one["tge"][t].Not(), two["tle"][t].Not(), c])
+                        m.AddBoolOr([j.Not(), one["tle"][t].Not(), two["tge"][t].Not(), c])
                         m1_cov[n, h, t].append(c)
-                m.Add(sum(jogs) == has2)
-            hasA = m.NewBoolVar(f"hasA_{n}")
-            hasB = m.NewBoolVar(f"hasB_{n}")
-            inA, la, lb = self._interval(f"a_{n}", H, hasA)
-            inB, ba, bb = self._interval(f"b_{n}", H, hasB)
-            m.Add(lb >= la + 1).OnlyEnforceIf(hasA)      # li.6: two nodes at least
-            m.Add(bb >= ba + 1).OnlyEnforceIf(hasB)
-            for h in H:
-                a_cov[n, h].append(inA[h])
-                b_cov[n, h].append(inB[h])
-            if prob.row_c:
-                hasC = m.NewBoolVar(f"hasC_{n}")
-                inC, ca, cb = self._interval(f"c_{n}", H, hasC)
-                m.Add(cb >= ca + 1).OnlyEnforceIf(hasC)
-                for h in H:
-                    c_cov[n, h].append(inC[h])
+                m.Add(sum(jogs) == two["has"])
 
             def branch_to(h, start, lit, trunk, n=n):
-                """met1 from track `start` at h to `trunk`, when lit."""
-                has, _trk, tge_, tle_, inm_ = trunk
                 for t in tracks:
-                    c = m.NewBoolVar("")
                     if t == start:
-                        m.Add(c == lit)
-                    else:
-                        far = tge_[t] if t > start else tle_[t]
-                        m.AddImplication(c, lit)
-                        m.AddImplication(c, far)
-                        m.AddBoolOr([lit.Not(), far.Not(), c])
+                        m1_cov[n, h, t].append(lit)
+                        continue
+                    far = trunk["tge"][t] if t > start else trunk["tle"][t]
+                    c = m.NewBoolVar("")
+                    m.AddImplication(c, lit)
+                    m.AddImplication(c, far)
+                    m.AddBoolOr([lit.Not(), far.Not(), c])
                     m1_cov[n, h, t].append(c)
-                m.AddImplication(lit, has)
-                m.AddImplication(lit, inm_[h])
+                m.AddImplication(lit, trunk["along"][h])
 
             def branch(h, start, lit, n=n, trunks=trunks):
                 """An mcon on track `start` at h and met1 from it to a trunk, when lit."""
@@ -292,179 +411,111 @@ class Encoding:
                         branch_to(h, start, w, trunk)
                 via_lits.setdefault((n, h, start), []).append(lit)
 
-            presence, attach = [], []
-            for (row, net, e), v in self.edge_net.items():
+            # stubs: a bridge to row a (n) or from row d (p), or an mcon and a branch
+            stub_via = {}
+            for (row, net, e), present in self.edge_net.items():
                 if net != n:
                     continue
                 h = 2 * e
-                presence.append(v)
-                term_lits[n].append((h, v))
+                self.terms[n].append((h, 0 if row == "n" else len(rows) + 1, present))
+                r = rows[0] if row == "n" else rows[-1]
                 br = m.NewBoolVar(f"br_{row}_{n}_{e}")
-                m.AddImplication(br, v)
-                m.AddImplication(br, inA[h] if row == "n" else inB[h])
+                m.AddImplication(br, present)
+                m.AddImplication(br, self.own[n, r, h])
                 self.bridge[row, n, e] = br
-                vi = m.NewBoolVar("")
-                m.AddImplication(vi, v)
-                branch(h, t_n if row == "n" else t_p, vi)
-                ways = [br, vi]
-                if row == "p" and prob.row_c:
-                    top = m.NewBoolVar(f"br_pt_{n}_{e}")
-                    m.AddImplication(top, v)
-                    m.AddImplication(top, inC[h])
-                    self.bridge["pt", n, e] = top
-                    ways.append(top)
-                attach.append((v, ways))
-            # pads: three row-B nodes each
-            for (g, q), v in self.pad.items():
-                if g != n:
-                    continue
-                hc = 2 * q + 1
-                nodes = [hc - 1, hc, hc + 1]
-                presence.append(v)
-                term_lits[n].append((hc, v))
-                for h in nodes:
-                    b_cov[n, h].append(v)
-                ways = []
-                inside = m.NewBoolVar("")
-                m.AddImplication(inside, v)
-                m.AddBoolOr([inB[h] for h in nodes]).OnlyEnforceIf(inside)
-                ways.append(inside)
-                for h in nodes:
-                    vi = m.NewBoolVar("")
-                    m.AddImplication(vi, v)
-                    branch(h, t_b, vi)
-                    ways.append(vi)
-                    lk = m.NewBoolVar("")
-                    m.AddImplication(lk, v)
-                    m.AddImplication(lk, inA[h])
-                    link_lits.setdefault((n, h), []).append(lk)
-                    ways.append(lk)
-                attach.append((v, ways))
-            # the pin: a column-centre node of row A or B, in an interval or on a pad
+                sv = m.NewBoolVar(f"sv_{row}_{n}_{e}")
+                m.AddImplication(sv, present)
+                branch(h, prob.via_tracks[row], sv)
+                stub_via[row, e] = sv
+            # mcons on row nodes
+            row_via = {}
+            for r in rows:
+                for h in H:
+                    v = m.NewBoolVar(f"mv_{n}_{r}_{h}")
+                    m.AddImplication(v, self.own[n, r, h])
+                    branch(h, prob.row_tracks[r], v)
+                    row_via[r, h] = v
+            for lv in levels:
+                ranks = [1 + rows.index(r) for r in prob.level_rows[lv]]
+                for q in cols:
+                    if (n, q, lv) in self.padlev:
+                        for rank in ranks:
+                            self.terms[n].append((2 * q + 1, rank, self.padlev[n, q, lv]))
+
+            # a node alone on its row is joined to a bridge, a link or a pad (li.6)
+            for i, r in enumerate(rows):
+                for h in H:
+                    clause = [self.inI[n, r, h].Not()]
+                    clause += [self.inI[n, r, hh] for hh in (h - 1, h + 1) if hh in H]
+                    clause += self._attachments(n, i, h, cover, with_pads=True)
+                    m.AddBoolOr(clause)
+
+            # the pin
             if n in prob.pin_nets:
                 opts = []
-                for h in H:
-                    if not h % 2:
-                        continue
-                    pa = m.NewBoolVar(f"pin_{n}_a_{h}")
-                    m.AddImplication(pa, inA[h])
-                    self.pin[n, "a", h] = pa
-                    pb = m.NewBoolVar(f"pin_{n}_b_{h}")
-                    lits = [inB[h]]
-                    if (n, (h - 1) // 2) in self.pad:
-                        lits.append(self.pad[n, (h - 1) // 2])
-                    m.AddBoolOr(lits).OnlyEnforceIf(pb)
-                    self.pin[n, "b", h] = pb
-                    opts += [pa, pb]
-                    if prob.row_c:
-                        pc = m.NewBoolVar(f"pin_{n}_c_{h}")
-                        m.AddImplication(pc, inC[h])
-                        self.pin[n, "c", h] = pc
-                        presence.append(pc)
-                        term_lits[n].append((h, pc))
-                        opts.append(pc)
-                    # a pin inside an interval counts as a terminal
-                    presence.append(pa)
-                    pin_b_free = m.NewBoolVar("")
-                    m.AddImplication(pin_b_free, pb)
-                    m.AddImplication(pin_b_free, inB[h])
-                    presence.append(pin_b_free)
-                    term_lits[n].append((h, pa))
-                    term_lits[n].append((h, pb))
+                for i, r in enumerate(rows):
+                    for h in H:
+                        if not h % 2:
+                            continue
+                        pin = m.NewBoolVar(f"pin_{n}_{r}_{h}")
+                        piece = m.NewBoolVar("")
+                        m.AddImplication(piece, self.inI[n, r, h])
+                        m.AddBoolOr([self.inI[n, r, hh] for hh in (h - 1, h + 1)
+                                     if hh in H]).OnlyEnforceIf(piece)
+                        m.AddBoolOr([piece] + [lit for _q, lit in cover.get((n, r, h), [])]
+                                    ).OnlyEnforceIf(pin)
+                        self.pin[n, r, h] = pin
+                        self.terms[n].append((h, i + 1, pin))
+                        opts.append(pin)
                 m.AddExactlyOne(opts)
-            # the pieces (row A, row B, trunk) form a tree
-            lab = m.NewBoolVar("")
-            lat = m.NewBoolVar("")
-            lbt = m.NewBoolVar("")
-            pairs = [(lab, (hasA, hasB)), (lat, (hasA, hasm)), (lbt, (hasB, hasm))]
-            if prob.row_c:
-                lct = m.NewBoolVar("")
-                pairs.append((lct, (hasC, hasm)))
-            for lit, ends in pairs:
-                for e_ in ends:
-                    m.AddImplication(lit, e_)
-            ab, at, bt, ct = [], [], [], []
-            for h in H:
-                x1 = m.NewBoolVar("")
-                m.AddImplication(x1, inA[h])
-                m.AddImplication(x1, inB[h])
-                link_lits.setdefault((n, h), []).append(x1)
-                ab.append(x1)
-                x2 = m.NewBoolVar("")
-                m.AddImplication(x2, inA[h])
-                branch(h, t_a, x2)
-                at.append(x2)
-                x3 = m.NewBoolVar("")
-                m.AddImplication(x3, inB[h])
-                branch(h, t_b, x3)
-                bt.append(x3)
-                if prob.row_c:
-                    x4 = m.NewBoolVar("")
-                    m.AddImplication(x4, inC[h])
-                    branch(h, t_c, x4)
-                    ct.append(x4)
-            m.Add(sum(ab) == lab)
-            m.Add(sum(at) == lat)
-            m.Add(sum(bt) == lbt)
-            if prob.row_c:
-                m.Add(sum(ct) == lct)
-            multi = m.NewBoolVar(f"multi_{n}")
-            m.Add(sum(presence) >= 2).OnlyEnforceIf(multi)
-            m.Add(sum(presence) <= 1).OnlyEnforceIf(multi.Not())
-            pieces = [hasA, hasB, hasm] + ([hasC] if prob.row_c else [])
-            joins = [lab, lat, lbt] + ([lct] if prob.row_c else [])
-            m.Add(sum(joins) == sum(pieces) - 1).OnlyEnforceIf(multi)
-            for lit in pieces:
-                m.AddImplication(multi.Not(), lit.Not())
-            for (pres, ways) in attach:
-                m.AddBoolOr(ways).OnlyEnforceIf([pres, multi])
-                for w in ways:
-                    m.AddImplication(w, pres)
-        # ownership
-        self.via, self.link = {}, {}
+
+            # li1 drawn: interval nodes and covered nodes with something attached
+            for i, r in enumerate(rows):
+                for h in H:
+                    v = m.NewBoolVar(f"drawn_{n}_{r}_{h}")
+                    srcs = [self.inI[n, r, h], row_via[r, h]]
+                    srcs += self._attachments(n, i, h, cover, with_pads=False)
+                    if (n, r, h) in self.pin:
+                        srcs.append(self.pin[n, r, h])
+                    for s in srcs:
+                        m.AddImplication(s, v)
+                    self.drawn[n, r, h] = v
+
+            self._connect(n, cover, stub_via, row_via, trunks[0]["has"])
+
+        # mcons and met1
+        self.via, self.m1 = {}, {}
         for key, lits in via_lits.items():
-            u = self._or(lits, f"via_{key[0]}_{key[1]}_{key[2]}")
-            self.via[key] = u
-            m.AddImplication(u, self._m1_lit(key, m1_cov))
-        for key, lits in link_lits.items():
-            self.link[key] = self._or(lits, f"link_{key[0]}_{key[1]}")
+            self.via[key] = self._or(lits, f"via_{key[0]}_{key[1]}_{key[2]}")
+        for key, lits in m1_cov.items():
+            self.m1[key] = self._or(lits, f"m1_{key[0]}_{key[1]}_{key[2]}") if lits else None
+        for key, u in self.via.items():
+            m.AddImplication(u, self.m1[key])
+        # a met1 piece with one mcon pad is under met1.6; with two (mcon.2 apart) it is not
         for n in nets:
-            for h in H:
-                for store, cov, tag in self._rows(a_cov, b_cov, c_cov):
-                    store[n, h] = self._or(cov[n, h], f"li{tag}_{n}_{h}")
-                for t in tracks:
-                    self._m1_lit((n, h, t), m1_cov)
-        # links own both rows' nodes at their h
-        for (n, h), u in self.link.items():
-            m.AddImplication(u, self.liA[n, h])
-            m.AddImplication(u, self.liB[n, h])
+            m.Add(sum(v for (net, _h, _t), v in self.via.items() if net == n)
+                  >= 2 * self.trunks[n][0]["has"])
+
         # spacing on the grid
-        # a VPWR stub crosses row C at its edge
-        for (row, net, e), v in self.edge_net.items():
-            if row == "p" and net == "VPWR" and prob.row_c:
-                for h in (2 * e - 1, 2 * e, 2 * e + 1):
-                    if h in H:
-                        for n in nets:
-                            m.AddImplication(v, self.liC[n, h].Not())
-        stores = [st for st, _cov, _tag in self._rows(a_cov, b_cov, c_cov)]
         for h in H:
-            for store in stores:
-                m.Add(sum(store[n, h] for n in nets) <= 1)
+            for r in rows:
+                m.AddAtMostOne([self.own[n, r, h] for n in nets])
             for t in tracks:
-                m.Add(sum(self.m1[n, h, t] for n in nets) <= 1)
+                m.AddAtMostOne([self.m1[n, h, t] for n in nets])
             if h + 1 in H:
                 for n in nets:
-                    for store in stores:
-                        others = [store[o, h + 1] for o in nets if o != n]
-                        m.Add(store[n, h] + sum(others) <= 1)
+                    for r in rows:
+                        others = [self.own[o, r, h + 1] for o in nets if o != n]
+                        m.Add(self.own[n, r, h] + sum(others) <= 1)
                     for t in tracks:
                         others = [self.m1[o, h + 1, t] for o in nets if o != n]
                         m.Add(self.m1[n, h, t] + sum(others) <= 1)
         anyvia = {}
         for (n, h, t), u in self.via.items():
             anyvia.setdefault((h, t), []).append(u)
-        keys = sorted(anyvia)
-        for (h, t) in keys:
+        for (h, t) in sorted(anyvia):
+            if len(anyvia[h, t]) > 1:
+                m.AddAtMostOne(anyvia[h, t])
             for dh in (0, 1):
                 for dt in (-1, 0, 1):
                     if (dh, dt) <= (0, 0):
@@ -472,75 +523,230 @@ class Encoding:
                     other = (h + dh, t + dt)
                     if other in anyvia:
                         m.Add(sum(anyvia[h, t]) + sum(anyvia[other]) <= 1)
-        # redundant: a cut is crossed by at most one net per track and per li1 row
-        for h in H[:-1]:
-            crossing = []
-            for n in nets:
-                lft = [lit for (hh, lit) in term_lits[n] if hh <= h]
-                rgt = [lit for (hh, lit) in term_lits[n] if hh > h]
-                if not lft or not rgt:
+
+        self._cuts()
+
+    def _cuts(self):
+        """Redundant cuts that give the search a bound: a net with terminals on both sides of
+        a vertical cut (between half-columns h and h+1) crosses it on a li1 row or a met1
+        track; one with terminals below and above a horizontal cut (between two tracks)
+        crosses it through a bridge, a link, a pad between the rows or met1 between the
+        tracks."""
+        m, prob, H = self.m, self.prob, self.H
+        rows, tracks, nets = prob.li_rows, self.tracks, prob.routed_nets
+        crossing = {h: [] for h in H[:-1]}
+        ytracks = [prob.via_tracks["n"]] + [prob.row_tracks[r] for r in rows] \
+            + [prob.via_tracks["p"]]
+        between = {k: lv for lv, k in enumerate(prob.level_rows) if len(k) == 2}
+        for n in nets:
+            # vertical cuts
+            at = {}
+            for h, _rank, lit in self.terms[n]:
+                at.setdefault(h, []).append(lit)
+            left, right = {}, {}
+            prev = None
+            for h in H:
+                lits = at.get(h, []) + ([prev] if prev is not None else [])
+                prev = left[h] = self._or(lits) if lits else None
+            prev = None
+            for h in reversed(H):
+                lits = at.get(h, []) + ([prev] if prev is not None else [])
+                prev = right[h] = self._or(lits) if lits else None
+            for h in H[:-1]:
+                if left[h] is None or right[h + 1] is None:
                     continue
-                l_any = self._or(lft)
-                r_any = self._or(rgt)
-                cr = m.NewBoolVar("")
-                m.AddBoolOr([l_any.Not(), r_any.Not(), cr])
-                crossing.append(cr)
-            if crossing:
-                m.Add(sum(crossing) <= len(tracks) + len(stores))
+                cr = m.NewBoolVar(f"cross_{n}_{h}")
+                m.AddBoolOr([left[h].Not(), right[h + 1].Not(), cr])
+                ways = []
+                for r in rows:
+                    w = self._implies_all([self.own[n, r, h], self.own[n, r, h + 1]])
+                    ways.append(w)
+                for t in tracks:
+                    w = self._implies_all([self.m1[n, h, t], self.m1[n, h + 1, t]])
+                    ways.append(w)
+                m.Add(sum(ways) >= cr)
+                crossing[h].append(cr)
+            # horizontal cuts; a net's stubs are known by row before its placement, and its
+            # pads and pin lie between the stubs
+            rows_of = {row for (row, net, _e) in self.edge_net if net == n}
+            middle = n in prob.gate_nets or n in prob.pin_nets
+            last = len(ytracks) - 2
+            for k in range(len(ytracks) - 1):
+                sure_below = "n" in rows_of or (k == last and middle)
+                sure_above = "p" in rows_of or (k == 0 and middle)
+                below = [lit for _h, rank, lit in self.terms[n] if rank <= k]
+                above = [lit for _h, rank, lit in self.terms[n] if rank >= k + 1]
+                if not (below or sure_below) or not (above or sure_above):
+                    continue
+                if sure_below and sure_above:
+                    cr = 1
+                else:
+                    cr = m.NewBoolVar(f"ycross_{n}_{k}")
+                    clause = [cr]
+                    if not sure_below:
+                        clause.append(self._or(below).Not())
+                    if not sure_above:
+                        clause.append(self._or(above).Not())
+                    m.AddBoolOr(clause)
+                ways = []
+                if k == 0:
+                    ways += [v for (row, net, _e), v in self.bridge.items()
+                             if net == n and row == "n"]
+                elif k == len(ytracks) - 2:
+                    ways += [v for (row, net, _e), v in self.bridge.items()
+                             if net == n and row == "p"]
+                else:
+                    pair = rows[k - 1] + rows[k]
+                    ways += [self.link[n, pair, h] for h in H]
+                    if pair in between:
+                        ways += [v for (g, _q, lv), v in self.padlev.items()
+                                 if g == n and lv == between[pair]]
+                t0, t1 = ytracks[k], ytracks[k + 1]
+                for h in H:
+                    ways.append(self._implies_all([self.m1[n, h, t0], self.m1[n, h, t1]]))
+                m.Add(sum(ways) >= cr)
+        for h, lits in crossing.items():
+            if len(lits) > len(tracks) + len(rows):
+                m.Add(sum(lits) <= len(tracks) + len(rows))
 
-    def _rows(self, a_cov, b_cov, c_cov):
-        """The li1 rows in use: (store, coverage, tag); row C only where the cell takes it."""
-        rows = [(self.liA, a_cov, "A"), (self.liB, b_cov, "B")]
-        if self.prob.row_c:
-            rows.append((self.liC, c_cov, "C"))
-        return rows
+    def _attachments(self, n, i, h, cover, with_pads):
+        """Literals of the bridges and links at li1 node (row i, h) of net n and, with
+        `with_pads`, of the pads that cover it."""
+        rows = self.prob.li_rows
+        r = rows[i]
+        out = []
+        if h % 2 == 0:
+            if i == 0 and ("n", n, h // 2) in self.bridge:
+                out.append(self.bridge["n", n, h // 2])
+            if i == len(rows) - 1 and ("p", n, h // 2) in self.bridge:
+                out.append(self.bridge["p", n, h // 2])
+        for k in self.pairs:
+            if r in k:
+                out.append(self.link[n, k, h])
+        if with_pads:
+            out += [lit for _q, lit in cover.get((n, r, h), [])]
+        return out
 
-    def _m1_lit(self, key, m1_cov):
-        if key not in self.m1:
-            self.m1[key] = self._or(m1_cov[key], f"m1_{key[0]}_{key[1]}_{key[2]}")
-        return self.m1[key]
+    def _connect(self, n, cover, stub_via, row_via, hasm):
+        """The net's items (row intervals, the trunk, stubs, pads) form one connected whole:
+        one present item is the root and every other present item has a joined neighbour of
+        smaller depth."""
+        m, rows = self.m, self.prob.li_rows
+        H = self.H
+        items = {("I", r): self.has[n, r] for r in rows}
+        items[("T",)] = hasm
+        for (row, net, e), present in self.edge_net.items():
+            if net == n:
+                items[("S", row, e)] = present
+        for (g, q), present in self.pad.items():
+            if g == n:
+                items[("P", q)] = present
+        joins = {}
 
-    # ---------------------------------------------------------------- objective
+        def join(x, y, lits):
+            key = (x, y) if x < y else (y, x)
+            joins.setdefault(key, []).append(self._implies_all(lits))
+
+        def owners(r, h):
+            """(item, literal) pairs that may own node (r, h) of net n."""
+            out = [(("I", r), self.inI[n, r, h])]
+            out += [(("P", q), lit) for q, lit in cover.get((n, r, h), [])]
+            return out
+
+        for h in H:
+            for i, r in enumerate(rows):
+                own = owners(r, h)
+                # an interval and a pad sharing a node
+                for (x, lx) in own:
+                    for (y, ly) in own:
+                        if x < y:
+                            join(x, y, [lx, ly])
+                # links
+                if i + 1 < len(rows):
+                    k = r + rows[i + 1]
+                    for (x, lx) in own:
+                        for (y, ly) in owners(rows[i + 1], h):
+                            if x != y:
+                                join(x, y, [self.link[n, k, h], lx, ly])
+                # mcons on row nodes
+                for (x, lx) in own:
+                    join(x, ("T",), [row_via[r, h], lx])
+        for (row, e), sv in stub_via.items():
+            join(("S", row, e), ("T",), [sv])
+            br = self.bridge[row, n, e]
+            r = rows[0] if row == "n" else rows[-1]
+            for (x, lx) in owners(r, 2 * e):
+                join(("S", row, e), x, [br, lx])
+
+        # the root is the first present item: stubs, then pads, then rows and the trunk
+        kinds = {"S": 0, "P": 1, "I": 2, "T": 3}
+        names = sorted(items, key=lambda x: (kinds[x[0]], x[1:]))
+        depth = {x: m.NewIntVar(0, len(names) - 1, "") for x in names}
+        root, before = {}, None
+        for x in names:
+            root[x] = m.NewBoolVar("")
+            m.AddImplication(root[x], items[x])
+            if before is None:
+                m.Add(root[x] == items[x])
+                before = items[x]
+                continue
+            m.AddImplication(root[x], before.Not())
+            m.AddBoolOr([items[x].Not(), before, root[x]])
+            before = self._or([before, items[x]])
+        parents = {x: [] for x in names}
+        for (x, y), ws in joins.items():
+            if x not in items or y not in items:
+                continue
+            for a, b in ((x, y), (y, x)):
+                par = m.NewBoolVar("")
+                m.AddImplication(par, items[b])
+                m.AddBoolOr(ws).OnlyEnforceIf(par)
+                m.Add(depth[a] >= depth[b] + 1).OnlyEnforceIf(par)
+                parents[a].append(par)
+        for x in names:
+            m.Add(root[x] + sum(parents[x]) == items[x])
+        m.AddExactlyOne([root[x] for x in names])
+
+    # =========================================================================================
+    # Objective
+    # =========================================================================================
     def cost_expr(self):
         prob = self.prob
         c = prob.cost
+        pad_cost = [c["pad_between"] if len(k) == 2 else c["pad_row"] for k in prob.level_rows]
         terms = []
         for n in prob.routed_nets:
-            a = max(1, round(100 * prob.activity[n]))
-            node = []
-            node += [c["li1"] * self.liA[n, h] for h in self.H]
-            node += [c["li1"] * self.liB[n, h] for h in self.H]
-            node += [c["li1"] * self.liC[n, h] for h in self.H if (n, h) in self.liC]
-            node += [c["met1"] * self.m1[n, h, t] for h in self.H for t in self.tracks]
-            node += [c["via"] * v for (net, h, t), v in self.via.items() if net == n]
-            node += [c["bridge"] * v for (net, h), v in self.link.items() if net == n]
-            node += [c["bridge"] * v for (row, net, e), v in self.bridge.items() if net == n]
-            node += [c["stub"] * v for (row, net, e), v in self.edge_net.items() if net == n]
-            terms.append(a * sum(node))
+            weight = max(1, round(100 * prob.activity[n]))
+            node = [c["li1"] * v for (net, _r, _h), v in self.drawn.items() if net == n]
+            node += [c["met1"] * v for (net, _h, _t), v in self.m1.items() if net == n]
+            node += [c["via"] * v for (net, _h, _t), v in self.via.items() if net == n]
+            node += [c["link"] * v for (net, _k, _h), v in self.link.items() if net == n]
+            node += [c["bridge"] * v for (_row, net, _e), v in self.bridge.items() if net == n]
+            node += [c["stub"] * v for (_row, net, _e), v in self.edge_net.items() if net == n]
+            node += [pad_cost[lv] * v for (g, _q, lv), v in self.padlev.items() if g == n]
+            terms.append(weight * sum(node))
         return sum(terms)
 
     def _objective(self):
         self.cost = self.cost_expr()
         self.m.Minimize(self.cost)
 
-    # ---------------------------------------------------------------- solving
-    def solve(self, budget_work: float, seed: int, hint=None):
+    # =========================================================================================
+    # Solving and the solution
+    # =========================================================================================
+    def solve(self, budget_work: float, seed: int):
         s = cp_model.CpSolver()
         s.parameters.num_workers = 1
         s.parameters.random_seed = seed
         s.parameters.max_deterministic_time = max(0.0, budget_work)
         s.parameters.log_search_progress = False
+        # The cut constraints bound the capacitance only through the LP of every clause.
+        s.parameters.linearization_level = 2
         status = s.Solve(self.m)
         return s, STATUS.get(status, str(status))
 
-    def column_expr(self, d):
-        return sum(c * self.x[d.index, c] for c in self.cols)
-
-    def flip_expr(self, d):
-        return sum(self.p[d.index, c, 1] for c in self.cols)
-
     def extract(self, s) -> dict:
-        """The grid objects of the solution that solver `s` holds."""
+        """The solution file's lists (layout style, section 9) of the solution in `s`."""
         prob, W = self.prob, self.width
         val = s.BooleanValue
         devices = []
@@ -554,27 +760,26 @@ class Encoding:
                                         "flip": f, "left": left, "gate": d.gate,
                                         "right": right})
         pads = []
-        for (g, q), ys in sorted(self.ysel.items(), key=lambda kv: (kv[0][1], kv[0][0])):
-            for y in ys:
-                if val(y):
-                    delta = int(y.Name().rsplit("_", 1)[1])
-                    pads.append({"column": q, "gate_column": q - delta, "net": g})
+        for (g, q, lv), v in sorted(self.padlev.items(), key=lambda kv: (kv[0][1], kv[0][2])):
+            if val(v):
+                gates = sorted(c for c in (q - 1, q, q + 1)
+                               if (g, c, q, lv) in self.reach and val(self.reach[g, c, q, lv]))
+                pads.append({"column": q, "level": prob.levels_nm[lv], "net": g,
+                             "gates": gates})
         out = {"width_sites": W, "devices": devices, "pads": pads}
         if not self.routing:
             return out
         nets = prob.routed_nets
-        out["li1"] = ([{"row": "a", "h": h, "net": n} for h in self.H for n in nets
-                       if val(self.liA[n, h])]
-                      + [{"row": "b", "h": h, "net": n} for h in self.H for n in nets
-                         if val(self.liB[n, h])]
-                      + [{"row": "c", "h": h, "net": n} for h in self.H for n in nets
-                         if (n, h) in self.liC and val(self.liC[n, h])])
+        rows = prob.li_rows
+        out["li1"] = [{"row": r, "h": h, "net": n} for r in rows for h in self.H for n in nets
+                      if val(self.inI[n, r, h])]
         out["bridges"] = [{"edge": e, "row": row, "net": n}
                           for (row, n, e), v in sorted(self.bridge.items(),
                                                        key=lambda kv: (kv[0][2], kv[0][0]))
                           if val(v)]
-        out["links"] = [{"h": h, "net": n} for (n, h), v in sorted(self.link.items(),
-                                                                   key=lambda kv: kv[0][1])
+        out["links"] = [{"h": h, "rows": k, "net": n}
+                        for (n, k, h), v in sorted(self.link.items(),
+                                                   key=lambda kv: (kv[0][2], kv[0][1]))
                         if val(v)]
         out["met1"] = [{"h": h, "t": t, "net": n} for t in self.tracks for h in self.H
                        for n in nets if val(self.m1[n, h, t])]
@@ -582,6 +787,6 @@ class Encoding:
                         for (n, h, t), v in sorted(self.via.items(),
                                                    key=lambda kv: (kv[0][2], kv[0][1]))
                         if val(v)]
-        out["pins"] = [{"net": n, "row": row, "h": h}
-                       for (n, row, h), v in sorted(self.pin.items()) if val(v)]
+        out["pins"] = [{"net": n, "row": r, "h": h}
+                       for (n, r, h), v in sorted(self.pin.items()) if val(v)]
         return out

@@ -1,11 +1,6 @@
-"""`omtix place CELL`: solve, check, write.
-
-In: a cell name (cells/CELL.cdl and cells/CELL.toml), the solver, an output folder or None, and
-the template. Out: DIR/place/CELL.json (the solution with the proof of each step and the work it
-took) and the .mag (cells/CELL.mag, or DIR/mag/CELL.mag), written only when every step is proved
-and the geometry checker passes; then Magic writes the GDS and the LEF. Anything short of a proof
-(budget spent, unknown, feasible but not proved optimal) is a PlaceError and nothing is written.
-"""
+# ---------------------------------------------------------------------------------------------
+# run.py: omtix place, from schematic to checked views
+# ---------------------------------------------------------------------------------------------
 import os
 import subprocess
 import tempfile
@@ -49,8 +44,9 @@ def _infeasible(steps, width, model_name, s, status):
 
 
 def solve(prob, spec, solver="cpsat", max_width=None, log=print):
-    """Width by width from the lower bound; at the least feasible width the least capacitance.
-    Returns (solution dict, proof dict). The canonical tie-break is not built (signoff/pending)."""
+    """Width by width from the lower bound, and at the least routable width the least switched
+    capacitance. Returns (solution dict, proof dict); anything short of a proof is a
+    PlaceError."""
     if solver == "z3":
         raise PlaceError("the Z3 encoding (--solver z3) is not built yet; it is on "
                          "signoff/pending")
@@ -98,9 +94,7 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print):
                       "objective": "switched wire capacitance", "value": cost,
                       "work": round(s.deterministic_time, 3)})
         break
-    # The canonical tie-break of architecture section 5 (the least vector of columns and flips)
-    # is not built: solved one device at a time it took longer than the cell's budget. One
-    # worker and a fixed seed make this solve repeatable; signoff/pending lists the tie-break.
+    # No tie-break (DR-18): one worker and a fixed seed make the optimum found repeatable.
     sol = enc.extract(s)
     sol["cell"] = prob.cell
     sol["solver"] = solver

@@ -1,0 +1,5 @@
+# Test cell spec for the placer tests.
+cell = "wide_ok_t"
+pins = { A = "input", Y = "output" }
+activity = { A = 1.0, Y = 1.0 }
+place = { budget_work = 200.0, seed = 1 }
