@@ -10,9 +10,9 @@ PYTHON3 ?= python3
 STAMP := $(VENV)/installed.stamp
 NPROC := $(shell nproc)
 
-# The drawn cells: a cell joins this list when `omtix place` proves its layout (lutmux4_1 is
-# not proved yet: signoff/pending).
-CELLS := cfg_latch_1
+# The drawn cells: a cell joins this list when `omtix place` proves its layout in layout style 2.
+# None does yet (signoff/pending): cfg_latch_1's committed views are the first style's.
+CELLS :=
 
 # What a placement reads besides the cell's own sources.
 TEMPLATE := tech/sky130_template.toml

@@ -65,14 +65,19 @@ comes within one licon of the pad in x:
 | licon.9 + psdm.5a (Magic) | P diffusion | <= 2485 - w_P - 235 - 85 |
 
 Two 0.42 um devices allow licon centres from 930 to 1745, so all five levels. An N 0.65 um under
-a P 1.0 um device allows 1160 to 1165, where no level lies (DR-17, section 11).
+a P 1.0 um device would allow 1160 to 1165, where no level lies (DR-17, section 11); the row's
+limit of 0.975 um refuses that pFET first, and an N 0.65 um under a P 0.975 um leaves 1190 alone.
+
+A pad in a column that holds a piece of its net is that piece's pad.
 
 Poly of different nets keeps poly.2 (210) in y. A piece in a column occupies the levels it
 spans: an N piece every level up to its pad or jog, a P piece every level down from its pad or
 jog, a single piece every level. A pad or a jog occupies its level in each column it touches. Two
 nets' poly in one column, and two nets' pads in neighbouring columns (330 wide at a 460 pitch,
 so 130 apart in x), keep 3 levels apart: 3 x 170 = 510 >= 270 + 210, and 2 x 170 = 340 fails
-even for a jog (150 / 2 + 270 / 2 + 210 = 420). A split column therefore has its N pad on 1020
+even for a jog (150 / 2 + 270 / 2 + 210 = 420). Pads in neighbouring columns keep 3 levels apart
+even when they are one net, because poly.2 is judged on shapes, not nets, and two pads 130 apart
+in x and 70 in y leave a slot. A split column therefore has its N pad on 1020
 with its P pad on 1530 or 1700, or its N pad on 1190 with its P pad on 1700.
 
 A pad keeps 220 in x from the gate lines of the neighbouring columns, so pads and gate lines of
@@ -115,7 +120,9 @@ Li1 in the channel lies on four rows, on tracks 2 to 5:
 | 1530 | c | x [460 q + 65, 460 q + 395] on row c |
 | 1700 | c and d | x [460 q - 85, 460 q + 545], y [1615, 1785] |
 
-  A pad between two rows joins their covered nodes, as a link does. A covered node is drawn
+  A pad between two rows joins their covered nodes, as a link does. Two links of one net at
+  neighbouring h, or a link beside a pad between the same rows, would leave a 60 nm slot of li1,
+  so neither is drawn. A covered node is drawn
   where something attaches to it (a bridge, a link, an mcon, a pin or a listed node of the net).
 
 ## 5. Met1 and mcon
@@ -128,6 +135,8 @@ Li1 in the channel lies on four rows, on tracks 2 to 5:
   -d node (t = 2, 3, 4, 5) or a P stub (h even, t = 6). Its met1 pad is 290 (x) by 230 (y); on
   track 1 it is y [395, 625] and on track 6 [2095, 2325], 155 from the rails.
 - No two mcons are within one step of each other (|dh| <= 1 and |dt| <= 1): mcon.2 is 190.
+- A net's met1 holds at least two mcons: one mcon pad with its wire is 0.0667 um2, under met1.6's
+  0.083 um2.
 
 ## 6. Implants and markers
 
@@ -238,7 +247,7 @@ pad's level. Every gate piece appears in exactly one pad's `gates`.
 
 - A column whose devices allow no contact level: an N 0.65 um under a P 1.0 um device leaves
   licon centres 1160 to 1165 (DR-17). The kit draws such a contact at 1160; the style's levels
-  are 170 apart and have none there. Such a cell is refused with a message.
+  are 170 apart and have none there, and the pFET row's limit refuses such a device first.
 - Folding: a device wider than its row's limit is refused.
 - An npc band that comes within 90 of a gate (a wide device under a pad level near it) is
   refused; the kit cuts its npc around such gates, and the style does not yet.
