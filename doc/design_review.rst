@@ -95,8 +95,10 @@ weakens a figure's meaning.
      - a general grid router can't be proved optimal for sbmux8_1 in budget
      - high
      - channel routing, exact within its style (``doc/layout_style.md``, section 7)
-     - ``omtix place cfg_latch_1`` (the proof in ``cells/cfg_latch_1.toml``); lutmux4_1 is
-       not proved yet (pending ``plan:placer:lutmux4_1``)
+     - not shown in layout style 2 yet: the channel model routes cfg_latch_1 at 13 sites but
+       leaves its least capacitance unproved within the budget (``omtix place cfg_latch_1``,
+       2026-12-20; pending ``plan:placer:cfg_latch_1``); lutmux4_1 is issue 10 (pending
+       ``plan:placer:lutmux4_1``)
    * - DR-12
      - three swap faults each re-ran the exact placer, about 15 minutes of sign-off
      - medium
@@ -159,15 +161,17 @@ weakens a figure's meaning.
      - medium
      - no tie-break; the committed layout is CP-SAT's deterministic result; Z3 proves the same
        width and least cost
-     - a second rebuild gives an identical .mag and LEF (``[[rebuilt]]`` in ``signoff run``);
-       the Z3 comparison is not built (pending ``plan:placer:z3``)
+     - no solution file records a tie-break; ``[[rebuilt]]`` in ``signoff run`` will hold a
+       rebuilt cell equal to its committed view once style 2 proves one (pending
+       ``omtix:rebuilt:run``); the Z3 comparison is not built (pending ``plan:placer:z3``)
    * - DR-19
      - lutmux4_1's cap of 2000 units at 0.9 to 1.7 s a unit is 30 to 56 minutes against a
        place row of 6
      - high
      - every cell's cap, times the seconds a unit measured in CI, fits the place row
-     - ``reports/ci-budget.md`` (seconds a unit); lutmux4_1 enters CI only with a proof that
-       fits (pending ``plan:placer:lutmux4_1``)
+     - ``reports/ci-budget.md`` (2.35 s a unit on one worker, ``omtix place cfg_latch_1``,
+       2026-12-20); no cell enters CI without a proof that fits (pending
+       ``plan:placer:cfg_latch_1``, ``plan:placer:lutmux4_1``)
    * - DR-20
      - a cell whose contacts are all high starts npc at 1.36 um, 0.015 um from a kit
        neighbour's band

@@ -39,9 +39,15 @@ the solver, and takes it through sign-off's drawn checks (`signoff/reference.tom
 
 ## State
 
-Drawn and passing sign-off's drawn checks (drc, abutment, lvs, pex, lef, original): cfg_latch_1.
-Schematic and spec only: lutmux4_1, whose layout the placer does not prove within its budget yet.
-Everything else of the plan is a row of `signoff/pending`.
+Layout style 2 is built: the template, the geometry builder, the geometry checker and the CP-SAT
+model. lutmux4_1 has a reference layout at 22 sites, written without the solver, which passes
+sign-off's drc, abutment, lvs and pex (`make reference`, reports/lutmux4_1-reference.md).
+
+No cell is placed by `omtix place` in style 2 yet: the model finds cfg_latch_1 layouts at 13
+sites, its lower bound, but does not prove the least capacitance within the cell's budget, so it
+writes nothing and `make test` rebuilds no cell. The committed cfg_latch_1 views are the first
+style's 15-site layout, which passes drc, abutment, lvs, pex, lef and original. Everything else
+of the plan is a row of `signoff/pending`.
 
 ## Repository
 
