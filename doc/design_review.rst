@@ -4,9 +4,9 @@ Omtix design review
 1. Findings and their cover
 ---------------------------
 
-The plan was reviewed twice before design work: the first round (Design review of the Omtix
-plan, findings DR-1 to DR-14), a second review of one case (R2-1), and a second round on layout
-style 2 (DR-15 to DR-20). Each finding is listed below with its failing case, its severity, the
+The findings come from the design review of the plan: its first round (Design review of the
+Omtix plan, findings DR-1 to DR-14), a second review of one case (R2-1), and its second round on
+layout style 2 (DR-15 to DR-20). Each finding is listed below with its failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. Where the part that carries a
 fix is not built yet, that part is a row of ``signoff/pending`` and is named here.
 

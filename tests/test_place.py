@@ -52,7 +52,7 @@ def _pad_levels(prob, width, net_order):
 
 
 # =============================================================================================
-# Widths worked out by hand
+# Widths from the style's numbers
 # =============================================================================================
 def test_inverter_width_by_hand(t):
     # One device a row on one trail: 1 gate column plus the two gate-free side columns, so 3

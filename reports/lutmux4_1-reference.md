@@ -1,10 +1,10 @@
 # lutmux4_1 reference layout
 
 The reference layout of lutmux4_1 in layout style 2 is 22 sites wide (27.526 um2, against
-26.28 um2 for the kit's mux4_1 at 21 sites). It was written from the schematic by hand, without
-the solver, and is stored as `tests/cases/reference/lutmux4_1.json` ("solver": "reference"). It
+26.28 um2 for the kit's mux4_1 at 21 sites). It was written from the schematic without the
+solver, and is stored as `tests/cases/reference/lutmux4_1.json` ("solver": "reference"). It
 passes the geometry checker and sign-off's drc, abutment, lvs and pex checks. Widths of 20 and 21
-sites were not found by hand (section 5).
+sites were not found (section 5).
 
 ## 1. Design
 
@@ -102,7 +102,7 @@ of N1's second row-a interval and N0's dogleg.
 
 ## 5. Narrower widths
 
-No layout was found by hand at 20 or 21 sites. Neither width is shown infeasible.
+No layout was found at 20 or 21 sites in the attempts below. Neither width is shown infeasible.
 
 At 20 sites each row holds exactly ten gate columns and four two-column breaks, so every P island
 sits under its N island and each transmission-gate pair is either split or crossed. The lead's
