@@ -11,7 +11,8 @@ def _place(args):
     from .place import run
     try:
         template = tech.load(args.template)
-        run.place(args.cell, solver=args.solver, out=args.out, template=template)
+        run.place(args.cell, solver=args.solver, out=args.out, template=template,
+                  hint=args.hint)
     except Exception as exc:           # every failure of the command is a clear message
         name = type(exc).__name__
         print(f"omtix place {args.cell}: {name}: {exc}", file=sys.stderr)
@@ -48,6 +49,8 @@ def main(argv=None):
     p.add_argument("cell")
     p.add_argument("--solver", choices=["cpsat", "z3"], default="cpsat")
     p.add_argument("--out", default=None, help="write under DIR instead of the committed views")
+    p.add_argument("--hint", default=None, metavar="FILE",
+                   help="a solution file of the cell, searched first at its own width")
     p.add_argument("--template", default=None, help=argparse.SUPPRESS)
     p.set_defaults(func=_place)
     d = sub.add_parser("draw", help="a solution file drawn as .mag, GDS and LEF, checked first")

@@ -2,13 +2,15 @@
 # test_place.py: the exact placer against hand calculations and bad input
 # ---------------------------------------------------------------------------------------------
 import hashlib
+import json
+import re
 from pathlib import Path
 
 import pytest
 from ortools.sat.python import cp_model
 
-from omtix import cellspec, netlist, tech
-from omtix.place import cpsat, model, run
+from omtix import cellspec, cli, netlist, tech
+from omtix.place import cpsat, model, run, solution_io
 
 CASES = Path(__file__).parent / "cases" / "place"
 ROOT = Path(__file__).resolve().parent.parent
@@ -268,3 +270,134 @@ def test_npc_band_limits_every_pad(t):
     assert not _relaxation_allows(prob, 6, "A", 1700)
     prob.cell_levels = set(range(len(prob.levels_nm)))
     assert _relaxation_allows(prob, 6, "A", 1700)
+
+
+# =============================================================================================
+# Solution hints
+# =============================================================================================
+def _hint_case(tmp_path, name, edit):
+    """A hint case of tests/cases/place changed by `edit`, written under tmp_path."""
+    sol = json.loads((CASES / name).read_text())
+    edit(sol)
+    path = tmp_path / name
+    path.write_text(json.dumps(sol))
+    return path
+
+
+def _device(sol, name):
+    return next(d for d in sol["devices"] if d["name"] == name)
+
+
+@pytest.mark.parametrize("hint, words", [
+    ("hint_garbled.json", "is not valid JSON"),
+    ("hint_missing.json", "solution file not found"),          # no such case file
+    ("hint_nand2_t.json", "a layout of nand2_t, not of inv_t"),
+    ("hint_foreign_device.json", "devices[1] (XMP2) is not a device of inv_t"),
+    ("hint_wrong_gate.json", "devices[1] (XMP) has gate 'B', the cell's device 'A'"),
+    ("hint_column.json", "column 2, outside the gate columns 1 .. 1 at 3 sites"),
+    ("hint_narrow.json", "2 sites wide, and the solver tries 3 to 15 sites"),
+])
+def test_bad_hint_fails_clearly_and_writes_nothing(t, tmp_path, hint, words):
+    out = tmp_path / "out"
+    with pytest.raises(run.PlaceError, match=re.escape(words)):
+        run.place("inv_t", out=out, template=t, cells_dir=CASES, log=_quiet, magic=False,
+                  hint=CASES / hint)
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("edit, words", [
+    # one past the widest width tried (3 + 12)
+    (lambda s: s.update(width_sites=16), "16 sites wide, and the solver tries 3 to 15"),
+    (lambda s: _device(s, "XMP").update(column=3), "outside 0 .. 2 (width 3 sites)"),
+    (lambda s: _device(s, "XMP").update(column=0), "column 0, outside the gate columns"),
+    (lambda s: _device(s, "XMP").update(flip=0), "has flip 0, which does not put VPWR"),
+    (lambda s: _device(s, "XMP").update(right="VGND"), "joins VPWR and VGND"),
+    (lambda s: s["devices"].pop(), "lacks the devices XMP"),
+    (lambda s: s["devices"].append(dict(s["devices"][0])), "(XMN) is placed twice"),
+    (lambda s: s["pads"][0].update(net="Y"), "pads[0] (Y) is not on a gate net"),
+    (lambda s: s.update(width_sites=5, pads=[{"column": 3, "level": 1530, "net": "A",
+                                              "gates": [1]}]),
+     "reached from column 1, which is not its own or a neighbouring gate column"),
+    (lambda s: s["li1"].append({"row": "a", "h": 3, "net": "Z"}), "li1[0] is on Z, not a routed"),
+    (lambda s: s["pins"].append({"row": "a", "h": 3, "net": "VGND"}), "not a pin net"),
+])
+def test_hint_just_past_a_limit_is_refused(t, tmp_path, edit, words):
+    prob, _spec = _problem(t, "inv_t")
+    path = _hint_case(tmp_path, "hint_inv_t.json", edit)
+    with pytest.raises(run.PlaceError, match=re.escape(words)):
+        run.load_hint(path, prob, t)
+
+
+def test_hint_at_the_widest_width_tried_is_taken(t, tmp_path):
+    prob, _spec = _problem(t, "inv_t")
+    path = _hint_case(tmp_path, "hint_inv_t.json", lambda s: s.update(width_sites=15))
+    assert run.load_hint(path, prob, t).width == 15
+
+
+def test_placement_hint_is_recorded_in_the_proof(t, tmp_path):
+    sol = run.place("inv_t", out=tmp_path, template=t, cells_dir=CASES, log=_quiet,
+                    magic=False, hint=CASES / "hint_inv_t.json")
+    assert sol["proof"]["hint"] == {"file": "tests/cases/place/hint_inv_t.json",
+                                    "width_sites": 3, "used": True}
+    written = json.loads((tmp_path / "place" / "inv_t.json").read_text())
+    assert written["proof"]["hint"]["file"] == "tests/cases/place/hint_inv_t.json"
+
+
+def _steps(proof):
+    return [{k: v for k, v in step.items() if k != "work"} for step in proof["steps"]]
+
+
+@pytest.fixture(scope="module")
+def solved(t):
+    """(problem, spec, solution, proof) of a cell solved without a hint, once a module."""
+    cache = {}
+
+    def get(cell):
+        if cell not in cache:
+            prob, spec = _problem(t, cell)
+            cache[cell] = (prob, spec, *run.solve(prob, spec, log=_quiet))
+        return cache[cell]
+    return get
+
+
+@pytest.mark.parametrize("cell", ["nand2_t", "tg_t"])
+def test_own_layout_as_hint_gives_the_same_width_and_cost(t, tmp_path, solved, cell):
+    # tg_t is infeasible at 3 sites, where its 4-site hint is not offered.
+    prob, spec, sol, proof = solved(cell)
+    path = tmp_path / f"{cell}.json"
+    solution_io.dump_solution(dict(sol, proof=proof), path, t)
+    hinted, hinted_proof = run.solve(prob, spec, log=_quiet, hint=run.load_hint(path, prob, t))
+    assert hinted["width_sites"] == sol["width_sites"]
+    assert _steps(hinted_proof) == _steps(proof)
+    assert hinted_proof["hint"] == {"file": str(path), "width_sites": sol["width_sites"],
+                                    "used": True}
+
+
+def test_hint_of_a_solved_layout_fixes_a_whole_solution(solved):
+    # Fixed to its hints, the joint model keeps the layout's cost, so every hinted value
+    # agrees with the constraints.
+    prob, _spec, sol, proof = solved("tg_t")
+    enc = cpsat.Encoding(prob, sol["width_sites"], routing=True)
+    assert enc.hint(sol) > 0
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.fix_variables_to_their_hinted_value = True
+    solver.parameters.max_deterministic_time = 20.0
+    assert solver.Solve(enc.m) == cp_model.OPTIMAL
+    assert round(solver.ObjectiveValue()) == proof["steps"][-1]["value"]
+
+
+def test_hint_wider_than_the_proof_is_not_used(t, tmp_path):
+    prob, spec = _problem(t, "nand2_t")
+    path = _hint_case(tmp_path, "hint_nand2_t.json", lambda s: s.update(width_sites=5))
+    sol, proof = run.solve(prob, spec, log=_quiet, hint=run.load_hint(path, prob, t))
+    assert sol["width_sites"] == 4
+    assert proof["hint"]["used"] is False
+
+
+def test_hint_of_another_cell_on_the_command_line(tmp_path, capsys):
+    code = cli.main(["place", "lutmux4_1", "--hint", str(CASES / "hint_nand2_t.json"),
+                     "--out", str(tmp_path)])
+    assert code == 1
+    assert "a layout of nand2_t, not of lutmux4_1" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

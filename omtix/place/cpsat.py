@@ -8,6 +8,7 @@ from . import model as pm
 STATUS = {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE",
           cp_model.INFEASIBLE: "INFEASIBLE", cp_model.MODEL_INVALID: "MODEL_INVALID",
           cp_model.UNKNOWN: "UNKNOWN"}
+ROUTING = ("li1", "bridges", "links", "met1", "mcons", "pins")
 
 
 def _terms(d, flip):
@@ -730,6 +731,131 @@ class Encoding:
     def _objective(self):
         self.cost = self.cost_expr()
         self.m.Minimize(self.cost)
+
+    # =========================================================================================
+    # Solution hints
+    # =========================================================================================
+    def hint(self, sol) -> int:
+        """CP-SAT solution hints from a solution file of this width whose devices are the
+        cell's: device columns and flips, pads and, in the joint model, the li1 intervals,
+        bridges, links, mcons, met1, trunks and pins. Every variable of a hinted family is
+        hinted, 0 where the file has nothing. Returns the number of variables hinted."""
+        if sol["width_sites"] != self.width:
+            raise ValueError(f"a hint of {sol['width_sites']} sites for a model of "
+                             f"{self.width}")
+        prob = self.prob
+        values = {}
+
+        def put(lit, value):
+            # A literal may stand for another family's variable (a one-source OR), so each
+            # variable is hinted once, by the first family that names it.
+            if lit.index < 0:
+                lit, value = lit.Not(), not value
+            values.setdefault(lit.index, (lit, bool(value)))
+
+        # devices
+        devices = {d.name: d for d in prob.devices}
+        placed = {}
+        for item in sol["devices"]:
+            d = devices[item["name"]]
+            flip = 0 if (item["left"], item["right"]) == (d.a, d.b) else 1
+            placed[d.index] = (item["column"], flip)
+        for (i, c, f), v in self.p.items():
+            if i in placed:
+                put(v, placed[i] == (c, f))
+
+        # pads and the pieces that reach them
+        level = {y: lv for lv, y in enumerate(prob.levels_nm)}
+        pads = {(p["net"], p["column"], level[p["level"]]): set(p["gates"]) for p in sol["pads"]}
+        for key, v in self.padlev.items():
+            put(v, key in pads)
+        for (g, c, q, lv), v in self.reach.items():
+            put(v, c in pads.get((g, q, lv), ()))
+        # A file without routing is a placement, not a layout with every net unrouted.
+        if not self.routing or not any(sol[key] for key in ROUTING):
+            return self._add_hints(values)
+
+        # routing
+        li1 = self._hint_intervals(sol["li1"], pads)
+        bridges = {(b["row"], b["net"], b["edge"]) for b in sol["bridges"]}
+        links = {(k["net"], k["rows"], k["h"]) for k in sol["links"]}
+        mcons = {(u["net"], u["h"], u["t"]) for u in sol["mcons"]}
+        met1 = {(u["net"], u["h"], u["t"]) for u in sol["met1"]}
+        pins = {(u["net"], u["row"], u["h"]) for u in sol["pins"]}
+        for family, given in ((self.inI, li1), (self.bridge, bridges), (self.link, links),
+                              (self.via, mcons), (self.pin, pins), (self.m1, met1)):
+            for key, v in family.items():
+                if v is not None:
+                    put(v, key in given)
+        for n in prob.routed_nets:
+            for trunk, span in zip(self.trunks[n], self._hint_trunks(n, met1)):
+                on = span is not None
+                put(trunk["has"], on)
+                for t, v in trunk["trk"].items():
+                    put(v, on and t == span[0])
+                for (h, t), v in trunk["node"].items():
+                    put(v, on and t == span[0] and span[1] <= h <= span[2])
+        return self._add_hints(values)
+
+    def _add_hints(self, values):
+        for lit, value in values.values():
+            self.m.AddHint(lit, value)
+        return len(values)
+
+    def _hint_intervals(self, li1, pads):
+        """Each net's li1 nodes on a row as the encoding's one interval. Runs of nodes that
+        only the net's own pads part are one run; of several runs the one with the most nodes
+        is kept. An end beside a pad of the net takes in the pad's covered node."""
+        listed = {}
+        for item in li1:
+            listed.setdefault((item["net"], item["row"]), set()).add(item["h"])
+        nodes = set()
+        for (n, r), hs in listed.items():
+            own_pads = [q for (g, q, lv) in pads if g == n and r in self.prob.level_rows[lv]]
+            covered = {h for q in own_pads for h in (2 * q, 2 * q + 1, 2 * q + 2)}
+            runs, run = [], []
+            for h in sorted(hs | covered):
+                if run and h != run[-1] + 1:
+                    runs.append(run)
+                    run = []
+                run.append(h)
+            runs.append(run)
+            best = max(runs, key=lambda run: len(hs.intersection(run)))
+            lo = min(hs.intersection(best))
+            hi = max(hs.intersection(best))
+            for q in own_pads:
+                hi = 2 * q if hi == 2 * q - 1 else hi
+                lo = 2 * q + 2 if lo == 2 * q + 3 else lo
+            nodes |= {(n, r, h) for h in range(lo, hi + 1)}
+        return nodes
+
+    def _hint_trunks(self, n, met1):
+        """(track, first h, last h) of each trunk of net n in a file's met1, or None for an
+        absent trunk. The first trunk is the net's longest run along a track, and with
+        doglegs the second is the longest run on another track that meets it. A net without
+        met1 has no trunk. A net whose met1 has no run of two nodes yields no hint, because
+        any of its nodes could be the trunk."""
+        if not any(net == n for (net, _h, _t) in met1):
+            return [None] * len(self.trunks[n])
+        runs = []
+        for t in self.tracks:
+            run = []
+            for h in sorted(h for (net, h, tt) in met1 if net == n and tt == t) + [None]:
+                if run and h != run[-1] + 1:
+                    if len(run) > 1:
+                        runs.append((t, run[0], run[-1]))
+                    run = []
+                run.append(h)
+        if not runs:
+            return []
+        runs.sort(key=lambda span: (span[1] - span[2], span[0], span[1]))
+        first = runs[0]
+        chosen = [first]
+        if len(self.trunks[n]) > 1:
+            meets = [span for span in runs[1:]
+                     if span[0] != first[0] and span[1] <= first[2] and first[1] <= span[2]]
+            chosen.append(meets[0] if meets else None)
+        return chosen
 
     # =========================================================================================
     # Solving and the solution

@@ -4,6 +4,7 @@
 import os
 import subprocess
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cellspec, netlist, tech
@@ -16,6 +17,17 @@ MAGIC_DIR = ROOT / "omtix" / "layout" / "magic"
 
 class PlaceError(Exception):
     """The placer could not prove a layout, or the layout failed the checker."""
+
+
+@dataclass(frozen=True)
+class Hint:
+    """A solution file checked against the cell, offered to CP-SAT at its own width."""
+    file: str
+    solution: dict
+
+    @property
+    def width(self):
+        return self.solution["width_sites"]
 
 
 def cell_sources(cell, cells_dir=None):
@@ -34,6 +46,88 @@ def problem_for(cell, template, cells_dir=None):
     return model.build(net, spec, template), spec
 
 
+def widths_tried(prob, max_width=None):
+    lb = prob.lower_bound_sites()
+    return range(lb, (max_width or lb + 12) + 1)
+
+
+def load_hint(path, prob, template, max_width=None) -> Hint:
+    """The solution file at `path` as a hint for `prob`, or PlaceError naming its first
+    fault. Only a layout of this cell's own devices, at a width the solver tries, can serve."""
+    path = Path(path)
+    try:
+        sol = solution_io.load_solution(path, template)
+    except solution_io.SolutionError as exc:
+        raise PlaceError(f"{prob.cell}: hint refused: {exc}; nothing solved or written") \
+            from None
+    where = f"{prob.cell}: hint {path}"
+
+    def fail(msg):
+        raise PlaceError(f"{where}: {msg}; nothing solved or written")
+
+    # cell and width
+    if sol["cell"] != prob.cell:
+        fail(f"a layout of {sol['cell']}, not of {prob.cell}")
+    width = sol["width_sites"]
+    tried = widths_tried(prob, max_width)
+    if width not in tried:
+        fail(f"{width} sites wide, and the solver tries {tried.start} to {tried.stop - 1} sites")
+    cols = prob.gate_columns(width)
+    span = f"the gate columns {cols.start} .. {cols.stop - 1} at {width} sites"
+
+    # devices
+    cell_devices = {d.name: d for d in prob.devices}
+    seen = set()
+    for n, item in enumerate(sol["devices"]):
+        at = f"devices[{n}] ({item['name']})"
+        d = cell_devices.get(item["name"])
+        if d is None:
+            fail(f"{at} is not a device of {prob.cell}")
+        if d.name in seen:
+            fail(f"{at} is placed twice")
+        seen.add(d.name)
+        for key, want in (("model", d.model), ("row", d.row), ("w_nm", d.w_nm),
+                          ("l_nm", d.l_nm), ("gate", d.gate)):
+            if item[key] != want:
+                fail(f"{at} has {key} {item[key]!r}, the cell's device {want!r}")
+        terms = (item["left"], item["right"])
+        if terms not in ((d.a, d.b), (d.b, d.a)):
+            fail(f"{at} joins {terms[0]} and {terms[1]}, the cell's device {d.a} and {d.b}")
+        if "flip" in item and terms != ((d.b, d.a) if item["flip"] else (d.a, d.b)):
+            fail(f"{at} has flip {item['flip']}, which does not put {terms[0]} on the left")
+        if item["column"] not in cols:
+            fail(f"{at} stands in column {item['column']}, outside {span}")
+    missing = [d.name for d in prob.devices if d.name not in seen]
+    if missing:
+        fail(f"lacks the devices {', '.join(missing)}")
+
+    # pads
+    for n, pad in enumerate(sol["pads"]):
+        at = f"pads[{n}] ({pad['net']})"
+        if pad["net"] not in prob.gate_nets:
+            fail(f"{at} is not on a gate net of {prob.cell}")
+        if pad["column"] not in cols:
+            fail(f"{at} stands in column {pad['column']}, outside {span}")
+        for c in pad["gates"]:
+            if c not in cols or abs(c - pad["column"]) > 1:
+                fail(f"{at} in column {pad['column']} is reached from column {c}, which is not "
+                     f"its own or a neighbouring gate column")
+
+    # routing
+    for key in ("li1", "bridges", "links", "met1", "mcons", "pins"):
+        nets = prob.pin_nets if key == "pins" else prob.routed_nets
+        for n, item in enumerate(sol[key]):
+            if item["net"] not in nets:
+                fail(f"{key}[{n}] is on {item['net']}, not a "
+                     f"{'pin' if key == 'pins' else 'routed'} net of {prob.cell}")
+
+    try:
+        name = str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        name = str(path)
+    return Hint(name, sol)
+
+
 def _infeasible(steps, width, model_name, s, status):
     """Record a proof that `width` is infeasible; True when it is one."""
     if status != "INFEASIBLE":
@@ -43,23 +137,27 @@ def _infeasible(steps, width, model_name, s, status):
     return True
 
 
-def solve(prob, spec, solver="cpsat", max_width=None, log=print):
+def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None):
     """Width by width from the lower bound, and at the least routable width the least switched
     capacitance. Returns (solution dict, proof dict); anything short of a proof is a
-    PlaceError."""
+    PlaceError. A `hint` (see `load_hint`) is offered to CP-SAT at its own width only."""
     if solver == "z3":
         raise PlaceError("the Z3 encoding (--solver z3) is not built yet; it is on "
                          "signoff/pending")
     if solver != "cpsat":
         raise PlaceError(f"unknown solver {solver!r} (cpsat or z3)")
+    if hint is not None and hint.solution["cell"] != prob.cell:
+        raise PlaceError(f"{prob.cell}: the hint {hint.file} is a layout of "
+                         f"{hint.solution['cell']}")
     from . import cpsat
     budget = float(spec["place"]["budget_work"])
     seed = int(spec["place"]["seed"])
     spent = 0.0
     steps = []
-    lb = prob.lower_bound_sites()
+    tried = widths_tried(prob, max_width)
+    lb, limit = tried.start, tried.stop - 1
     width = lb
-    limit = max_width or lb + 12
+    hinted = False
     while True:
         if width > limit:
             raise PlaceError(f"{prob.cell}: no layout up to {limit} sites")
@@ -68,6 +166,8 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print):
             raise PlaceError(f"{prob.cell}: work budget {budget} spent at {width} sites; "
                              f"nothing written")
         relax = cpsat.Encoding(prob, width, routing=False)
+        if hint is not None and width == hint.width:
+            relax.hint(hint.solution)
         s, status = relax.solve(left, seed)
         spent += s.deterministic_time
         if _infeasible(steps, width, "placement", s, status):
@@ -78,6 +178,11 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print):
                              f"within the work budget {budget}; nothing written")
         left = budget - spent
         enc = cpsat.Encoding(prob, width, routing=True)
+        if hint is not None and width == hint.width:
+            count = enc.hint(hint.solution)
+            hinted = True
+            log(f"{prob.cell}: {width} sites, joint model: {count} variables hinted from "
+                f"{hint.file}")
         s, status = enc.solve(left, seed)
         spent += s.deterministic_time
         log(f"{prob.cell}: {width} sites, joint model: {status} "
@@ -100,6 +205,9 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print):
     sol["solver"] = solver
     proof = {"lower_bound_sites": lb, "steps": steps, "work_total": round(spent, 3),
              "budget_work": budget, "seed": seed, "workers": 1}
+    if hint is not None:
+        # A hint changes what is searched first, never the steps, so it is recorded apart.
+        proof["hint"] = {"file": hint.file, "width_sites": hint.width, "used": hinted}
     return sol, proof
 
 
@@ -129,11 +237,12 @@ def run_magic(script, cell, mag_dir, out_env, product):
 
 
 def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=None,
-          magic=True):
-    """The whole command. Returns the solution dict."""
+          magic=True, hint=None):
+    """The whole command; `hint` is the path of a solution file. Returns the solution dict."""
     template = template or tech.load()
     prob, spec = problem_for(cell, template, cells_dir)
-    sol, proof = solve(prob, spec, solver, log=log)
+    checked = load_hint(hint, prob, template) if hint is not None else None
+    sol, proof = solve(prob, spec, solver, log=log, hint=checked)
     sol["proof"] = proof
     solution_io.check_solution(sol, template)
     rects = geometry.build(sol, template)
