@@ -23,9 +23,11 @@ command through `.ci/run`.
 
 ## Commands
 
-    omtix place CELL --solver cpsat [--out DIR]   # exact placement and li1/met1 routing;
+    omtix place CELL --solver cpsat [--out DIR] [--hint SOLUTION.json]
+                                                  # exact placement and li1/met1 routing;
                                                   # cells/CELL.mag and lef/CELL.lef, or DIR/mag,
-                                                  # DIR/place, DIR/gds, DIR/lef with --out
+                                                  # DIR/place, DIR/gds, DIR/lef with --out;
+                                                  # a hint changes what is searched first only
     omtix draw SOLUTION.json --out DIR            # a solution file (hand-written or saved), checked
                                                   # by the geometry checker, as DIR/mag, gds, lef
     omtix check CELL                              # signoff extract, then sign-off's drawn checks
