@@ -10,14 +10,14 @@ The last measured run is listed in the following table.
 
 | stage | budget on 2 cores | measured | run |
 |---|---|---|---|
-| install | 3 min | 33 s | `git clone` of main at 84a15a0, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with helpers' placer runs on other cores (`stage install`) |
-| place every cell, both placer faults' solves included | 6 min | 0 s: no cell is placed in layout style 2 yet (`stage rebuild`) | `git clone` of main at 84a15a0, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with helpers' placer runs on other cores |
-| Magic, extract | 2 min | inside `stage signoff` (extraction runs in sign-off) | `git clone` of main at 84a15a0, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with helpers' placer runs on other cores |
+| install | 3 min | 36 s | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores (`stage install`) |
+| place every cell, both placer faults' solves included | 6 min | 0 s: no cell is placed in layout style 2 yet (`stage rebuild`) | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores |
+| Magic, extract | 2 min | inside `stage signoff` (extraction runs in sign-off) | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores |
 | characterise tt + ss, ten cells and the kit's reference points | 16 min | not measured yet | |
 | tile through ORFS | 6 min | not measured yet | |
-| signoff run, faults included | 8 min | 6 s (one drawn cell, no faults yet) | `git clone` of main at 84a15a0, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with helpers' placer runs on other cores (`stage signoff`) |
-| unit tests | 3 min | 9 s (319 tests) | `git clone` of main at 84a15a0, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with helpers' placer runs on other cores (`stage unit`) |
-| whole CI | under 50 min (the specification's ceiling is 60) | 48 s | `git clone` of main at 84a15a0, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with helpers' placer runs on other cores (`stage ci`) |
+| signoff run, faults included | 8 min | 8 s (one drawn cell, no faults yet) | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores (`stage signoff`) |
+| unit tests | 3 min | 16 s (344 tests) | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores (`stage unit`) |
+| whole CI | under 50 min (the specification's ceiling is 60) | 60 s | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores (`stage ci`) |
 
 ## 2. The placer's work unit
 
@@ -26,4 +26,5 @@ cfg_latch_1 --out DIR` spent 276.6 units in 652 s (2026-12-20, one core of this 
 other runs on the remaining cores). cfg_latch_1's budget of 277 units is therefore 11 minutes
 of one core, which does not fit the place row of 6 minutes on 2 cores even before lutmux4_1
 (DR-19). No cell's budget is spent in CI until a style-2 proof fits the row
-(`plan:placer:cfg_latch_1`, `plan:placer:lutmux4_1` in signoff/pending).
+(`plan:placer:cfg_latch_1`, `plan:placer:lutmux4_1` in signoff/pending). lutmux4_1's joint model
+took 3.4 s a unit at 22 sites (600 units in 2042 s, one worker, 2026-12-20).

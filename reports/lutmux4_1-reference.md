@@ -66,8 +66,8 @@ The pins are li1 nodes on the template's pin grid, listed in the following table
 
 ## 3. Run
 
-The layout was checked with `make reference` on 2026-12-20, on the work tree on top of commit
-fdd69d7 (the solution file, its test and this report uncommitted). The run draws the file with
+The layout was checked with `make reference` on 2026-12-20 at commit e0e05c7, and first on the
+work tree on top of fdd69d7, with the same results. The run draws the file with
 `omtix draw`, which compares its devices with `cells/lutmux4_1.cdl` and runs the geometry checker,
 then runs `signoff run signoff/reference.toml --only drc,abutment,lvs,pex`. The results, from
 `build/signoff/reference/report.json`, are listed in the following table.
