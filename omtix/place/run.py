@@ -13,6 +13,7 @@ from . import checker, model, solution_io
 
 ROOT = tech.ROOT
 MAGIC_DIR = ROOT / "omtix" / "layout" / "magic"
+METHODS = ("joint", "split")
 
 
 class PlaceError(Exception):
@@ -149,9 +150,16 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None):
     if hint is not None and hint.solution["cell"] != prob.cell:
         raise PlaceError(f"{prob.cell}: the hint {hint.file} is a layout of "
                          f"{hint.solution['cell']}")
-    from . import cpsat
+    from . import cpsat, split
     budget = float(spec["place"]["budget_work"])
     seed = int(spec["place"]["seed"])
+    method = spec["place"].get("method", "joint")
+    if method not in METHODS:
+        raise PlaceError(f"{prob.cell}: the cell spec's place.method is {method!r}; the placer "
+                         f"knows {' and '.join(METHODS)}")
+    if method == "split" and hint is not None:
+        raise PlaceError(f"{prob.cell}: a hint serves the joint model only, and the cell spec "
+                         f"asks for the split")
     spent = 0.0
     steps = []
     tried = widths_tried(prob, max_width)
@@ -177,6 +185,24 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None):
             raise PlaceError(f"{prob.cell}: placement at {width} sites not decided ({status}) "
                              f"within the work budget {budget}; nothing written")
         left = budget - spent
+        if method == "split":
+            status, enc, s, cost, work, record = split.solve_width(prob, width, left, seed,
+                                                                   log=log)
+            spent += work
+            log(f"{prob.cell}: {width} sites, split: {status} (work {work:.1f}, "
+                f"{record['rounds']} rounds)")
+            step = {"width_sites": width, "model": "split", "status": status,
+                    "work": round(work, 3), **record}
+            if status == "INFEASIBLE":
+                steps.append(step)
+                width += 1
+                continue
+            if status != "OPTIMAL":
+                raise PlaceError(f"{prob.cell}: the least capacitance at {width} sites is not "
+                                 f"proved by the split ({status}, {record['rounds']} rounds) "
+                                 f"within the work budget {budget}; nothing written")
+            steps.append({**step, "objective": "switched wire capacitance", "value": cost})
+            break
         enc = cpsat.Encoding(prob, width, routing=True)
         if hint is not None and width == hint.width:
             count = enc.hint(hint.solution)
@@ -203,8 +229,8 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None):
     sol = enc.extract(s)
     sol["cell"] = prob.cell
     sol["solver"] = solver
-    proof = {"lower_bound_sites": lb, "steps": steps, "work_total": round(spent, 3),
-             "budget_work": budget, "seed": seed, "workers": 1}
+    proof = {"lower_bound_sites": lb, "method": method, "steps": steps,
+             "work_total": round(spent, 3), "budget_work": budget, "seed": seed, "workers": 1}
     if hint is not None:
         # A hint changes what is searched first, never the steps, so it is recorded apart.
         proof["hint"] = {"file": hint.file, "width_sites": hint.width, "used": hinted}
