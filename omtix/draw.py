@@ -4,8 +4,8 @@
 from pathlib import Path
 
 from . import cellspec, netlist, tech
-from .layout import geometry, mag
-from .place import checker, run, solution_io
+from .layout import geometry
+from .place import run, solution_io
 
 
 class DrawError(Exception):
@@ -38,23 +38,12 @@ def draw(solution_path, out, template=None, cells_dir=None, magic=True, log=prin
     if device_keys(sol) != schematic_keys(net):
         raise DrawError(f"{solution_path}: its devices differ from {cdl}")
 
-    rects = geometry.build(sol, template)
     pins = [p for p in net.ports if p not in geometry.RAIL_NETS + geometry.BODY_NETS]
-    findings = checker.check(sol["width_sites"], rects, pins, template)
-    if findings:
-        text = "\n".join(f"  {f}" for f in findings)
-        raise DrawError(f"{cell}: the geometry checker refused the layout; nothing written:\n"
-                        f"{text}")
+    rects = run.checked_rects(sol, template, pins, DrawError)
 
     out = Path(out)
-    mag_dir, gds_dir, lef_dir = out / "mag", out / "gds", out / "lef"
-    for folder in (mag_dir, gds_dir, lef_dir):
-        folder.mkdir(parents=True, exist_ok=True)
-    mag.write_mag(cell, rects, geometry.pins(sol, template), template, mag_dir / f"{cell}.mag",
-                  net.ports, directions=spec["pins"])
-    if magic:
-        run.run_magic("gds.tcl", cell, mag_dir, {"GDS_DIR": gds_dir}, gds_dir / f"{cell}.gds")
-        run.run_magic("lef.tcl", cell, mag_dir, {"LEF_DIR": lef_dir}, lef_dir / f"{cell}.lef")
+    run.write_views(sol, rects, template, net.ports, spec["pins"], out / "mag", out / "gds",
+                    out / "lef", magic)
     log(f"{cell}: {sol['width_sites']} sites, geometry checker passed; wrote "
-        f"{mag_dir / (cell + '.mag')}")
+        f"{out / 'mag' / (cell + '.mag')}")
     return sol

@@ -262,6 +262,30 @@ def run_magic(script, cell, mag_dir, out_env, product):
                          f"{r.stdout[-2000:]}\n{r.stderr[-2000:]}")
 
 
+def checked_rects(sol, template, pin_nets, error=None):
+    """The solution's rectangles, or `error` (PlaceError by default) with the geometry
+    checker's findings; nothing is written either way."""
+    rects = geometry.build(sol, template)
+    findings = checker.check(sol["width_sites"], rects, pin_nets, template)
+    if findings:
+        text = "\n".join(f"  {f}" for f in findings)
+        raise (error or PlaceError)(f"{sol['cell']}: the geometry checker refused the layout; "
+                                    f"nothing written:\n{text}")
+    return rects
+
+
+def write_views(sol, rects, template, ports, directions, mag_dir, gds_dir, lef_dir, magic=True):
+    """MAG_DIR/CELL.mag, then GDS and LEF through Magic."""
+    cell = sol["cell"]
+    for folder in (mag_dir, gds_dir, lef_dir):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+    mag.write_mag(cell, rects, geometry.pins(sol, template), template,
+                  Path(mag_dir) / f"{cell}.mag", ports, directions=directions)
+    if magic:
+        run_magic("gds.tcl", cell, mag_dir, {"GDS_DIR": gds_dir}, Path(gds_dir) / f"{cell}.gds")
+        run_magic("lef.tcl", cell, mag_dir, {"LEF_DIR": lef_dir}, Path(lef_dir) / f"{cell}.lef")
+
+
 def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=None,
           magic=True, hint=None):
     """The whole command; `hint` is the path of a solution file. Returns the solution dict."""
@@ -271,25 +295,16 @@ def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=No
     sol, proof = solve(prob, spec, solver, log=log, hint=checked)
     sol["proof"] = proof
     solution_io.check_solution(sol, template)
-    rects = geometry.build(sol, template)
-    findings = checker.check(sol["width_sites"], rects, prob.pin_nets, template)
-    if findings:
-        text = "\n".join(f"  {f}" for f in findings)
-        raise PlaceError(f"{cell}: the geometry checker refused the layout; nothing "
-                         f"written:\n{text}")
+    rects = checked_rects(sol, template, prob.pin_nets)
+
     out = Path(out) if out else None
     place_dir = (out or ROOT / "build") / "place"
     mag_dir = out / "mag" if out else ROOT / "cells"
     gds_dir = (out or ROOT / "build") / "gds"
     lef_dir = out / "lef" if out else ROOT / "lef"
-    for d in (place_dir, mag_dir, gds_dir, lef_dir):
-        d.mkdir(parents=True, exist_ok=True)
+    place_dir.mkdir(parents=True, exist_ok=True)
     solution_io.dump_solution(sol, place_dir / f"{cell}.json")
-    mag.write_mag(cell, rects, geometry.pins(sol, template), template,
-                  mag_dir / f"{cell}.mag", prob.ports, directions=spec["pins"])
-    if magic:
-        run_magic("gds.tcl", cell, mag_dir, {"GDS_DIR": gds_dir}, gds_dir / f"{cell}.gds")
-        run_magic("lef.tcl", cell, mag_dir, {"LEF_DIR": lef_dir}, lef_dir / f"{cell}.lef")
+    write_views(sol, rects, template, prob.ports, spec["pins"], mag_dir, gds_dir, lef_dir, magic)
     log(f"{cell}: {sol['width_sites']} sites, proved optimal; work {proof['work_total']} of "
         f"{proof['budget_work']}; wrote {mag_dir / (cell + '.mag')}")
     return sol

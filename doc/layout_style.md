@@ -253,3 +253,38 @@ pad's level. Every gate piece appears in exactly one pad's `gates`.
   refused; the kit cuts its npc around such gates, and the style does not yet.
 - Mixed pFET Vt in one cell, and an lvt nfet under an hvt pfet (lvtn.9), are refused until the
   Vt study draws them.
+
+## 12. The proof
+
+The placer tries widths from the lower bound up. At each width the placement relaxation (devices,
+gate pieces, pads and poly, without routing) runs first, and its infeasibility proves the width
+infeasible. At the first width that it allows, one of two methods, set by `[place] method` in the
+cell spec, finds the least switched capacitance:
+
+- `joint` (the default) solves placement and routing in one CP-SAT model.
+- `split` is a logic-based Benders decomposition. A placement master minimises a lower bound of
+  each net's capacitance. The stubs and pads of its answer (the signature, which is all that
+  routing sees of a placement) go to a routing subproblem, the joint model with that signature
+  fixed and the best cost so far as a strict upper limit, solved by core-based search. The
+  signature is then cut off. The width is proved when the master finds no placement under the
+  best routed cost, and infeasible when the master runs out of placements with none routed.
+
+The master's bound of one net is built from the terms in the following table. The net's cells
+are the points (level, h) of the routing grid that it holds. Level 0 and 5 are the N and P stub
+tracks and levels 1 to 4 the rows a to d with the met1 tracks above them. Every join of a route
+is between neighbouring cells, so a routed net is one connected set of cells, which spans at
+least (levels spanned) + (half-columns spanned) - 1 cells. Stubs and the nodes that the net's pads
+cover are free cells, and every other cell holds li1 or met1.
+
+| term | value |
+|---|---|
+| stubs and pads | their own capacitance |
+| each stub, when the net has a second terminal or a pin | a bridge, or an mcon with its met1 node, whichever is less |
+| cells | min(li1, met1) node capacitance times the largest of: the levels between terminals that no terminal holds, the half-columns between terminals that no terminal holds, and the spanned cells less the free cells |
+| row crossings (a-b, b-c, c-d) that no pad of the net spans | one link each, or two mcons once when the net takes met1, whichever is less |
+
+A run's `proof` lists each step with its width, model (`placement`, `joint` or `split`), status
+and work in CP-SAT's deterministic units, and for the split its rounds, master work and routing
+work. It also holds the lower bound, the method, the total work, the budget, the seed and the
+workers. With `--hint` it holds the hint's file and width and whether the joint model took it,
+because a hint changes only what is searched first.
