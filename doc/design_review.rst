@@ -171,7 +171,8 @@ weakens a figure's meaning.
      - every cell's cap, times the seconds a unit measured in CI, fits the place row
      - ``reports/ci-budget.md`` (2.35 s a unit on one worker, ``omtix place cfg_latch_1``,
        2026-12-20); no cell enters CI without a proof that fits (pending
-       ``plan:placer:cfg_latch_1``, ``plan:placer:lutmux4_1``)
+       ``plan:placer:cfg_latch_1``, ``plan:placer:lutmux4_1``); neither the joint model nor
+       the split fits for cfg_latch_1 (``reports/cfg_latch_1-proof.md``)
    * - DR-20
      - a cell whose contacts are all high starts npc at 1.36 um, 0.015 um from a kit
        neighbour's band

@@ -46,16 +46,17 @@ model. lutmux4_1 has a reference layout at 22 sites, written without the solver,
 sign-off's drc, abutment, lvs and pex (`make reference`, reports/lutmux4_1-reference.md).
 
 No cell is placed by `omtix place` in style 2 yet: the model finds cfg_latch_1 layouts at 13
-sites, its lower bound, but does not prove the least capacitance within the cell's budget, so it
-writes nothing and `make test` rebuilds no cell. The committed cfg_latch_1 views are the first
+sites, its lower bound, but neither the joint model nor the split (`[place] method = "split"`,
+layout style section 12) proves the least capacitance within the cell's budget
+(reports/cfg_latch_1-proof.md), so it writes nothing and `make test` rebuilds no cell. The committed cfg_latch_1 views are the first
 style's 15-site layout, which passes drc, abutment, lvs, pex, lef and original. Everything else
 of the plan is a row of `signoff/pending`.
 
 ## Repository
 
     README.md Makefile pyproject.toml
-    omtix/            cli, tech, netlist, cellspec, draw, place/ (model, cpsat, run, checker,
-                      solution_io),
+    omtix/            cli, tech, netlist, cellspec, draw, place/ (model, cpsat, split, run,
+                      checker, solution_io),
                       layout/ (geometry, mag writer, magic/*.tcl); later char/, study/, compare
     benches/          ngspice decks of the project's own studies
     tech/             sky130_template.toml: the template, the one place for numbers
