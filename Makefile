@@ -10,9 +10,12 @@ PYTHON3 ?= python3
 STAMP := $(VENV)/installed.stamp
 NPROC := $(shell nproc)
 
-# The drawn cells: a cell joins this list when `omtix place` proves its layout in layout style 2.
-# None does yet (signoff/pending): cfg_latch_1's committed views are the first style's.
+# The drawn cells: a cell joins CELLS when `omtix place` proves its layout in layout style 2.
+# None does yet (signoff/pending): cfg_latch_1's committed views are the first style's. Until
+# the placer proves it, lutmux4_1 is drawn from its solution file, cells/lutmux4_1.json, which
+# was written without the solver.
 CELLS :=
+DRAWN := lutmux4_1
 
 # What a placement reads besides the cell's own sources.
 TEMPLATE := tech/sky130_template.toml
@@ -20,7 +23,7 @@ PLACER := $(wildcard omtix/*.py) \
           $(shell find omtix/place omtix/layout -name __pycache__ -prune -o -type f -print)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv place rebuild unit signoff test cell reference clean FORCE
+.PHONY: all venv place rebuild unit signoff test cell clean FORCE
 
 all: venv
 	$(MAKE) --no-print-directory -j$(NPROC) -O place
@@ -34,13 +37,24 @@ $(STAMP): pyproject.toml
 	touch $@
 
 # The committed views: cells/CELL.mag, then lef/CELL.lef through Magic.
-place: $(CELLS:%=cells/%.mag) $(CELLS:%=lef/%.lef)
+place: $(CELLS:%=cells/%.mag) $(CELLS:%=lef/%.lef) $(DRAWN:%=cells/%.mag)
 
 cells/%.mag lef/%.lef: cells/%.cdl cells/%.toml $(TEMPLATE) $(PLACER) | $(STAMP)
 	$(OMTIX) place $* --solver cpsat
 
+# Cells drawn from a solution file: drawn under build/drawn, then copied to the committed views.
+$(DRAWN:%=cells/%.mag): cells/%.mag: cells/%.json cells/%.cdl cells/%.toml $(TEMPLATE) $(PLACER) | $(STAMP)
+	rm -rf build/drawn/$*
+	$(OMTIX) draw $< --out build/drawn/$*
+	cp build/drawn/$*/mag/$*.mag cells/$*.mag
+	cp build/drawn/$*/lef/$*.lef lef/$*.lef
+
 # A clean rebuild of every cell under build/, beside the committed views and never over them.
-rebuild: $(CELLS:%=build/mag/%.mag)
+rebuild: $(CELLS:%=build/mag/%.mag) $(DRAWN:%=build/mag/%.mag)
+
+$(DRAWN:%=build/mag/%.mag): build/mag/%.mag: FORCE | $(STAMP)
+	rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef
+	$(OMTIX) draw cells/$*.json --out build
 
 build/mag/%.mag build/place/%.json build/gds/%.gds build/lef/%.lef: FORCE | $(STAMP)
 	rm -f build/mag/$*.mag build/place/$*.json build/gds/$*.gds build/lef/$*.lef
@@ -80,15 +94,6 @@ cell: | $(STAMP)
 
 clean:
 	rm -rf build
-
-# lutmux4_1's reference layout, a solution file written without the solver, drawn and taken
-# through sign-off's drawn checks (reports/lutmux4_1-reference.md)
-REFERENCE := tests/cases/reference/lutmux4_1.json
-
-reference: | $(STAMP)
-	rm -rf build/reference
-	$(OMTIX) draw $(REFERENCE) --out build/reference
-	signoff run signoff/reference.toml --only drc,abutment,lvs,pex
 
 # The second review's case 1 (issue 7): lutmux4_1's A0 capacitance with its path selected and not
 # selected, on the schematic at tt. The deck names $PDK_ROOT and $ROOT; they are filled in here.

@@ -10,7 +10,7 @@ from omtix import cli, draw, tech
 from omtix.place import solution_io
 
 ROOT = Path(__file__).resolve().parent.parent
-REFERENCE = ROOT / "tests" / "cases" / "reference" / "lutmux4_1.json"
+REFERENCE = ROOT / "cells" / "lutmux4_1.json"
 T = tech.load()
 
 

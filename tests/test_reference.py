@@ -13,7 +13,7 @@ from omtix.layout import geometry
 from omtix.place import checker, solution_io
 
 ROOT = Path(__file__).resolve().parent.parent
-REFERENCE = ROOT / "tests" / "cases" / "reference" / "lutmux4_1.json"
+REFERENCE = ROOT / "cells" / "lutmux4_1.json"
 CDL = ROOT / "cells" / "lutmux4_1.cdl"
 WIDTH_SITES = 22
 T = tech.load()

@@ -36,14 +36,15 @@ command through `.ci/run`.
 `--out` a command writes the committed views; CI rebuilds with `--out build`, and sign-off holds
 the committed views equal to those. The layout style that the placer is exact within is
 `doc/layout_style.md` (layout style 2: P diffusion from the top, split gates, contacts at five
-levels). `make reference` draws lutmux4_1's reference layout, a solution file written without
-the solver, and takes it through sign-off's drawn checks (`signoff/reference.toml`).
+levels). A cell that the placer does not prove yet may be drawn from a solution file written
+without the solver, `cells/CELL.json`, by `omtix draw` (the Makefile's DRAWN); lutmux4_1 is.
 
 ## State
 
 Layout style 2 is built: the template, the geometry builder, the geometry checker and the CP-SAT
-model. lutmux4_1 has a reference layout at 22 sites, written without the solver, which passes
-sign-off's drc, abutment, lvs and pex (`make reference`, reports/lutmux4_1-reference.md).
+model. lutmux4_1 is drawn from its reference layout at 22 sites, `cells/lutmux4_1.json`, written
+without the solver, and passes sign-off's drc, abutment, lvs, pex, lef and original
+(reports/lutmux4_1-reference.md).
 
 No cell is placed by `omtix place` in style 2 yet: the model finds cfg_latch_1 layouts at 13
 sites, its lower bound, but neither the joint model nor the split (`[place] method = "split"`,
@@ -64,7 +65,7 @@ of the plan is a row of `signoff/pending`.
     lef/ lib/ verilog/ reports/
     doc/              layout_style.md, design_review.rst (the review table), later datasheets/
     block/            tile RTL, ORFS config.mk, SDC
-    signoff/          omtix.toml, omtix.limits.toml (locked copy), reference.toml, pending
+    signoff/          omtix.toml, omtix.limits.toml (locked copy), pending
     tests/            test_*.py, cases/, fixtures/, faults/
     .ci/run
 

@@ -2,7 +2,7 @@
 
 The reference layout of lutmux4_1 in layout style 2 is 22 sites wide (27.526 um2, against
 26.28 um2 for the kit's mux4_1 at 21 sites). It was written from the schematic without the
-solver, and is stored as `tests/cases/reference/lutmux4_1.json` ("solver": "reference"). It
+solver, and is stored as `cells/lutmux4_1.json` ("solver": "reference"). It
 passes the geometry checker and sign-off's drc, abutment, lvs and pex checks. Widths of 20 and 21
 sites were not found (section 5).
 
@@ -69,8 +69,10 @@ The pins are li1 nodes on the template's pin grid, listed in the following table
 The layout was checked with `make reference` on 2026-12-20 at commit e0e05c7, and first on the
 work tree on top of fdd69d7, with the same results. The run draws the file with
 `omtix draw`, which compares its devices with `cells/lutmux4_1.cdl` and runs the geometry checker,
-then runs `signoff run signoff/reference.toml --only drc,abutment,lvs,pex`. The results, from
-`build/signoff/reference/report.json`, are listed in the following table.
+then ran sign-off's drc, abutment, lvs and pex on the drawn views (a configuration that the
+commit after 3b84aa1 removed, when the file became lutmux4_1's source). The results, from its
+report.json, are listed in the following table. Since then every `make test` draws the cell
+from `cells/lutmux4_1.json` and runs the whole sign-off on it.
 
 | check | result | detail |
 |---|---|---|
