@@ -1,6 +1,8 @@
 # Omtix: the library, its tests and its sign-off.
 #   make                  the venv, then every drawn cell into the committed views (cells/, lef/)
-#   make test             unit tests, a clean rebuild of every cell under build/, the whole sign-off
+#   make test             unit tests, a clean rebuild of every cell and its Liberty and Verilog
+#                         under build/, the whole sign-off
+#   make char-views       Liberty (lib/) and Verilog (verilog/) of the committed layouts
 #   make cell CELL=NAME   one cell from its sources into the committed views
 
 VENV := .venv
@@ -23,7 +25,7 @@ PLACER := $(wildcard omtix/*.py) \
           $(shell find omtix/place omtix/layout -name __pycache__ -prune -o -type f -print)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv place rebuild unit signoff test cell clean FORCE
+.PHONY: all venv place rebuild char char-views unit signoff test cell clean FORCE
 
 all: venv
 	$(MAKE) --no-print-directory -j$(NPROC) -O place
@@ -62,6 +64,15 @@ build/mag/%.mag build/place/%.json build/gds/%.gds build/lef/%.lef: FORCE | $(ST
 
 FORCE:
 
+# Liberty and Verilog of every cell with a committed layout and LEF: into lib/ and verilog/
+# (char-views), or under build/ beside them (char), which sign-off's rebuilt holds equal.
+char-views: | $(STAMP)
+	$(OMTIX) char --corner tt --corner ss
+
+char: | $(STAMP)
+	rm -rf build/lib build/verilog
+	$(OMTIX) char --corner tt --corner ss --out build
+
 # pytest's exit 5 (no test collected) fails like any other non-zero exit.
 unit: | $(STAMP)
 	@$(PY) -m pytest -q tests; rc=$$?; \
@@ -71,11 +82,11 @@ unit: | $(STAMP)
 signoff:
 	signoff run signoff/omtix.toml
 
-# unit, rebuild (cells in parallel, one process each), signoff; each stage prints its duration,
+# unit, rebuild (cells in parallel, one process each), char, signoff; each stage prints its duration,
 # the first that fails ends the run, and signoff/pending is printed either way.
 test: | $(STAMP)
 	@status=0; \
-	for stage in unit rebuild signoff; do \
+	for stage in unit rebuild char signoff; do \
 	  start=$$(date +%s); \
 	  if [ $$stage = rebuild ]; then jobs="-j$(NPROC) -O"; else jobs=; fi; \
 	  $(MAKE) --no-print-directory $$jobs $$stage || status=$$?; \

@@ -90,7 +90,9 @@ weakens a figure's meaning.
      - one ngspice process per point: about 15,000 runs, about 2 hours on 2 cores
      - high
      - one ngspice process per cell, related pin and corner, sweeping in ``.control`` loops
-     - not built: ``omtix char`` (pending ``plan:view:liberty-tt``, ``plan:view:liberty-ss``)
+     - ``make char-views`` (2026-12-20): 50 ngspice processes for the two drawn cells at tt and
+       ss, about 1550 s of runs; the stage time on 2 cores is in ``reports/ci-budget.md``, and
+       the rate for ten cells is pending (``plan:char:budget``)
    * - DR-11
      - a general grid router can't be proved optimal for sbmux8_1 in budget
      - high

@@ -30,6 +30,17 @@ def _draw(args):
     return 0
 
 
+def _char(args):
+    from .char import run
+    try:
+        run.characterise(args.cell or run.drawn_cells(), args.corner or ["tt", "ss"],
+                         out=args.out, jobs=args.jobs)
+    except Exception as exc:           # every failure of the command is a clear message
+        print(f"omtix char: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _check(args):
     """signoff extract for the cell, then signoff run on the drawn checks; signoff's own lines
     and exit status, unchanged."""
@@ -58,6 +69,12 @@ def main(argv=None):
     d.add_argument("--out", required=True, help="writes DIR/mag, DIR/gds and DIR/lef")
     d.add_argument("--template", default=None, help=argparse.SUPPRESS)
     d.set_defaults(func=_draw)
+    h = sub.add_parser("char", help="ngspice characterisation into Liberty and Verilog")
+    h.add_argument("--corner", action="append", help="tt or ss (default both)")
+    h.add_argument("--cell", action="append", help="default: every drawn cell (lef/*.lef)")
+    h.add_argument("--out", default=None, help="write DIR/lib and DIR/verilog")
+    h.add_argument("--jobs", type=int, default=None, help="ngspice processes (default nproc)")
+    h.set_defaults(func=_char)
     c = sub.add_parser("check", help="signoff extract and the drawn checks for one cell")
     c.add_argument("cell")
     c.set_defaults(func=_check)

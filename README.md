@@ -31,6 +31,10 @@ command through `.ci/run`.
     omtix draw SOLUTION.json --out DIR            # a solution file (hand-written or saved), checked
                                                   # by the geometry checker, as DIR/mag, gds, lef
     omtix check CELL                              # signoff extract, then sign-off's drawn checks
+    omtix char [--corner tt] [--corner ss] [--cell CELL] [--out DIR]
+                                                  # ngspice on the extracted netlists: Liberty
+                                                  # lib/omtix_tt_1v80.lib, lib/omtix_ss_1v60.lib
+                                                  # and Verilog verilog/CELL.v (or under DIR)
 
 `--solver z3` is to run the same model through Z3; it is not built yet and says so. Without
 `--out` a command writes the committed views; CI rebuilds with `--out build`, and sign-off holds
@@ -46,6 +50,10 @@ model. lutmux4_1 is drawn from its reference layout at 22 sites, `cells/lutmux4_
 without the solver, and passes sign-off's drc, abutment, lvs, pex, lef and original
 (reports/lutmux4_1-reference.md).
 
+Both drawn cells are characterised by `omtix char` at tt and ss (doc/characterisation.md):
+`make char-views` writes the committed Liberty and Verilog, and `make test` characterises again
+under build/ for sign-off's rebuilt check.
+
 No cell is placed by `omtix place` in style 2 yet: the model finds cfg_latch_1 layouts at 13
 sites, its lower bound, but neither the joint model nor the split (`[place] method = "split"`,
 layout style section 12) proves the least capacitance within the cell's budget
@@ -58,12 +66,16 @@ of the plan is a row of `signoff/pending`.
     README.md Makefile pyproject.toml
     omtix/            cli, tech, netlist, cellspec, draw, place/ (model, cpsat, split, run,
                       checker, solution_io),
-                      layout/ (geometry, mag writer, magic/*.tcl); later char/, study/, compare
-    benches/          ngspice decks of the project's own studies
+                      layout/ (geometry, mag writer, magic/*.tcl), char/ (corners, arcs,
+                      measure, latch, run, liberty, verilog, decks/, templates/);
+                      later study/, compare
+    benches/          ngspice decks of the project's own studies and the charge-sense bench
     tech/             sky130_template.toml: the template, the one place for numbers
-    cells/            CELL.cdl, CELL.toml, CELL.mag
+    cells/            CELL.cdl, CELL.toml, CELL.mag, CELL.json (a solution file written
+                      without the solver)
     lef/ lib/ verilog/ reports/
-    doc/              layout_style.md, design_review.rst (the review table), later datasheets/
+    doc/              layout_style.md, characterisation.md, design_review.rst (the review
+                      table), later datasheets/
     block/            tile RTL, ORFS config.mk, SDC
     signoff/          omtix.toml, omtix.limits.toml (locked copy), pending
     tests/            test_*.py, cases/, fixtures/, faults/
