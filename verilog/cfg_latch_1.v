@@ -23,13 +23,13 @@ module cfg_latch_1 (
     assign Q_N = IQ_N;
 
     specify
-        (D => Q) = (0.39526, 0.3223);
-        (D -=> Q_N) = (0.3043, 0.23015);
-        (posedge GATE => (Q +: D)) = (0.43946, 0.31488);
-        (posedge GATE => (Q_N -: D)) = (0.29494, 0.2743);
-        $setup(D, negedge GATE, 0.44);
-        $hold(negedge GATE, D, -0.14);
-        $width(posedge GATE, 0.22);
+        (D => Q) = (0.37386, 0.2998);
+        (D -=> Q_N) = (0.2908, 0.21436);
+        (posedge GATE => (Q +: D)) = (0.40927, 0.28469);
+        (posedge GATE => (Q_N -: D)) = (0.27395, 0.24781);
+        $setup(D, negedge GATE, 0.43);
+        $hold(negedge GATE, D, -0.12);
+        $width(posedge GATE, 0.18);
     endspecify
 endmodule
 `endcelldefine

@@ -41,25 +41,26 @@ command through `.ci/run`.
 the committed views equal to those. The layout style that the placer is exact within is
 `doc/layout_style.md` (layout style 2: P diffusion from the top, split gates, contacts at five
 levels). A cell that the placer does not prove yet may be drawn from a solution file written
-without the solver, `cells/CELL.json`, by `omtix draw` (the Makefile's DRAWN); lutmux4_1 is.
+without the solver, or found by the placer's model but not proved, `cells/CELL.json`, by
+`omtix draw` (the Makefile's DRAWN); both drawn cells are.
 
 ## State
 
-Layout style 2 is built: the template, the geometry builder, the geometry checker and the CP-SAT
-model. lutmux4_1 is drawn from its reference layout at 22 sites, `cells/lutmux4_1.json`, written
-without the solver, and passes sign-off's drc, abutment, lvs, pex, lef and original
-(reports/lutmux4_1-reference.md).
+Layout style 2 is built: the template, the geometry builder, the geometry checker, the CP-SAT
+model and the split of its proof. No cell is placed by `omtix place` yet, because neither the
+joint model nor the split (`[place] method = "split"`, layout style section 12) proves a cell's
+least capacitance within its budget (reports/cfg_latch_1-proof.md). The two drawn cells come
+from solution files and pass sign-off's drc, abutment, lvs, pex, lef and original.
 
-Both drawn cells are characterised by `omtix char` at tt and ss (doc/characterisation.md):
-`make char-views` writes the committed Liberty and Verilog, and `make test` characterises again
-under build/ for sign-off's rebuilt check.
+| cell | sites | area (um2) | solution file |
+|---|---|---|---|
+| cfg_latch_1 | 13 (the lower bound) | 16.27 | a routed layout of the placer's model, the least capacitance of its placement; the cell's least capacitance is not proved |
+| lutmux4_1 | 22 | 27.53 | written without the solver (reports/lutmux4_1-reference.md) |
 
-No cell is placed by `omtix place` in style 2 yet: the model finds cfg_latch_1 layouts at 13
-sites, its lower bound, but neither the joint model nor the split (`[place] method = "split"`,
-layout style section 12) proves the least capacitance within the cell's budget
-(reports/cfg_latch_1-proof.md), so it writes nothing and `make test` rebuilds no cell. The committed cfg_latch_1 views are the first
-style's 15-site layout, which passes drc, abutment, lvs, pex, lef and original. Everything else
-of the plan is a row of `signoff/pending`.
+Both are characterised by `omtix char` at tt and ss (doc/characterisation.md): `make char-views`
+writes the committed Liberty and Verilog, and `make test` characterises again under build/ for
+sign-off's rebuilt check. reports/char-tt.md sets them beside the kit's mux4_1 and dlxtp_1.
+Everything else of the plan is a row of `signoff/pending`.
 
 ## Repository
 

@@ -14,7 +14,7 @@ is the power of every source at gmin 1e-15.
 | sky130_fd_sc_hd__mux4_1 (kit) | S0 to X | 0.523 | 21.25 | 10.50 | 19.60 | 26.28 |
 | lutmux4_1 (Omtix) | A0 to X | 0.259 | 6.95 | 20.50 | 36.56 | 27.53 |
 | sky130_fd_sc_hd__mux4_1 (kit) | A0 to X | 0.469 | 9.06 | 10.50 | 19.60 | 26.28 |
-| cfg_latch_1 (Omtix) | D to Q | 0.231 | 11.89 | 11.03 | 12.49 | 18.77 |
+| cfg_latch_1 (Omtix) | D to Q | 0.207 | 11.33 | 11.03 | 12.49 | 16.27 |
 | sky130_fd_sc_hd__dlxtp_1 (kit) | D to Q | 0.316 | 19.83 | 7.93 | 8.62 | 15.01 |
-| cfg_latch_1 (Omtix) | GATE to Q | 0.268 | 11.54 | 11.03 | 12.49 | 18.77 |
+| cfg_latch_1 (Omtix) | GATE to Q | 0.241 | 10.65 | 11.03 | 12.49 | 16.27 |
 | sky130_fd_sc_hd__dlxtp_1 (kit) | GATE to Q | 0.299 | 19.02 | 7.93 | 8.62 | 15.01 |
