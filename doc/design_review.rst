@@ -90,9 +90,9 @@ weakens a figure's meaning.
      - one ngspice process per point: about 15,000 runs, about 2 hours on 2 cores
      - high
      - one ngspice process per cell, related pin and corner, sweeping in ``.control`` loops
-     - ``make char-views`` (2026-12-20): 50 ngspice processes for the two drawn cells at tt and
-       ss, about 1550 s of runs; the stage time on 2 cores is in ``reports/ci-budget.md``, and
-       the rate for ten cells is pending (``plan:char:budget``)
+     - ``stage char`` of ``.ci/run`` on 2 cores (clone of 635ed19, 2026-12-20): 50 ngspice
+       processes for the two drawn cells at tt and ss in 831 s (``reports/ci-budget.md``); ten
+       cells at that rate would take about 70 minutes (pending ``plan:char:budget``)
    * - DR-11
      - a general grid router can't be proved optimal for sbmux8_1 in budget
      - high

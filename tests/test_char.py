@@ -246,3 +246,12 @@ def test_leakage_against_a_transient_average(tmp_path):
     found = measure.rows(r.stdout + "\nDONE\n", "AVG", ("power",), "transient average")
     assert found["least"][0]["power"] * 1e9 == pytest.approx(least["value"], rel=0.10)
     assert found["greatest"][0]["power"] * 1e9 == pytest.approx(greatest["value"], rel=0.10)
+
+
+def test_ngspice_crash_fails(tmp_path):
+    from omtix.char import run
+    task = run.Task("crash", tmp_path / "crash", "* a deck that ngspice refuses\n"
+                    "X1 a b nosuchsubckt\n.control\nrun\n.endc\n.end\n")
+    with pytest.raises(run.CharError, match="ngspice exited"):
+        run.run_task(task, lambda *_: None)
+    assert task.result == ""

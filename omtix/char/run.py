@@ -133,7 +133,7 @@ def characterise(cells, corner_names, out=None, jobs=None, log=print, template=N
     template = template or tech.load()
     grid = template["char"]
     corners = cornermod.pick(corner_names)
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     out = Path(out) if out else None
     work = (out or ROOT / "build") / "char"
     if work.exists():

@@ -10,16 +10,23 @@ The last measured run is listed in the following table.
 
 | stage | budget on 2 cores | measured | run |
 |---|---|---|---|
-| install | 3 min | 36 s | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores (`stage install`) |
-| place every cell, both placer faults' solves included | 6 min | 0 s: no cell is placed in layout style 2 yet (`stage rebuild`) | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores |
-| Magic, extract | 2 min | inside `stage signoff` (extraction runs in sign-off) | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores |
-| characterise tt + ss, ten cells and the kit's reference points | 16 min | not measured yet | |
-| tile through ORFS | 6 min | not measured yet | |
-| signoff run, faults included | 8 min | 8 s (one drawn cell, no faults yet) | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores (`stage signoff`) |
-| unit tests | 3 min | 16 s (344 tests) | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores (`stage unit`) |
-| whole CI | under 50 min (the specification's ceiling is 60) | 60 s | `git clone` of main at e0e05c7, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, with placer runs on other cores (`stage ci`) |
+| install | 3 min | 40 s (`stage install`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
+| place every cell, both placer faults' solves included | 6 min | 2 s: no cell is placed by `omtix place`; both are drawn from solution files (`stage rebuild`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
+| Magic, extract | 2 min | inside `stage rebuild` and `stage signoff` | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
+| characterise tt + ss, ten cells and the kit's reference points | 16 min | 831 s for the two drawn cells (`stage char`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
+| tile through ORFS | 6 min | not built yet | |
+| signoff run, faults included | 8 min | 32 s (two drawn cells, no faults yet) (`stage signoff`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
+| unit tests | 3 min | 91 s (400 tests) (`stage unit`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
+| whole CI | under 50 min (the specification's ceiling is 60) | 996 s | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
 
-## 2. The placer's work unit
+## 2. Characterisation
+
+`omtix char` ran 50 ngspice processes for cfg_latch_1 and lutmux4_1 at tt and ss in 831 s on
+2 cores, about 33 s a process, or 415 s a cell. At that rate the ten cells would take about
+70 minutes against the row's 16, so the row holds two cells, not ten (`plan:char:budget` in
+signoff/pending). The latch's constraint sweeps take about half of cfg_latch_1's time.
+
+## 3. The placer's work unit
 
 A unit of CP-SAT deterministic work took 2.35 s on one worker in layout style 2: `omtix place
 cfg_latch_1 --out DIR` spent 276.6 units in 652 s (2026-12-20, one core of this machine, with
