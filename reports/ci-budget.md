@@ -16,7 +16,7 @@ The last measured run is listed in the following table.
 | characterise tt + ss, ten cells and the kit's reference points | 16 min | 831 s for the two drawn cells (`stage char`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
 | tile through ORFS | 6 min | not built yet | |
 | signoff run, faults included | 8 min | 32 s (two drawn cells, no faults yet) (`stage signoff`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
-| unit tests | 3 min | 91 s (400 tests) (`stage unit`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
+| unit tests | 3 min | 91 s (399 tests) (`stage unit`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
 | whole CI | under 50 min (the specification's ceiling is 60) | 996 s | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
 
 ## 2. Characterisation
