@@ -81,7 +81,7 @@ def test_rows_fail_on_nan():
 
 
 # =============================================================================================
-# One edge by hand
+# One edge against a worked example
 # =============================================================================================
 def test_edges_by_hand():
     # Input rising first, output rising on it: 0.3 ns delay, 20-80 % in 0.3 ns. The supply gave
