@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------------------------
 # char_tt_table.py: drawn cells beside their kit counterparts at tt
 # ---------------------------------------------------------------------------------------------
-"""Writes reports/char-tt.md from lib/omtix_tt_1v80.lib and the kit's tt_025C_1v80 Liberty."""
 import bisect
 import os
 import sys
@@ -11,8 +10,8 @@ from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 OURS = ROOT / "lib" / "omtix_tt_1v80.lib"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
-    "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / \
+    "sky130_fd_sc_hd__tt_025C_1v80.lib"
 SLEW_NS, LOAD_PF = 0.05, 0.002
 
 # our cell, kit cell, output, related pin

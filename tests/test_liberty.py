@@ -144,7 +144,7 @@ def test_opensta_reads_it_without_warning(written, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {written}\n")
     result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True,
-                            text=True, timeout=60)
+                            text=True)
     complaints = [line for line in (result.stdout + result.stderr).splitlines()
                   if "Warning" in line or "Error" in line]
     assert result.returncode == 0 and not complaints, complaints

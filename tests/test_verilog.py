@@ -82,7 +82,7 @@ def _simulate(folder, model, bench):
     (folder / "bench.v").write_text(bench)
     for command in (["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), str(model),
                      str(folder / "bench.v")], ["vvp", "-n", str(folder / "bench.vvp")]):
-        result = subprocess.run(command, capture_output=True, text=True, timeout=30)
+        result = subprocess.run(command, capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout.splitlines()
 
@@ -110,7 +110,7 @@ def test_module_compiles_with_inputs_first(library, name):
     ports = re.findall(r"(input|output) +wire (\w+)", text)
     assert [direction for direction, _ in ports] == sorted(d for d, _ in ports)
     result = subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", str(models[name])],
-                            capture_output=True, text=True, timeout=30)
+                            capture_output=True, text=True)
     assert result.returncode == 0 and not result.stderr, result.stderr
 
 

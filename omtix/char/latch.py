@@ -6,7 +6,7 @@ import statistics
 
 from . import measure
 
-SEQ_FIELDS = ("tin", "tout", "tlo", "thi", "q", "qin", "ileak0", "ileak1")
+SEQ_FIELDS = ("tin", "tout", "tlo", "thi", "q", "qin", "qinfall", "ileak0", "ileak1")
 CHECK_FIELDS = ("vend", "vworst", "vworstn")
 EDGE_AT = 5e-9          # the edge that a constraint or a pulse is timed against
 SETTLE = 3e-9           # after it, before the stored value is read
@@ -110,6 +110,7 @@ def _edge_runs(base, latch, output):
                         f"meas tran thi when v({out})={0.8 * vdd} cross=1 td={EDGE_AT - s:.6g}",
                         f"meas tran q integ i(VPWR) from={EDGE_AT - s:.6g} to={EDGE_AT + tw - s:.6g}",
                         f"meas tran qin integ i(V{g}) from={EDGE_AT - s:.6g} to={EDGE_AT + tw - s:.6g}",
+                        f"meas tran qinfall integ i(V{g}) from={EDGE_AT + tw - s:.6g} to={end:.6g}",
                         f"meas tran ileak0 avg i(VPWR) from={EDGE_AT - s - quiet:.6g} to={EDGE_AT - s:.6g}",
                         f"meas tran ileak1 avg i(VPWR) from={EDGE_AT + tw - s - quiet:.6g} to={EDGE_AT + tw - s:.6g}"],
                     "fields": SEQ_FIELDS, "value": value, "slew": slew, "load": load})
@@ -353,14 +354,20 @@ def _passes(result, value, vdd, glitch):
     return ends and q_moved < glitch * vdd and qn_moved < glitch * vdd
 
 
-def _boundaries(task, found, vdd, glitch):
-    """{(value, related, constrained): (last failing offset, first passing offset)} of a
-    sweep whose runs fail below one offset and pass above it."""
+def _by_point(found, vdd, glitch):
+    """{(value, related, constrained): [(offset, passes), ...]} of a sweep's runs."""
     by_point = {}
     for label, values in found.items():
         value, related, constrained, offset = label.split(":")
         by_point.setdefault((int(value), float(related), float(constrained)), []).append(
             (float(offset), _passes(values[0], int(value), vdd, glitch)))
+    return by_point
+
+
+def _boundaries(task, found, vdd, glitch):
+    """{(value, related, constrained): (last failing offset, first passing offset)} of a
+    sweep whose runs fail below one offset and pass above it."""
+    by_point = _by_point(found, vdd, glitch)
     out = {}
     for point, results in by_point.items():
         results.sort()
@@ -380,7 +387,7 @@ def _boundaries(task, found, vdd, glitch):
 # =============================================================================================
 # Tables
 # =============================================================================================
-def tables(cell, spec, latch, tasks, corner, grid, template):
+def tables(cell, spec, latch, tasks, corner, grid):
     """The Liberty cell dict of the latch at one corner."""
     vdd = corner.vdd
     tw = grid["window_ns"][corner.name] * 1e-9
@@ -400,8 +407,9 @@ def tables(cell, spec, latch, tasks, corner, grid, template):
             arcs.append(_edge_arc(t, latch, vdd, tw, grid))
             found = measure.rows(t.result, "ROW", SEQ_FIELDS, t.name)
             for values in found.values():
-                cap = abs(values[0]["qin"]) / vdd * 1e12
-                caps[latch["enable"]]["rise"] = max(caps[latch["enable"]]["rise"], cap)
+                for edge, key in (("rise", "qin"), ("fall", "qinfall")):
+                    cap = abs(values[0][key]) / vdd * 1e12
+                    caps[latch["enable"]][edge] = max(caps[latch["enable"]][edge], cap)
         elif kind == "fine":
             found = measure.rows(t.result, "CHECK", CHECK_FIELDS, t.name)
             coarse = t.extra["coarse_bounds"]
@@ -412,7 +420,6 @@ def tables(cell, spec, latch, tasks, corner, grid, template):
                 constraints[t.extra["check"]] = fine
         elif kind == "leakage":
             leakage = measure.leakage_values(t)
-    caps[latch["enable"]]["fall"] = caps[latch["enable"]]["rise"]
     if leakage is None or set(constraints) != {"setup", "hold"} or not widths:
         raise LatchError(f"{cell}/{corner.name}: a run of the latch is missing")
 
@@ -441,7 +448,7 @@ def tables(cell, spec, latch, tasks, corner, grid, template):
             pins.append({"name": p, "direction": "output", "function": function,
                          "max_capacitance": max(grid["load_pf"]),
                          "max_transition": grid["max_transition_ns"]})
-    return {"name": cell, "area_um2": measure._area(cell, template), "pins": pins,
+    return {"name": cell, "area_um2": measure.area(cell), "pins": pins,
             "latch": {"state": "IQ", "state_n": "IQ_N", "enable": latch["enable"],
                       "data_in": latch["data"]},
             "arcs": arcs, "constraints": out_constraints, "pulse_widths": pulse,
@@ -451,11 +458,7 @@ def tables(cell, spec, latch, tasks, corner, grid, template):
 
 def _fine(task, found, coarse, vdd, glitch):
     """{point: least passing offset in ns} from a fine sweep between the coarse bounds."""
-    by_point = {}
-    for label, values in found.items():
-        value, related, constrained, offset = label.split(":")
-        by_point.setdefault((int(value), float(related), float(constrained)), []).append(
-            (float(offset), _passes(values[0], int(value), vdd, glitch)))
+    by_point = _by_point(found, vdd, glitch)
     out = {}
     for point, (fail, good) in coarse.items():
         results = sorted(by_point.get(point, []) + [(fail, False), (good, True)])

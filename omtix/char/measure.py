@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 import statistics
 
+from .. import tech
 from . import arcs as arcmod
 
 ROW_FIELDS = ("tin1", "tout1", "tlo1", "thi1", "tin2", "tout2", "tlo2", "thi2", "q1", "q2",
@@ -75,8 +76,7 @@ def edges(row, vdd, window_s, rising_first):
 def _base_values(base, grid):
     corner = base["corner"]
     return dict(cell=base["cell"], corner=corner, netlist=base["netlist"],
-                ports=[p.lower() if p not in ("VPWR", "VGND", "VPB", "VNB") else p.lower()
-                       for p in base["ports"]],
+                ports=[p.lower() for p in base["ports"]],
                 models=base["models"], t0=grid["t0_ns"] * 1e-9,
                 tw=grid["window_ns"][corner.name] * 1e-9, quiet=grid["quiet_ns"] * 1e-9,
                 step=grid["step_ns"] * 1e-9, ramp_share=grid["ramp_share"])
@@ -246,9 +246,8 @@ def extremes(leakage):
 # =============================================================================================
 # Cells
 # =============================================================================================
-def cell_tables(cell, spec, inputs, outputs, latch, tasks, corner, grid, template):
+def cell_tables(cell, spec, inputs, outputs, tasks, corner, grid):
     """The Liberty cell dict of one cell at one corner."""
-    area = _area(cell, template)
     caps = {p: {"rise": 0.0, "fall": 0.0} for p in inputs}
     arcs_out = []
     leakage = None
@@ -275,14 +274,13 @@ def cell_tables(cell, spec, inputs, outputs, latch, tasks, corner, grid, templat
         pins.append({"name": p, "direction": "output", "function": spec["function"][p],
                      "max_capacitance": max(grid["load_pf"]),
                      "max_transition": grid["max_transition_ns"]})
-    return {"name": cell, "area_um2": area, "pins": pins, "latch": None, "arcs": arcs_out,
+    return {"name": cell, "area_um2": area(cell), "pins": pins, "latch": None, "arcs": arcs_out,
             "constraints": [], "pulse_widths": [], "leakage": leakage,
             "cell_leakage_power": statistics.fmean(s["value"] for s in leakage)}
 
 
-def _area(cell, template):
-    """Cell area from its LEF SIZE, in um2."""
-    from .. import tech
+def area(cell):
+    """Cell area from its committed LEF's SIZE, in um2."""
     path = tech.ROOT / "lef" / f"{cell}.lef"
     for line in path.read_text().splitlines():
         words = line.replace(";", " ").split()

@@ -2,7 +2,6 @@
 # run.py: omtix char, ngspice runs to Liberty and Verilog
 # ---------------------------------------------------------------------------------------------
 import os
-import re
 import shutil
 import subprocess
 import time
@@ -13,7 +12,6 @@ from pathlib import Path
 import jinja2
 
 from .. import cellspec, tech
-from . import arcs as arcmod
 from . import corners as cornermod
 from . import latch as latchmod
 from . import measure
@@ -21,7 +19,6 @@ from . import measure
 ROOT = tech.ROOT
 DECKS = Path(__file__).parent / "decks"
 SIGNOFF_CONFIG = "signoff/omtix.toml"
-RAILS = ("VPWR", "VGND", "VPB", "VNB")
 
 
 class CharError(Exception):
@@ -175,11 +172,10 @@ def characterise(cells, corner_names, out=None, jobs=None, log=print, template=N
             mine = [t for t in first + second
                     if t.extra["cell"] == cell and t.extra["corner"] == corner.name]
             if latch:
-                lib["cells"].append(latchmod.tables(cell, spec, latch, mine, corner, grid,
-                                                    template))
+                lib["cells"].append(latchmod.tables(cell, spec, latch, mine, corner, grid))
             else:
-                lib["cells"].append(measure.cell_tables(cell, spec, inputs, outputs, latch,
-                                                        mine, corner, grid, template))
+                lib["cells"].append(measure.cell_tables(cell, spec, inputs, outputs, mine,
+                                                        corner, grid))
         libs[corner.name] = lib
 
     from . import liberty, verilog
@@ -199,13 +195,3 @@ def characterise(cells, corner_names, out=None, jobs=None, log=print, template=N
     log(f"char: {len(first) + len(second)} ngspice runs, {seconds:.0f} s of runs")
     return libs
 
-
-def number(text):
-    """An ngspice number, or CharError."""
-    try:
-        return float(text)
-    except ValueError:
-        raise CharError(f"not a number in ngspice's output: {text!r}") from None
-
-
-ROW = re.compile(r"^(ROW|LEAK|BISECT)\s")

@@ -11,6 +11,19 @@ STATUS = {cp_model.OPTIMAL: "OPTIMAL", cp_model.FEASIBLE: "FEASIBLE",
 ROUTING = ("li1", "bridges", "links", "met1", "mcons", "pins")
 
 
+def run_solver(model, budget_work, seed, **parameters):
+    """One worker, a fixed seed and a work budget, with `parameters` on top; (solver, status)."""
+    s = cp_model.CpSolver()
+    s.parameters.num_workers = 1
+    s.parameters.random_seed = seed
+    s.parameters.max_deterministic_time = max(0.0, budget_work)
+    s.parameters.log_search_progress = False
+    for name, value in parameters.items():
+        setattr(s.parameters, name, value)
+    status = s.Solve(model)
+    return s, STATUS.get(status, str(status))
+
+
 def _terms(d, flip):
     """(left net, right net) of device d for a flip."""
     return (d.b, d.a) if flip else (d.a, d.b)
@@ -861,15 +874,8 @@ class Encoding:
     # Solving and the solution
     # =========================================================================================
     def solve(self, budget_work: float, seed: int):
-        s = cp_model.CpSolver()
-        s.parameters.num_workers = 1
-        s.parameters.random_seed = seed
-        s.parameters.max_deterministic_time = max(0.0, budget_work)
-        s.parameters.log_search_progress = False
         # The cut constraints bound the capacitance only through the LP of every clause.
-        s.parameters.linearization_level = 2
-        status = s.Solve(self.m)
-        return s, STATUS.get(status, str(status))
+        return run_solver(self.m, budget_work, seed, linearization_level=2)
 
     def extract(self, s) -> dict:
         """The solution file's lists (layout style, section 9) of the solution in `s`."""

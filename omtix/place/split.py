@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------------------------
 # split.py: placement master and routing subproblems
 # ---------------------------------------------------------------------------------------------
-from ortools.sat.python import cp_model
 
 from . import cpsat
 
@@ -215,16 +214,10 @@ class Routing:
             model.AddBoolOr([v if value else v.Not()])
         if below is not None:
             model.Add(model.GetIntVarFromProtoIndex(self.cost.Index()) <= below - 1)
-        s = cp_model.CpSolver()
-        s.parameters.num_workers = 1
-        s.parameters.random_seed = seed
-        s.parameters.max_deterministic_time = max(0.0, budget_work)
         # Core-based search proves a fixed placement's routing; the LP search of the joint
         # model leaves it undecided.
-        s.parameters.optimize_with_core = True
-        s.parameters.linearization_level = 1
-        status = s.Solve(model)
-        return s, cpsat.STATUS.get(status, str(status))
+        return cpsat.run_solver(model, budget_work, seed, optimize_with_core=True,
+                                linearization_level=1)
 
 
 def solve_width(prob, width, budget_work, seed, log=print):
