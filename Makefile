@@ -14,10 +14,10 @@ NPROC := $(shell nproc)
 
 # The drawn cells: a cell joins CELLS when `omtix place` proves its layout in layout style 2.
 # None does yet (signoff/pending). Until then a cell is drawn from its solution file,
-# cells/CELL.json: lutmux4_1's was written without the solver, and cfg_latch_1's is a routed
-# 13-site layout of the placer's model whose least capacitance is not proved.
+# cells/CELL.json: lutmux4_1's was written without the solver, and the others are routed
+# layouts of the placer's model whose least capacitance is not proved.
 CELLS :=
-DRAWN := cfg_latch_1 lutmux4_1
+DRAWN := cfg_latch_1 lutmux4_1 sbtbuf_2
 
 # What a placement reads besides the cell's own sources.
 TEMPLATE := tech/sky130_template.toml

@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------------------------
+# find_layout.py: a routed layout of the placer's model, unproved
+# ---------------------------------------------------------------------------------------------
+# The layout it saves is the best found within the work given, not a proof of the least
+# capacitance, and its record says so.
+import argparse
+import sys
+
+from omtix import tech
+from omtix.place import cpsat, run, solution_io
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cell")
+    ap.add_argument("width", type=int)
+    ap.add_argument("work", type=float)
+    ap.add_argument("--workers", type=int, default=1)
+    ap.add_argument("--out", default=None)
+    args = ap.parse_args(argv)
+
+    template = tech.load()
+    prob, spec = run.problem_for(args.cell, template)
+    seed = int(spec["place"]["seed"])
+    enc = cpsat.Encoding(prob, args.width, routing=True)
+    params = {"linearization_level": 2}
+    if args.workers > 1:
+        params.update(num_workers=args.workers, interleave_search=True)
+    s, status = cpsat.run_solver(enc.m, args.work, seed, **params)
+    print(f"{args.cell}: {args.width} sites, {status}, work {s.deterministic_time:.1f}")
+    if status not in ("FEASIBLE", "OPTIMAL"):
+        return 1
+    cost = int(round(s.ObjectiveValue()))
+    bound = int(round(s.BestObjectiveBound()))
+    print(f"{args.cell}: cost {cost}, bound {bound}")
+
+    sol = enc.extract(s)
+    sol["cell"] = prob.cell
+    sol["solver"] = "cpsat"
+    lb = prob.lower_bound_sites()
+    sol["proof"] = {
+        "cell": f"a routed layout of the joint model at {args.width} sites, {status}; "
+                f"the least capacitance is not proved" if status != "OPTIMAL" else
+                f"the joint model at {args.width} sites, OPTIMAL",
+        "lower_bound_sites": lb,
+        "search": f"{args.work:g} units, seed {seed}, {args.workers} worker(s), "
+                  f"linearization level 2",
+        "cost": cost, "bound": bound,
+        "width": f"{args.width} sites; the lower bound is {lb}",
+    }
+    run.checked_rects(sol, template, prob.pin_nets)
+    out = args.out or f"cells/{args.cell}.json"
+    solution_io.dump_solution(sol, out, template)
+    print(f"{args.cell}: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
