@@ -12,7 +12,7 @@ def _place(args):
     try:
         template = tech.load(args.template)
         run.place(args.cell, solver=args.solver, out=args.out, template=template,
-                  hint=args.hint)
+                  hint=args.hint, cells_dir=args.cells)
     except Exception as exc:           # every failure of the command is a clear message
         name = type(exc).__name__
         print(f"omtix place {args.cell}: {name}: {exc}", file=sys.stderr)
@@ -62,6 +62,8 @@ def main(argv=None):
     p.add_argument("--out", default=None, help="write under DIR instead of the committed views")
     p.add_argument("--hint", default=None, metavar="FILE",
                    help="a solution file of the cell, searched first at its own width")
+    p.add_argument("--cells", default=None, metavar="DIR",
+                   help="the folder of CELL.cdl and CELL.toml (default cells/)")
     p.add_argument("--template", default=None, help=argparse.SUPPRESS)
     p.set_defaults(func=_place)
     d = sub.add_parser("draw", help="a solution file drawn as .mag, GDS and LEF, checked first")
