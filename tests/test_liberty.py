@@ -148,3 +148,124 @@ def test_opensta_reads_it_without_warning(written, tmp_path):
     complaints = [line for line in (result.stdout + result.stderr).splitlines()
                   if "Warning" in line or "Error" in line]
     assert result.returncode == 0 and not complaints, complaints
+
+
+# ---------------------------------------------------------------------------------------------
+# A three-state output
+# ---------------------------------------------------------------------------------------------
+def _grid_table(base, step):
+    return [[round(base + step * (i + j), 6) for j in range(4)] for i in range(3)]
+
+
+def three_state_cell():
+    """A made-up three-state buffer on the grid of two_cells: A to Z while TE_B is low, the
+    enable arcs of TE_B, and one internal_power group of TE_B a side state."""
+    def arc(related, sense, kind, base, **extra):
+        entry = {"pin": "Z", "related_pin": related, "timing_sense": sense, "timing_type": kind,
+                 "cell_rise": _grid_table(base, 0.01), "cell_fall": _grid_table(base, 0.02),
+                 "rise_transition": _grid_table(base / 2, 0.01),
+                 "fall_transition": _grid_table(base / 3, 0.01)}
+        entry.update(extra)
+        return entry
+
+    return {"name": "tbuf_1", "area_um2": 8.76,
+            "pins": [{"name": "A", "direction": "input", "capacitance": 0.0013,
+                      "rise_capacitance": 0.0013, "fall_capacitance": 0.0013, "clock": False,
+                      "max_transition": 1.5},
+                     {"name": "TE_B", "direction": "input", "capacitance": 0.0024,
+                      "rise_capacitance": 0.0025, "fall_capacitance": 0.0023, "clock": False,
+                      "max_transition": 1.5},
+                     {"name": "Z", "direction": "output", "function": "A",
+                      "max_capacitance": 0.1, "max_transition": 1.5, "three_state": "TE_B",
+                      "capacitance": 0.0031, "rise_capacitance": 0.0032,
+                      "fall_capacitance": 0.0030}],
+            "latch": None,
+            "arcs": [arc("A", "positive_unate", "combinational", 0.15, when="!TE_B",
+                         rise_power=_grid_table(0.008, 0.001),
+                         fall_power=_grid_table(0.012, 0.001)),
+                     arc("TE_B", "negative_unate", "three_state_enable", 0.12),
+                     arc("TE_B", "positive_unate", "three_state_disable", 0.02)],
+            "powers": [{"pin": "Z", "related_pin": "TE_B", "when": "!A",
+                        "rise_power": _grid_table(-0.005, 0.0001),
+                        "fall_power": _grid_table(0.018, 0.001)},
+                       {"pin": "Z", "related_pin": "TE_B", "when": "A",
+                        "rise_power": _grid_table(0.023, 0.001),
+                        "fall_power": _grid_table(-0.0045, 0.0001)}],
+            "constraints": [], "pulse_widths": [], "leakage": [
+                {"when": "!A&!TE_B", "value": 0.0056}, {"when": "!A&TE_B", "value": 0.0029},
+                {"when": "A&!TE_B", "value": 0.0031}, {"when": "A&TE_B", "value": 0.0053}],
+            "cell_leakage_power": 0.004225}
+
+
+@pytest.fixture(scope="module")
+def three_state_lib(tmp_path_factory):
+    lib = two_cells()
+    lib["cells"] = [three_state_cell()]
+    path = tmp_path_factory.mktemp("tbuf") / "omtix_tt_1v80.lib"
+    liberty.write(lib, path)
+    return path
+
+
+def test_three_state_reads_back(three_state_lib):
+    expected = three_state_cell()
+    _same(liberty.read_back(three_state_lib)["cells"][0], expected)
+
+
+def test_three_state_attributes(three_state_lib):
+    cell = parse_liberty(three_state_lib.read_text()).get_groups("cell")[0]
+    pin = next(p for p in cell.get_groups("pin") if p.args[0] == "Z")
+    assert pin["three_state"].value == "TE_B"
+    assert pin["capacitance"] == pytest.approx(0.0031)
+    kinds = {t["timing_type"].value: t for t in pin.get_groups("timing")}
+    assert set(kinds) == {"combinational", "three_state_enable", "three_state_disable"}
+    assert kinds["combinational"]["when"].value == "!TE_B"
+    assert "when" not in kinds["three_state_enable"]
+    whens = [g["when"].value for g in pin.get_groups("internal_power")
+             if g["related_pin"].value == "TE_B"]
+    assert whens == ["!A", "A"]
+
+
+def test_opensta_reads_a_three_state_cell_without_warning(three_state_lib, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {three_state_lib}\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True,
+                            text=True)
+    complaints = [line for line in (result.stdout + result.stderr).splitlines()
+                  if "Warning" in line or "Error" in line]
+    assert result.returncode == 0 and not complaints, complaints
+
+
+def _no_capacitance(cell):
+    del cell["pins"][2]["capacitance"]
+
+
+def _enable_to_a_driven_output(cell):
+    del cell["pins"][2]["three_state"]
+
+
+def _power_without_when(cell):
+    del cell["powers"][0]["when"]
+
+
+def _power_of_an_input(cell):
+    cell["powers"][1]["pin"] = "A"
+
+
+BAD_THREE_STATE = [
+    (_no_capacitance, "cell tbuf_1: pin Z: missing key 'capacitance'"),
+    (_enable_to_a_driven_output,
+     "cell tbuf_1: arc TE_B -> Z: three_state_enable to an output without three_state"),
+    (_power_without_when, "cell tbuf_1: power 0: missing key 'when'"),
+    (_power_of_an_input, "cell tbuf_1: power 1: pin 'A' is not an output pin of the cell"),
+]
+
+
+@pytest.mark.parametrize("spoil, message", BAD_THREE_STATE,
+                         ids=[spoil.__name__[1:] for spoil, _ in BAD_THREE_STATE])
+def test_bad_three_state_writes_nothing(tmp_path, spoil, message):
+    lib = two_cells()
+    lib["cells"] = [three_state_cell()]
+    spoil(lib["cells"][0])
+    with pytest.raises(liberty.LibertyError, match=re.escape(message)):
+        liberty.write(lib, tmp_path / "lib" / "omtix_tt_1v80.lib")
+    assert not any(tmp_path.rglob("*"))

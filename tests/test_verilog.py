@@ -188,3 +188,66 @@ def test_arc_missing_from_liberty(tmp_path):
                        match=re.escape("arc S -> X (negative_unate, combinational) is not in")):
         verilog.write(mux, tmp_path / "three_arcs.lib", tmp_path / "mux2_1.v")
     assert not (tmp_path / "mux2_1.v").exists()
+
+
+# ---------------------------------------------------------------------------------------------
+# A three-state output
+# ---------------------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def three_state(tmp_path_factory):
+    from test_liberty import three_state_cell
+    folder = tmp_path_factory.mktemp("tbuf")
+    lib = two_cells()
+    lib["cells"] = [three_state_cell()]
+    lib_path = folder / "omtix_tt_1v80.lib"
+    liberty.write(lib, lib_path)
+    return lib_path, verilog.write(three_state_cell(), lib_path, folder / "tbuf_1.v")
+
+
+def test_three_state_specify_values_are_middle_table_entries(three_state):
+    lib_path, model = three_state
+    cell = _cell(lib_path, "tbuf_1")
+    arcs = {a["timing_type"]: a for a in cell["arcs"]}
+    mid = verilog.middle
+    enable, disable = arcs["three_state_enable"], arcs["three_state_disable"]
+    # 0-1, 1-0, 0-Z, Z-1, 1-Z, Z-0; through the enable, 0-1 and 1-0 are Z-1 and Z-0
+    wanted = [mid(enable["cell_rise"]), mid(enable["cell_fall"]), mid(disable["cell_rise"]),
+              mid(enable["cell_rise"]), mid(disable["cell_fall"]), mid(enable["cell_fall"])]
+    found = _specify(model)
+    assert found["(TE_B => Z)"] == pytest.approx(wanted, rel=1e-9)
+    assert found["(A => Z)"] == pytest.approx([mid(arcs["combinational"]["cell_rise"]),
+                                               mid(arcs["combinational"]["cell_fall"])])
+
+
+def test_three_state_model_floats_while_te_b_is_high(three_state, tmp_path):
+    bench = """`timescale 1ns/1ps
+module bench;
+    reg A = 0, TE_B = 1;
+    wire Z;
+    tbuf_1 model (.A(A), .TE_B(TE_B), .Z(Z));
+    initial begin
+        #1 $display("%b", Z);
+        TE_B = 0;
+        #1 $display("%b", Z);
+        A = 1;
+        #1 $display("%b", Z);
+        TE_B = 1;
+        #1 $display("%b", Z);
+    end
+endmodule
+"""
+    assert _simulate(tmp_path, three_state[1], bench) == ["z", "0", "1", "z"]
+    assert "bufif0 (Z, A, TE_B);" in three_state[1].read_text()
+
+
+def test_three_state_without_its_disable_arc_fails(tmp_path):
+    from test_liberty import three_state_cell
+    cell = three_state_cell()
+    cell["arcs"] = cell["arcs"][:2]
+    lib = two_cells()
+    lib["cells"] = [cell]
+    liberty.write(lib, tmp_path / "no_disable.lib")
+    with pytest.raises(verilog.VerilogError,
+                       match="TE_B -> Z needs one three_state_disable arc, found 0"):
+        verilog.write(cell, tmp_path / "no_disable.lib", tmp_path / "tbuf_1.v")
+    assert not (tmp_path / "tbuf_1.v").exists()

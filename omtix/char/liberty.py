@@ -19,10 +19,13 @@ ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
-ARC_TYPES = ("combinational", "rising_edge", "falling_edge")
+ARC_TYPES = ("combinational", "rising_edge", "falling_edge", "three_state_enable",
+             "three_state_disable")
+THREE_STATE_TYPES = ("three_state_enable", "three_state_disable")
 CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
 INPUT_KEYS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition")
 OUTPUT_KEYS = ("max_capacitance", "max_transition")
+THREE_STATE_KEYS = ("capacitance", "rise_capacitance", "fall_capacitance")
 LATCH_KEYS = ("state", "state_n", "enable", "data_in")
 CORNER_KEYS = ("name", "process", "vdd", "temp", "operating_conditions")
 
@@ -142,6 +145,10 @@ def _pins(cell, where):
             entry["function"] = _expression(_need(pin, "function", at), f"{at}: function")
             for key in OUTPUT_KEYS:
                 entry[key] = _number(_need(pin, key, at), f"{at}: {key}")
+            if "three_state" in pin:
+                entry["three_state"] = _expression(pin["three_state"], f"{at}: three_state")
+                for key in THREE_STATE_KEYS:
+                    entry[key] = _number(_need(pin, key, at), f"{at}: {key}")
         shaped.append(entry)
     return shaped
 
@@ -190,8 +197,16 @@ def _arcs(cell, pins, grid, where):
         timing = {"related_pin": related["name"], "timing_sense": sense, "timing_type": kind,
                   "states": {edge: str(arc.get("states", {}).get(edge, ""))
                              for edge in ("rise", "fall")}}
+        if "when" in arc:
+            timing["when"] = _expression(arc["when"], f"{at}: when")
         for table in ARC_TABLES:
             timing[table] = _table(arc, table, shape, at)
+        if kind in THREE_STATE_TYPES:
+            # their energy is in the cell's powers, one group a side state
+            if "three_state" not in output:
+                raise LibertyError(f"{at}: {kind} to an output without three_state")
+            output["timings"].append(timing)
+            continue
         power = {"related_pin": related["name"]}
         for table in POWER_TABLES:
             power[table] = _table(arc, table, shape, at)
@@ -207,6 +222,17 @@ def _arcs(cell, pins, grid, where):
         for power in pin.get("powers", []):
             for table in POWER_TABLES:
                 power[table] = mean_table([arc[table] for arc in power["arcs"]])
+
+    # groups of their own, each with a when, as the kit writes a three-state enable's
+    for position, group in enumerate(_list(cell.get("powers", []), f"{where}: powers")):
+        at = f"{where}: power {position}"
+        output = _pin_of(group, "pin", pins, "output", at)
+        related = _pin_of(group, "related_pin", pins, "input", at)
+        power = {"related_pin": related["name"],
+                 "when": _expression(_need(group, "when", at), f"{at}: when")}
+        for table in POWER_TABLES:
+            power[table] = _table(group, table, shape, at)
+        output["powers"].append(power)
 
 
 def mean_table(tables):
@@ -391,24 +417,37 @@ def _read_pin(pin, name):
         entry["function"] = _text(pin["function"])
         for key in OUTPUT_KEYS:
             entry[key] = _float(pin, key, where)
+        if pin.get("three_state") is not None:
+            entry["three_state"] = _text(pin["three_state"])
+            for key in THREE_STATE_KEYS:
+                entry[key] = _float(pin, key, where)
     return entry
 
 
-def _read_output(pin, name, arcs):
+def _read_output(pin, name, arcs, groups):
     powers = {}
     for group in pin.get_groups("internal_power"):
-        powers.setdefault(_text(group["related_pin"]), []).append(group)
+        if group.get("when") is not None:
+            entry = {"pin": name, "related_pin": _text(group["related_pin"]),
+                     "when": _text(group["when"])}
+            for table in POWER_TABLES:
+                entry[table] = _read_table(group.get_group(table))
+            groups.append(entry)
+        else:
+            powers.setdefault(_text(group["related_pin"]), []).append(group)
 
     for timing in pin.get_groups("timing"):
         related = _text(timing["related_pin"])
         arc = {"pin": name, "related_pin": related,
                "timing_sense": _text(timing["timing_sense"]),
                "timing_type": _text(timing["timing_type"])}
+        if timing.get("when") is not None:
+            arc["when"] = _text(timing["when"])
         for table in ARC_TABLES:
             arc[table] = _read_table(timing.get_group(table))
         # the group of a related pin serves each of its arcs
         waiting = powers.get(related, [])
-        if waiting:
+        if waiting and arc["timing_type"] not in THREE_STATE_TYPES:
             power = waiting[0]
             for table in POWER_TABLES:
                 arc[table] = _read_table(power.get_group(table))
@@ -434,12 +473,12 @@ def _read_input(pin, name, constraints, pulses):
 
 def _read_cell(cell):
     name = _text(cell.args[0])
-    pins, arcs, constraints, pulses = [], [], [], []
+    pins, arcs, constraints, pulses, powers = [], [], [], [], []
     for pin in cell.get_groups("pin"):
         pin_name = _text(pin.args[0])
         pins.append(_read_pin(pin, pin_name))
         if pins[-1]["direction"] == "output":
-            _read_output(pin, pin_name, arcs)
+            _read_output(pin, pin_name, arcs, powers)
         else:
             _read_input(pin, pin_name, constraints, pulses)
 
@@ -448,12 +487,15 @@ def _read_cell(cell):
         latch = {"state": _text(group.args[0]), "state_n": _text(group.args[1]),
                  "enable": _text(group["enable"]), "data_in": _text(group["data_in"])}
 
-    return {"name": name, "area_um2": _float(cell, "area", f"cell {name}"),
-            "pins": pins, "latch": latch, "arcs": arcs, "constraints": constraints,
-            "pulse_widths": pulses,
-            "leakage": [{"when": _text(group["when"]), "value": float(group["value"])}
-                        for group in cell.get_groups("leakage_power")],
-            "cell_leakage_power": _float(cell, "cell_leakage_power", f"cell {name}")}
+    out = {"name": name, "area_um2": _float(cell, "area", f"cell {name}"),
+           "pins": pins, "latch": latch, "arcs": arcs, "constraints": constraints,
+           "pulse_widths": pulses,
+           "leakage": [{"when": _text(group["when"]), "value": float(group["value"])}
+                       for group in cell.get_groups("leakage_power")],
+           "cell_leakage_power": _float(cell, "cell_leakage_power", f"cell {name}")}
+    if powers:
+        out["powers"] = powers
+    return out
 
 
 def read_back(path):

@@ -109,9 +109,30 @@ def _edge_target(cell, arc):
     return f"({arc['pin']} {'-' if inverted else '+'}: {latch['data_in']})"
 
 
+def _three_state_path(cell, related, pin, found, lib_path):
+    """One path of six delays (0-1, 1-0, 0-Z, Z-1, 1-Z, Z-0) from the enable and disable
+    tables; through the enable input, 0-1 and 1-0 take the enable's Z-1 and Z-0."""
+    where = f"cell {cell['name']}"
+    delays = {}
+    for kind in ("three_state_enable", "three_state_disable"):
+        mine = [a for a in cell["arcs"] if (a["related_pin"], a["pin"], a["timing_type"])
+                == (related, pin, kind)]
+        if len(mine) != 1:
+            raise VerilogError(f"{where}: {related} -> {pin} needs one {kind} arc, "
+                               f"found {len(mine)}")
+        wanted = {key: mine[0][key] for key in ("pin", "related_pin", "timing_type",
+                                                 "timing_sense")}
+        table = _find(found["arcs"], wanted, f"{where}: {kind} {related} -> {pin}", lib_path)
+        delays[kind] = (middle(table["cell_rise"]), middle(table["cell_fall"]))
+    (z1, z0), (to_z_from_0, to_z_from_1) = (delays["three_state_enable"],
+                                             delays["three_state_disable"])
+    values = (z1, z0, to_z_from_0, z1, to_z_from_1, z0)
+    return f"({related} => {pin}) = ({', '.join(value(v) for v in values)});"
+
+
 def _paths(cell, found, lib_path):
     where = f"cell {cell['name']}"
-    combinational, edges = {}, []
+    combinational, edges, three_state = {}, [], []
 
     for arc in cell["arcs"]:
         wanted = {key: arc[key] for key in ("pin", "related_pin", "timing_type",
@@ -121,6 +142,11 @@ def _paths(cell, found, lib_path):
         table = _find(found["arcs"], wanted, what, lib_path)
         rise, fall = middle(table["cell_rise"]), middle(table["cell_fall"])
         kind = arc["timing_type"]
+        if kind in liberty.THREE_STATE_TYPES:
+            key = (arc["related_pin"], arc["pin"])
+            if key not in three_state:
+                three_state.append(key)
+            continue
         if kind == "combinational":
             senses, worst = combinational.setdefault((arc["related_pin"], arc["pin"]),
                                                      (set(), [rise, fall]))
@@ -139,6 +165,8 @@ def _paths(cell, found, lib_path):
     for (related, pin), (senses, (rise, fall)) in combinational.items():
         operator = POLARITY[senses.pop()] if len(senses) == 1 else "*>"
         lines.append(f"({related} {operator} {pin}) = ({value(rise)}, {value(fall)});")
+    lines += [_three_state_path(cell, related, pin, found, lib_path)
+              for related, pin in three_state]
     return lines + edges
 
 
@@ -210,7 +238,12 @@ def model(cell, lib_path):
         if "function" not in pin:
             raise VerilogError(f"{where}: pin {pin['name']} has no function")
         function = expression(pin["function"], signals, f"{where}: pin {pin['name']}")
-        lines.append(f"    assign {pin['name']:<{width}} = {function};")
+        if "three_state" in pin:
+            floats = expression(pin["three_state"], signals, f"{where}: pin {pin['name']} "
+                                                             f"three_state")
+            lines.append(f"    bufif0 ({pin['name']}, {function}, {floats});")
+        else:
+            lines.append(f"    assign {pin['name']:<{width}} = {function};")
 
     lines += ["", "    specify"] + [f"        {line}" for line in specify]
     lines += ["    endspecify", "endmodule", "`endcelldefine", "`default_nettype wire", ""]
