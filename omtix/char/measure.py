@@ -92,7 +92,8 @@ def screen_tasks(render, base, inputs, functions):
     grid = base["grid"]
     point = [(_middle(grid["slew_ns"]) * 1e-9, _middle(grid["load_pf"]) * 1e-12)]
     tasks = []
-    all_arcs = arcmod.combinational(inputs, functions)
+    all_arcs = arcmod.combinational(inputs, functions, base.get("allowed"), base.get("floats"),
+                                    base.get("enables"))
     for related in inputs:
         mine = [a for a in all_arcs if a.related == related]
         if not mine:
@@ -199,10 +200,15 @@ def arc_tables(task):
                               ("energy", f"{prefix}_power")):
                 tables[name] = _table(found, label, rises, grid, corner.vdd, window, positive,
                                       key, task.name)
-        out.append({"pin": task.extra["output"], "related_pin": task.extra["related"],
-                    "timing_sense": sense, "timing_type": "combinational",
-                    "states": {"rise": chosen[True][0].split(":", 1)[1],
-                               "fall": chosen[False][0].split(":", 1)[1]}, **tables})
+        entry = {"pin": task.extra["output"], "related_pin": task.extra["related"],
+                 "timing_sense": sense, "timing_type": "combinational",
+                 "states": {"rise": chosen[True][0].split(":", 1)[1],
+                            "fall": chosen[False][0].split(":", 1)[1]}, **tables}
+        # a latch's data arcs are chosen without a screen, and have no when
+        labels = task.extra.get("labels", {})
+        if chosen[True][0] in labels and labels[chosen[True][0]][0].when:
+            entry["when"] = labels[chosen[True][0]][0].when
+        out.append(entry)
     return out
 
 
@@ -214,7 +220,7 @@ def leakage_tasks(render, base, inputs, latch):
     if latch:
         return []
     states = [{"label": arcmod.condition(s), "setting": list(s), "seeds": []}
-              for s in arcmod.states(inputs)]
+              for s in arcmod.states(inputs, base.get("allowed"))]
     deck = render("leakage.sp.j2", cell=base["cell"], corner=base["corner"],
                   netlist=base["netlist"], ports=[p.lower() for p in base["ports"]],
                   models=base["models"], inputs=inputs, states=states, seeded=[])
@@ -246,22 +252,33 @@ def extremes(leakage):
 # =============================================================================================
 # Cells
 # =============================================================================================
+def _larger(caps, found):
+    for edge in ("rise", "fall"):
+        caps[edge] = max(caps[edge], found[edge])
+
+
 def cell_tables(cell, spec, inputs, outputs, tasks, corner, grid):
     """The Liberty cell dict of one cell at one corner."""
-    caps = {p: {"rise": 0.0, "fall": 0.0} for p in inputs}
-    arcs_out = []
+    from . import tristate
+    caps = {p: {"rise": 0.0, "fall": 0.0} for p in inputs + outputs}
+    arcs_out, powers = [], []
     leakage = None
     for t in tasks:
         if t.extra["kind"] == "screen":
-            for edge in ("rise", "fall"):
-                caps[t.extra["related"]][edge] = max(caps[t.extra["related"]][edge],
-                                                     t.extra["caps"][edge])
+            _larger(caps[t.extra["related"]], t.extra["caps"])
         elif t.extra["kind"] == "grid":
             arcs_out += arc_tables(t)
+        elif t.extra["kind"] == "tristate_grid":
+            found, groups, related, output = tristate.tables(t, grid, corner)
+            arcs_out += found
+            powers += groups
+            _larger(caps[t.extra["enable"].related], related)
+            _larger(caps[t.extra["enable"].pin], output)
         elif t.extra["kind"] == "leakage":
             leakage = leakage_values(t)
     if leakage is None:
         raise MeasureError(f"{cell}/{corner.name}: no leakage run")
+    three_state = spec.get("three_state", {})
     pins = []
     for p in inputs:
         rise, fall = caps[p]["rise"], caps[p]["fall"]
@@ -271,12 +288,23 @@ def cell_tables(cell, spec, inputs, outputs, tasks, corner, grid):
                      "rise_capacitance": rise, "fall_capacitance": fall, "clock": False,
                      "max_transition": grid["max_transition_ns"]})
     for p in outputs:
-        pins.append({"name": p, "direction": "output", "function": spec["function"][p],
-                     "max_capacitance": max(grid["load_pf"]),
-                     "max_transition": grid["max_transition_ns"]})
-    return {"name": cell, "area_um2": area(cell), "pins": pins, "latch": None, "arcs": arcs_out,
-            "constraints": [], "pulse_widths": [], "leakage": leakage,
-            "cell_leakage_power": statistics.fmean(s["value"] for s in leakage)}
+        pin = {"name": p, "direction": "output", "function": spec["function"][p],
+               "max_capacitance": max(grid["load_pf"]),
+               "max_transition": grid["max_transition_ns"]}
+        if p in three_state:
+            rise, fall = caps[p]["rise"], caps[p]["fall"]
+            if rise <= 0 or fall <= 0:
+                raise MeasureError(f"{cell}/{corner.name}: no driver-off capacitance measured "
+                                   f"on {p}")
+            pin.update(three_state=three_state[p], capacitance=(rise + fall) / 2,
+                       rise_capacitance=rise, fall_capacitance=fall)
+        pins.append(pin)
+    out = {"name": cell, "area_um2": area(cell), "pins": pins, "latch": None, "arcs": arcs_out,
+           "constraints": [], "pulse_widths": [], "leakage": leakage,
+           "cell_leakage_power": statistics.fmean(s["value"] for s in leakage)}
+    if powers:
+        out["powers"] = powers
+    return out
 
 
 def area(cell):

@@ -12,9 +12,10 @@ from pathlib import Path
 import jinja2
 
 from .. import cellspec, tech
+from . import arcs as arcmod
 from . import corners as cornermod
 from . import latch as latchmod
-from . import measure
+from . import measure, tristate
 
 ROOT = tech.ROOT
 DECKS = Path(__file__).parent / "decks"
@@ -76,11 +77,27 @@ def describe(cell, cells_dir=None):
     latch = None
     if any(str(f).startswith("latch") for f in functions.values()):
         latch = latchmod.latch_spec(cell, spec)
+        unread = [key for key in ("legal", "three_state") if key in spec]
+        if unread:
+            raise CharError(f"{cell}: a latch with {' or '.join(unread)} is not characterised")
     else:
         missing = [o for o in outputs if o not in functions]
         if missing:
             raise CharError(f"{cell}: the cell spec gives no function for {', '.join(missing)}")
     return spec, inputs, outputs, latch
+
+
+def rules(cell, spec, inputs, outputs):
+    """The legal states and three-state outputs of a combinational cell, from its spec."""
+    try:
+        allowed = arcmod.legal(spec, inputs)
+        floats = arcmod.three_state(spec, inputs, outputs)
+        for pin in floats:
+            arcmod.parse(spec["function"][pin], inputs)
+    except arcmod.ArcError as exc:
+        raise CharError(str(exc)) from None
+    return {"allowed": allowed, "floats": floats,
+            "enables": {pin: spec["three_state"][pin] for pin in floats}}
 
 
 def drawn_cells():
@@ -150,15 +167,20 @@ def characterise(cells, corner_names, out=None, jobs=None, log=print, template=N
         for cell, (netlist, ports, spec, inputs, outputs, latch) in described.items():
             base = dict(cell=cell, corner=corner, netlist=netlist, ports=ports,
                         models=model_path, grid=grid, folder=work / corner.name / cell)
+            if not latch:
+                base.update(rules(cell, spec, inputs, outputs))
             first += measure.leakage_tasks(render, base, inputs, latch)
             if latch:
                 first += latchmod.tasks(render, base, latch)
             else:
                 first += measure.screen_tasks(render, base, inputs, spec["function"])
+                first += tristate.tasks(render, base, inputs, spec["function"], base["floats"],
+                                        base["allowed"])
     pool(first, jobs, log)
 
     # second pass: whole grids at the slowest side states
-    second = measure.grid_tasks(render, first) + latchmod.second_tasks(render, first)
+    second = (measure.grid_tasks(render, first) + latchmod.second_tasks(render, first)
+              + tristate.second_tasks(render, first))
     pool(second, jobs, log)
 
     libs = {}
