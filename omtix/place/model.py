@@ -7,7 +7,7 @@ from omtix import tech
 
 RAILS = ("VGND", "VPWR")
 BODIES = ("VNB", "VPB")
-PLACE_KEYS = ("budget_work", "seed", "proof_work", "doglegs", "method")
+PLACE_KEYS = ("budget_work", "seed", "proof_work", "doglegs", "method", "z3_rlimit")
 
 
 class ModelError(Exception):

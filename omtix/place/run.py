@@ -143,8 +143,7 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None):
     capacitance. Returns (solution dict, proof dict); anything short of a proof is a
     PlaceError. A `hint` (see `load_hint`) is offered to CP-SAT at its own width only."""
     if solver == "z3":
-        raise PlaceError("the Z3 encoding (--solver z3) is not built yet; it is on "
-                         "signoff/pending")
+        return solve_z3(prob, spec, max_width=max_width, log=log, hint=hint)
     if solver != "cpsat":
         raise PlaceError(f"unknown solver {solver!r} (cpsat or z3)")
     if hint is not None and hint.solution["cell"] != prob.cell:
@@ -237,6 +236,111 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None):
     return sol, proof
 
 
+def z3_rlimit(prob, spec):
+    """The cell's Z3 work limit, `[place] z3_rlimit`: one count for every check of the cell."""
+    from . import smt
+    if "z3_rlimit" not in spec["place"]:
+        raise PlaceError(f"{prob.cell}: --solver z3 needs [place] z3_rlimit in the cell spec "
+                         f"(Z3's rlimit for the whole cell, a count), and it has none; nothing "
+                         f"solved or written")
+    limit = spec["place"]["z3_rlimit"]
+    if type(limit) is not int or not 0 < limit <= smt.RLIMIT_MAX:
+        raise PlaceError(f"{prob.cell}: the cell spec's place.z3_rlimit is {limit!r}; it must be "
+                         f"a whole count from 1 to {smt.RLIMIT_MAX} (Z3 takes a check's rlimit "
+                         f"as 32 bits); nothing solved or written")
+    return limit
+
+
+def solve_z3(prob, spec, max_width=None, log=print, hint=None):
+    """The same model as `solve` with CP-SAT, encoded for Z3 (smt.py): width by width from the
+    lower bound, the placement relaxation and then the joint model, each unsat below the
+    first feasible width; there a descending search, each layout's cost less one as the next
+    bound, until that bound is unsat. Every check draws on one rlimit for the cell; any other
+    outcome (unknown, the rlimit spent) is a PlaceError naming the width and the step."""
+    from . import cpsat, smt
+    if hint is not None:
+        raise PlaceError(f"{prob.cell}: a hint serves CP-SAT only (--solver cpsat); nothing "
+                         f"solved or written")
+    budget = z3_rlimit(prob, spec)
+    seed = int(spec["place"]["seed"])
+    method = spec["place"].get("method", "joint")
+    if method not in METHODS:
+        raise PlaceError(f"{prob.cell}: the cell spec's place.method is {method!r}; the placer "
+                         f"knows {' and '.join(METHODS)}")
+    if method != "joint":
+        log(f"{prob.cell}: the cell spec asks for the {method}, a method of the CP-SAT "
+            f"encoding; Z3 proves with the joint model")
+    spent = 0
+    steps = []
+    tried = widths_tried(prob, max_width)
+    lb, limit = tried.start, tried.stop - 1
+
+    def load(enc, width, name):
+        nonlocal spent
+        try:
+            z = smt.Model(enc.m.Proto(), seed)
+        except smt.TranslationError as exc:
+            raise PlaceError(f"{prob.cell}: {width} sites, {name}: {exc}; nothing solved or "
+                             f"written") from None
+        spent += z.count()
+        return z
+
+    def check(z, width, name, bound=None):
+        """One check under what is left of the cell's rlimit; its step, recorded."""
+        nonlocal spent
+        step_name = name if bound is None else f"{name}, cost <= {bound}"
+        left = budget - spent
+        if left <= 0:
+            raise PlaceError(f"{prob.cell}: Z3 rlimit {budget} spent before {step_name} at "
+                             f"{width} sites; nothing written")
+        status, used, reason = z.check(min(left, smt.RLIMIT_MAX))
+        spent += used
+        step = {"width_sites": width, "model": name, "status": status, "rlimit": used}
+        if bound is not None:
+            step["bound"] = bound
+        if status == "sat" and z.objective is not None:
+            step["value"] = z.cost()
+        log(f"{prob.cell}: {width} sites, Z3 {step_name}: {status} (rlimit {used}"
+            + (f", cost {step['value']}" if "value" in step else "") + ")")
+        if status == "rlimit":
+            raise PlaceError(f"{prob.cell}: Z3 rlimit {budget} spent at {width} sites, "
+                             f"{step_name} undecided (rlimit used {spent}); nothing written")
+        if status == "unknown":
+            raise PlaceError(f"{prob.cell}: Z3 returned unknown ({reason}) at {width} sites, "
+                             f"{step_name} (rlimit used {spent} of {budget}); nothing written")
+        steps.append(step)
+        return status
+
+    width = lb
+    while True:
+        if width > limit:
+            raise PlaceError(f"{prob.cell}: no layout up to {limit} sites")
+        relax = load(cpsat.Encoding(prob, width, routing=False), width, "placement")
+        if check(relax, width, "placement") == "unsat":
+            width += 1
+            continue
+        del relax
+        enc = cpsat.Encoding(prob, width, routing=True)
+        z = load(enc, width, "joint")
+        if check(z, width, "joint") == "unsat":
+            width += 1
+            continue
+        # Descending: each layout's cost less one is the next bound, until it is unsat.
+        while True:
+            best = z.cost()
+            z.bound(best - 1)
+            if check(z, width, "joint", bound=best - 1) == "unsat":
+                break
+        break
+    sol = enc.extract(z)            # the last sat model, whose cost is `best`
+    sol["cell"] = prob.cell
+    sol["solver"] = "z3"
+    proof = {"solver": "z3", "lower_bound_sites": lb, "method": "joint", "steps": steps,
+             "objective": "switched wire capacitance", "value": best, "rlimit_total": spent,
+             "z3_rlimit": budget, "seed": seed, "z3_version": smt.z3.get_version_string()}
+    return sol, proof
+
+
 def run_magic(script, cell, mag_dir, out_env, product):
     """Run one of the Magic Tcl scripts; raise PlaceError with its log unless it exits 0 and
     writes `product` (Magic may leave a script that failed with status 0)."""
@@ -305,6 +409,10 @@ def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=No
     place_dir.mkdir(parents=True, exist_ok=True)
     solution_io.dump_solution(sol, place_dir / f"{cell}.json")
     write_views(sol, rects, template, prob.ports, spec["pins"], mag_dir, gds_dir, lef_dir, magic)
-    log(f"{cell}: {sol['width_sites']} sites, proved optimal; work {proof['work_total']} of "
-        f"{proof['budget_work']}; wrote {mag_dir / (cell + '.mag')}")
+    if solver == "z3":
+        spent = f"Z3 rlimit {proof['rlimit_total']} of {proof['z3_rlimit']}"
+    else:
+        spent = f"work {proof['work_total']} of {proof['budget_work']}"
+    log(f"{cell}: {sol['width_sites']} sites, proved optimal; {spent}; wrote "
+        f"{mag_dir / (cell + '.mag')}")
     return sol

@@ -23,11 +23,12 @@ command through `.ci/run`.
 
 ## Commands
 
-    omtix place CELL --solver cpsat [--out DIR] [--hint SOLUTION.json]
+    omtix place CELL --solver cpsat|z3 [--out DIR] [--hint SOLUTION.json]
                                                   # exact placement and li1/met1 routing;
                                                   # cells/CELL.mag and lef/CELL.lef, or DIR/mag,
                                                   # DIR/place, DIR/gds, DIR/lef with --out;
-                                                  # a hint changes what is searched first only
+                                                  # a hint (CP-SAT only) changes what is
+                                                  # searched first only
     omtix draw SOLUTION.json --out DIR            # a solution file (hand-written or saved), checked
                                                   # by the geometry checker, as DIR/mag, gds, lef
     omtix check CELL                              # signoff extract, then sign-off's drawn checks
@@ -36,21 +37,24 @@ command through `.ci/run`.
                                                   # lib/omtix_tt_1v80.lib, lib/omtix_ss_1v60.lib
                                                   # and Verilog verilog/CELL.v (or under DIR)
 
-`--solver z3` is to run the same model through Z3; it is not built yet and says so. Without
-`--out` a command writes the committed views; CI rebuilds with `--out build`, and sign-off holds
-the committed views equal to those. The layout style that the placer is exact within is
-`doc/layout_style.md` (layout style 2: P diffusion from the top, split gates, contacts at five
-levels). A cell that the placer does not prove yet may be drawn from a solution file written
-without the solver, or found by the placer's model but not proved, `cells/CELL.json`, by
-`omtix draw` (the Makefile's DRAWN); both drawn cells are.
+`--solver z3` runs the same model through Z3 within the cell spec's `[place] z3_rlimit`, Z3's
+work count for the whole cell (layout style section 13), and refuses a spec without one. It
+proves the test cells' width and least capacitance as CP-SAT does, and none of the four central
+cells within 120 million units. Without `--out` a command writes the committed views; CI
+rebuilds with `--out build`, and sign-off holds the committed views equal to those. The layout
+style that the placer is exact within is `doc/layout_style.md` (layout style 2: P diffusion from
+the top, split gates, contacts at five levels). A cell that the placer does not prove yet may be
+drawn from a solution file written without the solver, or found by the placer's model but not
+proved, `cells/CELL.json`, by `omtix draw` (the Makefile's DRAWN); both drawn cells are.
 
 ## State
 
 Layout style 2 is built: the template, the geometry builder, the geometry checker, the CP-SAT
-model and the split of its proof. No cell is placed by `omtix place` yet, because neither the
-joint model nor the split (`[place] method = "split"`, layout style section 12) proves a cell's
-least capacitance within its budget (reports/cfg_latch_1-proof.md). The two drawn cells come
-from solution files and pass sign-off's drc, abutment, lvs, pex, lef and original.
+model, the split of its proof and the model's Z3 encoding. No cell is placed by `omtix place`
+yet, because neither the joint model nor the split (`[place] method = "split"`, layout style
+section 12) proves a cell's least capacitance within its budget (reports/cfg_latch_1-proof.md).
+The two drawn cells come from solution files and pass sign-off's drc, abutment, lvs, pex, lef
+and original.
 
 | cell | sites | area (um2) | solution file |
 |---|---|---|---|
@@ -65,8 +69,8 @@ Everything else of the plan is a row of `signoff/pending`.
 ## Repository
 
     README.md Makefile pyproject.toml
-    omtix/            cli, tech, netlist, cellspec, draw, place/ (model, cpsat, split, run,
-                      checker, solution_io),
+    omtix/            cli, tech, netlist, cellspec, draw, place/ (model, cpsat, smt, split,
+                      run, checker, solution_io),
                       layout/ (geometry, mag writer, magic/*.tcl), char/ (corners, arcs,
                       measure, latch, run, liberty, verilog, decks/, templates/);
                       later study/, compare

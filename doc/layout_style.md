@@ -288,3 +288,64 @@ and work in CP-SAT's deterministic units, and for the split its rounds, master w
 work. It also holds the lower bound, the method, the total work, the budget, the seed and the
 workers. With `--hint` it holds the hint's file and width and whether the joint model took it,
 because a hint changes only what is searched first.
+
+## 13. The Z3 encoding
+
+`omtix place CELL --solver z3` proves with Z3 the model that section 12 proves with CP-SAT. It
+builds the same `cpsat.Encoding` (the placement relaxation, then the joint model) and translates
+its CP-SAT model (`CpModelProto`) into Z3 terms (`omtix/place/smt.py`), one Z3 context and solver
+for each model, so the model description is one and only the encoding differs.
+
+| CP-SAT constraint | Z3 term |
+|---|---|
+| bool_or, bool_and | Or, And of the literals |
+| at_most_one, exactly_one | AtMost 1, PbEq 1 |
+| linear over 0-1 variables | PbGe and PbLe (a negative coefficient k x as k + abs(k) (not x)); an Or for a domain of several intervals |
+| linear with an integer variable (the depths of section 8's joined whole) | integer arithmetic, a 0-1 variable as If(x, 1, 0) |
+| enforcement literals | Implies(And(literals), term) |
+| any other kind, an objective domain, a floating objective, assumptions | refused by name (TranslationError); nothing is skipped |
+
+A 0-1 variable is a Z3 Bool and a literal -i-1 its negation; any other variable is a Z3 Int
+within its domain.
+
+| setting | value |
+|---|---|
+| work limit | `[place] z3_rlimit` in the cell spec: one count of Z3's rlimit for every check of the cell, and the translation's own rlimit, summed; 1 to 4294967295 (Z3 takes a check's limit as 32 bits); a spec without it is refused |
+| seed | `[place] seed` as the solver's smt.random_seed and Z3's sat.random_seed |
+| threads | 1; no timeout |
+| hint | refused (a hint serves CP-SAT) |
+| method | the joint model, whatever `[place] method` says |
+
+The proof goes width by width from the lower bound. At each width the placement relaxation is
+checked first, and then the joint model; an unsat of either proves the width infeasible. At the
+first width where the joint model is sat, the search descends: the cost C of each layout found
+is bounded, cost <= C - 1, in the same solver, until that bound is unsat, which proves C the
+least switched capacitance. Each check has what is left of the cell's rlimit. An unknown, or the
+rlimit spent, fails the command with the width and the step (`placement`, `joint` or `joint,
+cost <= N`), and nothing is written. The layout is the last sat model, read by the encoding's own
+extraction into a solution file, and passes the geometry checker before any view is written.
+
+A run's `proof` holds `solver` (z3), the lower bound, the method (joint) and each step with its
+width, model, status (sat or unsat), rlimit used, the bound of a descending step and the cost of
+a sat joint step. It also holds the cost (`value`), the rlimit used in total and the cell's
+limit, the seed and Z3's version. There is no tie-break (DR-18): Z3 and CP-SAT are compared by
+width and cost, not by file.
+
+Measured on 2026-12-20 with z3-solver 5.5.0.0 and seed 1. The test cells' specs
+(`tests/cases/place`) set `z3_rlimit` to 5 times their proof.
+
+| cell | width (sites) | steps | cost (as CP-SAT) | rlimit of the proof | seconds |
+|---|---|---|---|---|---|
+| inv_t | 3 | 13 | 261200 | 876613 | 1.6 |
+| tg_t | 4 (3 unsat in the joint model) | 8 | 590000 | 2865683 | 5.6 |
+| nand2_t | 4 | 15 | 371500 | 1628296 | 2.9 |
+
+The central cells, each with an rlimit of 120 million (a measurement, not a proof), prove
+nothing. At about 0.3 to 0.6 million units a second on one core, that is 3.5 to 7 minutes a cell.
+
+| cell | steps decided | where the rlimit ran out |
+|---|---|---|
+| cfg_latch_1 | placement sat at 13 sites (1.0 M) | the joint model at 13 sites: no layout found (118.7 M) |
+| lutmux4_1 | placement sat at 20 sites (6.0 M) | the joint model at 20 sites: no layout found (113.0 M) |
+| sbmux4_1 | placement unsat at 12 and 13 sites (10.3 M, 52.9 M) | the placement at 14 sites (56.6 M) |
+| sbtbuf_2 | placement unsat at 8 to 11 sites, sat at 12; the joint model sat at 12 sites, so 12 sites is the width; 88 descending steps from cost 1842913 to 1483925 | the bound cost <= 1483924 at 12 sites (17.2 M) |
