@@ -25,7 +25,7 @@ PLACER := $(wildcard omtix/*.py) \
           $(shell find omtix/place omtix/layout -name __pycache__ -prune -o -type f -print)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv place rebuild char char-views unit signoff test cell clean FORCE
+.PHONY: all venv place rebuild z3 char char-views unit signoff test cell clean FORCE
 
 all: venv
 	$(MAKE) --no-print-directory -j$(NPROC) -O place
@@ -64,6 +64,12 @@ build/mag/%.mag build/place/%.json build/gds/%.gds build/lef/%.lef: FORCE | $(ST
 
 FORCE:
 
+# Z3's proof of every placed cell (the second opinion on CP-SAT's width and cost).
+z3: | $(STAMP)
+	@for cell in $(CELLS); do \
+	  $(OMTIX) place $$cell --solver z3 --out build/z3 || exit 1; \
+	done
+
 # Liberty and Verilog of every cell with a committed layout and LEF: into lib/ and verilog/
 # (char-views), or under build/ beside them (char), which sign-off's rebuilt holds equal.
 char-views: | $(STAMP)
@@ -82,11 +88,11 @@ unit: | $(STAMP)
 signoff:
 	signoff run signoff/omtix.toml
 
-# unit, rebuild (cells in parallel, one process each), char, signoff; each stage prints its duration,
+# unit, rebuild (cells in parallel, one process each), z3, char, signoff; each stage prints its duration,
 # the first that fails ends the run, and signoff/pending is printed either way.
 test: | $(STAMP)
 	@status=0; \
-	for stage in unit rebuild char signoff; do \
+	for stage in unit rebuild z3 char signoff; do \
 	  start=$$(date +%s); \
 	  if [ $$stage = rebuild ]; then jobs="-j$(NPROC) -O"; else jobs=; fi; \
 	  $(MAKE) --no-print-directory $$jobs $$stage || status=$$?; \

@@ -38,7 +38,10 @@ weakens a figure's meaning.
      - high
      - replaced by DR-18: the committed layout is CP-SAT's deterministic result; Z3 is compared
        by width and cost
-     - not built: the Z3 encoding (pending ``plan:placer:z3``)
+     - ``tests/test_z3.py::test_z3_proves_the_width_and_cost_of_cpsat`` (inv_t, tg_t and
+       nand2_t: the same width and cost from both encodings, and Z3's layout passes the geometry
+       checker) and ``::test_z3_run_is_repeatable``. Z3 proves none of the four central cells
+       within 120 million units of rlimit (2026-12-20, pending ``plan:placer:z3-central``)
    * - DR-3
      - a device in column 0 puts diffusion at x = -0.125 um, which fails difftap.3 beside any hd
        cell while the checker, looking inside the cell, passes
@@ -117,8 +120,12 @@ weakens a figure's meaning.
        fails lvs and not drc
      - medium
      - the placer fault's expected failure is drc (difftap.3, diffusions 0.17 um apart)
-     - checker case ``diff_break_short`` is the geometry that the fault must produce; the fault
-       itself is not built (pending ``plan:fault:placer-spacing-drc``)
+     - fault ``placer_no_gate_spacing_drc`` in ``signoff run`` (the patch
+       ``tests/faults/placer_no_gate_spacing.patch``, sbtbuf_2 written at 11 sites without the
+       checker): it must fail ``drc:sbtbuf_2/difftap.3``; a run on a patched copy failed
+       difftap.3 in the KLayout deck and diff/tap.3 in Magic (2026-12-20). Fault
+       ``placer_no_gate_spacing_checker``: ``omtix place brk_t`` stops at the geometry
+       checker's difftap.3. Checker case ``diff_break_short`` is the same geometry
    * - R2-1
      - a selected pass-gate data pin also charges the inner mux nodes and the buffer: lutmux4_1
        A0 is 3.88 fF selected and 0.27 fF not
@@ -163,9 +170,10 @@ weakens a figure's meaning.
      - medium
      - no tie-break; the committed layout is CP-SAT's deterministic result; Z3 proves the same
        width and least cost
-     - no solution file records a tie-break; ``[[rebuilt]]`` in ``signoff run`` will hold a
-       rebuilt cell equal to its committed view once style 2 proves one (pending
-       ``omtix:rebuilt:run``); the Z3 comparison is not built (pending ``plan:placer:z3``)
+     - no solution file records a tie-break; ``[[rebuilt]]`` in ``signoff run`` holds each
+       drawn cell's rebuilt .mag equal to its committed view; Z3 against CP-SAT by width and
+       cost in ``tests/test_z3.py::test_z3_proves_the_width_and_cost_of_cpsat``. The central
+       cells are not proved by either encoding (pending ``plan:placer:z3-central``)
    * - DR-19
      - lutmux4_1's cap of 2000 units at 0.9 to 1.7 s a unit is 30 to 56 minutes against a
        place row of 6
