@@ -74,16 +74,18 @@ def admittance(netlist, tmp_path_factory):
     pdk = os.environ["PDK_ROOT"]
     vdd = 1.8
     biases = [vdd * k / BIAS_STEPS for k in range(BIAS_STEPS + 1)]
-    lines = [f"* {CELL} Z admittance", f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
-             f'.include "{path}"', ".temp 25", ".param va=0 vte=1.8 vz=0",
+    lines = [f"* {CELL} Z admittance",
+             f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
+             f'.include "{path}"', ".temp 25",
              "VPWR vpwr 0 1.8", "VGND vgnd 0 0", "VPB vpb 0 1.8", "VNB vnb 0 0",
-             "VA a 0 {va}", "VTE te_b 0 {vte}", "VZ z 0 DC {vz} AC 1",
+             "VA a 0 0", "VTE te_b 0 1.8", "VZ z 0 DC 0 AC 1",
              f"X1 {' '.join(p.lower() for p in ports)} {CELL}", ".control", "set num_threads=1"]
+    # each ac finds its own operating point, so the sources are altered without a reset
     for te in (1, 0):
         for a in (0, 1):
             for k, bias in enumerate(biases):
-                lines += [f"alterparam va={a * vdd}", f"alterparam vte={te * vdd}",
-                          f"alterparam vz={bias:.6g}", "reset", f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+                lines += [f"alter VA dc = {a * vdd}", f"alter VTE dc = {te * vdd}",
+                          f"alter VZ dc = {bias:.6g}", f"ac lin 1 {FREQUENCY} {FREQUENCY}",
                           f"let c = -imag(i(VZ)) / (2 * pi * {FREQUENCY})",
                           "let g = -real(i(VZ))", f'echo "AC te{te}:a{a}:{k} $&c $&g"',
                           "destroy all"]
@@ -183,21 +185,22 @@ def test_disable_against_a_second_simulation(netlist, tmp_path):
     grid = tech.load()["char"]
     slew = grid["slew_ns"][(len(grid["slew_ns"]) - 1) // 2] * 1e-9
     ramp = slew / grid["ramp_share"]
-    found = {}
+    lines = ["VPWR vpwr 0 1.8", "VA a 0 0", f"VTE te_b 0 PWL(0 0 1n 0 {1e-9 + ramp:.6g} 1.8)",
+             "VZ z 0 0"]
+    control = []
     for a, z, edge in ((1, 0.0, "fall"), (0, 1.8, "rise")):
-        lines = ["VPWR vpwr 0 1.8", f"VA a 0 {1.8 * a}",
-                 f"VTE te_b 0 PWL(0 0 1n 0 {1e-9 + ramp:.6g} 1.8)", f"VZ z 0 {z}"]
-        control = ["tran 1p 4n", "meas tran tin when v(te_b)=0.9 rise=1",
-                   "meas tran ion avg i(VZ) from=0.7n to=1n",
-                   "let half = ion / 2", "let high = ion * 0.8", "let low = ion * 0.2",
-                   "meas tran t50 when i(VZ)=$&half cross=last",
-                   "meas tran t80 when i(VZ)=$&high cross=last",
-                   "meas tran t20 when i(VZ)=$&low cross=last",
-                   f'echo "DIS {edge} $&tin $&t50 $&t80 $&t20"']
-        folder = tmp_path / edge
-        folder.mkdir()
-        rows = measure.rows(_ngspice(folder, _hand_deck(path, ports, lines, control)), "DIS",
-                            ("tin", "t50", "t80", "t20"), f"disable {edge}")
+        control += [f"alter VA dc = {1.8 * a}", f"alter VZ dc = {z}", "tran 1p 4n",
+                    "meas tran tin when v(te_b)=0.9 rise=1",
+                    "meas tran ion avg i(VZ) from=0.7n to=1n",
+                    "let half = ion / 2", "let high = ion * 0.8", "let low = ion * 0.2",
+                    "meas tran t50 when i(VZ)=$&half cross=last",
+                    "meas tran t80 when i(VZ)=$&high cross=last",
+                    "meas tran t20 when i(VZ)=$&low cross=last",
+                    f'echo "DIS {edge} $&tin $&t50 $&t80 $&t20"', "destroy all"]
+    rows = measure.rows(_ngspice(tmp_path, _hand_deck(path, ports, lines, control)), "DIS",
+                        ("tin", "t50", "t80", "t20"), "disable")
+    found = {}
+    for edge in ("rise", "fall"):
         row = rows[edge][0]
         found[edge] = ((row["t50"] - row["tin"]) * 1e9, (row["t20"] - row["t80"]) * 1e9)
     for edge in ("rise", "fall"):
