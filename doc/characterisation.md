@@ -4,7 +4,8 @@
 the device models of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and writes
 `lib/omtix_tt_1v80.lib`, `lib/omtix_ss_1v60.lib` and `verilog/CELL.v`. The corners are those of
 the locked sign-off limits (tt 1.80 V 25 C, ss 1.60 V 100 C). Every number below lives in the
-`[char]` table of `tech/sky130_template.toml`.
+`[char]` table of `tech/sky130_template.toml`, except the three-state runs' own, which section 5
+gives.
 
 ## 1. Runs
 
@@ -36,6 +37,13 @@ The grids are listed in the following table.
 Delay is taken from 50 % of the input to 50 % of the output, transition from 20 % to 80 %, with a
 straight input ramp whose 20 to 80 % time is the index value.
 
+A cell spec may restrict its inputs with a `legal` expression in Liberty syntax. sbmux4_1 allows
+at most one select high, so its selects take five states: one of S0 to S3, or none (an unused
+mux, X = 0). A side state is then used only where it is legal with the related input at both
+values, so an arc is never timed, and a pin's capacitance never taken, in a state that the
+fabric can't set. Leakage states are drawn from the same legal states (section 3). A cell spec
+whose `legal` can't be read, names a pin that is not an input or allows no state stops the run.
+
 ## 3. Energy, capacitance and leakage
 
 The energy of an output edge (Liberty internal_power, in pJ) is the charge drawn from VPWR over
@@ -43,11 +51,15 @@ the edge's window times VDD, less the leakage power over the window (the mean of
 current just before and just after it) and, on a rising output, less the load's C V^2. Charge
 that a pass-gate cell takes from its input's driver is not in this figure. As in the kit's
 Liberty, an output has one internal_power group for each related pin, and where the pin has an
-arc of each sense (lutmux4_1's S0 and S1) the group holds the mean of the two arcs' tables. An input's
-capacitance is the charge of its source over one edge, divided by VDD, at the largest of its
-side states (a pass-gate input with its path selected). The leakage of every input state is a
-DC operating point. A latch's opaque states are operating points seeded (`.nodeset`) with the
-node voltages at the end of a transient that wrote the state.
+arc of each sense (lutmux4_1's S0 and S1) the group holds the mean of the two arcs' tables. An
+input's capacitance is the charge of its source over one edge, divided by VDD, at the largest of
+its legal side states (a pass-gate input with its path selected).
+
+The leakage of every legal input state is a DC operating point with a Liberty `when`, and
+`cell_leakage_power` is their mean. sbmux4_1 has 80 such states (16 data states for each of its
+five select states, the all-off state included), all in the one leakage process of the cell and
+corner. A latch's opaque states are operating points seeded (`.nodeset`) with the node voltages
+at the end of a transient that wrote the state.
 
 ## 4. A transparent latch
 
@@ -66,12 +78,79 @@ Each constraint is swept coarsely in 0.2 ns steps and then in 20 steps between t
 and the first passing time, and the first passing time is written. A sweep with no boundary, or
 with a failure above a pass, stops the run.
 
-## 5. Checks of the figures
+## 5. A three-state output
+
+A cell spec gives a three-state output as `three_state = { Z = "TE_B" }`, the condition under
+which Z floats (sbtbuf_2 drives Z = A while TE_B is low). The output's data arcs are
+characterised as in section 2 with only the side states that drive it, and carry the driving
+condition as their Liberty `when` (`!TE_B` for A to Z). Each input that alone turns the driver on
+and off has a three_state_enable and a three_state_disable arc. For an active-low enable their
+senses are negative_unate and positive_unate, as in the kit's ebufn_2. One process for the
+related input and corner screens every side state at the middle of the grid, and a second runs
+the whole grid at the slowest side state of each edge. The output's own source is joined to it
+through an ideal switch (1 ohm closed, 1e12 ohm open). The runs are listed in the following
+table.
+
+| run | the output's source | figure |
+|---|---|---|
+| enable | holds the output at the rail other than its enabled value until 0.5 ns, before the enabling edge at t0, and is then switched off | delay from 50 % of the input to 50 % of the output, transition from 20 % to 80 %, with the table's load on the output |
+| disable | holds the output at the other rail throughout, as the next driver of a track would | delay from 50 % of the input to the time when the current that the cell gives into the source last passes half its value before the edge, transition from 80 % to 20 % of that current |
+| driver-off capacitance | ramps the output up and down at the middle slew of the grid, with the driver off | charge over each edge divided by VDD |
+
+An enabled output therefore starts at the other rail, and the enable arc's cell_rise comes from a
+side state where the function is 1 (A high for sbtbuf_2). A disable arc's cell_rise is the 0 to Z
+edge and its cell_fall the 1 to Z edge, as Liberty counts them. The disable figures are read on
+the driver's current, because a floating output does not move. A pull resistor would put its own
+time constant into the table, and one weak enough to leave the driven level near its rail makes
+that constant the larger part of the delay. The output is held by a source in the disable run,
+so the load has no part in it and each column of a disable table repeats the value of its slew.
+The library's thresholds applied to a current can give a negative delay at slow input ramps,
+where the driver's current has halved before the input reaches 50 %, as in the kit's ebufn_2. A
+disable run whose current does not fall by a factor of 100, or does not pass 80, 50 and 20 % in
+that order, stops the run.
+
+The enable run ends with the disabling edge one window later, which leaves the output floating at
+its driven value. Each side state of the grid run gives one internal_power group of the enable
+input, with that state as its `when`. It holds the energy of the enabling edge (less the load's
+C V^2 on a rising output) and of the disabling edge, each as the rise or fall power of the
+output's edge as Liberty names it. The enable input's capacitance is its source's charge over
+each edge of the enable runs at the middle of the grid.
+
+The pin capacitance of a three-state output is measured with its driver off (TE_B high for
+sbtbuf_2) in every legal state of the other inputs. The greatest charge over swing of a rising and
+of a falling edge are written as `rise_capacitance` and `fall_capacitance`, and their mean as
+`capacitance`. This is junction and overlap capacitance of the output devices, and of the
+internal node that an on data device joins to the output, not gate capacitance.
+
+The Verilog model drives the output through `bufif0` (output, function, three-state condition).
+Its path from the enable input has six delays (0 to 1, 1 to 0, 0 to Z, Z to 1, 1 to Z and Z to 0)
+read from the middle of the enable and disable tables. The first two repeat Z to 1 and Z to 0,
+because the enable input alone never moves a driven output.
+
+## 6. Checks of the figures
 
 Sign-off simulates the delays, transitions, constraints, pin capacitance, three leakage states
 and each pin's energy again. The project's own checks are in the unit tests:
 `tests/test_charge_sense.py` compares the energy of one arc of each cell (lutmux4_1 A0 to X,
-cfg_latch_1 D to Q) at the middle of the grid with a charge-sense bench (`benches/charge_sense.sp.j2`) within 3 %, and
+cfg_latch_1 D to Q) at the middle of the grid with a charge-sense bench
+(`benches/charge_sense.sp.j2`) within 3 %, and
 `tests/test_char.py` compares lutmux4_1's S0 capacitance with the gate and overlap capacitance
 of its six gates from the models plus its extracted wiring within 20 %, and the least and
 greatest leakage state with a transient average within 10 %.
+
+The checks of the central cells are listed in the following table.
+
+| figure | second simulation | tolerance |
+|---|---|---|
+| sbtbuf_2 Z capacitance, driver off | small-signal admittance at Z with TE_B high (C = Im(I) / (2 pi f V) at 10 MHz), averaged over 19 biases from 0 to VDD, the greater of the two states of A | 20 % |
+| sbtbuf_2 Z, driver on | the same charge over swing and admittance with TE_B low | must exceed the driver-off figure, and its conductance the driver-off susceptance, by a factor of 2 |
+| sbtbuf_2 disable arc, 0 to Z and 1 to Z (not simulated by sign-off) | Z tied to a source at the other rail without the switch, TE_B ramped at the middle slew | 5 % or 2 ps, delay and transition |
+| sbtbuf_2 TE_B energy with A high (not simulated by sign-off) | the supply current copied onto a capacitor, Z starting at 0 V, the middle load | 3 %, enabling and disabling edge |
+| sbmux4_1 A0 capacitance | A0 ramped in each of the 40 legal states of the other inputs, the greatest of which must have S0 high | 20 % |
+| sbmux4_1 all-off state | DC operating point of every data state with no select high, at tt and ss | X within 10 % of VGND |
+| sbmux4_1 leakage states | the legal states of the cell spec | every one, and no other |
+
+`tests/test_char_sbtbuf.py` uses the extracted netlist once the cell is drawn and the schematic
+before, and says which in its messages. `tests/test_char_sbmux.py` needs the extracted netlist and
+fails without it once `cells/sbmux4_1.mag` exists; before, its cases are listed misses (xfail). `tests/test_char_states.py` holds the legal and three-state parsing, the leakage
+states and the slowest-state picks against hand-made results.
