@@ -365,3 +365,21 @@ def test_an_arc_chosen_without_a_screen_has_no_when():
     # a latch's data arcs: no side-state screen, so no labels
     found = measure.arc_tables(_grid_task(labels=False))
     assert "when" not in found[0]
+
+
+# =============================================================================================
+# The precharge of an enable run
+# =============================================================================================
+def _enable_run(t0_ns):
+    enable, _disable = _tristate_arcs()
+    base = {**_base(), "grid": {**GRID, "t0_ns": t0_ns}}
+    state, value = enable.states[0]
+    return tristate.enable_run(base, enable, state, value, 2e-10, 8e-15)
+
+
+def test_precharge_opens_before_the_leakage_window():
+    # the switch opens at 0.5 ns and the leakage window before the edge is 0.3 ns long
+    run = _enable_run(0.81)
+    assert any(line.startswith("alter @VCTL[pwl]") for line in run["alter"])
+    with pytest.raises(tristate.TristateError, match="leaves no quiet window"):
+        _enable_run(0.79)

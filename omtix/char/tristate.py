@@ -48,6 +48,9 @@ def enable_run(base, arc, state, value, slew, load):
     v = _values(base)
     vdd, t0, tw = v["vdd"], v["t0"], v["tw"]
     ramp, end = slew / v["share"], t0 + 2 * tw
+    if t0 - v["quiet"] <= RELEASE_S:
+        raise TristateError(f"the first edge at {t0 * 1e9:g} ns leaves no quiet window after "
+                            f"the precharge switch opens at {RELEASE_S * 1e9:g} ns")
     rising = arc.sense == "positive_unate"
     off, on = (0.0, vdd) if rising else (vdd, 0.0)
     related, out = arc.related.lower(), arc.pin.lower()
