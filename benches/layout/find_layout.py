@@ -4,7 +4,9 @@
 # The layout it saves is the best found within the work given, not a proof of the least
 # capacitance, and its record says so.
 import argparse
+import json
 import sys
+from pathlib import Path
 
 from omtix import tech
 from omtix.place import cpsat, run, solution_io
@@ -17,13 +19,22 @@ def main(argv=None):
     ap.add_argument("work", type=float)
     ap.add_argument("--workers", type=int, default=1)
     ap.add_argument("--out", default=None)
+    ap.add_argument("--placement", default=None,
+                    help="a JSON list of {name, column, flip}: devices held where it puts them")
+    ap.add_argument("--core", action="store_true", help="core-based search")
     args = ap.parse_args(argv)
 
     template = tech.load()
     prob, spec = run.problem_for(args.cell, template)
     seed = int(spec["place"]["seed"])
     enc = cpsat.Encoding(prob, args.width, routing=True)
+    held = json.loads(Path(args.placement).read_text()) if args.placement else []
+    index = {d.name: d.index for d in prob.devices}
+    for item in held:
+        enc.m.Add(enc.p[index[item["name"]], item["column"], item["flip"]] == 1)
     params = {"linearization_level": 2}
+    if args.core:
+        params = {"linearization_level": 1, "optimize_with_core": True}
     if args.workers > 1:
         params.update(num_workers=args.workers, interleave_search=True)
     s, status = cpsat.run_solver(enc.m, args.work, seed, **params)
@@ -44,7 +55,8 @@ def main(argv=None):
                 f"the joint model at {args.width} sites, OPTIMAL",
         "lower_bound_sites": lb,
         "search": f"{args.work:g} units, seed {seed}, {args.workers} worker(s), "
-                  f"linearization level 2",
+                  + ("core-based search" if args.core else "linearization level 2")
+                  + (f", placement held from {args.placement}" if held else ""),
         "cost": cost, "bound": bound,
         "width": f"{args.width} sites; the lower bound is {lb}",
     }

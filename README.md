@@ -23,7 +23,7 @@ command through `.ci/run`.
 
 ## Commands
 
-    omtix place CELL --solver cpsat|z3 [--out DIR] [--hint SOLUTION.json]
+    omtix place CELL --solver cpsat|z3 [--out DIR] [--hint SOLUTION.json] [--cells DIR]
                                                   # exact placement and li1/met1 routing;
                                                   # cells/CELL.mag and lef/CELL.lef, or DIR/mag,
                                                   # DIR/place, DIR/gds, DIR/lef with --out;
@@ -45,7 +45,9 @@ rebuilds with `--out build`, and sign-off holds the committed views equal to tho
 style that the placer is exact within is `doc/layout_style.md` (layout style 2: P diffusion from
 the top, split gates, contacts at five levels). A cell that the placer does not prove yet may be
 drawn from a solution file written without the solver, or found by the placer's model but not
-proved, `cells/CELL.json`, by `omtix draw` (the Makefile's DRAWN); both drawn cells are.
+proved (`benches/layout/find_layout.py`), `cells/CELL.json`, by `omtix draw` (the Makefile's
+DRAWN); every drawn cell is. `--cells DIR` reads CELL.cdl and CELL.toml from DIR instead of
+cells/ (a placer fault places the test netlist brk_t that way).
 
 ## State
 
@@ -53,17 +55,19 @@ Layout style 2 is built: the template, the geometry builder, the geometry checke
 model, the split of its proof and the model's Z3 encoding. No cell is placed by `omtix place`
 yet, because neither the joint model nor the split (`[place] method = "split"`, layout style
 section 12) proves a cell's least capacitance within its budget (reports/cfg_latch_1-proof.md).
-The two drawn cells come from solution files and pass sign-off's drc, abutment, lvs, pex, lef
-and original.
+The drawn cells come from solution files and pass sign-off's drc, abutment, lvs, pex, lef and
+original. They are listed in the following table.
 
-| cell | sites | area (um2) | solution file |
-|---|---|---|---|
-| cfg_latch_1 | 13 (the lower bound) | 16.27 | a routed layout of the placer's model, the least capacitance of its placement; the cell's least capacitance is not proved |
-| lutmux4_1 | 22 | 27.53 | written without the solver (reports/lutmux4_1-reference.md) |
+| cell | sites | area (um2) | kit counterpart (sites) | solution file |
+|---|---|---|---|---|
+| cfg_latch_1 | 13 (the lower bound) | 16.27 | dlxtp_1 (12) | a routed layout of the placer's model, the least capacitance of its placement; the cell's least capacitance is not proved |
+| lutmux4_1 | 22 | 27.53 | mux4_1 (21) | written without the solver (reports/lutmux4_1-reference.md) |
+| sbtbuf_2 | 12 (10 and 11 infeasible) | 15.01 | ebufn_2 (10) | a routed layout of the placer's model; its least capacitance is not proved |
 
-Both are characterised by `omtix char` at tt and ss (doc/characterisation.md): `make char-views`
+They are characterised by `omtix char` at tt and ss (doc/characterisation.md): `make char-views`
 writes the committed Liberty and Verilog, and `make test` characterises again under build/ for
-sign-off's rebuilt check. reports/char-tt.md sets them beside the kit's mux4_1 and dlxtp_1.
+sign-off's rebuilt check. reports/char-tt.md sets them beside the kit's cells. Sign-off's faults
+check plants the swap and placer faults of architecture section 10 (signoff/omtix.toml).
 Everything else of the plan is a row of `signoff/pending`.
 
 ## Repository
