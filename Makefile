@@ -17,7 +17,7 @@ NPROC := $(shell nproc)
 # cells/CELL.json: lutmux4_1's was written without the solver, and the others are routed
 # layouts of the placer's model whose least capacitance is not proved.
 CELLS :=
-DRAWN := cfg_latch_1 lutmux4_1 sbtbuf_2
+DRAWN := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
 
 # What a placement reads besides the cell's own sources.
 TEMPLATE := tech/sky130_template.toml
