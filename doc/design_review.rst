@@ -73,7 +73,12 @@ weakens a figure's meaning.
        turns every track driver on at power-up
      - high
      - no S high is legal with X = 0; track-driver enables come from resettable storage
-     - not built: sbmux4_1 and the tile (pending ``plan:cell:sbmux4_1``, ``plan:block:tile``)
+     - sbmux4_1 is an and-or mux, so X is driven low with every select low;
+       ``tests/test_char_sbmux.py::test_all_off_gives_x_low`` (X within 10% of the rail at tt
+       and ss on the extracted netlist); ``legal`` of sbmux4_1 in signoff/omtix.toml, so that
+       logic and arcs take the all-off state as legal; leakage of every legal state
+       (``::test_leakage_of_every_legal_state``). Resettable enables wait for the tile
+       (pending ``plan:block:tile``)
    * - DR-8
      - CP-SAT's conflict limit applies to each internal solve, so a width-by-width search can run
        until CI is killed
@@ -87,8 +92,10 @@ weakens a figure's meaning.
      - medium
      - second simulation (small-signal admittance, driver off) within 20%, and a driver-on case
        that must differ
-     - not built: characterisation and sbtbuf_2 (pending
-       ``plan:test:driver-off-capacitance``)
+     - ``tests/test_char_sbtbuf.py::test_driver_off_capacitance_against_admittance`` and
+       ``::test_liberty_z_capacitance_against_admittance`` (charge over swing and Liberty's Z
+       against the small-signal admittance with TE_B high, within 20%),
+       ``::test_driver_on_differs``. swpass_1 is not drawn (pending ``plan:cell:swpass_1``)
    * - DR-10
      - one ngspice process per point: about 15,000 runs, about 2 hours on 2 cores
      - high
@@ -108,7 +115,10 @@ weakens a figure's meaning.
      - three swap faults each re-ran the exact placer, about 15 minutes of sign-off
      - medium
      - a swap fault patches the CDL and the committed .mag's labels, so only extraction reruns
-     - not built: the faults (pending ``plan:fault:*``)
+     - faults ``lutmux4_1_select_swap``, ``sbmux4_1_select_swap`` and
+       ``sbtbuf_2_enable_swap`` in ``signoff run`` (faults check, no ``build``: only extraction
+       runs again); ``tests/test_faults.py::test_fault_patch_applies`` keeps each patch
+       applicable to the committed files
    * - DR-13
      - energy counted from VPWR only lets three of ten pass-gate cells gain while a fabric
        spends more
