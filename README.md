@@ -62,7 +62,8 @@ original. They are listed in the following table.
 |---|---|---|---|---|
 | cfg_latch_1 | 13 (the lower bound) | 16.27 | dlxtp_1 (12) | a routed layout of the placer's model, the least capacitance of its placement; the cell's least capacitance is not proved |
 | lutmux4_1 | 22 | 27.53 | mux4_1 (21) | written without the solver (reports/lutmux4_1-reference.md) |
-| sbtbuf_2 | 12 (10 and 11 infeasible) | 15.01 | ebufn_2 (10) | a routed layout of the placer's model; its least capacitance is not proved |
+| sbmux4_1 | 14 (12 and 13 infeasible) | 17.52 | mux4_1 (21) | the least-capacitance routing of a routed layout's placement; the cell's least capacitance is not proved |
+| sbtbuf_2 | 12 (10 and 11 infeasible) | 15.01 | ebufn_2 (10) | the least-capacitance routing of a routed layout's placement; the cell's least capacitance is not proved |
 
 They are characterised by `omtix char` at tt and ss (doc/characterisation.md): `make char-views`
 writes the committed Liberty and Verilog, and `make test` characterises again under build/ for
