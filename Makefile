@@ -1,9 +1,6 @@
-# Omtix: the library, its tests and its sign-off.
-#   make                  the venv, then every drawn cell into the committed views (cells/, lef/)
-#   make test             unit tests, a clean rebuild of every cell and its Liberty and Verilog
-#                         under build/, the whole sign-off
-#   make char-views       Liberty (lib/) and Verilog (verilog/) of the committed layouts
-#   make cell CELL=NAME   one cell from its sources into the committed views
+# ---------------------------------------------------------------------------------------------
+# Makefile: the Omtix library, its tests and sign-off
+# ---------------------------------------------------------------------------------------------
 
 VENV := .venv
 PY := $(VENV)/bin/python
