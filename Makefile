@@ -116,3 +116,16 @@ build/review2/lutmux4_1_a0_cap.log: benches/review2/lutmux4_1_a0_cap.sp cells/lu
 	sed -e "s|\$$PDK_ROOT|$(PDK_ROOT)|g" -e "s|\$$ROOT|$(CURDIR)|g" $< > $(@D)/deck.sp
 	cd $(@D) && ngspice -b deck.sp > $(@F) 2>&1
 	grep -q "^cap_a0_selected_ff = " $@ && grep -q "^cap_a0_unselected_ff = " $@
+
+# sbtbuf_2 beside the kit's ebufn_2 on their schematics at tt: supply charge and delay of one A
+# edge each way at 20 fF. The kit's device lines name models the combined library wraps.
+build/energy/sbtbuf_2_ebufn_2.log: benches/energy/sbtbuf_2_ebufn_2.sp cells/sbtbuf_2.cdl
+	mkdir -p $(@D)
+	sed -n '/^\.SUBCKT sky130_fd_sc_hd__ebufn_2 /,/^\.ENDS/p' \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl \
+	  | sed -e '/^+/d' -e 's/^M/XM/' -e 's/ \(nfet_01v8\|pfet_01v8_hvt\) / sky130_fd_pr__\1 /' \
+	        -e 's/ mult=1//' > $(@D)/ebufn_2.cdl
+	sed -e "s|\$$PDK_ROOT|$(PDK_ROOT)|g" -e "s|\$$ROOT|$(CURDIR)|g" $< > $(@D)/deck.sp
+	cd $(@D) && ngspice -b deck.sp > $(@F) 2>&1
+	for name in q_own_rise q_kit_rise q_own_fall q_kit_fall d_own_rise d_kit_rise \
+	    d_own_fall d_kit_fall; do grep -q "^$$name " $@ || exit 1; done
