@@ -119,12 +119,12 @@ def test_a0_capacitance_is_its_largest_legal_state(tmp_path):
     control = []
     for state in states:
         control += [f"alterparam v_{name}={value}" for name, value in state.items()]
-        control += ["reset", "tran 5p 12n",
-                    "meas tran qr integ i(VA0) from=1n to=6n",
-                    "meas tran qf integ i(VA0) from=6n to=12n",
+        control += ["reset", "tran 10p 7n",
+                    "meas tran qr integ i(VA0) from=1n to=4n",
+                    "meas tran qf integ i(VA0) from=4n to=7n",
                     f'echo "CAP {_label(state)} $&qr $&qf"', "destroy all"]
-    source = (f"VA0 a0 0 PWL(0 0 1n 0 {1e-9 + ramp:.6g} {vdd} 6n {vdd} "
-              f"{6e-9 + ramp:.6g} 0)")
+    source = (f"VA0 a0 0 PWL(0 0 1n 0 {1e-9 + ramp:.6g} {vdd} 4n {vdd} "
+              f"{4e-9 + ramp:.6g} 0)")
     body = {"sources": [source], "control": control}
     found = measure.rows(_ngspice(tmp_path, _deck(corner, netlist, ports, body)), "CAP",
                          ("qr", "qf"), f"{CELL} A0 capacitance")
