@@ -41,6 +41,19 @@ def _char(args):
     return 0
 
 
+def _compare(args):
+    from .compare import run
+    try:
+        figures = run.compare(args.cell, out=args.out, jobs=args.jobs)
+    except Exception as exc:           # every failure of the command is a clear message
+        print(f"omtix compare: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    print(f"energy_gain_share_pct = {figures['energy_gain_share_pct']:.1f}")
+    for line in run.misses(figures):
+        print(line)
+    return 0
+
+
 def _check(args):
     """signoff extract for the cell, then signoff run on the drawn checks; signoff's own lines
     and exit status, unchanged."""
@@ -77,6 +90,12 @@ def main(argv=None):
     h.add_argument("--out", default=None, help="write DIR/lib and DIR/verilog")
     h.add_argument("--jobs", type=int, default=None, help="ngspice processes (default nproc)")
     h.set_defaults(func=_char)
+    k = sub.add_parser("compare", help="the central cells against their kit counterparts")
+    k.add_argument("--cell", action="append", help="default: every central cell")
+    k.add_argument("--out", default=None,
+                   help="write DIR/kit-compare.md and .json, runs under DIR/runs")
+    k.add_argument("--jobs", type=int, default=None, help="ngspice processes (default nproc)")
+    k.set_defaults(func=_compare)
     c = sub.add_parser("check", help="signoff extract and the drawn checks for one cell")
     c.add_argument("cell")
     c.set_defaults(func=_check)
