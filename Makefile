@@ -157,3 +157,9 @@ block:
 	echo "block: $$(( $$(date +%s) - start )) s on $(NUM_CORES) cores" | tee $(BLOCK)/time.txt
 	test -s $(BLOCK)/results/sky130hd/tile/base/6_final.odb
 	test -s $(BLOCK)/results/sky130hd/tile/base/6_final.gds
+
+# The kit comparison: the central cells beside their kit counterparts at tt, through one kit
+# buf_1, into reports/kit-compare.md and .json (the runs under build/compare).
+.PHONY: compare
+compare: | $(STAMP)
+	$(OMTIX) compare
