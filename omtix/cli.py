@@ -44,7 +44,7 @@ def _char(args):
 def _compare(args):
     from .compare import run
     try:
-        figures = run.compare(args.cell, out=args.out, jobs=args.jobs)
+        figures = run.compare(args.cell, out=args.out, jobs=args.jobs, netlist=args.netlist)
     except Exception as exc:           # every failure of the command is a clear message
         print(f"omtix compare: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
@@ -95,6 +95,8 @@ def main(argv=None):
     k.add_argument("--out", default=None,
                    help="write DIR/kit-compare.md and .json, runs under DIR/runs")
     k.add_argument("--jobs", type=int, default=None, help="ngspice processes (default nproc)")
+    k.add_argument("--netlist", default=None, metavar="FILE",
+                   help="the Omtix cells' netlists (default: signoff extract of each)")
     k.set_defaults(func=_compare)
     c = sub.add_parser("check", help="signoff extract and the drawn checks for one cell")
     c.add_argument("cell")

@@ -203,6 +203,29 @@ def kit_area(cell, lef=None):
     raise CompareError(f"{lef} gives no SIZE for {cell}")
 
 
+def subcircuits(path):
+    """{name: (ports, text)} of every .subckt in a SPICE file, each block from its .subckt line
+    to its .ends."""
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"no netlist at {path}")
+    out, name, block = {}, None, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            name, block = words[1], [line]
+        elif name and words[:1] and words[0].lower() == ".ends":
+            out[name] = (block[0].split()[2:], "\n".join(block + [line]) + "\n")
+            name = None
+        elif name:
+            block.append(line)
+    if name:
+        raise CompareError(f"{path}: .subckt {name} has no .ends")
+    if not out:
+        raise CompareError(f"{path} holds no .subckt")
+    return out
+
+
 def _inputs(ports, output):
     rails = {"VPWR", "VGND", "VPB", "VNB"}
     return [p for p in ports if p not in rails and p != output]
@@ -253,7 +276,7 @@ def leakage_tasks(cell, ports, netlist, setup, spec, corner, models, folder, gri
 
 def leakage_figures(task):
     states = measure.leakage_values(task)
-    least, worst = measure.extremes(states)
+    _, worst = measure.extremes(states)
     return {"leakage_mean_nw": statistics.fmean(s["value"] for s in states),
             "leakage_worst_nw": worst["value"], "leakage_worst_state": worst["when"],
             "leakage_states": len(states)}
@@ -262,8 +285,10 @@ def leakage_figures(task):
 # =============================================================================================
 # The command
 # =============================================================================================
-def compare(cells=None, out=None, jobs=None, log=None):
-    """Every pair's figures, the report and the figures file; returns the figures."""
+def compare(cells=None, out=None, jobs=None, log=None, netlist=None):
+    """Every pair's figures, the report and the figures file; returns the figures. A netlist
+    file, when given, must hold every Omtix cell compared and is simulated in place of its
+    `signoff extract` netlist; kit cells always come from `signoff extract`."""
     log = log or (lambda text: print(text, file=sys.stderr))
     cells = list(cells or SETUPS)
     unknown = [c for c in cells if c not in SETUPS]
@@ -278,6 +303,11 @@ def compare(cells=None, out=None, jobs=None, log=None):
     models = charrun.models()
     grid = tech.load()["char"]
     driver_netlist, _ = charrun.extracted(DRIVER)
+    given = subcircuits(netlist) if netlist else {}
+    if netlist:
+        absent = [c for c in cells if c not in given]
+        if absent:
+            raise CompareError(f"{netlist} holds no .subckt {', '.join(absent)}")
 
     pairs, first = [], []
     for cell in cells:
@@ -286,19 +316,29 @@ def compare(cells=None, out=None, jobs=None, log=None):
         kit = spec.get("kit_counterpart")
         if not kit:
             raise CompareError(f"{cell}: the cell spec names no kit_counterpart")
+        if not spec.get("operation"):
+            raise CompareError(f"{cell}: the cell spec names no operation")
         load = load_ff(cell, setup)
-        pair = {"cell": cell, "kit": kit, "load_ff": load, "operation": spec.get("operation", ""),
+        pair = {"cell": cell, "kit": kit, "load_ff": load, "operation": spec["operation"],
                 "sides": {}}
         for side, name, held, own_spec in (("own", cell, setup.held, spec),
                                            ("kit", kit, setup.kit_held, None)):
-            netlist, ports = charrun.extracted(name)
             folder = work / cell / name
-            tasks = [operation_task(name, ports, netlist, driver_netlist, setup, held, load,
+            if side == "own" and netlist:
+                ports, text = given[name]
+                folder.mkdir(parents=True, exist_ok=True)
+                source = folder / f"{name}.spice"
+                source.write_text(f"* {name} from {netlist}\n{text}")
+            else:
+                source, ports = charrun.extracted(name)
+            tasks = [operation_task(name, ports, source, driver_netlist, setup, held, load,
                                     corner, models, folder)]
-            tasks += leakage_tasks(name, ports, netlist, setup, own_spec, corner, models,
+            tasks += leakage_tasks(name, ports, source, setup, own_spec, corner, models,
                                    folder, grid)
             area = measure.area(name) if side == "own" else kit_area(name)
-            pair["sides"][side] = {"name": name, "area_um2": area, "folder": folder}
+            pair["sides"][side] = {"name": name, "area_um2": area, "folder": folder,
+                                   "netlist": "sign-off's" if side == "own" and netlist
+                                   else "signoff extract"}
             first += tasks
         pairs.append(pair)
     charrun.pool(first, min(jobs, len(first)), log)
@@ -322,7 +362,8 @@ def compare(cells=None, out=None, jobs=None, log=None):
             if len(leak) != 1:
                 raise CompareError(f"{name}: no leakage run")
             delay, energy = summarise(operations)
-            entry[side] = {"name": name, "area_um2": values["area_um2"], "delay_ns": delay,
+            entry[side] = {"name": name, "netlist": values["netlist"],
+                           "area_um2": values["area_um2"], "delay_ns": delay,
                            "energy_fj": energy, "operations": operations,
                            **leakage_figures(leak[0])}
         entry["gain"] = gains(entry["own"], entry["kit"], pair["cell"])
