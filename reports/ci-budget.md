@@ -6,25 +6,34 @@ not a pass.
 
 ## 1. Stages
 
-The last measured run is listed in the following table.
+The last measured run is listed in the following table. Its sign-off stage was stopped from
+outside the run after 10 s, so that stage was measured again in the same clone with `HOME=$(mktemp
+-d) taskset -c 0,1 make signoff` (SIGNOFF OPEN, exit 0). The whole-CI figure adds that stage to
+the others.
 
-| stage | budget on 2 cores | measured | run |
+| stage | budget on 2 cores | measured | over |
 |---|---|---|---|
-| install | 3 min | 40 s (`stage install`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
-| place every cell, both placer faults' solves included | 6 min | 2 s: no cell is placed by `omtix place`; both are drawn from solution files (`stage rebuild`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
-| Magic, extract | 2 min | inside `stage rebuild` and `stage signoff` | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
-| characterise tt + ss, ten cells and the kit's reference points | 16 min | 831 s for the two drawn cells (`stage char`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
-| tile through ORFS | 6 min | not built yet | |
-| signoff run, faults included | 8 min | 32 s (two drawn cells, no faults yet) (`stage signoff`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
-| unit tests | 3 min | 91 s (399 tests) (`stage unit`) | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
-| whole CI | under 50 min (the specification's ceiling is 60) | 996 s | `git clone` of main at 635ed19, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20 |
+| install | 3 min | 66 s (`stage install`) | |
+| place every cell, both placer faults' solves included | 6 min | 5 s: no cell is placed by `omtix place`; the four are drawn from solution files (`stage rebuild`); the placer faults solve inside the faults check | |
+| Z3's proofs of the central cells' width and cost | 4 min | 0 s (`stage z3`): no cell is proved, so none is run | |
+| Magic, extract | 2 min | inside `stage rebuild` and `stage signoff` | |
+| characterise tt + ss, ten cells and the kit's reference points | 16 min | 1399 s for the four drawn cells (`stage char`, 94 ngspice processes, 2735 s of runs) | yes, by 7.3 min with four cells of ten |
+| tile through ORFS | 6 min | not in CI: `make block` does not route yet | |
+| signoff run, faults included | 8 min | 142 s (`make signoff`, five faults in 84 s) | |
+| unit tests | 3 min | 223 s (488 tests, `stage unit`) | yes, by 43 s |
+| whole CI | under 50 min (the specification's ceiling is 60) | 1835 s | |
+
+Every figure is of the run `git clone` of main at 0e79cb6, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, but the sign-off stage's, which is of `make signoff` in that
+clone after the run. Two rows are over budget, characterisation and the unit tests, and both are
+rows of signoff/pending (`plan:char:budget`, `plan:ci:unit-budget`).
 
 ## 2. Characterisation
 
-`omtix char` ran 50 ngspice processes for cfg_latch_1 and lutmux4_1 at tt and ss in 831 s on
-2 cores, about 33 s a process, or 415 s a cell. At that rate the ten cells would take about
-70 minutes against the row's 16, so the row holds two cells, not ten (`plan:char:budget` in
-signoff/pending). The latch's constraint sweeps take about half of cfg_latch_1's time.
+`omtix char` ran 94 ngspice processes for the four drawn cells at tt and ss in 1399 s on 2 cores,
+about 29 s a process of run time, or 350 s a cell. At that rate the ten cells would take about
+58 minutes against the row's 16, so the row does not hold even the four central cells
+(`plan:char:budget` in signoff/pending). The latch's constraint sweeps take about half of
+cfg_latch_1's time.
 
 ## 3. The placer's work unit
 
