@@ -63,11 +63,11 @@ SETUPS = {
     "sbtbuf_2": Setup("edge", "Z", ("A",), {"TE_B": 0}, {"TE_B": 0}, track_driver=True),
 }
 
-# Edge timing (ns): settle, then one output edge each way in its own window.
+# Edge timing in ns
 EDGE_AT = (3.0, 8.0)
 EDGE_WINDOWS = ((2.0, 7.0), (7.0, 12.0))
 
-# Write timing (ns): a first write of 0, then D moves and GATE pulses for each value.
+# Write timing in ns. The first GATE pulse stores 0 before the two writes that are measured.
 GATE_AT = (1.0, 7.5, 13.5)
 GATE_HIGH_NS = 2.0
 DATA_AT = (6.0, 12.0)
