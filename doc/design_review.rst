@@ -124,7 +124,11 @@ weakens a figure's meaning.
        spends more
      - medium
      - the kit comparison drives both cells through one kit buf_1 and counts every supply
-     - not built: the kit comparison (pending ``plan:figure:kit-compare``)
+     - ``omtix compare`` (``make compare``, ``reports/kit-compare.md``) and the ``[[bench]]``
+       kitcompare in ``signoff run``: every source at VDD is counted, the drivers' and any held
+       input's included; ``tests/test_compare.py`` (energy through the driver against the
+       load's C V^2 plus the Liberty's internal energy, the gain rule in both orders). The
+       floor is not met (pending ``omtix:spec:energy_gain_share``)
    * - DR-14
      - with the spacing constraint gone, two diffusions of different nets could merge, which
        fails lvs and not drc

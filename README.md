@@ -36,6 +36,11 @@ command through `.ci/run`.
                                                   # ngspice on the extracted netlists: Liberty
                                                   # lib/omtix_tt_1v80.lib, lib/omtix_ss_1v60.lib
                                                   # and Verilog verilog/CELL.v (or under DIR)
+    omtix compare                                 # the central cells beside their kit
+                                                  # counterparts through one kit buf_1:
+                                                  # reports/kit-compare.md (make compare)
+    make block                                    # the logic tile through ORFS into build/block
+                                                  # (it does not route yet: signoff/pending)
 
 `--solver z3` runs the same model through Z3 within the cell spec's `[place] z3_rlimit`, Z3's
 work count for the whole cell (layout style section 13), and refuses a spec without one. It
