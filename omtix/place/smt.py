@@ -1,20 +1,8 @@
 # ---------------------------------------------------------------------------------------------
 # smt.py: the Z3 encoding of the exact placer
 # ---------------------------------------------------------------------------------------------
-"""The placer's model in Z3 (`omtix place --solver z3`).
-
-In: the CpModelProto of a `cpsat.Encoding` (the placement relaxation or the joint model), a
-seed. Out: a Z3 solver over the same variables, checked under a work limit by count (Z3's
-rlimit), with the cost of its model, a bound on that cost, and the value of any literal of the
-encoding, so that `Encoding.extract` reads a Z3 model as it reads a CP-SAT solution.
-
-The model description is one (cpsat.Encoding); only the encoding differs. Each constraint of
-the proto becomes one Z3 term: bool_or, bool_and, at_most_one and exactly_one as clauses and
-cardinalities, a linear constraint over 0-1 variables as pseudo-Boolean terms, any other linear
-constraint as integer arithmetic, each under its enforcement literals. A constraint kind or a
-model field that the translation does not cover is a TranslationError that names it; nothing is
-ever skipped.
-"""
+# A constraint kind or model field that the translation does not cover is a TranslationError
+# that names it, so that nothing of the model is ever dropped.
 import z3
 
 # Every constraint kind of CpModelProto, so that an untranslated one is named.
