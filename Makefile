@@ -133,26 +133,21 @@ build/energy/sbtbuf_2_ebufn_2.log: benches/energy/sbtbuf_2_ebufn_2.sp cells/sbtb
 # =============================================================================================
 # The tile
 # =============================================================================================
-# ORFS on sky130hd with the committed LEF, Liberty and Magic's GDS of the drawn cells, in one
-# run folder build/block. Magic runs in the GDS folder because it leaves files where it starts.
+# ORFS on sky130hd with the committed LEF and Liberty and the GDS of every drawn cell, which
+# `omtix draw` writes from its solution file (rebuilt holds that view equal to the committed one),
+# in one run folder build/block.
 .PHONY: block
 
 NUM_CORES ?= $(NPROC)
 BLOCK := build/block
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-block:
+block: | $(STAMP)
 	rm -rf $(BLOCK)
-	mkdir -p $(BLOCK)/gds
-	for cell in $(DRAWN); do \
-	  ( cd $(BLOCK)/gds && CELL=$$cell MAG_DIR=$(CURDIR)/cells GDS_DIR=$(CURDIR)/$(BLOCK)/gds \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/omtix/layout/magic/gds.tcl \
-	    < /dev/null > $$cell.log 2>&1 ) || exit 1; \
-	  test -s $(BLOCK)/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; \
-	done
+	for cell in $(DRAWN); do $(OMTIX) draw cells/$$cell.json --out $(BLOCK) || exit 1; done
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-	  WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(NUM_CORES) > $(BLOCK)/orfs.log 2>&1 \
+	  WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(NUM_CORES) OMTIX_CELLS="$(DRAWN)" \
+	  > $(BLOCK)/orfs.log 2>&1 \
 	  || { tail -40 $(BLOCK)/orfs.log; exit 1; }; \
 	echo "block: $$(( $$(date +%s) - start )) s on $(NUM_CORES) cores" | tee $(BLOCK)/time.txt
 	test -s $(BLOCK)/results/sky130hd/tile/base/6_final.odb

@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------------------------
 
 OMTIX_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-OMTIX_CELLS := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
+# The drawn cells come from the project's Makefile (`make block`).
+$(if $(OMTIX_CELLS),,$(error OMTIX_CELLS is not set: run the tile through `make block`))
 
 export DESIGN_NAME     = omtix_tile
 export DESIGN_NICKNAME = tile

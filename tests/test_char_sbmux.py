@@ -3,42 +3,24 @@
 # ---------------------------------------------------------------------------------------------
 import itertools
 import os
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from omtix.char import arcs, corners, liberty, measure
+from omtix.char import run as charrun
+
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TT_LIB = ROOT / "lib" / "omtix_tt_1v80.lib"
 CELL = "sbmux4_1"
 INPUTS = ["A0", "A1", "A2", "A3", "S0", "S1", "S2", "S3"]
 
-# A listed miss until the layout lands: with no cells/sbmux4_1.mag there is no extracted netlist
-# and no Liberty of the cell, so every case here fails. Once it is drawn, each must pass.
-pytestmark = pytest.mark.xfail(not (ROOT / "cells" / f"{CELL}.mag").is_file(), strict=False,
-                               reason="sbmux4_1 is not drawn yet: no extracted netlist, no "
-                                      "Liberty")
-
-
 def _spec():
     with open(ROOT / "cells" / f"{CELL}.toml", "rb") as f:
         return tomllib.load(f)
-
-
-def _extracted():
-    """build/extracted/sbmux4_1.spice from signoff extract, which must work once the cell is
-    drawn; returns the path and the port order."""
-    r = subprocess.run(["signoff", "extract", "signoff/omtix.toml", CELL], cwd=ROOT,
-                       capture_output=True, text=True)
-    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    assert r.returncode == 0 and path.is_file(), (
-        f"signoff extract {CELL} failed (exit {r.returncode}): {r.stdout[-800:]}{r.stderr[-800:]}")
-    ports = next(line.split()[2:] for line in path.read_text().splitlines()
-                 if line.startswith(".subckt"))
-    return path, ports
 
 
 def _deck(corner, netlist, ports, body):
@@ -55,14 +37,6 @@ def _deck(corner, netlist, ports, body):
     return "\n".join(lines)
 
 
-def _ngspice(folder, deck):
-    (folder / "deck.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                       env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
-    return r.stdout
-
-
 def _label(state):
     return arcs.condition(tuple(state.items()))
 
@@ -74,7 +48,7 @@ def _label(state):
 def test_all_off_gives_x_low(corner_name, tmp_path):
     # Every data state with no select high must hold X within 10 % of VGND; one selected
     # state of each level shows that the deck reads X at all.
-    netlist, ports = _extracted()
+    netlist, ports = charrun.extracted(CELL)
     corner = corners.pick([corner_name])[0]
     states = [dict(zip(INPUTS, data + (0, 0, 0, 0)))
               for data in itertools.product((0, 1), repeat=4)]
@@ -85,7 +59,7 @@ def test_all_off_gives_x_low(corner_name, tmp_path):
         control += [f"alterparam v_{name}={value}" for name, value in state.items()]
         control += ["reset", "op", f'echo "OP {_label(state)} $&v(x)"', "destroy all"]
     body = {"sources": ["VA0 a0 0 {v_A0*vdd}"], "control": control}
-    found = measure.rows(_ngspice(tmp_path, _deck(corner, netlist, ports, body)), "OP", ("x",),
+    found = measure.rows(spice.ngspice(tmp_path, _deck(corner, netlist, ports, body)), "OP", ("x",),
                          f"{CELL} all-off")
     vdd = corner.vdd
     for state in states:
@@ -108,7 +82,7 @@ def test_a0_capacitance_is_its_largest_legal_state(tmp_path):
     assert cell is not None, f"{CELL} is not in {TT_LIB}: run make char-views"
     figure = next(p for p in cell["pins"] if p["name"] == "A0")["capacitance"]
 
-    netlist, ports = _extracted()
+    netlist, ports = charrun.extracted(CELL)
     corner = corners.pick(["tt"])[0]
     vdd = corner.vdd
     allowed = arcs.legal(_spec(), INPUTS)
@@ -126,7 +100,7 @@ def test_a0_capacitance_is_its_largest_legal_state(tmp_path):
     source = (f"VA0 a0 0 PWL(0 0 1n 0 {1e-9 + ramp:.6g} {vdd} 4n {vdd} "
               f"{4e-9 + ramp:.6g} 0)")
     body = {"sources": [source], "control": control}
-    found = measure.rows(_ngspice(tmp_path, _deck(corner, netlist, ports, body)), "CAP",
+    found = measure.rows(spice.ngspice(tmp_path, _deck(corner, netlist, ports, body)), "CAP",
                          ("qr", "qf"), f"{CELL} A0 capacitance")
     caps = {label: (abs(v[0]["qr"]) + abs(v[0]["qf"])) / 2 / vdd * 1e12
             for label, v in found.items()}

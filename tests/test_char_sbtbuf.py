@@ -3,13 +3,14 @@
 # ---------------------------------------------------------------------------------------------
 import math
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from omtix import tech
 from omtix.char import corners, liberty, measure, run, tristate
+
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TT_LIB = ROOT / "lib" / "omtix_tt_1v80.lib"
@@ -18,40 +19,16 @@ FREQUENCY = 10e6
 BIAS_STEPS = 18
 
 
-def _netlist():
-    """The extracted netlist once the cell is drawn (signoff extract must then work), else the
-    schematic; returns (path, ports, which)."""
-    if (ROOT / "cells" / f"{CELL}.mag").is_file():
-        subprocess.run(["signoff", "extract", "signoff/omtix.toml", CELL], cwd=ROOT, check=True,
-                       capture_output=True)
-        path, which = ROOT / "build" / "extracted" / f"{CELL}.spice", "extracted netlist"
-    else:
-        path, which = ROOT / "cells" / f"{CELL}.cdl", "schematic"
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt" and words[1] == CELL:
-            return path, words[2:], which
-    raise AssertionError(f"{path} has no .subckt {CELL}")
-
-
-def _ngspice(folder, deck):
-    (folder / "deck.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                       env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
-    return r.stdout
-
-
 @pytest.fixture(scope="module")
 def netlist():
-    return _netlist()
+    return run.extracted(CELL)
 
 
 @pytest.fixture(scope="module")
 def charge_over_swing(netlist, tmp_path_factory):
     """The char's own capacitance runs on Z: with the driver off (TE_B high) in both states
     of A, and with it on (TE_B low), as {label: pF of the rising and the falling edge}."""
-    path, ports, _which = netlist
+    path, ports = netlist
     corner = corners.pick(["tt"])[0]
     grid = tech.load()["char"]
     base = {"cell": CELL, "corner": corner, "netlist": path, "ports": ports,
@@ -60,7 +37,7 @@ def charge_over_swing(netlist, tmp_path_factory):
     runs = [tristate.capacitance_run(base, "Z", (("A", a), ("TE_B", te)), slew)
             for te in (1, 0) for a in (0, 1)]
     deck = tristate._deck(run.render, base, ["A", "TE_B"], "Z", "Z capacitance", runs)
-    found = measure.rows(_ngspice(tmp_path_factory.mktemp("zcap"), deck), "ZCAP",
+    found = measure.rows(spice.ngspice(tmp_path_factory.mktemp("zcap"), deck), "ZCAP",
                          tristate.CAP_FIELDS, "Z capacitance")
     return {label: (abs(v[0]["qz1"]) / corner.vdd * 1e12, abs(v[0]["qz2"]) / corner.vdd * 1e12)
             for label, v in found.items()}
@@ -70,7 +47,7 @@ def charge_over_swing(netlist, tmp_path_factory):
 def admittance(netlist, tmp_path_factory):
     """C = Im(I) / (2 pi f V) at Z, at 10 MHz, for biases of Z from 0 to VDD; and the real
     part, for each state of A and TE_B. A hand-written deck, apart from the char's decks."""
-    path, ports, _which = netlist
+    path, ports = netlist
     pdk = os.environ["PDK_ROOT"]
     vdd = 1.8
     biases = [vdd * k / BIAS_STEPS for k in range(BIAS_STEPS + 1)]
@@ -90,7 +67,7 @@ def admittance(netlist, tmp_path_factory):
                           "let g = -real(i(VZ))", f'echo "AC te{te}:a{a}:{k} $&c $&g"',
                           "destroy all"]
     lines += ['echo "DONE"', ".endc", ".end", ""]
-    found = measure.rows(_ngspice(tmp_path_factory.mktemp("admittance"), "\n".join(lines)),
+    found = measure.rows(spice.ngspice(tmp_path_factory.mktemp("admittance"), "\n".join(lines)),
                          "AC", ("c", "g"), "Z admittance")
     out = {}
     for te in (1, 0):
@@ -109,20 +86,15 @@ def _off_figure(caps):
     return (rise + fall) / 2
 
 
-def test_driver_off_capacitance_against_admittance(netlist, charge_over_swing, admittance):
-    which = netlist[2]
+def test_driver_off_capacitance_against_admittance(charge_over_swing, admittance):
     small_signal = max(admittance[1, a]["c_pf"] for a in (0, 1))
     figure = _off_figure(charge_over_swing)
     assert figure == pytest.approx(small_signal, rel=0.20), (
-        f"on the {which}: charge over swing {figure * 1e3:.3f} fF, admittance "
+        f"charge over swing {figure * 1e3:.3f} fF, admittance "
         f"{small_signal * 1e3:.3f} fF")
 
 
-def test_liberty_z_capacitance_against_admittance(netlist, admittance):
-    # The published figure comes from the extracted netlist, so it is compared only on it.
-    if netlist[2] != "extracted netlist":
-        pytest.fail(f"{CELL} is not drawn yet (no cells/{CELL}.mag): the Liberty figure can't "
-                    f"be compared")
+def test_liberty_z_capacitance_against_admittance(admittance):
     if not TT_LIB.is_file():
         pytest.fail(f"{TT_LIB} is missing: run make char-views")
     cell = next((c for c in liberty.read_back(TT_LIB)["cells"] if c["name"] == CELL), None)
@@ -133,18 +105,17 @@ def test_liberty_z_capacitance_against_admittance(netlist, admittance):
     assert pin["capacitance"] == pytest.approx(small_signal, rel=0.20)
 
 
-def test_driver_on_differs(netlist, charge_over_swing, admittance):
+def test_driver_on_differs(charge_over_swing, admittance):
     # With TE_B low the source at Z fights the driver: the charge over swing is the driver's
     # current, not a capacitance, and the admittance has a conductance of the driver's size.
-    which = netlist[2]
     off = max(admittance[1, a]["c_pf"] for a in (0, 1))
     for label in ("!A&!TE_B", "A&!TE_B"):
         on = sum(charge_over_swing[label]) / 2
-        assert on > 2 * off, f"on the {which}: driver on {on * 1e3:.3f} fF, off {off * 1e3:.3f} fF"
+        assert on > 2 * off, f"driver on {on * 1e3:.3f} fF, off {off * 1e3:.3f} fF"
     for a in (0, 1):
         conductance = admittance[0, a]["g_max"]
-        assert conductance > 2 * 2 * math.pi * FREQUENCY * off * 1e-12, which
-        assert admittance[1, a]["g_max"] < 0.01 * conductance, which
+        assert conductance > 2 * 2 * math.pi * FREQUENCY * off * 1e-12
+        assert admittance[1, a]["g_max"] < 0.01 * conductance
 
 
 # =============================================================================================
@@ -178,9 +149,7 @@ def test_disable_against_a_second_simulation(netlist, tmp_path):
     # the middle slew of the grid: the last time the source's current passes 50 % of its value
     # before the edge, and its 80 to 20 % time, against the middle of the Liberty disable
     # tables. A high gives the 1 to Z edge (cell_fall), A low the 0 to Z edge (cell_rise).
-    path, ports, which = netlist
-    if which != "extracted netlist":
-        pytest.fail(f"{CELL} is not drawn yet: the Liberty figure can't be compared")
+    path, ports = netlist
     arc = next(a for a in _liberty_cell()["arcs"] if a["timing_type"] == "three_state_disable")
     grid = tech.load()["char"]
     slew = grid["slew_ns"][(len(grid["slew_ns"]) - 1) // 2] * 1e-9
@@ -197,7 +166,7 @@ def test_disable_against_a_second_simulation(netlist, tmp_path):
                     "meas tran t80 when i(VZ)=$&high cross=last",
                     "meas tran t20 when i(VZ)=$&low cross=last",
                     f'echo "DIS {edge} $&tin $&t50 $&t80 $&t20"', "destroy all"]
-    rows = measure.rows(_ngspice(tmp_path, _hand_deck(path, ports, lines, control)), "DIS",
+    rows = measure.rows(spice.ngspice(tmp_path, _hand_deck(path, ports, lines, control)), "DIS",
                         ("tin", "t50", "t80", "t20"), "disable")
     found = {}
     for edge in ("rise", "fall"):
@@ -216,9 +185,7 @@ def test_enable_energy_against_charge_sense(netlist, tmp_path):
     # rises one window later. The charge of the first window times VDD, less the load's C V^2,
     # is the enabling edge's energy (rise_power when A); the second window's is the disabling
     # edge's (fall_power when A).
-    path, ports, which = netlist
-    if which != "extracted netlist":
-        pytest.fail(f"{CELL} is not drawn yet: the Liberty figure can't be compared")
+    path, ports = netlist
     group = next(p for p in _liberty_cell()["powers"]
                  if p["related_pin"] == "TE_B" and p["when"] == "A")
     grid = tech.load()["char"]
@@ -238,7 +205,7 @@ def test_enable_energy_against_charge_sense(netlist, tmp_path):
                f"let enable = (v1 - v0) * 1e-12 * 1.8 - {load:.6g} * 1.8 * 1.8",
                "let disable = (v2 - v1) * 1e-12 * 1.8",
                'echo "SENSE A $&enable $&disable"']
-    rows = measure.rows(_ngspice(tmp_path, _hand_deck(path, ports, lines, control)), "SENSE",
+    rows = measure.rows(spice.ngspice(tmp_path, _hand_deck(path, ports, lines, control)), "SENSE",
                         ("enable", "disable"), "charge sense of TE_B")
     row = rows["A"][0]
     assert _middle(group["rise_power"]) == pytest.approx(row["enable"] * 1e12, rel=0.03)

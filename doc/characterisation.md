@@ -150,7 +150,6 @@ The checks of the central cells are listed in the following table.
 | sbmux4_1 all-off state | DC operating point of every data state with no select high, at tt and ss | X within 10 % of VGND |
 | sbmux4_1 leakage states | the legal states of the cell spec | every one, and no other |
 
-`tests/test_char_sbtbuf.py` uses the extracted netlist once the cell is drawn and the schematic
-before, and says which in its messages. `tests/test_char_sbmux.py` needs the extracted netlist and
-fails without it once `cells/sbmux4_1.mag` exists; before, its cases are listed misses (xfail). `tests/test_char_states.py` holds the legal and three-state parsing, the leakage
-states and the slowest-state picks against hand-made results.
+`tests/test_char_sbtbuf.py` and `tests/test_char_sbmux.py` run on the extracted netlist of
+`signoff extract` and fail without it. `tests/test_char_states.py` holds the legal and three-state parsing, the leakage
+states and the slowest-state picks against worked examples.

@@ -2,8 +2,8 @@
 
 The tile (`omtix_tile`, block/tile.v) is a structural netlist of one logic element, a switch-box
 slice of four tracks in and two tracks out, and the configuration chain that loads them. It is
-taken to GDS by `make block`: Magic writes each drawn cell's GDS from its committed .mag, and ORFS
-runs on sky130hd with the committed LEF, the tt Liberty and that GDS added. The netlist goes in as
+taken to GDS by `make block`: `omtix draw` writes each drawn cell's GDS from its solution file
+(sign-off's rebuilt holds that view equal to the committed .mag), and ORFS runs on sky130hd with the committed LEF, the tt Liberty and that GDS added. The netlist goes in as
 SYNTH_NETLIST_FILES, so Yosys does not run (DR-6). The run folder is build/block, the detailed
 router's seed is 42 and the core count is nproc unless NUM_CORES is given.
 
