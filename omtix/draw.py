@@ -25,7 +25,7 @@ def schematic_keys(cell):
 
 
 def draw(solution_path, out, template=None, cells_dir=None, magic=True, log=print):
-    """Check a hand-written or saved solution and write OUT/mag, OUT/gds and OUT/lef.
+    """Check a solution file (written without the solver, or saved) and write OUT/mag, OUT/gds and OUT/lef.
     Nothing is written when the geometry checker refuses the layout."""
     template = template or tech.load()
     sol = solution_io.load_solution(solution_path, template)

@@ -1,10 +1,6 @@
-"""Read a hand-written CDL schematic of one cell.
-
-In: the path of `cells/CELL.cdl` and the template (for the kit's device table). Out: a `Cell`
-with its ports in order and its MOS devices (drain, gate, source, bulk, model, w and l in nm).
-A missing file, a line that isn't understood, a device whose model the template doesn't know,
-or a size with no model (under the device's least w or l) is a NetlistError with the line.
-"""
+# ---------------------------------------------------------------------------------------------
+# netlist.py: a cell's CDL schematic, read
+# ---------------------------------------------------------------------------------------------
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

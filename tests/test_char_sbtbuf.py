@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from omtix import tech
-from omtix.char import corners, liberty, measure, run, tristate
+from omtix.char import corners, liberty, measure, ngspice, run, tristate
 
 import spice
 
@@ -32,11 +32,11 @@ def charge_over_swing(netlist, tmp_path_factory):
     corner = corners.pick(["tt"])[0]
     grid = tech.load()["char"]
     base = {"cell": CELL, "corner": corner, "netlist": path, "ports": ports,
-            "models": run.models(), "grid": grid}
+            "models": ngspice.models(), "grid": grid}
     slew = grid["slew_ns"][(len(grid["slew_ns"]) - 1) // 2] * 1e-9
     runs = [tristate.capacitance_run(base, "Z", (("A", a), ("TE_B", te)), slew)
             for te in (1, 0) for a in (0, 1)]
-    deck = tristate._deck(run.render, base, ["A", "TE_B"], "Z", "Z capacitance", runs)
+    deck = tristate._deck(ngspice.render, base, ["A", "TE_B"], "Z", "Z capacitance", runs)
     found = measure.rows(spice.ngspice(tmp_path_factory.mktemp("zcap"), deck), "ZCAP",
                          tristate.CAP_FIELDS, "Z capacitance")
     return {label: (abs(v[0]["qz1"]) / corner.vdd * 1e12, abs(v[0]["qz2"]) / corner.vdd * 1e12)
@@ -46,7 +46,7 @@ def charge_over_swing(netlist, tmp_path_factory):
 @pytest.fixture(scope="module")
 def admittance(netlist, tmp_path_factory):
     """C = Im(I) / (2 pi f V) at Z, at 10 MHz, for biases of Z from 0 to VDD; and the real
-    part, for each state of A and TE_B. A hand-written deck, apart from the char's decks."""
+    part, for each state of A and TE_B. A deck written apart from the char's decks."""
     path, ports = netlist
     pdk = os.environ["PDK_ROOT"]
     vdd = 1.8

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_geometry.py: rectangles of hand-written style 2 solutions
+# test_geometry.py: rectangles of style 2 solutions written without the solver
 # ---------------------------------------------------------------------------------------------
 import copy
 import json

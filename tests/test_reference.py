@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_reference.py: lutmux4_1's hand-written reference layout
+# test_reference.py: lutmux4_1's reference layout, written without the solver
 # ---------------------------------------------------------------------------------------------
 import copy
 import json

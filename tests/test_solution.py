@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_solution.py: solution files and a hand-written inverter
+# test_solution.py: solution files and an inverter written without the solver
 # ---------------------------------------------------------------------------------------------
 import json
 

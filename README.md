@@ -29,7 +29,7 @@ command through `.ci/run`.
                                                   # DIR/place, DIR/gds, DIR/lef with --out;
                                                   # a hint (CP-SAT only) changes what is
                                                   # searched first only
-    omtix draw SOLUTION.json --out DIR            # a solution file (hand-written or saved), checked
+    omtix draw SOLUTION.json --out DIR            # a solution file (written without the solver or saved), checked
                                                   # by the geometry checker, as DIR/mag, gds, lef
     omtix check CELL                              # signoff extract, then sign-off's drawn checks
     omtix char [--corner tt] [--corner ss] [--cell CELL] [--out DIR]
