@@ -249,9 +249,9 @@ def test_leakage_against_a_transient_average(tmp_path):
 
 
 def test_ngspice_crash_fails(tmp_path):
-    from omtix.char import run
-    task = run.Task("crash", tmp_path / "crash", "* a deck that ngspice refuses\n"
+    from omtix.char import ngspice
+    task = ngspice.Task("crash", tmp_path / "crash", "* a deck that ngspice refuses\n"
                     "X1 a b nosuchsubckt\n.control\nrun\n.endc\n.end\n")
-    with pytest.raises(run.CharError, match="ngspice exited"):
-        run.run_task(task, lambda *_: None)
+    with pytest.raises(ngspice.CharError, match="ngspice exited"):
+        ngspice.run_task(task, lambda *_: None)
     assert task.result == ""

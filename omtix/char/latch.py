@@ -5,6 +5,7 @@ import re
 import statistics
 
 from . import measure
+from .ngspice import Task
 
 SEQ_FIELDS = ("tin", "tout", "tlo", "thi", "q", "qin", "qinfall", "ileak0", "ileak1")
 CHECK_FIELDS = ("vend", "vworst", "vworstn")
@@ -177,8 +178,6 @@ def _offsets(lo, hi, step):
 def tasks(render, base, latch):
     """First-pass tasks: the data and enable arcs, coarse constraint sweeps and the writes
     that seed the leakage states."""
-    from .measure import _base_values
-    from .run import Task
     cell, corner = base["cell"], base["corner"]
     common = _common(base, latch)
     extra = {"cell": cell, "corner": corner.name, "base": base, "latch": latch}
@@ -194,7 +193,7 @@ def tasks(render, base, latch):
         deck = render("arc.sp.j2", related=latch["data"], output=output,
                       side=[latch["enable"]],
                       runs=[{"label": label, "setting": list(state), "points": points}],
-                      phase="grid", **_base_values(base, grid))
+                      phase="grid", **measure._base_values(base, grid))
         chosen = {(sense, True): (label, state), (sense, False): (label, state)}
         out.append(Task(f"{cell}/{corner.name}/{latch['data']}->{output} grid",
                         base["folder"] / f"{latch['data']}_{output}_grid", deck,
@@ -247,7 +246,6 @@ def _when(latch, data, enable, stored):
 
 
 def _write_task(render, base, latch, common, extra):
-    from .run import Task
     corner, grid = base["corner"], base["grid"]
     vdd, share = corner.vdd, grid["ramp_share"]
     nodes = internal_nodes(base)
@@ -293,7 +291,6 @@ def internal_nodes(base):
 # Second pass
 # =============================================================================================
 def second_tasks(render, first):
-    from .run import Task
     out = []
     for task in first:
         kind = task.extra.get("kind")
@@ -332,7 +329,6 @@ def second_tasks(render, first):
 
 def _leak_task(render, base, latch, states, extra):
     """One DC operating point a state, seeded (.nodeset) with the node voltages of its write."""
-    from .run import Task
     corner = base["corner"]
     rows = [{"label": st["label"],
              "setting": [(latch["data"], st["data"]), (latch["enable"], st["enable"])],

@@ -1,10 +1,9 @@
 # ---------------------------------------------------------------------------------------------
 # measure.py: decks of each run and the tables from their output
 # ---------------------------------------------------------------------------------------------
-import statistics
-
 from .. import tech
 from . import arcs as arcmod
+from .ngspice import Task
 
 ROW_FIELDS = ("tin1", "tout1", "tlo1", "thi1", "tin2", "tout2", "tlo2", "thi2", "q1", "q2",
               "qin1", "qin2", "ileak0", "ileak1", "ileak2")
@@ -88,7 +87,6 @@ def _middle(values):
 
 def screen_tasks(render, base, inputs, functions):
     """One task per related pin: every side state of its arcs at the middle grid point."""
-    from .run import Task
     grid = base["grid"]
     point = [(_middle(grid["slew_ns"]) * 1e-9, _middle(grid["load_pf"]) * 1e-12)]
     tasks = []
@@ -140,7 +138,6 @@ def _slowest(task):
 
 def grid_tasks(render, first):
     """One task per screened related pin: the whole grid at each edge's slowest side state."""
-    from .run import Task
     tasks = []
     for task in first:
         if task.extra["kind"] != "screen":
@@ -216,7 +213,6 @@ def arc_tables(task):
 # Leakage
 # =============================================================================================
 def leakage_tasks(render, base, inputs, latch):
-    from .run import Task
     if latch:
         return []
     states = [{"label": arcmod.condition(s), "setting": list(s), "seeds": []}
@@ -252,61 +248,6 @@ def extremes(leakage):
 # =============================================================================================
 # Cells
 # =============================================================================================
-def _larger(caps, found):
-    for edge in ("rise", "fall"):
-        caps[edge] = max(caps[edge], found[edge])
-
-
-def cell_tables(cell, spec, inputs, outputs, tasks, corner, grid):
-    """The Liberty cell dict of one cell at one corner."""
-    from . import tristate
-    caps = {p: {"rise": 0.0, "fall": 0.0} for p in inputs + outputs}
-    arcs_out, powers = [], []
-    leakage = None
-    for t in tasks:
-        if t.extra["kind"] == "screen":
-            _larger(caps[t.extra["related"]], t.extra["caps"])
-        elif t.extra["kind"] == "grid":
-            arcs_out += arc_tables(t)
-        elif t.extra["kind"] == "tristate_grid":
-            found, groups, related, output = tristate.tables(t, grid, corner)
-            arcs_out += found
-            powers += groups
-            _larger(caps[t.extra["enable"].related], related)
-            _larger(caps[t.extra["enable"].pin], output)
-        elif t.extra["kind"] == "leakage":
-            leakage = leakage_values(t)
-    if leakage is None:
-        raise MeasureError(f"{cell}/{corner.name}: no leakage run")
-    three_state = spec.get("three_state", {})
-    pins = []
-    for p in inputs:
-        rise, fall = caps[p]["rise"], caps[p]["fall"]
-        if rise <= 0 or fall <= 0:
-            raise MeasureError(f"{cell}/{corner.name}: no capacitance measured on {p}")
-        pins.append({"name": p, "direction": "input", "capacitance": (rise + fall) / 2,
-                     "rise_capacitance": rise, "fall_capacitance": fall, "clock": False,
-                     "max_transition": grid["max_transition_ns"]})
-    for p in outputs:
-        pin = {"name": p, "direction": "output", "function": spec["function"][p],
-               "max_capacitance": max(grid["load_pf"]),
-               "max_transition": grid["max_transition_ns"]}
-        if p in three_state:
-            rise, fall = caps[p]["rise"], caps[p]["fall"]
-            if rise <= 0 or fall <= 0:
-                raise MeasureError(f"{cell}/{corner.name}: no driver-off capacitance measured "
-                                   f"on {p}")
-            pin.update(three_state=three_state[p], capacitance=(rise + fall) / 2,
-                       rise_capacitance=rise, fall_capacitance=fall)
-        pins.append(pin)
-    out = {"name": cell, "area_um2": area(cell), "pins": pins, "latch": None, "arcs": arcs_out,
-           "constraints": [], "pulse_widths": [], "leakage": leakage,
-           "cell_leakage_power": statistics.fmean(s["value"] for s in leakage)}
-    if powers:
-        out["powers"] = powers
-    return out
-
-
 def area(cell):
     """Cell area from its committed LEF's SIZE, in um2."""
     path = tech.ROOT / "lef" / f"{cell}.lef"

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 from . import arcs as arcmod
 from . import measure
+from .ngspice import Task
 
 ENABLE_FIELDS = ("tin1", "tout1", "tlo1", "thi1", "q1", "q2", "qin1", "qin2", "ileak0",
                  "ileak1", "ileak2")
@@ -149,7 +150,6 @@ def tasks(render, base, inputs, functions, floats, allowed):
     """First pass: one task for each three-state output and related input, with every side
     state's enable and disable run at the middle of the grid, and the first of them with the
     output's driver-off capacitance runs."""
-    from .run import Task
     grid = base["grid"]
     slew, load = _middle(grid["slew_ns"]) * 1e-9, _middle(grid["load_pf"]) * 1e-12
     found = arcmod.enable_arcs(inputs, functions, floats, allowed)
@@ -179,7 +179,6 @@ def tasks(render, base, inputs, functions, floats, allowed):
 
 def second_tasks(render, first):
     """Second pass: the whole grid at the slowest side state of each edge."""
-    from .run import Task
     out = []
     for task in first:
         if task.extra.get("kind") != "tristate_screen":
