@@ -42,14 +42,14 @@ def _char(args):
 
 
 def _compare(args):
-    from .compare import run
+    from .compare import bench, run
     try:
         figures = run.compare(args.cell, out=args.out, jobs=args.jobs, netlist=args.netlist)
     except Exception as exc:           # every failure of the command is a clear message
         print(f"omtix compare: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     print(f"energy_gain_share_pct = {figures['energy_gain_share_pct']:.1f}")
-    for line in run.misses(figures):
+    for line in bench.misses(figures):
         print(line)
     return 0
 

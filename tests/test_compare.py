@@ -13,7 +13,7 @@ from liberty.parser import parse_liberty
 from omtix import tech
 from omtix.char import corners as cornermod
 from omtix.char import liberty
-from omtix.compare import run
+from omtix.compare import bench, run
 
 ROOT = tech.ROOT
 FIGURES = ROOT / "reports" / "kit-compare.json"
@@ -30,16 +30,16 @@ def figures(energy, delay):
 # The gain rule
 # ---------------------------------------------------------------------------------------------
 def test_lower_energy_at_equal_delay_gains():
-    assert run.gains(figures(10.0, 0.300), figures(11.0, 0.300))
+    assert bench.gains(figures(10.0, 0.300), figures(11.0, 0.300))
 
 
 def test_lower_energy_at_greater_delay_does_not_gain():
-    assert not run.gains(figures(10.0, 0.301), figures(11.0, 0.300))
-    assert not run.gains(figures(10.0, 0.300 + 1e-9), figures(11.0, 0.300))
+    assert not bench.gains(figures(10.0, 0.301), figures(11.0, 0.300))
+    assert not bench.gains(figures(10.0, 0.300 + 1e-9), figures(11.0, 0.300))
 
 
 def test_equal_energy_does_not_gain():
-    assert not run.gains(figures(11.0, 0.250), figures(11.0, 0.300))
+    assert not bench.gains(figures(11.0, 0.250), figures(11.0, 0.300))
 
 
 @pytest.mark.parametrize("own, kit, expected", [
@@ -49,7 +49,7 @@ def test_equal_energy_does_not_gain():
     (figures(12.0, 0.3), figures(10.0, 0.2), False),
 ])
 def test_unequal_values_in_both_orders(own, kit, expected):
-    assert run.gains(own, kit) is expected
+    assert bench.gains(own, kit) is expected
 
 
 @pytest.mark.parametrize("broken", [
@@ -62,17 +62,17 @@ def test_unequal_values_in_both_orders(own, kit, expected):
     None,
 ])
 def test_a_missing_figure_fails(broken):
-    with pytest.raises(run.CompareError):
-        run.gains(broken, figures(11.0, 0.3))
-    with pytest.raises(run.CompareError):
-        run.gains(figures(11.0, 0.3), broken)
+    with pytest.raises(bench.CompareError):
+        bench.gains(broken, figures(11.0, 0.3))
+    with pytest.raises(bench.CompareError):
+        bench.gains(figures(11.0, 0.3), broken)
 
 
 def test_share_counts_the_cells_that_gain():
-    assert run.share_pct([True, False, True, True]) == pytest.approx(75.0)
-    assert run.share_pct([True, True, True, True, False]) == pytest.approx(80.0)
-    with pytest.raises(run.CompareError):
-        run.share_pct([])
+    assert bench.share_pct([True, False, True, True]) == pytest.approx(75.0)
+    assert bench.share_pct([True, True, True, True, False]) == pytest.approx(80.0)
+    with pytest.raises(bench.CompareError):
+        bench.share_pct([])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -88,13 +88,13 @@ def output(rows, done=True):
 
 def test_energy_is_what_the_sources_give():
     # ngspice reads a supply that gives 10 fC as -10 fC
-    assert run.energy_fj([-10e-15], 1.8) == pytest.approx(18.0)
-    assert run.energy_fj([-10e-15, 2e-15], 1.8) == pytest.approx(14.4)
+    assert bench.energy_fj([-10e-15], 1.8) == pytest.approx(18.0)
+    assert bench.energy_fj([-10e-15, 2e-15], 1.8) == pytest.approx(14.4)
 
 
 def test_operation_figures_split_by_source():
     text = output([("rise", ["1e-9", "1.3e-9", "-20e-15", "1e-15", "-5e-15", "-2e-15"])])
-    found = run.operation_figures(text, SOURCES, 1.8, "case")["rise"]
+    found = bench.operation_figures(text, SOURCES, 1.8, "case")["rise"]
     assert found["delay_ns"] == pytest.approx(0.3)
     assert found["cell_fj"] == pytest.approx(19e-15 * 1.8e15)
     assert found["driver_fj"] == pytest.approx(9.0)
@@ -112,33 +112,79 @@ def test_operation_figures_split_by_source():
 ])
 def test_a_garbled_run_fails(text):
     with pytest.raises(Exception):
-        run.operation_figures(text, SOURCES, 1.8, "case")
+        bench.operation_figures(text, SOURCES, 1.8, "case")
 
 
 @pytest.mark.parametrize("first, second", [((0.2, 10.0), (0.3, 20.0)), ((0.3, 20.0), (0.2, 10.0))])
 def test_delay_is_the_slower_operation_and_energy_the_mean(first, second):
     operations = {"rise": figures(first[1], first[0]), "fall": figures(second[1], second[0])}
-    delay, energy = run.summarise(operations)
+    delay, energy = bench.summarise(operations, ["rise", "fall"])
     assert delay == pytest.approx(0.3)
     assert energy == pytest.approx(15.0)
-    with pytest.raises(run.CompareError):
-        run.summarise({})
+    with pytest.raises(bench.CompareError):
+        bench.summarise({}, ["rise", "fall"])
+    with pytest.raises(bench.CompareError):
+        bench.summarise(operations, [])
+
+
+LUT_LABELS = ["s0_rise", "s0_fall", "s1_rise", "s1_fall"]
+
+
+@pytest.mark.parametrize("s0, s1", [((0.30, 20.0), (0.45, 12.0)), ((0.45, 12.0), (0.30, 20.0))])
+def test_lut_operation_is_the_mean_energy_and_slowest_delay_of_both_inputs(s0, s1):
+    # each input's fall is 10% faster and 2 fJ cheaper than its rise
+    operations = {}
+    for name, (delay, energy) in (("s0", s0), ("s1", s1)):
+        operations[f"{name}_rise"] = figures(energy, delay)
+        operations[f"{name}_fall"] = figures(energy - 2.0, delay * 0.9)
+    delay, energy = bench.summarise(operations, LUT_LABELS)
+    assert delay == pytest.approx(0.45)
+    assert energy == pytest.approx((20.0 + 18.0 + 12.0 + 10.0) / 4)
+
+
+def test_lut_operation_without_s1_fails():
+    operations = {"s0_rise": figures(20.0, 0.3), "s0_fall": figures(18.0, 0.27)}
+    with pytest.raises(bench.CompareError, match="s1_rise, s1_fall"):
+        bench.summarise(operations, LUT_LABELS)
+
+
+def test_an_operation_that_no_setup_names_fails():
+    operations = {label: figures(20.0, 0.3) for label in LUT_LABELS + ["s2_rise"]}
+    with pytest.raises(bench.CompareError, match="s2_rise"):
+        bench.summarise(operations, LUT_LABELS)
+
+
+def test_labels_of_the_lut_operation():
+    assert bench.operation_labels(bench.SETUPS["lutmux4_1"]) == LUT_LABELS
+    assert bench.operation_labels(bench.SETUPS["sbtbuf_2"]) == ["rise", "fall"]
+    assert bench.operation_labels(bench.SETUPS["cfg_latch_1"]) == ["write1", "write0"]
+
+
+def test_lut_setups_move_x_on_each_input():
+    # the function of lutmux4_1 and mux4_1 under each setup's held pins gives X = 0 and X = 1
+    def x(pins):
+        select = pins["S0"] + 2 * pins["S1"]
+        return pins[f"A{select}"]
+    for setup in bench.SETUPS["lutmux4_1"]:
+        for held in (setup.held, setup.kit_held):
+            pin = setup.driven[0]
+            assert [x({**held, pin: v}) for v in (0, 1)] == [0, 1]
 
 
 # ---------------------------------------------------------------------------------------------
 # Operating points, decks and areas
 # ---------------------------------------------------------------------------------------------
 def test_loads_of_the_operating_points():
-    assert run.load_ff("lutmux4_1", run.SETUPS["lutmux4_1"]) == 5.0
-    assert run.load_ff("lutmux4_2", run.Setup("edge", "X", ("S0",), {}, {})) == 10.0
-    assert run.load_ff("sbtbuf_2", run.SETUPS["sbtbuf_2"]) == 20.0
-    with pytest.raises(run.CompareError):
-        run.load_ff("lutmux4_4", run.Setup("edge", "X", ("S0",), {}, {}))
+    assert bench.load_ff("lutmux4_1", bench.SETUPS["lutmux4_1"][0]) == 5.0
+    assert bench.load_ff("lutmux4_2", bench.Setup("edge", "X", ("S0",), {}, {})) == 10.0
+    assert bench.load_ff("sbtbuf_2", bench.SETUPS["sbtbuf_2"][0]) == 20.0
+    with pytest.raises(bench.CompareError):
+        bench.load_ff("lutmux4_4", bench.Setup("edge", "X", ("S0",), {}, {}))
 
 
 def test_deck_drives_through_the_kit_buffer(tmp_path):
     corner = cornermod.pick(["tt"])[0]
-    setup = run.SETUPS["sbmux4_1"]
+    setup = bench.SETUPS["sbmux4_1"][0]
     ports = ["A0", "A1", "A2", "A3", "S0", "S1", "S2", "S3", "VGND", "VNB", "VPB", "VPWR", "X"]
     task = run.operation_task("sbmux4_1", ports, tmp_path / "cell.spice",
                               tmp_path / "buf.spice", setup, setup.held, 5.0, corner,
@@ -153,8 +199,8 @@ def test_deck_drives_through_the_kit_buffer(tmp_path):
 
 def test_a_pin_neither_driven_nor_held_fails(tmp_path):
     corner = cornermod.pick(["tt"])[0]
-    setup = run.SETUPS["sbtbuf_2"]
-    with pytest.raises(run.CompareError):
+    setup = bench.SETUPS["sbtbuf_2"][0]
+    with pytest.raises(bench.CompareError):
         run.operation_task("sbtbuf_2", ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"],
                            tmp_path / "c", tmp_path / "b", setup, {}, 20.0, corner,
                            tmp_path / "m", tmp_path)
@@ -165,7 +211,7 @@ def test_kit_area_from_its_lef(tmp_path):
     lef.write_text("MACRO sky130_fd_sc_hd__mux4_2\n  SIZE 9.2 BY 2.72 ;\nEND sky130_fd_sc_hd__mux4_2\n"
                    "MACRO sky130_fd_sc_hd__mux4_1\n  SIZE 9.66 BY 2.72 ;\nEND sky130_fd_sc_hd__mux4_1\n")
     assert run.kit_area("sky130_fd_sc_hd__mux4_1", lef) == pytest.approx(26.2752)
-    with pytest.raises(run.CompareError):
+    with pytest.raises(bench.CompareError):
         run.kit_area("sky130_fd_sc_hd__mux4_4", lef)
 
 
@@ -183,9 +229,9 @@ def test_subcircuits_of_a_netlist(tmp_path):
 def test_a_netlist_without_a_whole_subcircuit_fails(tmp_path, text):
     path = tmp_path / "cells.spice"
     path.write_text(text)
-    with pytest.raises(run.CompareError):
+    with pytest.raises(bench.CompareError):
         run.subcircuits(path)
-    with pytest.raises(run.CompareError):
+    with pytest.raises(bench.CompareError):
         run.subcircuits(tmp_path / "absent.spice")
 
 
@@ -255,7 +301,7 @@ def test_energy_through_the_driver_against_a_hand_calculation(committed):
     slew_row = ours["slew_ns"].index(0.05)
     internal = _interpolate(ours["load_pf"], arc["rise_power"][slew_row], load) * 1e3
     cell_hand = load * 1e3 * vdd ** 2 + internal
-    driver = _kit_table(_kit_cell(run.DRIVER), "rise_power", 0.06,
+    driver = _kit_table(_kit_cell(bench.DRIVER), "rise_power", 0.06,
                         pin_a["rise_capacitance"]) * 1e3
     driver_hand = pin_a["rise_capacitance"] * 1e3 * vdd ** 2 + driver
     assert rise["cell_fj"] == pytest.approx(cell_hand, rel=0.1)
@@ -267,14 +313,14 @@ def test_delay_through_the_driver_against_the_two_tables(committed):
     # buf_1's cell_rise at A's capacitance (the driver's input ramp is 0.06 ns at 20-80 %) plus
     # sbtbuf_2's A to Z cell_rise at 20 fF; the fall edge is 16 % faster, so a swapped edge fails
     pair, ours, arc, pin_a = _sbtbuf(committed)
-    driver = _kit_table(_kit_cell(run.DRIVER), "cell_rise", 0.06, pin_a["rise_capacitance"])
+    driver = _kit_table(_kit_cell(bench.DRIVER), "cell_rise", 0.06, pin_a["rise_capacitance"])
     slew_row = ours["slew_ns"].index(0.05)
     cell = _interpolate(ours["load_pf"], arc["cell_rise"][slew_row], pair["load_ff"] * 1e-3)
     rise = pair["own"]["operations"]["rise"]
     assert rise["delay_ns"] == pytest.approx(driver + cell, rel=0.1)
 
 
-@pytest.mark.parametrize("cell", list(run.SETUPS))
+@pytest.mark.parametrize("cell", list(bench.SETUPS))
 def test_leakage_against_the_characterisation(committed, cell):
     # a second simulation: omtix char's leakage states of the same extracted netlist
     own = _pair(committed, cell)["own"]
@@ -286,10 +332,10 @@ def test_leakage_against_the_characterisation(committed, cell):
 
 
 def test_committed_share_follows_its_pairs(committed):
-    verdicts = [run.gains(p["own"], p["kit"], p["cell"]) for p in committed["pairs"]]
+    verdicts = [bench.gains(p["own"], p["kit"], p["cell"]) for p in committed["pairs"]]
     assert [p["gain"] for p in committed["pairs"]] == verdicts
-    assert committed["energy_gain_share_pct"] == pytest.approx(run.share_pct(verdicts))
-    assert sorted(p["cell"] for p in committed["pairs"]) == sorted(run.SETUPS)
+    assert committed["energy_gain_share_pct"] == pytest.approx(bench.share_pct(verdicts))
+    assert sorted(p["cell"] for p in committed["pairs"]) == sorted(bench.SETUPS)
 
 
 def test_committed_report_is_the_figures_file_rendered(committed):

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------------------------
 # report.py: reports/kit-compare.md from the comparison's figures
 # ---------------------------------------------------------------------------------------------
-from . import run as comparerun
+from . import bench
 
 
 def _kit(name):
@@ -10,7 +10,7 @@ def _kit(name):
 
 def _leak_fj(figures):
     window = max(end - start for start, end in
-                 comparerun.EDGE_WINDOWS + comparerun.WRITE_WINDOWS)
+                 bench.EDGE_WINDOWS + bench.WRITE_WINDOWS)
     worst = max(p[side]["leakage_worst_nw"] for p in figures["pairs"] for side in ("own", "kit"))
     return worst * 1e-9 * window * 1e-9 * 1e15
 
@@ -44,9 +44,10 @@ def markdown(figures):
         "",
         f"The central cells are set beside their sky130_fd_sc_hd counterparts at "
         f"{figures['corner']} ({figures['vdd']:g} V, {figures['temp']:g} C), each pair at one "
-        f"load. Delay is the slower of the two operations and energy is the mean of them, as "
+        f"load. Delay is the slowest of a cell's operations and energy is the mean of them, as "
         f"section 2 describes. A cell gains when its energy per operation is below its "
-        f"counterpart's and its delay is no greater.",
+        f"counterpart's and its delay is no greater. The figures come from `{figures['command']}` "
+        f"on the sources of commit {figures['source']}.",
         "",
         "| cell | counterpart | load (fF) | area (um2) | delay (ps) | energy per operation (fJ) "
         "| leakage mean (nW) | leakage worst (nW) | gain |",
@@ -74,7 +75,7 @@ def markdown(figures):
         whose = "its counterpart's" if len(close) == 1 else "their counterparts'"
         lines += [f"The energy and delay of {' and '.join(close)} lie within 1% of {whose}, "
                   f"so the verdict turns on differences of that size.", ""]
-    missed = comparerun.misses(figures)
+    missed = bench.misses(figures)
     if missed:
         lines += ["The cells that do not gain are listed below with their figures.", ""]
         lines += [f"- {line.removeprefix('miss: ')}" for line in missed]
@@ -90,23 +91,26 @@ def markdown(figures):
         f"every source at VDD gives in the operation's window: the cell's VPWR and VPB, the "
         f"drivers' supply and every input held high. A pass-gate cell therefore pays for the "
         f"charge that it takes through its data pins. Leakage inside the window is included "
-        f"(at most {_leak_fj(figures):.2g} fJ for any cell). Both cells of a pair are simulated by the same deck on "
-        f"their own extracted netlists ({_netlists(figures)}) with the combined sky130 model "
-        f"library. Leakage "
-        f"is the DC supply power of every legal input state (a latch's states are seeded with "
+        f"(at most {_leak_fj(figures):.2g} fJ for any cell). Both cells of a pair are simulated "
+        f"by the same deck on their own extracted netlists ({_netlists(figures)}) with the "
+        f"combined sky130 model library. Leakage is the DC supply power of every legal input state (a latch's states are seeded with "
         f"the node voltages of a write).",
         "",
-        "The operations are listed in the following table.",
+        "An operation is one edge each way of the pin that the cell exists to pass, or one "
+        "write of each value for a latch. For a LUT mux it is one edge each way on every LUT "
+        "input in turn, with the other inputs held so that the output moves, because a single "
+        "input would let the tree's order decide the figure. The operations are listed in the "
+        "following table, a row for each input that an operation moves.",
         "",
         "| cell | operation | pins held |",
         "|---|---|---|",
     ]
     for p in figures["pairs"]:
-        setup = comparerun.SETUPS[p["cell"]]
-        held = ", ".join(f"{k}={v}" for k, v in sorted(setup.held.items())) or "none"
-        kit_held = ", ".join(f"{k}={v}" for k, v in sorted(setup.kit_held.items())) or "none"
-        lines.append(f"| {p['cell']} | {p['operation']}; driven: {', '.join(setup.driven)} "
-                     f"| {held} ({_kit(p['counterpart'])}: {kit_held}) |")
+        for setup in bench.SETUPS[p["cell"]]:
+            held = ", ".join(f"{k}={v}" for k, v in sorted(setup.held.items())) or "none"
+            kit_held = ", ".join(f"{k}={v}" for k, v in sorted(setup.kit_held.items())) or "none"
+            lines.append(f"| {p['cell']} | {p['operation']}; driven: {', '.join(setup.driven)} "
+                         f"| {held} ({_kit(p['counterpart'])}: {kit_held}) |")
     lines += [
         "",
         "## 3. Operations",
