@@ -5,12 +5,12 @@
 
 ## 1. Result
 
-The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slower of the two operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater.
+The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit 404484c.
 
 | cell | counterpart | load (fF) | area (um2) | delay (ps) | energy per operation (fJ) | leakage mean (nW) | leakage worst (nW) | gain |
 |---|---|---|---|---|---|---|---|---|
 | cfg_latch_1 | dlxtp_1 | 5 | 16.27 / 15.01 | 455.3 / 419.8 | 79.84 / 97.58 | 0.0110 / 0.0090 | 0.0125 / 0.0124 | no |
-| lutmux4_1 | mux4_1 | 5 | 27.53 / 26.28 | 492.4 / 531.5 | 64.89 / 51.16 | 0.0205 / 0.0140 | 0.0366 / 0.0249 | no |
+| lutmux4_1 | mux4_1 | 5 | 27.53 / 26.28 | 492.4 / 531.5 | 53.65 / 43.68 | 0.0205 / 0.0140 | 0.0366 / 0.0249 | no |
 | sbmux4_1 | mux4_1 | 5 | 17.52 / 26.28 | 382.3 / 645.3 | 30.84 / 38.30 | 0.0071 / 0.0140 | 0.0083 / 0.0249 | yes |
 | sbtbuf_2 | ebufn_2 | 20 | 15.01 / 11.26 | 345.7 / 347.4 | 61.12 / 61.43 | 0.0041 / 0.0041 | 0.0055 / 0.0055 | yes |
 
@@ -22,18 +22,19 @@ The energy and delay of sbtbuf_2 lie within 1% of its counterpart's, so the verd
 The cells that do not gain are listed below with their figures.
 
 - cfg_latch_1 against dlxtp_1 at 5 fF, energy 79.84 fJ against 97.58 fJ, delay 455.3 ps against 419.8 ps
-- lutmux4_1 against mux4_1 at 5 fF, energy 64.89 fJ against 51.16 fJ, delay 492.4 ps against 531.5 ps
+- lutmux4_1 against mux4_1 at 5 fF, energy 53.65 fJ against 43.68 fJ, delay 492.4 ps against 531.5 ps
 
 ## 2. Method
 
 Each pin that an operation moves is driven through its own sky130_fd_sc_hd__buf_1 from a straight ramp of 100 ps (0 to 100%), and delay runs from that driver's input at 50% to the output at 50%. The energy of an operation is what every source at VDD gives in the operation's window: the cell's VPWR and VPB, the drivers' supply and every input held high. A pass-gate cell therefore pays for the charge that it takes through its data pins. Leakage inside the window is included (at most 0.00022 fJ for any cell). Both cells of a pair are simulated by the same deck on their own extracted netlists (`signoff extract` for every cell) with the combined sky130 model library. Leakage is the DC supply power of every legal input state (a latch's states are seeded with the node voltages of a write).
 
-The operations are listed in the following table.
+An operation is one edge each way of the pin that the cell exists to pass, or one write of each value for a latch. For a LUT mux it is one edge each way on every LUT input in turn, with the other inputs held so that the output moves, because a single input would let the tree's order decide the figure. The operations are listed in the following table, a row for each input that an operation moves.
 
 | cell | operation | pins held |
 |---|---|---|
 | cfg_latch_1 | one write: a GATE pulse that stores the other value of D; driven: GATE, D | none (dlxtp_1: none) |
-| lutmux4_1 | one LUT-input edge on S0 that moves X (A0..A3 held as configuration); driven: S0 | A0=0, A1=1, A2=0, A3=1, S1=0 (mux4_1: A0=0, A1=1, A2=0, A3=1, S1=0) |
+| lutmux4_1 | one edge each way on S0 and then on S1, each moving X with the other inputs held (A0..A3 as configuration); energy the mean of the four edges, delay the slowest; driven: S0 | A0=0, A1=1, A2=0, A3=1, S1=0 (mux4_1: A0=0, A1=1, A2=0, A3=1, S1=0) |
+| lutmux4_1 | one edge each way on S0 and then on S1, each moving X with the other inputs held (A0..A3 as configuration); energy the mean of the four edges, delay the slowest; driven: S1 | A0=0, A1=0, A2=1, A3=1, S0=0 (mux4_1: A0=0, A1=0, A2=1, A3=1, S0=0) |
 | sbmux4_1 | one data edge on the selected input that moves X (S0..S3 held as configuration); driven: A0 | A1=0, A2=0, A3=0, S0=1, S1=0, S2=0, S3=0 (mux4_1: A1=0, A2=0, A3=0, S0=0, S1=0) |
 | sbtbuf_2 | one data edge on A that moves Z, the driver enabled (TE_B held low as configuration); driven: A | TE_B=0 (ebufn_2: TE_B=0) |
 
@@ -47,10 +48,14 @@ The energy of each operation is split by source in the following table (fJ).
 | cfg_latch_1 | cfg_latch_1 | write1 | 455.3 | 85.41 | 28.74 | 56.67 | 0.00 |
 | cfg_latch_1 | dlxtp_1 | write0 | 382.6 | 93.51 | 58.15 | 35.37 | 0.00 |
 | cfg_latch_1 | dlxtp_1 | write1 | 419.8 | 101.65 | 66.69 | 34.96 | 0.00 |
-| lutmux4_1 | lutmux4_1 | fall | 484.8 | 58.69 | 39.59 | 12.16 | 6.94 |
-| lutmux4_1 | lutmux4_1 | rise | 492.4 | 71.10 | 10.03 | 18.94 | 42.13 |
-| lutmux4_1 | mux4_1 | fall | 531.5 | 44.66 | 32.94 | 12.17 | -0.44 |
-| lutmux4_1 | mux4_1 | rise | 347.0 | 57.66 | 34.90 | 22.16 | 0.61 |
+| lutmux4_1 | lutmux4_1 | s0_fall | 484.8 | 58.69 | 39.59 | 12.16 | 6.94 |
+| lutmux4_1 | lutmux4_1 | s0_rise | 492.4 | 71.10 | 10.03 | 18.94 | 42.13 |
+| lutmux4_1 | lutmux4_1 | s1_fall | 384.4 | 36.57 | 22.99 | 12.08 | 1.50 |
+| lutmux4_1 | lutmux4_1 | s1_rise | 419.6 | 48.25 | 19.53 | 14.35 | 14.37 |
+| lutmux4_1 | mux4_1 | s0_fall | 531.5 | 44.66 | 32.94 | 12.17 | -0.44 |
+| lutmux4_1 | mux4_1 | s0_rise | 347.0 | 57.66 | 34.90 | 22.16 | 0.61 |
+| lutmux4_1 | mux4_1 | s1_fall | 360.5 | 31.19 | 18.88 | 12.09 | 0.22 |
+| lutmux4_1 | mux4_1 | s1_rise | 260.5 | 41.19 | 25.77 | 15.64 | -0.22 |
 | sbmux4_1 | sbmux4_1 | fall | 382.3 | 28.15 | 16.32 | 11.97 | -0.14 |
 | sbmux4_1 | sbmux4_1 | rise | 304.0 | 33.53 | 23.38 | 10.01 | 0.14 |
 | sbmux4_1 | mux4_1 | fall | 645.3 | 32.29 | 20.31 | 11.99 | 0.00 |
