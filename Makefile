@@ -153,6 +153,14 @@ block: | $(STAMP)
 	test -s $(BLOCK)/results/sky130hd/tile/base/6_final.odb
 	test -s $(BLOCK)/results/sky130hd/tile/base/6_final.gds
 
+# The datasheets of the central cells: doc/datasheets/CELL.md with its layout picture and delay
+# plot, from the committed views, the Liberty and reports/kit-compare.json.
+.PHONY: datasheets
+CENTRAL := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
+
+datasheets: | $(STAMP)
+	for cell in $(CENTRAL); do $(OMTIX) datasheet $$cell || exit 1; done
+
 # The kit comparison: the central cells beside their kit counterparts at tt, through one kit
 # buf_1, into reports/kit-compare.md and .json (the runs under build/compare).
 .PHONY: compare

@@ -54,6 +54,16 @@ def _compare(args):
     return 0
 
 
+def _datasheet(args):
+    from . import datasheet
+    try:
+        datasheet.build(args.cell, out=args.out)
+    except Exception as exc:           # every failure of the command is a clear message
+        print(f"omtix datasheet {args.cell}: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _check(args):
     """signoff extract for the cell, then signoff run on the drawn checks; signoff's own lines
     and exit status, unchanged."""
@@ -98,6 +108,11 @@ def main(argv=None):
     k.add_argument("--netlist", default=None, metavar="FILE",
                    help="the Omtix cells' netlists (default: signoff extract of each)")
     k.set_defaults(func=_compare)
+    s = sub.add_parser("datasheet", help="one datasheet page of a cell")
+    s.add_argument("cell")
+    s.add_argument("--out", default=None,
+                   help="write DIR/CELL.md and its pictures (default doc/datasheets)")
+    s.set_defaults(func=_datasheet)
     c = sub.add_parser("check", help="signoff extract and the drawn checks for one cell")
     c.add_argument("cell")
     c.set_defaults(func=_check)

@@ -39,6 +39,9 @@ command through `.ci/run`.
     omtix compare                                 # the central cells beside their kit
                                                   # counterparts through one kit buf_1:
                                                   # reports/kit-compare.md (make compare)
+    omtix datasheet CELL [--out DIR]              # one datasheet page, doc/datasheets/CELL.md
+                                                  # with its layout picture and delay plot
+                                                  # (make datasheets for the central cells)
     make block                                    # the logic tile through ORFS into build/block
                                                   # (it does not route yet: signoff/pending)
 
@@ -68,7 +71,7 @@ original. They are listed in the following table.
 | cfg_latch_1 | 13 (the lower bound) | 16.27 | dlxtp_1 (12) | a routed layout of the placer's model, the least capacitance of its placement; the cell's least capacitance is not proved |
 | lutmux4_1 | 22 | 27.53 | mux4_1 (21) | written without the solver (reports/lutmux4_1-reference.md) |
 | sbmux4_1 | 14 (12 and 13 infeasible) | 17.52 | mux4_1 (21) | the least-capacitance routing of a routed layout's placement; the cell's least capacitance is not proved |
-| sbtbuf_2 | 12 (10 and 11 infeasible) | 15.01 | ebufn_2 (10) | the least-capacitance routing of a routed layout's placement; the cell's least capacitance is not proved |
+| sbtbuf_2 | 12 (10 and 11 infeasible) | 15.01 | ebufn_2 (9) | the least-capacitance routing of a routed layout's placement; the cell's least capacitance is not proved |
 
 They are characterised by `omtix char` at tt and ss (doc/characterisation.md): `make char-views`
 writes the committed Liberty and Verilog, and `make test` characterises again under build/ for
@@ -82,15 +85,17 @@ Everything else of the plan is a row of `signoff/pending`.
     omtix/            cli, tech, netlist, cellspec, draw, place/ (model, cpsat, smt, split,
                       run, checker, solution_io),
                       layout/ (geometry, mag writer, magic/*.tcl), char/ (corners, arcs,
-                      measure, latch, run, liberty, verilog, decks/, templates/);
-                      later study/, compare
+                      measure, latch, run, liberty, verilog, decks/, templates/),
+                      compare/ (run, report, decks/), datasheet (+ datasheet.md.j2);
+                      later study/
     benches/          ngspice decks of the project's own studies and the charge-sense bench
     tech/             sky130_template.toml: the template, the one place for numbers
     cells/            CELL.cdl, CELL.toml, CELL.mag, CELL.json (a solution file written
                       without the solver)
     lef/ lib/ verilog/ reports/
     doc/              layout_style.md, characterisation.md, design_review.rst (the review
-                      table), later datasheets/
+                      table), datasheets/ (CELL.md, CELL-layout.svg, CELL-delay.svg of each
+                      central cell, from `omtix datasheet`)
     block/            tile RTL, ORFS config.mk, SDC
     signoff/          omtix.toml, omtix.limits.toml (locked copy), pending
     tests/            test_*.py, cases/, fixtures/, faults/
