@@ -23,7 +23,7 @@ from .char import corners as cornermod
 from .char import latch as latchmod
 from .char import liberty
 from .compare import report as comparereport
-from .compare import run as comparerun
+from .compare import bench as comparebench
 
 ROOT = tech.ROOT
 TEMPLATE = "datasheet.md.j2"
@@ -238,8 +238,8 @@ def kit_figures(sources, cell):
     if not isinstance(pair.get("gain"), bool):
         raise DatasheetError(f"{where}: gain is missing or not true or false")
     try:
-        gain = comparerun.gains(own, kit, cell)
-    except comparerun.CompareError as exc:
+        gain = comparebench.gains(own, kit, cell)
+    except comparebench.CompareError as exc:
         raise DatasheetError(f"{where}: {exc}") from None
     if gain != pair["gain"]:
         raise DatasheetError(f"{where}: gain is {pair['gain']}, but the figures give {gain}")
@@ -493,15 +493,15 @@ def check_rows(sources, cell):
 def curves(sources, cell):
     """The delay against load of each arc that the kit comparison's operation drives: a list of
     (label, corner, edge, [(load fF, delay ps)])."""
-    setup = comparerun.SETUPS.get(cell)
-    if setup is None:
+    setups = comparebench.SETUPS.get(cell)
+    if not setups:
         raise DatasheetError(f"{cell} has no kit-comparison operation")
     out = []
     for corner in corners():
         relative, library, entry = liberty_cell(sources, corner, cell)
         k = slew_row(library, relative)
         loads = [c * 1e3 for c in library["load_pf"]]
-        for related in setup.driven:
+        for setup, related in ((s, r) for s in setups for r in s.driven):
             arcs = [a for a in entry["arcs"] if a["pin"] == setup.output and
                     a["related_pin"] == related and
                     a["timing_type"] not in liberty.THREE_STATE_TYPES]

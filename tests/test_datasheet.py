@@ -165,7 +165,7 @@ def _set(path, value):
     (("own", "energy_fj"), "64.9", "energy_fj is missing or not a number"),
     (("kit", "delay_ns"), None, "delay_ns is missing or not a number"),
     (("own", "leakage_worst_nw"), float("nan"), "leakage_worst_nw is missing"),
-    (("own", "operations", "rise", "delay_ns"), True, "operation rise: delay_ns"),
+    (("own", "operations", "s0_rise", "delay_ns"), True, "operation s0_rise: delay_ns"),
     (("own", "operations"), {}, "operations is missing or empty"),
     (("kit", "name"), "sky130_fd_sc_hd__mux4_2", "the sides are"),
     (("gain",), True, "gain is True, but the figures give False"),
@@ -192,7 +192,7 @@ def test_operations_that_differ_from_the_counterparts_fail(tmp_path):
 
     def change(figures):
         operations = pair_of(figures, "lutmux4_1")["own"]["operations"]
-        operations["s0_rise"] = operations.pop("rise")
+        operations["s2_rise"] = operations.pop("s0_rise")
     edit_figures(sources, change)
     with pytest.raises(datasheet.DatasheetError, match="differ from the counterpart's"):
         datasheet.page("lutmux4_1", sources)
@@ -206,17 +206,18 @@ def test_the_page_follows_every_operation_of_the_figures_file(tmp_path, monkeypa
         for name in ("own", "kit"):
             values = pair[name]
             old = values["operations"]
-            values["operations"] = {f"{pin}_{edge}": dict(old[edge]) for pin in ("s0", "s1")
-                                    for edge in ("rise", "fall")}
-            values["operations"]["s1_fall"]["energy_fj"] += 2.0
-            values["energy_fj"] += 0.5
+            values["operations"] = {f"{pin}_{edge}": dict(old[f"s0_{edge}"])
+                                    for pin in ("s0", "s1", "s2") for edge in ("rise", "fall")}
+            values["operations"]["s2_fall"]["energy_fj"] += 2.0
+            values["energy_fj"] = sum(o["energy_fj"] for o in values["operations"].values()) / 6
+            values["delay_ns"] = max(o["delay_ns"] for o in values["operations"].values())
     edit_figures(sources, change)
-    setup = datasheet.comparerun.SETUPS["lutmux4_1"]
-    monkeypatch.setitem(datasheet.comparerun.SETUPS, "lutmux4_1",
-                        datasheet.comparerun.Setup("edge", "X", ("S0", "S1"), setup.held,
-                                                   setup.kit_held))
+    first = datasheet.comparebench.SETUPS["lutmux4_1"][0]
+    monkeypatch.setitem(datasheet.comparebench.SETUPS, "lutmux4_1",
+                        (datasheet.comparebench.Setup("edge", "X", ("S0", "S1"), first.held,
+                                                      first.kit_held),))
     text, plot = datasheet.page("lutmux4_1", sources)
-    for label in ("s0_rise", "s0_fall", "s1_rise", "s1_fall"):
+    for label in ("s0_rise", "s0_fall", "s1_rise", "s1_fall", "s2_rise", "s2_fall"):
         assert f"| delay, `{label}` (ps) |" in text
         assert f"| energy, `{label}` (fJ) |" in text
     assert "| delay, `rise` (ps) |" not in text

@@ -60,26 +60,31 @@ The size of the cell's abstract (lef/lutmux4_1.lef) is given in the following ta
 The cell and sky130_fd_sc_hd__mux4_1 were simulated by `omtix compare`, whose figures are in
 reports/kit-compare.json. Both run at tt (1.80 V, 25 C) on their own `signoff extract` netlists with
 a load of 5 fF, and each pin that the operation moves is driven through its own
-sky130_fd_sc_hd__buf_1 from a ramp of 100 ps. The operation is one LUT-input edge on S0 that moves X
-(A0..A3 held as configuration). Delay runs from the driver's input to the output at 50%, and the
-energy of an operation is everything that the supplies of the drivers and the cell give for it. The
-figures are listed in the following table, with the ratio of the cell's figure to the counterpart's.
+sky130_fd_sc_hd__buf_1 from a ramp of 100 ps. The operation is one edge each way on S0 and then on
+S1, each moving X with the other inputs held (A0..A3 as configuration); energy the mean of the four
+edges, delay the slowest. Delay runs from the driver's input to the output at 50%, and the energy of
+an operation is everything that the supplies of the drivers and the cell give for it. The figures
+are listed in the following table, with the ratio of the cell's figure to the counterpart's.
 
 | figure | lutmux4_1 | mux4_1 | ratio |
 |---|---|---|---|
 | area (um2) | 27.53 | 26.28 | 1.05 |
-| delay, `fall` (ps) | 484.8 | 531.5 | 0.91 |
-| delay, `rise` (ps) | 492.4 | 347.0 | 1.42 |
+| delay, `s0_fall` (ps) | 484.8 | 531.5 | 0.91 |
+| delay, `s0_rise` (ps) | 492.4 | 347.0 | 1.42 |
+| delay, `s1_fall` (ps) | 384.4 | 360.5 | 1.07 |
+| delay, `s1_rise` (ps) | 419.6 | 260.5 | 1.61 |
 | delay, slower edge (ps) | 492.4 | 531.5 | 0.93 |
-| energy, `fall` (fJ) | 58.69 | 44.66 | 1.31 |
-| energy, `rise` (fJ) | 71.10 | 57.66 | 1.23 |
-| energy per operation, mean (fJ) | 64.89 | 51.16 | 1.27 |
+| energy, `s0_fall` (fJ) | 58.69 | 44.66 | 1.31 |
+| energy, `s0_rise` (fJ) | 71.10 | 57.66 | 1.23 |
+| energy, `s1_fall` (fJ) | 36.57 | 31.19 | 1.17 |
+| energy, `s1_rise` (fJ) | 48.25 | 41.19 | 1.17 |
+| energy per operation, mean (fJ) | 53.65 | 43.68 | 1.23 |
 | leakage, mean of the legal states (pW) | 20.50 | 13.96 | 1.47 |
 | leakage, worst state (pW) | 36.56 | 24.85 | 1.47 |
 
 The worst leakage state is `!A0&!A1&!A2&!A3&S0&S1` for lutmux4_1 and `!A0&A1&!A2&A3&S0&S1` for
 mux4_1. A cell gains when its energy per operation is lower than its counterpart's and its slower
-edge is no later. lutmux4_1 does not gain against mux4_1, because its energy per operation is 26.8%
+edge is no later. lutmux4_1 does not gain against mux4_1, because its energy per operation is 22.8%
 higher, although its slower edge is 39.1 ps earlier.
 
 ## 5. Delay
