@@ -22,8 +22,8 @@ from .char import arcs as arcmod
 from .char import corners as cornermod
 from .char import latch as latchmod
 from .char import liberty
-from .compare import report as comparereport
 from .compare import bench as comparebench
+from .compare import report as comparereport
 
 ROOT = tech.ROOT
 TEMPLATE = "datasheet.md.j2"
