@@ -166,3 +166,18 @@ datasheets: | $(STAMP)
 .PHONY: compare
 compare: | $(STAMP)
 	$(OMTIX) compare
+
+# The design studies of the central cells: candidates on the kit comparison's bench at tt and ss,
+# into reports/tune/CELL.md and .csv (the runs under build/tune/CELL). tune-calibrate fits the
+# parasitic estimate to the drawn cells' extracted netlists (reports/tune/calibration.md).
+.PHONY: tune tune-calibrate
+TUNED := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
+TUNE_JOBS ?= $(NPROC)
+
+tune: $(TUNED:%=tune-%)
+
+tune-%: | $(STAMP)
+	$(OMTIX) tune $* --jobs $(TUNE_JOBS)
+
+tune-calibrate: | $(STAMP)
+	$(OMTIX) tune --calibrate

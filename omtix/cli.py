@@ -64,6 +64,25 @@ def _datasheet(args):
     return 0
 
 
+def _tune(args):
+    from .tune import run
+    try:
+        if args.calibrate:
+            run.calibrate(out=args.out)
+            return 0
+        if not args.cell:
+            raise ValueError("name a CELL, or --calibrate")
+        if args.again:
+            figures = run.again(args.cell)
+        else:
+            figures = run.study(args.cell, out=args.out, jobs=args.jobs)
+    except Exception as exc:           # every failure of the command is a clear message
+        print(f"omtix tune: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    print(f"{figures['cell']}: chosen {figures['chosen'] or 'none'}")
+    return 0
+
+
 def _check(args):
     """signoff extract for the cell, then signoff run on the drawn checks; signoff's own lines
     and exit status, unchanged."""
@@ -113,6 +132,16 @@ def main(argv=None):
     s.add_argument("--out", default=None,
                    help="write DIR/CELL.md and its pictures (default doc/datasheets)")
     s.set_defaults(func=_datasheet)
+    u = sub.add_parser("tune", help="the design study of one cell on the comparison's bench")
+    u.add_argument("cell", nargs="?")
+    u.add_argument("--calibrate", action="store_true",
+                   help="fit the parasitic estimate to the drawn cells' extracted netlists")
+    u.add_argument("--again", action="store_true",
+                   help="the rule and the report again from build/tune/CELL/figures.json")
+    u.add_argument("--out", default=None,
+                   help="runs and reports under DIR (default build/tune/CELL, reports/tune)")
+    u.add_argument("--jobs", type=int, default=None, help="ngspice processes (default nproc)")
+    u.set_defaults(func=_tune)
     c = sub.add_parser("check", help="signoff extract and the drawn checks for one cell")
     c.add_argument("cell")
     c.set_defaults(func=_check)

@@ -87,7 +87,9 @@ def render(name, **values):
 
 
 def operation_task(cell, ports, netlist, driver_netlist, setup, held, load, corner, models,
-                   folder):
+                   folder, watch=()):
+    """One ngspice run of a setup; `watch` names internal nodes whose least and greatest
+    voltage from the first operation's window to the end the run also prints."""
     driven, operations, end = waveforms(setup, corner.vdd)
     for k, op in enumerate(operations):
         op["index"] = k
@@ -100,7 +102,9 @@ def operation_task(cell, ports, netlist, driver_netlist, setup, held, load, corn
                   models=models, netlist=netlist, driver_netlist=driver_netlist, driver=DRIVER,
                   held=sorted(held.items()), driven=driven, ports=[p.lower() for p in ports],
                   output=setup.output, load_ff=load, step=f"{STEP_NS * 1e-9:.6g}",
-                  end=f"{end * 1e-9:.6g}", operations=operations, sources=sources)
+                  end=f"{end * 1e-9:.6g}", operations=operations, sources=sources,
+                  watch=[n.lower() for n in watch],
+                  watch_from=f"{operations[0]['start']:.6g}")
     part = f"operation_{setup.label}" if setup.label else "operation"
     return ngspice.Task(f"{cell}/{corner.name}/{part}", folder / part, deck,
                         extra={"cell": cell, "kind": "operation", "sources": sources})

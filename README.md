@@ -39,6 +39,12 @@ command through `.ci/run`.
     omtix compare                                 # the central cells beside their kit
                                                   # counterparts through one kit buf_1:
                                                   # reports/kit-compare.md (make compare)
+    omtix tune CELL [--jobs N] [--again]          # the cell's design study: candidates of
+                                                  # benches/tune/CELL on the comparison's
+                                                  # bench at tt and ss, reports/tune/CELL.md
+                                                  # and .csv (make tune, make tune-CELL)
+    omtix tune --calibrate                        # the study's parasitic estimate fitted to
+                                                  # the drawn cells, reports/tune/calibration.md
     omtix datasheet CELL [--out DIR]              # one datasheet page, doc/datasheets/CELL.md
                                                   # with its layout picture and delay plot
                                                   # (make datasheets for the central cells)
