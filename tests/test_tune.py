@@ -66,6 +66,13 @@ def test_limits_of_the_rule():
     assert "M short of" in rule.reasons(candidate("c", 40.0, weak=["M"]), KIT)[0]
 
 
+def test_a_candidate_whose_operation_failed_is_never_chosen():
+    failed = {"id": "broken", "failed": "tout0 failed"}
+    chosen, why = rule.choose([failed, candidate("c", 45.0)], KIT)
+    assert chosen == "c"
+    assert why["broken"] == ["the operation failed (tout0 failed)"]
+
+
 def test_no_eligible_candidate_chooses_none():
     chosen, why = rule.choose([candidate("a", 40.0, tt=0.6)], KIT)
     assert chosen is None and why["a"]
@@ -243,6 +250,22 @@ def test_sites_of_wide_pfets_without_split_columns(tmp_path):
     assert not estimate.split_allowed(cell, template)
     assert estimate.sites(cell, template) == 4 + 2
     assert estimate.style_gap(cell, template) == ""
+
+
+@pytest.mark.parametrize("n_width, p_width, levels, split", [
+    ("0.42", "0.42", [1020, 1190, 1360, 1530, 1700], True),
+    ("0.65", "0.975", [1190], False),
+    ("0.42", "0.68", [1020, 1190, 1360, 1530], True),
+    ("0.42", "0.69", [1020, 1190, 1360], False),
+])
+def test_contact_levels_and_split_columns_follow_the_widest_devices(tmp_path, n_width,
+                                                                      p_width, levels, split):
+    text = inverter_pair(n_width).replace("XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42",
+                                          f"XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt "
+                                          f"w={p_width}")
+    cell = schematic(tmp_path, text)
+    assert estimate.levels_nm(cell, tech.load()) == levels
+    assert estimate.split_allowed(cell, tech.load()) is split
 
 
 def test_style_gap_names_what_the_style_lacks(tmp_path):

@@ -54,9 +54,9 @@ class Circuit:
             self.lines.append(f"XM{row.upper()}_{label} {drain} {gate} {source} {bulk} {model} "
                               f"w={w / 1000:g} l=0.15")
 
-    def inv(self, name, a, y, wn, wp):
-        self.fet("n", name, y, a, "VGND", wn)
-        self.fet("p", name, y, a, "VPWR", wp)
+    def inv(self, name, a, y, wn, wp, finger_um=None):
+        self.fet("n", name, y, a, "VGND", wn, finger_um)
+        self.fet("p", name, y, a, "VPWR", wp, finger_um)
 
     def tg(self, name, a, b, on_high, on_low, wn, wp):
         """A transmission gate between a and b, on while on_high is 1 (on_low its complement)."""

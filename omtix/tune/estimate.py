@@ -249,6 +249,15 @@ def style_gap(cell, template):
     return ""
 
 
+def levels_nm(cell, template):
+    """Contact levels (licon centre y, nm) that the full-width npc band allows beside the
+    candidate's widest devices."""
+    view = placemodel._Levels(template)
+    pieces = [placemodel.PDevice(k, d.name, d.row, d.gate, d.drain, d.source, d.w_nm, d.vt,
+                                 d.model, d.l_nm) for k, d in enumerate(cell.devices)]
+    return [view.levels_nm[i] for i in sorted(view.npc(pieces))]
+
+
 def split_allowed(cell, template):
     """True when some pair of contact levels that the npc band allows is far enough apart for
     a split column's N and P pads."""

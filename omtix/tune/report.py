@@ -64,12 +64,16 @@ def _result(figures):
              f"{kit_row['area_um2']:.2f}", _ratio(row["area_um2"], kit_row["area_um2"])),
         ]
         lines += _table(("figure", cell, kit, "ratio"), table)
-        share = figures["estimate"]["energy_share"]
-        margin = 1 - row["energy_fj"] / kit_row["energy_fj"]
-        if margin < share:
-            lines += ["", f"The energy margin ({margin:.1%}) is smaller than the estimate's "
-                          f"tolerance ({share:.0%}, section 2), so the choice counts only once "
-                          f"drawn and extracted."]
+        est = figures["estimate"]
+        margins = [("energy", 1 - row["energy_fj"] / kit_row["energy_fj"], est["energy_share"])]
+        margins += [(f"{corner} delay", 1 - row[f"delay_{corner}_ns"] / kit_row[f"delay_{corner}_ns"],
+                     est["delay_share"]) for corner in CORNERS]
+        inside = [f"{name} ({margin:.1%})" for name, margin, share in margins if margin < share]
+        if inside:
+            lines += ["", f"The margins of {', '.join(inside)} lie inside the estimate's "
+                          f"tolerance ({est['energy_share']:.0%} in energy, "
+                          f"{est['delay_share']:.0%} in delay, section 2), so the choice "
+                          f"counts only once drawn and extracted."]
         if not row["in_tree"]:
             best = _best_in_tree(figures)
             lines += ["", f"The chosen candidate is no longer the transmission-gate tree that "
@@ -81,10 +85,23 @@ def _result(figures):
                               f"energy), and it is drawn as well.")
             else:
                 lines[-1] += " No candidate that stays a tree meets the rule."
-        gap = row["style_gap"]
-        lines += ["", f"Layout style 2 draws it as it stands." if not gap else
-                  f"Layout style 2 can't draw it yet: {gap}."]
+        lines += ["", *_style(row)]
     return lines
+
+
+def _style(row):
+    gap = row["style_gap"]
+    if gap:
+        return [f"Layout style 2 can't draw it yet: {gap}."]
+    text = "Layout style 2 draws it as it stands."
+    widest, levels = row.get("widest_nm"), row.get("levels_nm")
+    if widest and levels is not None:
+        text += (f" Its widest devices (each finger) are N {widest['n'] / 1000:g} um and "
+                 f"P {widest['p'] / 1000:g} um, so the npc band allows the contact levels "
+                 f"{', '.join(str(v) for v in levels)}")
+        text += (", and a column may be split." if row.get("split") else
+                 ", too close together for a split column: every column holds one gate net.")
+    return [text]
 
 
 def _method(figures):
@@ -164,7 +181,7 @@ def _corner_table(figures, corner):
         "slower edge (ps)", "leakage mean (nW)", "leakage worst (nW)"]
     rows = []
     for key, name in [("kit", _kit(figures["counterpart"]))] + [
-            (r["id"], r["id"]) for r in figures["rows"]]:
+            (r["id"], r["id"]) for r in figures["rows"] if not r.get("failed")]:
         side = figures["sides"][key][corner]
         rows.append([name, f"{side['energy_fj']:.2f}"]
                     + [_ps(side["operations"][op]["delay_ns"]) for op in operations]
@@ -178,7 +195,7 @@ def _energy_table(figures, corner):
     head = ["candidate"] + [f"{op} (fJ)" for op in operations]
     rows = []
     for key, name in [("kit", _kit(figures["counterpart"]))] + [
-            (r["id"], r["id"]) for r in figures["rows"]]:
+            (r["id"], r["id"]) for r in figures["rows"] if not r.get("failed")]:
         side = figures["sides"][key][corner]
         rows.append([name] + [f"{side['operations'][op]['energy_fj']:.2f}" for op in operations])
     return _table(head, rows)
@@ -188,6 +205,10 @@ def _verdicts(figures):
     kit = figures["counterpart_row"]
     rows = []
     for r in figures["rows"]:
+        if r.get("failed"):
+            rows.append((r["id"], "", "-", "-", "-", "-", f"{r['sites']}",
+                         f"{r['area_um2']:.2f}", "; ".join(r["reasons"]), "-"))
+            continue
         rows.append((r["id"], "yes" if r["id"] == figures["chosen"] else "",
                      _ratio(r["energy_fj"], kit["energy_fj"]),
                      _ratio(r["delay_tt_ns"], kit["delay_tt_ns"]),
@@ -223,7 +244,8 @@ def _reported(figures):
         for corner in CORNERS:
             head += [f"{name} energy {corner} (fJ)", f"{name} delay {corner} (ps)"]
     rows = []
-    for key, label in [("kit", kit)] + [(r["id"], r["id"]) for r in figures["rows"]]:
+    for key, label in [("kit", kit)] + [(r["id"], r["id"]) for r in figures["rows"]
+                                        if not r.get("failed")]:
         line = [label]
         for name in figures["reported"]:
             for corner in CORNERS:

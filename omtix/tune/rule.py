@@ -48,8 +48,10 @@ def weak_nodes(extremes, vdd):
 def reasons(row, counterpart):
     """Why a candidate may not be chosen: an empty list when it may."""
     name = row.get("id", "candidate") if isinstance(row, dict) else "candidate"
-    figures = {k: _number(row, k, name) for k in CANDIDATE_FIELDS}
     kit = {k: _number(counterpart, k, "counterpart") for k in COUNTERPART_FIELDS}
+    if isinstance(row, dict) and row.get("failed"):
+        return [f"the operation failed ({row['failed']})"]
+    figures = {k: _number(row, k, name) for k in CANDIDATE_FIELDS}
     weak = row.get("weak_nodes")
     if not isinstance(weak, (list, tuple)):
         raise TuneError(f"{name}: weak_nodes is missing ({weak!r})")

@@ -6,7 +6,6 @@ import importlib.util
 import json
 import os
 import shutil
-import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -68,7 +67,6 @@ class Side:
         self.tasks = {c: [] for c in CORNERS}
 
     def first(self, setups, kit, load, corners, models, driver, grid):
-        out = []
         for corner in corners:
             folder = self.folder / corner.name
             for setup in setups:
@@ -181,6 +179,9 @@ def study(cell, out=None, jobs=None, log=None):
         rows.append({"id": cand.id, "about": cand.about, "in_tree": cand.in_tree,
                      "devices": len(schematic.devices),
                      "split": estimate.split_allowed(schematic, template),
+                     "levels_nm": estimate.levels_nm(schematic, template),
+                     "widest_nm": {row: max((d.w_nm for d in schematic.devices if d.row == row),
+                                            default=0) for row in ("n", "p")},
                      "gate_nodes": sorted(n for n in watch if n in gates),
                      "sites": estimate.sites(schematic, template),
                      "area_um2": estimate.area_um2(schematic, template),
@@ -205,8 +206,15 @@ def study(cell, out=None, jobs=None, log=None):
                             "energy_share": est.energy_share, "delay_share": est.delay_share},
                "reference": module.REFERENCE, "sides": {}}
     for key, (side, _) in sides.items():
-        figures["sides"][key] = {c.name: side.figures(c, labels, reported_labels)
-                                 for c in corners}
+        try:
+            figures["sides"][key] = {c.name: side.figures(c, labels, reported_labels)
+                                     for c in corners}
+        except (measure.MeasureError, bench.CompareError) as exc:
+            # a candidate that does not complete its operation is a row that fails, with the
+            # reason; the counterpart and today's cell must complete theirs
+            if key in ("kit", "drawn", module.REFERENCE):
+                raise
+            figures["sides"][key] = {"failed": str(exc)}
     figures["rows"] = rows
     figures["kit_area_um2"] = comparerun.kit_area(kit)
     decide(figures, labels)
@@ -229,6 +237,9 @@ def decide(figures, labels):
     rows = figures["rows"]
     for row in rows:
         mine = figures["sides"][row["id"]]
+        if "failed" in mine:
+            row["failed"] = mine["failed"]
+            continue
         weak = set()
         for run in mine["ss"]["nodes"]:
             weak.update(rule.weak_nodes(run, vdd_ss))
@@ -241,7 +252,7 @@ def decide(figures, labels):
     chosen, why = rule.choose(rows, counterpart)
     for row in rows:
         row["reasons"] = why[row["id"]]
-        row["gains"] = rule.gains(row, counterpart)
+        row["gains"] = "failed" not in row and rule.gains(row, counterpart)
     figures.update({"counterpart_row": counterpart, "chosen": chosen,
                     "estimate_check": estimate_check(figures, labels)})
     return figures
@@ -259,9 +270,13 @@ def write(figures, work, reports=None):
     write_csv(reports / f"{cell}.csv", figures)
     for name, row in chosen_designs(figures).items():
         lines = (work / row["id"] / f"{cell}.cdl").read_text().splitlines()
-        at = next(k for k, line in enumerate(lines) if line.startswith("* Design study row"))
-        lines.insert(at + 1, f"* Written by `{figures['command']}` on the sources of commit "
-                             f"{figures['source']}; made again by the study, not edited.")
+        at = [k for k, line in enumerate(lines) if line.startswith("* Design study row")]
+        if not at:
+            lines.insert(1, f"* Design study row {row['id']} (reports/tune/{cell}.md): "
+                            f"{row['about']}.")
+            at = [1]
+        lines.insert(at[0] + 1, f"* Written by `{figures['command']}` on the sources of commit "
+                                f"{figures['source']}; made again by the study, not edited.")
         (designs / name).write_text("\n".join(lines) + "\n")
 
 
@@ -273,7 +288,7 @@ def chosen_designs(figures):
         return {}
     out = {"chosen.cdl": rows[figures["chosen"]]}
     if not rows[figures["chosen"]]["in_tree"]:
-        trees = [r for r in figures["rows"] if r["in_tree"]]
+        trees = [r for r in figures["rows"] if r["in_tree"] and not r.get("failed")]
         good = [r for r in trees if not r["reasons"]]
         if trees:
             out["chosen_tree.cdl"] = min(good or trees, key=lambda r: r["energy_fj"])
@@ -334,6 +349,10 @@ def write_csv(path, figures):
         sides = [("counterpart", figures["sides"]["kit"], None)]
         sides += [(r["id"], figures["sides"][r["id"]], r) for r in figures["rows"]]
         for name, side, row in sides:
+            if "failed" in side:
+                writer.writerow([name, "", "no", "no"] + [""] * (len(fields) - 6)
+                                + ["; ".join(row["reasons"]), row["about"]])
+                continue
             line = [name, "yes" if row and row["id"] == figures["chosen"] else "",
                     "" if row is None else ("yes" if not row["reasons"] else "no"),
                     "" if row is None else ("yes" if row["gains"] else "no"),

@@ -52,7 +52,7 @@ def latch(row, gate=(0.42, 0.42), write=(0.42, 0.42), forward=(0.42, 0.42),
 
 
 CANDIDATES = [
-    Candidate(REFERENCE, "today's schematic: every device 0.42, clocked feedback",
+    Candidate(REFERENCE, "today's schematic, every device 0.42, clocked feedback",
               (tech.ROOT / "cells" / f"{CELL}.cdl").read_text()),
     latch("l1", write=(0.42, 0.64), forward=(0.52, 0.64), output=(0.42, 0.64)),
     latch("l2", write=(0.42, 0.64), forward=(0.42, 0.64), output=(0.42, 0.64)),
@@ -65,4 +65,8 @@ CANDIDATES = [
     latch("l8", write=(0.42, 0.64), output=(0.42, 0.64)),
     latch("l9", write=(0.42, 0.64), forward=(0.42, 0.64), output=(0.42, 0.64),
           feedback="stacked"),
+    latch("l10", write=(0.42, 0.55), output=(0.42, 0.55)),
+    latch("l11", write=(0.42, 0.55), output=(0.42, 0.64)),
+    latch("l12", write=(0.42, 0.64), output=(0.42, 0.55)),
+    latch("l13", output=(0.42, 0.55)),
 ]

@@ -42,13 +42,16 @@ def _first_level(c, inputs, n, p):
 
 
 def tree(row, select=(0.42, 0.42), first=(0.42, 0.42), second=(0.42, 0.42),
-         buffer=((0.42, 0.42), (0.42, 0.42)), a_inverters=None, output=None):
+         buffer=((0.42, 0.42), (0.42, 0.42)), a_inverters=None, output=None, finger=None):
     """The transmission-gate tree: with a_inverters (N, P) the tree passes the inverted
-    configuration bits and one output inverter drives X, otherwise the two-stage buffer."""
+    configuration bits and one output inverter drives X, otherwise the two-stage buffer.
+    finger: the widest finger of the inverters on A0..A3, so that they stay one width with
+    the tree's devices and abut them."""
     parts = [f"select inverters {select[0]:g}/{select[1]:g}",
              f"first level {first[0]:g}/{first[1]:g}", f"second level {second[0]:g}/{second[1]:g}"]
     if a_inverters:
-        parts = [f"inverters on A0..A3 {a_inverters[0]:g}/{a_inverters[1]:g}"] + parts
+        parts = [f"inverters on A0..A3 {a_inverters[0]:g}/{a_inverters[1]:g}"
+                 + (f" as fingers of {finger:g}" if finger else "")] + parts
         parts.append(f"output inverter {output[0]:g}/{output[1]:g}")
     else:
         parts.append(f"buffer {buffer[0][0]:g}/{buffer[0][1]:g} then "
@@ -61,7 +64,7 @@ def tree(row, select=(0.42, 0.42), first=(0.42, 0.42), second=(0.42, 0.42),
         c.note("configuration inverters")
         inputs = ["AB0", "AB1", "AB2", "AB3"]
         for k in range(4):
-            c.inv(f"I{k}", f"A{k}", inputs[k], *a_inverters)
+            c.inv(f"I{k}", f"A{k}", inputs[k], *a_inverters, finger_um=finger)
     _first_level(c, inputs, *first)
     c.note("second level: S1 = 0 passes N0, S1 = 1 passes N1")
     c.tg("N0", "N0", "M", "S1B", "S1", *second)
@@ -149,7 +152,7 @@ def _inverted_grid():
 
 
 CANDIDATES = [
-    Candidate(REFERENCE, "today's schematic: transmission-gate tree, every device 0.42",
+    Candidate(REFERENCE, "today's schematic, transmission-gate tree, every device 0.42",
               (tech.ROOT / "cells" / f"{CELL}.cdl").read_text()),
     # the tree as drawn today, sized
     tree("t1", select=(0.42, 0.64)),
@@ -164,6 +167,9 @@ CANDIDATES = [
     tree("i3", a_inverters=(0.42, 0.42), output=(0.65, 0.975)),
     tree("i4", a_inverters=(0.42, 0.42), select=(0.42, 0.64), output=(0.42, 0.64)),
     *_inverted_grid(),
+    tree("i13", a_inverters=(0.42, 0.42), output=(0.65, 0.42)),
+    tree("i14", a_inverters=(0.42, 0.42), select=(0.42, 0.64), output=(0.65, 0.42)),
+    tree("i15", a_inverters=(0.42, 0.84), output=(0.42, 0.42), finger=0.42),
     # clocked inverters on S1
     clocked("c1"),
     clocked("c2", stage=(0.65, 0.65)),

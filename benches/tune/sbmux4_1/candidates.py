@@ -40,7 +40,7 @@ def andor(row, aoi=(0.42, 0.42), nand=(0.42, 0.42)):
 
 
 CANDIDATES = [
-    Candidate(REFERENCE, "today's schematic: every device 0.42",
+    Candidate(REFERENCE, "today's schematic, every device 0.42",
               (tech.ROOT / "cells" / f"{CELL}.cdl").read_text()),
     andor("m1", nand=(0.65, 0.42)),
     andor("m2", nand=(0.42, 0.64)),

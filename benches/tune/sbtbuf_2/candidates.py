@@ -72,7 +72,7 @@ def _stacked_grid():
 
 
 CANDIDATES = [
-    Candidate(REFERENCE, "today's schematic: stacked output, data and enable N 2 x 0.65 "
+    Candidate(REFERENCE, "today's schematic, stacked output, data and enable N 2 x 0.65 "
               "P 2 x 0.97, data and enable inverters 0.42/0.64",
               (tech.ROOT / "cells" / f"{CELL}.cdl").read_text()),
     stacked("s0", 0.65, 0.975, 1.3, 1.95, 0.42, 0.64),
