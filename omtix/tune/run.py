@@ -50,7 +50,8 @@ def source_commit():
     head = git("rev-parse", "--short=7", "HEAD")
     if head is None:
         return "unknown (not a git work tree)"
-    dirty = git("status", "--porcelain", "--", "cells", "omtix", "tech", "benches/tune")
+    dirty = git("status", "--porcelain", "--", "cells", "omtix", "tech", "benches/tune",
+                ":(exclude)benches/tune/*/chosen*.cdl")
     return f"{head}, with uncommitted changes" if dirty else head
 
 
