@@ -73,6 +73,19 @@ def test_a_candidate_whose_operation_failed_is_never_chosen():
     assert why["broken"] == ["the operation failed (tout0 failed)"]
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_best_tree_is_the_rule_among_the_trees(order):
+    rows = [dict(candidate("other", 30.0), in_tree=False),
+            dict(candidate("dear", 44.0), in_tree=True),
+            dict(candidate("cheap", 42.0, ss=0.9), in_tree=True)]
+    # the cheaper tree is slower at ss, so the rule's tree is the dearer one
+    assert rule.best_tree(rows if order == 0 else rows[::-1], KIT)["id"] == "dear"
+    slow = [dict(candidate("a", 44.0, tt=0.6), in_tree=True),
+            dict(candidate("b", 43.0, tt=0.6), in_tree=True)]
+    assert rule.best_tree(slow if order == 0 else slow[::-1], KIT)["id"] == "b"
+    assert rule.best_tree([dict(candidate("x", 30.0), in_tree=False)], KIT) is None
+
+
 def test_no_eligible_candidate_chooses_none():
     chosen, why = rule.choose([candidate("a", 40.0, tt=0.6)], KIT)
     assert chosen is None and why["a"]

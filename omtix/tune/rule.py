@@ -88,6 +88,18 @@ def choose(rows, counterpart):
     return best["id"], why
 
 
+def best_tree(rows, counterpart):
+    """The choice among the candidates that stay a transmission-gate tree, or else the tree of
+    least energy; None without a tree whose operation completed."""
+    trees = [r for r in rows if r.get("in_tree") and not r.get("failed")]
+    if not trees:
+        return None
+    chosen, _ = choose(trees, counterpart)
+    if chosen:
+        return next(r for r in trees if r["id"] == chosen)
+    return min(trees, key=lambda r: r["energy_fj"])
+
+
 def gains(row, counterpart):
     """True when the candidate's tt energy is below the counterpart's at no greater delay at
     either corner."""

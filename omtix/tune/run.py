@@ -289,10 +289,9 @@ def chosen_designs(figures):
         return {}
     out = {"chosen.cdl": rows[figures["chosen"]]}
     if not rows[figures["chosen"]]["in_tree"]:
-        trees = [r for r in figures["rows"] if r["in_tree"] and not r.get("failed")]
-        good = [r for r in trees if not r["reasons"]]
-        if trees:
-            out["chosen_tree.cdl"] = min(good or trees, key=lambda r: r["energy_fj"])
+        best = rule.best_tree(figures["rows"], figures["counterpart_row"])
+        if best:
+            out["chosen_tree.cdl"] = best
     return out
 
 
@@ -308,6 +307,7 @@ def again(cell, log=None):
         for corner in side.values():
             corner["nodes"] = [{n: tuple(v) for n, v in run.items()} for run in corner["nodes"]]
     figures.setdefault("kit_area_um2", comparerun.kit_area(figures["counterpart"]))
+    figures["written"] = source_commit()
     decide(figures, bench.operation_labels(bench.SETUPS[cell]))
     write(figures, work)
     log(f"tune {cell}: chosen {figures['chosen'] or 'none'} (figures of {figures['source']})")
