@@ -304,6 +304,8 @@ def again(cell, log=None):
         raise rule.TuneError(f"no figures of a study of {cell} at {path}")
     figures = json.loads(path.read_text())
     for side in figures["sides"].values():
+        if "failed" in side:
+            continue
         for corner in side.values():
             corner["nodes"] = [{n: tuple(v) for n, v in run.items()} for run in corner["nodes"]]
     figures.setdefault("kit_area_um2", comparerun.kit_area(figures["counterpart"]))
