@@ -59,6 +59,18 @@ def _result(figures):
              f"{kit_row['area_um2']:.2f}", _ratio(row["area_um2"], kit_row["area_um2"])),
         ]
         lines += _table(("figure", cell, kit, "ratio"), table)
+        for name, labels in figures["reported"].items():
+            group = figures["sides"][chosen]["tt"]["reported"][name]
+            theirs = kit_side["tt"]["reported"][name]
+            lines += ["", f"Its {name} operation (section 7, not judged) takes "
+                          f"{group['energy_fj']:.2f} fJ against {kit}'s {theirs['energy_fj']:.2f} "
+                          f"({_ratio(group['energy_fj'], theirs['energy_fj'])}) with a slowest "
+                          f"edge of {_ps(group['delay_ns'])} against {_ps(theirs['delay_ns'])} ps "
+                          f"at tt."]
+        if row.get("floating_nodes"):
+            lines += ["", f"Its series nodes {', '.join(row['floating_nodes'])} stop short of a "
+                          f"rail at ss while their stacks are off; they drive no gate, so they "
+                          f"do not decide (section 3)."]
         est = figures["estimate"]
         margins = [("energy", 1 - row["energy_fj"] / kit_row["energy_fj"], est["energy_share"])]
         margins += [(f"{corner} delay", 1 - row[f"delay_{corner}_ns"] / kit_row[f"delay_{corner}_ns"],
