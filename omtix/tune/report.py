@@ -14,6 +14,12 @@ def _ps(ns):
     return f"{ns * 1e3:.1f}"
 
 
+def _group(name):
+    """A reported group's name as prose: a_edge is the A-edge operation."""
+    words = name.split("_")
+    return "-".join([words[0].upper()] + words[1:])
+
+
 def _ratio(a, b):
     return f"{a / b:.3f}" if b else "-"
 
@@ -62,7 +68,7 @@ def _result(figures):
         for name, labels in figures["reported"].items():
             group = figures["sides"][chosen]["tt"]["reported"][name]
             theirs = kit_side["tt"]["reported"][name]
-            lines += ["", f"Its {name} operation (section 7, not judged) takes "
+            lines += ["", f"Its {_group(name)} operation (section 7, not judged) takes "
                           f"{group['energy_fj']:.2f} fJ against {kit}'s {theirs['energy_fj']:.2f} "
                           f"({_ratio(group['energy_fj'], theirs['energy_fj'])}) with a slowest "
                           f"edge of {_ps(group['delay_ns'])} against {_ps(theirs['delay_ns'])} ps "
@@ -256,7 +262,8 @@ def _reported(figures):
     head = ["candidate"]
     for name in figures["reported"]:
         for corner in CORNERS:
-            head += [f"{name} energy {corner} (fJ)", f"{name} delay {corner} (ps)"]
+            head += [f"{_group(name)} energy {corner} (fJ)",
+                     f"{_group(name)} delay {corner} (ps)"]
     rows = []
     for key, label in [("kit", kit)] + [(r["id"], r["id"]) for r in figures["rows"]
                                         if not r.get("failed")]:
@@ -268,7 +275,7 @@ def _reported(figures):
         rows.append(line)
     lines += _table(head, rows)
     for name, labels in figures["reported"].items():
-        lines += ["", f"The group {name} holds the edges {', '.join(labels)}."]
+        lines += ["", f"The {_group(name)} operation holds the edges {', '.join(labels)}."]
     return lines
 
 
