@@ -9,8 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_TEMPLATE = ROOT / "tech" / "sky130_template.toml"
-REQUIRED = ("grid", "rails", "bands", "rows", "channel", "contacts", "met1", "device", "rules",
-            "devices", "capacitance")
+REQUIRED = ("grid", "rails", "bands", "rows", "channel", "contacts", "met1", "router", "device",
+            "rules", "devices", "capacitance")
+# grid offsets searched for what blocks a landing; a blocked offset at the edge is refused
+ACCESS_SPAN = 4
 
 
 class TemplateError(Exception):
@@ -31,13 +33,27 @@ class Distances:
     level_gap: int                # least level steps between poly of two nets in one column
 
 
+@dataclass(frozen=True)
+class PinAccess:
+    """Where the router can land on a pin (layout style section 9.1, pin.access). Offsets are
+    (dh, dt) from the landing on the routing grid, both signs included."""
+    li1_met1: frozenset           # another net's met1 node that blocks an L1M1_PR landing
+    li1_mcon: frozenset           # another net's mcon that blocks it
+    met1_met1: frozenset          # another net's met1 node that blocks an M1M2_PR landing
+    met1_mcon: frozenset          # another net's mcon that blocks it
+    li1_tracks: frozenset         # tracks whose L1M1_PR pad keeps met1.2 from both rails
+    met1_tracks: frozenset        # tracks whose M1M2_PR pad does
+
+
 class Template:
-    """The parsed template: `t.raw[...]` for tables, `t.dist` for the derived distances."""
+    """The parsed template: `t.raw[...]` for tables, `t.dist` for the derived distances and
+    `t.access` for where the router can land on a pin."""
 
     def __init__(self, raw: dict, path: Path):
         self.raw = raw
         self.path = path
         self.dist = derive(raw)
+        self.access = pin_access(raw)
 
     def __getitem__(self, key):
         return self.raw[key]
@@ -136,6 +152,71 @@ def derive(raw: dict) -> Distances:
         short_break_gap_nm=(edges - 1) * site - 2 * end,
         level_gap=level_gap,
     )
+
+
+def pin_access(raw: dict) -> PinAccess:
+    """What keeps the router's vias off a pin, from the kit's via sizes and met1.2 and mcon.2.
+
+    The router lands on a li1 pin with L1M1_PR (an mcon and its met1 pad) and on met1 with
+    M1M2_PR. Another net's met1 node is a square of wire width, and its mcon is the mcon with
+    a pad that a join beside it stretches to half a step less half a wire either way. The
+    model lands with the vias as the kit's LEF defines them (the pad's long side along met1);
+    the geometry checker also accepts the turned ones.
+    """
+    grid, met1, rules = raw["grid"], raw["met1"], raw["rules"]
+    half, track = grid["half_column_nm"], grid["track_nm"]
+    wire = met1["wire_width_nm"]
+    cut = (raw["device"]["mcon_nm"],) * 2
+    node = (wire, wire)
+    pad = (max(met1["via_pad_x_nm"], 2 * half - wire), met1["via_pad_y_nm"])
+    l1m1 = _pair(raw["router"], "l1m1_pad_nm")
+    m1m2 = _pair(raw["router"], "m1m2_pad_nm")
+    space_met1, space_mcon = rules["met1_2_spacing"], rules["mcon_2_spacing"]
+
+    def near(a, b, dh, dt, space):
+        # Magic's corner convention: apart when either gap keeps the rule
+        gx = dh * half - (a[0] + b[0]) / 2
+        gy = dt * track - (a[1] + b[1]) / 2
+        return gx < space and gy < space
+
+    def offsets(blocks):
+        found = {(dh, dt) for dh in range(ACCESS_SPAN + 1) for dt in range(ACCESS_SPAN + 1)
+                 if blocks(dh, dt)}
+        if any(ACCESS_SPAN in k for k in found):
+            raise TemplateError(f"a pin landing is blocked {ACCESS_SPAN} grid steps away; the "
+                                f"template's via sizes can't serve")
+        return frozenset((sh * dh, st * dt) for dh, dt in found for sh in (1, -1)
+                         for st in (1, -1))
+
+    rail = raw["rails"]["met1_width_nm"] / 2
+    height = grid["height_nm"]
+
+    def clear_of_rails(size):
+        out = set()
+        for t in met1["tracks"]:
+            y = grid["track_offset_nm"] + track * t
+            if y - size[1] / 2 - rail >= space_met1 and height - rail - y - size[1] / 2 \
+                    >= space_met1:
+                out.add(t)
+        return frozenset(out)
+
+    return PinAccess(
+        li1_met1=offsets(lambda dh, dt: near(l1m1, node, dh, dt, space_met1)),
+        li1_mcon=offsets(lambda dh, dt: near(l1m1, pad, dh, dt, space_met1)
+                         or near(cut, cut, dh, dt, space_mcon)),
+        met1_met1=offsets(lambda dh, dt: near(m1m2, node, dh, dt, space_met1)),
+        met1_mcon=offsets(lambda dh, dt: near(m1m2, pad, dh, dt, space_met1)),
+        li1_tracks=clear_of_rails(l1m1),
+        met1_tracks=clear_of_rails(m1m2),
+    )
+
+
+def _pair(table, key):
+    value = table[key]
+    if not (isinstance(value, list) and len(value) == 2
+            and all(isinstance(v, int) and v > 0 for v in value)):
+        raise TemplateError(f"router.{key} must be [x, y] in whole nm (got {value!r})")
+    return tuple(value)
 
 
 def load(path=None) -> Template:

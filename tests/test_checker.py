@@ -77,7 +77,12 @@ def test_cases_cover_the_brief():
                  "poly4_jog_n_070.json", "poly4_jog_n_075.json", "poly4_jog_n_band.json",
                  "poly4_jog_p_070.json", "poly4_jog_p_075.json",
                  "tg_npc4_n_085.json", "tg_npc4_n_090.json", "tg_npc4_p_085.json",
-                 "tg_npc4_p_090.json", "tg_npc4_x_085.json", "tg_npc4_x_090.json"):
+                 "tg_npc4_p_090.json", "tg_npc4_x_085.json", "tg_npc4_x_090.json",
+                 # pin access
+                 "pin_clean.json", "pin_met1_h1.json", "pin_met1_h2.json",
+                 "pin_met1_turned_135.json", "pin_met1_turned_140.json",
+                 "pin_mcon_step.json", "pin_mcon_2steps.json", "pin_cut_step.json",
+                 "pin_cut_2steps.json", "pin_m1_track.json", "pin_m1_offtrack.json"):
         assert must in names
 
 
@@ -135,6 +140,46 @@ def test_style_2_cases_sit_at_their_limits():
     for name, apart in (("inv2_pads_2_levels.json", 2), ("inv2_clean.json", 3)):
         a, b = (next(r for r in load_case(name)[1] if pad_licon(net)(r)) for net in "AB")
         assert b.y0 - a.y0 == apart * (levels[1] - levels[0])
+
+
+def test_pin_access_cases_sit_at_their_limits():
+    """The met1 cases put another net's wire at the pin's neighbouring half-column and the next
+    one out, and 5 nm either side of met1.2 from the turned L1M1_PR pad; the mcon cases one and
+    two half-columns out, a track up."""
+    half, track = T["grid"]["half_column_nm"], T["grid"]["track_nm"]
+    (_net, px, py), = load_case("pin_clean.json")[2]
+    x, y = T["router"]["l1m1_pad_nm"]
+
+    def wire(name):
+        return next(r for r in load_case(name)[1] if r.net == "VGND" and r.layer == "met1"
+                    and r.y1 < T.height_nm // 2 and r.x1 - r.x0 == T["met1"]["wire_width_nm"])
+
+    assert (wire("pin_met1_h1.json").x0 + wire("pin_met1_h1.json").x1) // 2 == px + half
+    assert (wire("pin_met1_h2.json").x0 + wire("pin_met1_h2.json").x1) // 2 == px + 2 * half
+    s = R["met1_2_spacing"]
+    assert wire("pin_met1_turned_140.json").x0 - (px + y // 2) == s
+    assert wire("pin_met1_turned_135.json").x0 - (px + y // 2) == s - 5
+    assert wire("pin_met1_turned_140.json").x0 - (px + x // 2) < s
+    for name, steps in (("pin_mcon_step.json", 1), ("pin_cut_step.json", 1),
+                        ("pin_mcon_2steps.json", 2), ("pin_cut_2steps.json", 2)):
+        cut = next(r for r in load_case(name)[1] if r.layer == "mcon" and r.net == "B")
+        assert ((cut.x0 + cut.x1) // 2 - px, (cut.y0 + cut.y1) // 2 - py) == \
+            (steps * half, track)
+
+
+def test_pin_access_by_name_and_by_point():
+    """With a net name alone the landing may be any column centre on a track of the pin's li1;
+    a point whose mcon would leave the li1 has no landing."""
+    width, rects, _pins, _e = load_case("pin_clean.json")
+    assert checker.check(width, rects, ["A"], T) == []
+    width, rects, _pins, _e = load_case("pin_met1_h1.json")
+    assert rules_of(checker.check(width, rects, ["A"], T)) == {"pin.access"}
+    width, rects, _pins, _e = load_case("pin_clean.json")
+    (f,) = checker.check(width, rects, [("A", 1345, 1190)], T)
+    assert f.rule == "pin.access" and "no room for an mcon" in f.message
+    width, rects, _pins, _e = load_case("pin_met1_h1.json")
+    (f,) = checker.check(width, rects, [("A", 1610, 1190)], T)
+    assert f.nets == ("A", "VGND") and "(1.770, 0.240)-(1.910, 1.260) um" in f.message
 
 
 def test_bad_case_files_fail_clearly():
@@ -493,21 +538,23 @@ def test_npc_band_without_poly_contacts():
 
 
 def test_npc_band_follows_the_frame_not_the_claim():
-    """A width claim one site wide of the stdcell is a width finding only."""
-    width, rects, pins, _e = load_case("tg_clean.json")
-    assert rules_of(checker.check(width + 1, rects, pins, T)) == {"width"}
+    """A width claim one site wide of the stdcell adds a width finding only."""
+    width, rects, pins, expect = load_case("tg_clean.json")
+    assert rules_of(checker.check(width + 1, rects, pins, T)) == expect | {"width"}
 
 
 def test_style_2_findings_name_rule_place_and_nets():
-    width, rects, pins, _e = load_case("tg_licon9_100.json")
-    (f,) = checker.check(width, rects, pins, T)
+    def own(name):
+        """The case's findings beside its base's pin.access."""
+        width, rects, pins, _e = load_case(name)
+        return [f for f in checker.check(width, rects, pins, T) if f.rule != "pin.access"]
+
+    (f,) = own("tg_licon9_100.json")
     assert f.rule == "licon.9" and f.nets == ("CB",)
     assert "(0.605, 1.445)-(0.775, 1.615) um" in f.message and "needs 0.110 um" in f.message
-    width, rects, pins, _e = load_case("tg_npc_short_x.json")
-    (f,) = checker.check(width, rects, pins, T)
+    (f,) = own("tg_npc_short_x.json")
     assert f.rule == "npc.band" and "(1.375, 0.975)-(1.380, 1.345) um" in f.message
-    width, rects, pins, _e = load_case("inv2_pads_2_levels.json")
-    (f,) = checker.check(width, rects, pins, T)
+    (f,) = own("inv2_pads_2_levels.json")
     assert f.rule == "poly.2" and f.nets == ("A", "B") and "x 0.130 um, y 0.070 um" in f.message
 
 
@@ -606,7 +653,7 @@ def test_poly_4_judges_gate_rects():
 def test_poly_4_one_finding_a_piece_and_diffusion():
     """The jog and the line of one piece past the limit are one finding."""
     width, rects, pins, _e = load_case("poly4_jog_n_070.json")
-    findings = checker.check(width, rects, pins, T)
+    findings = [f for f in checker.check(width, rects, pins, T) if f.rule == "poly.4"]
     assert len(findings) == 1 and findings[0].nets == ("B", "VPWR")
 
 
@@ -668,6 +715,10 @@ def test_npc_4_covering_fails_at_zero_spacing():
     ("rules", "poly_4_diff_spacing", "75"),
     ("rules", "npc_4_gate_spacing", None),
     ("rules", "npc_4_gate_spacing", -90),
+    ("router", "l1m1_pad_nm", None),
+    ("router", "m1m2_pad_nm", [320]),
+    ("router", "l1m1_pad_nm", [290, "230"]),
+    ("router", "m1m2_pad_nm", [0, 260]),
 ])
 def test_template_that_cannot_serve(table, key, value):
     """A missing or garbled limit is one template finding; the check does not run without it."""

@@ -66,12 +66,24 @@ def with_rules(**values):
 
 # ---- the cases pass -------------------------------------------------------------------------
 
+# Pins of the cases on which the router can't land (pin.access): another net's met1 runs at the
+# neighbouring half-column across the pin's track. The cases were written before the rule.
+BLOCKED = {"omtix_inv": ["A"], "omtix_nand2": ["B"], "omtix_buf": ["A"], "omtix_tgate": ["EN"],
+           "omtix_tgwide": ["EN"]}
+
+
+def blocked(findings):
+    return [f.message.split()[1].rstrip(":") for f in findings if f.rule == "pin.access"]
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_cases_pass_the_checker(name):
     sol = case(name)
     solution_io.check_solution(sol, T)
     rects = geometry.build(sol, T)
-    assert checker.check(sol["width_sites"], rects, labels(sol), T) == []
+    findings = checker.check(sol["width_sites"], rects, labels(sol), T)
+    assert {f.rule for f in findings} <= {"pin.access"}
+    assert blocked(findings) == BLOCKED.get(name, [])
 
 
 # ---- rectangles at hand-computed places -----------------------------------------------------
@@ -121,7 +133,8 @@ def test_pad_between_rows_b_and_c():
     assert (2 * HALF - LI, y0, 4 * HALF + LI, y1) in boxes(rects, "li1", "A")
     assert y0 <= 1360 - LIC and 1360 + LIC <= y1
     assert pad_poly(1, 1360) in boxes(rects, "poly", "A")
-    assert checker.check(sol["width_sites"], rects, labels(sol), T) == []
+    findings = checker.check(sol["width_sites"], rects, labels(sol), T)
+    assert {f.rule for f in findings} <= {"pin.access"} and blocked(findings) == ["A"]
 
 
 def test_inverter_pins():
@@ -308,8 +321,9 @@ def test_level_outside_the_window_reaches_the_checker():
     diffusion (licon.9 + psdm.5a asks 235), while the npc band keeps npc.4 exactly."""
     sol = _npc_gap_p(850)
     rects = geometry.build(sol, T)
-    found = {f.rule for f in checker.check(sol["width_sites"], rects, labels(sol), T)}
-    assert found == {"licon.9+psdm.5a"}
+    findings = checker.check(sol["width_sites"], rects, labels(sol), T)
+    assert {f.rule for f in findings} == {"licon.9+psdm.5a", "pin.access"}
+    assert blocked(findings) == BLOCKED["omtix_inv"]
 
 
 # ---- npc.4 and poly.4 -----------------------------------------------------------------------

@@ -104,3 +104,54 @@ def test_missing_and_garbled_template(tmp_path):
     q.write_text('kit = "sky130A"\n[grid]\nsite_nm = 460\n')
     with pytest.raises(tech.TemplateError, match="lacks tables"):
         tech.load(q)
+
+
+def test_pin_access_by_hand(t):
+    # L1M1_PR's met1 pad is 290 x 230, a wire 140. A wire at the next half-column is
+    # 230 - 70 - 145 = 15 from the pad (met1.2 is 140), at the one after 460 - 70 - 145 = 245,
+    # and on the next track 340 - 70 - 115 = 155. An mcon one step away diagonally is 230 - 170 =
+    # 60 and 340 - 170 = 170 from the landing's mcon (mcon.2 is 190); two half-columns out its
+    # pad, widened to 320 by a join, is 460 - 160 - 145 = 155 from the landing's pad.
+    a = t.access
+    step = {(dh, dt) for dh in (-1, 0, 1) for dt in (-1, 0, 1)}
+    assert a.li1_met1 == {(-1, 0), (0, 0), (1, 0)}
+    assert a.li1_mcon == step
+    # M1M2_PR's pad is 320 x 260: 340 - 70 - 130 = 140 from a wire on the next track holds,
+    # and 340 - 115 - 130 = 95 from an mcon pad there fails.
+    assert a.met1_met1 == {(-1, 0), (0, 0), (1, 0)}
+    assert a.met1_mcon == step
+    # the lowest track: 510 - 130 - 240 = 140 from the VGND rail
+    assert a.li1_tracks == a.met1_tracks == set(t["met1"]["tracks"])
+
+
+def _with_router(tmp_path, key, value):
+    text = tech.DEFAULT_TEMPLATE.read_text()
+    old = {"l1m1_pad_nm": "l1m1_pad_nm = [290, 230]", "m1m2_pad_nm": "m1m2_pad_nm = [320, 260]"}
+    assert old[key] in text
+    p = tmp_path / "t.toml"
+    p.write_text(text.replace(old[key], f"{key} = {value}"))
+    return tech.load(p)
+
+
+def test_pin_access_limit_each_side(tmp_path):
+    # A pad 500 wide leaves 460 - 70 - 250 = 140 to a wire two half-columns out; 510 leaves 135.
+    assert (2, 0) not in _with_router(tmp_path, "l1m1_pad_nm", "[500, 230]").access.li1_met1
+    assert (2, 0) in _with_router(tmp_path, "l1m1_pad_nm", "[510, 230]").access.li1_met1
+    # An M1M2_PR pad 260 tall leaves the VGND rail 140 from track 1; 270 leaves 135.
+    assert 1 in _with_router(tmp_path, "m1m2_pad_nm", "[320, 260]").access.met1_tracks
+    assert 1 not in _with_router(tmp_path, "m1m2_pad_nm", "[320, 270]").access.met1_tracks
+
+
+def test_pin_access_bad_router_values(tmp_path):
+    for value in ("[290]", "[290, 0]", '"290 230"', "[290.5, 230]"):
+        with pytest.raises(tech.TemplateError, match="l1m1_pad_nm"):
+            _with_router(tmp_path, "l1m1_pad_nm", value)
+    # a via so large that it is blocked at the edge of the searched span
+    with pytest.raises(tech.TemplateError, match="blocked"):
+        _with_router(tmp_path, "l1m1_pad_nm", "[2000, 230]")
+    text = tech.DEFAULT_TEMPLATE.read_text()
+    start = text.index("[router]")
+    p = tmp_path / "n.toml"
+    p.write_text(text[:start] + text[text.index("[device]"):])
+    with pytest.raises(tech.TemplateError, match="router"):
+        tech.load(p)

@@ -82,6 +82,7 @@ def check(width_sites, rects, pin_nets, template) -> list:
                     "difftap_edge_margin"):
             rules[key]
         limits = _contact_limits(raw)
+        landing = _landing(raw)
     except (KeyError, TypeError, ValueError) as exc:
         return [Finding("template", f"the template lacks {exc}; the check can't run")]
 
@@ -103,7 +104,9 @@ def check(width_sites, rects, pin_nets, template) -> list:
     out += _edge_margin(width_sites * site_nm, by_layer, rules["difftap_edge_margin"])
     out += _row_margin(height_nm, by_layer, rules["difftap_edge_margin"],
                        rules["poly_2_spacing"] // 2)
-    out += _connectivity(by_layer, pin_nets)
+    found, conductors, placed = _connectivity(by_layer, pin_nets)
+    out += found
+    out += _pin_access(conductors, placed, landing)
     for group, layers, key, name in SPACING:
         rs = [r for layer in layers for r in by_layer[layer]]
         bridges = by_layer["gate"] if group == "diff" else []
@@ -145,6 +148,27 @@ def _contact_limits(raw):
         raise ValueError(f"a usable bands.npc_core (got {core!r}; needs [y0, y1], y0 < y1)")
     limits["npc.band"] = tuple(core)
     return limits
+
+
+def _landing(raw):
+    """The router's landing on a pin: its vias' met1 pads and mcon, the spacing they keep, and
+    the grid of its access points; ValueError where the template lacks a usable value."""
+    grid = raw["grid"]
+    out = {"mcon": raw["device"]["mcon_nm"], "met1.2": raw["rules"]["met1_2_spacing"],
+           "mcon.2": raw["rules"]["mcon_2_spacing"], "half": grid["half_column_nm"],
+           "track": grid["track_nm"], "offset": grid["track_offset_nm"]}
+    for via, key in (("L1M1_PR", "l1m1_pad_nm"), ("M1M2_PR", "m1m2_pad_nm")):
+        pad = raw["router"][key]
+        if not (isinstance(pad, list) and len(pad) == 2 and all(_whole(v) and v > 0
+                                                                for v in pad)):
+            raise ValueError(f"a usable router.{key} (got {pad!r}; needs [x, y])")
+        out[via] = tuple(pad)
+    for key, value in out.items():
+        if isinstance(value, tuple):
+            continue
+        if not _whole(value) or value <= 0:
+            raise ValueError(f"a usable {key} for the pin landing (got {value!r})")
+    return out
 
 
 def _whole(value):
@@ -427,6 +451,7 @@ def _connectivity(by_layer, pin_nets):
                               sorted(comps.values(), key=lambda r: (r.x0, r.y0)))
             out.append(Finding("open", f"net {net} is {len(comps)} pieces: {where}", (net,)))
     li1 = [(i, r) for i, (c, r) in enumerate(nodes) if c == "li1"]
+    placed = []
     for pin in pin_nets:
         if isinstance(pin, str):
             net, point = pin, None
@@ -438,7 +463,84 @@ def _connectivity(by_layer, pin_nets):
         if not on:
             where = f" at ({_um(point[0])}, {_um(point[1])}) um" if point else ""
             out.append(Finding("pin", f"pin {net}{where} is on no li1 of net {net}", (net,)))
+        else:
+            placed.append((net, point, {u.find(i) for i, _r in on}))
+    return out, (nodes, u), placed
+
+
+def _pin_access(conductors, placed, landing):
+    """pin.access: the router can land on each pin. Where the pin's piece holds met1, the pin
+    is that met1 (Magic writes the LEF with -toplayer) and an M1M2_PR must fit at a grid point
+    on it; else an L1M1_PR must fit at the pin's point on its li1, or with a net name alone at
+    any column centre on a track of that li1. A via fits, as the kit defines it or turned,
+    where its met1 pad keeps met1.2 from every other piece's met1 and its mcon keeps mcon.2
+    from every other piece's mcon."""
+    nodes, u = conductors
+    layer = {name: [(u.find(i), r) for i, (c, r) in enumerate(nodes) if c == name]
+             for name in ("li1", "mcon", "met1")}
+    half, track, offset = landing["half"], landing["track"], landing["offset"]
+    out = []
+    for net, point, own in placed:
+        own_met1 = [r for k, r in layer["met1"] if k in own]
+        other_met1 = [r for k, r in layer["met1"] if k not in own]
+        other_mcon = [r for k, r in layer["mcon"] if k not in own]
+        if own_met1:
+            via, cut = "M1M2_PR", None
+            points = _grid_points(own_met1, half, offset, track, 1)
+        else:
+            via, cut = "L1M1_PR", landing["mcon"]
+            own_li1 = [r for k, r in layer["li1"] if k in own]
+            points = [point] if point else _grid_points(own_li1, half, offset, track, 2)
+            points = [p for p in points if not _uncovered(_box(p, cut, cut), own_li1)]
+        x, y = landing[via]
+
+        def in_the_way(p, w, h):
+            hit = _blocker(_box(p, w, h), other_met1, landing["met1.2"])
+            if hit is None and cut is not None:
+                hit = _blocker(_box(p, cut, cut), other_mcon, landing["mcon.2"])
+            return hit
+
+        tried = [(p, in_the_way(p, w, h)) for p in points for w, h in ((x, y), (y, x))]
+        if any(hit is None for _p, hit in tried):
+            continue
+        if not tried:
+            where = "no grid point of its met1" if own_met1 else "no room for an mcon on its li1"
+            out.append(Finding("pin.access", f"pin {net}: {where} for an {via}", (net,)))
+            continue
+        (px, py), hit = tried[0]
+        out.append(Finding("pin.access", f"pin {net}: no {via} lands on it; at ({_um(px)}, "
+                                         f"{_um(py)}) um {hit.layer} {_at(hit)} is in the way",
+                           tuple(sorted({net} | set(_nets(hit))))))
     return out
+
+
+def _grid_points(rs, half, offset, track, step):
+    """Access points inside rects rs: x on every `step`-th half-column from half-column
+    `step` - 1, y on the tracks."""
+    points = set()
+    for r in rs:
+        k0 = -(-r.x0 // half)
+        for k in range(k0, r.x1 // half + 1):
+            if k % step != step - 1:
+                continue
+            t0 = -(-(r.y0 - offset) // track)
+            for t in range(t0, (r.y1 - offset) // track + 1):
+                points.add((k * half, offset + t * track))
+    return sorted(points)
+
+
+def _box(point, w, h):
+    x, y = point
+    return Rect("met1", x - w // 2, y - h // 2, x + w - w // 2, y + h - h // 2)
+
+
+def _blocker(r, others, space):
+    """The first of `others` within `space` of r by the corner convention, or None."""
+    for o in others:
+        gx, gy = _gaps(r, o)
+        if gx < space and gy < space:
+            return o
+    return None
 
 
 def _spacing(group, rs, piece, space_nm, name):

@@ -524,6 +524,8 @@ class Encoding:
                     for t in tracks:
                         others = [self.m1[o, h + 1, t] for o in nets if o != n]
                         m.Add(self.m1[n, h, t] + sum(others) <= 1)
+        self._pin_access()
+
         anyvia = {}
         for (n, h, t), u in self.via.items():
             anyvia.setdefault((h, t), []).append(u)
@@ -539,6 +541,28 @@ class Encoding:
                         m.Add(sum(anyvia[h, t]) + sum(anyvia[other]) <= 1)
 
         self._cuts()
+
+    def _pin_access(self):
+        """pin.access: an L1M1_PR lands on every pin whose net has no met1, at the pin's node,
+        clear of other nets' met1 and mcons. A net with met1 is its met1 pin, which every node
+        with an mcon of the net can take (`model.check_landing`)."""
+        m, prob = self.m, self.prob
+        access, nets = prob.access, prob.routed_nets
+        for (n, r, h), pin in self.pin.items():
+            has_met1 = self.trunks[n][0]["has"]
+            t = prob.row_tracks[r]
+            if t not in access.li1_tracks:
+                m.AddBoolOr([pin.Not(), has_met1])
+                continue
+            blocked = []
+            for dh, dt in access.li1_met1:
+                blocked += [self.m1[o, h + dh, t + dt] for o in nets
+                            if o != n and self.m1.get((o, h + dh, t + dt)) is not None]
+            for dh, dt in access.li1_mcon:
+                blocked += [self.via[o, h + dh, t + dt] for o in nets
+                            if o != n and (o, h + dh, t + dt) in self.via]
+            for lit in blocked:
+                m.AddBoolOr([pin.Not(), has_met1, lit.Not()])
 
     def _cuts(self):
         """Redundant cuts that give the search a bound: a net with terminals on both sides of

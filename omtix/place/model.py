@@ -54,6 +54,7 @@ class Problem:
     first_gate_col: int = 1
     last_gate_from_right: int = 2
     doglegs: bool = False
+    access: object = None       # tech.PinAccess: what blocks the router's landing on a pin
 
     def rows(self):
         return {r: [d for d in self.devices if d.row == r] for r in ("n", "p")}
@@ -218,6 +219,19 @@ class _Levels:
         return out
 
 
+def check_landing(template):
+    """A net's met1 is its pin, and an M1M2_PR lands on any of its nodes that holds an mcon:
+    the style keeps every other mcon more than one step away (mcon.2) and other nets' met1 off
+    the neighbouring half-columns of its track (section 5). ModelError where the template's
+    vias need more room than that, which the model does not encode."""
+    access = template.access
+    step = {(dh, dt) for dh in (-1, 0, 1) for dt in (-1, 0, 1)}
+    if not access.met1_mcon <= step or not access.met1_met1 <= {(-1, 0), (0, 0), (1, 0)} \
+            or not set(template["met1"]["tracks"]) <= access.met1_tracks:
+        raise ModelError("the template's M1M2_PR needs more room on a net's met1 than the "
+                         "style's spacing gives; the model does not encode pin.access there")
+
+
 def build(cell, spec, template) -> Problem:
     """The placer's problem for one cell, or ModelError."""
     devices = []
@@ -232,6 +246,7 @@ def build(cell, spec, template) -> Problem:
             raise ModelError(f"{cell.name}: {d.name} ties a terminal to the other row's rail")
         devices.append(PDevice(i, d.name, d.row, d.gate, a, b, d.w_nm, d.vt, d.model, d.l_nm))
     _refuse(cell.name, devices, template)
+    check_landing(template)
     unknown = [k for k in spec["place"] if k not in PLACE_KEYS]
     if unknown:
         raise ModelError(f"{cell.name}: the cell spec's [place] has {', '.join(unknown)}, "
@@ -280,4 +295,5 @@ def build(cell, spec, template) -> Problem:
         vt_change_cols=dist.vt_change_cols, first_gate_col=dist.first_gate_col,
         last_gate_from_right=dist.last_gate_from_right,
         doglegs=bool(spec["place"].get("doglegs", False)),
+        access=template.access,
     )

@@ -368,9 +368,15 @@ def run_magic(script, cell, mag_dir, out_env, product):
 
 def checked_rects(sol, template, pin_nets, error=None):
     """The solution's rectangles, or `error` (PlaceError by default) with the geometry
-    checker's findings; nothing is written either way."""
+    checker's findings; nothing is written either way. Each pin is judged at its label's
+    centre, and a pin net without a label by its name."""
     rects = geometry.build(sol, template)
-    findings = checker.check(sol["width_sites"], rects, pin_nets, template)
+    labels = {}
+    for p in geometry.pins(sol, template):
+        if p.net in pin_nets:
+            labels.setdefault(p.net, (p.net, (p.x0 + p.x1) // 2, (p.y0 + p.y1) // 2))
+    pins = [labels.get(net, net) for net in pin_nets]
+    findings = checker.check(sol["width_sites"], rects, pins, template)
     if findings:
         text = "\n".join(f"  {f}" for f in findings)
         raise (error or PlaceError)(f"{sol['cell']}: the geometry checker refused the layout; "

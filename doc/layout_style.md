@@ -183,7 +183,7 @@ The style's numbers follow from these rule values, taken from Magic's sky130A te
 | poly.4 | 75 | a single-row gate piece to the other row's diffusion |
 | npc.4 | 90 | the npc band to gates |
 | li.3, li.5, li.6 | 170, 80, 0.0561 um2 | li1 rows, pads' li1, single nodes |
-| mcon.2, met1.2, met1.4, met1.5 | 190, 140, 30, 60 | mcons and met1 |
+| mcon.2, met1.2, met1.4, met1.5 | 190, 140, 30, 60 | mcons and met1, pin access |
 | npc (licon.15) | 100 | the npc band around the pad licons |
 
 Magic relaxes licon.11 to 50 for the standard-cell device types (scnfet, scpfet, scpfethvt), which
@@ -206,6 +206,58 @@ pads between rows, mcon branches and terminals that reach two pieces.
 A pin is a li1 node at a column centre (odd h) on row a, b, c or d: x = (n + 0.5) 460 and y =
 850, 1190, 1530 or 1870, on the template's pin grid. It lies in a piece of at least two nodes or
 on a pad's covered node.
+
+Magic writes the LEF with `lef write -toplayer`, so a pin whose net holds met1 is that net's met1
+alone, and any other pin is the li1 piece that holds its node.
+
+### 9.1 Pin access
+
+The router lands on a pin with the kit's vias of `sky130_fd_sc_hd.tlef`, whose sizes the
+template's `[router]` table holds. On li1 it uses L1M1_PR, an mcon with a met1 pad 290 by 230,
+and on met1 it uses M1M2_PR, whose met1 pad is 320 by 260. Either via may be turned (L1M1_PR_R,
+M1M2_PR_R). Its access points lie on the met1 tracks (y = 170 + 340 t) at column centres and
+half-columns, which is the style's own grid.
+
+Rule pin.access requires that the router can land on every pin, as follows.
+
+- A pin whose net has no met1 is reached at its own node (h, t) through an L1M1_PR. No met1 of
+  another net may lie at h-1, h or h+1 on track t, and no mcon of another net within one step
+  (|dh| <= 1 and |dt| <= 1).
+- A pin whose net has met1 is reached on that met1 through an M1M2_PR. At least one met1 node of
+  the net must have no mcon of another net within one step. Met1 of another net at the
+  neighbouring half-columns of the node's track is already excluded by section 5.
+
+The following table gives the gaps that decide the rule, for the vias as the kit defines them
+(the pad's long side along met1).
+
+| another net's shape, from the landing | L1M1_PR pad | M1M2_PR pad | rule |
+|---|---|---|---|
+| met1 node at h +- 1, same track | 230 - 70 - 145 = 15 | 230 - 70 - 160 = 0 | met1.2 fails |
+| met1 node at h +- 2, same track | 460 - 70 - 145 = 245 | 460 - 70 - 160 = 230 | holds |
+| met1 wire on track t +- 1 | 340 - 70 - 115 = 155 | 340 - 70 - 130 = 140 | holds |
+| mcon pad at (h, t +- 1) or (h +- 1, t +- 1) | 340 - 115 - 115 = 110 in y | 340 - 115 - 130 = 95 in y | met1.2 fails |
+| mcon at (h +- 1, t +- 1) | cuts 60 in x and 170 in y apart | no cut | mcon.2 fails |
+| mcon pad at h +- 2 with a join towards the landing | 460 - 160 - 145 = 155 | 460 - 160 - 160 = 140 | holds |
+
+The join beside an mcon pad (section 5) widens the pad's met1 to 160 from its centre, so the
+table counts an mcon's met1 as 320 by 230. A turned via blocks more of these neighbours on this
+grid, because its pad is taller than the track pitch allows beside a wire.
+
+The placer's model holds the rule as the constraint pin.access (`Encoding._pin_access`): every
+pin literal, with its net's trunk absent, excludes the other nets' met1 nodes and mcons around
+its node, and a net with a trunk takes a landing literal on one of its met1 nodes that excludes
+the other nets' mcons around it. The offsets come from `tech.pin_access`, which derives them from
+the via sizes, the wire width, the grid and the rules met1.2 and mcon.2 of the template; it also
+keeps the tracks whose landing pads clear the rails by met1.2 (all six). The geometry checker's
+check pin.access re-derives the rule from the rectangles. It takes the pin's connected piece and
+the pin's point (the label's centre). Where the piece holds met1, it tries an M1M2_PR, as defined
+and turned, at every half-column on a track inside that met1. Otherwise it tries an L1M1_PR at
+the point, whose mcon must lie on the piece's li1, or with a net name alone at every column
+centre on a track of that li1. A via lands when its met1 pad keeps met1.2 from every other
+piece's met1, rails included, and its mcon keeps mcon.2 from every other piece's mcon, by
+Magic's corner convention. The rule asks for one access point at the pin's own node, and the
+router may find others on the rest of the pin's shape, so the rule is sufficient but not
+necessary for the router.
 
 ## 10. Solution file
 
