@@ -10,7 +10,8 @@ import pytest
 from ortools.sat.python import cp_model
 
 from omtix import cellspec, cli, netlist, tech
-from omtix.place import cpsat, model, run, solution_io
+from omtix.layout import geometry
+from omtix.place import checker, cpsat, model, run, solution_io
 
 CASES = Path(__file__).parent / "cases" / "place"
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,11 +122,53 @@ def test_transmission_gate_split_column(t):
     # Routing at 3 sites: H = 2 .. 4, and pins sit on odd h, so only h = 3. The two pads
     # cover h = 2 .. 4 on three of the four rows, which leaves one node at h = 3 for the two
     # pins of A and Y: the joint model fails at 3 sites. At 4 sites the pads move to column 2
-    # through jogs and A and Y each take a row node pair: 4 sites.
-    sol, proof = run.solve(prob, spec, log=_quiet)
-    assert [(s["width_sites"], s["model"], s["status"]) for s in proof["steps"]] == \
-        [(3, "joint", "INFEASIBLE"), (4, "joint", "OPTIMAL")]
-    assert sol["width_sites"] == 4
+    # through jogs, and the met1 that joins A's and Y's N and P stubs runs beside the pins
+    # (test_pin_access_keeps_blocked_pins_out): the joint model fails at 4 sites as well, and
+    # draws a layout at 5. The least capacitance at 5 sites is not proved here, because it
+    # takes CP-SAT about 150 units.
+    seed = spec["place"]["seed"]
+    for width in (3, 4):
+        _s, status = cpsat.Encoding(prob, width, routing=True).solve(20.0, seed)
+        assert status == "INFEASIBLE", width
+    enc = cpsat.Encoding(prob, 5, routing=True)
+    _s, status = cpsat.run_solver(enc.m, 20.0, seed, linearization_level=0,
+                                  stop_after_first_solution=True)
+    assert status in ("FEASIBLE", "OPTIMAL")
+
+
+def _blocked_pins(t, prob, sol):
+    """The pins of a solution that the geometry checker finds no landing on (pin.access)."""
+    sol = dict(sol, cell=prob.cell)
+    findings = checker.check(sol["width_sites"], geometry.build(sol, t),
+                             [(p.net, (p.x0 + p.x1) // 2, (p.y0 + p.y1) // 2)
+                              for p in geometry.pins(sol, t) if p.net in prob.pin_nets], t)
+    assert {f.rule for f in findings} <= {"pin.access"}, findings
+    return sorted(f.message.split()[1].rstrip(":") for f in findings)
+
+
+def test_pin_access_keeps_blocked_pins_out(t, monkeypatch):
+    # tg_t at 4 sites: without pin.access the joint model routes it, and the checker finds no
+    # landing on A, G or GB, each with another net's met1 at the next half-column across the
+    # pin's track. With the constraint no layout is left at 4 sites. At 5 sites the model's
+    # layout and the least-capacitance layouts of inv_t and nand2_t leave every pin free.
+    prob, spec = _problem(t, "tg_t")
+    seed = spec["place"]["seed"]
+    s, status = cpsat.Encoding(prob, 4, routing=True).solve(20.0, seed)
+    assert status == "INFEASIBLE"
+    enc = cpsat.Encoding(prob, 5, routing=True)
+    s, status = cpsat.run_solver(enc.m, 20.0, seed, linearization_level=0,
+                                 stop_after_first_solution=True)
+    assert status in ("FEASIBLE", "OPTIMAL") and _blocked_pins(t, prob, enc.extract(s)) == []
+    for cell in ("inv_t", "nand2_t"):
+        other, other_spec = _problem(t, cell)
+        sol, _proof = run.solve(other, other_spec, log=_quiet)
+        assert _blocked_pins(t, other, sol) == []
+
+    monkeypatch.setattr(cpsat.Encoding, "_pin_access", lambda self: None)
+    enc = cpsat.Encoding(prob, 4, routing=True)
+    s, status = enc.solve(20.0, seed)
+    assert status == "OPTIMAL"
+    assert _blocked_pins(t, prob, enc.extract(s)) == ["A", "G", "GB"]
 
 
 def test_one_contact_level_for_wide_devices(t):
@@ -360,9 +403,9 @@ def solved(t):
     return get
 
 
-@pytest.mark.parametrize("cell", ["nand2_t", "tg_t"])
+@pytest.mark.parametrize("cell", ["nand2_t", "brk_t"])
 def test_own_layout_as_hint_gives_the_same_width_and_cost(t, tmp_path, solved, cell):
-    # tg_t is infeasible at 3 sites, where its 4-site hint is not offered.
+    # brk_t's placement is infeasible at 4 and 5 sites, where its 6-site hint is not offered.
     prob, spec, sol, proof = solved(cell)
     path = tmp_path / f"{cell}.json"
     solution_io.dump_solution(dict(sol, proof=proof), path, t)
@@ -376,7 +419,7 @@ def test_own_layout_as_hint_gives_the_same_width_and_cost(t, tmp_path, solved, c
 def test_hint_of_a_solved_layout_fixes_a_whole_solution(solved):
     # Fixed to its hints, the joint model keeps the layout's cost, so every hinted value
     # agrees with the constraints.
-    prob, _spec, sol, proof = solved("tg_t")
+    prob, _spec, sol, proof = solved("brk_t")
     enc = cpsat.Encoding(prob, sol["width_sites"], routing=True)
     assert enc.hint(sol) > 0
     solver = cp_model.CpSolver()

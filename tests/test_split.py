@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from omtix import tech
-from omtix.place import run, split
+from omtix.place import cpsat, run, split
 
 CASES = Path(__file__).parent / "cases" / "place"
 
@@ -62,21 +62,27 @@ def test_inverter_bound_by_hand(t):
     assert 100 * sum(bound.values()) <= proof["steps"][-1]["value"]
 
 
-def test_transmission_gate_bound_by_hand(t):
-    # A and Y each have an N and a P stub in one half-column (1692 each, as the inverter's Y).
-    # G's pad covers row b (256) and GB's pad covers rows c and d (489).
+def test_transmission_gate_bound_by_hand(t, monkeypatch):
+    # The 4-site layout that the joint model routes without pin.access, whose placement the
+    # constraint does not touch. A and Y each have an N and a P stub in one half-column (1692
+    # each, as the inverter's Y). G's pad covers row b (256) and GB's pad covers rows c and d
+    # (489).
     prob, spec = run.problem_for("tg_t", t, CASES)
-    sol, proof = run.solve(prob, spec, log=_quiet)
+    monkeypatch.setattr(cpsat.Encoding, "_pin_access", lambda self: None)
+    enc = cpsat.Encoding(prob, 4, routing=True)
+    s, status = enc.solve(20.0, spec["place"]["seed"])
+    assert status == "OPTIMAL"
+    sol = enc.extract(s)
     assert {(p["net"], p["level"]) for p in sol["pads"]} == {("G", 1190), ("GB", 1700)}
     bound = _bound_at(prob, sol)
     assert bound == {"A": 1692, "Y": 1692, "G": 256, "GB": 489}
-    assert 100 * sum(bound.values()) <= proof["steps"][-1]["value"]
+    assert 100 * sum(bound.values()) <= round(s.ObjectiveValue())
 
 
 # =============================================================================================
 # The split against the joint model
 # =============================================================================================
-@pytest.mark.parametrize("cell", ["inv_t", "nand2_t", "tg_t", "nand3_t"])
+@pytest.mark.parametrize("cell", ["inv_t", "nand2_t", "brk_t", "nand3_t"])
 def test_split_matches_joint(t, cell):
     prob, spec = run.problem_for(cell, t, CASES)
     joint, joint_proof = run.solve(prob, spec, log=_quiet)

@@ -8,7 +8,7 @@ import pytest
 from ortools.sat.python import cp_model
 
 from omtix import tech
-from omtix.place import run, smt
+from omtix.place import cpsat, run, smt
 
 CASES = Path(__file__).parent / "cases" / "place"
 
@@ -52,7 +52,7 @@ def both(t):
 # =============================================================================================
 # The same width and cost as CP-SAT, and a layout that the checker passes
 # =============================================================================================
-@pytest.mark.parametrize("cell", ["inv_t", "tg_t", "nand2_t"])
+@pytest.mark.parametrize("cell", ["inv_t", "nand2_t", "brk_t"])
 def test_z3_proves_the_width_and_cost_of_cpsat(t, both, cell):
     (cp_sol, cp_proof), (z_sol, z_proof) = both(cell)
     assert z_sol["width_sites"] == cp_sol["width_sites"]
@@ -74,12 +74,17 @@ def test_z3_proves_the_width_and_cost_of_cpsat(t, both, cell):
     run.checked_rects(sol, t, run.problem_for(cell, t, CASES)[0].pin_nets)
 
 
-def test_transmission_gate_width_below_is_unsat(both):
-    # At 3 sites the placement relaxation allows the split column, and the joint model is
-    # unsat (test_place.test_transmission_gate_split_column): Z3 proves the same step.
-    _cp, (_sol, proof) = both("tg_t")
-    assert [(s["width_sites"], s["model"], s["status"]) for s in proof["steps"][:3]] == \
-        [(3, "placement", "sat"), (3, "joint", "unsat"), (4, "placement", "sat")]
+def test_transmission_gate_widths_below_are_unsat(t):
+    # At 3 and 4 sites the placement relaxation allows tg_t, and the joint model is unsat
+    # (test_place.test_transmission_gate_split_column): Z3 proves the same steps.
+    prob, spec = run.problem_for("tg_t", t, CASES)
+    seed = spec["place"]["seed"]
+    for width in (3, 4):
+        for routing, want in ((False, "sat"), (True, "unsat")):
+            enc = cpsat.Encoding(prob, width, routing=routing)
+            z = smt.Model(enc.m.Proto(), seed)
+            status, _used, _reason = z.check(spec["place"]["z3_rlimit"])
+            assert status == want, (width, routing)
 
 
 def test_z3_run_is_repeatable(t, both):
