@@ -22,6 +22,12 @@ def main(argv=None):
     ap.add_argument("--placement", default=None,
                     help="a JSON list of {name, column, flip}: devices held where it puts them")
     ap.add_argument("--core", action="store_true", help="core-based search")
+    ap.add_argument("--pads", default=None,
+                    help="a solution file whose pads are held (column, level, net, gates)")
+    ap.add_argument("--hint", default=None,
+                    help="a solution file of this width, searched first (CP-SAT's hint)")
+    ap.add_argument("--first", action="store_true",
+                    help="stop at the first routed layout (linearization level 0)")
     args = ap.parse_args(argv)
 
     template = tech.load()
@@ -32,9 +38,22 @@ def main(argv=None):
     index = {d.name: d.index for d in prob.devices}
     for item in held:
         enc.m.Add(enc.p[index[item["name"]], item["column"], item["flip"]] == 1)
+    pads = json.loads(Path(args.pads).read_text())["pads"] if args.pads else []
+    level = {y: lv for lv, y in enumerate(prob.levels_nm)}
+    for pad in pads:
+        lv = level[pad["level"]]
+        enc.m.Add(enc.padlev[pad["net"], pad["column"], lv] == 1)
+        for c in pad["gates"]:
+            enc.m.Add(enc.reach[pad["net"], c, pad["column"], lv] == 1)
+    hint = None
+    if args.hint:
+        hint = run.load_hint(args.hint, prob, template, max_width=args.width)
+        enc.hint(hint.solution)
     params = {"linearization_level": 2}
     if args.core:
         params = {"linearization_level": 1, "optimize_with_core": True}
+    if args.first:
+        params = {"linearization_level": 0, "stop_after_first_solution": True}
     if args.workers > 1:
         params.update(num_workers=args.workers, interleave_search=True)
     s, status = cpsat.run_solver(enc.m, args.work, seed, **params)
@@ -55,8 +74,11 @@ def main(argv=None):
                 f"the joint model at {args.width} sites, OPTIMAL",
         "lower_bound_sites": lb,
         "search": f"{args.work:g} units, seed {seed}, {args.workers} worker(s), "
-                  + ("core-based search" if args.core else "linearization level 2")
-                  + (f", placement held from {args.placement}" if held else ""),
+                  + ("the first routed layout, linearization level 0" if args.first else
+                     "core-based search" if args.core else "linearization level 2")
+                  + (f", placement held from {args.placement}" if held else "")
+                  + (f", pads held from {args.pads}" if pads else "")
+                  + (f", hint {hint.file}" if hint else ""),
         "cost": cost, "bound": bound,
         "width": f"{args.width} sites; the lower bound is {lb}",
     }
