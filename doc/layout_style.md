@@ -245,10 +245,12 @@ grid, because its pad is taller than the track pitch allows beside a wire.
 
 The placer's model holds the rule as the constraint pin.access (`Encoding._pin_access`): every
 pin literal, with its net's trunk absent, excludes the other nets' met1 nodes and mcons around
-its node, and a net with a trunk takes a landing literal on one of its met1 nodes that excludes
-the other nets' mcons around it. The offsets come from `tech.pin_access`, which derives them from
-the via sizes, the wire width, the grid and the rules met1.2 and mcon.2 of the template; it also
-keeps the tracks whose landing pads clear the rails by met1.2 (all six). The geometry checker's
+its node. A net with met1 holds at least two mcons (section 5), and no other mcon comes within
+one step of either, so each of those nodes takes an M1M2_PR and such a pin needs no constraint
+of its own; `model.check_landing` refuses a template whose vias would need more room than that.
+The offsets come from `tech.pin_access`, which derives them from the via sizes, the wire width,
+the grid and the rules met1.2 and mcon.2 of the template. It also keeps the tracks whose landing
+pads clear the rails by met1.2 (all six). The geometry checker's
 check pin.access re-derives the rule from the rectangles. It takes the pin's connected piece and
 the pin's point (the label's centre). Where the piece holds met1, it tries an M1M2_PR, as defined
 and turned, at every half-column on a track inside that met1. Otherwise it tries an L1M1_PR at
