@@ -164,76 +164,76 @@ rect 859 21 889 47
 rect 951 21 981 47
 rect 1043 21 1073 47
 rect 1135 21 1165 47
-rect 123 131 153 177
-rect 215 131 245 279
-rect 307 131 337 177
+rect 123 131 153 279
+rect 215 131 245 177
+rect 307 131 337 279
 rect 399 131 429 223
 rect 675 131 705 177
 rect 767 131 797 291
-rect 859 131 889 279
-rect 951 131 981 177
-rect 1043 131 1073 279
-rect 1135 131 1165 177
-rect 105 177 171 187
-rect 289 177 355 187
+rect 859 131 889 177
+rect 951 131 981 291
+rect 1043 131 1073 177
+rect 1135 131 1165 279
+rect 197 177 263 187
 rect 657 177 723 187
-rect 933 177 999 187
-rect 1117 177 1183 187
-rect 105 187 121 221
-rect 155 187 171 221
-rect 289 187 305 221
-rect 339 187 355 221
+rect 841 177 907 187
+rect 1025 177 1091 187
+rect 197 187 213 221
+rect 247 187 263 221
 rect 657 187 673 189
 rect 707 187 723 221
-rect 933 187 949 221
-rect 983 187 999 221
-rect 1117 187 1133 221
-rect 1167 187 1183 221
+rect 841 187 857 221
+rect 891 187 907 221
+rect 1025 187 1041 221
+rect 1075 187 1091 221
 rect 583 189 673 219
 rect 473 211 539 221
 rect 583 219 613 413
 rect 657 219 673 221
-rect 105 221 171 231
-rect 289 221 355 231
+rect 197 221 263 231
 rect 473 221 489 223
 rect 523 221 539 255
 rect 657 221 723 231
-rect 933 221 999 231
-rect 1117 221 1183 231
+rect 841 221 907 231
+rect 1025 221 1091 231
 rect 399 223 489 253
-rect 123 231 153 413
-rect 307 231 337 413
-rect 1135 231 1165 413
+rect 215 231 245 413
+rect 1043 231 1073 413
 rect 399 253 429 413
 rect 473 253 489 255
 rect 473 255 539 265
-rect 197 279 263 289
+rect 105 279 171 289
+rect 289 279 355 289
 rect 657 279 723 289
 rect 841 279 907 289
-rect 1025 279 1091 289
-rect 197 289 213 323
-rect 247 289 263 323
+rect 1117 279 1183 289
+rect 105 289 121 323
+rect 155 289 171 323
+rect 289 289 305 323
+rect 339 289 355 323
 rect 657 289 673 323
 rect 707 289 723 291
 rect 841 289 857 323
 rect 891 289 907 291
-rect 1025 289 1041 323
-rect 1075 289 1091 323
+rect 1117 289 1133 323
+rect 1167 289 1183 323
 rect 707 291 797 321
 rect 891 291 981 321
 rect 473 313 539 323
 rect 707 321 723 323
 rect 891 321 907 323
 rect 951 321 981 413
-rect 197 323 263 333
+rect 105 323 171 333
+rect 289 323 355 333
 rect 473 323 489 357
 rect 523 323 539 357
 rect 657 323 723 333
 rect 841 323 907 333
-rect 1025 323 1091 333
-rect 215 333 245 413
+rect 1117 323 1183 333
+rect 123 333 153 413
+rect 307 333 337 413
 rect 675 333 705 413
-rect 1043 333 1073 413
+rect 1135 333 1165 413
 rect 473 357 539 367
 rect 491 367 521 413
 rect 123 497 153 523
@@ -247,16 +247,16 @@ rect 951 497 981 523
 rect 1043 497 1073 523
 rect 1135 497 1165 523
 << polycont >>
-rect 121 187 155 221
-rect 305 187 339 221
+rect 213 187 247 221
 rect 673 187 707 221
-rect 949 187 983 221
-rect 1133 187 1167 221
+rect 857 187 891 221
+rect 1041 187 1075 221
 rect 489 221 523 255
-rect 213 289 247 323
+rect 121 289 155 323
+rect 305 289 339 323
 rect 673 289 707 323
 rect 857 289 891 323
-rect 1041 289 1075 323
+rect 1133 289 1167 323
 rect 489 323 523 357
 << locali >>
 rect 0 -17 29 17
@@ -274,62 +274,62 @@ rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1288 17
-rect 351 17 385 69
+rect 167 17 201 69
 rect 627 17 661 69
 rect 995 17 1029 69
 rect 75 53 109 69
-rect 167 53 201 69
 rect 259 53 293 69
+rect 351 53 385 69
 rect 443 53 477 69
 rect 719 53 753 69
 rect 811 53 845 69
 rect 903 53 937 69
 rect 1087 53 1121 69
 rect 1179 53 1213 69
+rect 167 103 201 119
 rect 259 103 293 119
-rect 351 103 385 119
-rect 443 103 477 153
+rect 351 103 385 153
 rect 627 103 661 119
 rect 719 103 753 119
-rect 811 103 845 221
 rect 903 103 937 119
 rect 995 103 1029 119
 rect 1087 103 1121 119
-rect 937 153 983 187
-rect 75 187 121 221
-rect 155 187 201 221
-rect 259 187 305 221
-rect 339 187 385 221
+rect 75 153 109 221
+rect 167 153 293 187
+rect 489 153 535 187
+rect 627 153 753 187
+rect 167 187 213 221
+rect 247 187 293 221
 rect 627 187 673 221
 rect 707 187 753 221
-rect 903 187 949 221
-rect 983 187 1029 221
-rect 1087 187 1133 221
-rect 1167 187 1213 221
-rect 121 221 155 255
-rect 305 221 339 255
-rect 443 221 489 255
-rect 523 221 569 255
-rect 673 221 707 255
-rect 197 289 213 323
-rect 247 289 263 323
+rect 811 187 857 221
+rect 891 187 937 221
+rect 995 187 1041 221
+rect 1075 187 1121 221
+rect 477 221 489 255
+rect 523 221 539 255
+rect 995 221 1075 255
+rect 995 255 1029 357
+rect 75 289 121 323
+rect 155 289 167 323
+rect 293 289 305 323
+rect 339 289 355 323
 rect 489 289 535 323
 rect 657 289 673 323
 rect 707 289 723 323
 rect 841 289 857 323
 rect 891 289 907 323
-rect 995 289 1041 323
-rect 1075 289 1091 323
-rect 351 323 385 357
+rect 1121 289 1133 323
+rect 1167 289 1183 323
+rect 75 323 109 357
 rect 443 323 489 357
 rect 523 323 569 357
-rect 995 323 1029 357
-rect 259 357 385 391
+rect 167 357 385 391
 rect 489 357 523 391
-rect 627 357 811 391
-rect 845 357 1029 391
+rect 627 357 1029 391
 rect 1087 357 1179 391
-rect 259 391 293 441
+rect 167 391 201 441
+rect 351 391 385 441
 rect 627 391 661 441
 rect 1087 391 1121 441
 rect 75 425 109 441
@@ -379,18 +379,22 @@ rect 1041 -17 1075 17
 rect 1133 -17 1167 17
 rect 1225 -17 1259 17
 rect 75 85 109 119
-rect 167 85 201 119
+rect 443 85 477 119
+rect 811 85 845 119
 rect 1179 85 1213 119
-rect 443 153 477 187
+rect 351 153 385 187
+rect 535 153 569 187
 rect 903 153 937 187
-rect 1087 153 1121 187
-rect 811 221 845 255
-rect 351 289 385 323
+rect 995 153 1029 187
+rect 75 221 109 255
+rect 443 221 477 255
+rect 167 289 201 323
+rect 259 289 293 323
 rect 535 289 569 323
-rect 811 357 845 391
+rect 1087 289 1121 323
+rect 75 357 109 391
 rect 1179 357 1213 391
-rect 167 425 201 459
-rect 351 425 385 459
+rect 259 425 293 459
 rect 535 425 569 459
 rect 719 425 753 459
 rect 903 425 937 459
@@ -426,88 +430,112 @@ rect 1075 -17 1133 17
 rect 1167 -17 1225 17
 rect 1259 -17 1288 17
 rect 0 17 1288 48
-rect 63 79 121 85
-rect 155 79 216 85
+rect 63 79 124 85
+rect 428 79 489 85
+rect 799 79 860 85
 rect 1167 79 1225 85
 rect 63 85 75 119
-rect 109 85 121 119
-rect 155 85 167 119
-rect 201 85 216 88
+rect 109 85 124 88
+rect 428 85 443 88
+rect 477 85 489 119
+rect 799 85 811 119
+rect 845 85 860 88
 rect 1167 85 1179 119
 rect 1213 85 1225 119
-rect 201 88 1118 116
-rect 201 116 216 119
-rect 354 116 382 283
-rect 1090 116 1118 147
-rect 63 119 121 125
-rect 155 119 216 125
+rect 109 88 443 116
+rect 845 88 1026 116
+rect 109 116 124 119
+rect 428 116 443 119
+rect 845 116 860 119
+rect 998 116 1026 147
+rect 63 119 124 125
+rect 428 119 489 125
+rect 799 119 860 125
 rect 1167 119 1225 125
-rect 78 125 106 360
 rect 1182 125 1210 351
-rect 431 147 489 153
-rect 888 147 949 153
-rect 1075 147 1133 153
-rect 431 153 443 187
-rect 477 153 489 187
-rect 888 153 903 156
+rect 339 147 397 153
+rect 520 147 581 153
+rect 891 147 949 153
+rect 983 147 1041 153
+rect 339 153 351 187
+rect 385 153 397 187
+rect 520 153 535 156
+rect 569 153 581 187
+rect 891 153 903 187
 rect 937 153 949 187
-rect 1075 153 1087 187
-rect 1121 153 1133 187
-rect 538 156 903 184
-rect 538 184 566 283
-rect 888 184 903 187
-rect 431 187 489 193
-rect 888 187 949 193
-rect 1075 187 1133 193
-rect 446 193 474 360
-rect 799 215 857 221
-rect 799 221 811 255
-rect 845 221 857 255
-rect 799 255 857 261
-rect 814 261 842 351
-rect 339 283 397 289
+rect 983 153 995 187
+rect 1029 153 1041 187
+rect 446 156 535 184
+rect 446 184 474 215
+rect 520 184 535 187
+rect 339 187 397 193
+rect 520 187 581 193
+rect 891 187 949 193
+rect 983 187 1041 193
+rect 354 193 382 360
+rect 906 193 934 224
+rect 63 215 124 221
+rect 431 215 489 221
+rect 63 221 75 255
+rect 109 221 124 224
+rect 431 221 443 255
+rect 477 221 489 255
+rect 109 224 290 252
+rect 538 224 934 252
+rect 109 252 124 255
+rect 262 252 290 283
+rect 538 252 566 283
+rect 63 255 124 261
+rect 431 255 489 261
+rect 155 283 213 289
+rect 247 283 305 289
 rect 523 283 581 289
-rect 339 289 351 323
-rect 385 289 397 323
+rect 1075 283 1133 289
+rect 155 289 167 323
+rect 201 289 213 323
+rect 247 289 259 323
+rect 293 289 305 323
 rect 523 289 535 323
 rect 569 289 581 323
-rect 339 323 397 329
+rect 1075 289 1087 323
+rect 1121 289 1133 323
+rect 155 323 213 329
+rect 247 323 305 329
 rect 523 323 581 329
-rect 799 351 857 357
+rect 1075 323 1133 329
+rect 170 329 198 360
+rect 1090 329 1118 360
+rect 63 351 124 357
 rect 1167 351 1225 357
-rect 799 357 811 391
-rect 845 357 857 391
+rect 63 357 75 391
+rect 109 357 124 360
 rect 1167 357 1179 391
 rect 1213 357 1225 391
-rect 78 360 474 388
-rect 799 391 857 397
+rect 109 360 198 388
+rect 262 360 1118 388
+rect 109 388 124 391
+rect 262 388 290 419
+rect 63 391 124 397
 rect 1167 391 1225 397
-rect 155 419 216 425
-rect 336 419 397 425
+rect 247 419 305 425
 rect 523 419 584 425
 rect 704 419 768 425
 rect 888 419 949 425
-rect 155 425 167 459
-rect 201 425 216 428
-rect 336 425 351 428
-rect 385 425 397 459
+rect 247 425 259 459
+rect 293 425 305 459
 rect 523 425 535 459
 rect 569 425 584 428
 rect 704 425 719 428
 rect 753 425 768 428
 rect 888 425 903 428
 rect 937 425 949 459
-rect 201 428 351 456
 rect 569 428 719 456
 rect 753 428 903 456
-rect 201 456 216 459
-rect 336 456 351 459
 rect 569 456 584 459
 rect 704 456 719 459
 rect 753 456 768 459
 rect 888 456 903 459
-rect 155 459 216 465
-rect 336 459 397 465
+rect 247 459 305 465
 rect 523 459 584 465
 rect 704 459 768 465
 rect 888 459 949 465
@@ -529,21 +557,21 @@ rect 1167 527 1225 561
 rect 1259 527 1288 561
 rect 0 561 1288 592
 << labels >>
-flabel locali s 121 221 155 255 0 FreeSans 340 0 0 0 A0
+flabel locali s 489 153 523 187 0 FreeSans 340 0 0 0 A0
 port 1 nsew signal input
-flabel locali s 213 289 247 323 0 FreeSans 340 0 0 0 A1
+flabel locali s 305 289 339 323 0 FreeSans 340 0 0 0 A1
 port 2 nsew signal input
-flabel locali s 857 289 891 323 0 FreeSans 340 0 0 0 A2
+flabel locali s 489 357 523 391 0 FreeSans 340 0 0 0 A2
 port 3 nsew signal input
 flabel locali s 673 289 707 323 0 FreeSans 340 0 0 0 A3
 port 4 nsew signal input
-flabel locali s 489 221 523 255 0 FreeSans 340 0 0 0 S0
+flabel locali s 121 289 155 323 0 FreeSans 340 0 0 0 S0
 port 5 nsew signal input
-flabel locali s 305 221 339 255 0 FreeSans 340 0 0 0 S1
+flabel locali s 213 153 247 187 0 FreeSans 340 0 0 0 S1
 port 6 nsew signal input
-flabel locali s 489 357 523 391 0 FreeSans 340 0 0 0 S2
+flabel locali s 857 289 891 323 0 FreeSans 340 0 0 0 S2
 port 7 nsew signal input
-flabel locali s 673 221 707 255 0 FreeSans 340 0 0 0 S3
+flabel locali s 673 153 707 187 0 FreeSans 340 0 0 0 S3
 port 8 nsew signal input
 flabel metal1 s 0 -48 1288 48 0 FreeSans 200 0 0 0 VGND
 port 9 nsew ground bidirectional abutment

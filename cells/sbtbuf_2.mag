@@ -192,33 +192,35 @@ rect 443 53 477 69
 rect 535 53 569 69
 rect 627 53 661 69
 rect 903 53 937 69
-rect 75 103 109 153
 rect 167 103 201 119
-rect 443 103 477 153
-rect 627 103 661 153
+rect 259 103 293 153
+rect 535 103 569 153
 rect 811 103 845 119
+rect 903 103 937 153
 rect 995 103 1029 119
-rect 75 153 351 187
-rect 443 153 661 187
-rect 627 187 661 357
+rect 259 153 477 187
+rect 535 153 937 187
+rect 443 187 477 221
 rect 105 221 121 255
 rect 155 221 201 255
 rect 289 221 305 255
 rect 339 221 355 255
-rect 477 221 489 255
+rect 443 221 489 255
 rect 523 221 539 255
 rect 753 221 765 255
 rect 799 221 815 255
 rect 937 221 949 255
 rect 983 221 999 255
 rect 167 255 201 289
-rect 167 289 351 323
-rect 443 289 535 323
-rect 443 323 477 357
-rect 75 357 477 391
-rect 535 357 661 391
-rect 75 391 109 441
-rect 535 391 569 441
+rect 443 255 477 289
+rect 627 255 661 289
+rect 167 289 213 323
+rect 351 289 477 323
+rect 535 289 661 323
+rect 351 323 385 357
+rect 535 323 569 441
+rect 259 357 385 391
+rect 259 391 293 441
 rect 167 425 201 441
 rect 719 425 753 441
 rect 75 475 109 491
@@ -255,16 +257,14 @@ rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
 rect 1041 -17 1075 17
-rect 259 85 293 119
-rect 535 85 569 119
-rect 903 85 937 119
-rect 351 153 385 187
-rect 443 221 477 255
+rect 75 85 109 119
+rect 443 85 477 119
+rect 627 85 661 119
+rect 627 221 661 255
 rect 719 221 753 255
 rect 903 221 937 255
-rect 351 289 385 323
-rect 535 289 569 323
-rect 259 425 293 459
+rect 213 289 247 323
+rect 75 425 109 459
 rect 443 425 477 459
 rect 627 425 661 459
 rect 811 425 845 459
@@ -296,62 +296,51 @@ rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1104 17
 rect 0 17 1104 48
-rect 247 79 305 85
-rect 523 79 584 85
-rect 888 79 949 85
-rect 247 85 259 119
-rect 293 85 305 119
-rect 523 85 535 119
-rect 569 85 584 88
-rect 888 85 903 88
-rect 937 85 949 119
-rect 569 88 903 116
-rect 569 116 584 119
-rect 888 116 903 119
-rect 247 119 305 125
-rect 523 119 584 125
-rect 888 119 949 125
-rect 262 125 290 224
-rect 339 147 400 153
-rect 339 153 351 187
-rect 385 153 400 156
-rect 385 156 934 184
-rect 385 184 400 187
-rect 538 184 566 283
-rect 906 184 934 215
-rect 339 187 400 193
-rect 428 215 489 221
+rect 63 79 121 85
+rect 431 79 492 85
+rect 612 79 673 85
+rect 63 85 75 119
+rect 109 85 121 119
+rect 431 85 443 119
+rect 477 85 492 88
+rect 612 85 627 88
+rect 661 85 673 119
+rect 477 88 627 116
+rect 477 116 492 119
+rect 612 116 627 119
+rect 63 119 121 125
+rect 431 119 492 125
+rect 612 119 673 125
+rect 78 125 106 360
+rect 630 125 658 215
+rect 615 215 673 221
 rect 707 215 765 221
 rect 891 215 949 221
-rect 428 221 443 224
-rect 477 221 489 255
+rect 615 221 627 255
+rect 661 221 673 255
 rect 707 221 719 255
 rect 753 221 765 255
 rect 891 221 903 255
 rect 937 221 949 255
-rect 262 224 443 252
-rect 262 252 290 419
-rect 428 252 443 255
-rect 428 255 489 261
+rect 615 255 673 261
 rect 707 255 765 261
 rect 891 255 949 261
-rect 722 261 750 360
-rect 339 283 397 289
-rect 523 283 581 289
-rect 339 289 351 323
-rect 385 289 397 323
-rect 523 289 535 323
-rect 569 289 581 323
-rect 339 323 397 329
-rect 523 323 581 329
-rect 354 329 382 360
-rect 354 360 750 388
-rect 247 419 305 425
+rect 722 261 750 292
+rect 906 261 934 360
+rect 201 283 262 289
+rect 201 289 213 323
+rect 247 289 262 292
+rect 247 292 750 320
+rect 247 320 262 323
+rect 201 323 262 329
+rect 78 360 934 388
+rect 78 388 106 419
+rect 63 419 121 425
 rect 431 419 492 425
 rect 612 419 676 425
 rect 796 419 857 425
-rect 247 425 259 459
-rect 293 425 305 459
+rect 63 425 75 459
+rect 109 425 121 459
 rect 431 425 443 459
 rect 477 425 492 428
 rect 612 425 627 428
@@ -364,7 +353,7 @@ rect 477 456 492 459
 rect 612 456 627 459
 rect 661 456 676 459
 rect 796 456 811 459
-rect 247 459 305 465
+rect 63 459 121 465
 rect 431 459 492 465
 rect 612 459 676 465
 rect 796 459 857 465
@@ -396,7 +385,7 @@ flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 s 0 496 1104 592 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali s 581 153 615 187 0 FreeSans 340 0 0 0 Z
+flabel locali s 581 289 615 323 0 FreeSans 340 0 0 0 Z
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1104 544
