@@ -16,6 +16,8 @@ export PLATFORM        = sky130hd
 export SYNTH_NETLIST_FILES = $(OMTIX_ROOT)/block/tile.v
 export SDC_FILE            = $(OMTIX_ROOT)/block/tile.sdc
 export PRE_FLOORPLAN_TCL   = $(OMTIX_ROOT)/block/keep.tcl
+export PRE_PDN_TCL         = $(OMTIX_ROOT)/block/release.tcl
+export POST_PDN_TCL        = $(OMTIX_ROOT)/block/keep.tcl
 
 # Omtix cells
 export ADDITIONAL_LEFS = $(foreach cell,$(OMTIX_CELLS),$(OMTIX_ROOT)/lef/$(cell).lef)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# keep.tcl: floorplan hook that keeps every track driver
+# keep.tcl: floorplan and post-PDN hook that keeps every track driver
 # ---------------------------------------------------------------------------------------------
 
 # ORFS runs eliminate_dead_logic right after this hook, and it counts one driver of a net only,
