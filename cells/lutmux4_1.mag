@@ -336,7 +336,6 @@ rect 1363 53 1397 69
 rect 1455 53 1489 69
 rect 1731 53 1765 69
 rect 1915 53 1949 69
-rect 75 103 109 153
 rect 259 103 293 153
 rect 443 103 477 153
 rect 535 103 569 153
@@ -344,46 +343,55 @@ rect 627 103 661 153
 rect 995 103 1029 119
 rect 1271 103 1305 153
 rect 1363 103 1397 153
-rect 1455 103 1489 153
-rect 1731 103 1765 153
 rect 1823 103 1857 119
 rect 1915 103 1949 153
-rect 109 153 155 187
+rect 75 119 109 153
+rect 75 153 155 187
 rect 259 153 351 187
-rect 627 153 719 187
-rect 1455 153 1639 187
+rect 661 153 707 187
+rect 857 153 995 187
+rect 1133 153 1179 187
+rect 1213 153 1305 187
+rect 1363 153 1673 187
 rect 1869 153 1949 187
 rect 811 187 857 221
 rect 891 187 937 221
+rect 1639 187 1673 221
 rect 1915 187 1949 221
-rect 197 221 213 255
+rect 167 221 213 255
 rect 247 221 581 255
-rect 615 221 845 255
+rect 615 221 937 255
 rect 1025 221 1041 255
 rect 1075 221 1409 255
 rect 1443 221 1459 255
-rect 1581 221 1777 255
+rect 1639 221 1685 255
+rect 1719 221 1777 255
 rect 1811 221 1827 255
-rect 167 289 397 323
+rect 121 289 397 323
 rect 431 289 765 323
 rect 799 289 903 323
 rect 1121 289 1225 323
 rect 1259 289 1593 323
 rect 1627 289 1643 323
-rect 1765 289 1857 323
+rect 1857 289 1903 323
 rect 75 323 121 357
 rect 155 323 201 357
 rect 903 323 937 441
+rect 995 323 1029 391
 rect 1087 323 1121 441
-rect 1731 323 1765 441
 rect 1823 323 1869 357
 rect 1903 323 1949 357
+rect 305 357 351 391
 rect 477 357 569 391
-rect 1305 357 1397 391
+rect 1213 357 1397 391
+rect 1455 357 1547 391
+rect 1731 357 1903 391
+rect 351 391 385 441
 rect 535 391 569 441
 rect 719 391 753 441
 rect 1363 391 1397 441
-rect 1455 391 1489 441
+rect 1547 391 1581 441
+rect 1731 391 1765 441
 rect 995 425 1029 441
 rect 1823 425 1857 441
 rect 167 475 201 491
@@ -447,32 +455,33 @@ rect 1685 -17 1719 17
 rect 1777 -17 1811 17
 rect 1869 -17 1903 17
 rect 1961 -17 1995 17
+rect 75 85 109 119
 rect 167 85 201 119
 rect 903 85 937 119
 rect 1087 85 1121 119
-rect 75 153 109 187
+rect 1455 85 1489 119
+rect 1731 85 1765 119
 rect 351 153 385 187
 rect 443 153 477 187
 rect 535 153 569 187
-rect 719 153 753 187
-rect 1271 153 1305 187
-rect 1363 153 1397 187
-rect 1639 153 1673 187
-rect 1731 153 1765 187
-rect 1547 221 1581 255
+rect 627 153 661 187
+rect 995 153 1029 187
+rect 1179 153 1213 187
+rect 1685 221 1719 255
 rect 1915 221 1949 255
 rect 903 289 937 323
+rect 995 289 1029 323
 rect 1087 289 1121 323
-rect 1731 289 1765 323
+rect 1823 289 1857 323
+rect 351 357 385 391
 rect 443 357 477 391
 rect 719 357 753 391
-rect 1271 357 1305 391
-rect 1455 357 1489 391
+rect 1179 357 1213 391
+rect 1547 357 1581 391
 rect 167 425 201 459
 rect 259 425 293 459
-rect 351 425 385 459
 rect 627 425 661 459
-rect 1547 425 1581 459
+rect 1455 425 1489 459
 rect 1915 425 1949 459
 rect 29 527 63 561
 rect 121 527 155 561
@@ -522,146 +531,158 @@ rect 1811 -17 1869 17
 rect 1903 -17 1961 17
 rect 1995 -17 2024 17
 rect 0 17 2024 48
+rect 63 79 121 85
 rect 155 79 216 85
-rect 891 79 949 85
+rect 891 79 952 85
 rect 1075 79 1133 85
+rect 1443 79 1501 85
+rect 1719 79 1780 85
+rect 63 85 75 119
+rect 109 85 121 119
 rect 155 85 167 119
 rect 201 85 216 88
 rect 891 85 903 119
-rect 937 85 949 119
+rect 937 85 952 88
 rect 1075 85 1087 119
 rect 1121 85 1133 119
+rect 1443 85 1455 119
+rect 1489 85 1501 119
+rect 1719 85 1731 119
+rect 1765 85 1780 88
 rect 201 88 842 116
+rect 937 88 1026 116
+rect 1765 88 1854 116
 rect 201 116 216 119
+rect 262 116 290 419
 rect 814 116 842 360
+rect 937 116 952 119
+rect 1765 116 1780 119
+rect 1826 116 1854 283
+rect 63 119 121 125
 rect 155 119 216 125
-rect 891 119 949 125
+rect 891 119 952 125
 rect 1075 119 1133 125
-rect 170 125 198 292
+rect 1443 119 1501 125
+rect 1719 119 1780 125
+rect 78 125 106 428
 rect 906 125 934 283
 rect 1090 125 1118 283
-rect 63 147 121 153
+rect 1458 125 1486 156
 rect 339 147 397 153
 rect 431 147 489 153
 rect 523 147 581 153
-rect 707 147 765 153
-rect 1259 147 1317 153
-rect 1351 147 1409 153
-rect 1627 147 1685 153
-rect 1719 147 1777 153
-rect 63 153 75 187
-rect 109 153 121 187
+rect 615 147 673 153
+rect 983 147 1041 153
+rect 1167 147 1225 153
 rect 339 153 351 187
 rect 385 153 397 187
 rect 431 153 443 187
 rect 477 153 489 187
 rect 523 153 535 187
 rect 569 153 581 187
-rect 707 153 719 187
-rect 753 153 765 187
-rect 1259 153 1271 187
-rect 1305 153 1317 187
-rect 1351 153 1363 187
-rect 1397 153 1409 187
-rect 1627 153 1639 187
-rect 1673 153 1685 187
-rect 1719 153 1731 187
-rect 1765 153 1777 187
-rect 63 187 121 193
+rect 615 153 627 187
+rect 661 153 673 187
+rect 983 153 995 187
+rect 1029 153 1041 187
+rect 1167 153 1179 187
+rect 1213 153 1225 187
+rect 1274 156 1762 184
+rect 1274 184 1302 428
+rect 1550 184 1578 351
 rect 339 187 397 193
 rect 431 187 489 193
 rect 523 187 581 193
-rect 707 187 765 193
-rect 1259 187 1317 193
-rect 1351 187 1409 193
-rect 1627 187 1685 193
-rect 1719 187 1777 193
-rect 78 193 106 428
-rect 354 193 382 419
+rect 615 187 673 193
+rect 983 187 1041 193
+rect 1167 187 1225 193
+rect 354 193 382 351
 rect 446 193 474 351
 rect 538 193 566 428
-rect 722 193 750 351
-rect 1274 193 1302 351
-rect 1366 193 1394 224
-rect 1642 193 1670 428
-rect 1734 193 1762 283
-rect 1532 215 1593 221
+rect 630 193 658 360
+rect 998 193 1026 283
+rect 1182 193 1210 351
+rect 1673 215 1731 221
 rect 1903 215 1961 221
-rect 1532 221 1547 224
-rect 1581 221 1593 255
+rect 1673 221 1685 255
+rect 1719 221 1731 255
 rect 1903 221 1915 255
 rect 1949 221 1961 255
-rect 1366 224 1547 252
-rect 1458 252 1486 351
-rect 1532 252 1547 255
-rect 1532 255 1593 261
+rect 1673 255 1731 261
 rect 1903 255 1961 261
+rect 1688 261 1716 428
 rect 1918 261 1946 419
 rect 891 283 949 289
+rect 983 283 1041 289
 rect 1075 283 1133 289
-rect 1719 283 1777 289
+rect 1811 283 1869 289
 rect 891 289 903 323
 rect 937 289 949 323
+rect 983 289 995 323
+rect 1029 289 1041 323
 rect 1075 289 1087 323
 rect 1121 289 1133 323
-rect 1719 289 1731 323
-rect 1765 289 1777 323
-rect 170 292 290 320
-rect 262 320 290 419
+rect 1811 289 1823 323
+rect 1857 289 1869 323
 rect 891 323 949 329
+rect 983 323 1041 329
 rect 1075 323 1133 329
-rect 1719 323 1777 329
+rect 1811 323 1869 329
+rect 339 351 397 357
 rect 431 351 489 357
-rect 707 351 765 357
-rect 1256 351 1317 357
-rect 1443 351 1501 357
+rect 704 351 765 357
+rect 1164 351 1225 357
+rect 1535 351 1593 357
+rect 339 357 351 391
+rect 385 357 397 391
 rect 431 357 443 391
 rect 477 357 489 391
-rect 707 357 719 391
+rect 704 357 719 360
 rect 753 357 765 391
-rect 1256 357 1271 360
-rect 1305 357 1317 391
-rect 1443 357 1455 391
-rect 1489 357 1501 391
-rect 814 360 1271 388
-rect 1256 388 1271 391
+rect 1164 357 1179 360
+rect 1213 357 1225 391
+rect 1535 357 1547 391
+rect 1581 357 1593 391
+rect 630 360 719 388
+rect 814 360 1179 388
+rect 704 388 719 391
+rect 1164 388 1179 391
+rect 339 391 397 397
 rect 431 391 489 397
-rect 707 391 765 397
-rect 1256 391 1317 397
-rect 1443 391 1501 397
+rect 704 391 765 397
+rect 1164 391 1225 397
+rect 1535 391 1593 397
 rect 152 419 213 425
 rect 247 419 305 425
-rect 339 419 397 425
 rect 612 419 676 425
-rect 1532 419 1596 425
-rect 1903 419 1961 425
+rect 1440 419 1504 425
+rect 1900 419 1961 425
 rect 152 425 167 428
 rect 201 425 213 459
 rect 247 425 259 459
 rect 293 425 305 459
-rect 339 425 351 459
-rect 385 425 397 459
 rect 612 425 627 428
 rect 661 425 676 428
-rect 1532 425 1547 428
-rect 1581 425 1596 428
-rect 1903 425 1915 459
+rect 1440 425 1455 428
+rect 1489 425 1504 428
+rect 1900 425 1915 428
 rect 1949 425 1961 459
 rect 78 428 167 456
 rect 538 428 627 456
-rect 661 428 1547 456
-rect 1581 428 1670 456
+rect 661 428 1302 456
+rect 1366 428 1455 456
+rect 1489 428 1716 456
+rect 1826 428 1915 456
 rect 152 456 167 459
 rect 612 456 627 459
 rect 661 456 676 459
-rect 1532 456 1547 459
-rect 1581 456 1596 459
+rect 1440 456 1455 459
+rect 1489 456 1504 459
+rect 1900 456 1915 459
 rect 152 459 213 465
 rect 247 459 305 465
-rect 339 459 397 465
 rect 612 459 676 465
-rect 1532 459 1596 465
-rect 1903 459 1961 465
+rect 1440 459 1504 465
+rect 1900 459 1961 465
 rect 0 496 2024 527
 rect 0 527 29 561
 rect 63 527 121 561
@@ -690,15 +711,15 @@ rect 0 561 2024 592
 << labels >>
 flabel locali s 121 153 155 187 0 FreeSans 340 0 0 0 A0
 port 1 nsew signal input
-flabel locali s 305 153 339 187 0 FreeSans 340 0 0 0 A1
+flabel locali s 305 357 339 391 0 FreeSans 340 0 0 0 A1
 port 2 nsew signal input
 flabel locali s 489 357 523 391 0 FreeSans 340 0 0 0 A2
 port 3 nsew signal input
 flabel locali s 673 153 707 187 0 FreeSans 340 0 0 0 A3
 port 4 nsew signal input
-flabel locali s 397 221 431 255 0 FreeSans 340 0 0 0 S0
+flabel locali s 213 221 247 255 0 FreeSans 340 0 0 0 S0
 port 5 nsew signal input
-flabel locali s 1133 221 1167 255 0 FreeSans 340 0 0 0 S1
+flabel locali s 1409 221 1443 255 0 FreeSans 340 0 0 0 S1
 port 6 nsew signal input
 flabel metal1 s 0 -48 2024 48 0 FreeSans 200 0 0 0 VGND
 port 7 nsew ground bidirectional abutment

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_reference.py: lutmux4_1's hand-written reference layout
+# test_reference.py: lutmux4_1's reference placement and its routing
 # ---------------------------------------------------------------------------------------------
 import copy
 import json
@@ -14,13 +14,14 @@ from omtix.place import checker, solution_io
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "cells" / "lutmux4_1.json"
+WRITTEN = ROOT / "tests" / "cases" / "place" / "lutmux4_1_reference.json"
 CDL = ROOT / "cells" / "lutmux4_1.cdl"
 WIDTH_SITES = 22
 T = tech.load()
 
 
-def load():
-    return solution_io.load_solution(REFERENCE, T)
+def load(path=REFERENCE):
+    return solution_io.load_solution(path, T)
 
 
 def schematic():
@@ -36,11 +37,28 @@ def findings(sol):
 
 # ---- the reference ----------------------------------------------------------------------------
 
-def test_reference_is_the_hand_written_file():
-    sol = load()
-    assert sol["cell"] == "lutmux4_1"
-    assert sol["solver"] == "reference"
-    assert sol["width_sites"] == WIDTH_SITES
+def test_reference_keeps_the_written_placement_and_pads():
+    """cells/lutmux4_1.json is the layout written without the solver, rerouted by the model
+    with its devices and pads held."""
+    sol, written = load(), load(WRITTEN)
+    assert written["solver"] == "reference" and sol["solver"] == "cpsat"
+    assert sol["cell"] == written["cell"] == "lutmux4_1"
+    assert sol["width_sites"] == written["width_sites"] == WIDTH_SITES
+    assert sorted(sol["devices"], key=lambda d: d["name"]) == \
+        sorted(written["devices"], key=lambda d: d["name"])
+    assert sorted(sol["pads"], key=lambda p: (p["column"], p["level"])) == \
+        sorted(written["pads"], key=lambda p: (p["column"], p["level"]))
+
+
+def test_written_routing_leaves_s0_and_s1_blocked():
+    # S0's pin at h 9 lies between A1's and A2's met1 steps at h 8 and 10, and S1's at h 25
+    # beside S1B's at h 24 (pin.access, layout style section 9.1).
+    sol = load(WRITTEN)
+    labels = [(p.net, (p.x0 + p.x1) // 2, (p.y0 + p.y1) // 2) for p in geometry.pins(sol, T)
+              if p.net not in geometry.RAIL_NETS + geometry.BODY_NETS]
+    found = checker.check(sol["width_sites"], geometry.build(sol, T), labels, T)
+    assert sorted((f.rule, f.nets) for f in found) == \
+        [("pin.access", ("A1", "S0")), ("pin.access", ("S1", "S1B"))]
 
 
 def test_reference_devices_are_the_schematic():
@@ -80,7 +98,7 @@ def test_a_missing_device_differs_from_the_schematic():
 
 def test_m_one_half_column_nearer_the_s1_pad_fails():
     # M leaves the second level on row b at h = 34, one free half-column from S1's pad (h 30..32)
-    sol = copy.deepcopy(load())
+    sol = copy.deepcopy(load(WRITTEN))
     assert {"row": "b", "h": 34, "net": "M"} in sol["li1"]
     sol["li1"].append({"row": "b", "h": 33, "net": "M"})
     with pytest.raises(geometry.GeometryError):
@@ -88,7 +106,7 @@ def test_m_one_half_column_nearer_the_s1_pad_fails():
 
 
 def test_an_open_select_line_is_a_finding():
-    sol = copy.deepcopy(load())
+    sol = copy.deepcopy(load(WRITTEN))
     sol["li1"] = [n for n in sol["li1"] if not (n["net"] == "S1" and n["row"] == "b"
                                                and n["h"] == 27)]
     assert findings(sol)
