@@ -385,14 +385,20 @@ a sat joint step. It also holds the cost (`value`), the rlimit used in total and
 limit, the seed and Z3's version. There is no tie-break (DR-18): Z3 and CP-SAT are compared by
 width and cost, not by file.
 
-Measured on 2026-12-20 with z3-solver 5.5.0.0 and seed 1. The test cells' specs
-(`tests/cases/place`) set `z3_rlimit` to 5 times their proof.
+Measured on 2026-12-20 with z3-solver 5.5.0.0 and seed 1, with pin.access (section 9.1). The
+test cells' specs (`tests/cases/place`) set `z3_rlimit` to 5 times their proof, inv_t's and
+nand2_t's as measured before pin.access.
 
 | cell | width (sites) | steps | cost (as CP-SAT) | rlimit of the proof | seconds |
 |---|---|---|---|---|---|
-| inv_t | 3 | 13 | 261200 | 876613 | 1.6 |
-| tg_t | 4 (3 unsat in the joint model) | 8 | 590000 | 2865683 | 5.6 |
-| nand2_t | 4 | 15 | 371500 | 1628296 | 2.9 |
+| inv_t | 3 | 8 | 375500 | 331256 | 0.9 |
+| nand2_t | 4 | 7 | 389400 | 1717881 | 1.6 |
+| brk_t | 6 (4 and 5 unsat in the placement) | 16 | 236200 | 18830217 | 10.6 |
+
+tg_t is unsat in the joint model at 3 and 4 sites. Without pin.access it routes at 4 sites, and
+that layout leaves no landing on A, G or GB. At 5 sites an rlimit of 200 million reaches CP-SAT's cost, 584700, in the descent and
+leaves the bound cost <= 584699 undecided (120 s). CP-SAT proves that cost in 853.4 units with
+`omtix place`'s search, over its spec's budget of 200, and in 146.4 units with core-based search.
 
 The central cells, each with an rlimit of 120 million (a measurement, not a proof), prove
 nothing. At about 0.3 to 0.6 million units a second on one core, that is 3.5 to 7 minutes a cell.
