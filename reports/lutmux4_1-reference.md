@@ -2,9 +2,11 @@
 
 The reference layout of lutmux4_1 in layout style 2 is 22 sites wide (27.526 um2, against
 26.28 um2 for the kit's mux4_1 at 21 sites). It was written from the schematic without the
-solver, and is stored as `cells/lutmux4_1.json` ("solver": "reference"). It
-passes the geometry checker and sign-off's drc, abutment, lvs and pex checks. Widths of 20 and 21
-sites were not found (section 5).
+solver ("solver": "reference"), and it passed the geometry checker of its day and sign-off's drc,
+abutment, lvs and pex checks. Widths of 20 and 21 sites were not found (section 5). Its routing leaves no landing for the router on S0 or S1
+(pin.access, layout style section 9.1), so `cells/lutmux4_1.json` now holds its placement and
+pads with a routing of the placer's model (section 6), and the file written without the solver is
+kept as `tests/cases/place/lutmux4_1_reference.json`.
 
 ## 1. Design
 
@@ -71,8 +73,8 @@ work tree on top of fdd69d7, with the same results. The run draws the file with
 `omtix draw`, which compares its devices with `cells/lutmux4_1.cdl` and runs the geometry checker,
 then ran sign-off's drc, abutment, lvs and pex on the drawn views (a configuration that the
 commit after 3b84aa1 removed, when the file became lutmux4_1's source). The results, from its
-report.json, are listed in the following table. Since then every `make test` draws the cell
-from `cells/lutmux4_1.json` and runs the whole sign-off on it.
+report.json, are listed in the following table. Until the routing of section 6 replaced it,
+every `make test` drew the cell from this file and ran the whole sign-off on it.
 
 | check | result | detail |
 |---|---|---|
@@ -82,8 +84,8 @@ from `cells/lutmux4_1.json` and runs the whole sign-off on it.
 | lvs | pass | 20 devices and 11 ports match, port order as the .mag file's |
 | pex | pass | 15.74 fF of wiring, no resistors (capacitance only) |
 
-`tests/test_reference.py` loads the file, checks its devices against the schematic, builds it and
-runs the checker, and holds the failing cases: a missing and a garbled file, a device on the wrong
+`tests/test_reference.py` loaded the file, checked its devices against the schematic, built it
+and ran the checker, and it still holds the failing cases on the written file: a missing and a garbled file, a device on the wrong
 gate, a missing device, M's row-b node one half-column nearer S1's pad, and an open S1 lane.
 
 ## 4. Features the solver must draw
@@ -130,3 +132,24 @@ which would need track 6 (N1's lane). The aligned islands fail as at 20 sites.
 An earlier order, with TG23 between the second level and the buffer, needed S0, S0B, M and N1 to
 change lanes between the two islands. It was estimated on paper at 25 sites, not finished, and
 dropped for the order above.
+
+## 6. Routing under pin access
+
+The written routing puts S0's pin (row b, h 9) between the met1 steps of A1 and A2 at h 8 and 10,
+and S1's pin (row b, h 25) beside S1B's step at h 24, 15 nm from an L1M1_PR pad on either pin.
+No other node of S0 or S1 is free, and neither net can take met1 between the steps, so the
+routing was made again by the placer's model with the reference's devices and pads held
+(`benches/layout/find_layout.py lutmux4_1 22 --placement --pads`, doglegs, seed 1, one worker,
+2026-12-20). The runs are listed in the following table.
+
+| run | search | work (units) | result |
+|---|---|---|---|
+| first layout | linearization level 0, the written file as hint | 88.7 | FEASIBLE, cost 15077785 |
+| core-based search from the first layout | optimize_with_core | 601.7 | UNKNOWN, no layout |
+| LP search from the first layout | linearization level 2 | 300.0 | FEASIBLE, cost 10040244, bound 3153119 |
+
+The last run's layout is `cells/lutmux4_1.json` ("solver": "cpsat"), and its least capacitance is
+not proved. Its views pass sign-off's drc, abutment, lvs, pex, lef and original, and pex gives
+16.64 fF of wiring against the written layout's 15.74 fF (`signoff run signoff/omtix.toml --only
+drc,abutment,lvs,pex,lef,original`, 2026-12-20). `tests/test_reference.py` holds the placement
+and pads equal to the written file's and finds S0 and S1 blocked in the written routing.
