@@ -67,7 +67,9 @@ weakens a figure's meaning.
      - two sbtbuf_2 on one track stop Yosys's ``check -assert`` in ORFS synthesis
      - high
      - the tile's netlist goes in as ``SYNTH_NETLIST_FILES``
-     - not built: the tile (pending ``plan:block:tile``)
+     - ``make block`` (stage block of ``make test``): block/tile.v, with two sbtbuf_2 on each
+       track, goes through ORFS as ``SYNTH_NETLIST_FILES`` and routes, and sign-off's routed
+       check (DRC and LVS of the tile) passes on it (reports/tile.md)
    * - DR-7
      - an unused one-hot mux with every select low floats its output; all-zero configuration
        turns every track driver on at power-up
@@ -77,8 +79,10 @@ weakens a figure's meaning.
        ``tests/test_char_sbmux.py::test_all_off_gives_x_low`` (X within 10% of the rail at tt
        and ss on the extracted netlist); ``legal`` of sbmux4_1 in signoff/omtix.toml, so that
        logic and arcs take the all-off state as legal; leakage of every legal state
-       (``::test_leakage_of_every_legal_state``). Resettable enables wait for the tile
-       (pending ``plan:block:tile``)
+       (``::test_leakage_of_every_legal_state``). In the routed tile every TE_B comes from
+       the Q_N of a kit dlrbp_1 that reset_b clears, so no driver is on until the chain has
+       loaded its enable (block/tile.v, reports/tile.md section 1); sign-off's routed LVS
+       matches the tile to that netlist (``make block``, stage block of ``make test``)
    * - DR-8
      - CP-SAT's conflict limit applies to each internal solve, so a width-by-width search can run
        until CI is killed
