@@ -11,8 +11,8 @@ NPROC := $(shell nproc)
 
 # The drawn cells: a cell joins CELLS when `omtix place` proves its layout in layout style 2.
 # None does yet (signoff/pending). Until then a cell is drawn from its solution file,
-# cells/CELL.json: lutmux4_1's was written without the solver, and the others are routed
-# layouts of the placer's model whose least capacitance is not proved.
+# cells/CELL.json: routed layouts of the placer's model whose least capacitance is not proved,
+# lutmux4_1's on a placement written without the solver.
 CELLS :=
 DRAWN := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
 
@@ -85,11 +85,12 @@ unit: | $(STAMP)
 signoff:
 	signoff run signoff/omtix.toml
 
-# unit, rebuild (cells in parallel, one process each), z3, char, signoff; each stage prints its duration,
-# the first that fails ends the run, and signoff/pending is printed either way.
+# unit, rebuild (cells in parallel, one process each), z3, char, block, signoff; each stage prints its
+# duration, the first that fails ends the run, and signoff/pending is printed either way. The tile is
+# built from the committed LEF and Liberty, which rebuilt and char hold equal to CI's own.
 test: | $(STAMP)
 	@status=0; \
-	for stage in unit rebuild z3 char signoff; do \
+	for stage in unit rebuild z3 char block signoff; do \
 	  start=$$(date +%s); \
 	  if [ $$stage = rebuild ]; then jobs="-j$(NPROC) -O"; else jobs=; fi; \
 	  $(MAKE) --no-print-directory $$jobs $$stage || status=$$?; \
