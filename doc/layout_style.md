@@ -250,16 +250,20 @@ one step of either, so each of those nodes takes an M1M2_PR and such a pin needs
 of its own; `model.check_landing` refuses a template whose vias would need more room than that.
 The offsets come from `tech.pin_access`, which derives them from the via sizes, the wire width,
 the grid and the rules met1.2 and mcon.2 of the template. It also keeps the tracks whose landing
-pads clear the rails by met1.2 (all six). The geometry checker's
-check pin.access re-derives the rule from the rectangles. It takes the pin's connected piece and
-the pin's point (the label's centre). Where the piece holds met1, it tries an M1M2_PR, as defined
-and turned, at every half-column on a track inside that met1. Otherwise it tries an L1M1_PR at
-the point, whose mcon must lie on the piece's li1, or with a net name alone at every column
-centre on a track of that li1. A via lands when its met1 pad keeps met1.2 from every other
-piece's met1, rails included, and its mcon keeps mcon.2 from every other piece's mcon, by
-Magic's corner convention. The rule asks for one access point at the pin's own node, and the
-router may find others on the rest of the pin's shape, so the rule is sufficient but not
-necessary for the router.
+pads clear the rails by met1.2 (all six).
+
+The geometry checker's check pin.access re-derives the rule from the rectangles. It takes the
+pin's connected piece and the pin's point (the label's centre). Where the piece holds met1, it
+tries an M1M2_PR, as defined and turned, at every half-column on a track inside that met1.
+Otherwise it tries an L1M1_PR at the point, whose mcon must lie on the piece's li1, or with a net
+name alone at every column centre on a track of that li1. A via lands when its met1 pad keeps
+met1.2 from every other piece's met1, rails included, and its mcon keeps mcon.2 from every other
+piece's mcon, by Magic's corner convention.
+
+The rule asks for one access point at the pin's own node, and the router may find others on the
+rest of the pin's shape, so the rule is sufficient but not necessary for the router. The cells
+drawn before the rule show it: the router reached sbmux4_1 A0, S0 and S1, sbtbuf_2 Z and
+lutmux4_1 S0 and S1, which the rule finds blocked at their nodes (reports/tile.md, section 5).
 
 ## 10. Solution file
 

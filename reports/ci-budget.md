@@ -18,7 +18,7 @@ the others.
 | Z3's proofs of the central cells' width and cost | 4 min | 0 s (`stage z3`): no cell is proved, so none is run | |
 | Magic, extract | 2 min | inside `stage rebuild` and `stage signoff` | |
 | characterise tt + ss, ten cells and the kit's reference points | 16 min | 1399 s for the four drawn cells (`stage char`, 94 ngspice processes, 2735 s of runs) | yes, by 7.3 min with four cells of ten |
-| tile through ORFS | 6 min | not in CI: `make block` does not route yet | |
+| tile through ORFS | 6 min | 127 s (`taskset -c 2,3 make block NUM_CORES=2` at 465ed8e, 121 s of it ORFS; not a CI clone run, reports/tile.md) | |
 | signoff run, faults included | 8 min | 142 s (`make signoff`, five faults in 84 s) | |
 | unit tests | 3 min | 223 s (488 tests, `stage unit`) | yes, by 43 s |
 | whole CI | under 50 min (the specification's ceiling is 60) | 1835 s | |

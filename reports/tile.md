@@ -3,9 +3,12 @@
 The tile (`omtix_tile`, block/tile.v) is a structural netlist of one logic element, a switch-box
 slice of four tracks in and two tracks out, and the configuration chain that loads them. It is
 taken to GDS by `make block`: `omtix draw` writes each drawn cell's GDS from its solution file
-(sign-off's rebuilt holds that view equal to the committed .mag), and ORFS runs on sky130hd with the committed LEF, the tt Liberty and that GDS added. The netlist goes in as
-SYNTH_NETLIST_FILES, so Yosys does not run (DR-6). The run folder is build/block, the detailed
-router's seed is 42 and the core count is nproc unless NUM_CORES is given.
+(sign-off's rebuilt holds that view equal to the committed .mag), and ORFS runs on sky130hd with
+the committed LEF, the tt Liberty and that GDS added. The netlist goes in as SYNTH_NETLIST_FILES,
+so Yosys does not run (DR-6). The run folder is build/block, the detailed router's seed is 42 and
+the core count is nproc unless NUM_CORES is given. The tile is placed and routed with every drawn
+row cell, and sign-off's routed check (DRC and LVS of the tile) passes on it. `make test` builds
+it in its stage block.
 
 ## 1. Contents
 
@@ -51,9 +54,8 @@ Bit 0 is shifted in first and ends in the flop farthest from cfg_in. The bits ma
 
 ## 4. The ORFS run
 
-The figures below come from `make block NUM_CORES=4` on 2026-12-20 (taskset on cores 2 to 7), at
-commit 6697990 of block/config.mk and block/keep.tcl. The run stops in global routing, so the
-tile has no routed database or GDS yet.
+The figures below come from `taskset -c 2-5 make block NUM_CORES=4` on 2026-12-20 at commit
+a2aa931, on 4 cores.
 
 | figure | value |
 |---|---|
@@ -61,27 +63,72 @@ tile has no routed database or GDS yet.
 | core | 4000.09 um2 |
 | instances at floorplan | 89, 1661.59 um2 |
 | utilisation at floorplan | 41.5% |
-| instances after CTS | 156 (50 tap cells and 17 buffers that the flow added), 1928.1 um2 |
-| utilisation after CTS | 48.2% |
-| run time to the stop | 52 s wall |
-| stop | 5_1_grt, DRT-0073 during pin access |
+| instances after CTS and at the end | 156 (50 tap cells, 6 clock buffers, 2 clock inverters and 9 buffers of timing repair added by the flow), 1894.32 um2 |
+| utilisation after CTS and at the end | 47.4% |
+| fill cells | 341 |
+| detailed routing | 0 violations, 2147 um of wire |
+| setup and hold | no violation, worst setup slack 3.55 ns |
+| ORFS run time | 138 s wall on 4 cores (101 s summed over the stages below) |
+| ORFS run time on 2 cores | 121 s wall (87 s summed), the same database |
 
-ORFS's floorplan step runs eliminate_dead_logic, which kept one driver of each track and dropped the
-other sbtbuf_2 of each track with its sbmux4_1 and latches (14 instances). The floorplan hook
-block/keep.tcl sets dont_touch on the track drivers first, and the run keeps all 89 instances.
+The 2-core run is `taskset -c 2,3 make block NUM_CORES=2` at commit 465ed8e, whose routed
+database has the same checksum as the 4-core run's; the CI row for the tile is 6 minutes on 2
+cores. In `taskset -c 2-5 make test NUM_CORES=4` at that commit the stage block took 171 s, and
+the run ended with SIGNOFF OPEN (the spec item energy_gain_share, a row of signoff/pending) and
+routed passing. ORFS's own log of the 4-core run gives the stage times in the following table, in
+seconds; the two global placements took 0 and 1 s in the 2-core run.
+
+| stage | time (s) |
+|---|---|
+| 1_synth (the netlist read in) | 1 |
+| 2_1 to 2_4 floorplan, tap cells, PDN | 3 |
+| 3_1 global placement without I/O | 17 |
+| 3_3 global placement | 15 |
+| 3_4, 3_5 resizing and detailed placement | 2 |
+| 4_1 CTS | 5 |
+| 5_1 global routing | 7 |
+| 5_2 detailed routing | 46 |
+| 5_3, 6_1 fill, merge | 3 |
+| 6_report | 2 |
+
+`signoff run signoff/omtix.toml --only routed` on that run passes 7 of 7 items: the tile uses
+cfg_latch_1, lutmux4_1, sbmux4_1 and sbtbuf_2 as now drawn, LVS matches 1898 devices, and Magic's
+and KLayout's DRC find no violation. Sign-off does not check the tile's timing, antennas or
+density.
+
+ORFS's floorplan step runs eliminate_dead_logic, which would keep one driver of each track and
+drop the other sbtbuf_2 of each track with its sbmux4_1 and latches (14 instances). The floorplan
+hook block/keep.tcl sets dont_touch on the track drivers first, and the run keeps all 89
+instances. global_connect leaves the supply pins of a dont_touch instance unconnected, which
+sign-off's LVS found as four open VPWR, VGND, VPB and VNB nets in each sbtbuf_2, so the PDN step
+releases the drivers (block/release.tcl) and block/keep.tcl protects them again after it.
 
 ## 5. Pin access
 
-The detailed router finds no access point for two pins. It needs an mcon on the li1 pin and a met1
-pad 0.14 um clear of every other net's met1, which these pins do not leave.
+An earlier run (`make block NUM_CORES=4` at commit 6697990) stopped in global routing with
+DRT-0073: the detailed router found no access point on sbtbuf_2 A and sbmux4_1 A2, where another
+net's met1 lay on or 0.125 um beside the li1 pin. The placer's model and the geometry checker now
+hold the rule pin.access (layout style section 9.1), and the cells were drawn again under it. The
+pins of that run are listed in the following table.
 
-| pin | li1 pin (um, in the cell) | met1 in the way | instances refused |
-|---|---|---|---|
-| sbtbuf_2 A | 1.445 1.105 1.775 1.275 | AB's met1 (1.310 to 2.445, y 1.120 to 1.260) lies over the whole pin | track_drive_0, track_drive_1 |
-| sbmux4_1 A2 | 4.205 1.445 4.535 1.615 | a met1 wire of another net at x 4.070 to 4.210 beside the pin; a pad on the pin can come no nearer than 0.125 um | sb_mux_0, sb_mux_1 |
+| pin | in the earlier layout | in the layout of this run |
+|---|---|---|
+| sbtbuf_2 A | li1 at (1.610, 1.190) um under AB's met1 (1.310 to 2.445 um, y 1.120 to 1.260 um) | li1 at the same point, with no other net's met1 at the half-columns 1.380 to 1.840 um on its track and no other mcon within one step |
+| sbmux4_1 A2 | li1 at (4.370, 1.530) um, another net's met1 at x 4.070 to 4.210 um | on A2's met1, where an M1M2_PR lands (a new placement, cells/sbmux4_1.json) |
 
-The router accepted the same pins on the other two instances of each cell, whose offset from the
-met1 tracks differs; whether those accesses are clean is not known, because the run stops first.
-The placer's model puts each pin on a li1 pad and has no rule that keeps a met1 landing free above
-it, so the fix belongs in the cells' layouts and in that model. Allowing li1 routing
-(MIN_ROUTING_LAYER li1) leaves the same four errors.
+The rule asks for a landing at the pin's own node, which is more than the router needs: in the
+earlier layouts it also finds sbmux4_1 A0, S0 and S1, sbtbuf_2 Z and lutmux4_1 S0 and S1
+blocked, which the router reached on other points of their li1. sbtbuf_2 keeps its placement.
+sbmux4_1's placement does not route under the rule, so it takes the placement of the model's
+first layout under it. lutmux4_1 was routed again by the model on its own placement and pads
+(reports/lutmux4_1-reference.md, section 6). cfg_latch_1 passes the rule as drawn. The figures of the three redrawn cells are listed in the
+following table (pex of `signoff run --only drc,abutment,lvs,pex,lef,original`, 2026-12-20).
+
+| cell | routing cost before (0.1 aF) | routing cost now (0.1 aF) | wiring before (fF) | wiring now (fF) |
+|---|---|---|---|---|
+| sbtbuf_2 | 1239801 | 1304912 | 7.71 | 7.32 |
+| sbmux4_1 | 2562631 | 3007455 | 10.71 | 10.88 |
+| lutmux4_1 | written without the solver | 10040244 (unproved) | 15.74 | 16.64 |
+
+The routing cost is the model's switched-capacitance objective, weighted by each net's activity,
+and the wiring is sign-off's extracted capacitance of all nets.
