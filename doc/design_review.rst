@@ -38,8 +38,8 @@ weakens a figure's meaning.
      - high
      - replaced by DR-18: the committed layout is CP-SAT's deterministic result; Z3 is compared
        by width and cost
-     - ``tests/test_z3.py::test_z3_proves_the_width_and_cost_of_cpsat`` (inv_t, tg_t and
-       nand2_t: the same width and cost from both encodings, and Z3's layout passes the geometry
+     - ``tests/test_z3.py::test_z3_proves_the_width_and_cost_of_cpsat`` (inv_t, nand2_t and
+       brk_t: the same width and cost from both encodings, and Z3's layout passes the geometry
        checker) and ``::test_z3_run_is_repeatable``. Z3 proves none of the four central cells
        within 120 million units of rlimit (2026-12-20, pending ``plan:placer:z3-central``)
    * - DR-3
