@@ -32,12 +32,12 @@ The pins are listed in the following table. The capacitance of an input is the L
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A0 | input | 8.80 | 8.94 |
-| A1 | input | 8.83 | 8.97 |
-| A2 | input | 8.55 | 8.69 |
-| A3 | input | 8.56 | 8.69 |
-| S0 | input | 5.95 | 5.81 |
-| S1 | input | 3.72 | 3.64 |
+| A0 | input | 9.31 | 9.46 |
+| A1 | input | 9.32 | 9.47 |
+| A2 | input | 8.76 | 8.89 |
+| A3 | input | 8.63 | 8.76 |
+| S0 | input | 6.65 | 6.52 |
+| S1 | input | 3.79 | 3.70 |
 | X | output |  |  |
 | VGND | inout (ground) |  |  |
 | VNB | inout (ground) |  |  |
@@ -69,23 +69,23 @@ are listed in the following table, with the ratio of the cell's figure to the co
 | figure | lutmux4_1 | mux4_1 | ratio |
 |---|---|---|---|
 | area (um2) | 27.53 | 26.28 | 1.05 |
-| delay, `s0_fall` (ps) | 484.8 | 531.5 | 0.91 |
-| delay, `s0_rise` (ps) | 492.4 | 347.0 | 1.42 |
-| delay, `s1_fall` (ps) | 384.4 | 360.5 | 1.07 |
-| delay, `s1_rise` (ps) | 419.6 | 260.5 | 1.61 |
-| delay, slower edge (ps) | 492.4 | 531.5 | 0.93 |
-| energy, `s0_fall` (fJ) | 58.69 | 44.66 | 1.31 |
-| energy, `s0_rise` (fJ) | 71.10 | 57.66 | 1.23 |
-| energy, `s1_fall` (fJ) | 36.57 | 31.19 | 1.17 |
-| energy, `s1_rise` (fJ) | 48.25 | 41.19 | 1.17 |
-| energy per operation, mean (fJ) | 53.65 | 43.68 | 1.23 |
+| delay, `s0_fall` (ps) | 506.0 | 531.5 | 0.95 |
+| delay, `s0_rise` (ps) | 514.3 | 347.0 | 1.48 |
+| delay, `s1_fall` (ps) | 393.4 | 360.5 | 1.09 |
+| delay, `s1_rise` (ps) | 429.6 | 260.5 | 1.65 |
+| delay, slower edge (ps) | 514.3 | 531.5 | 0.97 |
+| energy, `s0_fall` (fJ) | 62.05 | 44.66 | 1.39 |
+| energy, `s0_rise` (fJ) | 73.94 | 57.66 | 1.28 |
+| energy, `s1_fall` (fJ) | 38.37 | 31.19 | 1.23 |
+| energy, `s1_rise` (fJ) | 48.12 | 41.19 | 1.17 |
+| energy per operation, mean (fJ) | 55.62 | 43.68 | 1.27 |
 | leakage, mean of the legal states (pW) | 20.50 | 13.96 | 1.47 |
 | leakage, worst state (pW) | 36.56 | 24.85 | 1.47 |
 
 The worst leakage state is `!A0&!A1&!A2&!A3&S0&S1` for lutmux4_1 and `!A0&A1&!A2&A3&S0&S1` for
 mux4_1. A cell gains when its energy per operation is lower than its counterpart's and its slower
-edge is no later. lutmux4_1 does not gain against mux4_1, because its energy per operation is 22.8%
-higher, although its slower edge is 39.1 ps earlier.
+edge is no later. lutmux4_1 does not gain against mux4_1, because its energy per operation is 27.3%
+higher, although its slower edge is 17.3 ps earlier.
 
 ## 5. Delay
 
@@ -96,14 +96,14 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A0 to X | combinational | positive_unate | 312.9 | 229.8 | 583.1 | 397.8 |
-| A1 to X | combinational | positive_unate | 321.0 | 223.6 | 596.5 | 385.5 |
-| A2 to X | combinational | positive_unate | 313.6 | 221.3 | 577.5 | 381.6 |
-| A3 to X | combinational | positive_unate | 320.7 | 216.5 | 589.2 | 371.5 |
-| S0 to X | combinational | positive_unate | 373.1 | 374.3 | 678.8 | 643.8 |
-| S0 to X | combinational | negative_unate | 422.7 | 233.4 | 738.8 | 402.9 |
-| S1 to X | combinational | positive_unate | 312.6 | 285.8 | 551.7 | 487.2 |
-| S1 to X | combinational | negative_unate | 308.1 | 189.9 | 528.0 | 323.9 |
+| A0 to X | combinational | positive_unate | 327.2 | 239.8 | 611.8 | 415.9 |
+| A1 to X | combinational | positive_unate | 335.4 | 233.4 | 625.2 | 403.1 |
+| A2 to X | combinational | positive_unate | 322.6 | 227.9 | 595.3 | 393.3 |
+| A3 to X | combinational | positive_unate | 328.6 | 222.5 | 605.5 | 382.3 |
+| S0 to X | combinational | positive_unate | 391.8 | 392.5 | 712.8 | 676.7 |
+| S0 to X | combinational | negative_unate | 449.3 | 244.5 | 785.1 | 422.7 |
+| S1 to X | combinational | positive_unate | 321.3 | 294.1 | 567.8 | 502.3 |
+| S1 to X | combinational | negative_unate | 322.6 | 196.2 | 555.0 | 335.0 |
 
 ## 6. Delay against load
 

@@ -38,13 +38,13 @@ The pins are listed in the following table. The capacitance of an input is the L
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A0 | input | 1.56 | 1.52 |
-| A1 | input | 1.58 | 1.54 |
-| A2 | input | 1.74 | 1.70 |
-| A3 | input | 1.70 | 1.66 |
-| S0 | input | 1.70 | 1.65 |
-| S1 | input | 1.68 | 1.63 |
-| S2 | input | 2.46 | 2.41 |
+| A0 | input | 1.96 | 1.91 |
+| A1 | input | 2.14 | 2.09 |
+| A2 | input | 2.35 | 2.30 |
+| A3 | input | 1.69 | 1.64 |
+| S0 | input | 1.79 | 1.75 |
+| S1 | input | 1.67 | 1.63 |
+| S2 | input | 1.77 | 1.73 |
 | S3 | input | 1.69 | 1.64 |
 | X | output |  |  |
 | VGND | inout (ground) |  |  |
@@ -77,19 +77,19 @@ counterpart's.
 | figure | sbmux4_1 | mux4_1 | ratio |
 |---|---|---|---|
 | area (um2) | 17.52 | 26.28 | 0.67 |
-| delay, `fall` (ps) | 382.3 | 645.3 | 0.59 |
-| delay, `rise` (ps) | 304.0 | 326.5 | 0.93 |
-| delay, slower edge (ps) | 382.3 | 645.3 | 0.59 |
-| energy, `fall` (fJ) | 28.15 | 32.29 | 0.87 |
-| energy, `rise` (fJ) | 33.53 | 44.31 | 0.76 |
-| energy per operation, mean (fJ) | 30.84 | 38.30 | 0.81 |
+| delay, `fall` (ps) | 374.7 | 645.3 | 0.58 |
+| delay, `rise` (ps) | 307.3 | 326.5 | 0.94 |
+| delay, slower edge (ps) | 374.7 | 645.3 | 0.58 |
+| energy, `fall` (fJ) | 25.82 | 32.29 | 0.80 |
+| energy, `rise` (fJ) | 36.32 | 44.31 | 0.82 |
+| energy per operation, mean (fJ) | 31.07 | 38.30 | 0.81 |
 | leakage, mean of the legal states (pW) | 7.09 | 13.96 | 0.51 |
 | leakage, worst state (pW) | 8.32 | 24.85 | 0.33 |
 
-The worst leakage state is `A0&!A1&A2&A3&!S0&S1&!S2&!S3` for sbmux4_1 and `!A0&A1&!A2&A3&S0&S1` for
+The worst leakage state is `A0&A1&!A2&A3&!S0&!S1&S2&!S3` for sbmux4_1 and `!A0&A1&!A2&A3&S0&S1` for
 mux4_1. A cell gains when its energy per operation is lower than its counterpart's and its slower
-edge is no later. sbmux4_1 gains against mux4_1, since its energy per operation is 19.5% lower and
-its slower edge is 263.0 ps earlier.
+edge is no later. sbmux4_1 gains against mux4_1, since its energy per operation is 18.9% lower and
+its slower edge is 270.6 ps earlier.
 
 ## 5. Delay
 
@@ -100,14 +100,14 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A0 to X | combinational | positive_unate | 226.7 | 374.6 | 381.9 | 650.6 |
-| A1 to X | combinational | positive_unate | 222.8 | 360.5 | 376.7 | 627.8 |
-| A2 to X | combinational | positive_unate | 230.9 | 336.6 | 386.6 | 586.0 |
-| A3 to X | combinational | positive_unate | 218.4 | 297.5 | 363.9 | 521.4 |
-| S0 to X | combinational | positive_unate | 234.5 | 421.9 | 396.9 | 728.3 |
-| S1 to X | combinational | positive_unate | 227.5 | 398.0 | 387.3 | 690.0 |
-| S2 to X | combinational | positive_unate | 237.2 | 378.5 | 400.6 | 654.9 |
-| S3 to X | combinational | positive_unate | 222.1 | 332.8 | 372.8 | 578.5 |
+| A0 to X | combinational | positive_unate | 225.1 | 362.9 | 379.2 | 630.1 |
+| A1 to X | combinational | positive_unate | 222.9 | 360.4 | 376.9 | 628.6 |
+| A2 to X | combinational | positive_unate | 236.5 | 351.5 | 397.0 | 612.8 |
+| A3 to X | combinational | positive_unate | 221.6 | 306.2 | 369.8 | 537.3 |
+| S0 to X | combinational | positive_unate | 233.2 | 415.5 | 395.0 | 715.4 |
+| S1 to X | combinational | positive_unate | 224.7 | 387.3 | 381.9 | 670.4 |
+| S2 to X | combinational | positive_unate | 240.1 | 387.8 | 405.8 | 672.0 |
+| S3 to X | combinational | positive_unate | 225.1 | 340.9 | 378.5 | 593.5 |
 
 ## 6. Delay against load
 

@@ -32,9 +32,9 @@ the driver off.
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A | input | 1.88 | 1.84 |
-| TE_B | input | 5.41 | 5.34 |
-| Z | output | 5.34 | 5.65 |
+| A | input | 1.90 | 1.86 |
+| TE_B | input | 5.23 | 5.15 |
+| Z | output | 5.51 | 5.82 |
 | VGND | inout (ground) |  |  |
 | VNB | inout (ground) |  |  |
 | VPB | inout (power) |  |  |
@@ -65,18 +65,18 @@ counterpart's.
 | figure | sbtbuf_2 | ebufn_2 | ratio |
 |---|---|---|---|
 | area (um2) | 15.01 | 11.26 | 1.33 |
-| delay, `fall` (ps) | 288.9 | 293.3 | 0.98 |
-| delay, `rise` (ps) | 345.7 | 347.4 | 1.00 |
-| delay, slower edge (ps) | 345.7 | 347.4 | 1.00 |
-| energy, `fall` (fJ) | 31.49 | 32.66 | 0.96 |
-| energy, `rise` (fJ) | 90.74 | 90.20 | 1.01 |
-| energy per operation, mean (fJ) | 61.12 | 61.43 | 0.99 |
+| delay, `fall` (ps) | 285.8 | 293.3 | 0.97 |
+| delay, `rise` (ps) | 345.1 | 347.4 | 0.99 |
+| delay, slower edge (ps) | 345.1 | 347.4 | 0.99 |
+| energy, `fall` (fJ) | 31.12 | 32.66 | 0.95 |
+| energy, `rise` (fJ) | 91.04 | 90.20 | 1.01 |
+| energy per operation, mean (fJ) | 61.08 | 61.43 | 0.99 |
 | leakage, mean of the legal states (pW) | 4.13 | 4.13 | 1.00 |
 | leakage, worst state (pW) | 5.51 | 5.54 | 1.00 |
 
 The worst leakage state is `!A&!TE_B` for sbtbuf_2 and `!A&!TE_B` for ebufn_2. A cell gains when its
 energy per operation is lower than its counterpart's and its slower edge is no later. sbtbuf_2 gains
-against ebufn_2, since its energy per operation is 0.5% lower and its slower edge is 1.7 ps earlier.
+against ebufn_2, since its energy per operation is 0.6% lower and its slower edge is 2.3 ps earlier.
 Both figures lie within 1% of the counterpart's, so the verdict turns on differences of that size.
 
 ## 5. Delay
@@ -88,9 +88,9 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A to Z (when `!TE_B`) | combinational | positive_unate | 258.9 | 199.0 | 385.0 | 300.6 |
-| TE_B to Z | three_state_enable | negative_unate | 225.6 | 184.0 | 323.1 | 282.8 |
-| TE_B to Z | three_state_disable | positive_unate | 47.2 | 0.3 | 66.7 | 8.7 |
+| A to Z (when `!TE_B`) | combinational | positive_unate | 258.6 | 196.0 | 384.0 | 296.3 |
+| TE_B to Z | three_state_enable | negative_unate | 225.4 | 173.9 | 322.6 | 267.4 |
+| TE_B to Z | three_state_disable | positive_unate | 44.7 | 0.0 | 63.4 | 8.4 |
 
 A three_state_enable arc rises and falls from high impedance. A three_state_disable arc's rise is
 the edge from low to high impedance and its fall the edge from high, and its delay is read on the
