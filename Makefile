@@ -16,6 +16,9 @@ NPROC := $(shell nproc)
 CELLS :=
 DRAWN := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
 
+# The central cells (the locked sign-off's list), which the datasheets and studies cover.
+CENTRAL := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
+
 # What a placement reads besides the cell's own sources.
 TEMPLATE := tech/sky130_template.toml
 PLACER := $(wildcard omtix/*.py) \
@@ -157,7 +160,6 @@ block: | $(STAMP)
 # The datasheets of the central cells: doc/datasheets/CELL.md with its layout picture and delay
 # plot, from the committed views, the Liberty and reports/kit-compare.json.
 .PHONY: datasheets
-CENTRAL := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
 
 datasheets: | $(STAMP)
 	for cell in $(CENTRAL); do $(OMTIX) datasheet $$cell || exit 1; done
@@ -172,10 +174,9 @@ compare: | $(STAMP)
 # into reports/tune/CELL.md and .csv (the runs under build/tune/CELL). tune-calibrate fits the
 # parasitic estimate to the drawn cells' extracted netlists (reports/tune/calibration.md).
 .PHONY: tune tune-calibrate
-TUNED := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
 TUNE_JOBS ?= $(NPROC)
 
-tune: $(TUNED:%=tune-%)
+tune: $(CENTRAL:%=tune-%)
 
 tune-%: | $(STAMP)
 	$(OMTIX) tune $* --jobs $(TUNE_JOBS)
