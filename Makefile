@@ -85,12 +85,12 @@ unit: | $(STAMP)
 signoff:
 	signoff run signoff/omtix.toml
 
-# unit, rebuild (cells in parallel, one process each), z3, char, block, signoff; each stage prints its
-# duration, the first that fails ends the run, and signoff/pending is printed either way. The tile is
-# built from the committed LEF and Liberty, which rebuilt and char hold equal to CI's own.
+# unit, rebuild (cells in parallel, one process each), z3, char, study-ci, block, signoff; each stage
+# prints its duration, the first that fails ends the run, and signoff/pending is printed either way.
+# The tile is built from the committed LEF and Liberty, which rebuilt and char hold equal to CI's own.
 test: | $(STAMP)
 	@status=0; \
-	for stage in unit rebuild z3 char block signoff; do \
+	for stage in unit rebuild z3 char study-ci block signoff; do \
 	  start=$$(date +%s); \
 	  if [ $$stage = rebuild ]; then jobs="-j$(NPROC) -O"; else jobs=; fi; \
 	  $(MAKE) --no-print-directory $$jobs $$stage || status=$$?; \
@@ -182,3 +182,18 @@ tune-%: | $(STAMP)
 
 tune-calibrate: | $(STAMP)
 	$(OMTIX) tune --calibrate
+
+# The Vt study of the central cells: every device mix on each cell's extracted netlist beside its
+# kit counterpart at tt, into reports/vt/CELL.md and .csv (the runs under build/vt/CELL). CI runs
+# one small case of it, cfg_latch_1's leakage states in the kit mix, so that the code stays alive.
+.PHONY: study study-ci
+STUDIED := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
+STUDY_JOBS ?= $(NPROC)
+
+study: $(STUDIED:%=study-%)
+
+study-%: | $(STAMP)
+	$(OMTIX) vt-study $* --jobs $(STUDY_JOBS)
+
+study-ci: | $(STAMP)
+	$(OMTIX) vt-study cfg_latch_1 --only leakage --mix hvt_std

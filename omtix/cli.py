@@ -83,6 +83,23 @@ def _tune(args):
     return 0
 
 
+def _vt_study(args):
+    from .study import run
+    try:
+        figures = run.study(args.cell, out=args.out, jobs=args.jobs, only=args.only,
+                            mix_names=args.mix)
+    except Exception as exc:           # every failure of the command is a clear message
+        print(f"omtix vt-study {args.cell}: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    own = figures["sides"]["own"]
+    for mix, got in own["leakage"].items():
+        print(f"{args.cell} {mix}: leakage mean {got['mean_nw']:.4g} nW, worst {got['worst']} "
+              f"({got['worst_nw']:.4g} nW), best {got['best']} ({got['best_nw']:.4g} nW)")
+    for item in figures.get("findings", []):
+        print(f"finding {item['number']} ({item['name']}): {item['verdict']}")
+    return 0
+
+
 def _check(args):
     """signoff extract for the cell, then signoff run on the drawn checks; signoff's own lines
     and exit status, unchanged."""
@@ -142,6 +159,16 @@ def main(argv=None):
                    help="runs and reports under DIR (default build/tune/CELL, reports/tune)")
     u.add_argument("--jobs", type=int, default=None, help="ngspice processes (default nproc)")
     u.set_defaults(func=_tune)
+    v = sub.add_parser("vt-study", help="device mixes of one cell beside its kit counterpart")
+    v.add_argument("cell")
+    v.add_argument("--out", default=None,
+                   help="write DIR/CELL.md and .csv (default reports/vt); runs under build/vt")
+    v.add_argument("--jobs", type=int, default=None, help="ngspice processes (default nproc)")
+    v.add_argument("--only", choices=["leakage"], default=None,
+                   help="only the cell's leakage run, summarised and not reported")
+    v.add_argument("--mix", action="append", default=None,
+                   help="with --only: the mixes to run (default all)")
+    v.set_defaults(func=_vt_study)
     c = sub.add_parser("check", help="signoff extract and the drawn checks for one cell")
     c.add_argument("cell")
     c.set_defaults(func=_check)

@@ -47,6 +47,12 @@ command through `.ci/run`.
                                                   # and .csv (make tune, make tune-CELL)
     omtix tune --calibrate                        # the study's parasitic estimate fitted to
                                                   # the drawn cells, reports/tune/calibration.md
+    omtix vt-study CELL [--jobs N] [--out DIR]    # the Vt study: six device mixes (and the
+                                                  # latch rule) on the cell's extracted netlist
+                                                  # beside its kit counterpart at tt,
+                                                  # reports/vt/CELL.md and .csv (make study);
+                                                  # --only leakage --mix MIX runs one part
+                                                  # (make study-ci, the CI case)
     omtix datasheet CELL [--out DIR]              # one datasheet page, doc/datasheets/CELL.md
                                                   # with its layout picture and delay plot
                                                   # (make datasheets for the central cells)
@@ -85,7 +91,9 @@ They are characterised by `omtix char` at tt and ss (doc/characterisation.md): `
 writes the committed Liberty and Verilog, and `make test` characterises again under build/ for
 sign-off's rebuilt check. reports/char-tt.md sets them beside the kit's cells. `make block`
 places and routes the logic tile (block/tile.v) with every drawn cell through ORFS, and sign-off's
-routed check passes on it (reports/tile.md). Sign-off's faults
+routed check passes on it (reports/tile.md). `make study` redoes the first reference document's
+Vt study on each central cell (reports/vt/CELL.md), every mix measured on the extracted netlist
+with the device models swapped; no mix is drawn yet. Sign-off's faults
 check plants the swap and placer faults of architecture section 10 (signoff/omtix.toml).
 Everything else of the plan is a row of `signoff/pending`.
 
@@ -96,8 +104,9 @@ Everything else of the plan is a row of `signoff/pending`.
                       run, checker, solution_io),
                       layout/ (geometry, mag writer, magic/*.tcl), char/ (corners, arcs,
                       measure, latch, run, liberty, verilog, decks/, templates/),
-                      compare/ (run, report, decks/), datasheet (+ datasheet.md.j2);
-                      later study/
+                      compare/ (run, report, decks/), tune/, study/ (run, circuit, mix,
+                      leakage, operation, crowbar, constraint, findings, report, decks/),
+                      datasheet (+ datasheet.md.j2)
     benches/          ngspice decks of the project's own studies and the charge-sense bench
     tech/             sky130_template.toml: the template, the one place for numbers
     cells/            CELL.cdl, CELL.toml, CELL.mag, CELL.json (the solution file that the
