@@ -5,10 +5,12 @@ Omtix design review
 ---------------------------
 
 The findings come from the design review of the plan: its first round (Design review of the
-Omtix plan, findings DR-1 to DR-14), a second review of one case (R2-1), and its second round on
-layout style 2 (DR-15 to DR-20). Each finding is listed below with its failing case, its severity, the
-fix or the reason for none, and the test or run that covers it. Where the part that carries a
-fix is not built yet, that part is a row of ``signoff/pending`` and is named here.
+Omtix plan, findings DR-1 to DR-14), a second review of one case (R2-1), its second round on
+layout style 2 (DR-15 to DR-20), and of its third round (the staged proof, the tuning study and
+the measured budgets) the findings whose part is built (DR-26). Each finding is listed below
+with its failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Where the part that carries a fix is not built yet, that part is a row of
+``signoff/pending`` and is named here.
 
 Severity is high where the finding would let a wrong or unbuildable cell pass sign-off or stop CI,
 medium where it costs area, energy or time against the plan's budgets, and low where it only
@@ -57,7 +59,10 @@ weakens a figure's meaning.
        that it can't draw yet
      - ``tests/test_tech.py::test_vt_change_by_hand``; checker cases ``vt_lvt_031`` and
        ``vt_hvt_031``. lvtn.3b, lvtn.2 and poly.7 are not re-derived yet (pending
-       ``plan:checker:vt-rules``)
+       ``plan:checker:vt-rules``). The Vt study (``make study``, reports/vt/) measures every mix
+       on the drawn cells' extracted netlists with the models swapped and marks each figure so;
+       no mix is drawn yet, so the Vt spacing rules do not enter its figures (pending
+       ``plan:study:vt-drawn``)
    * - DR-5
      - a stage table summed on 8 cores runs past 100 minutes on 2
      - high
@@ -208,3 +213,17 @@ weakens a figure's meaning.
      - the npc band always contains 0.975 to 1.345 um
      - checker cases ``inv2_npc_980`` (the band 5 nm short in y) and ``tg_npc_short_x`` (5 nm
        short of the side) fail npc.band, ``inv2_clean`` passes
+   * - DR-26
+     - on a falling output, the NMOS current while the PMOS conducts includes the load's
+       discharge, up to C V (9 fC at 5 fF), so the short-circuit figure grows with load
+     - low
+     - the crowbar charge is the PMOS supply charge on a falling output and the NMOS ground
+       charge on a rising one; the Vt study puts the rail devices of each stage on zero-volt
+       sources of their own and counts a stage's charge on the edges that move its node
+     - ``tests/test_vt_study.py::test_inverter_crowbar_against_the_rails_less_the_node_charge``
+       (an all-low inverter at 1.5 ns and 0.5 fF: the study's charge of each edge within 10% of
+       the rail charge less that of a 1 ps edge, with the rail device's own terminal charge
+       added, and under two thirds of the swapped edge's) and
+       ``::test_the_crowbar_charge_takes_the_device_of_the_other_edge``; ``make study`` at
+       bfb6b3f (reports/vt/CELL.md section 5, 25 points of slew and load for the kit and
+       all-low mixes of each central cell and its counterpart)

@@ -27,6 +27,12 @@ Every figure is of the run `git clone` of main at 0e79cb6, `HOME=$(mktemp -d) CI
 clone after the run. Two rows are over budget, characterisation and the unit tests, and both are
 rows of signoff/pending (`plan:char:budget`, `plan:ci:unit-budget`).
 
+The stage study-ci came into `make test` after that run and has no row of its own: it runs
+cfg_latch_1's leakage states in the kit mix, one ngspice process, and took 9.4 s (`taskset -c
+2,5 make study-ci` at bfb6b3f, 2026-12-20, not a CI clone run). The Vt study's 30 unit tests
+(tests/test_vt_study.py) took 22 s on the same cores, most of it the inverter's crowbar test
+with its three ngspice runs, and count against the unit-test row.
+
 ## 2. Characterisation
 
 `omtix char` ran 94 ngspice processes for the four drawn cells at tt and ss in 1399 s on 2 cores,
