@@ -139,6 +139,7 @@ def chain_runs(template, vdd, lengths=(1, 2, 3)):
                         "top": f"{vdd}" if row == "n" else "0",
                         "gate": "0" if row == "n" else "vstackp",
                         "rail": "0" if row == "n" else "vstackp",
+                        "rail_level": "0" if row == "n" else f"{vdd}",
                         "w": f"{limits['w_min_nm'] / 1000:g}",
                         "l": f"{limits['l_min_nm'] / 1000:g}"})
     return out
@@ -206,7 +207,8 @@ def figures(run):
 
 
 def stack_figures(run):
-    """({(stack, mix, case): current A}, {chain id or "vth:MODEL": current A or volts})."""
+    """({(stack, mix, case): current A}, {chain id, "channel:MODEL" or "vth:MODEL": current A
+    or volts})."""
     currents, chains = {}, {}
     if run.extra["stacks"]:
         got = one_each(lines(run.result, "STACK", 1, 1, run.name),
@@ -217,6 +219,10 @@ def stack_figures(run):
         got = one_each(lines(run.result, "CHAIN", 1, 1, run.name),
                        [(c["id"],) for c in run.extra["chains"]], run.name)
         chains = {c["id"]: got[(c["id"],)][0] for c in run.extra["chains"]}
+        single = [c for c in run.extra["chains"] if c["count"] == 1]
+        got = one_each(lines(run.result, "CHANNEL", 1, 1, run.name),
+                       [(c["id"],) for c in single], run.name)
+        chains.update({f"channel:{c['model']}": got[(c["id"],)][0] for c in single})
         models = list(dict.fromkeys(c["model"] for c in run.extra["chains"]))
         got = one_each(lines(run.result, "VTH", 1, 1, run.name), [(m,) for m in models],
                        run.name)
@@ -244,8 +250,9 @@ def stacking(currents, stack_list, mixes):
 
 
 def chain_table(chains, chain_list):
-    """[{model, row, vt, single, double, triple (A), factor2, factor3}] of the device chains:
-    one off device over two and three in series."""
+    """[{model, row, vt, vth, single, channel, double, triple (A), factor2, factor3}] of the
+    device chains: one off device over two and three in series, and the part of one device's
+    off current that leaves by its source."""
     out = []
     for model in dict.fromkeys(c["model"] for c in chain_list):
         mine = {c["count"]: chains[c["id"]] for c in chain_list if c["model"] == model}
@@ -254,6 +261,7 @@ def chain_table(chains, chain_list):
             raise StudyError(f"chains of {model}: no current")
         out.append({"model": model, "row": first["row"], "vt": first["vt"], "w": first["w"],
                     "l": first["l"], "vth": chains[f"vth:{model}"],
-                    "single": mine[1], "double": mine[2], "triple": mine[3],
+                    "single": mine[1], "channel": chains[f"channel:{model}"],
+                    "double": mine[2], "triple": mine[3],
                     "factor2": mine[1] / mine[2], "factor3": mine[2] / mine[3]})
     return out

@@ -217,14 +217,18 @@ def _leakage(f):
               f"Table 1, give the following table. The threshold is the model's at half VDD on "
               f"the gate and VDD across the device.", ""]
     rows = [(_short(d["model"]), f"{d['w']} / {d['l']}", f"{d['vth']:.3f}", _pa(d["single"]),
-             _pa(d["double"]), _pa(d["triple"]), f"{d['factor2']:.2f}", f"{d['factor3']:.2f}")
+             f"{d['channel'] / d['single']:.1%}", _pa(d["double"]), _pa(d["triple"]),
+             f"{d['factor2']:.2f}", f"{d['factor3']:.2f}")
             for d in nand2["devices"]]
-    lines += _table(("model", "W / L (um)", "threshold (V)", "one off (pA)", "two (pA)",
-                     "three (pA)", "one / two", "two / three"), rows)
-    lines += ["", "The off current of pfet_01v8_hvt does not fall with a second device in "
-                  "series, because at this bias it flows from the well into the drain rather "
-                  "than along the channel; the stack does not reduce it. The same holds for "
-                  "the hvt PMOS of every cell, whose well current the leakage above counts."]
+    lines += _table(("model", "W / L (um)", "threshold (V)", "one off (pA)",
+                     "of it through the channel", "two (pA)", "three (pA)", "one / two",
+                     "two / three"), rows)
+    hvt = next(d for d in nand2["devices"] if d["model"] == PREFIX + "pfet_01v8_hvt")
+    lines += ["", f"Only {hvt['channel'] / hvt['single']:.1%} of the off current of one "
+                  f"pfet_01v8_hvt leaves by its source; the rest flows from its drain into the "
+                  f"well, which a second device in series does not cut, so its stacking factor "
+                  f"is {hvt['factor2']:.2f}. The hvt PMOS of every cell behave alike, and the "
+                  f"leakage above counts their well current."]
 
     lines += ["", "### 3.4 The reference's NAND2", "",
               f"{TITLE}, section 3.1, Table 3, names the worst state of a NAND2. The kit's "
