@@ -380,6 +380,6 @@ def _enable_run(t0_ns):
 def test_precharge_opens_before_the_leakage_window():
     # the switch opens at 0.5 ns and the leakage window before the edge is 0.3 ns long
     run = _enable_run(0.81)
-    assert any(line.startswith("alter @VCTL[pwl]") for line in run["alter"])
+    assert any(line.startswith("alter @VCTLZ[pwl]") for line in run["alter"])
     with pytest.raises(tristate.TristateError, match="leaves no quiet window"):
         _enable_run(0.79)

@@ -5,12 +5,13 @@ import re
 import statistics
 
 from . import measure
-from .ngspice import Task
+from .ngspice import Part
 
 SEQ_FIELDS = ("tin", "tout", "tlo", "thi", "q", "qin", "qinfall", "ileak0", "ileak1")
 CHECK_FIELDS = ("vend", "vworst", "vworstn")
 EDGE_AT = 5e-9          # the edge that a constraint or a pulse is timed against
 SETTLE = 3e-9           # after it, before the stored value is read
+STORED_LOAD = 1e-15
 
 
 class LatchError(measure.MeasureError):
@@ -65,6 +66,11 @@ def _pwl(name, points, end):
     return f"alter @V{name}[pwl] = [ {flat} ]"
 
 
+def _stored_loads(latch):
+    """A constraint run or a write has 1 fF on each output."""
+    return [f"alter C{o} = {STORED_LOAD:.6g}" for o in (latch["q"], latch["qn"]) if o]
+
+
 def _common(base, latch):
     corner = base["corner"]
     return dict(cell=base["cell"], corner=corner, netlist=base["netlist"],
@@ -98,12 +104,12 @@ def _edge_runs(base, latch, output):
                 out = output.lower()
                 half = vdd / 2
                 runs.append({
-                    "label": f"{value}:{slew}:{load}",
+                    "kind": "ROW", "label": f"{value}:{slew}:{load}",
                     "alter": [_pwl(d, dp, end), _pwl(g, gp, end),
                               f"alter C{output} = {c:.6g}"]
                              + [f"alter C{o} = 1e-18" for o in (latch["q"], latch["qn"])
                                 if o and o != output],
-                    "analysis": f"tran {grid['step_ns'] * 1e-9:.6g} {end:.6g}",
+                    "analysis": measure.transient(end),
                     "measures": [
                         f"meas tran tin when v({g.lower()})={half} rise=1 td={EDGE_AT - s:.6g}",
                         f"meas tran tout when v({out})={half} cross=1 td={EDGE_AT - s:.6g}",
@@ -147,9 +153,9 @@ def _check_run(base, latch, kind, value, related, constrained, offset, label):
     # a hold run also fails when Q, which must stand, moves half its swing on the way
     worst = "min" if value else "max"
     start = EDGE_AT - rs if kind == "hold" else end - 0.2e-9
-    return {"label": label,
-            "alter": [_pwl(d, dp, end), _pwl(g, gp, end)],
-            "analysis": f"tran {grid['step_ns'] * 1e-9:.6g} {end:.6g}",
+    return {"kind": "CHECK", "label": label,
+            "alter": [_pwl(d, dp, end), _pwl(g, gp, end)] + _stored_loads(latch),
+            "analysis": measure.transient(end),
             "measures": [f"meas tran vend find v({q}) at={end - 0.1e-9:.6g}",
                          f"meas tran vworst {worst} v({q}) from={start:.6g} "
                          f"to={end - 0.1e-9:.6g}",
@@ -166,66 +172,99 @@ def _points(grid, kind):
     return [(v, r, c) for v in (1, 0) for r in slews for c in slews]
 
 
-COARSE = {"setup": (-1.0, 3.0, 0.2), "hold": (-1.6, 1.0, 0.2), "width": (0.0, 3.0, 0.2)}
-FINE_STEPS = 20
+SWEEPS = {"setup": (-1.0, 3.0), "hold": (-1.6, 1.0), "width": (0.0, 3.0)}
+UNIT_NS = 0.01
+STRIDES = (80, 20, 4, 1)
 
 
-def _offsets(lo, hi, step):
-    n = round((hi - lo) / step)
-    return [round(lo + k * step, 6) for k in range(n + 1)]
+def _offsets(lo, hi, stride):
+    """Offsets (ns) of the first level: from lo in `stride` units, and hi."""
+    n = round((hi - lo) / UNIT_NS)
+    steps = sorted(set(range(0, n, stride)) | {n})
+    return [round(lo + k * UNIT_NS, 6) for k in steps]
 
 
-def tasks(render, base, latch):
-    """First-pass tasks: the data and enable arcs, coarse constraint sweeps and the writes
-    that seed the leakage states."""
+def _inside(fail, good, stride):
+    """Offsets (ns) strictly between a failing and a passing one, `stride` units apart."""
+    n = round((good - fail) / UNIT_NS)
+    return [round(fail + k * UNIT_NS, 6) for k in range(stride, n, stride)]
+
+
+def _sweep_part(base, latch, check, level, offsets, bounds=None):
+    runs = []
+    for (value, related, constrained), found in offsets.items():
+        runs += [_check_run(base, latch, check, value, related, constrained, offset * 1e-9,
+                            f"{value}:{related}:{constrained}:{offset}")
+                 for offset in found]
     cell, corner = base["cell"], base["corner"]
-    common = _common(base, latch)
+    return Part(f"{cell}/{corner.name}/{check} sweep {level + 1}", "sweep", runs,
+                extra={"cell": cell, "corner": corner.name, "base": base, "latch": latch,
+                       "kind": "sweep", "check": check, "level": level, "bounds": bounds})
+
+
+def parts(base, latch):
+    """First-process parts: the data and enable arcs, the first level of each constraint
+    sweep and the writes that seed the leakage states."""
+    cell, corner, grid = base["cell"], base["corner"], base["grid"]
     extra = {"cell": cell, "corner": corner.name, "base": base, "latch": latch}
+    outputs = [p for p in (latch["q"], latch["qn"]) if p]
     out = []
 
     # data arcs while transparent
-    grid = base["grid"]
-    points = [(s * 1e-9, c * 1e-12) for s in grid["slew_ns"] for c in grid["load_pf"]]
     state = ((latch["enable"], 1),)
     label = f"transparent:{latch['enable']}"
-    for output in common["outputs"]:
+    for output in outputs:
         sense = "positive_unate" if output == latch["q"] else "negative_unate"
-        deck = render("arc.sp.j2", related=latch["data"], output=output,
-                      side=[latch["enable"]],
-                      runs=[{"label": label, "setting": list(state), "points": points}],
-                      phase="grid", **measure._base_values(base, grid))
+        runs = [measure.arc_run(base, latch["data"], output, state, slew, load, label)
+                for slew, load in measure.grid_points(grid)]
         chosen = {(sense, True): (label, state), (sense, False): (label, state)}
-        out.append(Task(f"{cell}/{corner.name}/{latch['data']}->{output} grid",
-                        base["folder"] / f"{latch['data']}_{output}_grid", deck,
+        out.append(Part(f"{cell}/{corner.name}/{latch['data']}->{output} grid", "grid", runs,
                         extra={**extra, "kind": "grid", "related": latch["data"],
                                "output": output, "chosen": chosen}))
 
     # enable arcs
-    for output in common["outputs"]:
+    for output in outputs:
         runs = _edge_runs(base, latch, output)
-        deck = render("sequence.sp.j2", title=f"{latch['enable']} rising to {output}",
-                      kind="ROW", runs=runs, nodesets=[], **common)
-        out.append(Task(f"{cell}/{corner.name}/{latch['enable']}->{output} edge",
-                        base["folder"] / f"{latch['enable']}_{output}_edge", deck,
-                        extra={**extra, "kind": "edge", "output": output, "runs": runs}))
+        out.append(Part(f"{cell}/{corner.name}/{latch['enable']}->{output} edge", "edge",
+                        runs, extra={**extra, "kind": "edge", "output": output, "runs": runs}))
 
-    # coarse constraint sweeps
-    for kind, (lo, hi, step) in COARSE.items():
-        runs = []
-        for value, related, constrained in _points(grid, kind):
-            for offset in _offsets(lo, hi, step):
-                runs.append(_check_run(base, latch, kind, value, related, constrained,
-                                       offset * 1e-9,
-                                       f"{value}:{related}:{constrained}:{offset}"))
-        deck = render("sequence.sp.j2", title=f"{kind} sweep", kind="CHECK", runs=runs,
-                      nodesets=[], **common)
-        out.append(Task(f"{cell}/{corner.name}/{kind} coarse",
-                        base["folder"] / f"{kind}_coarse", deck,
-                        extra={**extra, "kind": "coarse", "check": kind, "step": step}))
+    # first level of the constraint sweeps
+    for check, (lo, hi) in SWEEPS.items():
+        offsets = {point: _offsets(lo, hi, STRIDES[0]) for point in _points(grid, check)}
+        out.append(_sweep_part(base, latch, check, 0, offsets))
 
-    # writes that seed the leakage states
-    out.append(_write_task(render, base, latch, common, extra))
+    out.append(write_part(base, latch))
     return out
+
+
+def follow(done):
+    """The parts that the finished parts of a latch's process make: the next level of each
+    sweep, and the seeded leakage states after the writes."""
+    out = []
+    for part in done:
+        kind = part.extra.get("kind")
+        if kind == "sweep":
+            bounds = brackets(part)
+            part.extra["brackets"] = bounds
+            level = part.extra["level"] + 1
+            if level < len(STRIDES):
+                offsets = {point: _inside(fail, good, STRIDES[level])
+                           for point, (fail, good) in bounds.items()}
+                out.append(_sweep_part(part.extra["base"], part.extra["latch"],
+                                       part.extra["check"], level, offsets, bounds))
+        elif kind == "writes":
+            out.append(leakage_part(part))
+    return out
+
+
+def brackets(part):
+    """{point: (last failing, first passing offset)} after a level of a sweep."""
+    base = part.extra["base"]
+    vdd, glitch = base["corner"].vdd, base["grid"]["glitch_share"]
+    found = measure.rows(part.result, "CHECK", CHECK_FIELDS, part.name) if part.runs else {}
+    if part.extra["bounds"] is None:
+        return _boundaries(part, found, vdd, glitch)
+    return _narrow(part, found, part.extra["bounds"], vdd, glitch)
 
 
 # =============================================================================================
@@ -245,7 +284,7 @@ def _when(latch, data, enable, stored):
                                  (latch["q"], stored)))
 
 
-def _write_task(render, base, latch, common, extra):
+def write_part(base, latch):
     corner, grid = base["corner"], base["grid"]
     vdd, share = corner.vdd, grid["ramp_share"]
     nodes = internal_nodes(base)
@@ -258,16 +297,16 @@ def _write_task(render, base, latch, common, extra):
         if not enable:
             _edge(gp, 0.5e-9, 0.05e-9, share, 0, vdd, False)
         end = 3e-9
-        runs.append({"label": _when(latch, data, enable, stored),
-                     "alter": [_pwl(latch["data"], dp, end), _pwl(latch["enable"], gp, end)],
-                     "analysis": f"tran {grid['step_ns'] * 1e-9:.6g} {end:.6g}",
+        runs.append({"kind": "NODES", "label": _when(latch, data, enable, stored),
+                     "alter": [_pwl(latch["data"], dp, end), _pwl(latch["enable"], gp, end)]
+                              + _stored_loads(latch),
+                     "analysis": measure.transient(end),
                      "measures": [f"meas tran n{k} find v(x1.{n}) at={end - 0.01e-9:.6g}"
                                   for k, n in enumerate(nodes)],
                      "fields": tuple(f"n{k}" for k in range(len(nodes)))})
-    deck = render("sequence.sp.j2", title="writes of the leakage states", kind="NODES",
-                  runs=runs, nodesets=[], **common)
-    return Task(f"{base['cell']}/{corner.name}/leakage writes", base["folder"] / "leakage_writes",
-                deck, extra={**extra, "kind": "writes", "nodes": nodes, "runs": runs})
+    return Part(f"{base['cell']}/{corner.name}/leakage writes", "writes", runs,
+                extra={"cell": base["cell"], "corner": corner.name, "base": base,
+                       "latch": latch, "kind": "writes", "nodes": nodes})
 
 
 def internal_nodes(base):
@@ -287,60 +326,62 @@ def internal_nodes(base):
     return sorted(n for n in nets if n not in ports and not n.startswith("sky130"))
 
 
+def leakage_part(write):
+    """One DC operating point a state, seeded (.nodeset) with the node voltages of its write."""
+    base, latch, nodes = write.extra["base"], write.extra["latch"], write.extra["nodes"]
+    found = measure.rows(write.result, "NODES", tuple(f"n{k}" for k in range(len(nodes))),
+                         write.name)
+    inputs = [latch["data"], latch["enable"]]
+    runs, labels = [], []
+    for data, enable, stored in _leak_states(latch):
+        label = _when(latch, data, enable, stored)
+        if len(found.get(label, [])) != 1:
+            raise LatchError(f"{write.name}: no single write of {label}")
+        seeds = [round(found[label][0][f"n{k}"], 6) for k in range(len(nodes))]
+        runs.append(measure.leakage_run(base, inputs, ((latch["data"], data),
+                                                       (latch["enable"], enable)),
+                                        label, seeds))
+        labels.append(label)
+    corner = base["corner"]
+    return Part(f"{base['cell']}/{corner.name}/leakage", "leakage", runs,
+                extra={**write.extra, "kind": "leakage", "states": labels})
+
+
+def circuit(base, latch):
+    """The cell deck's values of a latch: its two inputs, its outputs and the seeded nodes."""
+    return measure.circuit(base, [latch["data"], latch["enable"]],
+                           [p for p in (latch["q"], latch["qn"]) if p],
+                           seeded=internal_nodes(base))
+
+
 # =============================================================================================
-# Second pass
+# Writes and leakage as processes of their own (the kit comparison's runs)
 # =============================================================================================
+def _write_task(render, base, latch, common, extra):
+    part = write_part(base, latch)
+    part.extra.update(extra, kind="writes")
+    return measure.standalone(part, base, common["inputs"], common["outputs"],
+                              base["folder"] / "leakage_writes",
+                              seeded=internal_nodes(base))
+
+
 def second_tasks(render, first):
     out = []
     for task in first:
-        kind = task.extra.get("kind")
-        if kind == "coarse":
-            base, latch = task.extra["base"], task.extra["latch"]
-            found = measure.rows(task.result, "CHECK", CHECK_FIELDS, task.name)
-            bounds = _boundaries(task, found, base["corner"].vdd, base["grid"]["glitch_share"])
-            task.extra["coarse_bounds"] = bounds
-            runs = []
-            for (value, related, constrained), (fail, good) in bounds.items():
-                step = (good - fail) / FINE_STEPS
-                for k in range(1, FINE_STEPS):
-                    offset = round(fail + k * step, 6)
-                    runs.append(_check_run(base, latch, task.extra["check"], value, related,
-                                           constrained, offset * 1e-9,
-                                           f"{value}:{related}:{constrained}:{offset}"))
-            deck = render("sequence.sp.j2", title=f"{task.extra['check']} fine sweep",
-                          kind="CHECK", runs=runs, nodesets=[], **_common(base, latch))
-            out.append(Task(task.name.replace("coarse", "fine"),
-                            task.folder.parent / task.folder.name.replace("coarse", "fine"),
-                            deck, extra={**task.extra, "kind": "fine"}))
-        elif kind == "writes":
-            base, latch = task.extra["base"], task.extra["latch"]
-            nodes = task.extra["nodes"]
-            found = measure.rows(task.result, "NODES",
-                                 tuple(f"n{k}" for k in range(len(nodes))), task.name)
-            states = []
-            for data, enable, stored in _leak_states(latch):
-                label = _when(latch, data, enable, stored)
-                volts = found[label][0]
-                states.append({"label": label, "data": data, "enable": enable,
-                               "seeds": [round(volts[f"n{k}"], 6) for k in range(len(nodes))]})
-            out.append(_leak_task(render, base, latch, states, task.extra))
+        if task.extra.get("kind") != "writes":
+            continue
+        write = Part(task.name, "writes", [], extra=task.extra, result=task.result)
+        part = leakage_part(write)
+        base, latch = task.extra["base"], task.extra["latch"]
+        common = _common(base, latch)
+        out.append(measure.standalone(part, base, common["inputs"], common["outputs"],
+                                      base["folder"] / "leakage", seeded=internal_nodes(base)))
     return out
 
 
-def _leak_task(render, base, latch, states, extra):
-    """One DC operating point a state, seeded (.nodeset) with the node voltages of its write."""
-    corner = base["corner"]
-    rows = [{"label": st["label"],
-             "setting": [(latch["data"], st["data"]), (latch["enable"], st["enable"])],
-             "seeds": st["seeds"]} for st in states]
-    deck = render("leakage.sp.j2", cell=base["cell"], corner=corner, netlist=base["netlist"],
-                  ports=[p.lower() for p in base["ports"]], models=base["models"],
-                  inputs=[latch["data"], latch["enable"]], states=rows,
-                  seeded=extra["nodes"])
-    return Task(f"{base['cell']}/{corner.name}/leakage", base["folder"] / "leakage", deck,
-                extra={**extra, "kind": "leakage", "states": [s["label"] for s in states]})
-
-
+# =============================================================================================
+# Constraint sweeps
+# =============================================================================================
 def _passes(result, value, vdd, glitch):
     """Q ends at `value`, and neither Q nor Q_N came `glitch` of its swing from its level on
     the way (Q_N follows the storage node one stage sooner, so it shows a glitch first)."""
@@ -406,14 +447,12 @@ def tables(cell, spec, latch, tasks, corner, grid):
                 for edge, key in (("rise", "qin"), ("fall", "qinfall")):
                     cap = abs(values[0][key]) / vdd * 1e12
                     caps[latch["enable"]][edge] = max(caps[latch["enable"]][edge], cap)
-        elif kind == "fine":
-            found = measure.rows(t.result, "CHECK", CHECK_FIELDS, t.name)
-            coarse = t.extra["coarse_bounds"]
-            fine = _fine(t, found, coarse, vdd, grid["glitch_share"])
+        elif kind == "sweep" and t.extra["level"] == len(STRIDES) - 1:
+            passes = {point: good for point, (_fail, good) in brackets(t).items()}
             if t.extra["check"] == "width":
-                widths.update(fine)
+                widths.update(passes)
             else:
-                constraints[t.extra["check"]] = fine
+                constraints[t.extra["check"]] = passes
         elif kind == "leakage":
             leakage = measure.leakage_values(t)
     if leakage is None or set(constraints) != {"setup", "hold"} or not widths:
@@ -452,18 +491,18 @@ def tables(cell, spec, latch, tasks, corner, grid):
             "cell_leakage_power": statistics.fmean(s["value"] for s in leakage)}
 
 
-def _fine(task, found, coarse, vdd, glitch):
-    """{point: least passing offset in ns} from a fine sweep between the coarse bounds."""
+def _narrow(task, found, bounds, vdd, glitch):
+    """{point: (last failing, first passing offset)} of a level that ran between the bounds
+    of the level before it."""
     by_point = _by_point(found, vdd, glitch)
     out = {}
-    for point, (fail, good) in coarse.items():
+    for point, (fail, good) in bounds.items():
         results = sorted(by_point.get(point, []) + [(fail, False), (good, True)])
-        passing = [o for o, ok in results if ok]
-        first = min(passing)
+        first = min(o for o, ok in results if ok)
         if any(o > first for o, ok in results if not ok):
             raise LatchError(f"{task.name}: at {point} a run fails above the first passing "
                              f"offset {first} ns")
-        out[point] = first
+        out[point] = (max(o for o, ok in results if not ok), first)
     return out
 
 

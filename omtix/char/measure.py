@@ -3,8 +3,19 @@
 # ---------------------------------------------------------------------------------------------
 from .. import tech
 from . import arcs as arcmod
-from .ngspice import Task
+from .ngspice import Part, Task
 
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
+LEAKAGE_GMIN = 1e-15
+
+# ngspice's default CHGTOL (1e-14 C) exceeds the whole charge swing of a 1 fF node, which
+# leaves the truncation error unchecked. With these tolerances the steps follow the edges; a
+# rising output's energy, a small difference of the supply's charge and the load's C V^2,
+# needs the tighter RELTOL.
+RELTOL = 1e-4
+TRTOL = 1
+CHGTOL = 1e-17
+MAX_STEP = 0.3e-9
 ROW_FIELDS = ("tin1", "tout1", "tlo1", "thi1", "tin2", "tout2", "tlo2", "thi2", "q1", "q2",
               "qin1", "qin2", "ileak0", "ileak1", "ileak2")
 
@@ -70,48 +81,110 @@ def edges(row, vdd, window_s, rising_first):
 
 
 # =============================================================================================
-# Combinational cells
+# Runs
 # =============================================================================================
-def _base_values(base, grid):
-    corner = base["corner"]
-    return dict(cell=base["cell"], corner=corner, netlist=base["netlist"],
-                ports=[p.lower() for p in base["ports"]],
-                models=base["models"], t0=grid["t0_ns"] * 1e-9,
-                tw=grid["window_ns"][corner.name] * 1e-9, quiet=grid["quiet_ns"] * 1e-9,
-                step=grid["step_ns"] * 1e-9, ramp_share=grid["ramp_share"])
+def _pwl(name, points):
+    flat = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return f"alter @{name}[pwl] = [ {flat} ]"
+
+
+def steady(name, value, end):
+    """A source held at one value for the whole run."""
+    return _pwl(name, [(0, value), (end, value)])
+
+
+def transient(end):
+    """The analysis line of a transient that ends at `end` (s). Its steps are set by the
+    truncation error (TRTOL, CHGTOL), so they are short on every edge and long where nothing
+    moves, up to MAX_STEP; each measurement window's ends are time points of the run."""
+    return f"tran {MAX_STEP:.6g} {end:.6g}"
 
 
 def _middle(values):
     return values[(len(values) - 1) // 2]
 
 
-def screen_tasks(render, base, inputs, functions):
-    """One task per related pin: every side state of its arcs at the middle grid point."""
+def arc_run(base, related, output, state, slew, load, label):
+    """The related input ramped up at t0 and down one window later, the side inputs held at
+    `state`, the table's load on the output: one transient gives both output edges."""
+    grid, corner = base["grid"], base["corner"]
+    vdd = corner.vdd
+    t0, tw = grid["t0_ns"] * 1e-9, grid["window_ns"][corner.name] * 1e-9
+    quiet, ramp = grid["quiet_ns"] * 1e-9, slew / grid["ramp_share"]
+    end = t0 + 2 * tw
+    rel, out = related.lower(), output.lower()
+    half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    alter = [steady(f"V{name}", value * vdd, end) for name, value in state]
+    alter += [_pwl(f"V{related}", [(0, 0), (t0, 0), (t0 + ramp, vdd), (t0 + tw, vdd),
+                                   (t0 + tw + ramp, 0), (end, 0)]),
+              f"alter C{output} = {load:.6g}"]
+    return {
+        "kind": "ROW", "label": label, "values": [repr(slew), repr(load)], "alter": alter,
+        "analysis": transient(end),
+        "measures": [
+            f"meas tran tin1 when v({rel})={half} rise=1",
+            f"meas tran tin2 when v({rel})={half} fall=1",
+            f"meas tran tout1 when v({out})={half} cross=1 td={t0:.6g}",
+            f"meas tran tout2 when v({out})={half} cross=1 td={t0 + tw:.6g}",
+            f"meas tran tlo1 when v({out})={low} cross=1 td={t0:.6g}",
+            f"meas tran thi1 when v({out})={high} cross=1 td={t0:.6g}",
+            f"meas tran tlo2 when v({out})={low} cross=1 td={t0 + tw:.6g}",
+            f"meas tran thi2 when v({out})={high} cross=1 td={t0 + tw:.6g}",
+            f"meas tran q1 integ i(VPWR) from={t0:.6g} to={t0 + tw:.6g}",
+            f"meas tran q2 integ i(VPWR) from={t0 + tw:.6g} to={end:.6g}",
+            f"meas tran qin1 integ i(V{related}) from={t0:.6g} to={t0 + tw:.6g}",
+            f"meas tran qin2 integ i(V{related}) from={t0 + tw:.6g} to={end:.6g}",
+            f"meas tran ileak0 avg i(VPWR) from={t0 - quiet:.6g} to={t0:.6g}",
+            f"meas tran ileak1 avg i(VPWR) from={t0 + tw - quiet:.6g} to={t0 + tw:.6g}",
+            f"meas tran ileak2 avg i(VPWR) from={end - quiet:.6g} to={end:.6g}"],
+        "fields": ROW_FIELDS}
+
+
+def grid_points(grid):
+    return [(s * 1e-9, c * 1e-12) for s in grid["slew_ns"] for c in grid["load_pf"]]
+
+
+def middle_point(grid):
+    return [(_middle(grid["slew_ns"]) * 1e-9, _middle(grid["load_pf"]) * 1e-12)]
+
+
+def _arc_runs(base, related, output, labelled, points):
+    return [arc_run(base, related, output, state, slew, load, label)
+            for label, state in labelled for slew, load in points]
+
+
+# =============================================================================================
+# Combinational cells
+# =============================================================================================
+def arc_parts(base, inputs, functions):
+    """One part per related pin and output. Where each of its arcs has a single side state,
+    the part is the whole grid at it; otherwise it screens every side state at the middle grid
+    point, and its grid follows (`grid_part`)."""
     grid = base["grid"]
-    point = [(_middle(grid["slew_ns"]) * 1e-9, _middle(grid["load_pf"]) * 1e-12)]
-    tasks = []
-    all_arcs = arcmod.combinational(inputs, functions, base.get("allowed"), base.get("floats"),
-                                    base.get("enables"))
+    found = arcmod.combinational(inputs, functions, base.get("allowed"), base.get("floats"),
+                                 base.get("enables"))
+    parts = []
     for related in inputs:
-        mine = [a for a in all_arcs if a.related == related]
-        if not mine:
-            continue
-        for output in {a.pin for a in mine}:
-            runs, labels = [], {}
-            for a in (a for a in mine if a.pin == output):
-                for state in a.states:
-                    label = f"{a.sense}:{arcmod.condition(state)}"
-                    labels[label] = (a, state)
-                    runs.append({"label": label, "setting": list(state), "points": point})
+        for output in [o for o in functions if any(a.related == related and a.pin == o
+                                                    for a in found)]:
+            mine = [a for a in found if a.related == related and a.pin == output]
+            labels = {f"{a.sense}:{arcmod.condition(s)}": (a, s) for a in mine for s in a.states}
             side = [i for i in inputs if i != related]
-            deck = render("arc.sp.j2", related=related, output=output, side=side,
-                          runs=runs, phase="side-state screen", **_base_values(base, grid))
-            tasks.append(Task(f"{base['cell']}/{base['corner'].name}/{related}->{output} screen",
-                              base["folder"] / f"{related}_{output}_screen", deck,
-                              extra={"cell": base["cell"], "corner": base["corner"].name,
-                                     "kind": "screen", "related": related, "output": output,
-                                     "labels": labels, "side": side, "base": base}))
-    return tasks
+            extra = {"cell": base["cell"], "corner": base["corner"].name, "related": related,
+                     "output": output, "labels": labels, "side": side, "base": base}
+            name = f"{base['cell']}/{base['corner'].name}/{related}->{output}"
+            if all(len(a.states) == 1 for a in mine):
+                chosen = {(a.sense, rises): (f"{a.sense}:{arcmod.condition(a.states[0])}",
+                                             a.states[0])
+                          for a in mine for rises in (True, False)}
+                parts.append(_grid(name, base, extra, chosen, screen=None))
+            else:
+                runs = _arc_runs(base, related, output,
+                                 [(label, state) for label, (_a, state) in labels.items()],
+                                 middle_point(grid))
+                parts.append(Part(f"{name} screen", "screen", runs,
+                                  extra={**extra, "kind": "screen"}))
+    return parts
 
 
 def _slowest(task):
@@ -136,30 +209,53 @@ def _slowest(task):
     return {key: (label, state) for key, (_d, label, state) in worst.items()}
 
 
-def grid_tasks(render, first):
-    """One task per screened related pin: the whole grid at each edge's slowest side state."""
-    tasks = []
-    for task in first:
-        if task.extra["kind"] != "screen":
-            continue
-        base = task.extra["base"]
-        grid = base["grid"]
-        chosen = _slowest(task)
-        task.extra["chosen"] = chosen
-        points = [(s * 1e-9, c * 1e-12) for s in grid["slew_ns"] for c in grid["load_pf"]]
-        runs, seen = [], set()
-        for (_sense, _rises), (label, state) in sorted(chosen.items()):
-            if label in seen:
-                continue
+def _grid(name, base, extra, chosen, screen):
+    labelled, seen = [], set()
+    for (_sense, _rises), (label, state) in sorted(chosen.items()):
+        if label not in seen:
             seen.add(label)
-            runs.append({"label": label, "setting": list(state), "points": points})
-        deck = render("arc.sp.j2", related=task.extra["related"], output=task.extra["output"],
-                      side=task.extra["side"], runs=runs, phase="grid",
-                      **_base_values(base, grid))
-        tasks.append(Task(task.name.replace(" screen", " grid"),
-                          task.folder.parent / task.folder.name.replace("_screen", "_grid"),
-                          deck, extra={**task.extra, "kind": "grid", "screen": task}))
-    return tasks
+            labelled.append((label, state))
+    runs = _arc_runs(base, extra["related"], extra["output"], labelled,
+                     grid_points(base["grid"]))
+    return Part(f"{name} grid", "grid", runs,
+                extra={**extra, "kind": "grid", "chosen": chosen, "screen": screen})
+
+
+def grid_part(screen):
+    """The whole grid at the slowest screened side state of each edge."""
+    chosen = _slowest(screen)
+    screen.extra["chosen"] = chosen
+    return _grid(screen.name.removesuffix(" screen"), screen.extra["base"], screen.extra,
+                 chosen, screen)
+
+
+def input_caps(task):
+    """{rise, fall} pF: the related input's largest charge over VDD at the middle grid point,
+    from the screen, or from the grid where no screen ran."""
+    screen = task.extra.get("screen")
+    if screen is not None:
+        return screen.extra["caps"]
+    base = task.extra["base"]
+    grid, corner = base["grid"], base["corner"]
+    window = grid["window_ns"][corner.name] * 1e-9
+    found = rows(task.result, "ROW", ("slew", "cload") + ROW_FIELDS, task.name)
+    caps = {"rise": 0.0, "fall": 0.0}
+    for label, state in {v for v in task.extra["chosen"].values()}:
+        a = task.extra["labels"][label][0]
+        row = _point(found, label, *middle_point(grid)[0], task.name)
+        for edge, e in zip(("rise", "fall"), edges(row, corner.vdd, window,
+                                                   a.sense == "positive_unate")):
+            caps[edge] = max(caps[edge], e["cap"])
+    return caps
+
+
+def _point(found, label, slew, load, name):
+    match = [r for r in found.get(label, [])
+             if abs(r["slew"] - slew) < 1e-15 and abs(r["cload"] - load) < 1e-18]
+    if len(match) != 1:
+        raise MeasureError(f"{name}: no single result for {label} at slew {slew * 1e9:g} ns, "
+                           f"load {load * 1e12:g} pF")
+    return match[0]
 
 
 def _table(found, label, rises, grid, vdd, window, positive, key, name):
@@ -167,12 +263,8 @@ def _table(found, label, rises, grid, vdd, window, positive, key, name):
     for s in grid["slew_ns"]:
         line = []
         for c in grid["load_pf"]:
-            match = [r for r in found.get(label, [])
-                     if abs(r["slew"] - s * 1e-9) < 1e-15 and abs(r["cload"] - c * 1e-12) < 1e-18]
-            if len(match) != 1:
-                raise MeasureError(f"{name}: no single result for {label} at slew {s} ns, "
-                                   f"load {c} pF")
-            e = [e for e in edges(match[0], vdd, window, positive) if e["output_rises"] == rises]
+            row = _point(found, label, s * 1e-9, c * 1e-12, name)
+            e = [e for e in edges(row, vdd, window, positive) if e["output_rises"] == rises]
             line.append(e[0][key])
         out.append(line)
     return out
@@ -212,17 +304,57 @@ def arc_tables(task):
 # =============================================================================================
 # Leakage
 # =============================================================================================
+def leakage_run(base, inputs, setting, label, seeds=()):
+    """A DC operating point with the inputs held at `setting`; the power that the supplies
+    and the high inputs give. Seeds (`.nodeset`) are set before the circuit is parsed again,
+    and gmin after it, so that the seeds take effect and no reset undoes gmin."""
+    vdd = base["corner"].vdd
+    values = dict(setting)
+    alter = [f"alterparam seed_{k}={value}" for k, value in enumerate(seeds)]
+    if seeds:
+        alter.append("reset")
+    alter.append(f"option gmin={LEAKAGE_GMIN}")
+    alter += [steady(f"V{name}", values[name] * vdd, 1.0) for name in inputs]
+    sources = ["vpwr#branch", "vpb#branch"] + [f"v{name.lower()}#branch" for name in inputs
+                                               if values[name]]
+    return {"kind": "LEAK", "label": label, "alter": alter, "analysis": "op",
+            "measures": [f"let pleak = -({' + '.join(sources)}) * {vdd}"],
+            "fields": ("pleak",)}
+
+
+def leakage_part(base, inputs):
+    """Every legal input state of a combinational cell."""
+    states = arcmod.states(inputs, base.get("allowed"))
+    runs = [leakage_run(base, inputs, s, arcmod.condition(s)) for s in states]
+    return Part(f"{base['cell']}/{base['corner'].name}/leakage", "leakage", runs,
+                extra={"cell": base["cell"], "corner": base["corner"].name, "kind": "leakage",
+                       "states": [arcmod.condition(s) for s in states]})
+
+
+def circuit(base, inputs, outputs, floating=(), seeded=()):
+    """The values of the cell deck that every part of one process shares."""
+    return dict(cell=base["cell"], corner=base["corner"], netlist=base["netlist"],
+                ports=[p.lower() for p in base["ports"]], models=base["models"],
+                inputs=list(inputs), outputs=list(outputs), floating=list(floating),
+                seeded=list(seeded), reltol=RELTOL, trtol=TRTOL, chgtol=CHGTOL)
+
+
+def standalone(part, base, inputs, outputs, folder, floating=(), seeded=()):
+    """A part as a process of its own, with untagged output."""
+    from .ngspice import deck
+    text = deck(circuit(base, inputs, outputs, floating, seeded), [part], part.name,
+                tags=False)
+    return Task(part.name, folder, text, extra=part.extra)
+
+
 def leakage_tasks(render, base, inputs, latch):
+    """The leakage states of a combinational cell as a process of its own (the kit
+    comparison's runs)."""
     if latch:
         return []
-    states = [{"label": arcmod.condition(s), "setting": list(s), "seeds": []}
-              for s in arcmod.states(inputs, base.get("allowed"))]
-    deck = render("leakage.sp.j2", cell=base["cell"], corner=base["corner"],
-                  netlist=base["netlist"], ports=[p.lower() for p in base["ports"]],
-                  models=base["models"], inputs=inputs, states=states, seeded=[])
-    return [Task(f"{base['cell']}/{base['corner'].name}/leakage", base["folder"] / "leakage",
-                 deck, extra={"cell": base["cell"], "corner": base["corner"].name,
-                              "kind": "leakage", "states": [s["label"] for s in states]})]
+    part = leakage_part(base, inputs)
+    outputs = [p for p in base["ports"] if p not in inputs and p not in RAILS]
+    return [standalone(part, base, inputs, outputs, base["folder"] / "leakage")]
 
 
 def leakage_values(task):

@@ -10,8 +10,8 @@ from .. import cellspec, tech
 from . import arcs as arcmod
 from . import corners as cornermod
 from . import latch as latchmod
-from . import measure, tables, tristate
-from .ngspice import CharError, models, pool, render
+from . import measure, tables, timing, tristate
+from .ngspice import Batch, CharError, models, schedule
 
 ROOT = tech.ROOT
 SIGNOFF_CONFIG = "signoff/omtix.toml"
@@ -99,28 +99,29 @@ def characterise(cells, corner_names, out=None, jobs=None, log=print, template=N
         netlist, ports = extracted(cell)
         described[cell] = (netlist, ports) + describe(cell, cells_dir)
 
-    # first pass: side-state screen, leakage, latch runs
-    first = []
+    # one process per cell and corner, and those that its results make
+    batches, parts = [], {}
     for corner in corners:
         for cell, (netlist, ports, spec, inputs, outputs, latch) in described.items():
             base = dict(cell=cell, corner=corner, netlist=netlist, ports=ports,
                         models=model_path, grid=grid, folder=work / corner.name / cell)
-            if not latch:
-                base.update(rules(cell, spec, inputs, outputs))
-            first += measure.leakage_tasks(render, base, inputs, latch)
             if latch:
-                first += latchmod.tasks(render, base, latch)
+                first = latchmod.parts(base, latch)
+                circuit = latchmod.circuit(base, latch)
+                after = latchmod.follow
             else:
-                first += measure.screen_tasks(render, base, inputs, spec["function"])
-                first += tristate.tasks(render, base, inputs, spec["function"], base["floats"],
-                                        base["allowed"])
-    pool(first, jobs, log)
+                base.update(rules(cell, spec, inputs, outputs))
+                first = (measure.arc_parts(base, inputs, spec["function"])
+                         + tristate.parts(base, inputs, spec["function"], base["floats"],
+                                          base["allowed"])
+                         + [measure.leakage_part(base, inputs)])
+                circuit = measure.circuit(base, inputs, outputs, base["floats"])
+                after = _combinational_follow
+            mine = parts.setdefault((cell, corner.name), [])
+            batches.append(_batch(base, circuit, first, after, mine, 1))
+    done = schedule(batches, jobs, log)
 
-    # second pass: whole grids at the slowest side states
-    second = (measure.grid_tasks(render, first) + latchmod.second_tasks(render, first)
-              + tristate.second_tasks(render, first))
-    pool(second, jobs, log)
-
+    libs = {}
     libs = {}
     for corner in corners:
         lib = {"name": corner.library,
@@ -129,8 +130,7 @@ def characterise(cells, corner_names, out=None, jobs=None, log=print, template=N
                "slew_ns": list(grid["slew_ns"]), "load_pf": list(grid["load_pf"]),
                "constraint_slew_ns": list(grid["constraint_slew_ns"]), "cells": []}
         for cell, (netlist, ports, spec, inputs, outputs, latch) in described.items():
-            mine = [t for t in first + second
-                    if t.extra["cell"] == cell and t.extra["corner"] == corner.name]
+            mine = parts[cell, corner.name]
             if latch:
                 lib["cells"].append(latchmod.tables(cell, spec, latch, mine, corner, grid))
             else:
@@ -151,7 +151,50 @@ def characterise(cells, corner_names, out=None, jobs=None, log=print, template=N
         path = verilog_dir / f"{cell_dict['name']}.v"
         verilog.write(cell_dict, typical, path)
         log(f"char: wrote {path}")
-    seconds = sum(t.seconds for t in first + second)
-    log(f"char: {len(first) + len(second)} ngspice runs, {seconds:.0f} s of runs")
+    seconds = sum(b.seconds for b in done)
+    log(f"char: {len(done)} ngspice processes, {seconds:.0f} s of runs")
+    timing.write(done, work / "times.csv")
+    log(f"char: wrote {work / 'times.csv'}")
     return libs
+
+
+# =============================================================================================
+# Processes
+# =============================================================================================
+def _combinational_follow(finished):
+    """The whole grids of the pins whose side states were screened."""
+    out = []
+    for part in finished:
+        if part.kind == "screen":
+            out.append(measure.grid_part(part))
+        elif part.kind == "tristate_screen":
+            out.append(tristate.grid_part(part))
+    return out
+
+
+def _later(parts):
+    """Transient runs that the parts will make in later processes, estimated: a screened pin's
+    grid at two side states, and the later levels of a sweep at 5 runs a point."""
+    points = len(parts[0].extra["base"]["grid"]["slew_ns"]) * len(
+        parts[0].extra["base"]["grid"]["load_pf"]) if parts else 0
+    count = 0
+    for part in parts:
+        if part.kind in ("screen", "tristate_screen"):
+            count += 2 * points
+        elif part.kind == "sweep":
+            remaining = len(latchmod.STRIDES) - 1 - part.extra["level"]
+            count += 5 * remaining * len({r["label"].rsplit(":", 1)[0] for r in part.runs})
+    return count
+
+
+def _batch(base, circuit, parts, after, mine, number):
+    mine += parts
+
+    def follow(batch):
+        found = after(batch.parts)
+        return [_batch(base, circuit, found, after, mine, number + 1)] if found else []
+
+    return Batch(f"{base['cell']}/{base['corner'].name}/{number}",
+                 base["folder"] / f"process_{number}", circuit, parts, follow,
+                 later=_later(parts))
 

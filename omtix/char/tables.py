@@ -17,10 +17,9 @@ def cell_tables(cell, spec, inputs, outputs, tasks, corner, grid):
     arcs_out, powers = [], []
     leakage = None
     for t in tasks:
-        if t.extra["kind"] == "screen":
-            _larger(caps[t.extra["related"]], t.extra["caps"])
-        elif t.extra["kind"] == "grid":
+        if t.extra["kind"] == "grid":
             arcs_out += measure.arc_tables(t)
+            _larger(caps[t.extra["related"]], measure.input_caps(t))
         elif t.extra["kind"] == "tristate_grid":
             found, groups, related, output = tristate.tables(t, grid, corner)
             arcs_out += found

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 from . import arcs as arcmod
 from . import measure
-from .ngspice import Task
+from .ngspice import Part, deck
 
 ENABLE_FIELDS = ("tin1", "tout1", "tlo1", "thi1", "q1", "q2", "qin1", "qin2", "ileak0",
                  "ileak1", "ileak2")
@@ -33,14 +33,18 @@ def _settings(state, vdd, end):
     return [_steady(f"V{name}", vdd * value, end) for name, value in state]
 
 
+def hold(pin):
+    """The names of an output's own source and of its switch's control source."""
+    return f"VHOLD{pin}", f"VCTL{pin}"
+
+
 # =============================================================================================
 # Runs
 # =============================================================================================
 def _values(base):
     grid, corner = base["grid"], base["corner"]
     return dict(vdd=corner.vdd, t0=grid["t0_ns"] * 1e-9, tw=grid["window_ns"][corner.name] * 1e-9,
-                quiet=grid["quiet_ns"] * 1e-9, step=grid["step_ns"] * 1e-9,
-                share=grid["ramp_share"])
+                quiet=grid["quiet_ns"] * 1e-9, share=grid["ramp_share"])
 
 
 def enable_run(base, arc, state, value, slew, load):
@@ -56,15 +60,16 @@ def enable_run(base, arc, state, value, slew, load):
     off, on = (0.0, vdd) if rising else (vdd, 0.0)
     related, out = arc.related.lower(), arc.pin.lower()
     half = vdd / 2
+    source, control = hold(arc.pin)
     return {
         "kind": "EN", "label": f"{arcmod.condition(state)}:{slew:.6g}:{load:.6g}",
         "alter": _settings(state, vdd, end) + [
             _pwl(f"V{arc.related}", [(0, off), (t0, off), (t0 + ramp, on), (t0 + tw, on),
                                      (t0 + tw + ramp, off), (end, off)]),
-            _steady("VHOLD", vdd * (1 - value), end),
-            _pwl("VCTL", [(0, 1), (RELEASE_S, 1), (RELEASE_S + 1e-11, 0), (end, 0)]),
+            _steady(source, vdd * (1 - value), end),
+            _pwl(control, [(0, 1), (RELEASE_S, 1), (RELEASE_S + 1e-11, 0), (end, 0)]),
             f"alter C{arc.pin} = {load:.6g}"],
-        "analysis": f"tran {v['step']:.6g} {end:.6g}",
+        "analysis": measure.transient(end),
         "measures": [
             f"meas tran tin1 when v({related})={half} {'rise' if rising else 'fall'}=1",
             f"meas tran tout1 when v({out})={half} cross=1 td={t0:.6g}",
@@ -90,22 +95,23 @@ def disable_run(base, arc, state, value, slew):
     rising = arc.sense == "positive_unate"        # the disable arc's sense
     on, off = (0.0, vdd) if rising else (vdd, 0.0)
     related = arc.related.lower()
+    source, control = hold(arc.pin)
     return {
         "kind": "DIS", "label": f"{arcmod.condition(state)}:{slew:.6g}",
         "alter": _settings(state, vdd, end) + [
             _pwl(f"V{arc.related}", [(0, on), (t0, on), (t0 + ramp, off), (end, off)]),
-            _steady("VHOLD", vdd * (1 - value), end),
-            _steady("VCTL", 1, end),
+            _steady(source, vdd * (1 - value), end),
+            _steady(control, 1, end),
             f"alter C{arc.pin} = 1e-18"],
-        "analysis": f"tran {v['step']:.6g} {end:.6g}",
+        "analysis": measure.transient(end),
         "measures": [
             f"meas tran tin when v({related})={vdd / 2} {'rise' if rising else 'fall'}=1",
-            f"meas tran ion avg i(VHOLD) from={t0 - v['quiet']:.6g} to={t0:.6g}",
-            f"meas tran ioff avg i(VHOLD) from={end - v['quiet']:.6g} to={end:.6g}",
+            f"meas tran ion avg i({source}) from={t0 - v['quiet']:.6g} to={t0:.6g}",
+            f"meas tran ioff avg i({source}) from={end - v['quiet']:.6g} to={end:.6g}",
             "let i50 = 0.5 * ion", "let i80 = 0.8 * ion", "let i20 = 0.2 * ion",
-            f"meas tran t50 when i(VHOLD)=$&i50 cross=last td={t0:.6g}",
-            f"meas tran t80 when i(VHOLD)=$&i80 cross=last td={t0:.6g}",
-            f"meas tran t20 when i(VHOLD)=$&i20 cross=last td={t0:.6g}"],
+            f"meas tran t50 when i({source})=$&i50 cross=last td={t0:.6g}",
+            f"meas tran t80 when i({source})=$&i80 cross=last td={t0:.6g}",
+            f"meas tran t20 when i({source})=$&i20 cross=last td={t0:.6g}"],
         "fields": DISABLE_FIELDS}
 
 
@@ -115,16 +121,17 @@ def capacitance_run(base, pin, state, slew):
     v = _values(base)
     vdd, t0, tw = v["vdd"], v["t0"], v["tw"]
     ramp, end = slew / v["share"], t0 + 2 * tw
+    source, control = hold(pin)
     return {
         "kind": "ZCAP", "label": arcmod.condition(state),
         "alter": _settings(state, vdd, end) + [
-            _pwl("VHOLD", [(0, 0), (t0, 0), (t0 + ramp, vdd), (t0 + tw, vdd),
-                           (t0 + tw + ramp, 0), (end, 0)]),
-            _steady("VCTL", 1, end),
+            _pwl(source, [(0, 0), (t0, 0), (t0 + ramp, vdd), (t0 + tw, vdd),
+                          (t0 + tw + ramp, 0), (end, 0)]),
+            _steady(control, 1, end),
             f"alter C{pin} = 1e-18"],
-        "analysis": f"tran {v['step']:.6g} {end:.6g}",
-        "measures": [f"meas tran qz1 integ i(VHOLD) from={t0:.6g} to={t0 + tw:.6g}",
-                     f"meas tran qz2 integ i(VHOLD) from={t0 + tw:.6g} to={end:.6g}"],
+        "analysis": measure.transient(end),
+        "measures": [f"meas tran qz1 integ i({source}) from={t0:.6g} to={t0 + tw:.6g}",
+                     f"meas tran qz2 integ i({source}) from={t0 + tw:.6g} to={end:.6g}"],
         "fields": CAP_FIELDS}
 
 
@@ -134,22 +141,28 @@ def off_states(inputs, floats, pin, allowed):
 
 
 # =============================================================================================
-# Tasks
+# Parts
 # =============================================================================================
-def _deck(render, base, inputs, output, title, runs):
-    return render("tristate.sp.j2", cell=base["cell"], corner=base["corner"],
-                  netlist=base["netlist"], ports=[p.lower() for p in base["ports"]],
-                  models=base["models"], inputs=inputs, output=output, title=title, runs=runs)
+def standalone_deck(base, inputs, output, title, runs):
+    """A deck of its own for `runs`, its output untagged."""
+    part = Part(title, "tristate", runs)
+    return deck(measure.circuit(base, inputs, [output], [output]), [part], title, tags=False)
 
 
 def _middle(values):
     return values[(len(values) - 1) // 2]
 
 
-def tasks(render, base, inputs, functions, floats, allowed):
-    """First pass: one task for each three-state output and related input, with every side
-    state's enable and disable run at the middle of the grid, and the first of them with the
-    output's driver-off capacitance runs."""
+def _edge_keys(value):
+    """The edges that a side state gives: its enabling and its disabling edge."""
+    return [("three_state_enable", bool(value)), ("three_state_disable", not value)]
+
+
+def parts(base, inputs, functions, floats, allowed):
+    """One part for each three-state output and related input. Where each edge has a single
+    side state, the part is the whole grid; otherwise it runs every side state at the middle
+    of the grid, and its grid follows (`grid_part`). The first part of an output holds its
+    driver-off capacitance runs."""
     grid = base["grid"]
     slew, load = _middle(grid["slew_ns"]) * 1e-9, _middle(grid["load_pf"]) * 1e-12
     found = arcmod.enable_arcs(inputs, functions, floats, allowed)
@@ -157,50 +170,52 @@ def tasks(render, base, inputs, functions, floats, allowed):
     for enable in (a for a in found if a.kind == "three_state_enable"):
         disable = next(a for a in found if a.kind == "three_state_disable"
                        and (a.pin, a.related) == (enable.pin, enable.related))
+        capacitance = enable.pin not in measured
+        measured.add(enable.pin)
+        extra = {"cell": base["cell"], "corner": base["corner"].name, "enable": enable,
+                 "disable": disable, "inputs": inputs, "base": base,
+                 "capacitance": capacitance}
+        name = f"{base['cell']}/{base['corner'].name}/{enable.related}->{enable.pin} "
+        zcap = [capacitance_run(base, enable.pin, state, slew)
+                for state in off_states(inputs, floats, enable.pin, allowed)] if capacitance else []
+        candidates = {}
+        for state, value in enable.states:
+            for key in _edge_keys(value):
+                candidates.setdefault(key, []).append((arcmod.condition(state), state, value))
+        if all(len(c) == 1 for c in candidates.values()):
+            chosen = {key: c[0] for key, c in candidates.items()}
+            out.append(_grid(name + "three-state grid", base, extra, chosen, None, zcap))
+            continue
         runs = []
         for state, value in enable.states:
             runs.append(enable_run(base, enable, state, value, slew, load))
             runs.append(disable_run(base, disable, state, value, slew))
-        capacitance = enable.pin not in measured
-        if capacitance:
-            measured.add(enable.pin)
-            runs += [capacitance_run(base, enable.pin, state, slew)
-                     for state in off_states(inputs, floats, enable.pin, allowed)]
-        name = f"{base['cell']}/{base['corner'].name}/{enable.related}->{enable.pin} "
-        out.append(Task(name + "three-state screen",
-                        base["folder"] / f"{enable.related}_{enable.pin}_tristate_screen",
-                        _deck(render, base, inputs, enable.pin, "three-state screen", runs),
-                        extra={"cell": base["cell"], "corner": base["corner"].name,
-                               "kind": "tristate_screen", "enable": enable,
-                               "disable": disable, "inputs": inputs, "base": base,
-                               "capacitance": capacitance}))
+        out.append(Part(name + "three-state screen", "tristate_screen", runs + zcap,
+                        extra={**extra, "kind": "tristate_screen"}))
     return out
 
 
-def second_tasks(render, first):
-    """Second pass: the whole grid at the slowest side state of each edge."""
-    out = []
-    for task in first:
-        if task.extra.get("kind") != "tristate_screen":
-            continue
-        base, enable, disable = task.extra["base"], task.extra["enable"], task.extra["disable"]
-        grid = base["grid"]
-        chosen = slowest(task)
-        task.extra["chosen"] = chosen
-        states = {label: (state, value) for label, state, value in chosen.values()}
-        runs = []
-        for label, (state, value) in sorted(states.items()):
-            for s in grid["slew_ns"]:
-                runs += [enable_run(base, enable, state, value, s * 1e-9, c * 1e-12)
-                         for c in grid["load_pf"]]
-                runs.append(disable_run(base, disable, state, value, s * 1e-9))
-        out.append(Task(task.name.replace(" screen", " grid"),
-                        task.folder.parent / task.folder.name.replace("_screen", "_grid"),
-                        _deck(render, base, task.extra["inputs"], enable.pin,
-                              "three-state grid", runs),
-                        extra={**task.extra, "kind": "tristate_grid", "screen": task,
-                               "capacitance": False}))
-    return out
+def _grid(name, base, extra, chosen, screen, zcap):
+    grid = base["grid"]
+    enable, disable = extra["enable"], extra["disable"]
+    states = {label: (state, value) for label, state, value in chosen.values()}
+    runs = []
+    for label, (state, value) in sorted(states.items()):
+        for s in grid["slew_ns"]:
+            runs += [enable_run(base, enable, state, value, s * 1e-9, c * 1e-12)
+                     for c in grid["load_pf"]]
+            runs.append(disable_run(base, disable, state, value, s * 1e-9))
+    return Part(name, "tristate_grid", runs + zcap,
+                extra={**extra, "kind": "tristate_grid", "screen": screen, "chosen": chosen,
+                       "capacitance": bool(zcap)})
+
+
+def grid_part(screen):
+    """The whole grid at the slowest screened side state of each edge."""
+    chosen = slowest(screen)
+    screen.extra["chosen"] = chosen
+    return _grid(screen.name.replace(" screen", " grid"), screen.extra["base"], screen.extra,
+                 chosen, screen, [])
 
 
 # =============================================================================================
@@ -280,12 +295,12 @@ def slowest(task):
 def tables(task, grid, corner):
     """The Liberty arcs, internal_power groups and related-pin capacitance of one grid task,
     and the output's driver-off capacitance from its screen."""
-    screen = task.extra["screen"]
+    screen = task.extra["screen"] or task
     vdd = corner.vdd
     window = grid["window_ns"][corner.name] * 1e-9
     found = _results(task)
     enable, disable = task.extra["enable"], task.extra["disable"]
-    chosen = screen.extra["chosen"]
+    chosen = task.extra["chosen"]
 
     def table(kind, label, value, key):
         rows = []
