@@ -79,7 +79,7 @@ def test_a_deck_carries_the_step_tolerances_and_its_tags():
 
 
 def test_transient_line():
-    assert measure.transient(2.1e-8) == "tran 3e-10 2.1e-08"
+    assert measure.transient(2.1e-8) == "tran 1e-10 2.1e-08"
 
 
 # =============================================================================================

@@ -15,7 +15,7 @@ LEAKAGE_GMIN = 1e-15
 RELTOL = 1e-4
 TRTOL = 1
 CHGTOL = 1e-17
-MAX_STEP = 0.3e-9
+MAX_STEP = 0.1e-9
 ROW_FIELDS = ("tin1", "tout1", "tlo1", "thi1", "tin2", "tout2", "tlo2", "thi2", "q1", "q2",
               "qin1", "qin2", "ileak0", "ileak1", "ileak2")
 
