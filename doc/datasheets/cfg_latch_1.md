@@ -27,8 +27,8 @@ The pins are listed in the following table. The capacitance of an input is the L
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| D | input | 6.86 | 6.85 |
-| GATE | input | 3.91 | 3.83 |
+| D | input | 6.85 | 6.85 |
+| GATE | input | 3.79 | 3.71 |
 | Q | output |  |  |
 | Q_N | output |  |  |
 | VGND | inout (ground) |  |  |
@@ -83,10 +83,10 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| D to Q | combinational | positive_unate | 260.2 | 213.0 | 446.1 | 354.4 |
-| GATE to Q | rising_edge | non_unate | 294.7 | 220.0 | 503.1 | 366.8 |
-| D to Q_N | combinational | negative_unate | 172.0 | 127.3 | 275.0 | 226.1 |
-| GATE to Q_N | rising_edge | non_unate | 176.3 | 161.9 | 282.2 | 283.4 |
+| D to Q | combinational | positive_unate | 260.2 | 212.7 | 446.3 | 355.0 |
+| GATE to Q | rising_edge | non_unate | 295.9 | 220.0 | 503.7 | 367.7 |
+| D to Q_N | combinational | negative_unate | 171.7 | 127.7 | 275.6 | 226.6 |
+| GATE to Q_N | rising_edge | non_unate | 176.1 | 163.4 | 283.1 | 284.2 |
 
 The timing checks of the same files are listed in the following table (ps), with the related and the
 constrained pin's transition at 0.5 ns, the middle of the constraint grid. Rise and fall are the

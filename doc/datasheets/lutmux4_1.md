@@ -34,10 +34,10 @@ The pins are listed in the following table. The capacitance of an input is the L
 |---|---|---|---|
 | A0 | input | 8.80 | 8.94 |
 | A1 | input | 8.83 | 8.97 |
-| A2 | input | 8.55 | 8.69 |
+| A2 | input | 8.56 | 8.69 |
 | A3 | input | 8.56 | 8.69 |
-| S0 | input | 5.95 | 5.81 |
-| S1 | input | 3.72 | 3.64 |
+| S0 | input | 5.96 | 5.82 |
+| S1 | input | 3.73 | 3.64 |
 | X | output |  |  |
 | VGND | inout (ground) |  |  |
 | VNB | inout (ground) |  |  |
@@ -96,14 +96,14 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A0 to X | combinational | positive_unate | 312.9 | 229.8 | 583.1 | 397.8 |
-| A1 to X | combinational | positive_unate | 321.0 | 223.6 | 596.5 | 385.5 |
-| A2 to X | combinational | positive_unate | 313.6 | 221.3 | 577.5 | 381.6 |
-| A3 to X | combinational | positive_unate | 320.7 | 216.5 | 589.2 | 371.5 |
-| S0 to X | combinational | positive_unate | 373.1 | 374.3 | 678.8 | 643.8 |
-| S0 to X | combinational | negative_unate | 422.7 | 233.4 | 738.8 | 402.9 |
-| S1 to X | combinational | positive_unate | 312.6 | 285.8 | 551.7 | 487.2 |
-| S1 to X | combinational | negative_unate | 308.1 | 189.9 | 528.0 | 323.9 |
+| A0 to X | combinational | positive_unate | 312.9 | 229.3 | 583.2 | 398.1 |
+| A1 to X | combinational | positive_unate | 321.0 | 223.2 | 596.4 | 385.9 |
+| A2 to X | combinational | positive_unate | 313.5 | 221.1 | 577.6 | 382.0 |
+| A3 to X | combinational | positive_unate | 320.5 | 216.3 | 589.1 | 371.9 |
+| S0 to X | combinational | positive_unate | 373.6 | 374.5 | 679.6 | 644.3 |
+| S0 to X | combinational | negative_unate | 423.2 | 233.4 | 739.6 | 403.5 |
+| S1 to X | combinational | positive_unate | 315.2 | 285.9 | 551.6 | 487.9 |
+| S1 to X | combinational | negative_unate | 308.4 | 190.0 | 528.7 | 324.7 |
 
 ## 6. Delay against load
 

@@ -38,14 +38,14 @@ The pins are listed in the following table. The capacitance of an input is the L
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A0 | input | 1.56 | 1.52 |
+| A0 | input | 1.57 | 1.52 |
 | A1 | input | 1.58 | 1.54 |
-| A2 | input | 1.74 | 1.70 |
-| A3 | input | 1.70 | 1.66 |
+| A2 | input | 1.75 | 1.70 |
+| A3 | input | 1.71 | 1.66 |
 | S0 | input | 1.70 | 1.65 |
 | S1 | input | 1.68 | 1.63 |
-| S2 | input | 2.46 | 2.41 |
-| S3 | input | 1.69 | 1.64 |
+| S2 | input | 2.46 | 2.42 |
+| S3 | input | 1.69 | 1.65 |
 | X | output |  |  |
 | VGND | inout (ground) |  |  |
 | VNB | inout (ground) |  |  |
@@ -100,14 +100,14 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A0 to X | combinational | positive_unate | 226.7 | 374.6 | 381.9 | 650.6 |
-| A1 to X | combinational | positive_unate | 222.8 | 360.5 | 376.7 | 627.8 |
-| A2 to X | combinational | positive_unate | 230.9 | 336.6 | 386.6 | 586.0 |
-| A3 to X | combinational | positive_unate | 218.4 | 297.5 | 363.9 | 521.4 |
-| S0 to X | combinational | positive_unate | 234.5 | 421.9 | 396.9 | 728.3 |
-| S1 to X | combinational | positive_unate | 227.5 | 398.0 | 387.3 | 690.0 |
-| S2 to X | combinational | positive_unate | 237.2 | 378.5 | 400.6 | 654.9 |
-| S3 to X | combinational | positive_unate | 222.1 | 332.8 | 372.8 | 578.5 |
+| A0 to X | combinational | positive_unate | 227.0 | 375.1 | 382.6 | 651.7 |
+| A1 to X | combinational | positive_unate | 223.2 | 361.2 | 377.4 | 628.6 |
+| A2 to X | combinational | positive_unate | 231.4 | 337.2 | 387.3 | 587.0 |
+| A3 to X | combinational | positive_unate | 218.8 | 298.2 | 364.6 | 522.3 |
+| S0 to X | combinational | positive_unate | 234.8 | 422.6 | 397.5 | 729.3 |
+| S1 to X | combinational | positive_unate | 227.6 | 398.8 | 387.8 | 691.0 |
+| S2 to X | combinational | positive_unate | 237.4 | 379.1 | 401.1 | 656.0 |
+| S3 to X | combinational | positive_unate | 222.3 | 333.7 | 373.4 | 579.6 |
 
 ## 6. Delay against load
 

@@ -32,7 +32,7 @@ the driver off.
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A | input | 1.88 | 1.84 |
+| A | input | 1.89 | 1.84 |
 | TE_B | input | 5.41 | 5.34 |
 | Z | output | 5.34 | 5.65 |
 | VGND | inout (ground) |  |  |
@@ -88,9 +88,9 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A to Z (when `!TE_B`) | combinational | positive_unate | 258.9 | 199.0 | 385.0 | 300.6 |
-| TE_B to Z | three_state_enable | negative_unate | 225.6 | 184.0 | 323.1 | 282.8 |
-| TE_B to Z | three_state_disable | positive_unate | 47.2 | 0.3 | 66.7 | 8.7 |
+| A to Z (when `!TE_B`) | combinational | positive_unate | 259.2 | 199.7 | 385.7 | 301.5 |
+| TE_B to Z | three_state_enable | negative_unate | 226.2 | 184.6 | 324.0 | 283.5 |
+| TE_B to Z | three_state_disable | positive_unate | 47.8 | -1.2 | 67.0 | 6.8 |
 
 A three_state_enable arc rises and falls from high impedance. A three_state_disable arc's rise is
 the edge from low to high impedance and its fall the edge from high, and its delay is read on the
