@@ -4,18 +4,45 @@
 the device models of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and writes
 `lib/omtix_tt_1v80.lib`, `lib/omtix_ss_1v60.lib` and `verilog/CELL.v`. The corners are those of
 the locked sign-off limits (tt 1.80 V 25 C, ss 1.60 V 100 C). Every number below lives in the
-`[char]` table of `tech/sky130_template.toml`, except the three-state runs' own, which section 5
-gives.
+`[char]` table of `tech/sky130_template.toml`, except the time steps' (section 1), the constraint
+sweeps' (section 4) and the three-state runs' own (section 5).
 
 ## 1. Runs
 
-Each ngspice process serves one cell, one related pin (or one group of latch runs) and one
-corner, in its own folder under `build/char/`. It reads the models once and steps through its
-runs in a `.control` block (`alterparam` and `reset`, or `alter` of a source's waveform). A pool
-of `nproc` processes runs them, in two passes. The first pass holds the side-state screens, the
-latch's arcs, the coarse constraint sweeps and the writes that seed the latch's leakage states.
-The second holds the whole grids, the fine sweeps and the seeded leakage points, because each
-of these takes its settings from a first-pass result.
+Each cell and corner is characterised by one ngspice process, in its own folder under
+`build/char/CORNER/CELL/`. The process reads the models once and runs the cell's figures one
+after another in a `.control` block, from one deck template (`omtix/char/decks/cell.sp.j2`).
+Every input has a PWL source that each run sets with `alter`, every output has a load, and a
+three-state output has its own source behind a switch (section 5). A figure that needs the
+result of another runs in a following process of the same cell and corner, which starts as
+soon as the first one ends: the whole grids at the slowest screened side states, the next
+level of a constraint sweep and the latch's seeded leakage states. A pool of `nproc`
+processes (or `--jobs`) runs them, and of the ready processes the one with the most runs
+ahead of it starts first. The four central cells take 18 processes at tt and ss.
+
+The time step of a transient follows its edges. ngspice's truncation error sets it, with the
+tolerances of the following table, and the step is never longer than 0.1 ns, a third of the
+leakage window. A dummy source has a corner at both ends of every measurement window, so that
+each window starts and ends on a time point. ngspice's default CHGTOL (1e-14 C) is larger than the whole charge of a 1 fF
+node at 1.8 V, which leaves the truncation error of the cell's own nodes unchecked.
+
+| option | value | ngspice's default |
+|---|---|---|
+| method | gear | trap |
+| reltol | 1e-4 | 1e-3 |
+| trtol | 1 | 7 |
+| chgtol | 1e-17 C | 1e-14 C |
+| largest step | 0.1 ns | the print step |
+
+A rising output's energy at the largest load is the supply's charge less the load's C V^2, a
+difference of 2 %, so it needs the tighter RELTOL. `tests/test_char_steps.py` compares the
+delay, transition, energy and input capacitance of lutmux4_1's S0 to X at tt, at the grid's
+fastest edge with its least load and its slowest edge with its greatest load, with the same
+runs at a fixed 2 ps step and ngspice's default tolerances: 1 % or 0.5 ps for the times, 2 %
+or 0.1 fJ for the energy.
+
+Each process reads `rusage` at the end of each figure, and `omtix char` writes the seconds
+of each figure, and of reading the models and the netlist, to `build/char/times.csv`.
 
 ## 2. Arcs of a combinational cell
 
@@ -23,8 +50,17 @@ The arcs come from the cell spec's function: an input and an output form an arc 
 that some state of the other inputs makes sensitive. Every such side state is simulated at the
 middle point of the grid. The whole slew by load grid is then simulated at the side state with
 the greatest delay for each output edge, and the Liberty comment of each timing group names the
-two states. A run holds the related input low, ramps it up at 1 ns and down again one window
-later, so that one transient gives both output edges.
+two states. An arc with a single side state is simulated over the whole grid without a screen.
+A run holds the related input low, ramps it up at 1 ns and down again one window later, so that
+one transient gives both output edges.
+
+Every side state is screened, also where the function alone shows two states alike (they differ
+only in inputs that it ignores at both values of the related input), because the cell does not
+treat them alike. In the screens of `omtix char` at ed6b0e1 (reports/ci-budget.md, section 2),
+A0, which shares S1's and-or-invert gate in sbmux4_1, slowed X's falling edge from S1 by 34 % at
+ss (822 against 611 ps), and in lutmux4_1 the pair that S1 cuts off (A2, A3) moved X's rising
+edge from S0 by 5 % at tt (547 against 521 ps). Screening one state of each such class would
+time an arc by a state that is not its slowest.
 
 The grids are listed in the following table.
 
@@ -74,9 +110,19 @@ are listed in the following table.
 | hold_falling | D moved away a time after GATE falls; it passes when Q still holds the old value and neither Q nor Q_N moved by 0.4 of VDD on the way |
 | min_pulse_width | a GATE pulse of a given width between its 50 % points writes the other value |
 
-Each constraint is swept coarsely in 0.2 ns steps and then in 20 steps between the last failing
-and the first passing time, and the first passing time is written. A sweep with no boundary, or
-with a failure above a pass, stops the run.
+Each constraint is found on a lattice of 0.01 ns steps from the low end of its range, in four
+levels. The first runs every 0.8 ns and both ends of the range, and each following level runs
+every 0.2, 0.04 and 0.01 ns between the last failing and the first passing time of the level
+before. The first passing time of the last level is written, which is the first passing time of
+a sweep of every lattice step where the cell passes above one time and fails below it. A level
+with no boundary, or with a failure above a pass, stops the run. Each output carries 1 fF in a
+constraint run. The ranges are listed in the following table.
+
+| constraint | range |
+|---|---|
+| setup_falling | -1.0 to 3.0 ns |
+| hold_falling | -1.6 to 1.0 ns |
+| min_pulse_width | 0 to 3.0 ns |
 
 ## 5. A three-state output
 
@@ -85,11 +131,12 @@ which Z floats (sbtbuf_2 drives Z = A while TE_B is low). The output's data arcs
 characterised as in section 2 with only the side states that drive it, and carry the driving
 condition as their Liberty `when` (`!TE_B` for A to Z). Each input that alone turns the driver on
 and off has a three_state_enable and a three_state_disable arc. For an active-low enable their
-senses are negative_unate and positive_unate, as in the kit's ebufn_2. One process for the
-related input and corner screens every side state at the middle of the grid, and a second runs
-the whole grid at the slowest side state of each edge. The output's own source is joined to it
-through an ideal switch (1 ohm closed, 1e12 ohm open). The runs are listed in the following
-table.
+senses are negative_unate and positive_unate, as in the kit's ebufn_2. Every side state is run
+at the middle of the grid, and the whole grid follows at the slowest side state of each edge;
+where each edge has a single side state (sbtbuf_2's TE_B), the whole grid runs at once. The
+output's own source is joined to it through an ideal switch (1 ohm closed, 1e15 ohm open, so
+that the open switch adds less than 2 fA to a floating output's leakage). The runs are listed in
+the following table.
 
 | run | the output's source | figure |
 |---|---|---|
@@ -136,7 +183,9 @@ cfg_latch_1 D to Q) at the middle of the grid with a charge-sense bench
 (`benches/charge_sense.sp.j2`) within 3 %, and
 `tests/test_char.py` compares lutmux4_1's S0 capacitance with the gate and overlap capacitance
 of its six gates from the models plus its extracted wiring within 20 %, and the least and
-greatest leakage state with a transient average within 10 %.
+greatest leakage state with a transient average within 10 %. `tests/test_char_steps.py` holds
+the time steps against a fixed 2 ps step (section 1), and `tests/test_char_batch.py` the four
+levels of a constraint sweep against a sweep of every lattice step.
 
 The checks of the central cells are listed in the following table.
 
