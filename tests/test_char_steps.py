@@ -15,29 +15,30 @@ POINTS = ((0.01e-9, 0.0005e-12), (1.5e-9, 0.1e-12))
 
 @pytest.fixture(scope="module")
 def rows(tmp_path_factory):
-    """S0 to X at tt at both points, from the char's own runs and from the same runs at a
-    fixed 2 ps step with ngspice's default tolerances."""
+    """S0 to X at tt at both points, from the char's own runs and then, in the same process,
+    from the same runs at a fixed 2 ps step with ngspice's default tolerances."""
     netlist, ports = run.extracted(CELL)
     spec, inputs, outputs, _latch = run.describe(CELL)
     corner = corners.pick(["tt"])[0]
     base = dict(cell=CELL, corner=corner, netlist=netlist, ports=ports,
                 models=ngspice.models(), grid=tech.load()["char"])
     runs = [measure.arc_run(base, "S0", "X", STATE, s, c, f"{s:g}:{c:g}") for s, c in POINTS]
-    fixed = [{**r, "analysis": r["analysis"].replace(f"tran {measure.MAX_STEP:.6g} ",
-                                                     f"tran {FINE:.6g} ")} for r in runs]
+    default = "option reltol=1e-3 trtol=7 chgtol=1e-14"
+    fixed = [{**r, "alter": r["alter"] + [default],
+              "analysis": r["analysis"].replace(f"tran {measure.MAX_STEP:.6g} ",
+                                                f"tran {FINE:.6g} ")} for r in runs]
     assert all(r["analysis"] != f["analysis"] for r, f in zip(runs, fixed))
-    edges = ngspice.Part("edges", "grid", runs)
-    reference = ngspice.Part("fixed", "grid", fixed)
-    default = dict(reltol=1e-3, trtol=7, chgtol=1e-14)
+    parts = [ngspice.Part("edges", "grid", runs), ngspice.Part("fixed", "grid", fixed)]
+    batch = ngspice.Batch("steps", tmp_path_factory.mktemp("steps"),
+                          measure.circuit(base, inputs, outputs), parts)
+    ngspice.run_batch(batch, lambda *_: None)
+    window = base["grid"]["window_ns"]["tt"] * 1e-9
     out = {}
-    for name, part, over in (("edges", edges, {}), ("fixed", reference, default)):
-        circuit = {**measure.circuit(base, inputs, outputs), **over}
-        batch = ngspice.Batch(name, tmp_path_factory.mktemp(name), circuit, [part])
-        ngspice.run_batch(batch, lambda *_: None)
-        found = measure.rows(part.result, "ROW", ("slew", "cload") + measure.ROW_FIELDS, name)
-        window = base["grid"]["window_ns"]["tt"] * 1e-9
-        out[name] = {label: measure.edges(v[0], corner.vdd, window, True)
-                     for label, v in found.items()}
+    for part in parts:
+        found = measure.rows(part.result, "ROW", ("slew", "cload") + measure.ROW_FIELDS,
+                             part.name)
+        out[part.name] = {label: measure.edges(v[0], corner.vdd, window, True)
+                          for label, v in found.items()}
     return out
 
 
