@@ -5,9 +5,10 @@ Omtix design review
 ---------------------------
 
 The findings come from the design review of the plan: its first round (Design review of the
-Omtix plan, findings DR-1 to DR-14), a second review of one case (R2-1), and its second round on
-layout style 2 (DR-15 to DR-20). Each finding is listed below with its failing case, its severity, the
-fix or the reason for none, and the test or run that covers it. Where the part that carries a
+Omtix plan, findings DR-1 to DR-14), a second review of one case (R2-1), its second round on
+layout style 2 (DR-15 to DR-20), and its third round on the measured budgets (DR-23). Each
+finding is listed below with its failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Where the part that carries a
 fix is not built yet, that part is a row of ``signoff/pending`` and is named here.
 
 Severity is high where the finding would let a wrong or unbuildable cell pass sign-off or stop CI,
@@ -99,10 +100,8 @@ weakens a figure's meaning.
    * - DR-10
      - one ngspice process per point: about 15,000 runs, about 2 hours on 2 cores
      - high
-     - one ngspice process per cell, related pin and corner, sweeping in ``.control`` loops
-     - ``stage char`` of ``.ci/run`` on 2 cores (clone of 635ed19, 2026-12-20): 50 ngspice
-       processes for the two drawn cells at tt and ss in 831 s (``reports/ci-budget.md``); ten
-       cells at that rate would take about 70 minutes (pending ``plan:char:budget``)
+     - one ngspice process per cell and corner, sweeping in ``.control`` loops (DR-23)
+     - ``stage char`` of ``.ci/run`` on 2 cores, as for DR-23
    * - DR-11
      - a general grid router can't be proved optimal for sbmux8_1 in budget
      - high
@@ -204,3 +203,19 @@ weakens a figure's meaning.
      - the npc band always contains 0.975 to 1.345 um
      - checker cases ``inv2_npc_980`` (the band 5 nm short in y) and ``tg_npc_short_x`` (5 nm
        short of the side) fail npc.band, ``inv2_clean`` passes
+   * - DR-23
+     - characterisation's share is mostly model reading: 94 processes at about 5 s each is 470
+       of 2735 core-seconds
+     - medium
+     - one ngspice process per cell and corner, and one more for each pass that needs the
+       results of the one before (18 processes for the four central cells); time steps set
+       by the truncation error on the edges; constraint sweeps in four levels on the same
+       0.01 ns lattice; every side state still screened, because states that the function
+       shows alike differ by up to 34 % in delay (``doc/characterisation.md``, section 2); the
+       seconds of each figure in ``build/char/times.csv``
+     - ``stage char`` of ``.ci/run`` on 2 cores (clone of 1cead23, cores 3 and 4,
+       2026-12-21): 294 s for the four drawn cells at tt and ss, 18 processes, the
+       breakdown by cell and deck kind in ``reports/ci-budget.md``, section 2; sign-off's
+       logic, liberty, arcs and rebuilt pass on its Liberty; ``tests/test_char_steps.py``
+       (the steps against a fixed 2 ps step) and ``tests/test_char_batch.py`` (the four levels
+       against a sweep of every lattice step)

@@ -6,34 +6,103 @@ not a pass.
 
 ## 1. Stages
 
-The last measured run is listed in the following table. Its sign-off stage was stopped from
-outside the run after 10 s, so that stage was measured again in the same clone with `HOME=$(mktemp
--d) taskset -c 0,1 make signoff` (SIGNOFF OPEN, exit 0). The whole-CI figure adds that stage to
-the others.
+The last measured run is listed in the following table. It is `git clone` of the branch
+charspeed at 1cead23, `HOME=$(mktemp -d) CI=true taskset -c 3,4 bash .ci/run`, 2026-12-21, on
+cores 3 and 4 because cores 0 and 1 were busy with another run. It ended with exit 0 and
+SIGNOFF OPEN (routed and spec, both rows of signoff/pending).
 
 | stage | budget on 2 cores | measured | over |
 |---|---|---|---|
-| install | 3 min | 66 s (`stage install`) | |
-| place every cell, both placer faults' solves included | 6 min | 5 s: no cell is placed by `omtix place`; the four are drawn from solution files (`stage rebuild`); the placer faults solve inside the faults check | |
+| install | 3 min | 35 s (`stage install`) | |
+| place every cell, both placer faults' solves included | 6 min | 3 s: no cell is placed by `omtix place`; the four are drawn from solution files (`stage rebuild`); the placer faults solve inside the faults check | |
 | Z3's proofs of the central cells' width and cost | 4 min | 0 s (`stage z3`): no cell is proved, so none is run | |
 | Magic, extract | 2 min | inside `stage rebuild` and `stage signoff` | |
-| characterise tt + ss, ten cells and the kit's reference points | 16 min | 1399 s for the four drawn cells (`stage char`, 94 ngspice processes, 2735 s of runs) | yes, by 7.3 min with four cells of ten |
+| characterise tt + ss, ten cells and the kit's reference points | 16 min, of which 6.5 min for the four central cells | 294 s for the four drawn cells (`stage char`, 18 ngspice processes, 554 s of runs) | no |
 | tile through ORFS | 6 min | not in CI: `make block` does not route yet | |
-| signoff run, faults included | 8 min | 142 s (`make signoff`, five faults in 84 s) | |
-| unit tests | 3 min | 223 s (488 tests, `stage unit`) | yes, by 43 s |
-| whole CI | under 50 min (the specification's ceiling is 60) | 1835 s | |
-
-Every figure is of the run `git clone` of main at 0e79cb6, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-20, but the sign-off stage's, which is of `make signoff` in that
-clone after the run. Two rows are over budget, characterisation and the unit tests, and both are
-rows of signoff/pending (`plan:char:budget`, `plan:ci:unit-budget`).
+| signoff run, faults included | 8 min | 174 s (`stage signoff`, five faults in 56 s) | |
+| unit tests | 3 min | 167 s (641 tests, `stage unit`) | |
+| whole CI | under 50 min (the specification's ceiling is 60) | 673 s (`stage ci`) | |
 
 ## 2. Characterisation
 
-`omtix char` ran 94 ngspice processes for the four drawn cells at tt and ss in 1399 s on 2 cores,
-about 29 s a process of run time, or 350 s a cell. At that rate the ten cells would take about
-58 minutes against the row's 16, so the row does not hold even the four central cells
-(`plan:char:budget` in signoff/pending). The latch's constraint sweeps take about half of
-cfg_latch_1's time.
+`omtix char` runs one ngspice process for each cell and corner, and one more for each pass
+that needs the results of the one before: the whole grids at the slowest screened side
+states, and the next level of a latch's constraint sweeps (doc/characterisation.md, section
+1). Each process reads the models once, in about 7 s. The time steps follow the edges, and
+each constraint is found in four levels on the same 0.01 ns lattice as before. Every side state
+is still screened, because states that the function shows alike differ by up to 34 % in delay
+(doc/characterisation.md, section 2). The four drawn cells take 294 s on 2 cores, inside their
+share of 6.5 minutes.
+
+The run time before the change is listed in the following table, by cell and deck kind. It is
+`taskset -c 3,4 omtix char --corner tt --corner ss --out build/timing --jobs 2` at ed6b0e1,
+2026-12-20, summed from the seconds of each process that the command printed: 947 s of wall
+time and 1859 s of runs. Core 3 was shared with another run for part of that time. Each
+process's seconds include reading the models, about 7 s, and a run is one transient or
+operating point.
+
+| cell | deck kind | processes | runs | seconds |
+|---|---|---|---|---|
+| cfg_latch_1 | arc grids | 4 | 100 | 85 |
+| cfg_latch_1 | enable arcs | 4 | 200 | 109 |
+| cfg_latch_1 | constraint sweeps, 0.2 ns steps | 6 | 1452 | 283 |
+| cfg_latch_1 | constraint sweeps, 20 steps between | 6 | 1596 | 236 |
+| cfg_latch_1 | leakage | 4 | 24 | 27 |
+| cfg_latch_1 | all | 24 | 3372 | 740 |
+| lutmux4_1 | side-state screens | 12 | 128 | 122 |
+| lutmux4_1 | arc grids | 12 | 725 | 364 |
+| lutmux4_1 | leakage | 2 | 128 | 26 |
+| lutmux4_1 | all | 26 | 981 | 512 |
+| sbmux4_1 | side-state screens | 16 | 128 | 144 |
+| sbmux4_1 | arc grids | 16 | 575 | 337 |
+| sbmux4_1 | leakage | 2 | 160 | 24 |
+| sbmux4_1 | all | 34 | 863 | 505 |
+| sbtbuf_2 | side-state screens | 4 | 14 | 22 |
+| sbtbuf_2 | arc grids | 4 | 170 | 68 |
+| sbtbuf_2 | leakage | 2 | 8 | 11 |
+| sbtbuf_2 | all | 10 | 192 | 102 |
+| all | all | 94 | 5408 | 1859 |
+
+The run time after the change is listed in the following table. It is the `stage char` of the
+run of section 1, from the `build/char/times.csv` that the command wrote, where each process's
+reading of the models and the netlist is a row of its own. The leakage of cfg_latch_1 holds the
+writes that seed its states, in the first process, and the seeded states, in the second.
+
+| cell | deck kind | processes | runs | seconds |
+|---|---|---|---|---|
+| cfg_latch_1 | reading models and netlist | 8 | 0 | 61 |
+| cfg_latch_1 | arc grids | 2 | 100 | 14 |
+| cfg_latch_1 | enable arcs | 2 | 200 | 36 |
+| cfg_latch_1 | constraint sweeps, level 1 (0.8 ns) | 2 | 456 | 39 |
+| cfg_latch_1 | constraint sweeps, level 2 (0.2 ns) | 2 | 252 | 20 |
+| cfg_latch_1 | constraint sweeps, level 3 (0.04 ns) | 2 | 336 | 24 |
+| cfg_latch_1 | constraint sweeps, level 4 (0.01 ns) | 2 | 252 | 21 |
+| cfg_latch_1 | leakage | 4 | 24 | 1 |
+| cfg_latch_1 | all | 8 | 1620 | 217 |
+| lutmux4_1 | reading models and netlist | 4 | 0 | 28 |
+| lutmux4_1 | side-state screens | 2 | 128 | 21 |
+| lutmux4_1 | arc grids | 2 | 725 | 116 |
+| lutmux4_1 | leakage | 2 | 128 | 1 |
+| lutmux4_1 | all | 4 | 981 | 165 |
+| sbmux4_1 | reading models and netlist | 4 | 0 | 27 |
+| sbmux4_1 | side-state screens | 2 | 128 | 24 |
+| sbmux4_1 | arc grids | 2 | 650 | 87 |
+| sbmux4_1 | leakage | 2 | 160 | 1 |
+| sbmux4_1 | all | 4 | 938 | 139 |
+| sbtbuf_2 | reading models and netlist | 2 | 0 | 16 |
+| sbtbuf_2 | arc grids | 2 | 174 | 17 |
+| sbtbuf_2 | leakage | 2 | 8 | 0 |
+| sbtbuf_2 | all | 2 | 182 | 32 |
+| all | all | 18 | 3721 | 554 |
+
+Reading the models falls from about 660 s (94 processes of about 7 s) to 131 s. A transient
+takes a half to a quarter of its former time: an arc grid's run 0.13 to 0.16 s against about
+0.39 s, less the reading of the models. A constraint needs 15 or 16 runs where it needed 33 to
+40. sbmux4_1 runs three grids more than before, because the slowest side state of the rising
+and of the falling edge now differ on three arcs, and sbtbuf_2's grid process also holds the
+driver-off capacitance runs that its screen held before. `taskset -c 3,4 omtix char --corner
+tt --corner ss --out build/timing --jobs 2` at 986dcdd, whose omtix/char is 1cead23's, took
+299 s of wall time and 567 s of runs.
 
 ## 3. The placer's work unit
 
