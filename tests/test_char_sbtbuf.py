@@ -36,7 +36,9 @@ def charge_over_swing(netlist, tmp_path_factory):
     slew = grid["slew_ns"][(len(grid["slew_ns"]) - 1) // 2] * 1e-9
     runs = [tristate.capacitance_run(base, "Z", (("A", a), ("TE_B", te)), slew)
             for te in (1, 0) for a in (0, 1)]
-    deck = tristate.standalone_deck(base, ["A", "TE_B"], "Z", "Z capacitance", runs)
+    part = ngspice.Part("Z capacitance", "tristate", runs)
+    deck = ngspice.deck(measure.circuit(base, ["A", "TE_B"], ["Z"], ["Z"]), [part],
+                        "Z capacitance", tags=False)
     found = measure.rows(spice.ngspice(tmp_path_factory.mktemp("zcap"), deck), "ZCAP",
                          tristate.CAP_FIELDS, "Z capacitance")
     return {label: (abs(v[0]["qz1"]) / corner.vdd * 1e12, abs(v[0]["qz2"]) / corner.vdd * 1e12)

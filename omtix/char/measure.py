@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 from .. import tech
 from . import arcs as arcmod
-from .ngspice import Part, Task
+from .ngspice import Part, Task, deck
 
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
 LEAKAGE_GMIN = 1e-15
@@ -341,7 +341,6 @@ def circuit(base, inputs, outputs, floating=(), seeded=()):
 
 def standalone(part, base, inputs, outputs, folder, floating=(), seeded=()):
     """A part as a process of its own, with untagged output."""
-    from .ngspice import deck
     text = deck(circuit(base, inputs, outputs, floating, seeded), [part], part.name,
                 tags=False)
     return Task(part.name, folder, text, extra=part.extra)

@@ -122,7 +122,6 @@ def characterise(cells, corner_names, out=None, jobs=None, log=print, template=N
     done = schedule(batches, jobs, log)
 
     libs = {}
-    libs = {}
     for corner in corners:
         lib = {"name": corner.library,
                "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
@@ -172,11 +171,10 @@ def _combinational_follow(finished):
     return out
 
 
-def _later(parts):
+def _later(parts, grid):
     """Transient runs that the parts will make in later processes, estimated: a screened pin's
     grid at two side states, and the later levels of a sweep at 5 runs a point."""
-    points = len(parts[0].extra["base"]["grid"]["slew_ns"]) * len(
-        parts[0].extra["base"]["grid"]["load_pf"]) if parts else 0
+    points = len(grid["slew_ns"]) * len(grid["load_pf"])
     count = 0
     for part in parts:
         if part.kind in ("screen", "tristate_screen"):
@@ -196,5 +194,5 @@ def _batch(base, circuit, parts, after, mine, number):
 
     return Batch(f"{base['cell']}/{base['corner'].name}/{number}",
                  base["folder"] / f"process_{number}", circuit, parts, follow,
-                 later=_later(parts))
+                 later=_later(parts, base["grid"]))
 

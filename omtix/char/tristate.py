@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 from . import arcs as arcmod
 from . import measure
-from .ngspice import Part, deck
+from .ngspice import Part
 
 ENABLE_FIELDS = ("tin1", "tout1", "tlo1", "thi1", "q1", "q2", "qin1", "qin2", "ileak0",
                  "ileak1", "ileak2")
@@ -143,12 +143,6 @@ def off_states(inputs, floats, pin, allowed):
 # =============================================================================================
 # Parts
 # =============================================================================================
-def standalone_deck(base, inputs, output, title, runs):
-    """A deck of its own for `runs`, its output untagged."""
-    part = Part(title, "tristate", runs)
-    return deck(measure.circuit(base, inputs, [output], [output]), [part], title, tags=False)
-
-
 def _middle(values):
     return values[(len(values) - 1) // 2]
 
