@@ -23,8 +23,9 @@ ahead of it starts first. The four central cells take 18 processes at tt and ss.
 The time step of a transient follows its edges. ngspice's truncation error sets it, with the
 tolerances of the following table, and the step is never longer than 0.1 ns, a third of the
 leakage window. A dummy source has a corner at both ends of every measurement window, so that
-each window starts and ends on a time point. ngspice's default CHGTOL (1e-14 C) is larger than the whole charge of a 1 fF
-node at 1.8 V, which leaves the truncation error of the cell's own nodes unchecked.
+each window starts and ends on a time point. ngspice's default CHGTOL (1e-14 C) is larger than
+the whole charge of a 1 fF node at 1.8 V, which leaves the truncation error of the cell's own
+nodes unchecked.
 
 | option | value | ngspice's default |
 |---|---|---|
@@ -39,7 +40,7 @@ difference of 2 %, so it needs the tighter RELTOL. `tests/test_char_steps.py` co
 delay, transition, energy and input capacitance of lutmux4_1's S0 to X at tt, at the grid's
 fastest edge with its least load and its slowest edge with its greatest load, with the same
 runs at a fixed 2 ps step and ngspice's default tolerances: 1 % or 0.5 ps for the times, 2 %
-or 0.1 fJ for the energy.
+or 0.1 fJ for the energy and 1 % for the capacitance.
 
 Each process reads `rusage` at the end of each figure, and `omtix char` writes the seconds
 of each figure, and of reading the models and the netlist, to `build/char/times.csv`.
