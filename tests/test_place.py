@@ -149,6 +149,75 @@ def test_no_contact_level_is_refused(t, tmp_path):
 
 
 # =============================================================================================
+# The objective in cost units
+# =============================================================================================
+@pytest.mark.parametrize("af, units", [(4.99, 0), (5.0, 1), (5.01, 1), (14.99, 1), (15.01, 2)])
+def test_rounding_to_whole_units(af, units):
+    assert model.to_units(af, 10) == units
+
+
+def _template_with(tmp_path, **capacitance):
+    text = tech.DEFAULT_TEMPLATE.read_text()
+    for key, value in capacitance.items():
+        text = re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
+    path = tmp_path / "t.toml"
+    path.write_text(text)
+    return tech.load(path)
+
+
+def test_element_costs_by_hand(t):
+    # li1 node 170 x 230 nm: 36.99 x 0.0391 + 35.69 x 0.46 = 17.86 aF, 2 units; met1 node
+    # 140 x 230: 25.78 x 0.0322 + 40.57 x 0.46 = 19.49 aF, 2; a link 170 x 170: 13.20 aF, 1;
+    # a stub 170 x 330: 25.63 aF, 3; a pad between rows 170 x 630: 48.93 aF, 5.
+    assert model.node_costs(t) == {"li1": 2, "met1": 2, "via": 0, "bridge": 1, "link": 1,
+                                   "stub": 3, "pad_row": 3, "pad_between": 5}
+
+
+@pytest.mark.parametrize("unit, link", [(26.42, 0), (26.4, 1)])
+def test_link_just_under_and_over_half_a_unit(tmp_path, unit, link):
+    # A link is 36.99 x 0.0289 + 35.69 x 0.34 = 13.2036 aF: 0.4998 of 26.42 aF, 0.5001 of 26.4.
+    assert model.node_costs(_template_with(tmp_path, cost_unit_af=unit))["link"] == link
+
+
+def test_via_counts_its_extracted_value(tmp_path):
+    assert model.node_costs(_template_with(tmp_path, mcon_af=0))["via"] == 0
+    assert model.node_costs(_template_with(tmp_path, mcon_af=15))["via"] == 2
+
+
+@pytest.mark.parametrize("unit", [0, -10])
+def test_unit_that_is_not_positive_fails(tmp_path, unit):
+    with pytest.raises(model.ModelError, match="cost_unit_af"):
+        model.node_costs(_template_with(tmp_path, cost_unit_af=unit))
+
+
+def test_missing_unit_fails(tmp_path):
+    path = tmp_path / "t.toml"
+    path.write_text(re.sub(r"^cost_unit_af = .*\n", "", tech.DEFAULT_TEMPLATE.read_text(),
+                           flags=re.M))
+    with pytest.raises(model.ModelError, match="cost_unit_af"):
+        model.node_costs(tech.load(path))
+
+
+@pytest.mark.parametrize("activity", ["0.5", "2", "true", '"1"'])
+def test_activity_other_than_0_or_1_is_refused(t, tmp_path, activity):
+    (tmp_path / "inv_t.cdl").write_text((CASES / "inv_t.cdl").read_text())
+    spec = (CASES / "inv_t.toml").read_text().replace("A = 1.0", f"A = {activity}")
+    (tmp_path / "inv_t.toml").write_text(spec)
+    with pytest.raises(model.ModelError, match="activity of A"):
+        _problem(t, "inv_t", tmp_path)
+
+
+def test_configuration_net_costs_nothing(t):
+    # With A's activity 0 its pad on one row (3 units) and its pin on the pad's covered node,
+    # which is then drawn (an li1 node, 2), leave the cost: 5 units.
+    prob, spec = _problem(t, "inv_t")
+    _sol, proof = run.solve(prob, spec, log=_quiet)
+    prob.activity["A"] = 0
+    _sol, free = run.solve(prob, spec, log=_quiet)
+    assert proof["steps"][-1]["value"] - free["steps"][-1]["value"] == 5
+
+
+# =============================================================================================
 # Lower bound
 # =============================================================================================
 @pytest.mark.parametrize("cell, cells_dir, sites", [

@@ -47,30 +47,33 @@ def _bound_at(prob, sol):
 # The bound against hand calculations
 # =============================================================================================
 def test_inverter_bound_by_hand(t):
-    # Both devices in column 1 with Y on the right: Y has an N and a P stub at h = 4, so its
-    # cells run from level 0 to 5 in one half-column. Two stubs (256 each), two bridges (132
-    # each), the four li1 levels between them (179 each) and three row crossings, cheaper as met1
-    # with two mcons (200) than as three links (396): 512 + 264 + 716 + 200 = 1692 (0.1 aF).
-    # A is one pad on one row (256) and needs nothing else.
+    # Both devices in column 1 with Y on one side: Y has an N and a P stub in one half-column,
+    # so its cells run from level 0 to 5 there. In 10 aF units: two stubs (25.6 aF, 3
+    # each), two bridges (13.2 aF, 1 each), the four li1 levels between them (17.9 aF, 2 each)
+    # and three row crossings, free as met1 with two mcons (an mcon counts 0, and the met1 is
+    # in the cells) against three links (1 each): 6 + 2 + 8 + 0 = 16. A is one pad on one row
+    # (25.6 aF, 3) and needs nothing else.
     prob, spec = run.problem_for("inv_t", t, CASES)
     sol, proof = run.solve(prob, spec, log=_quiet)
-    assert [(d["column"], d["right"]) for d in sol["devices"]] == [(1, "Y"), (1, "Y")]
-    assert [(p["net"], p["level"]) for p in sol["pads"]] == [("A", 1530)]
+    sides = {"left" if d["left"] == "Y" else "right" for d in sol["devices"]}
+    assert [d["column"] for d in sol["devices"]] == [1, 1] and len(sides) == 1
+    assert [(p["net"], p["level"] in (1190, 1530)) for p in sol["pads"]] == [("A", True)]
     bound = _bound_at(prob, sol)
-    assert bound == {"Y": 1692, "A": 256}
+    assert bound == {"Y": 16, "A": 3}
     # the bound lies under the routed layout of the same placement
-    assert 100 * sum(bound.values()) <= proof["steps"][-1]["value"]
+    assert sum(bound.values()) <= proof["steps"][-1]["value"]
 
 
 def test_transmission_gate_bound_by_hand(t):
-    # A and Y each have an N and a P stub in one half-column (1692 each, as the inverter's Y).
-    # G's pad covers row b (256) and GB's pad covers rows c and d (489).
+    # A and Y each have an N and a P stub in one half-column (16 each, as the inverter's Y).
+    # A pad on one row (1190 or 1530) is 3, and one between two rows (48.9 aF) 5.
     prob, spec = run.problem_for("tg_t", t, CASES)
     sol, proof = run.solve(prob, spec, log=_quiet)
-    assert {(p["net"], p["level"]) for p in sol["pads"]} == {("G", 1190), ("GB", 1700)}
+    pad = {p["net"]: 3 if p["level"] in (1190, 1530) else 5 for p in sol["pads"]}
+    assert sorted(pad) == ["G", "GB"]
     bound = _bound_at(prob, sol)
-    assert bound == {"A": 1692, "Y": 1692, "G": 256, "GB": 489}
-    assert 100 * sum(bound.values()) <= proof["steps"][-1]["value"]
+    assert bound == {"A": 16, "Y": 16, **pad}
+    assert sum(bound.values()) <= proof["steps"][-1]["value"]
 
 
 # =============================================================================================

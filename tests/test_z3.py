@@ -220,7 +220,7 @@ def test_translation_keeps_the_optimum_of_a_small_model():
 def test_z3_model_is_a_solution_of_the_cpsat_model(t):
     # Every variable of a Z3 model of nand2_t's joint model at 4 sites, fixed in CP-SAT, is a
     # solution of the same cost: the translation allows nothing that the proto forbids. The
-    # first model is dearer than the optimum (371500), so the fixed values, not CP-SAT's own
+    # first model is dearer than the optimum (38), so the fixed values, not CP-SAT's own
     # search, set the cost.
     import z3
     from omtix.place import cpsat
@@ -238,4 +238,4 @@ def test_z3_model_is_a_solution_of_the_cpsat_model(t):
     s.parameters.fix_variables_to_their_hinted_value = True
     s.parameters.max_deterministic_time = 20.0
     assert s.Solve(enc.m) == cp_model.OPTIMAL
-    assert round(s.ObjectiveValue()) == z.cost() > 371500
+    assert round(s.ObjectiveValue()) == z.cost() > 38

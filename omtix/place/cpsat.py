@@ -119,6 +119,14 @@ class Encoding:
         d0 = prob.devices[0]
         m.Add(2 * sum(c * self.x[d0.index, c] for c in cols) <= W - 1)
 
+        # Identical devices (one row, model, size, gate and pair of terminals) trade places
+        # without changing the layout, so they stand in the order of the netlist. The first
+        # device keeps its mirror constraint, because it is the first of its own group.
+        column = {d.index: sum(c * self.x[d.index, c] for c in cols) for d in prob.devices}
+        for group in pm.identical_groups(prob.devices):
+            for d, e in zip(group, group[1:]):
+                m.Add(column[d.index] + 1 <= column[e.index])
+
     def _pair(self, d, e):
         """Two devices of one row: neighbours only when they share an edge of one net, one
         width and one Vt; closer than a diffusion break only with every column between them
@@ -730,7 +738,8 @@ class Encoding:
         pad_cost = [c["pad_between"] if len(k) == 2 else c["pad_row"] for k in prob.level_rows]
         terms = []
         for n in prob.routed_nets:
-            weight = max(1, round(100 * prob.activity[n]))
+            if not prob.activity[n]:
+                continue
             node = [c["li1"] * v for (net, _r, _h), v in self.drawn.items() if net == n]
             node += [c["met1"] * v for (net, _h, _t), v in self.m1.items() if net == n]
             node += [c["via"] * v for (net, _h, _t), v in self.via.items() if net == n]
@@ -738,7 +747,7 @@ class Encoding:
             node += [c["bridge"] * v for (_row, net, _e), v in self.bridge.items() if net == n]
             node += [c["stub"] * v for (_row, net, _e), v in self.edge_net.items() if net == n]
             node += [pad_cost[lv] * v for (g, _q, lv), v in self.padlev.items() if g == n]
-            terms.append(weight * sum(node))
+            terms.append(sum(node))
         return sum(terms)
 
     def _objective(self):

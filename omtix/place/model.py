@@ -1,13 +1,14 @@
 # ---------------------------------------------------------------------------------------------
 # model.py: the placer's problem, independent of any solver
 # ---------------------------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 
 from omtix import tech
 
 RAILS = ("VGND", "VPWR")
 BODIES = ("VNB", "VPB")
-PLACE_KEYS = ("budget_work", "seed", "proof_work", "doglegs", "method", "z3_rlimit")
+PLACE_KEYS = ("budget_work", "seed", "proof_work", "doglegs", "method", "z3_rlimit", "placements")
 
 
 class ModelError(Exception):
@@ -35,8 +36,8 @@ class Problem:
     gate_nets: list
     routed_nets: list           # every net but the rails
     pin_nets: list
-    activity: dict
-    cost: dict                  # node kind -> capacitance in 0.1 aF
+    activity: dict              # net -> 1 (signal) or 0 (configuration)
+    cost: dict                  # node kind -> capacitance in whole cost units
     ports: list
     levels_nm: list             # contact levels, licon centre y
     level_rows: list            # per level: the li1 rows its pad covers ("ab", "b", ...)
@@ -79,6 +80,15 @@ class Problem:
         return best + self.first_gate_col + self.last_gate_from_right - 1
 
 
+def identical_groups(devices):
+    """Groups of two or more devices that differ in name only, each in netlist order."""
+    groups = {}
+    for d in devices:
+        key = (d.row, d.model, d.w_nm, d.l_nm, d.vt, d.gate, frozenset((d.a, d.b)))
+        groups.setdefault(key, []).append(d)
+    return [group for group in groups.values() if len(group) > 1]
+
+
 def _least_trails(devs):
     """Least number of trails that cover a row's diffusion graph (one edge a device)."""
     adj = {}
@@ -104,10 +114,22 @@ def _least_trails(devs):
     return total
 
 
+def to_units(af, unit_af):
+    """A capacitance in whole cost units, rounded to the nearest; a half goes up."""
+    return math.floor(af / unit_af + 0.5)
+
+
 def node_costs(template):
-    """Capacitance of one object of each kind, in 0.1 aF."""
+    """Capacitance of one object of each kind, in whole units of `cost_unit_af`."""
     cap = template["capacitance"]
     grid, channel = template["grid"], template["channel"]
+    for key in ("cost_unit_af", "mcon_af"):
+        if key not in cap:
+            raise ModelError(f"the template's [capacitance] lacks {key}")
+    unit = cap["cost_unit_af"]
+    if isinstance(unit, bool) or not isinstance(unit, (int, float)) or not unit > 0:
+        raise ModelError(f"the template's capacitance.cost_unit_af is {unit!r}; it must be "
+                         f"positive")
     half = grid["half_column_nm"] / 1000
     li_w = template["rules"]["li_1_width"] / 1000
     m1_w = template["met1"]["wire_width_nm"] / 1000
@@ -124,16 +146,17 @@ def node_costs(template):
     met1 = cap["met1_area_af_per_um2"] * m1_w * half + cap["met1_perimeter_af_per_um"] * 2 * half
     pad_row = template["contacts"]["pad_li1_x_nm"] / 1000
     pad_between = 2 * half + li_w
-    return {
-        "li1": round(10 * li1(row_h, half)),
-        "met1": round(10 * met1),
-        "via": round(10 * cap["via_af"]),
-        "bridge": round(10 * li1(li_w, span(channel["n_bridge"]))),
-        "link": round(10 * li1(li_w, span(channel["link_ab"]))),
-        "stub": round(10 * li1(li_w, span(template["rows"]["n_stub"]))),
-        "pad_row": round(10 * li1(row_h, pad_row)),
-        "pad_between": round(10 * li1(span(channel["link_ab"]), pad_between)),
+    af = {
+        "li1": li1(row_h, half),
+        "met1": met1,
+        "via": cap["mcon_af"],
+        "bridge": li1(li_w, span(channel["n_bridge"])),
+        "link": li1(li_w, span(channel["link_ab"])),
+        "stub": li1(li_w, span(template["rows"]["n_stub"])),
+        "pad_row": li1(row_h, pad_row),
+        "pad_between": li1(span(channel["link_ab"]), pad_between),
     }
+    return {kind: to_units(value, unit) for kind, value in af.items()}
 
 
 def _refuse(cell, devices, template):
@@ -247,7 +270,12 @@ def build(cell, spec, template) -> Problem:
     for n in routed:
         if n not in spec["activity"]:
             raise ModelError(f"{cell.name}: the cell spec gives no activity for net {n}")
-        activity[n] = float(spec["activity"][n])
+        value = spec["activity"][n]
+        if isinstance(value, bool) or value not in (0, 1):
+            raise ModelError(f"{cell.name}: the cell spec's activity of {n} is {value!r}; the "
+                             f"objective takes 1 for a signal net and 0 for a configuration "
+                             f"net")
+        activity[n] = int(value)
     gate_nets = []
     for d in devices:
         if d.gate not in gate_nets:

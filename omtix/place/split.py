@@ -155,9 +155,8 @@ class Bound:
                 variable.append(self.link * on_li1)
             variable.append(self.two_vias * met1)
 
-        weight = max(1, round(100 * prob.activity[n]))
         self.per_net[n] = sum(fixed) + sum(variable)
-        return weight * self.per_net[n]
+        return prob.activity[n] * self.per_net[n]
 
 
 class Master:

@@ -2,4 +2,4 @@
 cell = "brk_t"
 pins = { A = "input", B = "input", Y = "output", Z = "output" }
 activity = { A = 1.0, B = 1.0, Y = 1.0, Z = 1.0 }
-place = { budget_work = 200.0, seed = 1 }
+place = { method = "joint", placements = 2, budget_work = 200.0, seed = 1 }

@@ -2,4 +2,4 @@
 cell = "garbled"
 pins = { A = "input", Y = "output" }
 activity = { A = 1.0, Y = 1.0 }
-place = { budget_work = 200.0, seed = 1 }
+place = { method = "joint", placements = 2, budget_work = 200.0, seed = 1 }

@@ -2,6 +2,6 @@
 cell = "inv_t"
 pins = { A = "input", Y = "output" }
 activity = { A = 1.0, Y = 1.0 }
-# z3_rlimit: 5 times the rlimit of the Z3 proof (876613, every check and the models'
+# z3_rlimit: 5 times the rlimit of the Z3 proof (828553, every check and the models'
 # translation, z3-solver 5.5.0.0, seed 1).
-place = { budget_work = 200.0, seed = 1, z3_rlimit = 4383065 }
+place = { method = "joint", placements = 2, budget_work = 200.0, seed = 1, z3_rlimit = 4142765 }
