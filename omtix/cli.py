@@ -12,10 +12,22 @@ def _place(args):
     try:
         template = tech.load(args.template)
         run.place(args.cell, solver=args.solver, out=args.out, template=template,
-                  hint=args.hint, cells_dir=args.cells)
+                  hint=args.hint, cells_dir=args.cells, committed=args.committed)
     except Exception as exc:           # every failure of the command is a clear message
         name = type(exc).__name__
         print(f"omtix place {args.cell}: {name}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _prove(args):
+    from . import tech
+    from .place import run
+    try:
+        run.prove(args.cell, template=tech.load(args.template), cells_dir=args.cells,
+                  out=args.out)
+    except Exception as exc:           # every failure of the command is a clear message
+        print(f"omtix prove {args.cell}: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     return 0
 
@@ -77,8 +89,19 @@ def main(argv=None):
                    help="a solution file of the cell, searched first at its own width")
     p.add_argument("--cells", default=None, metavar="DIR",
                    help="the folder of CELL.cdl and CELL.toml (default cells/)")
+    p.add_argument("--committed", action="store_true",
+                   help="step 1 and the committed routing of the staged proof again, from "
+                        "CELL.json and the spec's [proof]")
     p.add_argument("--template", default=None, help=argparse.SUPPRESS)
     p.set_defaults(func=_place)
+    r = sub.add_parser("prove", help="the staged proof of one cell, Z3's steps 1 and 3, and "
+                                     "the record in its cell spec")
+    r.add_argument("cell")
+    r.add_argument("--cells", default=None, metavar="DIR",
+                   help="the folder of CELL.cdl and CELL.toml (default cells/)")
+    r.add_argument("--out", default=None, help="write the views under DIR")
+    r.add_argument("--template", default=None, help=argparse.SUPPRESS)
+    r.set_defaults(func=_prove)
     d = sub.add_parser("draw", help="a solution file drawn as .mag, GDS and LEF, checked first")
     d.add_argument("solution")
     d.add_argument("--out", required=True, help="writes DIR/mag, DIR/gds and DIR/lef")

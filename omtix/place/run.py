@@ -13,7 +13,9 @@ from . import checker, model, solution_io
 
 ROOT = tech.ROOT
 MAGIC_DIR = ROOT / "omtix" / "layout" / "magic"
-METHODS = ("joint", "split")
+METHODS = ("staged", "joint", "split")
+# CI's rebuild of a staged proof may spend this many times the work that it recorded.
+RECHECK_FACTOR = 1.5
 
 
 class PlaceError(Exception):
@@ -138,12 +140,13 @@ def _infeasible(steps, width, model_name, s, status):
     return True
 
 
-def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None):
+def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None, committed=None):
     """Width by width from the lower bound, and at the least routable width the least switched
     capacitance. Returns (solution dict, proof dict); anything short of a proof is a
     PlaceError. A `hint` (see `load_hint`) is offered to CP-SAT at its own width only."""
     if solver == "z3":
-        return solve_z3(prob, spec, max_width=max_width, log=log, hint=hint)
+        return solve_z3(prob, spec, max_width=max_width, log=log, hint=hint,
+                        committed=committed)
     if solver != "cpsat":
         raise PlaceError(f"unknown solver {solver!r} (cpsat or z3)")
     if hint is not None and hint.solution["cell"] != prob.cell:
@@ -152,13 +155,12 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None):
     from . import cpsat, split
     budget = float(spec["place"]["budget_work"])
     seed = int(spec["place"]["seed"])
-    method = spec["place"].get("method", "joint")
-    if method not in METHODS:
-        raise PlaceError(f"{prob.cell}: the cell spec's place.method is {method!r}; the placer "
-                         f"knows {' and '.join(METHODS)}")
-    if method == "split" and hint is not None:
+    method = method_of(prob, spec)
+    if method != "joint" and hint is not None:
         raise PlaceError(f"{prob.cell}: a hint serves the joint model only, and the cell spec "
-                         f"asks for the split")
+                         f"asks for the {method}")
+    if method == "staged":
+        return solve_staged(prob, spec, max_width=max_width, log=log)
     spent = 0.0
     steps = []
     tried = widths_tried(prob, max_width)
@@ -236,6 +238,93 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None):
     return sol, proof
 
 
+def method_of(prob, spec):
+    method = spec["place"].get("method", "staged")
+    if method not in METHODS:
+        raise PlaceError(f"{prob.cell}: the cell spec's place.method is {method!r}; the placer "
+                         f"knows {', '.join(METHODS)}")
+    return method
+
+
+def placements_k(prob, spec):
+    """K of the staged method, `[place] placements`: a whole number of at least 2."""
+    from . import staged
+    count = spec["place"].get("placements")
+    if count is None:
+        raise PlaceError(f"{prob.cell}: the staged method needs [place] placements in the cell "
+                         f"spec (K, the placements routed at a time); nothing solved or written")
+    if type(count) is not int or count < staged.LEAST_K:
+        raise PlaceError(f"{prob.cell}: the cell spec's place.placements is {count!r}; it must "
+                         f"be a whole number of at least {staged.LEAST_K}; nothing solved or "
+                         f"written")
+    return count
+
+
+def solve_staged(prob, spec, max_width=None, log=print):
+    """Width, placements and routing in turn (layout style section 12); the committed
+    routing of the chosen placement is the layout. Anything undecided is a PlaceError."""
+    from . import staged
+    count = placements_k(prob, spec)
+    budget = staged.Budget(spec["place"]["budget_work"])
+    seed = int(spec["place"]["seed"])
+    tried = widths_tried(prob, max_width)
+    try:
+        enc, s, record = staged.solve(prob, count, list(tried), budget, seed, log=log)
+    except staged.Undecided as exc:
+        raise PlaceError(f"{exc}; nothing written") from None
+    sol = enc.extract(s)
+    sol["cell"] = prob.cell
+    sol["solver"] = "cpsat"
+    proof = {"lower_bound_sites": tried.start, **record, "work_total": round(budget.spent, 3),
+             "budget_work": budget.total, "seed": seed, "workers": 1}
+    return sol, proof
+
+
+def recheck(prob, spec, solution, log=print):
+    """Step 1 and the committed routing of a staged proof again, within 1.5 times their
+    recorded work: the same relaxation width and the same cost from the committed placement
+    and contacts. Returns (solution, proof) of the rebuilt layout."""
+    from . import staged
+    record = spec.get("proof")
+    if not record or record.get("method") != "staged":
+        raise PlaceError(f"{prob.cell}: the cell spec has no [proof] of the staged method to "
+                         f"check the committed layout against; nothing written")
+    if solution.get("proof") != record:
+        raise PlaceError(f"{prob.cell}: the committed solution's proof differs from the cell "
+                         f"spec's [proof]; nothing written")
+    width_steps = [step for step in record["steps"] if step["step"] == "width"]
+    recorded = sum(step["work"] for step in width_steps) + record["committed_routing_work"]
+    budget = staged.Budget(RECHECK_FACTOR * recorded)
+    seed = int(spec["place"]["seed"])
+    if seed != record["seed"]:
+        raise PlaceError(f"{prob.cell}: the cell spec's seed {seed} is not the proof's "
+                         f"{record['seed']}; nothing written")
+    tried = widths_tried(prob)
+    try:
+        width, steps = staged.relaxation_width(prob, list(tried), budget, seed, log=log)
+    except staged.Undecided as exc:
+        raise PlaceError(f"{exc}; nothing written") from None
+    if width != record["relaxation_width_sites"]:
+        raise PlaceError(f"{prob.cell}: the placement relaxation gives {width} sites, the "
+                         f"proof {record['relaxation_width_sites']}; nothing written")
+    placement = staged.placement_of(prob, solution)
+    status, cost, s, enc, work = staged.route(prob, solution["width_sites"], placement, budget,
+                                              seed, pads=staged.pads_of(prob, solution))
+    steps.append({"step": "committed routing", "width_sites": solution["width_sites"],
+                  "status": status, "work": work})
+    log(f"{prob.cell}: the committed placement and contacts routed: {status}"
+        + (f" {cost}" if cost is not None else "") + f" (work {work})")
+    if status != "OPTIMAL" or cost != record["value"]:
+        raise PlaceError(f"{prob.cell}: the committed placement and contacts route {status}"
+                         + (f" at {cost}" if cost is not None else "")
+                         + f", and the proof's cost is {record['value']} (work cap "
+                           f"{budget.total:.3f}); nothing written")
+    sol = enc.extract(s)
+    sol["cell"] = prob.cell
+    sol["solver"] = "cpsat"
+    return sol, dict(record)
+
+
 def z3_rlimit(prob, spec):
     """The cell's Z3 work limit, `[place] z3_rlimit`: one count for every check of the cell."""
     from . import smt
@@ -251,94 +340,154 @@ def z3_rlimit(prob, spec):
     return limit
 
 
-def solve_z3(prob, spec, max_width=None, log=print, hint=None):
-    """The same model as `solve` with CP-SAT, encoded for Z3 (smt.py): width by width from the
-    lower bound, the placement relaxation and then the joint model, each unsat below the
-    first feasible width; there a descending search, each layout's cost less one as the next
-    bound, until that bound is unsat. Every check draws on one rlimit for the cell; any other
-    outcome (unknown, the rlimit spent) is a PlaceError naming the width and the step."""
-    from . import cpsat, smt
-    if hint is not None:
-        raise PlaceError(f"{prob.cell}: a hint serves CP-SAT only (--solver cpsat); nothing "
-                         f"solved or written")
-    budget = z3_rlimit(prob, spec)
-    seed = int(spec["place"]["seed"])
-    method = spec["place"].get("method", "joint")
-    if method not in METHODS:
-        raise PlaceError(f"{prob.cell}: the cell spec's place.method is {method!r}; the placer "
-                         f"knows {' and '.join(METHODS)}")
-    if method != "joint":
-        log(f"{prob.cell}: the cell spec asks for the {method}, a method of the CP-SAT "
-            f"encoding; Z3 proves with the joint model")
-    spent = 0
-    steps = []
-    tried = widths_tried(prob, max_width)
-    lb, limit = tried.start, tried.stop - 1
+class _Z3:
+    """Z3 checks of one cell under one rlimit, each recorded as a step."""
 
-    def load(enc, width, name):
-        nonlocal spent
+    def __init__(self, prob, spec, log):
+        from . import smt
+        self.smt = smt
+        self.prob = prob
+        self.budget = z3_rlimit(prob, spec)
+        self.seed = int(spec["place"]["seed"])
+        self.log = log
+        self.spent = 0
+        self.steps = []
+
+    def load(self, enc, width, name):
         try:
-            z = smt.Model(enc.m.Proto(), seed)
-        except smt.TranslationError as exc:
-            raise PlaceError(f"{prob.cell}: {width} sites, {name}: {exc}; nothing solved or "
-                             f"written") from None
-        spent += z.count()
+            z = self.smt.Model(enc.m.Proto(), self.seed)
+        except self.smt.TranslationError as exc:
+            raise PlaceError(f"{self.prob.cell}: {width} sites, {name}: {exc}; nothing solved "
+                             f"or written") from None
+        self.spent += z.count()
         return z
 
-    def check(z, width, name, bound=None):
+    def check(self, z, width, name, bound=None):
         """One check under what is left of the cell's rlimit; its step, recorded."""
-        nonlocal spent
+        cell, budget = self.prob.cell, self.budget
         step_name = name if bound is None else f"{name}, cost <= {bound}"
-        left = budget - spent
+        left = budget - self.spent
         if left <= 0:
-            raise PlaceError(f"{prob.cell}: Z3 rlimit {budget} spent before {step_name} at "
+            raise PlaceError(f"{cell}: Z3 rlimit {budget} spent before {step_name} at "
                              f"{width} sites; nothing written")
-        status, used, reason = z.check(min(left, smt.RLIMIT_MAX))
-        spent += used
+        status, used, reason = z.check(min(left, self.smt.RLIMIT_MAX))
+        self.spent += used
         step = {"width_sites": width, "model": name, "status": status, "rlimit": used}
         if bound is not None:
             step["bound"] = bound
         if status == "sat" and z.objective is not None:
             step["value"] = z.cost()
-        log(f"{prob.cell}: {width} sites, Z3 {step_name}: {status} (rlimit {used}"
-            + (f", cost {step['value']}" if "value" in step else "") + ")")
+        self.log(f"{cell}: {width} sites, Z3 {step_name}: {status} (rlimit {used}"
+                 + (f", cost {step['value']}" if "value" in step else "") + ")")
         if status == "rlimit":
-            raise PlaceError(f"{prob.cell}: Z3 rlimit {budget} spent at {width} sites, "
-                             f"{step_name} undecided (rlimit used {spent}); nothing written")
+            raise PlaceError(f"{cell}: Z3 rlimit {budget} spent at {width} sites, "
+                             f"{step_name} undecided (rlimit used {self.spent}); nothing "
+                             f"written")
         if status == "unknown":
-            raise PlaceError(f"{prob.cell}: Z3 returned unknown ({reason}) at {width} sites, "
-                             f"{step_name} (rlimit used {spent} of {budget}); nothing written")
-        steps.append(step)
+            raise PlaceError(f"{cell}: Z3 returned unknown ({reason}) at {width} sites, "
+                             f"{step_name} (rlimit used {self.spent} of {budget}); nothing "
+                             f"written")
+        self.steps.append(step)
         return status
 
+    def descend(self, z, width, name):
+        """Each layout's cost less one as the next bound, until it is unsat; the least cost."""
+        while True:
+            best = z.cost()
+            z.bound(best - 1)
+            if self.check(z, width, name, bound=best - 1) == "unsat":
+                return best
+
+    def proof(self, lb, method, best):
+        return {"solver": "z3", "lower_bound_sites": lb, "method": method, "steps": self.steps,
+                "objective": "switched wire capacitance", "value": best,
+                "rlimit_total": self.spent, "z3_rlimit": self.budget, "seed": self.seed,
+                "z3_version": self.smt.z3.get_version_string()}
+
+
+def solve_z3(prob, spec, max_width=None, log=print, hint=None, committed=None):
+    """The same model as `solve` with CP-SAT, encoded for Z3 (smt.py). With the joint method:
+    width by width from the lower bound, the placement relaxation and then the joint model,
+    each unsat below the first feasible width; there a descending search, each layout's cost
+    less one as the next bound, until that bound is unsat. With the staged method, steps 1
+    and 3 of the `committed` solution (see `solve_z3_staged`). Every check draws on one rlimit
+    for the cell; any other outcome (unknown, the rlimit spent) is a PlaceError naming the
+    width and the step."""
+    from . import cpsat
+    if hint is not None:
+        raise PlaceError(f"{prob.cell}: a hint serves CP-SAT only (--solver cpsat); nothing "
+                         f"solved or written")
+    method = method_of(prob, spec)
+    if method == "staged":
+        return solve_z3_staged(prob, spec, committed, log=log)
+    if method != "joint":
+        log(f"{prob.cell}: the cell spec asks for the {method}, a method of the CP-SAT "
+            f"encoding; Z3 proves with the joint model")
+    z3run = _Z3(prob, spec, log)
+    tried = widths_tried(prob, max_width)
+    lb, limit = tried.start, tried.stop - 1
     width = lb
     while True:
         if width > limit:
             raise PlaceError(f"{prob.cell}: no layout up to {limit} sites")
-        relax = load(cpsat.Encoding(prob, width, routing=False), width, "placement")
-        if check(relax, width, "placement") == "unsat":
+        relax = z3run.load(cpsat.Encoding(prob, width, routing=False), width, "placement")
+        if z3run.check(relax, width, "placement") == "unsat":
             width += 1
             continue
         del relax
         enc = cpsat.Encoding(prob, width, routing=True)
-        z = load(enc, width, "joint")
-        if check(z, width, "joint") == "unsat":
+        z = z3run.load(enc, width, "joint")
+        if z3run.check(z, width, "joint") == "unsat":
             width += 1
             continue
-        # Descending: each layout's cost less one is the next bound, until it is unsat.
-        while True:
-            best = z.cost()
-            z.bound(best - 1)
-            if check(z, width, "joint", bound=best - 1) == "unsat":
-                break
+        best = z3run.descend(z, width, "joint")
         break
     sol = enc.extract(z)            # the last sat model, whose cost is `best`
     sol["cell"] = prob.cell
     sol["solver"] = "z3"
-    proof = {"solver": "z3", "lower_bound_sites": lb, "method": "joint", "steps": steps,
-             "objective": "switched wire capacitance", "value": best, "rlimit_total": spent,
-             "z3_rlimit": budget, "seed": seed, "z3_version": smt.z3.get_version_string()}
-    return sol, proof
+    return sol, z3run.proof(lb, "joint", best)
+
+
+def solve_z3_staged(prob, spec, committed, log=print):
+    """Z3's second opinion on steps 1 and 3 of a staged proof: the placement relaxation
+    unsat one site under the proof's relaxation width and sat at it, and the committed
+    placement routed with its contacts free to the proof's cost by a descending search."""
+    from . import cpsat, staged
+    if committed is None or (committed.get("proof") or {}).get("method") != "staged":
+        raise PlaceError(f"{prob.cell}: Z3 proves steps 1 and 3 of the staged method on the "
+                         f"committed layout, and there is no committed solution with a staged "
+                         f"proof; nothing solved or written")
+    record = committed["proof"]
+    z3run = _Z3(prob, spec, log)
+    lb = prob.lower_bound_sites()
+    relaxed = record["relaxation_width_sites"]
+    for width in (relaxed - 1, relaxed):
+        if width < lb:
+            continue
+        z = z3run.load(cpsat.Encoding(prob, width, routing=False), width, "placement")
+        want = "unsat" if width < relaxed else "sat"
+        if z3run.check(z, width, "placement") != want:
+            raise PlaceError(f"{prob.cell}: Z3 finds the placement relaxation "
+                             f"{z3run.steps[-1]['status']} at {width} sites, where CP-SAT's "
+                             f"proof found it {want}; nothing written")
+        del z
+    width = committed["width_sites"]
+    enc = cpsat.Encoding(prob, width, routing=True)
+    placement = staged.placement_of(prob, committed)
+    enc.m.AddBoolAnd([enc.p[d.index, c, f] for d, c, f
+                      in zip(prob.devices, placement.columns, placement.flips)])
+    z = z3run.load(enc, width, "routing")
+    if z3run.check(z, width, "routing") != "sat":
+        raise PlaceError(f"{prob.cell}: Z3 finds the committed placement unroutable at "
+                         f"{width} sites; nothing written")
+    best = z3run.descend(z, width, "routing")
+    if best != record["value"]:
+        raise PlaceError(f"{prob.cell}: Z3 routes the committed placement at {best}, CP-SAT's "
+                         f"proof at {record['value']}; nothing written")
+    sol = enc.extract(z)
+    sol["cell"] = prob.cell
+    sol["solver"] = "z3"
+    return sol, z3run.proof(lb, "staged", best)
 
 
 def run_magic(script, cell, mag_dir, out_env, product):
@@ -390,13 +539,33 @@ def write_views(sol, rects, template, ports, directions, mag_dir, gds_dir, lef_d
         run_magic("lef.tcl", cell, mag_dir, {"LEF_DIR": lef_dir}, Path(lef_dir) / f"{cell}.lef")
 
 
+def committed_solution(cell, template, cells_dir=None):
+    """The committed solution file CELL.json beside the cell's sources."""
+    path = cell_sources(cell, cells_dir)[0].with_suffix(".json")
+    try:
+        return solution_io.load_solution(path, template)
+    except solution_io.SolutionError as exc:
+        raise PlaceError(f"{cell}: {exc}; nothing solved or written") from None
+
+
 def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=None,
-          magic=True, hint=None):
-    """The whole command; `hint` is the path of a solution file. Returns the solution dict."""
+          magic=True, hint=None, committed=False):
+    """The whole command; `hint` is the path of a solution file. With `committed`, step 1 and
+    the committed routing of a staged proof again (`recheck`), not the whole proof. Returns
+    the solution dict."""
     template = template or tech.load()
     prob, spec = problem_for(cell, template, cells_dir)
     checked = load_hint(hint, prob, template) if hint is not None else None
-    sol, proof = solve(prob, spec, solver, log=log, hint=checked)
+    staged = method_of(prob, spec) == "staged"
+    source = None
+    if committed or (solver == "z3" and staged):
+        source = committed_solution(cell, template, cells_dir)
+    if committed and solver == "cpsat":
+        if checked is not None:
+            raise PlaceError(f"{cell}: a hint serves the whole proof, not its recheck")
+        sol, proof = recheck(prob, spec, source, log=log)
+    else:
+        sol, proof = solve(prob, spec, solver, log=log, hint=checked, committed=source)
     sol["proof"] = proof
     solution_io.check_solution(sol, template)
     rects = checked_rects(sol, template, prob.pin_nets)
@@ -408,11 +577,39 @@ def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=No
     lef_dir = out / "lef" if out else ROOT / "lef"
     place_dir.mkdir(parents=True, exist_ok=True)
     solution_io.dump_solution(sol, place_dir / f"{cell}.json")
+    if out is None and solver == "cpsat":
+        solution_io.dump_solution(sol, cell_sources(cell, cells_dir)[0].with_suffix(".json"))
     write_views(sol, rects, template, prob.ports, spec["pins"], mag_dir, gds_dir, lef_dir, magic)
     if solver == "z3":
         spent = f"Z3 rlimit {proof['rlimit_total']} of {proof['z3_rlimit']}"
+    elif committed:
+        spent = "step 1 and the committed routing proved again"
     else:
         spent = f"work {proof['work_total']} of {proof['budget_work']}"
-    log(f"{cell}: {sol['width_sites']} sites, proved optimal; {spent}; wrote "
+    claim = "proved optimal"
+    if proof["method"] == "staged":
+        claim = (f"least capacitance over the {proof.get('placements_k', 'committed')} "
+                 f"placements of least bound") if solver == "cpsat" else \
+            "steps 1 and 3 of the staged proof"
+    log(f"{cell}: {sol['width_sites']} sites, {claim}; {spent}; wrote "
         f"{mag_dir / (cell + '.mag')}")
     return sol
+
+
+def prove(cell, template=None, log=print, cells_dir=None, out=None, z3_out=None, magic=True):
+    """The whole staged proof with CP-SAT, its layout as the committed views (or under
+    `out`), then Z3's steps 1 and 3 on it (under `z3_out`, build/z3 by default). The CP-SAT
+    proof is kept in the cell spec's [proof] as soon as it is written, and Z3's in
+    [proof_z3]."""
+    from . import record
+    template = template or tech.load()
+    cdl, spec_path = cell_sources(cell, cells_dir)
+    sol = place(cell, "cpsat", out=out, template=template, log=log, cells_dir=cells_dir,
+                magic=magic)
+    if out is not None:
+        solution_io.dump_solution(sol, cdl.with_suffix(".json"), template)
+    record.write(spec_path, {"proof": sol["proof"]})
+    z3_sol = place(cell, "z3", out=z3_out or ROOT / "build" / "z3", template=template, log=log,
+                   cells_dir=cells_dir, magic=magic)
+    record.write(spec_path, {"proof": sol["proof"], "proof_z3": z3_sol["proof"]})
+    return sol, z3_sol
