@@ -6,7 +6,9 @@ from dataclasses import dataclass
 from . import cpsat, split
 
 # Core-based search proves the least placement bound and a held placement's routing, where the
-# LP search of the same models stalls (reports/placer-proof.md).
+# LP search of the same models stalls, and the relaxation is decided faster without the LP
+# (reports/placer-proof.md).
+RELAXATION_SEARCH = {"linearization_level": 0}
 PLACEMENT_SEARCH = {"optimize_with_core": True, "linearization_level": 0}
 ROUTING_SEARCH = {"optimize_with_core": True, "linearization_level": 0}
 LEAST_K = 2
@@ -66,7 +68,7 @@ def relaxation_width(prob, widths, budget, seed, log=print):
     steps = []
     for width in widths:
         relax = cpsat.Encoding(prob, width, routing=False)
-        s, status = relax.solve(budget.left(), seed)
+        s, status = cpsat.run_solver(relax.m, budget.left(), seed, **RELAXATION_SEARCH)
         work = budget.charge(s)
         steps.append({"step": "width", "width_sites": width, "model": "placement",
                       "status": status, "work": work})
@@ -123,10 +125,10 @@ class Placements:
                             f"{status} within the work budget {budget.total}")
         found = self._read(s)
         p = self.enc.p
+        # Only the placement is cut off. The bound of the rest, at least this one's, is not
+        # added: as a constraint it slowed core-based search on cfg_latch_1.
         self.enc.m.AddBoolOr([p[d.index, c, f].Not() for d, c, f
                               in zip(self.prob.devices, found.columns, found.flips)])
-        # Every placement of a lesser bound is cut off, so this bound holds for the rest.
-        self.enc.m.Add(self.bound.total >= found.bound)
         return found
 
     def _close_level(self):
