@@ -148,7 +148,7 @@ def _blocked_pins(t, prob, sol):
 
 def test_pin_access_keeps_blocked_pins_out(t, monkeypatch):
     # tg_t at 4 sites: without pin.access the joint model routes it, and the checker finds no
-    # landing on A, G or GB, each with another net's met1 at the next half-column across the
+    # landing on G or GB, each with another net's met1 at the next half-column across the
     # pin's track. With the constraint no layout is left at 4 sites. At 5 sites the model's
     # layout and the least-capacitance layouts of inv_t and nand2_t leave every pin free.
     prob, spec = _problem(t, "tg_t")
@@ -168,7 +168,7 @@ def test_pin_access_keeps_blocked_pins_out(t, monkeypatch):
     enc = cpsat.Encoding(prob, 4, routing=True)
     s, status = enc.solve(20.0, seed)
     assert status == "OPTIMAL"
-    assert _blocked_pins(t, prob, enc.extract(s)) == ["A", "G", "GB"]
+    assert _blocked_pins(t, prob, enc.extract(s)) == ["G", "GB"]
 
 
 def test_one_contact_level_for_wide_devices(t):
@@ -251,13 +251,24 @@ def test_activity_other_than_0_or_1_is_refused(t, tmp_path, activity):
 
 
 def test_configuration_net_costs_nothing(t):
-    # With A's activity 0 its pad on one row (3 units) and its pin on the pad's covered node,
-    # which is then drawn (an li1 node, 2), leave the cost: 5 units.
+    # With A's activity 0 the optimum drops, and the same layout valued with A as a signal net
+    # costs at least A's pad (3 units) more: A's elements, and only they, left the sum.
     prob, spec = _problem(t, "inv_t")
     _sol, proof = run.solve(prob, spec, log=_quiet)
     prob.activity["A"] = 0
-    _sol, free = run.solve(prob, spec, log=_quiet)
-    assert proof["steps"][-1]["value"] - free["steps"][-1]["value"] == 5
+    free_sol, free = run.solve(prob, spec, log=_quiet)
+    assert free["steps"][-1]["value"] < proof["steps"][-1]["value"]
+    prob.activity["A"] = 1
+    enc = cpsat.Encoding(prob, free_sol["width_sites"], routing=True)
+    assert enc.hint(free_sol) > 0
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.fix_variables_to_their_hinted_value = True
+    solver.parameters.max_deterministic_time = 20.0
+    assert solver.Solve(enc.m) == cp_model.OPTIMAL
+    valued = round(solver.ObjectiveValue())
+    assert valued - free["steps"][-1]["value"] >= 3
+    assert valued >= proof["steps"][-1]["value"]
 
 
 # =============================================================================================

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from omtix import tech
-from omtix.place import record, run, solution_io, staged
+from omtix.place import cpsat, record, run, solution_io, staged
 
 CASES = Path(__file__).parent / "cases" / "place"
 
@@ -50,7 +50,7 @@ def proved(t):
 # =============================================================================================
 # The staged method against the joint model
 # =============================================================================================
-@pytest.mark.parametrize("cell", ["inv_t", "tg_t", "nand2_t"])
+@pytest.mark.parametrize("cell", ["inv_t", "nand2_t", "brk_t"])
 def test_staged_matches_joint(t, proved, cell):
     # Each cell has few placements, and the joint model proves its optimum, so the least
     # capacitance over the first K placements is the joint optimum.
@@ -62,6 +62,20 @@ def test_staged_matches_joint(t, proved, cell):
     assert proof["method"] == "staged" and proof["placements_k"] == 2
     rects = run.checked_rects(dict(sol, proof=proof), t, prob.pin_nets)
     assert rects
+
+
+def test_staged_on_the_transmission_gate(t, proved):
+    # The costs are not compared: with pin.access the joint model proves 3 and 4 sites
+    # infeasible (test_place) but leaves its least capacitance at 5 sites FEASIBLE after the
+    # cell's 200 units. The widths agree, and the joint model's bound after 5 units lies under
+    # the staged cost.
+    prob, spec = run.problem_for("tg_t", t, CASES)
+    _prob, _spec, sol, proof = proved("tg_t")
+    assert sol["width_sites"] == 5
+    enc = cpsat.Encoding(prob, 5, routing=True)
+    s, status = enc.solve(5.0, spec["place"]["seed"])
+    assert status in ("FEASIBLE", "OPTIMAL")
+    assert s.BestObjectiveBound() <= proof["value"]
 
 
 def test_record_names_every_step(proved):
@@ -81,15 +95,17 @@ def test_record_names_every_step(proved):
 
 
 def test_none_of_the_first_placements_routes(t, proved):
-    # tg_t at 3 sites: the relaxation has placements (its split column), and none routes, so
-    # every batch is routed INFEASIBLE until the relaxation runs out and the width grows.
+    # tg_t at 3 and 4 sites: the relaxation has placements (its split column), and none routes
+    # (at 4 sites for pin.access), so every batch is routed INFEASIBLE until the relaxation
+    # runs out and the width grows.
     _prob, _spec, sol, proof = proved("tg_t")
     at_three = [p for p in proof["placements"] if p["width_sites"] == 3]
     assert len(at_three) >= 2
     assert all(p["status"] == "INFEASIBLE" and "cost" not in p for p in at_three)
-    assert {"step": "widen", "width_sites": 3,
-            "reason": "no placement of the relaxation routes"} in proof["steps"]
-    assert (proof["relaxation_width_sites"], sol["width_sites"], proof["gap_sites"]) == (3, 4, 1)
+    for width in (3, 4):
+        assert {"step": "widen", "width_sites": width,
+                "reason": "no placement of the relaxation routes"} in proof["steps"]
+    assert (proof["relaxation_width_sites"], sol["width_sites"], proof["gap_sites"]) == (3, 5, 2)
 
 
 # =============================================================================================
@@ -208,17 +224,29 @@ def test_staged_refuses_hint(t):
 # =============================================================================================
 # The record in the cell spec and the committed layout proved again
 # =============================================================================================
-@pytest.fixture()
-def committed(t, tmp_path):
-    """nand2_t proved by `omtix prove` into a copy of its sources: (cells folder, solution)."""
-    cells = tmp_path / "cells"
+@pytest.fixture(scope="module")
+def proved_sources(t, tmp_path_factory):
+    """nand2_t proved by `omtix prove` into a copy of its sources, once a module."""
+    root = tmp_path_factory.mktemp("prove")
+    cells = root / "cells"
     cells.mkdir()
     (cells / "nand2_t.cdl").write_text((CASES / "nand2_t.cdl").read_text())
     text = (CASES / "nand2_t.toml").read_text().replace('method = "joint"', 'method = "staged"')
     (cells / "nand2_t.toml").write_text(text)
-    sol, _z3 = run.prove("nand2_t", template=t, cells_dir=cells, out=tmp_path / "out",
-                         z3_out=tmp_path / "z3", log=_quiet, magic=False)
+    sol, _z3 = run.prove("nand2_t", template=t, cells_dir=cells, out=root / "out",
+                         z3_out=root / "z3", log=_quiet, magic=False)
     return cells, sol
+
+
+@pytest.fixture()
+def committed(proved_sources, tmp_path):
+    """A copy of the proved sources for one test: (cells folder, solution)."""
+    cells, sol = proved_sources
+    copy_dir = tmp_path / "cells"
+    copy_dir.mkdir()
+    for path in cells.iterdir():
+        (copy_dir / path.name).write_text(path.read_text())
+    return copy_dir, copy.deepcopy(sol)
 
 
 def test_prove_keeps_the_record_in_the_cell_spec(committed):

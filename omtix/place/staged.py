@@ -125,8 +125,6 @@ class Placements:
                             f"{status} within the work budget {budget.total}")
         found = self._read(s)
         p = self.enc.p
-        # Only the placement is cut off. The bound of the rest, at least this one's, is not
-        # added: as a constraint it slowed core-based search on cfg_latch_1.
         self.enc.m.AddBoolOr([p[d.index, c, f].Not() for d, c, f
                               in zip(self.prob.devices, found.columns, found.flips)])
         return found
