@@ -362,13 +362,34 @@ def test_doglegs_never_cost_more(t):
     cell = netlist.read(CASES / "nand2_t.cdl", t, "nand2_t")
     spec = cellspec.read(CASES / "nand2_t.toml")
     plain = model.build(cell, spec, t)
-    spec_dog = dict(spec, place=dict(spec["place"], doglegs=True))
+    spec_dog = dict(spec, place=dict(spec["place"], doglegs=list(plain.routed_nets)))
     dog = model.build(cell, spec_dog, t)
     assert dog.doglegs and not plain.doglegs
     sol_plain, proof_plain = run.solve(plain, spec, log=_quiet)
     sol_dog, proof_dog = run.solve(dog, spec_dog, log=_quiet)
     assert sol_dog["width_sites"] == sol_plain["width_sites"]
     assert proof_dog["steps"][-1]["value"] <= proof_plain["steps"][-1]["value"]
+
+
+def test_doglegs_only_for_listed_nets(t):
+    prob, spec = _problem(t, "nand2_t")
+    prob.doglegs = frozenset({"Y"})
+    enc = cpsat.Encoding(prob, 4, routing=True)
+    assert {n: len(trunks) for n, trunks in enc.trunks.items()} == \
+        {n: 2 if n == "Y" else 1 for n in prob.routed_nets}
+
+
+@pytest.mark.parametrize("value, words", [
+    ("true", "place.doglegs is True; it lists the nets"),
+    ('["Y", "Q"]', "place.doglegs names Q, not a routed net"),
+    ('["VGND"]', "place.doglegs names VGND, not a routed net"),
+])
+def test_bad_doglegs_are_refused(t, tmp_path, value, words):
+    (tmp_path / "nand2_t.cdl").write_text((CASES / "nand2_t.cdl").read_text())
+    spec = (CASES / "nand2_t.toml").read_text().replace("seed = 1", f"seed = 1, doglegs = {value}")
+    (tmp_path / "nand2_t.toml").write_text(spec)
+    with pytest.raises(model.ModelError, match=re.escape(words)):
+        _problem(t, "nand2_t", tmp_path)
 
 
 def _relaxation_allows(prob, width, net, level_nm):

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from omtix import tech
-from omtix.place import cpsat, run, split
+from omtix.place import cpsat, run, split, staged
 
 CASES = Path(__file__).parent / "cases" / "place"
 
@@ -65,13 +65,12 @@ def test_inverter_bound_by_hand(t):
 
 
 def test_transmission_gate_bound_by_hand(t, monkeypatch):
-    # The 4-site layout that the joint model routes without pin.access, whose placement the
-    # constraint does not touch. A and Y each have an N and a P stub in one half-column (16
-    # each, as the inverter's Y). A pad on one row (1190 or 1530) is 3, and one between two
-    # rows (48.9 aF) 5.
+    # Both devices held in column 2 with A on the left, routed at 5 sites without pin.access.
+    # A and Y each have an N and a P stub in one half-column (16 each, as the inverter's Y). A
+    # pad on one row (1190 or 1530) is 3, and one between two rows (48.9 aF) 5.
     prob, spec = run.problem_for("tg_t", t, CASES)
     monkeypatch.setattr(cpsat.Encoding, "_pin_access", lambda self: None)
-    enc = cpsat.Encoding(prob, 4, routing=True)
+    enc = cpsat.Encoding(prob, 5, routing=True, held=staged.Placement((2, 2), (0, 0), -1))
     s, status = enc.solve(20.0, spec["place"]["seed"])
     assert status == "OPTIMAL"
     sol = enc.extract(s)

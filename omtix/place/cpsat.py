@@ -32,12 +32,15 @@ def run_solver(model, budget_work, seed, **parameters):
 
 class Encoding(Literals, Placement, Gates, Routing, Connectivity, Cuts):
     """One width of one problem. With `routing=False` it is the placement relaxation: devices,
-    gate pieces, pads and poly, whose infeasibility proves the joint model infeasible."""
+    gate pieces, pads and poly, whose infeasibility proves the joint model infeasible. A
+    `held` placement (columns and flips in netlist order) is fixed, and each net's routing is
+    made only within the half-columns that its terminals can reach."""
 
-    def __init__(self, prob: pm.Problem, width: int, routing: bool = True):
+    def __init__(self, prob: pm.Problem, width: int, routing: bool = True, held=None):
         self.prob = prob
         self.width = width
         self.routing = routing
+        self.held = held
         self.m = cp_model.CpModel()
         self.cols = list(prob.gate_columns(width))
         self.nlev = len(prob.levels_nm)
@@ -231,7 +234,7 @@ class Encoding(Literals, Placement, Gates, Routing, Connectivity, Cuts):
         nets = prob.routed_nets
         rows = prob.li_rows
         out["li1"] = [{"row": r, "h": h, "net": n} for r in rows for h in self.H for n in nets
-                      if val(self.inI[n, r, h])]
+                      if (n, r, h) in self.inI and val(self.inI[n, r, h])]
         out["bridges"] = [{"edge": e, "row": row, "net": n}
                           for (row, n, e), v in sorted(self.bridge.items(),
                                                        key=lambda kv: (kv[0][2], kv[0][0]))
@@ -241,7 +244,7 @@ class Encoding(Literals, Placement, Gates, Routing, Connectivity, Cuts):
                                                    key=lambda kv: (kv[0][2], kv[0][1]))
                         if val(v)]
         out["met1"] = [{"h": h, "t": t, "net": n} for t in self.tracks for h in self.H
-                       for n in nets if val(self.m1[n, h, t])]
+                       for n in nets if (n, h, t) in self.m1 and val(self.m1[n, h, t])]
         out["mcons"] = [{"h": h, "t": t, "net": n}
                         for (n, h, t), v in sorted(self.via.items(),
                                                    key=lambda kv: (kv[0][2], kv[0][1]))

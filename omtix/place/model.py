@@ -54,7 +54,7 @@ class Problem:
     vt_change_cols: int = 3
     first_gate_col: int = 1
     last_gate_from_right: int = 2
-    doglegs: bool = False
+    doglegs: frozenset = frozenset()     # nets that may take a second met1 trunk
     access: object = None       # tech.PinAccess: what blocks the router's landing on a pin
 
     def rows(self):
@@ -255,6 +255,19 @@ def check_landing(template):
                          "style's spacing gives; the model does not encode pin.access there")
 
 
+def _doglegs(cell, spec, routed):
+    """The nets of `[place] doglegs`, a list of routed net names."""
+    nets = spec["place"].get("doglegs", [])
+    if not isinstance(nets, list) or not all(isinstance(n, str) for n in nets):
+        raise ModelError(f"{cell}: the cell spec's place.doglegs is {nets!r}; it lists the "
+                         f"nets that may take a dogleg, by name")
+    unknown = [n for n in nets if n not in routed]
+    if unknown:
+        raise ModelError(f"{cell}: the cell spec's place.doglegs names {', '.join(unknown)}, "
+                         f"not a routed net of the cell")
+    return frozenset(nets)
+
+
 def build(cell, spec, template) -> Problem:
     """The placer's problem for one cell, or ModelError."""
     devices = []
@@ -322,6 +335,6 @@ def build(cell, spec, template) -> Problem:
         level_gap=dist.level_gap, break_cols=dist.break_cols,
         vt_change_cols=dist.vt_change_cols, first_gate_col=dist.first_gate_col,
         last_gate_from_right=dist.last_gate_from_right,
-        doglegs=bool(spec["place"].get("doglegs", False)),
+        doglegs=_doglegs(cell.name, spec, routed),
         access=template.access,
     )

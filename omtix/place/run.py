@@ -472,10 +472,8 @@ def solve_z3_staged(prob, spec, committed, log=print):
                              f"proof found it {want}; nothing written")
         del z
     width = committed["width_sites"]
-    enc = cpsat.Encoding(prob, width, routing=True)
     placement = staged.placement_of(prob, committed)
-    enc.m.AddBoolAnd([enc.p[d.index, c, f] for d, c, f
-                      in zip(prob.devices, placement.columns, placement.flips)])
+    enc = cpsat.Encoding(prob, width, routing=True, held=placement)
     z = z3run.load(enc, width, "routing")
     if z3run.check(z, width, "routing") != "sat":
         raise PlaceError(f"{prob.cell}: Z3 finds the committed placement unroutable at "

@@ -155,10 +155,7 @@ class Placements:
 def route(prob, width, placement, budget, seed, pads=None):
     """The least-capacitance routing of a held placement, its contacts free or held as `pads`
     ((net, column, level index) of every pad); (status, cost, solver, encoding, work)."""
-    enc = cpsat.Encoding(prob, width, routing=True)
-    held = [enc.p[d.index, c, f] for d, c, f
-            in zip(prob.devices, placement.columns, placement.flips)]
-    enc.m.AddBoolAnd(held)
+    enc = cpsat.Encoding(prob, width, routing=True, held=placement)
     if pads is not None:
         for key, v in enc.padlev.items():
             enc.m.AddBoolAnd([v if key in pads else v.Not()])

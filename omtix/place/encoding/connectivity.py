@@ -17,7 +17,7 @@ class Connectivity:
             if i == len(rows) - 1 and ("p", n, h // 2) in self.bridge:
                 out.append(self.bridge["p", n, h // 2])
         for k in self.pairs:
-            if r in k:
+            if r in k and (n, k, h) in self.link:
                 out.append(self.link[n, k, h])
         if with_pads:
             out += [lit for _q, lit in cover.get((n, r, h), [])]
@@ -28,10 +28,9 @@ class Connectivity:
         one present item is the root and every other present item has a joined neighbour of
         smaller depth."""
         m, rows = self.m, self.prob.li_rows
-        H = self.H
         items = {("I", r): self.has[n, r] for r in rows}
         items[("T",)] = hasm
-        for (row, net, e), present in self.edge_net.items():
+        for (row, net, e), present in self.stubs.items():
             if net == n:
                 items[("S", row, e)] = present
         for (g, q), present in self.pad.items():
@@ -49,7 +48,7 @@ class Connectivity:
             out += [(("P", q), lit) for q, lit in cover.get((n, r, h), [])]
             return out
 
-        for h in H:
+        for h in self.window[n]:
             for i, r in enumerate(rows):
                 own = owners(r, h)
                 # an interval and a pad sharing a node

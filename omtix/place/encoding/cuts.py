@@ -37,12 +37,11 @@ class Cuts:
                 cr = m.NewBoolVar(f"cross_{n}_{h}")
                 m.AddBoolOr([left[h].Not(), right[h + 1].Not(), cr])
                 ways = []
-                for r in rows:
-                    w = self._implies_all([self.own[n, r, h], self.own[n, r, h + 1]])
-                    ways.append(w)
-                for t in tracks:
-                    w = self._implies_all([self.m1[n, h, t], self.m1[n, h + 1, t]])
-                    ways.append(w)
+                for family, keys in ((self.own, [((n, r, h), (n, r, h + 1)) for r in rows]),
+                                     (self.m1, [((n, h, t), (n, h + 1, t)) for t in tracks])):
+                    for a, b in keys:
+                        if family.get(a) is not None and family.get(b) is not None:
+                            ways.append(self._implies_all([family[a], family[b]]))
                 m.Add(sum(ways) >= cr)
                 crossing[h].append(cr)
             # horizontal cuts; a net's stubs are known by row before its placement, and its
@@ -76,13 +75,14 @@ class Cuts:
                              if net == n and row == "p"]
                 else:
                     pair = rows[k - 1] + rows[k]
-                    ways += [self.link[n, pair, h] for h in H]
+                    ways += [self.link[n, pair, h] for h in H if (n, pair, h) in self.link]
                     if pair in between:
                         ways += [v for (g, _q, lv), v in self.padlev.items()
                                  if g == n and lv == between[pair]]
                 t0, t1 = ytracks[k], ytracks[k + 1]
                 for h in H:
-                    ways.append(self._implies_all([self.m1[n, h, t0], self.m1[n, h, t1]]))
+                    if (n, h, t0) in self.m1:
+                        ways.append(self._implies_all([self.m1[n, h, t0], self.m1[n, h, t1]]))
                 m.Add(sum(ways) >= cr)
         for h, lits in crossing.items():
             if len(lits) > len(tracks) + len(rows):

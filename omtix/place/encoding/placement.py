@@ -22,6 +22,9 @@ class Placement:
                 self.x[d.index, c] = self._one_of(
                     [self.p[d.index, c, 0], self.p[d.index, c, 1]], f"x_{d.index}_{c}")
             m.AddExactlyOne([self.p[d.index, c, f] for c in cols for f in (0, 1)])
+        if self.held is not None:
+            m.AddBoolAnd([self.p[d.index, c, f] for d, c, f
+                          in zip(prob.devices, self.held.columns, self.held.flips)])
 
         rows = prob.rows()
         self.filled = {}
@@ -62,6 +65,18 @@ class Placement:
         for group in pm.identical_groups(prob.devices):
             for d, e in zip(group, group[1:]):
                 m.Add(column[d.index] + 1 <= column[e.index])
+
+    def held_terminals(self):
+        """With a held placement, ({(row, net, edge)} of its stubs, {(gate net, column)} of
+        the pads that its gate pieces can reach); (None, None) without one."""
+        if self.held is None:
+            return None, None
+        stubs, pads = set(), set()
+        for d, c, f in zip(self.prob.devices, self.held.columns, self.held.flips):
+            left, right = terms(d, f)
+            stubs |= {(d.row, left, c), (d.row, right, c + 1)}
+            pads |= {(d.gate, q) for q in (c - 1, c, c + 1) if q in self.cols}
+        return stubs, pads
 
     def _pair(self, d, e):
         """Two devices of one row: neighbours only when they share an edge of one net, one

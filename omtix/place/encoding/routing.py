@@ -50,6 +50,11 @@ class Routing:
         levels = range(self.nlev)
         between = {k: lv for lv, k in enumerate(prob.level_rows) if len(k) == 2}
 
+        held_stubs, held_pads = self.held_terminals()
+        self.stubs = {key: v for key, v in self.edge_net.items()
+                      if key[1] in nets and (held_stubs is None or key in held_stubs)}
+        self.window = self._windows(held_stubs, held_pads)
+
         # rows that each pad covers
         self.padrow = {}
         cover = {}              # (n, r, h) -> [(q, padrow literal)]
@@ -67,14 +72,15 @@ class Routing:
         self.inI, self.has, self.own, self.link, self.bridge = {}, {}, {}, {}, {}
         self.pin, self.drawn, self.trunks = {}, {}, {}
         via_lits = {}
-        m1_cov = {(n, h, t): [] for n in nets for h in H for t in tracks}
+        m1_cov = {(n, h, t): [] for n in nets for h in self.window[n] for t in tracks}
         self.terms = {n: [] for n in nets}       # (h, rank, literal) of each terminal
 
         for n in nets:
+            W = self.window[n]
             # li1 intervals and the nodes each net owns
             for r in rows:
-                nodes, self.has[n, r] = self._interval(f"li_{n}_{r}", H)
-                for h in H:
+                nodes, self.has[n, r] = self._interval(f"li_{n}_{r}", W)
+                for h in W:
                     self.inI[n, r, h] = nodes[h]
                     pads_here = [lit for _q, lit in cover.get((n, r, h), [])]
                     self.own[n, r, h] = self._or([nodes[h]] + pads_here, f"own_{n}_{r}_{h}")
@@ -83,39 +89,39 @@ class Routing:
                 if g != n:
                     continue
                 for outside, inside in ((2 * q - 1, 2 * q), (2 * q + 3, 2 * q + 2)):
-                    if outside in H:
+                    if outside in W and inside in W:
                         m.AddBoolOr([self.inI[n, r, outside].Not(), lit.Not(),
                                      self.inI[n, r, inside]])
             for k in self.pairs:
-                for h in H:
+                for h in W:
                     v = m.NewBoolVar(f"link_{n}_{k}_{h}")
                     m.AddImplication(v, self.own[n, k[0], h])
                     m.AddImplication(v, self.own[n, k[1], h])
                     self.link[n, k, h] = v
                 # two links of one net side by side leave a 60 nm slot (li.3)
-                for h in H[:-1]:
+                for h in W[:-1]:
                     m.AddBoolOr([self.link[n, k, h].Not(), self.link[n, k, h + 1].Not()])
                 if k in between:
                     for q in cols:
                         if (n, q, k[0]) not in self.padrow:
                             continue
                         for h in (2 * q - 1, 2 * q + 3):
-                            if h in H:
+                            if h in W:
                                 m.AddBoolOr([self.padlev[n, q, between[k]].Not(),
                                              self.link[n, k, h].Not()])
 
-            # met1 trunks
-            trunks = [self._trunk(n, k, H) for k in ((1, 2) if prob.doglegs else (1,))]
+            # met1 trunks; a second one, hung on the first through one vertical jog, only for
+            # the nets that the cell spec lists as doglegs
+            trunks = [self._trunk(n, k, W) for k in ((1, 2) if n in prob.doglegs else (1,))]
             self.trunks[n] = trunks
             for trunk in trunks:
                 for (h, t), v in trunk["node"].items():
                     m1_cov[n, h, t].append(v)
-            if prob.doglegs:
-                # the second trunk hangs on the first through one vertical jog
+            if len(trunks) == 2:
                 one, two = trunks
                 m.AddImplication(two["has"], one["has"])
                 jogs = []
-                for h in H:
+                for h in W:
                     j = m.NewBoolVar(f"jog_{n}_{h}")
                     m.AddImplication(j, one["along"][h])
                     m.AddImplication(j, two["along"][h])
@@ -157,7 +163,7 @@ class Routing:
 
             # stubs: a bridge to row a (n) or from row d (p), or an mcon and a branch
             stub_via = {}
-            for (row, net, e), present in self.edge_net.items():
+            for (row, net, e), present in self.stubs.items():
                 if net != n:
                     continue
                 h = 2 * e
@@ -174,7 +180,7 @@ class Routing:
             # mcons on row nodes
             row_via = {}
             for r in rows:
-                for h in H:
+                for h in W:
                     v = m.NewBoolVar(f"mv_{n}_{r}_{h}")
                     m.AddImplication(v, self.own[n, r, h])
                     branch(h, prob.row_tracks[r], v)
@@ -188,9 +194,9 @@ class Routing:
 
             # a node alone on its row is joined to a bridge, a link or a pad (li.6)
             for i, r in enumerate(rows):
-                for h in H:
+                for h in W:
                     clause = [self.inI[n, r, h].Not()]
-                    clause += [self.inI[n, r, hh] for hh in (h - 1, h + 1) if hh in H]
+                    clause += [self.inI[n, r, hh] for hh in (h - 1, h + 1) if hh in W]
                     clause += self._attachments(n, i, h, cover, with_pads=True)
                     m.AddBoolOr(clause)
 
@@ -198,14 +204,14 @@ class Routing:
             if n in prob.pin_nets:
                 opts = []
                 for i, r in enumerate(rows):
-                    for h in H:
+                    for h in W:
                         if not h % 2:
                             continue
                         pin = m.NewBoolVar(f"pin_{n}_{r}_{h}")
                         piece = m.NewBoolVar("")
                         m.AddImplication(piece, self.inI[n, r, h])
                         m.AddBoolOr([self.inI[n, r, hh] for hh in (h - 1, h + 1)
-                                     if hh in H]).OnlyEnforceIf(piece)
+                                     if hh in W]).OnlyEnforceIf(piece)
                         m.AddBoolOr([piece] + [lit for _q, lit in cover.get((n, r, h), [])]
                                     ).OnlyEnforceIf(pin)
                         self.pin[n, r, h] = pin
@@ -215,7 +221,7 @@ class Routing:
 
             # li1 drawn: interval nodes and covered nodes with something attached
             for i, r in enumerate(rows):
-                for h in H:
+                for h in W:
                     v = m.NewBoolVar(f"drawn_{n}_{r}_{h}")
                     srcs = [self.inI[n, r, h], row_via[r, h]]
                     srcs += self._attachments(n, i, h, cover, with_pads=False)
@@ -225,6 +231,7 @@ class Routing:
                         m.AddImplication(s, v)
                     self.drawn[n, r, h] = v
 
+            self._span(n, trunks)
             self._connect(n, cover, stub_via, row_via, trunks[0]["has"])
 
         # mcons and met1
@@ -243,17 +250,11 @@ class Routing:
         # spacing on the grid
         for h in H:
             for r in rows:
-                m.AddAtMostOne([self.own[n, r, h] for n in nets])
+                self._apart({n: self.own.get((n, r, h)) for n in nets},
+                            {n: self.own.get((n, r, h + 1)) for n in nets})
             for t in tracks:
-                m.AddAtMostOne([self.m1[n, h, t] for n in nets])
-            if h + 1 in H:
-                for n in nets:
-                    for r in rows:
-                        others = [self.own[o, r, h + 1] for o in nets if o != n]
-                        m.Add(self.own[n, r, h] + sum(others) <= 1)
-                    for t in tracks:
-                        others = [self.m1[o, h + 1, t] for o in nets if o != n]
-                        m.Add(self.m1[n, h, t] + sum(others) <= 1)
+                self._apart({n: self.m1.get((n, h, t)) for n in nets},
+                            {n: self.m1.get((n, h + 1, t)) for n in nets})
         self._pin_access()
 
         anyvia = {}
@@ -271,6 +272,57 @@ class Routing:
                         m.Add(sum(anyvia[h, t]) + sum(anyvia[other]) <= 1)
 
         self._cuts()
+
+    def _apart(self, here, beside):
+        """At most one net on a node, and no other net on the node beside it."""
+        here = {n: v for n, v in here.items() if v is not None}
+        if len(here) > 1:
+            self.m.AddAtMostOne(list(here.values()))
+        for n, lit in here.items():
+            others = [v for o, v in beside.items() if o != n and v is not None]
+            if others:
+                self.m.Add(lit + sum(others) <= 1)
+
+    def _windows(self, held_stubs, held_pads):
+        """Each net's half-columns: all of them, or with a held placement its terminal span
+        plus one on each side (the stubs and the nodes that its pads can cover)."""
+        H = self.H
+        if held_stubs is None:
+            return {n: H for n in self.prob.routed_nets}
+        out = {}
+        for n in self.prob.routed_nets:
+            hs = [2 * e for (_row, net, e) in held_stubs if net == n]
+            hs += [h for (g, q) in held_pads if g == n for h in (2 * q, 2 * q + 1, 2 * q + 2)]
+            lo, hi = max(H[0], min(hs) - 1), min(H[-1], max(hs) + 1)
+            out[n] = list(range(lo, hi + 1))
+        return out
+
+    def _span(self, n, trunks):
+        """Span rule: a net's li1 and met1 lie within its terminal span plus one half-column
+        on each side, where its terminals are its stubs and the nodes that its pads cover."""
+        m, W = self.m, self.window[n]
+        at = {}
+        for (_row, net, e), v in self.stubs.items():
+            if net == n:
+                at.setdefault(2 * e, []).append(v)
+        for (g, q, _lv), v in self.padlev.items():
+            if g == n:
+                for h in (2 * q, 2 * q + 1, 2 * q + 2):
+                    at.setdefault(h, []).append(v)
+        left, right, prev = {}, {}, None
+        for h in W:
+            lits = at.get(h, []) + ([prev] if prev is not None else [])
+            prev = left[h] = self._or(lits) if lits else None
+        prev = None
+        for h in reversed(W):
+            lits = at.get(h, []) + ([prev] if prev is not None else [])
+            prev = right[h] = self._or(lits) if lits else None
+        nodes = [(h, self.inI[n, r, h]) for r in self.prob.li_rows for h in W]
+        nodes += [(h, trunk["along"][h]) for trunk in trunks for h in W]
+        for h, v in nodes:
+            reach = left.get(min(h + 1, W[-1])), right.get(max(h - 1, W[0]))
+            for lit in reach:
+                m.AddBoolOr([v.Not()] + ([lit] if lit is not None else []))
 
     def _pin_access(self):
         """pin.access: an L1M1_PR lands on every pin whose net has no met1, at the pin's node,
