@@ -9,12 +9,14 @@ PYTHON3 ?= python3
 STAMP := $(VENV)/installed.stamp
 NPROC := $(shell nproc)
 
-# The drawn cells: a cell joins CELLS when `omtix place` proves its layout in layout style 2.
-# None does yet (signoff/pending). Until then a cell is drawn from its solution file,
-# cells/CELL.json: lutmux4_1's was written without the solver, and the others are routed
-# layouts of the placer's model whose least capacitance is not proved.
-CELLS :=
-DRAWN := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
+# CELLS are placed by `omtix place` with the staged proof (layout style section 12), whose
+# record `make prove` keeps in cells/CELL.toml beside the placer's solution cells/CELL.json.
+# DRAWN cells have no staged proof within a sane budget (signoff/pending) and are drawn from
+# their solution file cells/CELL.json by `omtix draw`.
+CELLS := cfg_latch_1 sbtbuf_2
+DRAWN := lutmux4_1 sbmux4_1
+# Z3's steps 1 and 3 on every run; `make prove` runs them on every cell it proves.
+Z3_CELLS := sbtbuf_2
 
 # What a placement reads besides the cell's own sources.
 TEMPLATE := tech/sky130_template.toml
@@ -22,7 +24,7 @@ PLACER := $(wildcard omtix/*.py) \
           $(shell find omtix/place omtix/layout -name __pycache__ -prune -o -type f -print)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv place rebuild z3 char char-views unit signoff test cell clean FORCE
+.PHONY: all venv place prove rebuild z3 char char-views unit signoff test cell clean FORCE
 
 all: venv
 	$(MAKE) --no-print-directory -j$(NPROC) -O place
@@ -35,11 +37,20 @@ $(STAMP): pyproject.toml
 	$(PY) -m pip install --disable-pip-version-check --quiet -e .
 	touch $@
 
-# The committed views: cells/CELL.mag, then lef/CELL.lef through Magic.
-place: $(CELLS:%=cells/%.mag) $(CELLS:%=lef/%.lef) $(DRAWN:%=cells/%.mag)
+# The committed views: cells/CELL.mag, then lef/CELL.lef through Magic. A placed cell is drawn
+# from its committed placement and contacts, routed again (step 1 and the committed routing of
+# its proof), never by the whole search.
+place: $(CELLS:%=cells/%.mag) $(DRAWN:%=cells/%.mag)
 
-cells/%.mag lef/%.lef: cells/%.cdl cells/%.toml $(TEMPLATE) $(PLACER) | $(STAMP)
-	$(OMTIX) place $* --solver cpsat
+$(CELLS:%=cells/%.mag): cells/%.mag: cells/%.json cells/%.cdl cells/%.toml $(TEMPLATE) $(PLACER) | $(STAMP)
+	$(OMTIX) place $* --committed
+
+# The whole staged proof of each placed cell (or of CELL=NAME), Z3's steps 1 and 3 included:
+# the committed views, cells/CELL.json and the record in cells/CELL.toml.
+prove: | $(STAMP)
+	@for cell in $(if $(CELL),$(CELL),$(CELLS)); do \
+	  $(OMTIX) prove $$cell || exit 1; \
+	done
 
 # Cells drawn from a solution file: drawn under build/drawn, then copied to the committed views.
 $(DRAWN:%=cells/%.mag): cells/%.mag: cells/%.json cells/%.cdl cells/%.toml $(TEMPLATE) $(PLACER) | $(STAMP)
@@ -55,15 +66,15 @@ $(DRAWN:%=build/mag/%.mag): build/mag/%.mag: FORCE | $(STAMP)
 	rm -f build/mag/$*.mag build/gds/$*.gds build/lef/$*.lef
 	$(OMTIX) draw cells/$*.json --out build
 
-build/mag/%.mag build/place/%.json build/gds/%.gds build/lef/%.lef: FORCE | $(STAMP)
+$(CELLS:%=build/mag/%.mag): build/mag/%.mag: FORCE | $(STAMP)
 	rm -f build/mag/$*.mag build/place/$*.json build/gds/$*.gds build/lef/$*.lef
-	$(OMTIX) place $* --solver cpsat --out build
+	$(OMTIX) place $* --committed --out build
 
 FORCE:
 
-# Z3's proof of every placed cell (the second opinion on CP-SAT's width and cost).
+# Z3's steps 1 and 3 of the staged proof (the second opinion on CP-SAT's width and cost).
 z3: | $(STAMP)
-	@for cell in $(CELLS); do \
+	@for cell in $(Z3_CELLS); do \
 	  $(OMTIX) place $$cell --solver z3 --out build/z3 || exit 1; \
 	done
 
@@ -143,10 +154,10 @@ BLOCK := build/block
 
 block: | $(STAMP)
 	rm -rf $(BLOCK)
-	for cell in $(DRAWN); do $(OMTIX) draw cells/$$cell.json --out $(BLOCK) || exit 1; done
+	for cell in $(CELLS) $(DRAWN); do $(OMTIX) draw cells/$$cell.json --out $(BLOCK) || exit 1; done
 	start=$$(date +%s); \
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-	  WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(NUM_CORES) OMTIX_CELLS="$(DRAWN)" \
+	  WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(NUM_CORES) OMTIX_CELLS="$(CELLS) $(DRAWN)" \
 	  > $(BLOCK)/orfs.log 2>&1 \
 	  || { tail -40 $(BLOCK)/orfs.log; exit 1; }; \
 	echo "block: $$(( $$(date +%s) - start )) s on $(NUM_CORES) cores" | tee $(BLOCK)/time.txt

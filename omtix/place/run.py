@@ -581,7 +581,7 @@ def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=No
     lef_dir = out / "lef" if out else ROOT / "lef"
     place_dir.mkdir(parents=True, exist_ok=True)
     solution_io.dump_solution(sol, place_dir / f"{cell}.json")
-    if out is None and solver == "cpsat":
+    if out is None and solver == "cpsat" and not committed:
         solution_io.dump_solution(sol, cell_sources(cell, cells_dir)[0].with_suffix(".json"))
     write_views(sol, rects, template, prob.ports, spec["pins"], mag_dir, gds_dir, lef_dir, magic)
     if solver == "z3":

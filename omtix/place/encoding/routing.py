@@ -5,6 +5,11 @@
 class Routing:
     """Channel routing: li1 intervals, met1 trunks, mcon branches, pins and pin access."""
 
+    # Half-columns beyond a net's terminal span that its li1, met1 and mcons may reach. One
+    # left cfg_latch_1's placement of least bound unroutable under pin.access; two keep its
+    # least capacitance (reports/placer-proof.md).
+    SPAN_MARGIN = 2
+
     def _interval(self, name, H, lits=None):
         """Node literals along H that form at most one interval; returns (nodes, present)."""
         m = self.m
@@ -285,7 +290,7 @@ class Routing:
 
     def _windows(self, held_stubs, held_pads):
         """Each net's half-columns: all of them, or with a held placement its terminal span
-        plus one on each side (the stubs and the nodes that its pads can cover)."""
+        plus SPAN_MARGIN on each side (the stubs and the nodes that its pads can cover)."""
         H = self.H
         if held_stubs is None:
             return {n: H for n in self.prob.routed_nets}
@@ -293,13 +298,15 @@ class Routing:
         for n in self.prob.routed_nets:
             hs = [2 * e for (_row, net, e) in held_stubs if net == n]
             hs += [h for (g, q) in held_pads if g == n for h in (2 * q, 2 * q + 1, 2 * q + 2)]
-            lo, hi = max(H[0], min(hs) - 1), min(H[-1], max(hs) + 1)
+            lo = max(H[0], min(hs) - self.SPAN_MARGIN)
+            hi = min(H[-1], max(hs) + self.SPAN_MARGIN)
             out[n] = list(range(lo, hi + 1))
         return out
 
     def _span(self, n, trunks):
-        """Span rule: a net's li1 and met1 lie within its terminal span plus one half-column
-        on each side, where its terminals are its stubs and the nodes that its pads cover."""
+        """Span rule: a net's li1 and met1, and so its mcons and branches, lie within its
+        terminal span plus SPAN_MARGIN half-columns on each side; its terminals are its stubs
+        and the nodes that its pads cover."""
         m, W = self.m, self.window[n]
         at = {}
         for (_row, net, e), v in self.stubs.items():
@@ -317,10 +324,11 @@ class Routing:
         for h in reversed(W):
             lits = at.get(h, []) + ([prev] if prev is not None else [])
             prev = right[h] = self._or(lits) if lits else None
+        margin = self.SPAN_MARGIN
         nodes = [(h, self.inI[n, r, h]) for r in self.prob.li_rows for h in W]
         nodes += [(h, trunk["along"][h]) for trunk in trunks for h in W]
         for h, v in nodes:
-            reach = left.get(min(h + 1, W[-1])), right.get(max(h - 1, W[0]))
+            reach = left.get(min(h + margin, W[-1])), right.get(max(h - margin, W[0]))
             for lit in reach:
                 m.AddBoolOr([v.Not()] + ([lit] if lit is not None else []))
 
