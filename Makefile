@@ -96,11 +96,12 @@ unit: | $(STAMP)
 signoff:
 	signoff run signoff/omtix.toml
 
-# unit, rebuild (cells in parallel, one process each), z3, char, signoff; each stage prints its duration,
-# the first that fails ends the run, and signoff/pending is printed either way.
+# unit, rebuild (cells in parallel, one process each), z3, char, block, signoff; each stage prints its
+# duration, the first that fails ends the run, and signoff/pending is printed either way. The tile is
+# built from the committed LEF and Liberty, which rebuilt and char hold equal to CI's own.
 test: | $(STAMP)
 	@status=0; \
-	for stage in unit rebuild z3 char signoff; do \
+	for stage in unit rebuild z3 char block signoff; do \
 	  start=$$(date +%s); \
 	  if [ $$stage = rebuild ]; then jobs="-j$(NPROC) -O"; else jobs=; fi; \
 	  $(MAKE) --no-print-directory $$jobs $$stage || status=$$?; \
