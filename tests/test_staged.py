@@ -361,3 +361,33 @@ def test_record_part_is_replaced(tmp_path):
     text = path.read_text()
     assert text.count(record.TITLE) == 1
     assert tomllib.loads(text) == {"cell": "c", "proof": {"value": 2}}
+
+
+# =============================================================================================
+# The committed placement in place of step 2
+# =============================================================================================
+def test_committed_placement_takes_the_place_of_the_list(t, committed):
+    cells, sol = committed
+    path = cells / "nand2_t.toml"
+    path.write_text(path.read_text().replace('method = "staged"',
+                                             'method = "staged", placement = "committed"', 1))
+    prob, spec = run.problem_for("nand2_t", t, cells)
+    again, proof = run.solve(prob, spec, log=_quiet, committed=sol)
+    assert proof["claim"].startswith("least capacitance of the committed placement")
+    assert [step["step"] for step in proof["steps"]] == \
+        ["width", "placements", "routing", "committed routing"]
+    assert proof["steps"][1]["source"] == "committed solution"
+    assert proof["devices"] == sol["proof"]["devices"]
+    assert proof["value"] == sol["proof"]["value"]
+
+
+def test_committed_placement_without_a_solution_fails(t):
+    prob, spec = _staged(t, "nand2_t", placement="committed")
+    with pytest.raises(run.PlaceError, match="there is no committed solution"):
+        run.solve(prob, spec, log=_quiet)
+
+
+def test_unknown_placement_source_fails(t):
+    prob, spec = _staged(t, "nand2_t", placement="reference")
+    with pytest.raises(run.PlaceError, match="place.placement is 'reference'"):
+        run.solve(prob, spec, log=_quiet)

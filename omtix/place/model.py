@@ -8,7 +8,8 @@ from omtix import tech
 
 RAILS = ("VGND", "VPWR")
 BODIES = ("VNB", "VPB")
-PLACE_KEYS = ("budget_work", "seed", "proof_work", "doglegs", "method", "z3_rlimit", "placements")
+PLACE_KEYS = ("budget_work", "seed", "proof_work", "doglegs", "method", "z3_rlimit", "placements",
+              "placement")
 
 
 class ModelError(Exception):

@@ -160,7 +160,7 @@ def solve(prob, spec, solver="cpsat", max_width=None, log=print, hint=None, comm
         raise PlaceError(f"{prob.cell}: a hint serves the joint model only, and the cell spec "
                          f"asks for the {method}")
     if method == "staged":
-        return solve_staged(prob, spec, max_width=max_width, log=log)
+        return solve_staged(prob, spec, max_width=max_width, log=log, committed=committed)
     spent = 0.0
     steps = []
     tried = widths_tried(prob, max_width)
@@ -260,16 +260,29 @@ def placements_k(prob, spec):
     return count
 
 
-def solve_staged(prob, spec, max_width=None, log=print):
+def solve_staged(prob, spec, max_width=None, log=print, committed=None):
     """Width, placements and routing in turn (layout style section 12); the committed
-    routing of the chosen placement is the layout. Anything undecided is a PlaceError."""
+    routing of the chosen placement is the layout. With `[place] placement = "committed"`
+    the committed solution's placement takes the place of step 2. Anything undecided is a
+    PlaceError."""
     from . import staged
     count = placements_k(prob, spec)
     budget = staged.Budget(spec["place"]["budget_work"])
     seed = int(spec["place"]["seed"])
     tried = widths_tried(prob, max_width)
+    source = spec["place"].get("placement", "listed")
+    if source not in ("listed", "committed"):
+        raise PlaceError(f"{prob.cell}: the cell spec's place.placement is {source!r}; it is "
+                         f"\"listed\" (step 2) or \"committed\" (the committed solution's)")
+    given = None
+    if source == "committed":
+        if committed is None:
+            raise PlaceError(f"{prob.cell}: the cell spec takes the committed placement, and "
+                             f"there is no committed solution; nothing solved or written")
+        given = (committed["width_sites"], staged.placement_of(prob, committed))
     try:
-        enc, s, record = staged.solve(prob, count, list(tried), budget, seed, log=log)
+        enc, s, record = staged.solve(prob, count, list(tried), budget, seed, log=log,
+                                      given=given)
     except staged.Undecided as exc:
         raise PlaceError(f"{exc}; nothing written") from None
     sol = enc.extract(s)
@@ -562,7 +575,8 @@ def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=No
     checked = load_hint(hint, prob, template) if hint is not None else None
     staged = method_of(prob, spec) == "staged"
     source = None
-    if committed or (solver == "z3" and staged):
+    if committed or (staged and (solver == "z3"
+                                 or spec["place"].get("placement") == "committed")):
         source = committed_solution(cell, template, cells_dir)
     if committed and solver == "cpsat":
         if checked is not None:
@@ -592,9 +606,7 @@ def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=No
         spent = f"work {proof['work_total']} of {proof['budget_work']}"
     claim = "proved optimal"
     if proof["method"] == "staged":
-        claim = (f"least capacitance over the {proof.get('placements_k', 'committed')} "
-                 f"placements of least bound") if solver == "cpsat" else \
-            "steps 1 and 3 of the staged proof"
+        claim = proof["claim"] if solver == "cpsat" else "steps 1 and 3 of the staged proof"
     log(f"{cell}: {sol['width_sites']} sites, {claim}; {spent}; wrote "
         f"{mag_dir / (cell + '.mag')}")
     return sol

@@ -121,8 +121,10 @@ class Placements:
         if status == "INFEASIBLE":
             return None
         if status != "OPTIMAL":
+            found = f", best bound {s.ObjectiveValue():.0f}" if status == "FEASIBLE" else ""
             raise Undecided(f"{self.prob.cell}: {self.width} sites, placement {self.solves}: "
-                            f"{status} within the work budget {budget.total}")
+                            f"{status}{found}, lower bound {s.BestObjectiveBound():.0f} after "
+                            f"{work} units, within the work budget {budget.total}")
         found = self._read(s)
         p = self.enc.p
         self.enc.m.AddBoolOr([p[d.index, c, f].Not() for d, c, f
@@ -173,10 +175,31 @@ def pads_of(prob, solution):
 # =============================================================================================
 # The proof
 # =============================================================================================
-def solve(prob, count, widths, budget, seed, log=print):
+def _route_listed(prob, width, placement, budget, seed, listed, steps, log):
+    """Step 3 for one placement, recorded; its (cost, encoding, solver), cost None when it
+    does not route."""
+    status, cost, s, enc, work = route(prob, width, placement, budget, seed)
+    log(f"{prob.cell}: {width} sites, bound {placement.bound}: routing {status}"
+        + (f" {cost}" if cost is not None else "") + f" (work {work})")
+    if status not in ("OPTIMAL", "INFEASIBLE"):
+        raise Undecided(f"{prob.cell}: {width} sites, the routing of placement "
+                        f"{len(listed) + 1} (bound {placement.bound}) is {status} within the "
+                        f"work budget {budget.total}")
+    entry = {"rank": len(listed) + 1, "width_sites": width, "bound": placement.bound,
+             "status": status, "work": work, "devices": placement.devices(prob)}
+    if cost is not None:
+        entry["cost"] = cost
+    listed.append(entry)
+    steps.append({"step": "routing", "width_sites": width, "rank": entry["rank"],
+                  "status": status, "work": work})
+    return cost, enc, s
+
+
+def solve(prob, count, widths, budget, seed, log=print, given=None):
     """Width, placements and routing in turn. Returns (encoding, solver, record) of the
     committed routing: the least-capacitance placement of the first K that route, routed
-    again with its contacts held so that the layout can be rebuilt from the solution file."""
+    again with its contacts held so that the layout can be rebuilt from the solution file.
+    A `given` (width, placement) takes the place of step 2, and the record says so."""
     if type(count) is not int or count < LEAST_K:
         raise ValueError(f"{prob.cell}: the cell spec's place.placements is {count!r}; the "
                          f"staged method takes a whole number of at least {LEAST_K}")
@@ -184,6 +207,15 @@ def solve(prob, count, widths, budget, seed, log=print):
     relaxed = width
     listed = []
     best = None
+    if given is not None:
+        width, placement = given
+        steps.append({"step": "placements", "width_sites": width, "found": 1, "solves": 0,
+                      "work": 0.0, "source": "committed solution"})
+        cost, enc, s = _route_listed(prob, width, placement, budget, seed, listed, steps, log)
+        if cost is None:
+            raise Undecided(f"{prob.cell}: the committed placement does not route at {width} "
+                            f"sites")
+        best = (cost, placement, enc.extract(s))
     while best is None:
         if width > widths[-1]:
             raise Undecided(f"{prob.cell}: no placement routes up to {widths[-1]} sites")
@@ -199,23 +231,10 @@ def solve(prob, count, widths, budget, seed, log=print):
             if not batch:
                 break
             for placement in batch:
-                status, cost, s, enc, work = route(prob, width, placement, budget, seed)
-                log(f"{prob.cell}: {width} sites, bound {placement.bound}: routing {status}"
-                    + (f" {cost}" if cost is not None else "") + f" (work {work})")
-                if status not in ("OPTIMAL", "INFEASIBLE"):
-                    raise Undecided(f"{prob.cell}: {width} sites, the routing of placement "
-                                    f"{len(listed) + 1} (bound {placement.bound}) is {status} "
-                                    f"within the work budget {budget.total}")
-                entry = {"rank": len(listed) + 1, "width_sites": width,
-                         "bound": placement.bound, "status": status, "work": work,
-                         "devices": placement.devices(prob)}
-                if cost is not None:
-                    entry["cost"] = cost
-                    if best is None or cost < best[0]:
-                        best = (cost, placement, enc.extract(s))
-                listed.append(entry)
-                steps.append({"step": "routing", "width_sites": width,
-                              "rank": entry["rank"], "status": status, "work": work})
+                cost, enc, s = _route_listed(prob, width, placement, budget, seed, listed,
+                                             steps, log)
+                if cost is not None and (best is None or cost < best[0]):
+                    best = (cost, placement, enc.extract(s))
         if best is None:
             steps.append({"step": "widen", "width_sites": width,
                           "reason": "no placement of the relaxation routes"})
@@ -229,8 +248,12 @@ def solve(prob, count, widths, budget, seed, log=print):
     if status != "OPTIMAL" or held_cost != cost:
         raise Undecided(f"{prob.cell}: the chosen placement routed with its contacts held is "
                         f"{status} ({held_cost}), not {cost}")
-    record = {"method": "staged", "placements_k": count, "relaxation_width_sites": relaxed,
-              "width_sites": width, "gap_sites": width - relaxed, "value": cost,
+    claim = (f"least capacitance over the {count} placements of least bound" if given is None
+             else "least capacitance of the committed placement; the placements of least "
+                  "bound are not listed")
+    record = {"method": "staged", "claim": claim, "placements_k": count,
+              "relaxation_width_sites": relaxed, "width_sites": width,
+              "gap_sites": width - relaxed, "value": cost,
               "objective": "switched wire capacitance, units of cost_unit_af",
               "placements": listed, "steps": steps,
               "devices": placement.devices(prob),

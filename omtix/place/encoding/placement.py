@@ -54,13 +54,14 @@ class Placement:
                     if srcs:
                         self.edge_net[row, n, e] = self._or(srcs, f"en_{row}_{n}_{e}")
 
-        # mirror symmetry: the first device in the left half
+        # Symmetry breaking, for a search over placements only: the first device stands in the
+        # left half, and identical devices (one row, model, size, gate and pair of terminals),
+        # which trade places without changing the layout, in the order of the netlist. The
+        # first device keeps its mirror constraint, because it is the first of its own group.
+        if self.held is not None:
+            return
         d0 = prob.devices[0]
         m.Add(2 * sum(c * self.x[d0.index, c] for c in cols) <= W - 1)
-
-        # Identical devices (one row, model, size, gate and pair of terminals) trade places
-        # without changing the layout, so they stand in the order of the netlist. The first
-        # device keeps its mirror constraint, because it is the first of its own group.
         column = {d.index: sum(c * self.x[d.index, c] for c in cols) for d in prob.devices}
         for group in pm.identical_groups(prob.devices):
             for d, e in zip(group, group[1:]):

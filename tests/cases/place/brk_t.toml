@@ -2,6 +2,7 @@
 cell = "brk_t"
 pins = { A = "input", B = "input", Y = "output", Z = "output" }
 activity = { A = 1.0, B = 1.0, Y = 1.0, Z = 1.0 }
-# z3_rlimit: 5 times the rlimit of the Z3 proof (18830217, every check and the models'
-# translation, z3-solver 5.5.0.0, seed 1, 2026-12-20).
-place = { method = "joint", placements = 2, budget_work = 200.0, seed = 1, z3_rlimit = 94151085 }
+# z3_rlimit: 5 times the rlimit of the Z3 proof (24545715, every check and the models'
+# translation, z3-solver 5.5.0.0, seed 1, with pin.access and the objective in 10 aF
+# units, 2026-12-20).
+place = { method = "joint", placements = 2, budget_work = 200.0, seed = 1, z3_rlimit = 122728575 }

@@ -193,13 +193,49 @@ Magic, so they keep 55.
 ## 8. Routing in the model
 
 Channel routing, exact within its style. Each net has at most one interval on each of the rows a
-to d and one met1 trunk (one track, one interval), or two trunks joined by one jog where the cell
-takes doglegs (`[place] doglegs = true`). Each terminal (an N or a P stub, a pad) reaches one of
-the net's pieces: a stub through its bridge (N to row a, row d to P) or an mcon and a met1 branch
-at its own half-column to the trunk; a pad through a covered node inside an interval of one of
-its rows, a link from a covered node to a neighbouring row's interval, or an mcon on a covered
-node and a branch. The net's pieces and terminals are joined into one connected whole by links,
-pads between rows, mcon branches and terminals that reach two pieces.
+to d and one met1 trunk (one track, one interval), or two trunks joined by one jog for the nets
+that the cell spec lists in `[place] doglegs`. Each terminal (an N or a P stub, a pad) reaches
+one of the net's pieces: a stub through its bridge (N to row a, row d to P) or an mcon and a met1
+branch at its own half-column to the trunk; a pad through a covered node inside an interval of
+one of its rows, a link from a covered node to a neighbouring row's interval, or an mcon on a
+covered node and a branch. The net's pieces and terminals are joined into one connected whole by
+links, pads between rows, mcon branches and terminals that reach two pieces.
+
+Three rules of the style keep the model to what a cell needs. The geometry checker does not
+hold them, because every layout that keeps them is also a layout without them.
+
+| rule | what it allows | why |
+|---|---|---|
+| span | a net's li1, met1, mcons and branches only within its terminal span plus two half-columns on each side; the span runs from the net's leftmost to its rightmost stub or covered node of a pad | wiring beyond the terminals joins nothing; one half-column left cfg_latch_1's placement of least bound unroutable under pin.access, two keep its least capacitance |
+| doglegs | a second trunk only for the nets in `[place] doglegs` | lutmux4_1 needs one for N0 alone; a second trunk for every net was a third of its model |
+| joins | a connectivity witness only where two pieces can meet: an interval and a pad on the pad's covered nodes, a stub at its own edge, and any two pieces only inside the net's span | the witnesses of every pair of pieces at every half-column were most of the rest |
+
+With a placement held (section 12) the span of each net is known before the model is built, so
+its routing is made only there: lutmux4_1 at 22 sites has 98,442 variables in the joint model
+with doglegs for every net, 69,036 with doglegs for N0 alone and 27,539 with its placement held.
+The joint model holds the span rule by clauses from each node to the net's terminals on either
+side.
+
+### 8.1 The objective
+
+The objective is the switched wire capacitance: the sum over the routed nets of activity times
+the capacitance of the net's stubs, pads, li1 nodes, bridges, links, met1 nodes and mcons. Each
+element counts its capacitance from Magic's sky130A extraction rules (`[capacitance]` of the
+template) rounded to whole units of `cost_unit_af` (10 aF); a half unit rounds up. An mcon
+counts its extracted value, which is zero. The activity is 1 for a signal net and 0 for a
+configuration net, whose wiring then follows from connectivity alone; the cell spec gives it
+for every routed net, and any other value is refused. The units of one element are listed in
+the following table.
+
+| element | size (nm) | capacitance (aF) | units |
+|---|---|---|---|
+| li1 node | 170 x 230 | 17.86 | 2 |
+| met1 node | 140 x 230 | 19.49 | 2 |
+| mcon | | 0 | 0 |
+| bridge or link | 170 x 170 | 13.20 | 1 |
+| stub | 170 x 330 | 25.63 | 3 |
+| pad on one row | 170 x 330 | 25.63 | 3 |
+| pad between two rows | 170 x 630 | 48.93 | 5 |
 
 ## 9. Pins
 
@@ -310,20 +346,58 @@ pad's level. Every gate piece appears in exactly one pad's `gates`.
 
 ## 12. The proof
 
-The placer tries widths from the lower bound up. At each width the placement relaxation (devices,
-gate pieces, pads and poly, without routing) runs first, and its infeasibility proves the width
-infeasible. At the first width that it allows, one of two methods, set by `[place] method` in the
-cell spec, finds the least switched capacitance:
+The placer proves three things in turn, each exactly, with the staged method (`[place] method =
+"staged"`, the default). Every solve uses one worker and the cell's seed, and all of them draw on
+one work budget in CP-SAT's deterministic units (`[place] budget_work`).
 
-- `joint` (the default) solves placement and routing in one CP-SAT model.
-- `split` is a logic-based Benders decomposition. A placement master minimises a lower bound of
-  each net's capacitance. The stubs and pads of its answer (the signature, which is all that
-  routing sees of a placement) go to a routing subproblem, the joint model with that signature
-  fixed and the best cost so far as a strict upper limit, solved by core-based search. The
-  signature is then cut off. The width is proved when the master finds no placement under the
-  best routed cost, and infeasible when the master runs out of placements with none routed.
+1. Width. From the lower bound up, the placement relaxation (devices, gate pieces, pads and
+   poly with every rule of sections 2 and 3, without routing) is solved at each width. Its
+   infeasibility proves a width infeasible, and the first width that it allows is the
+   relaxation width. The relaxation is contact-aware: each column's contact window and the
+   levels that split columns and neighbouring pads leave are part of it.
+2. Placements. At that width the K placements (device columns and flips) of least placement
+   bound are listed, K being `[place] placements` in the cell spec (at least 2). Each solve of
+   the relaxation minimises the bound of the table below over the placements not yet listed,
+   and the one it finds is cut off. Equal bounds are ordered by the vector of device columns,
+   then of flips, in netlist order: a bound is handed out only when a solve has returned a
+   greater one or none, so the order does not depend on which of them the search finds first.
+3. Routing. Each listed placement is routed with its contacts free (the joint model with the
+   placement held, cut to each net's span, section 8) and proved optimal or unroutable by
+   core-based search. The least cost is written, the first in the list where costs are equal.
+   When none of the K routes, the next K are taken, and when the relaxation has no placement
+   left the width grows by one site.
 
-The master's bound of one net is built from the terms in the following table. The net's cells
+Step 1 runs CP-SAT without its LP (linearization level 0), which decided sbmux4_1 at 13 sites in
+6.1 units against 84.1 with it, and steps 2 and 3 run core-based search at linearization level
+0, the only search that proved cfg_latch_1's routing with its contacts free (69.5 units, where
+level 1 left it FEASIBLE after 150).
+
+The chosen placement is then routed once more with its contacts held (the committed routing),
+which must give the same cost, and that layout is written. CI proves step 1 and the committed
+routing again from the committed solution file (`omtix place CELL --committed`), within 1.5
+times their recorded work, and draws the layout from that solve, so the rebuilt views equal the
+committed ones without the search over placements. A step that ends UNKNOWN or spends the budget
+is a failure, and nothing is written.
+
+The claim is the least width of the relaxation and the least capacitance over the K placements
+of least bound. Where the layout is wider than the relaxation width, the difference is the gap
+in sites, and that the narrower widths do not route is not proved. Whether a placement outside
+the list routes cheaper is not proved either.
+
+The other methods solve the same model in other ways and serve as references for the staged
+one:
+
+- `joint` solves placement and routing in one CP-SAT model, width by width from the lower bound
+  after the relaxation.
+- `split` is a logic-based Benders decomposition. A placement master minimises the placement
+  bound. The stubs and pads of its answer (the signature, which is all that routing sees of a
+  placement) go to a routing subproblem, the joint model with that signature fixed and the best
+  cost so far as a strict upper limit, solved by core-based search. The signature is then cut
+  off. The width is proved when the master finds no placement under the best routed cost, and
+  infeasible when the master runs out of placements with none routed.
+
+The placement bound of one net is built from the terms in the following table, in the units
+of section 8.1 and times the net's activity. The net's cells
 are the points (level, h) of the routing grid that it holds. Level 0 and 5 are the N and P stub
 tracks and levels 1 to 4 the rows a to d with the met1 tracks above them. Every join of a route
 is between neighbouring cells, so a routed net is one connected set of cells, which spans at
@@ -337,18 +411,30 @@ cover are free cells, and every other cell holds li1 or met1.
 | cells | min(li1, met1) node capacitance times the largest of: the levels between terminals that no terminal holds, the half-columns between terminals that no terminal holds, and the spanned cells less the free cells |
 | row crossings (a-b, b-c, c-d) that no pad of the net spans | one link each, or two mcons once when the net takes met1, whichever is less |
 
-A run's `proof` lists each step with its width, model (`placement`, `joint` or `split`), status
-and work in CP-SAT's deterministic units, and for the split its rounds, master work and routing
-work. It also holds the lower bound, the method, the total work, the budget, the seed and the
-workers. With `--hint` it holds the hint's file and width and whether the joint model took it,
-because a hint changes only what is searched first.
+A staged run's `proof` holds the method, K, the lower bound, the relaxation width, the width,
+the gap in sites and the cost (`value`). Its `steps` name each step (`width`, `placements`,
+`routing`, `widen`, `committed routing`) with its width, status and work; `placements` lists
+each routed placement with its rank, bound, status, cost and device columns and flips, and
+`devices` the chosen one. It also holds the work of the committed routing, the total work, the
+budget, the seed and the workers. `omtix prove CELL` (`make prove`) keeps this record, and Z3's
+of section 13, at the end of the cell spec, and `--committed` refuses a solution file whose
+proof differs from it.
+
+A joint or split run's `proof` lists each step with its width, model (`placement`, `joint` or
+`split`), status and work, and for the split its rounds, master work and routing work. It also
+holds the lower bound, the method, the total work, the budget, the seed and the workers. With
+`--hint` (joint model only) it holds the hint's file and width and whether the joint model took
+it, because a hint changes only what is searched first.
 
 ## 13. The Z3 encoding
 
-`omtix place CELL --solver z3` proves with Z3 the model that section 12 proves with CP-SAT. It
-builds the same `cpsat.Encoding` (the placement relaxation, then the joint model) and translates
-its CP-SAT model (`CpModelProto`) into Z3 terms (`omtix/place/smt.py`), one Z3 context and solver
-for each model, so the model description is one and only the encoding differs.
+`omtix place CELL --solver z3` proves with Z3 the models that section 12 proves with CP-SAT. It
+builds the same `cpsat.Encoding` and translates its CP-SAT model (`CpModelProto`) into Z3 terms
+(`omtix/place/smt.py`), one Z3 context and solver for each model, so the model description is one
+and only the encoding differs. With the staged method Z3 is the second opinion on steps 1 and 3
+of the committed layout (`cells/CELL.json`): the placement relaxation is unsat one site under the
+relaxation width and sat at it, and the committed placement, its contacts free, routes at the
+committed cost. With the joint method it proves the joint model width by width as below.
 
 | CP-SAT constraint | Z3 term |
 |---|---|
@@ -368,9 +454,12 @@ within its domain.
 | seed | `[place] seed` as the solver's smt.random_seed and Z3's sat.random_seed |
 | threads | 1; no timeout |
 | hint | refused (a hint serves CP-SAT) |
-| method | the joint model, whatever `[place] method` says |
+| method | steps 1 and 3 of the committed layout (staged), or the joint model (joint and split) |
 
-The proof goes width by width from the lower bound. At each width the placement relaxation is
+In the staged method the routing of step 3 descends in the same way as the joint model below,
+from the first layout of the held placement, and its least cost must equal the committed one;
+any other width or cost fails the command. The joint method's proof goes width by width from
+the lower bound. At each width the placement relaxation is
 checked first, and then the joint model; an unsat of either proves the width infeasible. At the
 first width where the joint model is sat, the search descends: the cost C of each layout found
 is bounded, cost <= C - 1, in the same solver, until that bound is unsat, which proves C the
@@ -379,21 +468,21 @@ rlimit spent, fails the command with the width and the step (`placement`, `joint
 cost <= N`), and nothing is written. The layout is the last sat model, read by the encoding's own
 extraction into a solution file, and passes the geometry checker before any view is written.
 
-A run's `proof` holds `solver` (z3), the lower bound, the method (joint) and each step with its
-width, model, status (sat or unsat), rlimit used, the bound of a descending step and the cost of
-a sat joint step. It also holds the cost (`value`), the rlimit used in total and the cell's
+A run's `proof` holds `solver` (z3), the lower bound, the method and each step with its width,
+model (`placement`, `joint` or `routing`), status (sat or unsat), rlimit used, the bound of a
+descending step and the cost of a sat step. It also holds the cost (`value`), the rlimit used in total and the cell's
 limit, the seed and Z3's version. There is no tie-break (DR-18): Z3 and CP-SAT are compared by
 width and cost, not by file.
 
-Measured on 2026-12-20 with z3-solver 5.5.0.0 and seed 1, with pin.access (section 9.1). The
-test cells' specs (`tests/cases/place`) set `z3_rlimit` to 5 times their proof, inv_t's and
-nand2_t's as measured before pin.access.
+The joint method's proofs of the test cells are listed in the following table, measured on
+2026-12-20 with z3-solver 5.5.0.0 and seed 1, with pin.access (section 9.1) and the objective of
+section 8.1. The test cells' specs (`tests/cases/place`) set `z3_rlimit` to 5 times their proof.
 
 | cell | width (sites) | steps | cost (as CP-SAT) | rlimit of the proof | seconds |
 |---|---|---|---|---|---|
-| inv_t | 3 | 8 | 375500 | 331256 | 0.9 |
-| nand2_t | 4 | 7 | 389400 | 1717881 | 1.6 |
-| brk_t | 6 (4 and 5 unsat in the placement) | 16 | 236200 | 18830217 | 10.6 |
+| inv_t | 3 | 11 | 36 | 361348 | 0.8 |
+| nand2_t | 4 | 4 | 40 | 1964729 | 1.4 |
+| brk_t | 6 (4 and 5 unsat in the placement) | 14 | 26 | 24545715 | 10.1 |
 
 tg_t is unsat in the joint model at 3 and 4 sites. Without pin.access it routes at 4 sites, and
 that layout leaves no landing on A, G or GB. At 5 sites an rlimit of 200 million reaches CP-SAT's cost, 584700, in the descent and
