@@ -391,3 +391,49 @@ def test_unknown_placement_source_fails(t):
     prob, spec = _staged(t, "nand2_t", placement="reference")
     with pytest.raises(run.PlaceError, match="place.placement is 'reference'"):
         run.solve(prob, spec, log=_quiet)
+
+
+# =============================================================================================
+# The span rule
+# =============================================================================================
+def _outside_span(sol, margin):
+    """Wiring of a solution beyond its net's terminal span plus `margin` half-columns."""
+    terminals = {}
+    for d in sol["devices"]:
+        for net, edge in ((d["left"], d["column"]), (d["right"], d["column"] + 1)):
+            terminals.setdefault(net, []).append(2 * edge)
+    for p in sol["pads"]:
+        terminals.setdefault(p["net"], []).extend(range(2 * p["column"], 2 * p["column"] + 3))
+    out = []
+    for key in ("li1", "met1", "mcons"):
+        for item in sol[key]:
+            hs = terminals[item["net"]]
+            if not min(hs) - margin <= item["h"] <= max(hs) + margin:
+                out.append((key, item["net"], item["h"]))
+    return out
+
+
+@pytest.mark.parametrize("method", ["staged", "joint"])
+def test_wiring_keeps_within_the_span(t, method):
+    prob, spec = run.problem_for("brk_t", t, CASES)
+    prob.span_margin = 1
+    sol, _proof = run.solve(prob, _with(spec, method=method), log=_quiet)
+    assert _outside_span(sol, 1) == []
+
+
+def test_a_wire_one_past_the_span_is_found():
+    sol = {"devices": [{"left": "A", "right": "Y", "column": 1}], "pads": [],
+           "li1": [{"row": "b", "h": 4, "net": "A"}, {"row": "a", "h": 5, "net": "Y"}],
+           "met1": [], "mcons": []}
+    assert _outside_span(sol, 2) == []
+    assert _outside_span(sol, 1) == [("li1", "A", 4)]
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", '"2"'])
+def test_bad_span_margin_is_refused(t, tmp_path, value):
+    (tmp_path / "inv_t.cdl").write_text((CASES / "inv_t.cdl").read_text())
+    spec = (CASES / "inv_t.toml").read_text().replace("seed = 1", f"seed = 1, span_margin = {value}")
+    (tmp_path / "inv_t.toml").write_text(spec)
+    from omtix.place import model
+    with pytest.raises(model.ModelError, match="place.span_margin is"):
+        run.problem_for("inv_t", t, tmp_path)

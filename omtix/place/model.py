@@ -9,7 +9,11 @@ from omtix import tech
 RAILS = ("VGND", "VPWR")
 BODIES = ("VNB", "VPB")
 PLACE_KEYS = ("budget_work", "seed", "proof_work", "doglegs", "method", "z3_rlimit", "placements",
-              "placement")
+              "placement", "span_margin")
+# Half-columns beyond a net's terminal span that its wiring may reach (the span rule). One
+# left cfg_latch_1's placement of least bound unroutable under pin.access, and two keep its
+# least capacitance (reports/placer-proof.md).
+SPAN_MARGIN = 2
 
 
 class ModelError(Exception):
@@ -56,6 +60,7 @@ class Problem:
     first_gate_col: int = 1
     last_gate_from_right: int = 2
     doglegs: frozenset = frozenset()     # nets that may take a second met1 trunk
+    span_margin: int = SPAN_MARGIN
     access: object = None       # tech.PinAccess: what blocks the router's landing on a pin
 
     def rows(self):
@@ -269,6 +274,15 @@ def _doglegs(cell, spec, routed):
     return frozenset(nets)
 
 
+def _span_margin(cell, spec):
+    """`[place] span_margin`, a whole number of half-columns from 1 up."""
+    margin = spec["place"].get("span_margin", SPAN_MARGIN)
+    if type(margin) is not int or margin < 1:
+        raise ModelError(f"{cell}: the cell spec's place.span_margin is {margin!r}; it is a "
+                         f"whole number of half-columns, at least 1")
+    return margin
+
+
 def build(cell, spec, template) -> Problem:
     """The placer's problem for one cell, or ModelError."""
     devices = []
@@ -337,5 +351,6 @@ def build(cell, spec, template) -> Problem:
         vt_change_cols=dist.vt_change_cols, first_gate_col=dist.first_gate_col,
         last_gate_from_right=dist.last_gate_from_right,
         doglegs=_doglegs(cell.name, spec, routed),
+        span_margin=_span_margin(cell.name, spec),
         access=template.access,
     )

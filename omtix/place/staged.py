@@ -49,7 +49,7 @@ class Placement:
 
 
 def placement_of(prob, solution):
-    """The placement of a solution file (its bound unknown, -1)."""
+    """The placement of a solution file; its bound is not known (-1)."""
     where = {item["name"]: item for item in solution["devices"]}
     columns, flips = [], []
     for d in prob.devices:
@@ -179,14 +179,17 @@ def _route_listed(prob, width, placement, budget, seed, listed, steps, log):
     """Step 3 for one placement, recorded; its (cost, encoding, solver), cost None when it
     does not route."""
     status, cost, s, enc, work = route(prob, width, placement, budget, seed)
-    log(f"{prob.cell}: {width} sites, bound {placement.bound}: routing {status}"
+    which = f"bound {placement.bound}" if placement.bound >= 0 else "the committed placement"
+    log(f"{prob.cell}: {width} sites, {which}: routing {status}"
         + (f" {cost}" if cost is not None else "") + f" (work {work})")
     if status not in ("OPTIMAL", "INFEASIBLE"):
         raise Undecided(f"{prob.cell}: {width} sites, the routing of placement "
-                        f"{len(listed) + 1} (bound {placement.bound}) is {status} within the "
-                        f"work budget {budget.total}")
-    entry = {"rank": len(listed) + 1, "width_sites": width, "bound": placement.bound,
-             "status": status, "work": work, "devices": placement.devices(prob)}
+                        f"{len(listed) + 1} ({which}) is {status} within the work budget "
+                        f"{budget.total}")
+    entry = {"rank": len(listed) + 1, "width_sites": width, "status": status, "work": work,
+             "devices": placement.devices(prob)}
+    if placement.bound >= 0:
+        entry["bound"] = placement.bound
     if cost is not None:
         entry["cost"] = cost
     listed.append(entry)

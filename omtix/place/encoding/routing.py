@@ -5,11 +5,6 @@
 class Routing:
     """Channel routing: li1 intervals, met1 trunks, mcon branches, pins and pin access."""
 
-    # Half-columns beyond a net's terminal span that its li1, met1 and mcons may reach. One
-    # left cfg_latch_1's placement of least bound unroutable under pin.access; two keep its
-    # least capacitance (reports/placer-proof.md).
-    SPAN_MARGIN = 2
-
     def _interval(self, name, H, lits=None):
         """Node literals along H that form at most one interval; returns (nodes, present)."""
         m = self.m
@@ -290,7 +285,7 @@ class Routing:
 
     def _windows(self, held_stubs, held_pads):
         """Each net's half-columns: all of them, or with a held placement its terminal span
-        plus SPAN_MARGIN on each side (the stubs and the nodes that its pads can cover)."""
+        plus the cell's span margin on each side (the stubs and the nodes that its pads can cover)."""
         H = self.H
         if held_stubs is None:
             return {n: H for n in self.prob.routed_nets}
@@ -298,14 +293,14 @@ class Routing:
         for n in self.prob.routed_nets:
             hs = [2 * e for (_row, net, e) in held_stubs if net == n]
             hs += [h for (g, q) in held_pads if g == n for h in (2 * q, 2 * q + 1, 2 * q + 2)]
-            lo = max(H[0], min(hs) - self.SPAN_MARGIN)
-            hi = min(H[-1], max(hs) + self.SPAN_MARGIN)
+            lo = max(H[0], min(hs) - self.prob.span_margin)
+            hi = min(H[-1], max(hs) + self.prob.span_margin)
             out[n] = list(range(lo, hi + 1))
         return out
 
     def _span(self, n, trunks):
         """Span rule: a net's li1 and met1, and so its mcons and branches, lie within its
-        terminal span plus SPAN_MARGIN half-columns on each side; its terminals are its stubs
+        terminal span plus the cell's span margin (half-columns) on each side; its terminals are its stubs
         and the nodes that its pads cover."""
         m, W = self.m, self.window[n]
         at = {}
@@ -324,7 +319,7 @@ class Routing:
         for h in reversed(W):
             lits = at.get(h, []) + ([prev] if prev is not None else [])
             prev = right[h] = self._or(lits) if lits else None
-        margin = self.SPAN_MARGIN
+        margin = self.prob.span_margin
         nodes = [(h, self.inI[n, r, h]) for r in self.prob.li_rows for h in W]
         nodes += [(h, trunk["along"][h]) for trunk in trunks for h in W]
         for h, v in nodes:
