@@ -137,54 +137,54 @@ rect 951 21 981 47
 rect 1043 21 1073 47
 rect 123 131 153 211
 rect 399 131 429 223
-rect 491 131 521 177
+rect 491 131 521 211
 rect 583 131 613 291
 rect 675 131 705 279
-rect 951 131 981 279
-rect 1043 131 1073 291
-rect 473 177 539 187
-rect 473 187 489 221
-rect 523 187 539 221
+rect 951 131 981 211
+rect 1043 131 1073 223
 rect 105 211 171 221
 rect 289 211 355 221
+rect 473 211 539 221
+rect 933 211 999 221
 rect 105 221 121 255
 rect 155 221 171 255
 rect 289 221 305 255
 rect 339 221 355 223
-rect 473 221 539 231
+rect 473 221 489 255
+rect 523 221 539 255
+rect 933 221 949 255
+rect 983 221 999 223
 rect 339 223 429 253
+rect 983 223 1073 253
 rect 339 253 355 255
+rect 983 253 999 255
+rect 1043 253 1073 413
 rect 105 255 171 265
 rect 289 255 355 265
+rect 473 255 539 265
+rect 933 255 999 265
 rect 123 265 153 413
-rect 473 279 539 289
+rect 951 265 981 413
 rect 657 279 723 289
-rect 933 279 999 289
-rect 473 289 489 323
-rect 523 289 539 323
 rect 657 289 673 291
 rect 707 289 723 323
-rect 933 289 949 323
-rect 983 289 999 291
 rect 583 291 673 321
-rect 983 291 1073 321
 rect 289 313 355 323
+rect 473 313 539 323
 rect 583 321 613 413
 rect 657 321 673 323
-rect 983 321 999 323
-rect 1043 321 1073 413
 rect 289 323 305 357
 rect 339 323 355 325
-rect 473 323 539 333
+rect 473 323 489 357
+rect 523 323 539 357
 rect 657 323 723 333
-rect 933 323 999 333
 rect 339 325 429 355
-rect 491 333 521 413
 rect 675 333 705 413
-rect 951 333 981 413
 rect 339 355 355 357
 rect 399 355 429 413
 rect 289 357 355 367
+rect 473 357 539 367
+rect 491 367 521 413
 rect 123 497 153 523
 rect 399 497 429 523
 rect 491 497 521 523
@@ -193,13 +193,13 @@ rect 675 497 705 523
 rect 951 497 981 523
 rect 1043 497 1073 523
 << polycont >>
-rect 489 187 523 221
 rect 121 221 155 255
 rect 305 221 339 255
-rect 489 289 523 323
+rect 489 221 523 255
+rect 949 221 983 255
 rect 673 289 707 323
-rect 949 289 983 323
 rect 305 323 339 357
+rect 489 323 523 357
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -227,35 +227,33 @@ rect 903 53 937 69
 rect 1087 53 1121 69
 rect 75 103 109 119
 rect 351 103 385 153
+rect 443 103 477 153
 rect 535 103 569 119
 rect 627 103 661 119
 rect 719 103 753 153
 rect 995 103 1029 119
-rect 1087 103 1121 357
-rect 109 153 385 187
-rect 489 153 535 187
-rect 673 153 719 187
-rect 443 187 489 221
-rect 523 187 569 221
+rect 293 153 385 187
+rect 443 153 661 187
+rect 753 153 799 187
+rect 627 187 661 221
 rect 105 221 121 255
 rect 155 221 305 255
 rect 339 221 351 255
-rect 293 289 339 323
-rect 477 289 489 323
-rect 523 289 539 323
+rect 473 221 489 255
+rect 523 221 535 255
+rect 661 221 949 255
+rect 983 221 999 255
+rect 477 289 523 323
 rect 657 289 673 323
-rect 707 289 811 323
-rect 903 289 949 323
-rect 983 289 999 323
+rect 707 289 903 323
 rect 259 323 305 357
 rect 339 323 385 357
-rect 903 323 937 357
-rect 167 357 339 391
-rect 443 357 627 391
-rect 661 357 937 391
-rect 1041 357 1121 391
+rect 443 323 489 357
+rect 523 323 569 357
+rect 903 323 937 441
+rect 201 357 339 391
+rect 1041 357 1087 391
 rect 167 391 201 441
-rect 443 391 477 441
 rect 1087 391 1121 441
 rect 75 425 109 441
 rect 535 425 569 441
@@ -300,19 +298,20 @@ rect 949 -17 983 17
 rect 1041 -17 1075 17
 rect 1133 -17 1167 17
 rect 167 85 201 119
-rect 443 85 477 119
 rect 903 85 937 119
-rect 75 153 109 187
-rect 535 153 569 187
+rect 1087 85 1121 119
+rect 259 153 293 187
 rect 719 153 753 187
 rect 351 221 385 255
-rect 259 289 293 323
+rect 535 221 569 255
+rect 627 221 661 255
 rect 443 289 477 323
-rect 811 289 845 323
-rect 627 357 661 391
+rect 903 289 937 323
+rect 167 357 201 391
+rect 1087 357 1121 391
 rect 351 425 385 459
+rect 443 425 477 459
 rect 719 425 753 459
-rect 903 425 937 459
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -343,80 +342,82 @@ rect 983 -17 1041 17
 rect 1075 -17 1133 17
 rect 1167 -17 1196 17
 rect 0 17 1196 48
-rect 155 79 213 85
-rect 431 79 492 85
+rect 155 79 216 85
 rect 891 79 949 85
+rect 1075 79 1133 85
 rect 155 85 167 119
-rect 201 85 213 119
-rect 431 85 443 119
-rect 477 85 492 88
+rect 201 85 216 88
 rect 891 85 903 119
 rect 937 85 949 119
-rect 477 88 658 116
-rect 477 116 492 119
-rect 630 116 658 351
-rect 155 119 213 125
-rect 431 119 492 125
+rect 1075 85 1087 119
+rect 1121 85 1133 119
+rect 201 88 566 116
+rect 201 116 216 119
+rect 538 116 566 215
+rect 155 119 216 125
 rect 891 119 949 125
-rect 170 125 198 156
-rect 906 125 934 292
-rect 63 147 121 153
-rect 520 147 581 153
+rect 1075 119 1133 125
+rect 170 125 198 351
+rect 906 125 934 283
+rect 1090 125 1118 351
+rect 247 147 305 153
 rect 707 147 765 153
-rect 63 153 75 187
-rect 109 153 121 187
-rect 520 153 535 156
-rect 569 153 581 187
+rect 247 153 259 187
+rect 293 153 305 187
 rect 707 153 719 187
 rect 753 153 765 187
-rect 170 156 535 184
-rect 262 184 290 283
-rect 520 184 535 187
-rect 63 187 121 193
-rect 520 187 581 193
+rect 247 187 305 193
 rect 707 187 765 193
-rect 78 193 106 428
+rect 262 193 290 428
 rect 722 193 750 419
 rect 339 215 400 221
+rect 523 215 581 221
+rect 615 215 673 221
 rect 339 221 351 255
 rect 385 221 400 224
+rect 523 221 535 255
+rect 569 221 581 255
+rect 615 221 627 255
+rect 661 221 673 255
 rect 385 224 474 252
 rect 385 252 400 255
 rect 446 252 474 283
 rect 339 255 400 261
-rect 247 283 305 289
+rect 523 255 581 261
+rect 615 255 673 261
+rect 630 261 658 428
 rect 431 283 489 289
-rect 799 283 860 289
-rect 247 289 259 323
-rect 293 289 305 323
+rect 891 283 949 289
 rect 431 289 443 323
 rect 477 289 489 323
-rect 799 289 811 323
-rect 845 289 860 292
-rect 845 292 934 320
-rect 845 320 860 323
-rect 906 320 934 419
-rect 247 323 305 329
+rect 891 289 903 323
+rect 937 289 949 323
 rect 431 323 489 329
-rect 799 323 860 329
-rect 615 351 673 357
-rect 615 357 627 391
-rect 661 357 673 391
-rect 615 391 673 397
+rect 891 323 949 329
+rect 155 351 213 357
+rect 1075 351 1133 357
+rect 155 357 167 391
+rect 201 357 213 391
+rect 1075 357 1087 391
+rect 1121 357 1133 391
+rect 155 391 213 397
+rect 1075 391 1133 397
 rect 336 419 397 425
+rect 431 419 492 425
 rect 707 419 765 425
-rect 891 419 949 425
 rect 336 425 351 428
 rect 385 425 397 459
+rect 431 425 443 459
+rect 477 425 492 428
 rect 707 425 719 459
 rect 753 425 765 459
-rect 891 425 903 459
-rect 937 425 949 459
-rect 78 428 351 456
+rect 262 428 351 456
+rect 477 428 658 456
 rect 336 456 351 459
+rect 477 456 492 459
 rect 336 459 397 465
+rect 431 459 492 465
 rect 707 459 765 465
-rect 891 459 949 465
 rect 0 496 1196 527
 rect 0 527 29 561
 rect 63 527 121 561
@@ -446,7 +447,7 @@ flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 s 0 496 1196 592 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali s 673 153 707 187 0 FreeSans 340 0 0 0 Q
+flabel locali s 765 153 799 187 0 FreeSans 340 0 0 0 Q
 port 7 nsew signal output
 flabel locali s 1041 357 1075 391 0 FreeSans 340 0 0 0 Q_N
 port 8 nsew signal output
@@ -458,7 +459,7 @@ string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 1196 203
 string MASKHINTS_PSDM 0 388 1196 582
 string MASKHINTS_HVTP 0 250 1196 544
-string MASKHINTS_NPC 0 167 1196 377
+string MASKHINTS_NPC 0 195 1196 377
 string MASKHINTS_STDCELL 0 0 1196 544
 string generator omtix place
 << end >>

@@ -194,86 +194,90 @@ rect 1319 21 1349 47
 rect 1411 21 1441 47
 rect 1779 21 1809 47
 rect 1871 21 1901 47
-rect 123 131 153 313
-rect 215 131 245 211
-rect 491 131 521 291
-rect 583 131 613 211
-rect 951 131 981 189
-rect 1043 131 1073 211
-rect 1319 131 1349 291
-rect 1411 131 1441 211
-rect 1779 131 1809 211
-rect 1871 131 1901 313
-rect 841 177 907 187
-rect 841 187 857 221
-rect 891 187 907 189
-rect 891 189 981 219
-rect 197 211 263 221
-rect 565 211 631 221
-rect 1025 211 1091 221
-rect 1393 211 1459 221
-rect 1761 211 1827 221
-rect 891 219 907 221
-rect 951 219 981 413
-rect 197 221 213 255
-rect 247 221 263 255
-rect 565 221 581 255
-rect 615 221 631 255
-rect 841 221 907 231
-rect 1025 221 1041 255
-rect 1075 221 1091 255
-rect 1393 221 1409 255
-rect 1443 221 1459 255
-rect 1761 221 1777 255
-rect 1811 221 1827 255
-rect 197 255 263 265
-rect 565 255 631 265
-rect 1025 255 1091 265
-rect 1393 255 1459 265
-rect 1761 255 1827 265
-rect 215 265 245 413
-rect 583 265 613 413
-rect 1043 265 1073 413
-rect 1411 265 1441 413
-rect 1779 265 1809 413
-rect 381 279 447 289
-rect 749 279 815 289
-rect 1209 279 1275 289
-rect 1577 279 1643 289
-rect 381 289 397 291
-rect 431 289 447 291
-rect 749 289 765 291
-rect 799 289 815 323
-rect 1209 289 1225 323
-rect 1259 289 1275 291
-rect 1577 289 1593 291
-rect 1627 289 1643 323
-rect 307 291 397 321
-rect 431 291 521 321
-rect 675 291 765 321
-rect 1259 291 1349 321
-rect 1503 291 1593 321
-rect 105 313 171 323
-rect 1853 313 1919 323
-rect 307 321 337 413
-rect 381 321 397 323
-rect 431 321 447 323
-rect 675 321 705 413
-rect 749 321 765 323
-rect 1259 321 1275 323
-rect 1503 321 1533 413
-rect 1577 321 1593 323
-rect 105 323 121 357
-rect 155 323 171 357
-rect 381 323 447 333
-rect 749 323 815 333
-rect 1209 323 1275 333
-rect 1577 323 1643 333
-rect 1853 323 1869 357
-rect 1903 323 1919 357
-rect 105 357 171 367
-rect 1853 357 1919 367
-rect 1871 367 1901 413
+rect 123 131 153 177
+rect 215 131 245 279
+rect 491 131 521 223
+rect 583 131 613 279
+rect 951 131 981 291
+rect 1043 131 1073 291
+rect 1319 131 1349 189
+rect 1411 131 1441 291
+rect 1779 131 1809 291
+rect 1871 131 1901 211
+rect 105 177 171 187
+rect 749 177 815 187
+rect 1209 177 1275 187
+rect 105 187 121 221
+rect 155 187 171 221
+rect 749 187 765 189
+rect 799 187 815 221
+rect 1209 187 1225 221
+rect 1259 187 1275 189
+rect 675 189 765 219
+rect 1259 189 1349 219
+rect 381 211 447 221
+rect 1485 211 1551 221
+rect 1853 211 1919 221
+rect 675 219 705 413
+rect 749 219 765 221
+rect 1259 219 1275 221
+rect 105 221 171 231
+rect 381 221 397 223
+rect 431 221 447 223
+rect 749 221 815 231
+rect 1209 221 1275 231
+rect 1485 221 1501 255
+rect 1535 221 1551 255
+rect 1853 221 1869 255
+rect 1903 221 1919 255
+rect 307 223 397 253
+rect 431 223 521 253
+rect 307 253 337 413
+rect 381 253 397 255
+rect 431 253 447 255
+rect 381 255 447 265
+rect 1485 255 1551 265
+rect 1853 255 1919 265
+rect 1503 265 1533 413
+rect 1871 265 1901 413
+rect 197 279 263 289
+rect 565 279 631 289
+rect 841 279 907 289
+rect 1117 279 1183 289
+rect 1301 279 1367 289
+rect 1669 279 1735 289
+rect 197 289 213 323
+rect 247 289 263 323
+rect 565 289 581 323
+rect 615 289 631 323
+rect 841 289 857 323
+rect 891 289 907 291
+rect 1117 289 1133 291
+rect 1167 289 1183 323
+rect 1301 289 1317 323
+rect 1351 289 1367 291
+rect 1669 289 1685 323
+rect 1719 289 1735 291
+rect 891 291 981 321
+rect 1043 291 1133 321
+rect 1351 291 1441 321
+rect 1719 291 1809 321
+rect 891 321 907 323
+rect 951 321 981 413
+rect 1043 321 1073 413
+rect 1117 321 1133 323
+rect 1351 321 1367 323
+rect 1411 321 1441 413
+rect 1719 321 1735 323
+rect 1779 321 1809 413
+rect 197 323 263 333
+rect 565 323 631 333
+rect 841 323 907 333
+rect 1117 323 1183 333
+rect 1301 323 1367 333
+rect 1669 323 1735 333
+rect 215 333 245 413
+rect 583 333 613 413
 rect 215 497 245 523
 rect 307 497 337 523
 rect 583 497 613 523
@@ -285,18 +289,18 @@ rect 1503 497 1533 523
 rect 1779 497 1809 523
 rect 1871 497 1901 523
 << polycont >>
-rect 857 187 891 221
-rect 213 221 247 255
-rect 581 221 615 255
-rect 1041 221 1075 255
-rect 1409 221 1443 255
-rect 1777 221 1811 255
-rect 397 289 431 323
-rect 765 289 799 323
-rect 1225 289 1259 323
-rect 1593 289 1627 323
-rect 121 323 155 357
-rect 1869 323 1903 357
+rect 121 187 155 221
+rect 765 187 799 221
+rect 1225 187 1259 221
+rect 397 221 431 255
+rect 1501 221 1535 255
+rect 1869 221 1903 255
+rect 213 289 247 323
+rect 581 289 615 323
+rect 857 289 891 323
+rect 1133 289 1167 323
+rect 1317 289 1351 323
+rect 1685 289 1719 323
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -340,58 +344,53 @@ rect 259 103 293 153
 rect 443 103 477 153
 rect 535 103 569 153
 rect 627 103 661 153
+rect 903 103 937 153
 rect 995 103 1029 119
-rect 1271 103 1305 153
+rect 1087 103 1121 153
 rect 1363 103 1397 153
+rect 1731 103 1765 221
 rect 1823 103 1857 119
 rect 1915 103 1949 153
-rect 75 119 109 153
-rect 75 153 155 187
 rect 259 153 351 187
-rect 661 153 707 187
-rect 857 153 995 187
-rect 1133 153 1179 187
-rect 1213 153 1305 187
-rect 1363 153 1673 187
-rect 1869 153 1949 187
-rect 811 187 857 221
-rect 891 187 937 221
-rect 1639 187 1673 221
-rect 1915 187 1949 221
-rect 167 221 213 255
-rect 247 221 581 255
-rect 615 221 937 255
-rect 1025 221 1041 255
-rect 1075 221 1409 255
-rect 1443 221 1459 255
-rect 1639 221 1685 255
-rect 1719 221 1777 255
-rect 1811 221 1827 255
-rect 121 289 397 323
-rect 431 289 765 323
-rect 799 289 903 323
-rect 1121 289 1225 323
-rect 1259 289 1593 323
-rect 1627 289 1643 323
-rect 1857 289 1903 323
-rect 75 323 121 357
-rect 155 323 201 357
-rect 903 323 937 441
-rect 995 323 1029 391
-rect 1087 323 1121 441
-rect 1823 323 1869 357
-rect 1903 323 1949 357
-rect 305 357 351 391
+rect 765 153 903 187
+rect 1121 153 1259 187
+rect 1363 153 1547 187
+rect 1869 153 1915 187
+rect 75 187 121 221
+rect 155 187 201 221
+rect 719 187 765 221
+rect 799 187 845 221
+rect 1179 187 1225 221
+rect 1259 187 1305 221
+rect 121 221 397 255
+rect 431 221 799 255
+rect 1225 221 1501 255
+rect 1535 221 1551 255
+rect 1765 221 1869 255
+rect 1903 221 1919 255
+rect 197 289 213 323
+rect 247 289 581 323
+rect 615 289 857 323
+rect 891 289 907 323
+rect 1117 289 1133 323
+rect 1167 289 1317 323
+rect 1351 289 1367 323
+rect 1581 289 1685 323
+rect 1719 289 1735 323
+rect 1547 323 1581 357
+rect 109 357 201 391
+rect 351 357 443 391
 rect 477 357 569 391
-rect 1213 357 1397 391
-rect 1455 357 1547 391
-rect 1731 357 1903 391
-rect 351 391 385 441
+rect 673 357 811 391
+rect 1351 357 1397 391
+rect 1455 357 1581 391
+rect 167 391 201 441
 rect 535 391 569 441
 rect 719 391 753 441
+rect 903 391 937 441
+rect 1087 391 1121 441
 rect 1363 391 1397 441
-rect 1547 391 1581 441
-rect 1731 391 1765 441
+rect 1455 391 1489 441
 rect 995 425 1029 441
 rect 1823 425 1857 441
 rect 167 475 201 491
@@ -457,31 +456,29 @@ rect 1869 -17 1903 17
 rect 1961 -17 1995 17
 rect 75 85 109 119
 rect 167 85 201 119
-rect 903 85 937 119
-rect 1087 85 1121 119
+rect 1271 85 1305 119
 rect 1455 85 1489 119
-rect 1731 85 1765 119
 rect 351 153 385 187
 rect 443 153 477 187
 rect 535 153 569 187
 rect 627 153 661 187
-rect 995 153 1029 187
-rect 1179 153 1213 187
-rect 1685 221 1719 255
-rect 1915 221 1949 255
-rect 903 289 937 323
-rect 995 289 1029 323
-rect 1087 289 1121 323
-rect 1823 289 1857 323
-rect 351 357 385 391
+rect 903 153 937 187
+rect 1087 153 1121 187
+rect 1547 153 1581 187
+rect 1915 153 1949 187
+rect 1731 221 1765 255
+rect 1547 289 1581 323
+rect 75 357 109 391
 rect 443 357 477 391
-rect 719 357 753 391
-rect 1179 357 1213 391
-rect 1547 357 1581 391
-rect 167 425 201 459
+rect 811 357 845 391
+rect 903 357 937 391
+rect 1087 357 1121 391
+rect 1317 357 1351 391
 rect 259 425 293 459
+rect 351 425 385 459
 rect 627 425 661 459
-rect 1455 425 1489 459
+rect 1547 425 1581 459
+rect 1731 425 1765 459
 rect 1915 425 1949 459
 rect 29 527 63 561
 rect 121 527 155 561
@@ -533,47 +530,36 @@ rect 1995 -17 2024 17
 rect 0 17 2024 48
 rect 63 79 121 85
 rect 155 79 216 85
-rect 891 79 952 85
-rect 1075 79 1133 85
+rect 1256 79 1320 85
 rect 1443 79 1501 85
-rect 1719 79 1780 85
 rect 63 85 75 119
 rect 109 85 121 119
 rect 155 85 167 119
 rect 201 85 216 88
-rect 891 85 903 119
-rect 937 85 952 88
-rect 1075 85 1087 119
-rect 1121 85 1133 119
+rect 1256 85 1271 88
+rect 1305 85 1320 88
 rect 1443 85 1455 119
 rect 1489 85 1501 119
-rect 1719 85 1731 119
-rect 1765 85 1780 88
-rect 201 88 842 116
-rect 937 88 1026 116
-rect 1765 88 1854 116
+rect 201 88 1271 116
+rect 1305 88 1348 119
 rect 201 116 216 119
 rect 262 116 290 419
-rect 814 116 842 360
-rect 937 116 952 119
-rect 1765 116 1780 119
-rect 1826 116 1854 283
+rect 1256 116 1271 119
 rect 63 119 121 125
 rect 155 119 216 125
-rect 891 119 952 125
-rect 1075 119 1133 125
+rect 1256 119 1348 125
 rect 1443 119 1501 125
-rect 1719 119 1780 125
-rect 78 125 106 428
-rect 906 125 934 283
-rect 1090 125 1118 283
-rect 1458 125 1486 156
+rect 78 125 106 351
+rect 1320 125 1348 351
+rect 1458 125 1486 428
 rect 339 147 397 153
 rect 431 147 489 153
 rect 523 147 581 153
 rect 615 147 673 153
-rect 983 147 1041 153
-rect 1167 147 1225 153
+rect 891 147 949 153
+rect 1075 147 1133 153
+rect 1535 147 1593 153
+rect 1903 147 1961 153
 rect 339 153 351 187
 rect 385 153 397 187
 rect 431 153 443 187
@@ -582,107 +568,96 @@ rect 523 153 535 187
 rect 569 153 581 187
 rect 615 153 627 187
 rect 661 153 673 187
-rect 983 153 995 187
-rect 1029 153 1041 187
-rect 1167 153 1179 187
-rect 1213 153 1225 187
-rect 1274 156 1762 184
-rect 1274 184 1302 428
-rect 1550 184 1578 351
+rect 891 153 903 187
+rect 937 153 949 187
+rect 1075 153 1087 187
+rect 1121 153 1133 187
+rect 1535 153 1547 187
+rect 1581 153 1593 187
+rect 1903 153 1915 187
+rect 1949 153 1961 187
 rect 339 187 397 193
 rect 431 187 489 193
 rect 523 187 581 193
 rect 615 187 673 193
-rect 983 187 1041 193
-rect 1167 187 1225 193
-rect 354 193 382 351
+rect 891 187 949 193
+rect 1075 187 1133 193
+rect 1535 187 1593 193
+rect 1903 187 1961 193
+rect 354 193 382 419
 rect 446 193 474 351
 rect 538 193 566 428
-rect 630 193 658 360
-rect 998 193 1026 283
-rect 1182 193 1210 351
-rect 1673 215 1731 221
-rect 1903 215 1961 221
-rect 1673 221 1685 255
+rect 630 193 658 224
+rect 906 193 934 351
+rect 1090 193 1118 351
+rect 1550 193 1578 283
+rect 1918 193 1946 419
+rect 1719 215 1777 221
 rect 1719 221 1731 255
-rect 1903 221 1915 255
-rect 1949 221 1961 255
-rect 1673 255 1731 261
-rect 1903 255 1961 261
-rect 1688 261 1716 428
-rect 1918 261 1946 419
-rect 891 283 949 289
-rect 983 283 1041 289
-rect 1075 283 1133 289
-rect 1811 283 1869 289
-rect 891 289 903 323
-rect 937 289 949 323
-rect 983 289 995 323
-rect 1029 289 1041 323
-rect 1075 289 1087 323
-rect 1121 289 1133 323
-rect 1811 289 1823 323
-rect 1857 289 1869 323
-rect 891 323 949 329
-rect 983 323 1041 329
-rect 1075 323 1133 329
-rect 1811 323 1869 329
-rect 339 351 397 357
+rect 1765 221 1777 255
+rect 630 224 842 252
+rect 814 252 842 351
+rect 1719 255 1777 261
+rect 1734 261 1762 419
+rect 1535 283 1593 289
+rect 1535 289 1547 323
+rect 1581 289 1593 323
+rect 1535 323 1593 329
+rect 63 351 121 357
 rect 431 351 489 357
-rect 704 351 765 357
-rect 1164 351 1225 357
-rect 1535 351 1593 357
-rect 339 357 351 391
-rect 385 357 397 391
+rect 799 351 857 357
+rect 891 351 949 357
+rect 1075 351 1133 357
+rect 1305 351 1363 357
+rect 63 357 75 391
+rect 109 357 121 391
 rect 431 357 443 391
 rect 477 357 489 391
-rect 704 357 719 360
-rect 753 357 765 391
-rect 1164 357 1179 360
-rect 1213 357 1225 391
-rect 1535 357 1547 391
-rect 1581 357 1593 391
-rect 630 360 719 388
-rect 814 360 1179 388
-rect 704 388 719 391
-rect 1164 388 1179 391
-rect 339 391 397 397
+rect 799 357 811 391
+rect 845 357 857 391
+rect 891 357 903 391
+rect 937 357 949 391
+rect 1075 357 1087 391
+rect 1121 357 1133 391
+rect 1305 357 1317 391
+rect 1351 357 1363 391
+rect 63 391 121 397
 rect 431 391 489 397
-rect 704 391 765 397
-rect 1164 391 1225 397
-rect 1535 391 1593 397
-rect 152 419 213 425
+rect 799 391 857 397
+rect 891 391 949 397
+rect 1075 391 1133 397
+rect 1305 391 1363 397
+rect 78 397 106 428
 rect 247 419 305 425
+rect 339 419 397 425
 rect 612 419 676 425
-rect 1440 419 1504 425
-rect 1900 419 1961 425
-rect 152 425 167 428
-rect 201 425 213 459
+rect 1532 419 1593 425
+rect 1719 419 1777 425
+rect 1903 419 1961 425
 rect 247 425 259 459
 rect 293 425 305 459
+rect 339 425 351 459
+rect 385 425 397 459
 rect 612 425 627 428
 rect 661 425 676 428
-rect 1440 425 1455 428
-rect 1489 425 1504 428
-rect 1900 425 1915 428
+rect 1532 425 1547 428
+rect 1581 425 1593 459
+rect 1719 425 1731 459
+rect 1765 425 1777 459
+rect 1903 425 1915 459
 rect 1949 425 1961 459
-rect 78 428 167 456
+rect 78 428 152 456
 rect 538 428 627 456
-rect 661 428 1302 456
-rect 1366 428 1455 456
-rect 1489 428 1716 456
-rect 1826 428 1915 456
-rect 152 456 167 459
+rect 661 428 1547 456
 rect 612 456 627 459
 rect 661 456 676 459
-rect 1440 456 1455 459
-rect 1489 456 1504 459
-rect 1900 456 1915 459
-rect 152 459 213 465
+rect 1532 456 1547 459
 rect 247 459 305 465
+rect 339 459 397 465
 rect 612 459 676 465
-rect 1440 459 1504 465
-rect 1900 459 1961 465
+rect 1532 459 1593 465
+rect 1719 459 1777 465
+rect 1903 459 1961 465
 rect 0 496 2024 527
 rect 0 527 29 561
 rect 63 527 121 561
@@ -709,17 +684,17 @@ rect 1903 527 1961 561
 rect 1995 527 2024 561
 rect 0 561 2024 592
 << labels >>
-flabel locali s 121 153 155 187 0 FreeSans 340 0 0 0 A0
+flabel locali s 121 357 155 391 0 FreeSans 340 0 0 0 A0
 port 1 nsew signal input
-flabel locali s 305 357 339 391 0 FreeSans 340 0 0 0 A1
+flabel locali s 305 153 339 187 0 FreeSans 340 0 0 0 A1
 port 2 nsew signal input
-flabel locali s 489 357 523 391 0 FreeSans 340 0 0 0 A2
+flabel locali s 397 357 431 391 0 FreeSans 340 0 0 0 A2
 port 3 nsew signal input
-flabel locali s 673 153 707 187 0 FreeSans 340 0 0 0 A3
+flabel locali s 673 357 707 391 0 FreeSans 340 0 0 0 A3
 port 4 nsew signal input
-flabel locali s 213 221 247 255 0 FreeSans 340 0 0 0 S0
+flabel locali s 673 289 707 323 0 FreeSans 340 0 0 0 S0
 port 5 nsew signal input
-flabel locali s 1409 221 1443 255 0 FreeSans 340 0 0 0 S1
+flabel locali s 1225 289 1259 323 0 FreeSans 340 0 0 0 S1
 port 6 nsew signal input
 flabel metal1 s 0 -48 2024 48 0 FreeSans 200 0 0 0 VGND
 port 7 nsew ground bidirectional abutment
@@ -739,7 +714,7 @@ string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 2024 203
 string MASKHINTS_PSDM 0 388 2024 582
 string MASKHINTS_HVTP 0 250 2024 544
-string MASKHINTS_NPC 0 167 2024 377
+string MASKHINTS_NPC 0 167 2024 343
 string MASKHINTS_STDCELL 0 0 2024 544
 string generator omtix place
 << end >>
