@@ -5,8 +5,9 @@ Omtix design review
 ---------------------------
 
 The findings come from the design review of the plan: its first round (Design review of the
-Omtix plan, findings DR-1 to DR-14), a second review of one case (R2-1), and its second round on
-layout style 2 (DR-15 to DR-20). Each finding is listed below with its failing case, its severity, the
+Omtix plan, findings DR-1 to DR-14), a second review of one case (R2-1), its second round on
+layout style 2 (DR-15 to DR-20) and its third round on the staged proof, the tuning study and
+the measured budgets (DR-21 to DR-27). Each finding is listed below with its failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. Where the part that carries a
 fix is not built yet, that part is a row of ``signoff/pending`` and is named here.
 
@@ -208,3 +209,54 @@ weakens a figure's meaning.
      - the npc band always contains 0.975 to 1.345 um
      - checker cases ``inv2_npc_980`` (the band 5 nm short in y) and ``tg_npc_short_x`` (5 nm
        short of the side) fail npc.band, ``inv2_clean`` passes
+   * - DR-21
+     - the width step still needs the joint model: lutmux4_1's relaxation allows 20 sites and its
+       layout is 22, so proving that 20 and 21 do not route never closes
+     - high
+     - the width is the placement relaxation's, made contact-aware; where the layout is wider,
+       the record and the pending row give the gap in sites, unproved
+     - ``tests/test_staged.py::test_none_of_the_first_placements_routes`` (tg_t: relaxation 3
+       sites, written at 5, gap 2) and the ``width`` steps of each cell's record in its spec;
+       ``omtix place CELL --committed`` proves step 1 again in ``make test`` (stage rebuild)
+   * - DR-22
+     - the place row can't hold the central cells' staged proofs (576 to 1200 core-seconds
+       against 720)
+     - high
+     - CI proves step 1 and the routing of each committed placement and contacts, capped at
+       1.5 times the recorded work; the search over K placements and Z3 beyond sbtbuf_2 run in
+       ``make prove``
+     - ``tests/test_staged.py::test_committed_routing_is_the_same_layout`` and
+       ``::test_recheck_cap_just_past_and_at_its_limit``; stage rebuild and stage z3 of ``make
+       test`` (``reports/ci-budget.md``)
+   * - DR-23
+     - characterisation's share is mostly model reading: 94 processes at about 5 s each
+     - high
+     - one process per cell and corner; the run time by cell, arc and bisection published first
+     - not built yet: carried by the Vt-study issue's part of characterisation (pending
+       ``plan:char:budget``, ``plan:study:vt``)
+   * - DR-24
+     - tuning judged at tt only lets an NMOS-only LUT tree with a weak high at ss win
+     - high
+     - the tuning bench runs at tt and ss with the level and leakage limits of architecture
+       section 15
+     - not built yet: carried by the tuning study (pending ``plan:study:tune``)
+   * - DR-25
+     - a coarse cost unit ties layers: at 50 aF a met1 trunk with two mcons and a longer li1
+       route cost the same
+     - medium
+     - the unit is 10 aF, each element rounded to whole units, an mcon at its extracted value
+       (zero)
+     - ``tests/test_place.py::test_rounding_to_whole_units``,
+       ``::test_link_just_under_and_over_half_a_unit``, ``::test_via_counts_its_extracted_value``
+       and ``::test_element_costs_by_hand`` (layout style section 8.1)
+   * - DR-26
+     - the short-circuit charge counted the load's discharge
+     - low
+     - the crowbar charge is the PMOS supply charge on a falling output and the NMOS ground
+       charge on a rising one
+     - not built yet: carried by the Vt study (pending ``plan:study:vt``)
+   * - DR-27
+     - the tile's second-level LUT mux is not measured on its A inputs
+     - low
+     - the tuning study reports an A-edge operation of lutmux4_1 beside mux4_1's
+     - not built yet: carried by the tuning study (pending ``plan:study:tune``)

@@ -25,11 +25,15 @@ command through `.ci/run`.
 ## Commands
 
     omtix place CELL --solver cpsat|z3 [--out DIR] [--hint SOLUTION.json] [--cells DIR]
-                                                  # exact placement and li1/met1 routing;
-                                                  # cells/CELL.mag and lef/CELL.lef, or DIR/mag,
-                                                  # DIR/place, DIR/gds, DIR/lef with --out;
-                                                  # a hint (CP-SAT only) changes what is
-                                                  # searched first only
+                [--committed]                     # exact placement and li1/met1 routing by the
+                                                  # staged proof; cells/CELL.mag, CELL.json and
+                                                  # lef/CELL.lef, or DIR/mag, DIR/place, DIR/gds,
+                                                  # DIR/lef with --out; --committed proves step 1
+                                                  # and the committed routing again (CI); a hint
+                                                  # (joint model only) changes what is searched
+                                                  # first only
+    omtix prove CELL                              # the staged proof and Z3's steps 1 and 3, the
+                                                  # record kept in cells/CELL.toml (make prove)
     omtix draw SOLUTION.json --out DIR            # a solution file (written without the solver
                                                   # or saved), checked by the geometry checker,
                                                   # as DIR/mag, gds, lef
@@ -44,38 +48,47 @@ command through `.ci/run`.
     make block                                    # the logic tile through ORFS, placed and
                                                   # routed, into build/block (reports/tile.md)
 
-`--solver z3` runs the same model through Z3 within the cell spec's `[place] z3_rlimit`, Z3's
-work count for the whole cell (layout style section 13), and refuses a spec without one. It
-proves the width and least capacitance of the test cells inv_t, nand2_t and brk_t as CP-SAT
-does, and none of the four central cells within 120 million units. Without `--out` a command writes the committed views; CI
-rebuilds with `--out build`, and sign-off holds the committed views equal to those. The layout
-style that the placer is exact within is `doc/layout_style.md` (layout style 2: P diffusion from
-the top, split gates, contacts at five levels). A cell that the placer does not prove yet may be
-drawn from a solution file, `cells/CELL.json`, found by the placer's model but not proved
-(`benches/layout/find_layout.py`), by `omtix draw` (the Makefile's DRAWN); every drawn cell is. `--cells DIR` reads CELL.cdl and CELL.toml from DIR instead of
-cells/ (a placer fault places the test netlist brk_t that way).
+`omtix place` proves a cell in three steps (layout style section 12): the least width of the
+placement relaxation, the K placements of least placement bound at that width (`[place]
+placements` in the cell spec), and each of them routed with its contacts free and proved optimal
+or unroutable; the least is routed once more with its contacts held and written. Its claim is
+the least capacitance over those K placements, not over every placement. A cell spec with
+`[place] placement = "committed"` routes the committed solution's placement in place of the list,
+and its record says so. The objective is the switched wire capacitance in 10 aF units (layout
+style section 8.1). CI rebuilds a placed cell with `--committed --out build`, which proves step 1
+and the committed routing again within 1.5 times their recorded work, and sign-off holds the
+committed views equal to that rebuild. `make prove` runs the whole proof of every placed cell.
+
+`--solver z3` runs the same models through Z3 within the cell spec's `[place] z3_rlimit`, Z3's
+work count for the whole cell (layout style section 13), and refuses a spec without one. For a
+staged proof it proves steps 1 and 3 of the committed layout; for the joint model it proves the
+width and least capacitance of the test cells inv_t, nand2_t and brk_t as CP-SAT does. The
+layout style that the placer is exact within is `doc/layout_style.md` (layout style 2: P
+diffusion from the top, split gates, contacts at five levels). A cell that the placer does not
+prove may be drawn from a solution file, `cells/CELL.json`, by `omtix draw` (the Makefile's
+DRAWN). `--cells DIR` reads CELL.cdl and CELL.toml from DIR instead of cells/ (a placer fault
+places the test netlist brk_t that way).
 
 ## State
 
 Layout style 2 is built: the template, the geometry builder, the geometry checker, the CP-SAT
-model, the split of its proof and the model's Z3 encoding. The model and the checker hold the
-router's access to every pin (pin.access, layout style section 9.1). No cell is placed by `omtix place`
-yet, because neither the joint model nor the split (`[place] method = "split"`, layout style
-section 12) proves a cell's least capacitance within its budget (reports/cfg_latch_1-proof.md).
-The drawn cells come from solution files and pass sign-off's drc, abutment, lvs, pex, lef and
-original. They are listed in the following table.
+model in parts (omtix/place/encoding), the staged proof, the split and the model's Z3 encoding.
+The model and the checker hold the router's access to every pin (pin.access, layout style
+section 9.1). The four central cells are placed by `omtix place` with the staged proof
+(reports/placer-proof.md) and pass sign-off's drc, abutment, lvs, pex, lef and original. They
+are listed in the following table; the cost is the switched wire capacitance in 10 aF units.
 
-| cell | sites | area (um2) | kit counterpart (sites) | solution file |
-|---|---|---|---|---|
-| cfg_latch_1 | 13 (the lower bound) | 16.27 | dlxtp_1 (12) | a routed layout of the placer's model, the least capacitance of its placement; the cell's least capacitance is not proved |
-| lutmux4_1 | 22 | 27.53 | mux4_1 (21) | the placement and pads written without the solver (reports/lutmux4_1-reference.md), routed by the placer's model; its least capacitance is not proved |
-| sbmux4_1 | 14 (12 and 13 infeasible) | 17.52 | mux4_1 (21) | the least-capacitance routing of a routed layout's placement; the cell's least capacitance is not proved |
-| sbtbuf_2 | 12 (10 and 11 infeasible) | 15.01 | ebufn_2 (10) | the least-capacitance routing of a routed layout's placement; the cell's least capacitance is not proved |
+| cell | sites (relaxation) | area (um2) | kit counterpart (sites) | cost | claim |
+|---|---|---|---|---|---|
+| cfg_latch_1 | 13 (13, the lower bound) | 16.27 | dlxtp_1 (12) | 239 | least over the 2 placements of least bound |
+| lutmux4_1 | 22 (20) | 27.53 | mux4_1 (21) | 406 | least of the committed placement, written without the solver |
+| sbmux4_1 | 14 (14; 12 and 13 infeasible) | 17.52 | mux4_1 (21) | 300 | least of the committed placement, the model's first 14-site layout |
+| sbtbuf_2 | 12 (12; 8 to 11 infeasible) | 15.01 | ebufn_2 (10) | 128 | least over the 2 placements of least bound |
 
 They are characterised by `omtix char` at tt and ss (doc/characterisation.md): `make char-views`
 writes the committed Liberty and Verilog, and `make test` characterises again under build/ for
 sign-off's rebuilt check. reports/char-tt.md sets them beside the kit's cells. `make block`
-places and routes the logic tile (block/tile.v) with every drawn cell through ORFS, and sign-off's
+places and routes the logic tile (block/tile.v) with every central cell through ORFS, and sign-off's
 routed check passes on it (reports/tile.md). Sign-off's faults
 check plants the swap and placer faults of architecture section 10 (signoff/omtix.toml).
 Everything else of the plan is a row of `signoff/pending`.
@@ -83,15 +96,16 @@ Everything else of the plan is a row of `signoff/pending`.
 ## Repository
 
     README.md Makefile pyproject.toml
-    omtix/            cli, tech, netlist, cellspec, draw, place/ (model, cpsat, smt, split,
-                      run, checker, solution_io),
+    omtix/            cli, tech, netlist, cellspec, draw, place/ (model, cpsat, encoding/
+                      (placement, gates, routing, connectivity, cuts), staged, split, smt,
+                      record, run, checker, solution_io),
                       layout/ (geometry, mag writer, magic/*.tcl), char/ (corners, arcs,
                       measure, latch, run, liberty, verilog, decks/, templates/);
                       later study/, compare
     benches/          ngspice decks of the project's own studies and the charge-sense bench
     tech/             sky130_template.toml: the template, the one place for numbers
-    cells/            CELL.cdl, CELL.toml, CELL.mag, CELL.json (the solution file that the
-                      cell is drawn from)
+    cells/            CELL.cdl, CELL.toml (with the proof record of a placed cell), CELL.mag,
+                      CELL.json (the placer's solution, or the file a drawn cell is drawn from)
     lef/ lib/ verilog/ reports/
     doc/              layout_style.md, characterisation.md, design_review.rst (the review
                       table), later datasheets/

@@ -484,17 +484,16 @@ section 8.1. The test cells' specs (`tests/cases/place`) set `z3_rlimit` to 5 ti
 | nand2_t | 4 | 4 | 40 | 1964729 | 1.4 |
 | brk_t | 6 (4 and 5 unsat in the placement) | 14 | 26 | 24545715 | 10.1 |
 
-tg_t is unsat in the joint model at 3 and 4 sites. Without pin.access it routes at 4 sites, and
-that layout leaves no landing on A, G or GB. At 5 sites an rlimit of 200 million reaches CP-SAT's cost, 584700, in the descent and
-leaves the bound cost <= 584699 undecided (120 s). CP-SAT proves that cost in 853.4 units with
-`omtix place`'s search, over its spec's budget of 200, and in 146.4 units with core-based search.
+tg_t is unsat in the joint model at 3 and 4 sites. At 5 sites the joint model does not prove its
+least capacitance within the spec's 200 units, and the staged method writes it at cost 70
+(`tests/test_staged.py`).
 
-The central cells, each with an rlimit of 120 million (a measurement, not a proof), prove
-nothing. At about 0.3 to 0.6 million units a second on one core, that is 3.5 to 7 minutes a cell.
+Z3's steps 1 and 3 of the central cells' written layouts, with each cell's rlimit (`make
+prove`, 2026-12-20), are listed in the following table. CI runs them on sbtbuf_2 alone.
 
-| cell | steps decided | where the rlimit ran out |
-|---|---|---|
-| cfg_latch_1 | placement sat at 13 sites (1.0 M) | the joint model at 13 sites: no layout found (118.7 M) |
-| lutmux4_1 | placement sat at 20 sites (6.0 M) | the joint model at 20 sites: no layout found (113.0 M) |
-| sbmux4_1 | placement unsat at 12 and 13 sites (10.3 M, 52.9 M) | the placement at 14 sites (56.6 M) |
-| sbtbuf_2 | placement unsat at 8 to 11 sites, sat at 12; the joint model sat at 12 sites, so 12 sites is the width; 88 descending steps from cost 1842913 to 1483925 | the bound cost <= 1483924 at 12 sites (17.2 M) |
+| cell | step 1 | step 3 (CP-SAT's cost) | rlimit used of the cell's |
+|---|---|---|---|
+| cfg_latch_1 | sat at 13 sites, the lower bound (1.0 M) | descends from 292 to 249, cost <= 248 undecided (239) | 500 M of 500 M |
+| lutmux4_1 | sat at 20 sites, the lower bound (6.0 M) | descends from 516 to 462, cost <= 461 undecided (406) | 500 M of 500 M |
+| sbmux4_1 | unsat at 13 sites (52.9 M), sat at 14 (291.5 M) | 300, unsat under it (300) | 463.6 M of 500 M |
+| sbtbuf_2 | unsat at 11 sites (0.7 M), sat at 12 (0.6 M) | 128, unsat under it (128) | 179.6 M of 360 M |

@@ -2,7 +2,8 @@
 
 cfg_latch_1 places and routes at 13 sites in layout style 2, its lower bound, so its width is
 proved as soon as one routed 13-site layout is found. Its least switched capacitance at 13 sites
-is not proved by any run below, and so `omtix place cfg_latch_1` writes nothing. Each run used one
+is not proved by any run below, which led to the staged proof that now places the cell
+(reports/placer-proof.md, in units of 10 aF). Each run used one
 CP-SAT worker and seed 1 unless the table says otherwise. Work is in CP-SAT's deterministic
 units, of which one took about 2.35 s on one core of this machine (`reports/ci-budget.md`). The
 cost is the cell's switched capacitance in 0.1 aF (every net of cfg_latch_1 has the same

@@ -1,0 +1,112 @@
+# The staged proof of the central cells
+
+`omtix place` proves a cell in three steps (layout style, section 12): the least width of the
+placement relaxation, the K placements of least placement bound at that width, and each of them
+routed with its contacts free and proved optimal or unroutable. The objective is the switched
+wire capacitance in units of 10 aF (layout style, section 8.1). Every run below used one CP-SAT
+worker, seed 1 and the sources of branch `placer` on 2026-12-20, with pin.access and the span
+rule in the model. Work is in CP-SAT's deterministic units, 1.1 to 3.9 s each on one core of
+this machine, depending on what ran on the others.
+
+## 1. Results
+
+`make prove` (`omtix prove CELL`) gave the results in the following table. Each record is kept
+at the end of the cell spec. The kit's cells are 2.72 um high like Omtix's, so areas compare as
+sites.
+
+| cell | relaxation width | width | K | written cost (units) | claim | area (um2) | kit counterpart (area) |
+|---|---|---|---|---|---|---|---|
+| cfg_latch_1 | 13 (the lower bound) | 13 | 2 | 239 | least over the 2 placements of least bound | 16.27 | dlxtp_1, 12 sites (15.01) |
+| sbtbuf_2 | 12 (8 to 11 infeasible) | 12 | 2 | 128 | least over the 2 placements of least bound | 15.01 | ebufn_2, 10 sites (12.51) |
+| sbmux4_1 | 14 (12 and 13 infeasible) | 14 | 2 | 300 | least of the committed placement (step 2 not proved) | 17.52 | mux4_1, 21 sites (26.28) |
+| lutmux4_1 | 20 (the lower bound) | 22 | 2 | 406 | least of the committed placement (step 2 not proved) | 27.53 | mux4_1, 21 sites (26.28) |
+
+The work of each step is listed in the following table.
+
+| cell | step 1 | step 2 | step 3 | committed routing | total |
+|---|---|---|---|---|---|
+| cfg_latch_1 | 0.3 | 248.3 (6 solves; bounds 145, 147) | 22.7 (cost 239), 19.8 (262) | 1.4 | 292.4 |
+| sbtbuf_2 | 0.2 (5 widths) | 2.2 (bounds 96, 96) | 8.1 (128), 6.0 (128) | 4.8 | 21.3 |
+| sbmux4_1 | 13.2 (3 widths) | not run | 5.7 (300) | 1.2 | 20.1 |
+| lutmux4_1 | 1.1 | not run | 380.7 (406) | 3.4 | 385.2 |
+
+Z3 proved steps 1 and 3 of each written layout (layout style, section 13) as listed in the
+following table: the relaxation unsat one site under the relaxation width where there is one,
+sat at it, and the same least cost of the written placement.
+
+| cell | step 1 | step 3 | rlimit used |
+|---|---|---|---|
+| cfg_latch_1 | sat at 13 sites (1.0 M) | from 292 down to 249, cost <= 248 undecided | 500 M, the cell's limit |
+| sbtbuf_2 | unsat at 11 sites (0.7 M), sat at 12 (0.6 M) | 128, as CP-SAT | 179.6 M of 360 M |
+| sbmux4_1 | unsat at 13 sites (52.9 M), sat at 14 (291.5 M) | 300, as CP-SAT | 463.6 M of 500 M |
+| lutmux4_1 | sat at 20 sites (6.0 M) | from 516 down to 462, cost <= 461 undecided | 500 M, the cell's limit |
+
+Z3 needed 168 s on one core for sbtbuf_2. For cfg_latch_1 and lutmux4_1 the rlimit ran out in
+the descent, so `make prove` stops after writing their CP-SAT records (signoff/pending).
+
+## 2. Where step 2 does not close
+
+Step 2 minimises the placement bound over the contact-aware relaxation. For sbmux4_1 (20
+devices at 14 sites) and lutmux4_1 (20 devices at 20 sites), the first solve of step 2 ends
+FEASIBLE, its least bound not proved, within a budget of 300 units:
+
+| cell | width | result of the first solve | work |
+|---|---|---|---|
+| sbmux4_1 | 14 | FEASIBLE, least bound not proved | 286.8 |
+| lutmux4_1 | 20 | FEASIBLE, least bound not proved | 298.9 |
+
+With the search of step 2, core-based search at linearization level 0, lutmux4_1 found no
+placement at all in 60 units, its bound held at 56, and the LP search (linearization level 2)
+found placements down to a bound of 475 against a lower bound of 118 in 60 units. Both cells
+therefore take their committed placement in place of step 2 (`[place] placement =
+"committed"`): sbmux4_1 the placement of the model's first 14-site layout and lutmux4_1 the one
+written without the solver (reports/lutmux4_1-reference.md). Their records say "least
+capacitance of the committed placement", and their widths are the placement's: for lutmux4_1 2
+sites over the relaxation width, unproved.
+
+## 3. The gap to the joint model
+
+The joint model at each cell's width, with the product's joint search (linearization level 2)
+and 60 units, gives the bounds in the following table. The gap is the written cost over that
+bound.
+
+| cell | width | joint model after 60 units | bound | written cost | gap |
+|---|---|---|---|---|---|
+| cfg_latch_1 | 13 | UNKNOWN, no layout | 123 | 239 | 1.94 |
+| sbtbuf_2 | 12 | FEASIBLE, 783 | 70 | 128 | 1.83 |
+| sbmux4_1 | 14 | UNKNOWN, no layout | 77 | 300 | 3.90 |
+| lutmux4_1 | 22 | UNKNOWN, no layout | 116 | 406 | 3.50 |
+
+The joint model's bound stays far under every written cost, so the gap measures the bound as
+much as the layouts. It is the figure that the cells' pending rows give.
+
+## 4. Settings measured
+
+The search settings of the staged method rest on the runs in the following table, each on the
+encoding of its day's branch.
+
+| problem | setting | result | work |
+|---|---|---|---|
+| sbmux4_1 relaxation at 13 sites | linearization level 2 | INFEASIBLE | 84.1 |
+| the same | linearization level 0 | INFEASIBLE | 6.1 |
+| cfg_latch_1 placement bound at 13 sites | core-based, level 0 | OPTIMAL 145 | 28.6 |
+| the same | LP search, level 1 | OPTIMAL 145 | 57.6 |
+| the same | core-based, level 1 | FEASIBLE 248, bound 89 | 150 |
+| the same | core-based, level 2 | UNKNOWN, bound 105 | 150 |
+| cfg_latch_1, earlier committed placement, contacts free | core-based, level 0 | OPTIMAL 239 | 69.5 |
+| the same | core-based, level 1 | FEASIBLE 241, bound 238 | 150 |
+| the same, contacts held | core-based, level 0 / level 1 | OPTIMAL 253 | 4.8 / 13.9 |
+
+The span rule (layout style, section 8) was set by the runs in the following table, with pin.access
+in the model.
+
+| placement | span margin (half-columns) | routing, contacts free |
+|---|---|---|
+| cfg_latch_1, placement of least bound | 1 | INFEASIBLE in 0.1 units |
+| the same | 2 | OPTIMAL 239, as without the rule |
+| sbmux4_1, committed placement | 3 | INFEASIBLE in 3.9 units |
+| the same | 4 | OPTIMAL 300 in 5.7 units |
+
+The cuts of the routing model brought lutmux4_1 at 22 sites from 98,442 variables (doglegs for
+every net) to 69,036 (doglegs for N0 alone) and 27,539 with its placement held and each net
+routed within its span.
