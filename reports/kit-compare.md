@@ -5,24 +5,22 @@
 
 ## 1. Result
 
-The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit 404484c.
+The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit 75e4e6b.
 
 | cell | counterpart | load (fF) | area (um2) | delay (ps) | energy per operation (fJ) | leakage mean (nW) | leakage worst (nW) | gain |
 |---|---|---|---|---|---|---|---|---|
-| cfg_latch_1 | dlxtp_1 | 5 | 16.27 / 15.01 | 455.3 / 419.8 | 79.84 / 97.58 | 0.0110 / 0.0090 | 0.0125 / 0.0124 | no |
-| lutmux4_1 | mux4_1 | 5 | 27.53 / 26.28 | 492.4 / 531.5 | 53.65 / 43.68 | 0.0205 / 0.0140 | 0.0366 / 0.0249 | no |
-| sbmux4_1 | mux4_1 | 5 | 17.52 / 26.28 | 382.3 / 645.3 | 30.84 / 38.30 | 0.0071 / 0.0140 | 0.0083 / 0.0249 | yes |
-| sbtbuf_2 | ebufn_2 | 20 | 15.01 / 11.26 | 345.7 / 347.4 | 61.12 / 61.43 | 0.0041 / 0.0041 | 0.0055 / 0.0055 | yes |
+| cfg_latch_1 | dlxtp_1 | 5 | 16.27 / 15.01 | 449.4 / 419.8 | 79.32 / 97.58 | 0.0110 / 0.0090 | 0.0125 / 0.0124 | no |
+| lutmux4_1 | mux4_1 | 5 | 27.53 / 26.28 | 488.8 / 531.5 | 52.85 / 43.68 | 0.0205 / 0.0140 | 0.0366 / 0.0249 | no |
+| sbmux4_1 | mux4_1 | 5 | 17.52 / 26.28 | 377.2 / 645.3 | 31.20 / 38.30 | 0.0071 / 0.0140 | 0.0083 / 0.0249 | yes |
+| sbtbuf_2 | ebufn_2 | 20 | 15.01 / 11.26 | 341.5 / 347.4 | 60.30 / 61.43 | 0.0041 / 0.0041 | 0.0055 / 0.0055 | yes |
 
 Each pair of figures gives the Omtix cell first and its counterpart second.
 The share of cells that gain (`energy_gain_share_pct`) is 50%.
 
-The energy and delay of sbtbuf_2 lie within 1% of its counterpart's, so the verdict turns on differences of that size.
-
 The cells that do not gain are listed below with their figures.
 
-- cfg_latch_1 against dlxtp_1 at 5 fF, energy 79.84 fJ against 97.58 fJ, delay 455.3 ps against 419.8 ps
-- lutmux4_1 against mux4_1 at 5 fF, energy 53.65 fJ against 43.68 fJ, delay 492.4 ps against 531.5 ps
+- cfg_latch_1 against dlxtp_1 at 5 fF, energy 79.32 fJ against 97.58 fJ, delay 449.4 ps against 419.8 ps
+- lutmux4_1 against mux4_1 at 5 fF, energy 52.85 fJ against 43.68 fJ, delay 488.8 ps against 531.5 ps
 
 ## 2. Method
 
@@ -44,23 +42,23 @@ The energy of each operation is split by source in the following table (fJ).
 
 | pair | cell | operation | delay (ps) | energy | cell supplies | drivers | held inputs |
 |---|---|---|---|---|---|---|---|
-| cfg_latch_1 | cfg_latch_1 | write0 | 359.3 | 74.27 | 32.23 | 42.04 | 0.00 |
-| cfg_latch_1 | cfg_latch_1 | write1 | 455.3 | 85.41 | 28.74 | 56.67 | 0.00 |
+| cfg_latch_1 | cfg_latch_1 | write0 | 353.1 | 73.69 | 32.00 | 41.70 | 0.00 |
+| cfg_latch_1 | cfg_latch_1 | write1 | 449.4 | 84.96 | 29.62 | 55.34 | 0.00 |
 | cfg_latch_1 | dlxtp_1 | write0 | 382.6 | 93.51 | 58.15 | 35.37 | 0.00 |
 | cfg_latch_1 | dlxtp_1 | write1 | 419.8 | 101.65 | 66.69 | 34.96 | 0.00 |
-| lutmux4_1 | lutmux4_1 | s0_fall | 484.8 | 58.69 | 39.59 | 12.16 | 6.94 |
-| lutmux4_1 | lutmux4_1 | s0_rise | 492.4 | 71.10 | 10.03 | 18.94 | 42.13 |
-| lutmux4_1 | lutmux4_1 | s1_fall | 384.4 | 36.57 | 22.99 | 12.08 | 1.50 |
-| lutmux4_1 | lutmux4_1 | s1_rise | 419.6 | 48.25 | 19.53 | 14.35 | 14.37 |
+| lutmux4_1 | lutmux4_1 | s0_fall | 479.3 | 58.52 | 40.09 | 12.16 | 6.26 |
+| lutmux4_1 | lutmux4_1 | s0_rise | 488.8 | 69.84 | 8.92 | 18.89 | 42.03 |
+| lutmux4_1 | lutmux4_1 | s1_fall | 375.1 | 36.57 | 23.16 | 12.08 | 1.33 |
+| lutmux4_1 | lutmux4_1 | s1_rise | 413.6 | 46.48 | 18.39 | 14.03 | 14.07 |
 | lutmux4_1 | mux4_1 | s0_fall | 531.5 | 44.66 | 32.94 | 12.17 | -0.44 |
 | lutmux4_1 | mux4_1 | s0_rise | 347.0 | 57.66 | 34.90 | 22.16 | 0.61 |
 | lutmux4_1 | mux4_1 | s1_fall | 360.5 | 31.19 | 18.88 | 12.09 | 0.22 |
 | lutmux4_1 | mux4_1 | s1_rise | 260.5 | 41.19 | 25.77 | 15.64 | -0.22 |
-| sbmux4_1 | sbmux4_1 | fall | 382.3 | 28.15 | 16.32 | 11.97 | -0.14 |
-| sbmux4_1 | sbmux4_1 | rise | 304.0 | 33.53 | 23.38 | 10.01 | 0.14 |
+| sbmux4_1 | sbmux4_1 | fall | 377.2 | 25.93 | 14.24 | 12.01 | -0.32 |
+| sbmux4_1 | sbmux4_1 | rise | 308.5 | 36.46 | 24.76 | 11.38 | 0.32 |
 | sbmux4_1 | mux4_1 | fall | 645.3 | 32.29 | 20.31 | 11.99 | 0.00 |
 | sbmux4_1 | mux4_1 | rise | 326.5 | 44.31 | 33.98 | 10.33 | 0.00 |
-| sbtbuf_2 | sbtbuf_2 | fall | 288.9 | 31.49 | 19.50 | 12.00 | 0.00 |
-| sbtbuf_2 | sbtbuf_2 | rise | 345.7 | 90.74 | 79.65 | 11.09 | 0.00 |
+| sbtbuf_2 | sbtbuf_2 | fall | 285.5 | 31.14 | 19.14 | 12.00 | 0.00 |
+| sbtbuf_2 | sbtbuf_2 | rise | 341.5 | 89.45 | 78.04 | 11.42 | 0.00 |
 | sbtbuf_2 | ebufn_2 | fall | 293.3 | 32.66 | 20.66 | 12.00 | 0.00 |
 | sbtbuf_2 | ebufn_2 | rise | 347.4 | 90.20 | 78.74 | 11.47 | 0.00 |
