@@ -44,10 +44,10 @@ def test_device_not_in_the_schematic_writes_nothing(tmp_path):
 
 
 def test_checker_refusal_writes_nothing(tmp_path):
-    # one node out of S1's lane: the builder draws it, the checker finds S1 open
+    # one node out of S0's lane on row c: the builder draws it, the checker finds S0 open
     def cut(sol):
         sol["li1"] = [n for n in sol["li1"]
-                      if (n["net"], n["row"], n["h"]) != ("S1", "b", 27)]
+                      if (n["net"], n["row"], n["h"]) != ("S0", "c", 9)]
     path = edited(tmp_path, cut)
     out = tmp_path / "out"
     with pytest.raises(draw.DrawError, match="open"):

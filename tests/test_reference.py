@@ -37,17 +37,16 @@ def findings(sol):
 
 # ---- the reference ----------------------------------------------------------------------------
 
-def test_reference_keeps_the_written_placement_and_pads():
-    """cells/lutmux4_1.json is the layout written without the solver, rerouted by the model
-    with its devices and pads held."""
+def test_reference_keeps_the_written_placement():
+    """cells/lutmux4_1.json is the placement written without the solver, routed by the staged
+    proof with its contacts free ([place] placement = "committed")."""
     sol, written = load(), load(WRITTEN)
     assert written["solver"] == "reference" and sol["solver"] == "cpsat"
     assert sol["cell"] == written["cell"] == "lutmux4_1"
     assert sol["width_sites"] == written["width_sites"] == WIDTH_SITES
     assert sorted(sol["devices"], key=lambda d: d["name"]) == \
         sorted(written["devices"], key=lambda d: d["name"])
-    assert sorted(sol["pads"], key=lambda p: (p["column"], p["level"])) == \
-        sorted(written["pads"], key=lambda p: (p["column"], p["level"]))
+    assert sol["proof"]["claim"].startswith("least capacitance of the committed placement")
 
 
 def test_written_routing_leaves_s0_and_s1_blocked():

@@ -596,7 +596,13 @@ def place(cell, solver="cpsat", out=None, template=None, log=print, cells_dir=No
     place_dir.mkdir(parents=True, exist_ok=True)
     solution_io.dump_solution(sol, place_dir / f"{cell}.json")
     if out is None and solver == "cpsat" and not committed:
-        solution_io.dump_solution(sol, cell_sources(cell, cells_dir)[0].with_suffix(".json"))
+        # The committed solution and the spec's record change together, so that --committed
+        # finds them equal; Z3's record of an earlier layout is dropped.
+        from . import record
+        cdl, spec_path = cell_sources(cell, cells_dir)
+        solution_io.dump_solution(sol, cdl.with_suffix(".json"))
+        if proof["method"] == "staged":
+            record.write(spec_path, {"proof": proof})
     write_views(sol, rects, template, prob.ports, spec["pins"], mag_dir, gds_dir, lef_dir, magic)
     if solver == "z3":
         spent = f"Z3 rlimit {proof['rlimit_total']} of {proof['z3_rlimit']}"
@@ -624,7 +630,7 @@ def prove(cell, template=None, log=print, cells_dir=None, out=None, z3_out=None,
                 magic=magic)
     if out is not None:
         solution_io.dump_solution(sol, cdl.with_suffix(".json"), template)
-    record.write(spec_path, {"proof": sol["proof"]})
+        record.write(spec_path, {"proof": sol["proof"]})
     z3_sol = place(cell, "z3", out=z3_out or ROOT / "build" / "z3", template=template, log=log,
                    cells_dir=cells_dir, magic=magic)
     record.write(spec_path, {"proof": sol["proof"], "proof_z3": z3_sol["proof"]})

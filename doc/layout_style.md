@@ -206,7 +206,7 @@ hold them, because every layout that keeps them is also a layout without them.
 
 | rule | what it allows | why |
 |---|---|---|
-| span | a net's li1, met1, mcons and branches only within its terminal span plus two half-columns on each side; the span runs from the net's leftmost to its rightmost stub or covered node of a pad | wiring beyond the terminals joins nothing; one half-column left cfg_latch_1's placement of least bound unroutable under pin.access, two keep its least capacitance |
+| span | a net's li1, met1, mcons and branches only within its terminal span plus `[place] span_margin` half-columns on each side (2 unless the cell spec says otherwise); the span runs from the net's leftmost to its rightmost stub or covered node of a pad | wiring beyond the terminals joins nothing; one half-column left cfg_latch_1's placement of least bound unroutable under pin.access and two keep its least capacitance; sbmux4_1's committed placement needs four |
 | doglegs | a second trunk only for the nets in `[place] doglegs` | lutmux4_1 needs one for N0 alone; a second trunk for every net was a third of its model |
 | joins | a connectivity witness only where two pieces can meet: an interval and a pad on the pad's covered nodes, a stub at its own edge, and any two pieces only inside the net's span | the witnesses of every pair of pieces at every half-column were most of the rest |
 
