@@ -167,7 +167,7 @@ rect 1135 21 1165 47
 rect 123 131 153 279
 rect 215 131 245 177
 rect 307 131 337 279
-rect 399 131 429 189
+rect 399 131 429 223
 rect 675 131 705 177
 rect 767 131 797 291
 rect 859 131 889 177
@@ -175,36 +175,35 @@ rect 951 131 981 291
 rect 1043 131 1073 177
 rect 1135 131 1165 279
 rect 197 177 263 187
-rect 473 177 539 187
 rect 657 177 723 187
 rect 841 177 907 187
 rect 1025 177 1091 187
 rect 197 187 213 221
 rect 247 187 263 221
-rect 473 187 489 189
-rect 523 187 539 221
 rect 657 187 673 189
 rect 707 187 723 221
 rect 841 187 857 221
 rect 891 187 907 221
 rect 1025 187 1041 221
 rect 1075 187 1091 221
-rect 399 189 489 219
 rect 583 189 673 219
-rect 399 219 429 413
-rect 473 219 489 221
+rect 473 211 539 221
 rect 583 219 613 413
 rect 657 219 673 221
 rect 197 221 263 231
-rect 473 221 539 231
+rect 473 221 489 223
+rect 523 221 539 255
 rect 657 221 723 231
 rect 841 221 907 231
 rect 1025 221 1091 231
+rect 399 223 489 253
 rect 215 231 245 413
 rect 1043 231 1073 413
+rect 399 253 429 413
+rect 473 253 489 255
+rect 473 255 539 265
 rect 105 279 171 289
 rect 289 279 355 289
-rect 473 279 539 289
 rect 657 279 723 289
 rect 841 279 907 289
 rect 1117 279 1183 289
@@ -212,8 +211,6 @@ rect 105 289 121 323
 rect 155 289 171 323
 rect 289 289 305 323
 rect 339 289 355 323
-rect 473 289 489 323
-rect 523 289 539 323
 rect 657 289 673 323
 rect 707 289 723 291
 rect 841 289 857 323
@@ -222,20 +219,23 @@ rect 1117 289 1133 323
 rect 1167 289 1183 323
 rect 707 291 797 321
 rect 891 291 981 321
+rect 473 313 539 323
 rect 707 321 723 323
 rect 891 321 907 323
 rect 951 321 981 413
 rect 105 323 171 333
 rect 289 323 355 333
-rect 473 323 539 333
+rect 473 323 489 357
+rect 523 323 539 357
 rect 657 323 723 333
 rect 841 323 907 333
 rect 1117 323 1183 333
 rect 123 333 153 413
 rect 307 333 337 413
-rect 491 333 521 413
 rect 675 333 705 413
 rect 1135 333 1165 413
+rect 473 357 539 367
+rect 491 367 521 413
 rect 123 497 153 523
 rect 215 497 245 523
 rect 307 497 337 523
@@ -248,16 +248,16 @@ rect 1043 497 1073 523
 rect 1135 497 1165 523
 << polycont >>
 rect 213 187 247 221
-rect 489 187 523 221
 rect 673 187 707 221
 rect 857 187 891 221
 rect 1041 187 1075 221
+rect 489 221 523 255
 rect 121 289 155 323
 rect 305 289 339 323
-rect 489 289 523 323
 rect 673 289 707 323
 rect 857 289 891 323
 rect 1133 289 1167 323
+rect 489 323 523 357
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -296,39 +296,36 @@ rect 995 103 1029 119
 rect 1087 103 1121 119
 rect 75 153 109 221
 rect 167 153 293 187
-rect 443 153 535 187
+rect 489 153 535 187
 rect 627 153 753 187
-rect 857 153 903 187
 rect 167 187 213 221
 rect 247 187 293 221
-rect 443 187 489 221
-rect 523 187 569 221
 rect 627 187 673 221
 rect 707 187 753 221
 rect 811 187 857 221
 rect 891 187 937 221
 rect 995 187 1041 221
 rect 1075 187 1121 221
-rect 167 221 201 255
-rect 259 221 293 255
-rect 627 221 661 255
-rect 719 221 753 255
-rect 1029 221 1075 255
+rect 477 221 489 255
+rect 523 221 539 255
+rect 995 221 1075 255
 rect 995 255 1029 357
 rect 75 289 121 323
 rect 155 289 167 323
 rect 293 289 305 323
 rect 339 289 355 323
-rect 473 289 489 323
-rect 523 289 535 323
-rect 627 289 673 323
-rect 707 289 753 323
-rect 845 289 857 323
-rect 891 289 903 323
+rect 489 289 535 323
+rect 657 289 673 323
+rect 707 289 723 323
+rect 841 289 857 323
+rect 891 289 907 323
 rect 1121 289 1133 323
 rect 1167 289 1183 323
 rect 75 323 109 357
+rect 443 323 489 357
+rect 523 323 569 357
 rect 167 357 385 391
+rect 489 357 523 391
 rect 627 357 1029 391
 rect 1087 357 1179 391
 rect 167 391 201 441
@@ -388,14 +385,12 @@ rect 1179 85 1213 119
 rect 351 153 385 187
 rect 535 153 569 187
 rect 903 153 937 187
+rect 995 153 1029 187
 rect 75 221 109 255
 rect 443 221 477 255
-rect 995 221 1029 255
 rect 167 289 201 323
 rect 259 289 293 323
 rect 535 289 569 323
-rect 811 289 845 323
-rect 903 289 937 323
 rect 1087 289 1121 323
 rect 75 357 109 391
 rect 1179 357 1213 391
@@ -452,7 +447,7 @@ rect 845 88 1026 116
 rect 109 116 124 119
 rect 428 116 443 119
 rect 845 116 860 119
-rect 998 116 1026 215
+rect 998 116 1026 147
 rect 63 119 124 125
 rect 428 119 489 125
 rect 799 119 860 125
@@ -461,29 +456,30 @@ rect 1182 125 1210 351
 rect 339 147 397 153
 rect 520 147 581 153
 rect 891 147 949 153
+rect 983 147 1041 153
 rect 339 153 351 187
 rect 385 153 397 187
 rect 520 153 535 156
 rect 569 153 581 187
 rect 891 153 903 187
 rect 937 153 949 187
+rect 983 153 995 187
+rect 1029 153 1041 187
 rect 446 156 535 184
 rect 446 184 474 215
 rect 520 184 535 187
 rect 339 187 397 193
 rect 520 187 581 193
 rect 891 187 949 193
+rect 983 187 1041 193
 rect 354 193 382 360
 rect 906 193 934 224
 rect 63 215 124 221
 rect 431 215 489 221
-rect 983 215 1041 221
 rect 63 221 75 255
 rect 109 221 124 224
 rect 431 221 443 255
 rect 477 221 489 255
-rect 983 221 995 255
-rect 1029 221 1041 255
 rect 109 224 290 252
 rect 538 224 934 252
 rect 109 252 124 255
@@ -491,12 +487,9 @@ rect 262 252 290 283
 rect 538 252 566 283
 rect 63 255 124 261
 rect 431 255 489 261
-rect 983 255 1041 261
 rect 155 283 213 289
 rect 247 283 305 289
 rect 523 283 581 289
-rect 796 283 860 289
-rect 888 283 949 289
 rect 1075 283 1133 289
 rect 155 289 167 323
 rect 201 289 213 323
@@ -504,36 +497,26 @@ rect 247 289 259 323
 rect 293 289 305 323
 rect 523 289 535 323
 rect 569 289 581 323
-rect 796 289 811 292
-rect 845 289 860 292
-rect 888 289 903 292
-rect 937 289 949 323
 rect 1075 289 1087 323
 rect 1121 289 1133 323
-rect 768 292 811 320
-rect 845 292 903 320
-rect 796 320 811 323
-rect 845 320 860 323
-rect 888 320 903 323
 rect 155 323 213 329
 rect 247 323 305 329
 rect 523 323 581 329
-rect 796 323 860 329
-rect 888 323 949 329
 rect 1075 323 1133 329
-rect 170 329 198 428
+rect 170 329 198 360
 rect 1090 329 1118 360
-rect 63 351 121 357
+rect 63 351 124 357
 rect 1167 351 1225 357
 rect 63 357 75 391
-rect 109 357 121 391
+rect 109 357 124 360
 rect 1167 357 1179 391
 rect 1213 357 1225 391
+rect 109 360 198 388
 rect 262 360 1118 388
+rect 109 388 124 391
 rect 262 388 290 419
-rect 63 391 121 397
+rect 63 391 124 397
 rect 1167 391 1225 397
-rect 78 397 106 428
 rect 247 419 305 425
 rect 523 419 584 425
 rect 704 419 768 425
@@ -546,7 +529,6 @@ rect 704 425 719 428
 rect 753 425 768 428
 rect 888 425 903 428
 rect 937 425 949 459
-rect 78 428 198 456
 rect 569 428 719 456
 rect 753 428 903 456
 rect 569 456 584 459
@@ -579,7 +561,7 @@ flabel locali s 489 153 523 187 0 FreeSans 340 0 0 0 A0
 port 1 nsew signal input
 flabel locali s 305 289 339 323 0 FreeSans 340 0 0 0 A1
 port 2 nsew signal input
-flabel locali s 489 289 523 323 0 FreeSans 340 0 0 0 A2
+flabel locali s 489 357 523 391 0 FreeSans 340 0 0 0 A2
 port 3 nsew signal input
 flabel locali s 673 289 707 323 0 FreeSans 340 0 0 0 A3
 port 4 nsew signal input
@@ -609,7 +591,7 @@ string LEFsymmetry X Y
 string MASKHINTS_NSDM 0 -38 1288 203
 string MASKHINTS_PSDM 0 388 1288 582
 string MASKHINTS_HVTP 0 250 1288 544
-string MASKHINTS_NPC 0 167 1288 343
+string MASKHINTS_NPC 0 167 1288 377
 string MASKHINTS_STDCELL 0 0 1288 544
 string generator omtix place
 << end >>

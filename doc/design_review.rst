@@ -198,10 +198,11 @@ weakens a figure's meaning.
        place row of 6
      - high
      - every cell's cap, times the seconds a unit measured in CI, fits the place row
-     - ``reports/ci-budget.md`` (2.35 s a unit on one worker, ``omtix place cfg_latch_1``,
-       2026-12-20); no cell enters CI without a proof that fits (pending
-       ``plan:placer:cfg_latch_1``, ``plan:placer:lutmux4_1``); neither the joint model nor
-       the split fits for cfg_latch_1 (``reports/cfg_latch_1-proof.md``)
+     - ``reports/ci-budget.md`` section 3: CI proves only step 1 and the committed routing of
+       each placed cell's staged proof, capped at 1.5 times their recorded work (16.9 units
+       for the three placed cells); the search over placements runs in ``make prove``
+       (``reports/placer-proof.md``). Neither the joint model nor the split fits for
+       cfg_latch_1 (``reports/cfg_latch_1-proof.md``)
    * - DR-20
      - a cell whose contacts are all high starts npc at 1.36 um, 0.015 um from a kit
        neighbour's band

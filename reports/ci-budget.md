@@ -35,12 +35,30 @@ about 29 s a process of run time, or 350 s a cell. At that rate the ten cells wo
 (`plan:char:budget` in signoff/pending). The latch's constraint sweeps take about half of
 cfg_latch_1's time.
 
-## 3. The placer's work unit
+## 3. The place and z3 stages
 
-A unit of CP-SAT deterministic work took 2.35 s on one worker in layout style 2: `omtix place
-cfg_latch_1 --out DIR` spent 276.6 units in 652 s (2026-12-20, one core of this machine, with
-other runs on the remaining cores). cfg_latch_1's budget of 277 units is therefore 11 minutes
-of one core, which does not fit the place row of 6 minutes on 2 cores even before lutmux4_1
-(DR-19). No cell's budget is spent in CI until a style-2 proof fits the row
-(`plan:placer:cfg_latch_1`, `plan:placer:lutmux4_1` in signoff/pending). lutmux4_1's joint model
-took 3.4 s a unit at 22 sites (600 units in 2042 s, one worker, 2026-12-20).
+CI proves again only step 1 and the committed routing of each placed cell's staged proof
+(`omtix place CELL --committed --out build`, layout style section 12), each capped at 1.5 times
+the work that its record gives, and runs Z3's steps 1 and 3 on sbtbuf_2 alone. The work of the
+rebuild is listed in the following table; it is the same in every run, because the search is
+deterministic. sbmux4_1's row is that of its staged proof, whose layout the tile's router could
+not use; the cell is drawn from its solution file, which takes no solver work.
+
+| cell | step 1 (widths) | committed routing | recorded total | cap |
+|---|---|---|---|---|
+| cfg_latch_1 | 0.29 (13) | 1.40 | 1.69 | 2.53 |
+| lutmux4_1 | 1.14 (20) | 3.42 | 4.56 | 6.84 |
+| sbmux4_1 | 13.24 (12 to 14) | 1.23 | 14.47 | 21.71 |
+| sbtbuf_2 | 0.17 (8 to 12) | 4.83 | 5.00 | 7.50 |
+
+The four caps add up to 38.6 units, the three placed cells' to 16.9. At the slowest rate
+measured on this machine, 3.9 s a unit on a loaded core (the joint model of cfg_latch_1, 60
+units in 231.7 s), that is 150 core-seconds, a fifth of the place row's 720. Measured under
+`taskset -c 0,1` while cores 0 and 1 were idle (`uptime` and `ps`, 2026-12-20, a clone of
+8acfb38 with an empty HOME), `make -j2 rebuild` took 19 s for the four cells, all placed at that commit, with Magic's GDS
+and LEF, and every rebuilt .mag and LEF equals the committed one. `make z3`, Z3's steps 1 and 3
+on sbtbuf_2 (179.6 million units of rlimit against the cell's limit of 360 million), took 114 s
+against the row's 4 minutes. The search over K placements and Z3 on the other cells run in `make
+prove`, whose work is in reports/placer-proof.md. An earlier measurement gave 2.35 s a unit on
+one worker (`omtix place cfg_latch_1 --out DIR` with the joint model, 276.6 units in 652 s,
+2026-12-20).

@@ -11,7 +11,9 @@ this machine, depending on what ran on the others.
 ## 1. Results
 
 `make prove` (`omtix prove CELL`) gave the results in the following table. Each record is kept
-at the end of the cell spec. The kit's cells are 2.72 um high like Omtix's, so areas compare as
+at the end of the cell spec, but sbmux4_1's: its layout keeps pin.access and passes the cell
+checks, yet the tile's router finds no access point on its A3 (signoff/pending), so the cell
+stays drawn from its solution file and the layout is kept only in the history (commit 1c121ce). The kit's cells are 2.72 um high like Omtix's, so areas compare as
 sites.
 
 | cell | relaxation width | width | K | written cost (units) | claim | area (um2) | kit counterpart (area) |
