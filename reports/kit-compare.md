@@ -5,13 +5,13 @@
 
 ## 1. Result
 
-The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit 75e4e6b.
+The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit 1ab06ea.
 
 | cell | counterpart | load (fF) | area (um2) | delay (ps) | energy per operation (fJ) | leakage mean (nW) | leakage worst (nW) | gain |
 |---|---|---|---|---|---|---|---|---|
 | cfg_latch_1 | dlxtp_1 | 5 | 16.27 / 15.01 | 449.4 / 419.8 | 79.32 / 97.58 | 0.0110 / 0.0090 | 0.0125 / 0.0124 | no |
 | lutmux4_1 | mux4_1 | 5 | 27.53 / 26.28 | 488.8 / 531.5 | 52.85 / 43.68 | 0.0205 / 0.0140 | 0.0366 / 0.0249 | no |
-| sbmux4_1 | mux4_1 | 5 | 17.52 / 26.28 | 377.2 / 645.3 | 31.20 / 38.30 | 0.0071 / 0.0140 | 0.0083 / 0.0249 | yes |
+| sbmux4_1 | mux4_1 | 5 | 17.52 / 26.28 | 374.7 / 645.3 | 31.07 / 38.30 | 0.0071 / 0.0140 | 0.0083 / 0.0249 | yes |
 | sbtbuf_2 | ebufn_2 | 20 | 15.01 / 11.26 | 341.5 / 347.4 | 60.30 / 61.43 | 0.0041 / 0.0041 | 0.0055 / 0.0055 | yes |
 
 Each pair of figures gives the Omtix cell first and its counterpart second.
@@ -54,8 +54,8 @@ The energy of each operation is split by source in the following table (fJ).
 | lutmux4_1 | mux4_1 | s0_rise | 347.0 | 57.66 | 34.90 | 22.16 | 0.61 |
 | lutmux4_1 | mux4_1 | s1_fall | 360.5 | 31.19 | 18.88 | 12.09 | 0.22 |
 | lutmux4_1 | mux4_1 | s1_rise | 260.5 | 41.19 | 25.77 | 15.64 | -0.22 |
-| sbmux4_1 | sbmux4_1 | fall | 377.2 | 25.93 | 14.24 | 12.01 | -0.32 |
-| sbmux4_1 | sbmux4_1 | rise | 308.5 | 36.46 | 24.76 | 11.38 | 0.32 |
+| sbmux4_1 | sbmux4_1 | fall | 374.7 | 25.82 | 14.04 | 12.01 | -0.22 |
+| sbmux4_1 | sbmux4_1 | rise | 307.3 | 36.32 | 24.77 | 11.32 | 0.23 |
 | sbmux4_1 | mux4_1 | fall | 645.3 | 32.29 | 20.31 | 11.99 | 0.00 |
 | sbmux4_1 | mux4_1 | rise | 326.5 | 44.31 | 33.98 | 10.33 | 0.00 |
 | sbtbuf_2 | sbtbuf_2 | fall | 285.5 | 31.14 | 19.14 | 12.00 | 0.00 |
