@@ -361,6 +361,9 @@ one work budget in CP-SAT's deterministic units (`[place] budget_work`).
    and the one it finds is cut off. Equal bounds are ordered by the vector of device columns,
    then of flips, in netlist order: a bound is handed out only when a solve has returned a
    greater one or none, so the order does not depend on which of them the search finds first.
+   The relaxation places the first device in the left half and identical devices (one row,
+   model, size, gate and pair of terminals) in netlist order, so a mirror image or a trade of
+   identical devices is not listed twice.
 3. Routing. Each listed placement is routed with its contacts free (the joint model with the
    placement held, cut to each net's span, section 8) and proved optimal or unroutable by
    core-based search. The least cost is written, the first in the list where costs are equal.
@@ -382,7 +385,10 @@ is a failure, and nothing is written.
 The claim is the least width of the relaxation and the least capacitance over the K placements
 of least bound. Where the layout is wider than the relaxation width, the difference is the gap
 in sites, and that the narrower widths do not route is not proved. Whether a placement outside
-the list routes cheaper is not proved either.
+the list routes cheaper is not proved either. A cell spec with `[place] placement = "committed"`
+takes the committed solution's placement in place of step 2, for a cell whose step 2 does not
+close (lutmux4_1); its claim is then the least capacitance of that placement, and its record
+says so.
 
 The other methods solve the same model in other ways and serve as references for the staged
 one:

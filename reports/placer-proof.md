@@ -13,14 +13,14 @@ this machine, depending on what ran on the others.
 `make prove` (`omtix prove CELL`) gave the results in the following table. Each record is kept
 at the end of the cell spec, but sbmux4_1's: its layout keeps pin.access and passes the cell
 checks, yet the tile's router finds no access point on its A3 (signoff/pending), so the cell
-stays drawn from its solution file and the layout is kept only in the history (commit 1c121ce). The kit's cells are 2.72 um high like Omtix's, so areas compare as
-sites.
+stays drawn from its solution file and the layout is kept only in the history (commit 1c121ce).
+The kit's cells are 2.72 um high like Omtix's, so areas compare as sites.
 
 | cell | relaxation width | width | K | written cost (units) | claim | area (um2) | kit counterpart (area) |
 |---|---|---|---|---|---|---|---|
 | cfg_latch_1 | 13 (the lower bound) | 13 | 2 | 239 | least over the 2 placements of least bound | 16.27 | dlxtp_1, 12 sites (15.01) |
 | sbtbuf_2 | 12 (8 to 11 infeasible) | 12 | 2 | 128 | least over the 2 placements of least bound | 15.01 | ebufn_2, 10 sites (12.51) |
-| sbmux4_1 | 14 (12 and 13 infeasible) | 14 | 2 | 300 | least of the committed placement (step 2 not proved) | 17.52 | mux4_1, 21 sites (26.28) |
+| sbmux4_1 | 14 (12 and 13 infeasible) | 14 | 2 | 300 | least of the committed placement (step 2 not proved); not used | 17.52 | mux4_1, 21 sites (26.28) |
 | lutmux4_1 | 20 (the lower bound) | 22 | 2 | 406 | least of the committed placement (step 2 not proved) | 27.53 | mux4_1, 21 sites (26.28) |
 
 The work of each step is listed in the following table.
@@ -32,9 +32,9 @@ The work of each step is listed in the following table.
 | sbmux4_1 | 13.2 (3 widths) | not run | 5.7 (300) | 1.2 | 20.1 |
 | lutmux4_1 | 1.1 | not run | 380.7 (406) | 3.4 | 385.2 |
 
-Z3 proved steps 1 and 3 of each written layout (layout style, section 13) as listed in the
-following table: the relaxation unsat one site under the relaxation width where there is one,
-sat at it, and the same least cost of the written placement.
+Z3's steps 1 and 3 of each written layout (layout style, section 13) are listed in the following
+table: the relaxation unsat one site under the relaxation width where there is one, sat at it,
+and the least cost of the written placement, which must equal CP-SAT's.
 
 | cell | step 1 | step 3 | rlimit used |
 |---|---|---|---|
