@@ -6,11 +6,10 @@ Omtix design review
 
 The findings come from the design review of the plan: its first round (Design review of the
 Omtix plan, findings DR-1 to DR-14), a second review of one case (R2-1), its second round on
-layout style 2 (DR-15 to DR-20), and of its third round (the staged proof, the tuning study and
-the measured budgets) the findings whose part is built (DR-23, DR-26). Each finding is listed below
-with its failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. Where the part that carries a fix is not built yet, that part is a row of
-``signoff/pending`` and is named here.
+layout style 2 (DR-15 to DR-20) and its third round on the staged proof, the tuning study and
+the measured budgets (DR-21 to DR-27). Each finding is listed below with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Where the part that
+carries a fix is not built yet, that part is a row of ``signoff/pending`` and is named here.
 
 Severity is high where the finding would let a wrong or unbuildable cell pass sign-off or stop CI,
 medium where it costs area, energy or time against the plan's budgets, and low where it only
@@ -200,10 +199,11 @@ weakens a figure's meaning.
        place row of 6
      - high
      - every cell's cap, times the seconds a unit measured in CI, fits the place row
-     - ``reports/ci-budget.md`` (2.35 s a unit on one worker, ``omtix place cfg_latch_1``,
-       2026-12-20); no cell enters CI without a proof that fits (pending
-       ``plan:placer:cfg_latch_1``, ``plan:placer:lutmux4_1``); neither the joint model nor
-       the split fits for cfg_latch_1 (``reports/cfg_latch_1-proof.md``)
+     - ``reports/ci-budget.md`` section 3: CI proves only step 1 and the committed routing of
+       each placed cell's staged proof, capped at 1.5 times their recorded work (16.9 units
+       for the three placed cells); the search over placements runs in ``make prove``
+       (``reports/placer-proof.md``). Neither the joint model nor the split fits for
+       cfg_latch_1 (``reports/cfg_latch_1-proof.md``)
    * - DR-20
      - a cell whose contacts are all high starts npc at 1.36 um, 0.015 um from a kit
        neighbour's band
@@ -211,6 +211,25 @@ weakens a figure's meaning.
      - the npc band always contains 0.975 to 1.345 um
      - checker cases ``inv2_npc_980`` (the band 5 nm short in y) and ``tg_npc_short_x`` (5 nm
        short of the side) fail npc.band, ``inv2_clean`` passes
+   * - DR-21
+     - the width step still needs the joint model: lutmux4_1's relaxation allows 20 sites and its
+       layout is 22, so proving that 20 and 21 do not route never closes
+     - high
+     - the width is the placement relaxation's, made contact-aware; where the layout is wider,
+       the record and the pending row give the gap in sites, unproved
+     - ``tests/test_staged.py::test_none_of_the_first_placements_routes`` (tg_t: relaxation 3
+       sites, written at 5, gap 2) and the ``width`` steps of each cell's record in its spec;
+       ``omtix place CELL --committed`` proves step 1 again in ``make test`` (stage rebuild)
+   * - DR-22
+     - the place row can't hold the central cells' staged proofs (576 to 1200 core-seconds
+       against 720)
+     - high
+     - CI proves step 1 and the routing of each committed placement and contacts, capped at
+       1.5 times the recorded work; the search over K placements and Z3 beyond sbtbuf_2 run in
+       ``make prove``
+     - ``tests/test_staged.py::test_committed_routing_is_the_same_layout`` and
+       ``::test_recheck_cap_just_past_and_at_its_limit``; stage rebuild and stage z3 of ``make
+       test`` (``reports/ci-budget.md``)
    * - DR-23
      - characterisation's share is mostly model reading: 94 processes at about 5 s each is 470
        of 2735 core-seconds
@@ -227,6 +246,25 @@ weakens a figure's meaning.
        logic, liberty, arcs and rebuilt pass on its Liberty; ``tests/test_char_steps.py``
        (the steps against a fixed 2 ps step) and ``tests/test_char_batch.py`` (the four levels
        against a sweep of every lattice step)
+   * - DR-24
+     - tuning judged at tt only lets an NMOS-only LUT tree with a weak high at ss win
+     - high
+     - the tuning bench runs at tt and ss with the level and leakage limits of architecture
+       section 15: a candidate gains only with less energy and no slower edge at both corners,
+       every gate-driving node reaching its level at ss, and worst-state leakage at ss at most
+       1.5 times the counterpart's
+     - ``tests/test_tune.py::test_gain_needs_less_energy_and_no_greater_delay_at_both_corners``,
+       ``::test_limits_of_the_rule`` and ``::test_node_levels_at_each_limit``; ``make tune``
+       (reports/tune/CELL.md, sections 4 to 6, at tt and ss for every candidate)
+   * - DR-25
+     - a coarse cost unit ties layers: at 50 aF a met1 trunk with two mcons and a longer li1
+       route cost the same
+     - medium
+     - the unit is 10 aF, each element rounded to whole units, an mcon at its extracted value
+       (zero)
+     - ``tests/test_place.py::test_rounding_to_whole_units``,
+       ``::test_link_just_under_and_over_half_a_unit``, ``::test_via_counts_its_extracted_value``
+       and ``::test_element_costs_by_hand`` (layout style section 8.1)
    * - DR-26
      - on a falling output, the NMOS current while the PMOS conducts includes the load's
        discharge, up to C V (9 fC at 5 fF), so the short-circuit figure grows with load
@@ -241,3 +279,9 @@ weakens a figure's meaning.
        ``::test_the_crowbar_charge_takes_the_device_of_the_other_edge``; ``make study`` at
        544a584 (reports/vt/CELL.md section 5, 25 points of slew and load for the kit and
        all-low mixes of each central cell and its counterpart)
+   * - DR-27
+     - the tile's second-level LUT mux is not measured on its A inputs
+     - low
+     - the tuning study reports an A-edge operation of lutmux4_1 beside mux4_1's
+     - ``make tune`` (reports/tune/lutmux4_1.md, section 7: the edges a0_rise to a3_fall of
+       each candidate at tt and ss beside mux4_1's, reported and not judged)

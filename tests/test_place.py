@@ -148,7 +148,7 @@ def _blocked_pins(t, prob, sol):
 
 def test_pin_access_keeps_blocked_pins_out(t, monkeypatch):
     # tg_t at 4 sites: without pin.access the joint model routes it, and the checker finds no
-    # landing on A, G or GB, each with another net's met1 at the next half-column across the
+    # landing on G or GB, each with another net's met1 at the next half-column across the
     # pin's track. With the constraint no layout is left at 4 sites. At 5 sites the model's
     # layout and the least-capacitance layouts of inv_t and nand2_t leave every pin free.
     prob, spec = _problem(t, "tg_t")
@@ -168,7 +168,7 @@ def test_pin_access_keeps_blocked_pins_out(t, monkeypatch):
     enc = cpsat.Encoding(prob, 4, routing=True)
     s, status = enc.solve(20.0, seed)
     assert status == "OPTIMAL"
-    assert _blocked_pins(t, prob, enc.extract(s)) == ["A", "G", "GB"]
+    assert _blocked_pins(t, prob, enc.extract(s)) == ["G", "GB"]
 
 
 def test_one_contact_level_for_wide_devices(t):
@@ -189,6 +189,86 @@ def test_no_contact_level_is_refused(t, tmp_path):
         _problem(tech.load(path), "wide_t")
     with pytest.raises(model.ModelError, match="folding"):
         _problem(t, "wide_t")
+
+
+# =============================================================================================
+# The objective in cost units
+# =============================================================================================
+@pytest.mark.parametrize("af, units", [(4.99, 0), (5.0, 1), (5.01, 1), (14.99, 1), (15.01, 2)])
+def test_rounding_to_whole_units(af, units):
+    assert model.to_units(af, 10) == units
+
+
+def _template_with(tmp_path, **capacitance):
+    text = tech.DEFAULT_TEMPLATE.read_text()
+    for key, value in capacitance.items():
+        text = re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
+    path = tmp_path / "t.toml"
+    path.write_text(text)
+    return tech.load(path)
+
+
+def test_element_costs_by_hand(t):
+    # li1 node 170 x 230 nm: 36.99 x 0.0391 + 35.69 x 0.46 = 17.86 aF, 2 units; met1 node
+    # 140 x 230: 25.78 x 0.0322 + 40.57 x 0.46 = 19.49 aF, 2; a link 170 x 170: 13.20 aF, 1;
+    # a stub 170 x 330: 25.63 aF, 3; a pad between rows 170 x 630: 48.93 aF, 5.
+    assert model.node_costs(t) == {"li1": 2, "met1": 2, "via": 0, "bridge": 1, "link": 1,
+                                   "stub": 3, "pad_row": 3, "pad_between": 5}
+
+
+@pytest.mark.parametrize("unit, link", [(26.42, 0), (26.4, 1)])
+def test_link_just_under_and_over_half_a_unit(tmp_path, unit, link):
+    # A link is 36.99 x 0.0289 + 35.69 x 0.34 = 13.2036 aF: 0.4998 of 26.42 aF, 0.5001 of 26.4.
+    assert model.node_costs(_template_with(tmp_path, cost_unit_af=unit))["link"] == link
+
+
+def test_via_counts_its_extracted_value(tmp_path):
+    assert model.node_costs(_template_with(tmp_path, mcon_af=0))["via"] == 0
+    assert model.node_costs(_template_with(tmp_path, mcon_af=15))["via"] == 2
+
+
+@pytest.mark.parametrize("unit", [0, -10])
+def test_unit_that_is_not_positive_fails(tmp_path, unit):
+    with pytest.raises(model.ModelError, match="cost_unit_af"):
+        model.node_costs(_template_with(tmp_path, cost_unit_af=unit))
+
+
+def test_missing_unit_fails(tmp_path):
+    path = tmp_path / "t.toml"
+    path.write_text(re.sub(r"^cost_unit_af = .*\n", "", tech.DEFAULT_TEMPLATE.read_text(),
+                           flags=re.M))
+    with pytest.raises(model.ModelError, match="cost_unit_af"):
+        model.node_costs(tech.load(path))
+
+
+@pytest.mark.parametrize("activity", ["0.5", "2", "true", '"1"'])
+def test_activity_other_than_0_or_1_is_refused(t, tmp_path, activity):
+    (tmp_path / "inv_t.cdl").write_text((CASES / "inv_t.cdl").read_text())
+    spec = (CASES / "inv_t.toml").read_text().replace("A = 1.0", f"A = {activity}")
+    (tmp_path / "inv_t.toml").write_text(spec)
+    with pytest.raises(model.ModelError, match="activity of A"):
+        _problem(t, "inv_t", tmp_path)
+
+
+def test_configuration_net_costs_nothing(t):
+    # With A's activity 0 the optimum drops, and the same layout valued with A as a signal net
+    # costs at least A's pad (3 units) more: A's elements, and only they, left the sum.
+    prob, spec = _problem(t, "inv_t")
+    _sol, proof = run.solve(prob, spec, log=_quiet)
+    prob.activity["A"] = 0
+    free_sol, free = run.solve(prob, spec, log=_quiet)
+    assert free["steps"][-1]["value"] < proof["steps"][-1]["value"]
+    prob.activity["A"] = 1
+    enc = cpsat.Encoding(prob, free_sol["width_sites"], routing=True)
+    assert enc.hint(free_sol) > 0
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.fix_variables_to_their_hinted_value = True
+    solver.parameters.max_deterministic_time = 20.0
+    assert solver.Solve(enc.m) == cp_model.OPTIMAL
+    valued = round(solver.ObjectiveValue())
+    assert valued - free["steps"][-1]["value"] >= 3
+    assert valued >= proof["steps"][-1]["value"]
 
 
 # =============================================================================================
@@ -282,13 +362,34 @@ def test_doglegs_never_cost_more(t):
     cell = netlist.read(CASES / "nand2_t.cdl", t, "nand2_t")
     spec = cellspec.read(CASES / "nand2_t.toml")
     plain = model.build(cell, spec, t)
-    spec_dog = dict(spec, place=dict(spec["place"], doglegs=True))
+    spec_dog = dict(spec, place=dict(spec["place"], doglegs=list(plain.routed_nets)))
     dog = model.build(cell, spec_dog, t)
     assert dog.doglegs and not plain.doglegs
     sol_plain, proof_plain = run.solve(plain, spec, log=_quiet)
     sol_dog, proof_dog = run.solve(dog, spec_dog, log=_quiet)
     assert sol_dog["width_sites"] == sol_plain["width_sites"]
     assert proof_dog["steps"][-1]["value"] <= proof_plain["steps"][-1]["value"]
+
+
+def test_doglegs_only_for_listed_nets(t):
+    prob, spec = _problem(t, "nand2_t")
+    prob.doglegs = frozenset({"Y"})
+    enc = cpsat.Encoding(prob, 4, routing=True)
+    assert {n: len(trunks) for n, trunks in enc.trunks.items()} == \
+        {n: 2 if n == "Y" else 1 for n in prob.routed_nets}
+
+
+@pytest.mark.parametrize("value, words", [
+    ("true", "place.doglegs is True; it lists the nets"),
+    ('["Y", "Q"]', "place.doglegs names Q, not a routed net"),
+    ('["VGND"]', "place.doglegs names VGND, not a routed net"),
+])
+def test_bad_doglegs_are_refused(t, tmp_path, value, words):
+    (tmp_path / "nand2_t.cdl").write_text((CASES / "nand2_t.cdl").read_text())
+    spec = (CASES / "nand2_t.toml").read_text().replace("seed = 1", f"seed = 1, doglegs = {value}")
+    (tmp_path / "nand2_t.toml").write_text(spec)
+    with pytest.raises(model.ModelError, match=re.escape(words)):
+        _problem(t, "nand2_t", tmp_path)
 
 
 def _relaxation_allows(prob, width, net, level_nm):
