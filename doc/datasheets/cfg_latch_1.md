@@ -27,8 +27,8 @@ The pins are listed in the following table. The capacitance of an input is the L
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| D | input | 6.85 | 6.85 |
-| GATE | input | 3.79 | 3.71 |
+| D | input | 6.48 | 6.47 |
+| GATE | input | 3.70 | 3.61 |
 | Q | output |  |  |
 | Q_N | output |  |  |
 | VGND | inout (ground) |  |  |
@@ -60,19 +60,19 @@ listed in the following table, with the ratio of the cell's figure to the counte
 | figure | cfg_latch_1 | dlxtp_1 | ratio |
 |---|---|---|---|
 | area (um2) | 16.27 | 15.01 | 1.08 |
-| delay, `write0` (ps) | 359.3 | 382.6 | 0.94 |
-| delay, `write1` (ps) | 455.3 | 419.8 | 1.08 |
-| delay, slower edge (ps) | 455.3 | 419.8 | 1.08 |
-| energy, `write0` (fJ) | 74.27 | 93.51 | 0.79 |
-| energy, `write1` (fJ) | 85.41 | 101.65 | 0.84 |
-| energy per operation, mean (fJ) | 79.84 | 97.58 | 0.82 |
+| delay, `write0` (ps) | 353.1 | 382.6 | 0.92 |
+| delay, `write1` (ps) | 449.4 | 419.8 | 1.07 |
+| delay, slower edge (ps) | 449.4 | 419.8 | 1.07 |
+| energy, `write0` (fJ) | 73.69 | 93.51 | 0.79 |
+| energy, `write1` (fJ) | 84.96 | 101.65 | 0.84 |
+| energy per operation, mean (fJ) | 79.32 | 97.58 | 0.81 |
 | leakage, mean of the legal states (pW) | 11.03 | 9.03 | 1.22 |
 | leakage, worst state (pW) | 12.49 | 12.36 | 1.01 |
 
 The worst leakage state is `!D&!GATE&!Q` for cfg_latch_1 and `D&!GATE&!Q` for dlxtp_1. A cell gains
 when its energy per operation is lower than its counterpart's and its slower edge is no later.
-cfg_latch_1 does not gain against dlxtp_1, because its slower edge is 35.5 ps later, although its
-energy per operation is 18.2% lower.
+cfg_latch_1 does not gain against dlxtp_1, because its slower edge is 29.6 ps later, although its
+energy per operation is 18.7% lower.
 
 ## 5. Delay
 
@@ -83,10 +83,10 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| D to Q | combinational | positive_unate | 260.2 | 212.7 | 446.3 | 355.0 |
-| GATE to Q | rising_edge | non_unate | 295.9 | 220.0 | 503.7 | 367.7 |
-| D to Q_N | combinational | negative_unate | 171.7 | 127.7 | 275.6 | 226.6 |
-| GATE to Q_N | rising_edge | non_unate | 176.1 | 163.4 | 283.1 | 284.2 |
+| D to Q | combinational | positive_unate | 255.8 | 208.2 | 439.1 | 347.3 |
+| GATE to Q | rising_edge | non_unate | 292.6 | 216.1 | 498.4 | 361.2 |
+| D to Q_N | combinational | negative_unate | 170.8 | 126.9 | 273.9 | 225.1 |
+| GATE to Q_N | rising_edge | non_unate | 175.3 | 163.9 | 281.6 | 285.0 |
 
 The timing checks of the same files are listed in the following table (ps), with the related and the
 constrained pin's transition at 0.5 ns, the middle of the constraint grid. Rise and fall are the
@@ -94,7 +94,7 @@ constrained pin's edges, and for a pulse width they stand for a high and a low p
 
 | check | pin | related pin | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| setup_falling | D | GATE | 160 | 430 | 180 | 510 |
+| setup_falling | D | GATE | 150 | 430 | 180 | 500 |
 | hold_falling | D | GATE | -120 | -400 | -150 | -480 |
 | min_pulse_width | GATE |  | 180 |  | 350 |  |
 

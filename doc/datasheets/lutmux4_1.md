@@ -32,12 +32,12 @@ The pins are listed in the following table. The capacitance of an input is the L
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A0 | input | 9.31 | 9.46 |
-| A1 | input | 9.32 | 9.47 |
-| A2 | input | 8.76 | 8.89 |
-| A3 | input | 8.63 | 8.76 |
-| S0 | input | 6.65 | 6.52 |
-| S1 | input | 3.79 | 3.70 |
+| A0 | input | 8.68 | 8.81 |
+| A1 | input | 8.63 | 8.77 |
+| A2 | input | 8.37 | 8.50 |
+| A3 | input | 8.35 | 8.48 |
+| S0 | input | 5.89 | 5.75 |
+| S1 | input | 3.55 | 3.46 |
 | X | output |  |  |
 | VGND | inout (ground) |  |  |
 | VNB | inout (ground) |  |  |
@@ -69,23 +69,23 @@ are listed in the following table, with the ratio of the cell's figure to the co
 | figure | lutmux4_1 | mux4_1 | ratio |
 |---|---|---|---|
 | area (um2) | 27.53 | 26.28 | 1.05 |
-| delay, `s0_fall` (ps) | 506.0 | 531.5 | 0.95 |
-| delay, `s0_rise` (ps) | 514.3 | 347.0 | 1.48 |
-| delay, `s1_fall` (ps) | 393.4 | 360.5 | 1.09 |
-| delay, `s1_rise` (ps) | 429.6 | 260.5 | 1.65 |
-| delay, slower edge (ps) | 514.3 | 531.5 | 0.97 |
-| energy, `s0_fall` (fJ) | 62.05 | 44.66 | 1.39 |
-| energy, `s0_rise` (fJ) | 73.94 | 57.66 | 1.28 |
-| energy, `s1_fall` (fJ) | 38.37 | 31.19 | 1.23 |
-| energy, `s1_rise` (fJ) | 48.12 | 41.19 | 1.17 |
-| energy per operation, mean (fJ) | 55.62 | 43.68 | 1.27 |
+| delay, `s0_fall` (ps) | 479.3 | 531.5 | 0.90 |
+| delay, `s0_rise` (ps) | 488.8 | 347.0 | 1.41 |
+| delay, `s1_fall` (ps) | 375.1 | 360.5 | 1.04 |
+| delay, `s1_rise` (ps) | 413.6 | 260.5 | 1.59 |
+| delay, slower edge (ps) | 488.8 | 531.5 | 0.92 |
+| energy, `s0_fall` (fJ) | 58.52 | 44.66 | 1.31 |
+| energy, `s0_rise` (fJ) | 69.84 | 57.66 | 1.21 |
+| energy, `s1_fall` (fJ) | 36.57 | 31.19 | 1.17 |
+| energy, `s1_rise` (fJ) | 46.48 | 41.19 | 1.13 |
+| energy per operation, mean (fJ) | 52.85 | 43.68 | 1.21 |
 | leakage, mean of the legal states (pW) | 20.50 | 13.96 | 1.47 |
 | leakage, worst state (pW) | 36.56 | 24.85 | 1.47 |
 
 The worst leakage state is `!A0&!A1&!A2&!A3&S0&S1` for lutmux4_1 and `!A0&A1&!A2&A3&S0&S1` for
 mux4_1. A cell gains when its energy per operation is lower than its counterpart's and its slower
-edge is no later. lutmux4_1 does not gain against mux4_1, because its energy per operation is 27.3%
-higher, although its slower edge is 17.3 ps earlier.
+edge is no later. lutmux4_1 does not gain against mux4_1, because its energy per operation is 21.0%
+higher, although its slower edge is 42.7 ps earlier.
 
 ## 5. Delay
 
@@ -96,14 +96,14 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A0 to X | combinational | positive_unate | 327.2 | 239.8 | 611.8 | 415.9 |
-| A1 to X | combinational | positive_unate | 335.4 | 233.4 | 625.2 | 403.1 |
-| A2 to X | combinational | positive_unate | 322.6 | 227.9 | 595.3 | 393.3 |
-| A3 to X | combinational | positive_unate | 328.6 | 222.5 | 605.5 | 382.3 |
-| S0 to X | combinational | positive_unate | 391.8 | 392.5 | 712.8 | 676.7 |
-| S0 to X | combinational | negative_unate | 449.3 | 244.5 | 785.1 | 422.7 |
-| S1 to X | combinational | positive_unate | 321.3 | 294.1 | 567.8 | 502.3 |
-| S1 to X | combinational | negative_unate | 322.6 | 196.2 | 555.0 | 335.0 |
+| A0 to X | combinational | positive_unate | 308.6 | 224.1 | 574.2 | 388.6 |
+| A1 to X | combinational | positive_unate | 314.9 | 218.4 | 584.9 | 377.3 |
+| A2 to X | combinational | positive_unate | 306.3 | 214.8 | 564.1 | 370.8 |
+| A3 to X | combinational | positive_unate | 312.5 | 209.8 | 574.5 | 360.5 |
+| S0 to X | combinational | positive_unate | 366.9 | 369.3 | 665.0 | 635.0 |
+| S0 to X | combinational | negative_unate | 413.4 | 229.1 | 721.3 | 395.8 |
+| S1 to X | combinational | positive_unate | 310.8 | 277.3 | 543.6 | 472.5 |
+| S1 to X | combinational | negative_unate | 300.4 | 184.0 | 514.8 | 313.9 |
 
 ## 6. Delay against load
 

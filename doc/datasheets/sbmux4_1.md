@@ -38,13 +38,13 @@ The pins are listed in the following table. The capacitance of an input is the L
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A0 | input | 1.96 | 1.91 |
-| A1 | input | 2.14 | 2.09 |
-| A2 | input | 2.35 | 2.30 |
+| A0 | input | 1.96 | 1.92 |
+| A1 | input | 2.15 | 2.10 |
+| A2 | input | 2.35 | 2.31 |
 | A3 | input | 1.69 | 1.64 |
-| S0 | input | 1.79 | 1.75 |
-| S1 | input | 1.67 | 1.63 |
-| S2 | input | 1.77 | 1.73 |
+| S0 | input | 1.80 | 1.75 |
+| S1 | input | 1.68 | 1.63 |
+| S2 | input | 1.78 | 1.73 |
 | S3 | input | 1.69 | 1.64 |
 | X | output |  |  |
 | VGND | inout (ground) |  |  |
@@ -100,14 +100,14 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A0 to X | combinational | positive_unate | 225.1 | 362.9 | 379.2 | 630.1 |
-| A1 to X | combinational | positive_unate | 222.9 | 360.4 | 376.9 | 628.6 |
-| A2 to X | combinational | positive_unate | 236.5 | 351.5 | 397.0 | 612.8 |
-| A3 to X | combinational | positive_unate | 221.6 | 306.2 | 369.8 | 537.3 |
-| S0 to X | combinational | positive_unate | 233.2 | 415.5 | 395.0 | 715.4 |
-| S1 to X | combinational | positive_unate | 224.7 | 387.3 | 381.9 | 670.4 |
-| S2 to X | combinational | positive_unate | 240.1 | 387.8 | 405.8 | 672.0 |
-| S3 to X | combinational | positive_unate | 225.1 | 340.9 | 378.5 | 593.5 |
+| A0 to X | combinational | positive_unate | 225.4 | 363.4 | 379.9 | 631.0 |
+| A1 to X | combinational | positive_unate | 223.3 | 360.9 | 377.5 | 629.4 |
+| A2 to X | combinational | positive_unate | 237.0 | 352.1 | 397.7 | 613.8 |
+| A3 to X | combinational | positive_unate | 222.0 | 306.9 | 370.6 | 538.1 |
+| S0 to X | combinational | positive_unate | 233.3 | 416.2 | 395.7 | 716.5 |
+| S1 to X | combinational | positive_unate | 224.8 | 388.1 | 382.5 | 671.5 |
+| S2 to X | combinational | positive_unate | 240.3 | 388.5 | 406.3 | 673.1 |
+| S3 to X | combinational | positive_unate | 225.3 | 341.8 | 379.1 | 594.6 |
 
 ## 6. Delay against load
 

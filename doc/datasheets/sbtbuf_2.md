@@ -32,9 +32,9 @@ the driver off.
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A | input | 1.90 | 1.86 |
-| TE_B | input | 5.23 | 5.15 |
-| Z | output | 5.51 | 5.82 |
+| A | input | 1.99 | 1.95 |
+| TE_B | input | 5.89 | 5.82 |
+| Z | output | 4.99 | 5.26 |
 | VGND | inout (ground) |  |  |
 | VNB | inout (ground) |  |  |
 | VPB | inout (power) |  |  |
@@ -65,19 +65,18 @@ counterpart's.
 | figure | sbtbuf_2 | ebufn_2 | ratio |
 |---|---|---|---|
 | area (um2) | 15.01 | 11.26 | 1.33 |
-| delay, `fall` (ps) | 285.8 | 293.3 | 0.97 |
-| delay, `rise` (ps) | 345.1 | 347.4 | 0.99 |
-| delay, slower edge (ps) | 345.1 | 347.4 | 0.99 |
-| energy, `fall` (fJ) | 31.12 | 32.66 | 0.95 |
-| energy, `rise` (fJ) | 91.04 | 90.20 | 1.01 |
-| energy per operation, mean (fJ) | 61.08 | 61.43 | 0.99 |
+| delay, `fall` (ps) | 285.5 | 293.3 | 0.97 |
+| delay, `rise` (ps) | 341.5 | 347.4 | 0.98 |
+| delay, slower edge (ps) | 341.5 | 347.4 | 0.98 |
+| energy, `fall` (fJ) | 31.14 | 32.66 | 0.95 |
+| energy, `rise` (fJ) | 89.45 | 90.20 | 0.99 |
+| energy per operation, mean (fJ) | 60.30 | 61.43 | 0.98 |
 | leakage, mean of the legal states (pW) | 4.13 | 4.13 | 1.00 |
-| leakage, worst state (pW) | 5.51 | 5.54 | 1.00 |
+| leakage, worst state (pW) | 5.52 | 5.54 | 1.00 |
 
 The worst leakage state is `!A&!TE_B` for sbtbuf_2 and `!A&!TE_B` for ebufn_2. A cell gains when its
 energy per operation is lower than its counterpart's and its slower edge is no later. sbtbuf_2 gains
-against ebufn_2, since its energy per operation is 0.6% lower and its slower edge is 2.3 ps earlier.
-Both figures lie within 1% of the counterpart's, so the verdict turns on differences of that size.
+against ebufn_2, since its energy per operation is 1.8% lower and its slower edge is 5.9 ps earlier.
 
 ## 5. Delay
 
@@ -88,9 +87,9 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A to Z (when `!TE_B`) | combinational | positive_unate | 258.6 | 196.0 | 384.0 | 296.3 |
-| TE_B to Z | three_state_enable | negative_unate | 225.4 | 173.9 | 322.6 | 267.4 |
-| TE_B to Z | three_state_disable | positive_unate | 44.7 | 0.0 | 63.4 | 8.4 |
+| A to Z (when `!TE_B`) | combinational | positive_unate | 254.2 | 195.7 | 377.5 | 295.3 |
+| TE_B to Z | three_state_enable | negative_unate | 224.5 | 181.4 | 320.4 | 278.9 |
+| TE_B to Z | three_state_disable | positive_unate | 48.1 | -0.3 | 67.8 | 8.4 |
 
 A three_state_enable arc rises and falls from high impedance. A three_state_disable arc's rise is
 the edge from low to high impedance and its fall the edge from high, and its delay is read on the
