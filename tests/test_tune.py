@@ -329,10 +329,6 @@ def _operations(tmp_path, cell, source, ports, corner, watch=(), setups=None):
     return tasks
 
 
-# A listed miss (signoff/pending, plan:tune:estimate-tolerance): lutmux4_1 redrawn under
-# pin.access carries 217 aF a terminal against the estimate's 193, and its energy per operation
-# lies 7.5% above the estimate's.
-@pytest.mark.xfail(strict=True, reason="plan:tune:estimate-tolerance in signoff/pending")
 def test_estimate_against_the_extracted_lutmux4_1(tmp_path):
     # lutmux4_1's operation at tt (S0 and S1, each edge each way), today's schematic with the
     # estimate against its own signoff extract netlist: energy per operation and the slower
