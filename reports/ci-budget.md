@@ -6,28 +6,23 @@ not a pass.
 
 ## 1. Stages
 
-The last measured run is listed in the following table. It is `git clone` of the branch
-charspeed at 1cead23, `HOME=$(mktemp -d) CI=true taskset -c 3,4 bash .ci/run`, 2026-12-21, on
-cores 3 and 4 because cores 0 and 1 were busy with another run. It ended with exit 0 and
-SIGNOFF OPEN (routed and spec, both rows of signoff/pending).
+The last measured run is listed in the following table. It is `git clone` of main at f49f099,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21, on cores 0 and 1 while the
+other six cores ran `omtix prove` and ngspice for other branches. It ended with exit 0 and
+SIGNOFF OPEN (spec, a row of signoff/pending).
 
 | stage | budget on 2 cores | measured | over |
 |---|---|---|---|
-| install | 3 min | 35 s (`stage install`) | |
-| place every cell, both placer faults' solves included | 6 min | 3 s: no cell is placed by `omtix place`; the four are drawn from solution files (`stage rebuild`); the placer faults solve inside the faults check | |
-| Z3's proofs of the central cells' width and cost | 4 min | 0 s (`stage z3`): no cell is proved, so none is run | |
+| install | 3 min | 31 s (`stage install`) | |
+| place every cell, both placer faults' solves included | 6 min | 14 s for step 1 and the committed routing of the three placed cells and the drawing of sbmux4_1 (`stage rebuild`); the placer faults solve inside the faults check | |
+| Z3's proofs of the central cells' width and cost | 4 min | 142 s, steps 1 and 3 of sbtbuf_2 (`stage z3`) | |
 | Magic, extract | 2 min | inside `stage rebuild` and `stage signoff` | |
-| characterise tt + ss, ten cells and the kit's reference points | 16 min, of which 6.5 min for the four central cells | 294 s for the four drawn cells (`stage char`, 18 ngspice processes, 554 s of runs) | no |
-| tile through ORFS | 6 min | 127 s (`taskset -c 2,3 make block NUM_CORES=2` at 465ed8e, 121 s of it ORFS; not a CI clone run, reports/tile.md) | |
-| signoff run, faults included | 8 min | 174 s (`stage signoff`, five faults in 56 s) | |
-| unit tests | 3 min | 167 s (641 tests, `stage unit`) | |
-| whole CI | under 50 min (the specification's ceiling is 60) | 673 s (`stage ci`) | |
-
-The stage study-ci came into `make test` after that run and has no row of its own: it runs
-cfg_latch_1's leakage states in the kit mix, one ngspice process, and took 9.4 s (`taskset -c
-2,5 make study-ci` at bfb6b3f, 2026-12-20, not a CI clone run). The Vt study's 30 unit tests
-(tests/test_vt_study.py) took 22 s on the same cores, most of it the inverter's crowbar test
-with its three ngspice runs, and count against the unit-test row.
+| characterise tt + ss, ten cells and the kit's reference points | 16 min, of which 6.5 min for the four central cells | 236 s for the four central cells (`stage char`, 18 ngspice processes) | no |
+| Vt study case | none of its own | 9 s (`stage study-ci`) | |
+| tile through ORFS | 6 min | 559 s (`stage block`), 498 s of it detailed routing, which needed 14 iterations to clear 177 violations | yes |
+| signoff run, faults included | 8 min | 173 s (`stage signoff`, five faults in 56 s) | |
+| unit tests | 3 min | 212 s (817 tests, `stage unit`) | yes |
+| whole CI | under 50 min (the specification's ceiling is 60) | 1376 s (`stage ci`) | |
 
 ## 2. Characterisation
 
