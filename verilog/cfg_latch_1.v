@@ -23,10 +23,10 @@ module cfg_latch_1 (
     assign Q_N = IQ_N;
 
     specify
-        (D => Q) = (0.36905, 0.2952);
-        (D -=> Q_N) = (0.2895, 0.21295);
-        (posedge GATE => (Q +: D)) = (0.40663, 0.28056);
-        (posedge GATE => (Q_N -: D)) = (0.27269, 0.24864);
+        (D => Q) = (0.36885, 0.2952);
+        (D -=> Q_N) = (0.2896, 0.21333);
+        (posedge GATE => (Q +: D)) = (0.40596, 0.28008);
+        (posedge GATE => (Q_N -: D)) = (0.27247, 0.24839);
         $setup(D, negedge GATE, 0.43);
         $hold(negedge GATE, D, -0.12);
         $width(posedge GATE, 0.18);
