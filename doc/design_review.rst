@@ -141,9 +141,10 @@ weakens a figure's meaning.
      - medium
      - the placer fault's expected failure is drc (difftap.3, diffusions 0.17 um apart)
      - fault ``placer_no_gate_spacing_drc`` in ``signoff run`` (the patch
-       ``tests/faults/placer_no_gate_spacing.patch``, sbtbuf_2 written at 11 sites without the
+       ``tests/faults/placer_no_gate_spacing.patch``, sbtbuf_2 written at 13 sites without the
        checker): it must fail ``drc:sbtbuf_2/difftap.3``; a run on a patched copy failed
-       difftap.3 in the KLayout deck and diff/tap.3 in Magic (2026-12-20). Fault
+       difftap.3 in the KLayout deck and diff/tap.3 in Magic (2026-12-20), and the faults
+       check caught it on the s6 schematic (three difftap.3 in KLayout, commit 41e7169). Fault
        ``placer_no_gate_spacing_checker``: ``omtix place brk_t`` stops at the geometry
        checker's difftap.3. Checker case ``diff_break_short`` is the same geometry
    * - R2-1
