@@ -101,7 +101,11 @@ layout.
 | cfg_latch_1 | 13 (13, the lower bound) | 16.27 | dlxtp_1 (12) | 239 | least over the 2 placements of least bound |
 | lutmux4_1 | 22 (20) | 27.53 | mux4_1 (21) | 406 | least of the committed placement, written without the solver |
 | sbmux4_1 | 14 (14; 12 and 13 infeasible) | 17.52 | mux4_1 (21) | 300 | drawn from its solution file; its placed layout (not used) is the least of that placement |
-| sbtbuf_2 | 12 (12; 8 to 11 infeasible) | 15.01 | ebufn_2 (9) | 128 | least over the 2 placements of least bound |
+| sbtbuf_2 | 14 (14; 11 to 13 infeasible) | 17.52 | ebufn_2 (9) | 115 | least over the 2 placements of least bound |
+
+sbtbuf_2 is the chosen design of its study (row s6 of reports/tune/sbtbuf_2.md), drawn by
+`make prove CELL=sbtbuf_2` at commit f9d8387. Z3 proves its step 1 but not its step 3 within
+the cell's rlimit (signoff/pending).
 
 They are characterised by `omtix char` at tt and ss (doc/characterisation.md): `make char-views`
 writes the committed Liberty and Verilog, and `make test` characterises again under build/ for

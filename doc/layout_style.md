@@ -499,11 +499,13 @@ least capacitance within the spec's 200 units, and the staged method writes it a
 (`tests/test_staged.py`).
 
 Z3's steps 1 and 3 of the central cells' written layouts, with each cell's rlimit (`make
-prove`, 2026-12-20), are listed in the following table. CI runs them on sbtbuf_2 alone.
+prove`, 2026-12-20; sbtbuf_2's s6 schematic at commit f9d8387, 2026-12-21), are listed in the
+following table. CI runs them on sbtbuf_2 alone, and with the s6 layout that stage fails
+(signoff/pending).
 
 | cell | step 1 | step 3 (CP-SAT's cost) | rlimit used of the cell's |
 |---|---|---|---|
 | cfg_latch_1 | sat at 13 sites, the lower bound (1.0 M) | descends from 292 to 249, cost <= 248 undecided (239) | 500 M of 500 M |
 | lutmux4_1 | sat at 20 sites, the lower bound (6.0 M) | descends from 516 to 462, cost <= 461 undecided (406) | 500 M of 500 M |
 | sbmux4_1 (its placed layout, which is not used) | unsat at 13 sites (52.9 M), sat at 14 (291.5 M) | 300, unsat under it (300) | 463.6 M of 500 M |
-| sbtbuf_2 | unsat at 11 sites (0.7 M), sat at 12 (0.6 M) | 128, unsat under it (128) | 179.6 M of 360 M |
+| sbtbuf_2 | unsat at 13 sites (1.0 M), sat at 14 (0.9 M) | descends from 160 to 120, cost <= 119 undecided (115) | 360 M of 360 M |

@@ -5,7 +5,8 @@ placement relaxation, the K placements of least placement bound at that width, a
 routed with its contacts free and proved optimal or unroutable. The objective is the switched
 wire capacitance in units of 10 aF (layout style, section 8.1). Every run below used one CP-SAT
 worker, seed 1 and the sources of branch `placer` on 2026-12-20, with pin.access and the span
-rule in the model. Work is in CP-SAT's deterministic units, 1.1 to 3.9 s each on one core of
+rule in the model, but sbtbuf_2's, which are of its chosen design (row s6 of
+reports/tune/sbtbuf_2.md): `make prove CELL=sbtbuf_2` at commit f9d8387 on 2026-12-21. Work is in CP-SAT's deterministic units, 1.1 to 3.9 s each on one core of
 this machine, depending on what ran on the others.
 
 ## 1. Results
@@ -19,7 +20,7 @@ The kit's cells are 2.72 um high like Omtix's, so areas compare as sites.
 | cell | relaxation width | width | K | written cost (units) | claim | area (um2) | kit counterpart (area) |
 |---|---|---|---|---|---|---|---|
 | cfg_latch_1 | 13 (the lower bound) | 13 | 2 | 239 | least over the 2 placements of least bound | 16.27 | dlxtp_1, 12 sites (15.01) |
-| sbtbuf_2 | 12 (8 to 11 infeasible) | 12 | 2 | 128 | least over the 2 placements of least bound | 15.01 | ebufn_2, 10 sites (12.51) |
+| sbtbuf_2 | 14 (11 to 13 infeasible) | 14 | 2 | 115 | least over the 2 placements of least bound | 17.52 | ebufn_2, 9 sites (11.26) |
 | sbmux4_1 | 14 (12 and 13 infeasible) | 14 | 2 | 300 | least of the committed placement (step 2 not proved); not used | 17.52 | mux4_1, 21 sites (26.28) |
 | lutmux4_1 | 20 (the lower bound) | 22 | 2 | 406 | least of the committed placement (step 2 not proved) | 27.53 | mux4_1, 21 sites (26.28) |
 
@@ -28,7 +29,7 @@ The work of each step is listed in the following table.
 | cell | step 1 | step 2 | step 3 | committed routing | total |
 |---|---|---|---|---|---|
 | cfg_latch_1 | 0.3 | 248.3 (6 solves; bounds 145, 147) | 22.7 (cost 239), 19.8 (262) | 1.4 | 292.4 |
-| sbtbuf_2 | 0.2 (5 widths) | 2.2 (bounds 96, 96) | 8.1 (128), 6.0 (128) | 4.8 | 21.3 |
+| sbtbuf_2 | 0.2 (4 widths) | 3.7 (5 solves; bounds 94, 94) | 4.3 (115), 2.8 (115) | 1.25 | 12.2 |
 | sbmux4_1 | 13.2 (3 widths) | not run | 5.7 (300) | 1.2 | 20.1 |
 | lutmux4_1 | 1.1 | not run | 380.7 (406) | 3.4 | 385.2 |
 
@@ -39,12 +40,14 @@ and the least cost of the written placement, which must equal CP-SAT's.
 | cell | step 1 | step 3 | rlimit used |
 |---|---|---|---|
 | cfg_latch_1 | sat at 13 sites (1.0 M) | from 292 down to 249, cost <= 248 undecided | 500 M, the cell's limit |
-| sbtbuf_2 | unsat at 11 sites (0.7 M), sat at 12 (0.6 M) | 128, as CP-SAT | 179.6 M of 360 M |
+| sbtbuf_2 | unsat at 13 sites (1.0 M), sat at 14 (0.9 M) | from 160 down to 120, cost <= 119 undecided | 360 M, the cell's limit |
 | sbmux4_1 | unsat at 13 sites (52.9 M), sat at 14 (291.5 M) | 300, as CP-SAT | 463.6 M of 500 M |
 | lutmux4_1 | sat at 20 sites (6.0 M) | from 516 down to 462, cost <= 461 undecided | 500 M, the cell's limit |
 
-Z3 needed 168 s on one core for sbtbuf_2. For cfg_latch_1 and lutmux4_1 the rlimit ran out in
-the descent, so `make prove` stops after writing their CP-SAT records (signoff/pending).
+For cfg_latch_1, lutmux4_1 and sbtbuf_2 the rlimit ran out in the descent, so `make prove`
+stops after writing their CP-SAT records (signoff/pending). sbtbuf_2's earlier schematic was
+proved in 179.6 M; its s6 layout needed 1,700 M for cost <= 119 alone in a run with 4,000 M,
+which then left cost <= 117 undecided after 57 minutes on one core.
 
 ## 2. Where step 2 does not close
 
@@ -75,12 +78,14 @@ bound.
 | cell | width | joint model after 60 units | bound | written cost | gap |
 |---|---|---|---|---|---|
 | cfg_latch_1 | 13 | UNKNOWN, no layout | 123 | 239 | 1.94 |
-| sbtbuf_2 | 12 | FEASIBLE, 783 | 70 | 128 | 1.83 |
+| sbtbuf_2 | 14 | FEASIBLE, 614 | 68 | 115 | 1.69 |
 | sbmux4_1 | 14 | UNKNOWN, no layout | 77 | 300 | 3.90 |
 | lutmux4_1 | 22 | UNKNOWN, no layout | 116 | 406 | 3.50 |
 
 The joint model's bound stays far under every written cost, so the gap measures the bound as
-much as the layouts. It is the figure that the cells' pending rows give.
+much as the layouts. It is the figure that the cells' pending rows give. sbtbuf_2's row is the
+joint model of its s6 schematic (`cpsat.Encoding` at 14 sites, `solve` with 60 units and seed
+1, at commit 41e7169 on 2026-12-21, 399 s on core 4).
 
 ## 4. Settings measured
 
