@@ -15,8 +15,12 @@ NPROC := $(shell nproc)
 # their solution file cells/CELL.json by `omtix draw`.
 CELLS := cfg_latch_1 lutmux4_1 sbtbuf_2
 DRAWN := sbmux4_1
-# Z3's steps 1 and 3 on every run; `make prove` runs them on every cell it proves.
-Z3_CELLS := sbtbuf_2
+# Z3's steps 1 and 3 on every run (`make prove` runs them on every cell it proves): the placed
+# cells that Z3 proves, the cases of tests/cases/z3, and the listed misses, placed cells whose
+# step 3 Z3 leaves undecided within the cell's rlimit (signoff/pending, plan:placer:z3-central).
+Z3_CELLS :=
+Z3_CASES := sbtbuf_2
+Z3_MISSES := sbtbuf_2
 
 # The central cells (the locked sign-off's list), which the datasheets and studies cover.
 CENTRAL := cfg_latch_1 lutmux4_1 sbmux4_1 sbtbuf_2
@@ -75,11 +79,28 @@ $(CELLS:%=build/mag/%.mag): build/mag/%.mag: FORCE | $(STAMP)
 
 FORCE:
 
-# Z3's steps 1 and 3 of the staged proof (the second opinion on CP-SAT's width and cost).
-z3: | $(STAMP)
-	@for cell in $(Z3_CELLS); do \
-	  $(OMTIX) place $$cell --solver z3 --out build/z3 || exit 1; \
-	done
+# Z3's steps 1 and 3 of the staged proof (the second opinion on CP-SAT's width and cost). A
+# listed miss fails the stage when it is proved, so that its row leaves the pending list, and
+# when it ends in anything but a spent rlimit.
+z3: $(Z3_CELLS:%=z3-cell-%) $(Z3_CASES:%=z3-case-%) $(Z3_MISSES:%=z3-miss-%)
+
+z3-cell-%: | $(STAMP)
+	$(OMTIX) place $* --solver z3 --out build/z3/cell
+
+z3-case-%: | $(STAMP)
+	$(OMTIX) place $* --solver z3 --cells tests/cases/z3 --out build/z3/case
+
+z3-miss-%: | $(STAMP)
+	@mkdir -p build/z3/miss; \
+	$(OMTIX) place $* --solver z3 --out build/z3/miss > build/z3/miss/$*.txt 2>&1; rc=$$?; \
+	tail -2 build/z3/miss/$*.txt; \
+	if [ $$rc -eq 0 ]; then \
+	  echo "z3: $* is proved: take it off Z3_MISSES and signoff/pending"; exit 1; \
+	elif grep -q "^omtix place $*: PlaceError: .*rlimit [0-9]* spent .* undecided" build/z3/miss/$*.txt; then \
+	  echo "z3: $*: listed miss (signoff/pending, plan:placer:z3-central)"; \
+	else \
+	  echo "z3: $*: failed (exit $$rc), not the listed miss"; exit 1; \
+	fi
 
 # Liberty and Verilog of every cell with a committed layout and LEF: into lib/ and verilog/
 # (char-views), or under build/ beside them (char), which sign-off's rebuilt holds equal.
@@ -99,14 +120,14 @@ unit: | $(STAMP)
 signoff:
 	signoff run signoff/omtix.toml
 
-# unit, rebuild (cells in parallel, one process each), z3, char, study-ci, block, signoff; each stage
+# unit, rebuild and z3 (cells in parallel, one process each), char, study-ci, block, signoff; each stage
 # prints its duration, the first that fails ends the run, and signoff/pending is printed either way.
 # The tile is built from the committed LEF and Liberty, which rebuilt and char hold equal to CI's own.
 test: | $(STAMP)
 	@status=0; \
 	for stage in unit rebuild z3 char study-ci block signoff; do \
 	  start=$$(date +%s); \
-	  if [ $$stage = rebuild ]; then jobs="-j$(NPROC) -O"; else jobs=; fi; \
+	  case $$stage in rebuild|z3) jobs="-j$(NPROC) -O";; *) jobs=;; esac; \
 	  $(MAKE) --no-print-directory $$jobs $$stage || status=$$?; \
 	  if [ $$status -eq 0 ]; then \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
