@@ -2,6 +2,7 @@
 # test_tune.py: the design study's rule, estimate and node levels
 # ---------------------------------------------------------------------------------------------
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -238,7 +239,7 @@ def test_calibration_recovers_the_values_of_a_made_up_extraction(tmp_path):
     assert coupling == pytest.approx(100, rel=1e-6)
 
 
-@pytest.mark.parametrize("cell", ["cfg_latch_1", "lutmux4_1", "sbmux4_1"])
+@pytest.mark.parametrize("cell", ["lutmux4_1", "sbmux4_1"])
 def test_sites_against_the_placer_bound(cell):
     # with one device width a row and split columns allowed, the placer's own bound
     template = tech.load()
@@ -246,6 +247,19 @@ def test_sites_against_the_placer_bound(cell):
     spec = {"place": {}, "activity": {n: 1.0 for n in schema.nets()}}
     bound = placemodel.build(schema, spec, template).lower_bound_sites()
     assert estimate.sites(schema, template) == bound
+
+
+def test_sites_of_mixed_widths_against_the_relaxation_width():
+    # cfg_latch_1's pFETs take three widths, which never share an edge. The placer's bound
+    # counts the row's trails as if they could (13 sites), the estimate one trail set a width,
+    # and step 1 of the cell's proof found 13 and 14 sites infeasible.
+    template = tech.load()
+    schema = netlist.read(ROOT / "cells" / "cfg_latch_1.cdl", template, "cfg_latch_1")
+    spec = {"place": {}, "activity": {n: 1.0 for n in schema.nets()}}
+    bound = placemodel.build(schema, spec, template).lower_bound_sites()
+    proof = tomllib.loads((ROOT / "cells" / "cfg_latch_1.toml").read_text())["proof"]
+    assert bound == 13
+    assert estimate.sites(schema, template) == proof["relaxation_width_sites"] == 15
 
 
 def test_sites_of_wide_pfets_without_split_columns(tmp_path):
