@@ -23,13 +23,13 @@ module cfg_latch_1 (
     assign Q_N = IQ_N;
 
     specify
-        (D => Q) = (0.36905, 0.2952);
-        (D -=> Q_N) = (0.2895, 0.21295);
-        (posedge GATE => (Q +: D)) = (0.40663, 0.28056);
-        (posedge GATE => (Q_N -: D)) = (0.27269, 0.24864);
+        (D => Q) = (0.3164, 0.3159);
+        (D -=> Q_N) = (0.3009, 0.21225);
+        (posedge GATE => (Q +: D)) = (0.35125, 0.30938);
+        (posedge GATE => (Q_N -: D)) = (0.29297, 0.24601);
         $setup(D, negedge GATE, 0.43);
-        $hold(negedge GATE, D, -0.12);
-        $width(posedge GATE, 0.18);
+        $hold(negedge GATE, D, -0.11);
+        $width(posedge GATE, 0.21);
     endspecify
 endmodule
 `endcelldefine
