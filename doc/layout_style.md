@@ -206,7 +206,7 @@ hold them, because every layout that keeps them is also a layout without them.
 
 | rule | what it allows | why |
 |---|---|---|
-| span | a net's li1, met1, mcons and branches only within its terminal span plus `[place] span_margin` half-columns on each side (2 unless the cell spec says otherwise); the span runs from the net's leftmost to its rightmost stub or covered node of a pad | wiring beyond the terminals joins nothing; one half-column left cfg_latch_1's placement of least bound unroutable under pin.access and two keep its least capacitance; sbmux4_1's committed placement needs four |
+| span | a net's li1, met1, mcons and branches only within its terminal span plus `[place] span_margin` half-columns on each side (2 unless the cell spec says otherwise); the span runs from the net's leftmost to its rightmost stub or covered node of a pad | wiring beyond the terminals joins nothing; one half-column left the placement of least bound of cfg_latch_1 (its schematic before the design study) unroutable under pin.access and two keep its least capacitance; sbmux4_1's committed placement needs four |
 | doglegs | a second trunk only for the nets in `[place] doglegs` | lutmux4_1 needs one for N0 alone; a second trunk for every net was a third of its model |
 | joins | a connectivity witness only where two pieces can meet: an interval and a pad on the pad's covered nodes, a stub at its own edge, and any two pieces only inside the net's span | the witnesses of every pair of pieces at every half-column were most of the rest |
 
@@ -376,8 +376,8 @@ one work budget in CP-SAT's deterministic units (`[place] budget_work`).
 
 Step 1 runs CP-SAT without its LP (linearization level 0), which decided sbmux4_1 at 13 sites in
 6.1 units against 84.1 with it, and steps 2 and 3 run core-based search at linearization level
-0, the only search that proved cfg_latch_1's routing with its contacts free (69.5 units, where
-level 1 left it FEASIBLE after 150).
+0, the only search that proved the routing of cfg_latch_1 (before its design study) with its
+contacts free (69.5 units, where level 1 left it FEASIBLE after 150).
 
 The chosen placement is then routed once more with its contacts held (the committed routing),
 which must give the same cost, and that layout is written. CI proves step 1 and the committed
@@ -503,7 +503,7 @@ prove`, 2026-12-20), are listed in the following table. CI runs them on sbtbuf_2
 
 | cell | step 1 | step 3 (CP-SAT's cost) | rlimit used of the cell's |
 |---|---|---|---|
-| cfg_latch_1 | sat at 13 sites, the lower bound (1.0 M) | descends from 292 to 249, cost <= 248 undecided (239) | 500 M of 500 M |
+| cfg_latch_1 (l11, 2026-12-21) | unsat at 14 sites (1.9 M), sat at 15 (1.2 M) | descends from 343 to 270, cost <= 269 undecided (244) | 500 M of 500 M |
 | lutmux4_1 | sat at 20 sites, the lower bound (6.0 M) | descends from 516 to 462, cost <= 461 undecided (406) | 500 M of 500 M |
 | sbmux4_1 (its placed layout, which is not used) | unsat at 13 sites (52.9 M), sat at 14 (291.5 M) | 300, unsat under it (300) | 463.6 M of 500 M |
 | sbtbuf_2 | unsat at 11 sites (0.7 M), sat at 12 (0.6 M) | 128, unsat under it (128) | 179.6 M of 360 M |
