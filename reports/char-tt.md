@@ -12,15 +12,15 @@ high) where the kit's is over all of them.
 
 | cell | arc | load (fF) | delay (ns) | energy per edge (fJ) | input capacitance (fF) | mean leakage (pW) | worst leakage (pW) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| lutmux4_1 (Omtix) | S0 to X | 2 | 0.369 | 16.21 | 5.96 | 20.50 | 36.56 | 27.53 |
+| lutmux4_1 (Omtix) | S0 to X | 2 | 0.360 | 16.03 | 5.89 | 20.50 | 36.56 | 27.53 |
 | sky130_fd_sc_hd__mux4_1 (kit) | S0 to X | 2 | 0.523 | 21.25 | 3.90 | 10.50 | 19.60 | 26.28 |
-| lutmux4_1 (Omtix) | A0 to X | 2 | 0.259 | 6.96 | 8.80 | 20.50 | 36.56 | 27.53 |
+| lutmux4_1 (Omtix) | A0 to X | 2 | 0.255 | 6.77 | 8.68 | 20.50 | 36.56 | 27.53 |
 | sky130_fd_sc_hd__mux4_1 (kit) | A0 to X | 2 | 0.469 | 9.06 | 1.53 | 10.50 | 19.60 | 26.28 |
-| cfg_latch_1 (Omtix) | D to Q | 2 | 0.206 | 11.30 | 6.85 | 11.03 | 12.49 | 16.27 |
+| cfg_latch_1 (Omtix) | D to Q | 2 | 0.207 | 12.00 | 7.49 | 9.30 | 12.24 | 18.77 |
 | sky130_fd_sc_hd__dlxtp_1 (kit) | D to Q | 2 | 0.316 | 19.83 | 1.77 | 7.93 | 8.62 | 15.01 |
-| cfg_latch_1 (Omtix) | GATE to Q | 2 | 0.242 | 10.64 | 3.79 | 11.03 | 12.49 | 16.27 |
+| cfg_latch_1 (Omtix) | GATE to Q | 2 | 0.224 | 11.30 | 3.80 | 9.30 | 12.24 | 18.77 |
 | sky130_fd_sc_hd__dlxtp_1 (kit) | GATE to Q | 2 | 0.299 | 19.02 | 1.75 | 7.93 | 8.62 | 15.01 |
-| sbmux4_1 (Omtix) | A0 to X | 2 | 0.336 | 11.95 | 1.57 | 7.09 | 8.32 | 17.52 |
+| sbmux4_1 (Omtix) | A0 to X | 2 | 0.325 | 11.53 | 1.96 | 7.09 | 8.32 | 17.52 |
 | sky130_fd_sc_hd__mux4_1 (kit) | A0 to X | 2 | 0.469 | 9.06 | 1.53 | 10.50 | 19.60 | 26.28 |
-| sbtbuf_2 (Omtix) | A to Z | 20 | 0.259 | 16.90 | 1.89 | 4.13 | 5.51 | 15.01 |
+| sbtbuf_2 (Omtix) | A to Z | 20 | 0.254 | 15.89 | 1.99 | 4.13 | 5.52 | 15.01 |
 | sky130_fd_sc_hd__ebufn_2 (kit) | A to Z | 20 | 0.255 | 8.31 | 1.82 | 3.36 | 4.05 | 11.26 |
