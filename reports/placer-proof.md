@@ -65,7 +65,8 @@ With a budget of 2400 units (`omtix prove cfg_latch_1` on a copy of its spec), c
 first two solves of step 2 closed, and the third, which must show that no other placement has
 the second one's bound, ended FEASIBLE at 165 against a lower bound of 161 when the budget ran
 out. The cell takes the best placement of the first solve within 600 units as its committed
-placement, which routes OPTIMAL at 244 with its contacts free.
+placement (`benches/layout/step2_placement.py cfg_latch_1 15 599.057 300`), which routes OPTIMAL
+at 244 with its contacts free.
 
 With the search of step 2, core-based search at linearization level 0, lutmux4_1 found no
 placement at all in 60 units, its bound held at 56, and the LP search (linearization level 2)
@@ -73,9 +74,9 @@ found placements down to a bound of 475 against a lower bound of 118 in 60 units
 cells therefore take their committed placement in place of step 2 (`[place] placement =
 "committed"`): sbmux4_1 the placement of the model's first 14-site layout, lutmux4_1 the one
 written without the solver (reports/lutmux4_1-reference.md) and cfg_latch_1 the best of step 2's
-first solve, because the joint model finds no 15-site layout of cfg_latch_1 in 300 units. Their
-records say "least capacitance of the committed placement", and their widths are the
-placement's: for lutmux4_1 2 sites over the relaxation width, unproved.
+first solve, because the joint model's search (linearization level 2) finds no 15-site layout of
+cfg_latch_1 in 300 units. Their records say "least capacitance of the committed placement", and
+their widths are the placement's: for lutmux4_1 2 sites over the relaxation width, unproved.
 
 ## 3. The gap to the joint model
 
