@@ -16,9 +16,9 @@ high) where the kit's is over all of them.
 | sky130_fd_sc_hd__mux4_1 (kit) | S0 to X | 2 | 0.523 | 21.25 | 3.90 | 10.50 | 19.60 | 26.28 |
 | lutmux4_1 (Omtix) | A0 to X | 2 | 0.255 | 6.77 | 8.68 | 20.50 | 36.56 | 27.53 |
 | sky130_fd_sc_hd__mux4_1 (kit) | A0 to X | 2 | 0.469 | 9.06 | 1.53 | 10.50 | 19.60 | 26.28 |
-| cfg_latch_1 (Omtix) | D to Q | 2 | 0.207 | 12.00 | 7.49 | 9.30 | 12.24 | 18.77 |
+| cfg_latch_1 (Omtix) | D to Q | 2 | 0.219 | 12.82 | 7.79 | 9.37 | 12.24 | 18.77 |
 | sky130_fd_sc_hd__dlxtp_1 (kit) | D to Q | 2 | 0.316 | 19.83 | 1.77 | 7.93 | 8.62 | 15.01 |
-| cfg_latch_1 (Omtix) | GATE to Q | 2 | 0.224 | 11.30 | 3.80 | 9.30 | 12.24 | 18.77 |
+| cfg_latch_1 (Omtix) | GATE to Q | 2 | 0.229 | 12.05 | 3.69 | 9.37 | 12.24 | 18.77 |
 | sky130_fd_sc_hd__dlxtp_1 (kit) | GATE to Q | 2 | 0.299 | 19.02 | 1.75 | 7.93 | 8.62 | 15.01 |
 | sbmux4_1 (Omtix) | A0 to X | 2 | 0.325 | 11.53 | 1.96 | 7.09 | 8.32 | 17.52 |
 | sky130_fd_sc_hd__mux4_1 (kit) | A0 to X | 2 | 0.469 | 9.06 | 1.53 | 10.50 | 19.60 | 26.28 |
