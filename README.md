@@ -92,14 +92,15 @@ The model and the checker hold the router's access to every pin (pin.access, lay
 section 9.1). Three central cells are placed by `omtix place` with the staged proof
 (reports/placer-proof.md), and sbmux4_1 is drawn from its solution file, because the tile's
 router finds no access point on A3 of its placed layout (signoff/pending). All four pass
-sign-off's drc, abutment, lvs, pex, lef and original. cfg_latch_1 is drawn from the design
-study's chosen schematic (row l11 of reports/tune/cfg_latch_1.md). They are listed in the
-following table; the cost is the switched wire capacitance in 10 aF units, and sbmux4_1's is
-that of its placed layout.
+sign-off's drc, abutment, lvs, pex, lef and original. cfg_latch_1 is drawn as row l5 of its
+design study (reports/tune/cfg_latch_1.md) in place of the study's choice l11, which missed
+dlxtp_1's delay once drawn (reports/tune/cfg_latch_1-drawn.md); its row is from `make prove
+CELL=cfg_latch_1` at 90b4609 (2026-12-21). They are listed in the following table; the cost is
+the switched wire capacitance in 10 aF units, and sbmux4_1's is that of its placed layout.
 
 | cell | sites (relaxation) | area (um2) | kit counterpart (sites) | cost | claim |
 |---|---|---|---|---|---|
-| cfg_latch_1 | 15 (15; 13 and 14 infeasible) | 18.77 | dlxtp_1 (12) | 244 | least of the committed placement, the best of step 2's first solve |
+| cfg_latch_1 | 15 (15; 13 and 14 infeasible) | 18.77 | dlxtp_1 (12) | 274 | least over the 2 placements of least bound |
 | lutmux4_1 | 22 (20) | 27.53 | mux4_1 (21) | 406 | least of the committed placement, written without the solver |
 | sbmux4_1 | 14 (14; 12 and 13 infeasible) | 17.52 | mux4_1 (21) | 300 | drawn from its solution file; its placed layout (not used) is the least of that placement |
 | sbtbuf_2 | 12 (12; 8 to 11 infeasible) | 15.01 | ebufn_2 (9) | 128 | least over the 2 placements of least bound |

@@ -503,7 +503,7 @@ prove`, 2026-12-20), are listed in the following table. CI runs them on sbtbuf_2
 
 | cell | step 1 | step 3 (CP-SAT's cost) | rlimit used of the cell's |
 |---|---|---|---|
-| cfg_latch_1 (l11, 2026-12-21) | unsat at 14 sites (1.9 M), sat at 15 (1.2 M) | descends from 343 to 270, cost <= 269 undecided (244) | 500 M of 500 M |
+| cfg_latch_1 (study row l5, 90b4609, 2026-12-21) | unsat at 14 sites (1.6 M), sat at 15 (2.4 M) | descends from 354 to 295, cost <= 294 undecided (274) | 500 M of 500 M |
 | lutmux4_1 | sat at 20 sites, the lower bound (6.0 M) | descends from 516 to 462, cost <= 461 undecided (406) | 500 M of 500 M |
 | sbmux4_1 (its placed layout, which is not used) | unsat at 13 sites (52.9 M), sat at 14 (291.5 M) | 300, unsat under it (300) | 463.6 M of 500 M |
 | sbtbuf_2 | unsat at 11 sites (0.7 M), sat at 12 (0.6 M) | 128, unsat under it (128) | 179.6 M of 360 M |

@@ -5,10 +5,10 @@ placement relaxation, the K placements of least placement bound at that width, a
 routed with its contacts free and proved optimal or unroutable. The objective is the switched
 wire capacitance in units of 10 aF (layout style, section 8.1). Every run below used one CP-SAT
 worker, seed 1 and the sources of branch `placer` on 2026-12-20, with pin.access and the span
-rule in the model, but those of cfg_latch_1, which were made on its design study's chosen
-schematic (row l11 of reports/tune/cfg_latch_1.md) on branch `draw-cfg_latch_1` (from df64d8d)
-on 2026-12-21. Work is in CP-SAT's deterministic units, 1.1 to 3.9 s each on one core of
-this machine, depending on what ran on the others.
+rule in the model, but those of cfg_latch_1, which were made on row l5 of its design study
+(reports/tune/cfg_latch_1.md) on branch `draw-cfg_latch_1` at 90b4609 on 2026-12-21. Work is in
+CP-SAT's deterministic units, 1.1 to 3.9 s each on one core of this machine, depending on what
+ran on the others.
 
 ## 1. Results
 
@@ -20,7 +20,7 @@ The kit's cells are 2.72 um high like Omtix's, so areas compare as sites.
 
 | cell | relaxation width | width | K | written cost (units) | claim | area (um2) | kit counterpart (area) |
 |---|---|---|---|---|---|---|---|
-| cfg_latch_1 | 15 (13 and 14 infeasible) | 15 | 2 | 244 | least of the committed placement (step 2 not proved) | 18.77 | dlxtp_1, 12 sites (15.01) |
+| cfg_latch_1 | 15 (13 and 14 infeasible) | 15 | 2 | 274 | least over the 2 placements of least bound | 18.77 | dlxtp_1, 12 sites (15.01) |
 | sbtbuf_2 | 12 (8 to 11 infeasible) | 12 | 2 | 128 | least over the 2 placements of least bound | 15.01 | ebufn_2, 10 sites (12.51) |
 | sbmux4_1 | 14 (12 and 13 infeasible) | 14 | 2 | 300 | least of the committed placement (step 2 not proved); not used | 17.52 | mux4_1, 21 sites (26.28) |
 | lutmux4_1 | 20 (the lower bound) | 22 | 2 | 406 | least of the committed placement (step 2 not proved) | 27.53 | mux4_1, 21 sites (26.28) |
@@ -29,7 +29,7 @@ The work of each step is listed in the following table.
 
 | cell | step 1 | step 2 | step 3 | committed routing | total |
 |---|---|---|---|---|---|
-| cfg_latch_1 | 0.9 (3 widths) | not run | 76.3 (244) | 2.0 | 79.3 |
+| cfg_latch_1 | 0.6 (3 widths) | 158.4 (4 solves; bounds 188, 190) | 37.2 (274), 139.4 (275) | 9.7 | 345.3 |
 | sbtbuf_2 | 0.2 (5 widths) | 2.2 (bounds 96, 96) | 8.1 (128), 6.0 (128) | 4.8 | 21.3 |
 | sbmux4_1 | 13.2 (3 widths) | not run | 5.7 (300) | 1.2 | 20.1 |
 | lutmux4_1 | 1.1 | not run | 380.7 (406) | 3.4 | 385.2 |
@@ -40,7 +40,7 @@ and the least cost of the written placement, which must equal CP-SAT's.
 
 | cell | step 1 | step 3 | rlimit used |
 |---|---|---|---|
-| cfg_latch_1 | unsat at 14 sites (1.9 M), sat at 15 (1.2 M) | from 343 down to 270, cost <= 269 undecided | 500 M, the cell's limit |
+| cfg_latch_1 | unsat at 14 sites (1.6 M), sat at 15 (2.4 M) | from 354 down to 295, cost <= 294 undecided | 500 M, the cell's limit |
 | sbtbuf_2 | unsat at 11 sites (0.7 M), sat at 12 (0.6 M) | 128, as CP-SAT | 179.6 M of 360 M |
 | sbmux4_1 | unsat at 13 sites (52.9 M), sat at 14 (291.5 M) | 300, as CP-SAT | 463.6 M of 500 M |
 | lutmux4_1 | sat at 20 sites (6.0 M) | from 516 down to 462, cost <= 461 undecided | 500 M, the cell's limit |
@@ -52,31 +52,30 @@ the descent, so `make prove` stops after writing their CP-SAT records (signoff/p
 
 Step 2 minimises the placement bound over the contact-aware relaxation. For sbmux4_1 (20
 devices at 14 sites) and lutmux4_1 (20 devices at 20 sites), the first solve of step 2 ends
-FEASIBLE, its least bound not proved, within a budget of 300 units, and so does cfg_latch_1's
-(14 devices at 15 sites, its pFETs of three widths) within 600:
+FEASIBLE, its least bound not proved, within a budget of 300 units, and so did that of
+cfg_latch_1's earlier drawn row l11 (write gate pFET 0.55 um, Q pFET 0.64 um) within 600:
 
 | cell | width | result of the first solve | work |
 |---|---|---|---|
 | sbmux4_1 | 14 | FEASIBLE, least bound not proved | 286.8 |
 | lutmux4_1 | 20 | FEASIBLE, least bound not proved | 298.9 |
-| cfg_latch_1 | 15 | FEASIBLE at a bound of 168, lower bound 160 | 599.1 |
+| cfg_latch_1 as l11 | 15 | FEASIBLE at a bound of 168, lower bound 160 | 599.1 |
 
-With a budget of 2400 units (`omtix prove cfg_latch_1` on a copy of its spec), cfg_latch_1's
-first two solves of step 2 closed, and the third, which must show that no other placement has
-the second one's bound, ended FEASIBLE at 165 against a lower bound of 161 when the budget ran
-out. The cell takes the best placement of the first solve within 600 units as its committed
-placement (`benches/layout/step2_placement.py cfg_latch_1 15 599.057 300`), which routes OPTIMAL
-at 244 with its contacts free.
+With 2400 units, l11's third solve still ended FEASIBLE (165 against 161), and l11 was drawn
+from the best placement of the first solve (`benches/layout/step2_placement.py cfg_latch_1 15
+599.057 300`, routed OPTIMAL at 244 with its contacts free, at 50c8053). Row l5, which is drawn
+now, widens the write gate pFET to 0.64 um and the Q pFET to 0.975 um, which leaves no split
+column. Its first solve of step 2 closes at a bound of 188 in 39.2 units (the same script with
+599.409 units at 90b4609), and the whole proof takes 345.3 units of its 600.
 
 With the search of step 2, core-based search at linearization level 0, lutmux4_1 found no
 placement at all in 60 units, its bound held at 56, and the LP search (linearization level 2)
-found placements down to a bound of 475 against a lower bound of 118 in 60 units. The three
+found placements down to a bound of 475 against a lower bound of 118 in 60 units. The two
 cells therefore take their committed placement in place of step 2 (`[place] placement =
-"committed"`): sbmux4_1 the placement of the model's first 14-site layout, lutmux4_1 the one
-written without the solver (reports/lutmux4_1-reference.md) and cfg_latch_1 the best of step 2's
-first solve, because the joint model's search (linearization level 2) finds no 15-site layout of
-cfg_latch_1 in 300 units. Their records say "least capacitance of the committed placement", and
-their widths are the placement's: for lutmux4_1 2 sites over the relaxation width, unproved.
+"committed"`): sbmux4_1 the placement of the model's first 14-site layout and lutmux4_1 the one
+written without the solver (reports/lutmux4_1-reference.md). Their records say "least
+capacitance of the committed placement", and their widths are the placement's: for lutmux4_1 2
+sites over the relaxation width, unproved.
 
 ## 3. The gap to the joint model
 
@@ -86,7 +85,7 @@ bound.
 
 | cell | width | joint model after 60 units | bound | written cost | gap |
 |---|---|---|---|---|---|
-| cfg_latch_1 | 15 | UNKNOWN, no layout | 127 | 244 | 1.92 |
+| cfg_latch_1 | 15 | UNKNOWN, no layout | 131 | 274 | 2.09 |
 | sbtbuf_2 | 12 | FEASIBLE, 783 | 70 | 128 | 1.83 |
 | sbmux4_1 | 14 | UNKNOWN, no layout | 77 | 300 | 3.90 |
 | lutmux4_1 | 22 | UNKNOWN, no layout | 116 | 406 | 3.50 |
