@@ -1,7 +1,8 @@
 # cfg_latch_1 proof runs in layout style 2
 
 The runs below are of cfg_latch_1's schematic before its design study, every device 0.42 um.
-The cell is now the study's l11 at 15 sites (reports/placer-proof.md).
+The cell is now the study's l5 at 15 sites (reports/placer-proof.md and
+reports/tune/cfg_latch_1-drawn.md).
 
 cfg_latch_1 places and routes at 13 sites in layout style 2, its lower bound, so its width is
 proved as soon as one routed 13-site layout is found. Its least switched capacitance at 13 sites
