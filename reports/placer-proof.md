@@ -5,9 +5,11 @@ placement relaxation, the K placements of least placement bound at that width, a
 routed with its contacts free and proved optimal or unroutable. The objective is the switched
 wire capacitance in units of 10 aF (layout style, section 8.1). Every run below used one CP-SAT
 worker, seed 1 and the sources of branch `placer` on 2026-12-20, with pin.access and the span
-rule in the model, but sbtbuf_2's, which are of its chosen design (row s6 of
-reports/tune/sbtbuf_2.md): `make prove CELL=sbtbuf_2` at commit f9d8387 on 2026-12-21. Work is in CP-SAT's deterministic units, 1.1 to 3.9 s each on one core of
-this machine, depending on what ran on the others.
+rule in the model, but those of cfg_latch_1 and sbtbuf_2, which were made on their chosen
+designs: row l5 of reports/tune/cfg_latch_1.md (`make prove CELL=cfg_latch_1` on branch
+`draw-cfg_latch_1` at 90b4609) and row s6 of reports/tune/sbtbuf_2.md (`make prove
+CELL=sbtbuf_2` at f9d8387), both on 2026-12-21. Work is in CP-SAT's deterministic units, 1.1 to
+3.9 s each on one core of this machine, depending on what ran on the others.
 
 ## 1. Results
 
@@ -19,7 +21,7 @@ The kit's cells are 2.72 um high like Omtix's, so areas compare as sites.
 
 | cell | relaxation width | width | K | written cost (units) | claim | area (um2) | kit counterpart (area) |
 |---|---|---|---|---|---|---|---|
-| cfg_latch_1 | 13 (the lower bound) | 13 | 2 | 239 | least over the 2 placements of least bound | 16.27 | dlxtp_1, 12 sites (15.01) |
+| cfg_latch_1 | 15 (13 and 14 infeasible) | 15 | 2 | 274 | least over the 2 placements of least bound | 18.77 | dlxtp_1, 12 sites (15.01) |
 | sbtbuf_2 | 14 (11 to 13 infeasible) | 14 | 2 | 115 | least over the 2 placements of least bound | 17.52 | ebufn_2, 9 sites (11.26) |
 | sbmux4_1 | 14 (12 and 13 infeasible) | 14 | 2 | 300 | least of the committed placement (step 2 not proved); not used | 17.52 | mux4_1, 21 sites (26.28) |
 | lutmux4_1 | 20 (the lower bound) | 22 | 2 | 406 | least of the committed placement (step 2 not proved) | 27.53 | mux4_1, 21 sites (26.28) |
@@ -28,7 +30,7 @@ The work of each step is listed in the following table.
 
 | cell | step 1 | step 2 | step 3 | committed routing | total |
 |---|---|---|---|---|---|
-| cfg_latch_1 | 0.3 | 248.3 (6 solves; bounds 145, 147) | 22.7 (cost 239), 19.8 (262) | 1.4 | 292.4 |
+| cfg_latch_1 | 0.6 (3 widths) | 158.4 (4 solves; bounds 188, 190) | 37.2 (274), 139.4 (275) | 9.7 | 345.3 |
 | sbtbuf_2 | 0.2 (4 widths) | 3.7 (5 solves; bounds 94, 94) | 4.3 (115), 2.8 (115) | 1.25 | 12.2 |
 | sbmux4_1 | 13.2 (3 widths) | not run | 5.7 (300) | 1.2 | 20.1 |
 | lutmux4_1 | 1.1 | not run | 380.7 (406) | 3.4 | 385.2 |
@@ -39,7 +41,7 @@ and the least cost of the written placement, which must equal CP-SAT's.
 
 | cell | step 1 | step 3 | rlimit used |
 |---|---|---|---|
-| cfg_latch_1 | sat at 13 sites (1.0 M) | from 292 down to 249, cost <= 248 undecided | 500 M, the cell's limit |
+| cfg_latch_1 | unsat at 14 sites (1.6 M), sat at 15 (2.4 M) | from 354 down to 295, cost <= 294 undecided | 500 M, the cell's limit |
 | sbtbuf_2 | unsat at 13 sites (1.0 M), sat at 14 (0.9 M) | from 160 down to 120, cost <= 119 undecided | 360 M, the cell's limit |
 | sbmux4_1 | unsat at 13 sites (52.9 M), sat at 14 (291.5 M) | 300, as CP-SAT | 463.6 M of 500 M |
 | lutmux4_1 | sat at 20 sites (6.0 M) | from 516 down to 462, cost <= 461 undecided | 500 M, the cell's limit |
@@ -53,17 +55,26 @@ which then left cost <= 117 undecided after 57 minutes on one core.
 
 Step 2 minimises the placement bound over the contact-aware relaxation. For sbmux4_1 (20
 devices at 14 sites) and lutmux4_1 (20 devices at 20 sites), the first solve of step 2 ends
-FEASIBLE, its least bound not proved, within a budget of 300 units:
+FEASIBLE, its least bound not proved, within a budget of 300 units, and so did that of
+cfg_latch_1's earlier drawn row l11 (write gate pFET 0.55 um, Q pFET 0.64 um) within 600:
 
 | cell | width | result of the first solve | work |
 |---|---|---|---|
 | sbmux4_1 | 14 | FEASIBLE, least bound not proved | 286.8 |
 | lutmux4_1 | 20 | FEASIBLE, least bound not proved | 298.9 |
+| cfg_latch_1 as l11 | 15 | FEASIBLE at a bound of 168, lower bound 160 | 599.1 |
+
+With 2400 units, l11's third solve still ended FEASIBLE (165 against 161), and l11 was drawn
+from the best placement of the first solve (`benches/layout/step2_placement.py cfg_latch_1 15
+599.057 300`, routed OPTIMAL at 244 with its contacts free, at 50c8053). Row l5, which is drawn
+now, widens the write gate pFET to 0.64 um and the Q pFET to 0.975 um, which leaves no split
+column. Its first solve of step 2 closes at a bound of 188 in 39.2 units (the same script with
+599.409 units at 90b4609), and the whole proof takes 345.3 units of its 600.
 
 With the search of step 2, core-based search at linearization level 0, lutmux4_1 found no
 placement at all in 60 units, its bound held at 56, and the LP search (linearization level 2)
-found placements down to a bound of 475 against a lower bound of 118 in 60 units. Both cells
-therefore take their committed placement in place of step 2 (`[place] placement =
+found placements down to a bound of 475 against a lower bound of 118 in 60 units. The two
+cells therefore take their committed placement in place of step 2 (`[place] placement =
 "committed"`): sbmux4_1 the placement of the model's first 14-site layout and lutmux4_1 the one
 written without the solver (reports/lutmux4_1-reference.md). Their records say "least
 capacitance of the committed placement", and their widths are the placement's: for lutmux4_1 2
@@ -77,7 +88,7 @@ bound.
 
 | cell | width | joint model after 60 units | bound | written cost | gap |
 |---|---|---|---|---|---|
-| cfg_latch_1 | 13 | UNKNOWN, no layout | 123 | 239 | 1.94 |
+| cfg_latch_1 | 15 | UNKNOWN, no layout | 131 | 274 | 2.09 |
 | sbtbuf_2 | 14 | FEASIBLE, 614 | 68 | 115 | 1.69 |
 | sbmux4_1 | 14 | UNKNOWN, no layout | 77 | 300 | 3.90 |
 | lutmux4_1 | 22 | UNKNOWN, no layout | 116 | 406 | 3.50 |
@@ -90,7 +101,8 @@ joint model of its s6 schematic (`cpsat.Encoding` at 14 sites, `solve` with 60 u
 ## 4. Settings measured
 
 The search settings of the staged method rest on the runs in the following table, each on the
-encoding of its day's branch.
+encoding of its day's branch. Its cfg_latch_1 rows, and those of the span rule below, are of the
+schematic before the design study, every device 0.42 um at 13 sites.
 
 | problem | setting | result | work |
 |---|---|---|---|
