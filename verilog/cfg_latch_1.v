@@ -23,13 +23,13 @@ module cfg_latch_1 (
     assign Q_N = IQ_N;
 
     specify
-        (D => Q) = (0.36885, 0.2952);
-        (D -=> Q_N) = (0.2896, 0.21333);
-        (posedge GATE => (Q +: D)) = (0.40596, 0.28008);
-        (posedge GATE => (Q_N -: D)) = (0.27247, 0.24839);
+        (D => Q) = (0.2777, 0.3276);
+        (D -=> Q_N) = (0.3004, 0.20538);
+        (posedge GATE => (Q +: D)) = (0.30325, 0.32158);
+        (posedge GATE => (Q_N -: D)) = (0.29397, 0.23028);
         $setup(D, negedge GATE, 0.43);
-        $hold(negedge GATE, D, -0.12);
-        $width(posedge GATE, 0.18);
+        $hold(negedge GATE, D, -0.11);
+        $width(posedge GATE, 0.22);
     endspecify
 endmodule
 `endcelldefine

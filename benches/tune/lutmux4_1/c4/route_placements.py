@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------------------------
+# route_placements.py: route c4's written placements with contacts free
+# ---------------------------------------------------------------------------------------------
+import json
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+from omtix import cellspec, netlist, tech
+from omtix.place import model, run, solution_io, staged
+
+HERE = Path(__file__).resolve().parent
+CELLS = HERE
+CELL = "lutmux4_1"
+
+
+def sources(folder, entry):
+    """The cell's sources, or those of a part: its devices alone, with the part's pins."""
+    cdl = (CELLS / f"{CELL}.cdl").read_text()
+    spec = (CELLS / f"{CELL}.toml").read_text()
+    if "pins" not in entry:
+        return CELLS
+    devices = [line for line in cdl.splitlines()
+               if line.startswith("X") and line.split()[0] in entry["devices"]]
+    nets = {n for line in devices for n in line.split()[1:4]}
+    ports = list(entry["pins"]) + ["VGND", "VNB", "VPB", "VPWR"]
+    text = "\n".join([f".SUBCKT {CELL} {' '.join(ports)}", *devices, f".ENDS {CELL}", ""])
+    (folder / f"{CELL}.cdl").write_text(text)
+    pins = "".join(f'{name} = "{kind}"\n' for name, kind in entry["pins"].items())
+    spec = re.sub(r"\[pins\].*?\n\n", "[pins]\n" + pins + "\n", spec, flags=re.S)
+    activity = re.search(r"\[activity\](.*?)\n\n", spec, flags=re.S).group(1)
+    kept = "".join(line + "\n" for line in activity.strip().splitlines()
+                   if line.split("=")[0].strip() in nets or line.startswith("#"))
+    spec = spec.replace(activity, "\n" + kept.rstrip("\n"))
+    (folder / f"{CELL}.toml").write_text(spec)
+    return folder
+
+
+def route(name, entry, margin, units, template, out=None):
+    with tempfile.TemporaryDirectory() as work:
+        folder = sources(Path(work), entry)
+        _cdl, spec_path = run.cell_sources(CELL, folder)
+        spec = cellspec.read(spec_path)
+        spec["place"]["span_margin"] = margin
+        prob = model.build(netlist.read(folder / f"{CELL}.cdl", template, CELL), spec, template)
+    devices = entry["devices"]
+    placement = staged.Placement(tuple(devices[d.name][0] for d in prob.devices),
+                                 tuple(devices[d.name][1] for d in prob.devices), -1)
+    status, cost, s, enc, work = staged.route(prob, entry["width_sites"], placement,
+                                              staged.Budget(units), 1)
+    print(f"{name:18} {entry['width_sites']:3} sites  margin {margin}  {status} {cost} "
+          f"(work {work})", flush=True)
+    if out is not None and status == "OPTIMAL":
+        solution = enc.extract(s)
+        solution.update(cell=CELL, solver="cpsat")
+        solution_io.dump_solution(solution, out, template)
+
+
+if __name__ == "__main__":
+    template = tech.load()
+    placements = json.loads((HERE / "placements.json").read_text())
+    if sys.argv[1:2] == ["--out"]:
+        # one placement at span margin 2, its routing written as a solution file
+        route(sys.argv[3], placements[sys.argv[3]], 2, 150.0, template, Path(sys.argv[2]))
+        sys.exit(0)
+    names = sys.argv[1:] or sorted(placements)
+    for name in names:
+        for margin in (2, 4):
+            route(name, placements[name], margin, 150.0, template)

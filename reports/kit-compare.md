@@ -5,21 +5,20 @@
 
 ## 1. Result
 
-The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit df64d8d.
+The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit b342f4a.
 
 | cell | counterpart | load (fF) | area (um2) | delay (ps) | energy per operation (fJ) | leakage mean (nW) | leakage worst (nW) | gain |
 |---|---|---|---|---|---|---|---|---|
-| cfg_latch_1 | dlxtp_1 | 5 | 16.27 / 15.01 | 449.4 / 419.8 | 79.32 / 97.58 | 0.0110 / 0.0090 | 0.0125 / 0.0124 | no |
+| cfg_latch_1 | dlxtp_1 | 5 | 18.77 / 15.01 | 398.9 / 419.8 | 82.04 / 97.58 | 0.0094 / 0.0090 | 0.0122 / 0.0124 | yes |
 | lutmux4_1 | mux4_1 | 5 | 27.53 / 26.28 | 488.8 / 531.5 | 52.85 / 43.68 | 0.0205 / 0.0140 | 0.0366 / 0.0249 | no |
 | sbmux4_1 | mux4_1 | 5 | 17.52 / 26.28 | 374.7 / 645.3 | 31.07 / 38.30 | 0.0071 / 0.0140 | 0.0083 / 0.0249 | yes |
-| sbtbuf_2 | ebufn_2 | 20 | 15.01 / 11.26 | 341.5 / 347.4 | 60.30 / 61.43 | 0.0041 / 0.0041 | 0.0055 / 0.0055 | yes |
+| sbtbuf_2 | ebufn_2 | 20 | 17.52 / 11.26 | 336.5 / 347.4 | 53.42 / 61.43 | 0.0034 / 0.0041 | 0.0052 / 0.0055 | yes |
 
 Each pair of figures gives the Omtix cell first and its counterpart second.
-The share of cells that gain (`energy_gain_share_pct`) is 50%.
+The share of cells that gain (`energy_gain_share_pct`) is 75%.
 
 The cells that do not gain are listed below with their figures.
 
-- cfg_latch_1 against dlxtp_1 at 5 fF, energy 79.32 fJ against 97.58 fJ, delay 449.4 ps against 419.8 ps
 - lutmux4_1 against mux4_1 at 5 fF, energy 52.85 fJ against 43.68 fJ, delay 488.8 ps against 531.5 ps
 
 ## 2. Method
@@ -42,8 +41,8 @@ The energy of each operation is split by source in the following table (fJ).
 
 | pair | cell | operation | delay (ps) | energy | cell supplies | drivers | held inputs |
 |---|---|---|---|---|---|---|---|
-| cfg_latch_1 | cfg_latch_1 | write0 | 353.1 | 73.69 | 32.00 | 41.70 | 0.00 |
-| cfg_latch_1 | cfg_latch_1 | write1 | 449.4 | 84.96 | 29.62 | 55.34 | 0.00 |
+| cfg_latch_1 | cfg_latch_1 | write0 | 398.9 | 76.50 | 34.63 | 41.87 | 0.00 |
+| cfg_latch_1 | cfg_latch_1 | write1 | 396.3 | 87.58 | 28.52 | 59.06 | 0.00 |
 | cfg_latch_1 | dlxtp_1 | write0 | 382.6 | 93.51 | 58.15 | 35.37 | 0.00 |
 | cfg_latch_1 | dlxtp_1 | write1 | 419.8 | 101.65 | 66.69 | 34.96 | 0.00 |
 | lutmux4_1 | lutmux4_1 | s0_fall | 479.3 | 58.52 | 40.09 | 12.16 | 6.26 |
@@ -58,7 +57,7 @@ The energy of each operation is split by source in the following table (fJ).
 | sbmux4_1 | sbmux4_1 | rise | 307.3 | 36.32 | 24.77 | 11.32 | 0.23 |
 | sbmux4_1 | mux4_1 | fall | 645.3 | 32.29 | 20.31 | 11.99 | 0.00 |
 | sbmux4_1 | mux4_1 | rise | 326.5 | 44.31 | 33.98 | 10.33 | 0.00 |
-| sbtbuf_2 | sbtbuf_2 | fall | 285.5 | 31.14 | 19.14 | 12.00 | 0.00 |
-| sbtbuf_2 | sbtbuf_2 | rise | 341.5 | 89.45 | 78.04 | 11.42 | 0.00 |
+| sbtbuf_2 | sbtbuf_2 | fall | 312.1 | 24.29 | 12.30 | 11.99 | 0.00 |
+| sbtbuf_2 | sbtbuf_2 | rise | 336.5 | 82.56 | 71.76 | 10.79 | 0.00 |
 | sbtbuf_2 | ebufn_2 | fall | 293.3 | 32.66 | 20.66 | 12.00 | 0.00 |
 | sbtbuf_2 | ebufn_2 | rise | 347.4 | 90.20 | 78.74 | 11.47 | 0.00 |

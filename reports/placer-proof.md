@@ -129,3 +129,50 @@ in the model.
 The cuts of the routing model brought lutmux4_1 at 22 sites from 98,442 variables (doglegs for
 every net) to 69,036 (doglegs for N0 alone) and 27,539 with its placement held and each net
 routed within its span.
+
+## 5. The chosen designs of lutmux4_1
+
+The design study of lutmux4_1 (reports/tune/lutmux4_1.md) chose row c4, 28 devices of 0.42 um,
+and names row i15, 30 devices, as the transmission-gate tree that the specification asks for.
+c4 was drawn from a solution file and does not gain against mux4_1, so the library keeps the
+tree of sections 1 to 4 as lutmux4_1, and i15 is not drawn (signoff/pending, plan:tune:lutmux4_1). Every run below used one CP-SAT worker,
+seed 1 and the placer of commit df64d8d on 2026-12-21, on core 6 or 7.
+
+The staged proof of each, with a budget of 800 units, stopped as the following table gives.
+c4 was proved from its sources (now benches/tune/lutmux4_1/c4) at commit b9c5ac5 and i15 from benches/tune/lutmux4_1/tree (the
+sources of commit 751edf9).
+
+| design | lower bound | step 1 | step 2 | result |
+|---|---|---|---|---|
+| c4 | 16 | 16, 17, 18 infeasible (10.9, 35.8, 290.1); 19 UNKNOWN after 463.2 | not reached | nothing written |
+| i15 | 27 | 27 feasible (3.6) | first solve FEASIBLE, bound 994, lower bound 48, after 799.2 | nothing written |
+
+The relaxation of c4 alone is feasible at 20 sites (266.6 units), so its relaxation width is 19
+or 20. The placements that were tried for a layout, each routed with its contacts free (step 3),
+are listed in the following table; the written ones are in benches/tune/lutmux4_1/c4.
+
+| design | placement | width | found by | routing |
+|---|---|---|---|---|
+| c4 | bound 244 (lower bound 32) | 22 | the placement bound at linearization level 0, 120 units | INFEASIBLE (2.4); also at span margins 4, 8, 20 and with doglegs for every net |
+| c4 | bound 280 (lower bound 24) | 24 | the same | INFEASIBLE (7.1); also with doglegs for every net |
+| c4 | the joint model's first layout | 24 | 400 units | UNKNOWN, no layout |
+| c4 | v1 to v4 | 28, 30 | written without the solver | INFEASIBLE at span margins 2 and 4 |
+| c4 | v5 | 30 | written without the solver | INFEASIBLE at span margin 2 |
+| c4 | v6 | 30 | written without the solver | OPTIMAL, 442 units of 10 aF, 102.4 units of work |
+| i15 | bound 994 (lower bound 48) | 27 | step 2's search, 200 units | INFEASIBLE (6.7) |
+| i15 | t1, t2 and t3 (benches/tune/lutmux4_1/tree/placements.json) | 31 | written without the solver | t1 FEASIBLE after 400 units (UNKNOWN after 150), t2 and t3 INFEASIBLE (27.0, 19.7) |
+
+v6 holds each gate net of a column alone, with the transmission-gate pairs, the inverter pairs,
+S0's inverter and the clocked inverters as islands apart by diffusion breaks, S1's inverter at
+the right edge, and the inverters of A2 and A3 left of their transmission gates, where v5 has them
+on the right. Its routing (`benches/tune/lutmux4_1/c4/route_placements.py --out`, commit 391a86a)
+is benches/tune/lutmux4_1/c4/lutmux4_1.json, drawn by `omtix draw`: 30 sites (37.54 um2) against mux4_1's 21
+(26.28 um2). The joint model at 30 sites after 60 units (linearization level 2) is
+UNKNOWN with no layout and a bound of 78, so the written cost is up to 5.67 times the least at
+that width.
+
+The parts of c4 route alone: the inverters on A0..A3 with the transmission-gate level and S0's
+inverter (162 units of 10 aF at 19 sites), the clocked inverters (106 at 8 sites), and those
+with S1's inverter on their right (156 at 11 sites). With that inverter on their left the routing
+is UNKNOWN after 100 units, so the crossing of S1 and S1B at the clocked inverters is where a
+narrower layout should be looked for first.

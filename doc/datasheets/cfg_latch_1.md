@@ -4,10 +4,10 @@
 
 # cfg_latch_1
 
-cfg_latch_1 is a static configuration latch, written while GATE is high. It belongs to the Omtix
-library for SKY130 (sky130A) and is placed in sky130_fd_sc_hd rows. Its kit counterpart is
-sky130_fd_sc_hd__dlxtp_1 (sky130_fd_sc_hd__dlxbp_1 where the complementary output is used). The cell
-is 13 sites wide and covers 16.27 um2.
+cfg_latch_1 is a static configuration latch, written while GATE is high, with a widened write gate
+and Q pull-up. It belongs to the Omtix library for SKY130 (sky130A) and is placed in sky130_fd_sc_hd
+rows. Its kit counterpart is sky130_fd_sc_hd__dlxtp_1 (sky130_fd_sc_hd__dlxbp_1 where the
+complementary output is used). The cell is 15 sites wide and covers 18.77 um2.
 
 ## 1. Function
 
@@ -27,8 +27,8 @@ The pins are listed in the following table. The capacitance of an input is the L
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| D | input | 6.48 | 6.47 |
-| GATE | input | 3.70 | 3.61 |
+| D | input | 7.79 | 7.83 |
+| GATE | input | 3.69 | 3.61 |
 | Q | output |  |  |
 | Q_N | output |  |  |
 | VGND | inout (ground) |  |  |
@@ -42,9 +42,9 @@ The size of the cell's abstract (lef/cfg_latch_1.lef) is given in the following 
 
 | figure | value |
 |---|---|
-| width | 13 sites of unithd (5.98 um) |
+| width | 15 sites of unithd (6.90 um) |
 | height | 2.72 um, one row |
-| area | 16.27 um2 |
+| area | 18.77 um2 |
 | dlxtp_1 | 12 sites, 15.01 um2 |
 
 ## 4. Figures beside dlxtp_1
@@ -59,20 +59,20 @@ listed in the following table, with the ratio of the cell's figure to the counte
 
 | figure | cfg_latch_1 | dlxtp_1 | ratio |
 |---|---|---|---|
-| area (um2) | 16.27 | 15.01 | 1.08 |
-| delay, `write0` (ps) | 353.1 | 382.6 | 0.92 |
-| delay, `write1` (ps) | 449.4 | 419.8 | 1.07 |
-| delay, slower edge (ps) | 449.4 | 419.8 | 1.07 |
-| energy, `write0` (fJ) | 73.69 | 93.51 | 0.79 |
-| energy, `write1` (fJ) | 84.96 | 101.65 | 0.84 |
-| energy per operation, mean (fJ) | 79.32 | 97.58 | 0.81 |
-| leakage, mean of the legal states (pW) | 11.03 | 9.03 | 1.22 |
-| leakage, worst state (pW) | 12.49 | 12.36 | 1.01 |
+| area (um2) | 18.77 | 15.01 | 1.25 |
+| delay, `write0` (ps) | 398.9 | 382.6 | 1.04 |
+| delay, `write1` (ps) | 396.3 | 419.8 | 0.94 |
+| delay, slower edge (ps) | 398.9 | 419.8 | 0.95 |
+| energy, `write0` (fJ) | 76.50 | 93.51 | 0.82 |
+| energy, `write1` (fJ) | 87.58 | 101.65 | 0.86 |
+| energy per operation, mean (fJ) | 82.04 | 97.58 | 0.84 |
+| leakage, mean of the legal states (pW) | 9.37 | 9.03 | 1.04 |
+| leakage, worst state (pW) | 12.24 | 12.36 | 0.99 |
 
-The worst leakage state is `!D&!GATE&!Q` for cfg_latch_1 and `D&!GATE&!Q` for dlxtp_1. A cell gains
+The worst leakage state is `D&GATE&Q` for cfg_latch_1 and `D&!GATE&!Q` for dlxtp_1. A cell gains
 when its energy per operation is lower than its counterpart's and its slower edge is no later.
-cfg_latch_1 does not gain against dlxtp_1, because its slower edge is 29.6 ps later, although its
-energy per operation is 18.7% lower.
+cfg_latch_1 gains against dlxtp_1, since its energy per operation is 15.9% lower and its slower edge
+is 20.9 ps earlier.
 
 ## 5. Delay
 
@@ -83,10 +83,10 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| D to Q | combinational | positive_unate | 255.8 | 208.2 | 439.1 | 347.3 |
-| GATE to Q | rising_edge | non_unate | 292.6 | 216.1 | 498.4 | 361.2 |
-| D to Q_N | combinational | negative_unate | 170.8 | 126.9 | 273.9 | 225.1 |
-| GATE to Q_N | rising_edge | non_unate | 175.3 | 163.9 | 281.6 | 285.0 |
+| D to Q | combinational | positive_unate | 193.0 | 240.9 | 309.0 | 404.3 |
+| GATE to Q | rising_edge | non_unate | 227.1 | 252.0 | 363.3 | 422.9 |
+| D to Q_N | combinational | negative_unate | 182.0 | 121.2 | 294.3 | 202.0 |
+| GATE to Q_N | rising_edge | non_unate | 191.7 | 155.0 | 311.0 | 255.9 |
 
 The timing checks of the same files are listed in the following table (ps), with the related and the
 constrained pin's transition at 0.5 ns, the middle of the constraint grid. Rise and fall are the
@@ -94,9 +94,9 @@ constrained pin's edges, and for a pulse width they stand for a high and a low p
 
 | check | pin | related pin | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| setup_falling | D | GATE | 150 | 430 | 180 | 500 |
-| hold_falling | D | GATE | -120 | -400 | -150 | -480 |
-| min_pulse_width | GATE |  | 180 |  | 350 |  |
+| setup_falling | D | GATE | 150 | 430 | 160 | 510 |
+| hold_falling | D | GATE | -110 | -410 | -130 | -480 |
+| min_pulse_width | GATE |  | 220 |  | 400 |  |
 
 ## 6. Delay against load
 

@@ -4,9 +4,9 @@
 
 # sbtbuf_2
 
-sbtbuf_2 is a config-enabled three-state track driver. It belongs to the Omtix library for SKY130
-(sky130A) and is placed in sky130_fd_sc_hd rows. Its kit counterpart is sky130_fd_sc_hd__ebufn_2.
-The cell is 12 sites wide and covers 15.01 um2.
+sbtbuf_2 is a config-enabled three-state track driver with a stacked output (design study row s6).
+It belongs to the Omtix library for SKY130 (sky130A) and is placed in sky130_fd_sc_hd rows. Its kit
+counterpart is sky130_fd_sc_hd__ebufn_2. The cell is 14 sites wide and covers 17.52 um2.
 
 ## 1. Function
 
@@ -32,9 +32,9 @@ the driver off.
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A | input | 1.99 | 1.95 |
-| TE_B | input | 5.89 | 5.82 |
-| Z | output | 4.99 | 5.26 |
+| A | input | 1.80 | 1.75 |
+| TE_B | input | 7.71 | 7.61 |
+| Z | output | 3.84 | 4.09 |
 | VGND | inout (ground) |  |  |
 | VNB | inout (ground) |  |  |
 | VPB | inout (power) |  |  |
@@ -46,9 +46,9 @@ The size of the cell's abstract (lef/sbtbuf_2.lef) is given in the following tab
 
 | figure | value |
 |---|---|
-| width | 12 sites of unithd (5.52 um) |
+| width | 14 sites of unithd (6.44 um) |
 | height | 2.72 um, one row |
-| area | 15.01 um2 |
+| area | 17.52 um2 |
 | ebufn_2 | 9 sites, 11.26 um2 |
 
 ## 4. Figures beside ebufn_2
@@ -64,19 +64,20 @@ counterpart's.
 
 | figure | sbtbuf_2 | ebufn_2 | ratio |
 |---|---|---|---|
-| area (um2) | 15.01 | 11.26 | 1.33 |
-| delay, `fall` (ps) | 285.5 | 293.3 | 0.97 |
-| delay, `rise` (ps) | 341.5 | 347.4 | 0.98 |
-| delay, slower edge (ps) | 341.5 | 347.4 | 0.98 |
-| energy, `fall` (fJ) | 31.14 | 32.66 | 0.95 |
-| energy, `rise` (fJ) | 89.45 | 90.20 | 0.99 |
-| energy per operation, mean (fJ) | 60.30 | 61.43 | 0.98 |
-| leakage, mean of the legal states (pW) | 4.13 | 4.13 | 1.00 |
-| leakage, worst state (pW) | 5.52 | 5.54 | 1.00 |
+| area (um2) | 17.52 | 11.26 | 1.56 |
+| delay, `fall` (ps) | 312.1 | 293.3 | 1.06 |
+| delay, `rise` (ps) | 336.5 | 347.4 | 0.97 |
+| delay, slower edge (ps) | 336.5 | 347.4 | 0.97 |
+| energy, `fall` (fJ) | 24.29 | 32.66 | 0.74 |
+| energy, `rise` (fJ) | 82.56 | 90.20 | 0.92 |
+| energy per operation, mean (fJ) | 53.42 | 61.43 | 0.87 |
+| leakage, mean of the legal states (pW) | 3.40 | 4.13 | 0.82 |
+| leakage, worst state (pW) | 5.17 | 5.54 | 0.93 |
 
-The worst leakage state is `!A&!TE_B` for sbtbuf_2 and `!A&!TE_B` for ebufn_2. A cell gains when its
+The worst leakage state is `A&TE_B` for sbtbuf_2 and `!A&!TE_B` for ebufn_2. A cell gains when its
 energy per operation is lower than its counterpart's and its slower edge is no later. sbtbuf_2 gains
-against ebufn_2, since its energy per operation is 1.8% lower and its slower edge is 5.9 ps earlier.
+against ebufn_2, since its energy per operation is 13.0% lower and its slower edge is 10.9 ps
+earlier.
 
 ## 5. Delay
 
@@ -87,9 +88,9 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A to Z (when `!TE_B`) | combinational | positive_unate | 254.2 | 195.7 | 377.5 | 295.3 |
-| TE_B to Z | three_state_enable | negative_unate | 224.5 | 181.4 | 320.4 | 278.9 |
-| TE_B to Z | three_state_disable | positive_unate | 48.1 | -0.3 | 67.8 | 8.4 |
+| A to Z (when `!TE_B`) | combinational | positive_unate | 254.2 | 224.4 | 362.2 | 348.2 |
+| TE_B to Z | three_state_enable | negative_unate | 242.7 | 220.8 | 340.9 | 345.5 |
+| TE_B to Z | three_state_disable | positive_unate | 54.2 | 17.0 | 76.8 | 31.2 |
 
 A three_state_enable arc rises and falls from high impedance. A three_state_disable arc's rise is
 the edge from low to high impedance and its fall the edge from high, and its delay is read on the

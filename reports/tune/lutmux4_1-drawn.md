@@ -1,0 +1,47 @@
+# Drawn designs of lutmux4_1
+
+lutmux4_1 stays the transmission-gate tree that the specification names (22 sites, placed by
+the staged proof on its committed placement). The study's rule chose row c4 (inverted data, a
+transmission-gate level on S0 and clocked inverters on S1 driving X), which was drawn at 30
+sites and extracted; it does not gain against mux4_1, so it is not shipped. The in-specification
+row i15 is not drawn, because its staged proof does not close and none of the placements tried
+routes (reports/placer-proof.md, section 5). The study's own report is generated whole by `omtix
+tune`, so these figures are kept apart from it.
+
+## 1. Figures at tt
+
+The drawn designs, the estimate of c4 and mux4_1 are given in the following table. Every figure
+is at tt (1.8 V, 25 C) on the kit comparison's bench, the drawn cells and mux4_1 on their
+`signoff extract` netlists, with the operation of one edge each way on S0 and then on S1.
+
+| figure | tree drawn (the cell) | c4 drawn | c4 estimate | mux4_1 |
+|---|---|---|---|---|
+| energy per operation (fJ) | 52.85 | 44.03 | 40.45 | 43.68 |
+| s0_fall / s0_rise (ps) | 479.3 / 488.8 | 421.4 / 538.0 | 396.3 / 503.5 | 531.5 / 347.0 |
+| s1_fall / s1_rise (ps) | 375.1 / 413.6 | 300.1 / 504.3 | 282.3 / 488.8 | 360.5 / 260.5 |
+| slowest edge (ps) | 488.8 | 538.0 | 503.5 | 531.5 |
+| leakage mean (nW) | 0.0205 | 0.0237 | 0.02365 | 0.0140 |
+| leakage worst (nW) | 0.0366 | 0.0406 | 0.04062 | 0.0249 |
+| area (um2) | 27.53 | 37.54 | 20.02 | 26.28 |
+| sites | 22 | 30 | 16 | 21 |
+
+Drawn, c4 takes 0.8% more energy than mux4_1 and its slowest edge is 1.2% later, so it gains
+neither way. Against the tree it saves 17% of the energy per operation, but its slowest edge is
+10% later and it is 8 sites wider. The estimate lies 8.1% under the drawn energy and 6.4% under
+the slowest edge: the estimate's wiring rule assumes a layout near the study's 16 sites, and the
+drawn layout is nearly twice as wide. The characterisation of the drawn c4 also leaves sign-off's
+arcs check open on four of 272 items (three A-to-X fall delays 7.2% to 7.6% off, A1 and A3 at tt
+and A0 at ss, and one ss energy from A1), which the worst side state chosen at the middle grid
+point explains for the delays (plan:char:side-state-grid) and nothing yet explains for the
+energy.
+
+## 2. Runs
+
+The figures come from the runs in the following table.
+
+| figures | run |
+|---|---|
+| tree drawn | `omtix compare` at b342f4a (reports/kit-compare.md) |
+| c4 drawn | `omtix compare --cell lutmux4_1 --jobs 2` on branch draw-lutmux4_1 at 391a86a with its Liberty of 790bad6, 2026-12-21 |
+| c4 estimate | `make tune` (reports/tune/lutmux4_1.md) |
+| c4 arcs | `signoff run signoff/omtix.toml --only logic,liberty,arcs,faults` on branch draw-lutmux4_1 at 5b512d6 |
