@@ -113,10 +113,11 @@ weakens a figure's meaning.
      - a general grid router can't be proved optimal for sbmux8_1 in budget
      - high
      - channel routing, exact within its style (``doc/layout_style.md``, section 7)
-     - not shown in layout style 2 yet: the channel model routes cfg_latch_1 at 13 sites but
-       leaves its least capacitance unproved within the budget (``omtix place cfg_latch_1``,
-       2026-12-20; pending ``plan:placer:cfg_latch_1``); lutmux4_1 is issue 10 (pending
-       ``plan:placer:lutmux4_1``)
+     - not shown in layout style 2 yet: the staged proof routes cfg_latch_1 (row l5) at 15
+       sites and sbtbuf_2 (row s6) at 14 as the least capacitance over their 2 placements of
+       least bound, not over every placement (``make prove``, 2026-12-21; pending
+       ``plan:placer:cfg_latch_1`` and ``plan:placer:sbtbuf_2``); lutmux4_1 is routed only on
+       its committed placement (pending ``plan:placer:lutmux4_1``)
    * - DR-12
      - three swap faults each re-ran the exact placer, about 15 minutes of sign-off
      - medium

@@ -92,11 +92,9 @@ The model and the checker hold the router's access to every pin (pin.access, lay
 section 9.1). Three central cells are placed by `omtix place` with the staged proof
 (reports/placer-proof.md), and sbmux4_1 is drawn from its solution file, because the tile's
 router finds no access point on A3 of its placed layout (signoff/pending). All four pass
-sign-off's drc, abutment, lvs, pex, lef and original. cfg_latch_1 is drawn as row l5 of its
-design study (reports/tune/cfg_latch_1.md) in place of the study's choice l11, which missed
-dlxtp_1's delay once drawn (reports/tune/cfg_latch_1-drawn.md); its row is from `make prove
-CELL=cfg_latch_1` at 90b4609 (2026-12-21). They are listed in the following table; the cost is
-the switched wire capacitance in 10 aF units, and sbmux4_1's is that of its placed layout.
+sign-off's drc, abutment, lvs, pex, lef and original. They are listed in the following table;
+the cost is the switched wire capacitance in 10 aF units, and sbmux4_1's is that of its placed
+layout.
 
 | cell | sites (relaxation) | area (um2) | kit counterpart (sites) | cost | claim |
 |---|---|---|---|---|---|
@@ -105,9 +103,15 @@ the switched wire capacitance in 10 aF units, and sbmux4_1's is that of its plac
 | sbmux4_1 | 14 (14; 12 and 13 infeasible) | 17.52 | mux4_1 (21) | 300 | drawn from its solution file; its placed layout (not used) is the least of that placement |
 | sbtbuf_2 | 14 (14; 11 to 13 infeasible) | 17.52 | ebufn_2 (9) | 115 | least over the 2 placements of least bound |
 
-sbtbuf_2 is the chosen design of its study (row s6 of reports/tune/sbtbuf_2.md), drawn by
-`make prove CELL=sbtbuf_2` at commit f9d8387. Z3 proves its step 1 but not its step 3 within
-the cell's rlimit (signoff/pending).
+cfg_latch_1 and sbtbuf_2 are drawn from their design studies. cfg_latch_1 is row l5 of
+reports/tune/cfg_latch_1.md (`make prove CELL=cfg_latch_1` at 90b4609), in place of the study's
+choice l11, which missed dlxtp_1's delay once drawn (reports/tune/cfg_latch_1-drawn.md).
+sbtbuf_2 is the study's choice, row s6 (`make prove CELL=sbtbuf_2` at f9d8387); Z3 proves its
+step 1 but not its step 3 within the cell's rlimit, so CI's stage z3 runs it as a listed miss
+beside the 12-site sbtbuf_2 before it (tests/cases/z3). lutmux4_1 stays the transmission-gate
+tree, because the study's choice c4, drawn at 30 sites, gains neither in energy nor in delay
+(reports/tune/lutmux4_1-drawn.md). `make compare` (reports/kit-compare.md) finds that three of
+the four cells gain against their kit counterparts, and lutmux4_1 does not (signoff/pending).
 
 They are characterised by `omtix char` at tt and ss (doc/characterisation.md): `make char-views`
 writes the committed Liberty and Verilog, and `make test` characterises again under build/ for

@@ -109,26 +109,27 @@ tt --corner ss --out build/timing --jobs 2` at 986dcdd, whose omtix/char is 1cea
 
 CI proves again only step 1 and the committed routing of each placed cell's staged proof
 (`omtix place CELL --committed --out build`, layout style section 12), each capped at 1.5 times
-the work that its record gives, and runs Z3's steps 1 and 3 on sbtbuf_2 alone. The work of the
+the work that its record gives. The work of the
 rebuild is listed in the following table; it is the same in every run, because the search is
 deterministic. sbmux4_1's row is that of its staged proof, whose layout the tile's router could
 not use; the cell is drawn from its solution file, which takes no solver work.
 
 | cell | step 1 (widths) | committed routing | recorded total | cap |
 |---|---|---|---|---|
-| cfg_latch_1 | 0.29 (13) | 1.40 | 1.69 | 2.53 |
+| cfg_latch_1 | 0.59 (13 to 15) | 9.73 | 10.32 | 15.49 |
 | lutmux4_1 | 1.14 (20) | 3.42 | 4.56 | 6.84 |
 | sbmux4_1 | 13.24 (12 to 14) | 1.23 | 14.47 | 21.71 |
-| sbtbuf_2 | 0.17 (8 to 12) | 4.83 | 5.00 | 7.50 |
+| sbtbuf_2 | 0.24 (11 to 14) | 1.25 | 1.49 | 2.23 |
 
-The four caps add up to 38.6 units, the three placed cells' to 16.9. At the slowest rate
+The four caps add up to 46.3 units, the three placed cells' to 24.6. At the slowest rate
 measured on this machine, 3.9 s a unit on a loaded core (the joint model of cfg_latch_1, 60
-units in 231.7 s), that is 150 core-seconds, a fifth of the place row's 720. Measured under
-`taskset -c 0,1` while cores 0 and 1 were idle (`uptime` and `ps`, 2026-12-20, a clone of
-8acfb38 with an empty HOME), `make -j2 rebuild` took 19 s for the four cells, all placed at that commit, with Magic's GDS
-and LEF, and every rebuilt .mag and LEF equals the committed one. `make z3`, Z3's steps 1 and 3
-on sbtbuf_2 (179.6 million units of rlimit against the cell's limit of 360 million), took 114 s
-against the row's 4 minutes. The search over K placements and Z3 on the other cells run in `make
-prove`, whose work is in reports/placer-proof.md. An earlier measurement gave 2.35 s a unit on
-one worker (`omtix place cfg_latch_1 --out DIR` with the joint model, 276.6 units in 652 s,
-2026-12-20).
+units in 231.7 s), that is 181 core-seconds, a quarter of the place row's 720. The search over K
+placements and Z3 on the other cells run in `make prove`, whose work is in
+reports/placer-proof.md. An earlier measurement gave 2.35 s a unit on one worker (`omtix place
+cfg_latch_1 --out DIR` with the joint model, 276.6 units in 652 s, 2026-12-20).
+
+Stage z3 runs two Z3 processes side by side (`make -j2 z3`): steps 1 and 3 of the 12-site
+sbtbuf_2 of commit df64d8d, kept as a test case (tests/cases/z3, 179.6 million units of rlimit
+against its limit of 360 million), and the drawn sbtbuf_2 as a listed miss, which spends its
+whole limit of 360 million in step 3 (layout style section 13). Measured alone on one core each
+on 2026-12-21 at 130f403, the first took 149 s and the second 251 s.

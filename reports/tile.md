@@ -54,44 +54,40 @@ Bit 0 is shifted in first and ends in the flop farthest from cfg_in. The bits ma
 
 ## 4. The ORFS run
 
-The figures below come from `taskset -c 2-5 make block NUM_CORES=4` on 2026-12-20 at commit
-a2aa931, on 4 cores.
+The figures below come from `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21 at commit
+0a47ea6, on 2 cores, with cfg_latch_1 as design study row l5 (15 sites) and sbtbuf_2 as row s6
+(14 sites).
 
 | figure | value |
 |---|---|
-| die | 68.45 um x 68.45 um (4685.4 um2) |
-| core | 4000.09 um2 |
-| instances at floorplan | 89, 1661.59 um2 |
-| utilisation at floorplan | 41.5% |
-| instances after CTS and at the end | 156 (50 tap cells, 6 clock buffers, 2 clock inverters and 9 buffers of timing repair added by the flow), 1894.32 um2 |
-| utilisation after CTS and at the end | 47.4% |
-| fill cells | 341 |
-| detailed routing | 0 violations, 2147 um of wire |
-| setup and hold | no violation, worst setup slack 3.55 ns |
-| ORFS run time | 138 s wall on 4 cores (101 s summed over the stages below) |
-| ORFS run time on 2 cores | 121 s wall (87 s summed), the same database |
+| die | 70.22 um x 70.22 um (4930.85 um2) |
+| core | 4294.12 um2 |
+| instances at floorplan | 89, 1754.18 um2 |
+| utilisation at floorplan | 40.9% |
+| instances after CTS and at the end | 158 (52 tap cells, 6 clock buffers, 2 clock inverters and 9 buffers of timing repair added by the flow), 1989.41 um2 |
+| utilisation after CTS and at the end | 46.3% |
+| fill cells | 363 |
+| detailed routing | 0 violations after 5 iterations (152 after the first), 2156 um of wire |
+| setup and hold | no violation, worst setup slack 3.68 ns, worst hold slack 0.35 ns |
+| ORFS run time on 2 cores | 110 s wall (82 s summed over the stages below) |
 
-The 2-core run is `taskset -c 2,3 make block NUM_CORES=2` at commit 465ed8e, whose routed
-database has the same checksum as the 4-core run's; the CI row for the tile is 6 minutes on 2
-cores. In `taskset -c 2-5 make test NUM_CORES=4` at that commit the stage block took 171 s, and
-the run ended with SIGNOFF OPEN (the spec item energy_gain_share, a row of signoff/pending) and
-routed passing. ORFS's own log of the 4-core run gives the stage times in the following table, in
-seconds; the two global placements took 0 and 1 s in the 2-core run.
+The CI row for the tile is 6 minutes on 2 cores. With the layouts of the staged proof before the
+design studies (sbtbuf_2 at 12 sites), the stage block of CI took 559 s, 498 s of it in detailed
+routing (reports/ci-budget.md). ORFS's own log of the run above gives the stage times in the
+following table, in seconds.
 
 | stage | time (s) |
 |---|---|
 | 1_synth (the netlist read in) | 1 |
-| 2_1 to 2_4 floorplan, tap cells, PDN | 3 |
-| 3_1 global placement without I/O | 17 |
-| 3_3 global placement | 15 |
-| 3_4, 3_5 resizing and detailed placement | 2 |
-| 4_1 CTS | 5 |
-| 5_1 global routing | 7 |
-| 5_2 detailed routing | 46 |
-| 5_3, 6_1 fill, merge | 3 |
-| 6_report | 2 |
+| 2_1 to 2_4 floorplan, tap cells, PDN | 4 |
+| 3_1 to 3_5 placement | 6 |
+| 4_1 CTS | 4 |
+| 5_1 global routing | 11 |
+| 5_2 detailed routing | 50 |
+| 5_3, 6_1 fill, merge | 5 |
+| 6_report | 3 |
 
-`signoff run signoff/omtix.toml --only routed` on that run passes 7 of 7 items: the tile uses
+`signoff run signoff/omtix.toml --only routed` on the run above passes 7 of 7 items: the tile uses
 cfg_latch_1, lutmux4_1, sbmux4_1 and sbtbuf_2 as now drawn, LVS matches 1898 devices, and Magic's
 and KLayout's DRC find no violation. Sign-off does not check the tile's timing, antennas or
 density.
