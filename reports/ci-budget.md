@@ -6,23 +6,28 @@ not a pass.
 
 ## 1. Stages
 
-The last measured run is listed in the following table. It is `git clone` of main at f49f099,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21, on cores 0 and 1 while the
-other six cores ran `omtix prove` and ngspice for other branches. It ended with exit 0 and
-SIGNOFF OPEN (spec, a row of signoff/pending).
+The last measured run is listed in the following table. It is `git clone` of main at ae65238,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21, on cores 0 and 1 while other
+cores ran `omtix` for a study branch. It ended with exit 0 and SIGNOFF OPEN (spec, a row of
+signoff/pending).
 
 | stage | budget on 2 cores | measured | over |
 |---|---|---|---|
-| install | 3 min | 31 s (`stage install`) | |
-| place every cell, both placer faults' solves included | 6 min | 14 s for step 1 and the committed routing of the three placed cells and the drawing of sbmux4_1 (`stage rebuild`); the placer faults solve inside the faults check | |
-| Z3's proofs of the central cells' width and cost | 4 min | 142 s, steps 1 and 3 of sbtbuf_2 (`stage z3`) | |
+| install | 3 min | 34 s (`stage install`) | |
+| place every cell, both placer faults' solves included | 6 min | 16 s for step 1 and the committed routing of the three placed cells and the drawing of sbmux4_1 (`stage rebuild`); the placer faults solve inside the faults check | |
+| Z3's proofs of the central cells' width and cost | 4 min | 252 s (`stage z3`): the 12-site sbtbuf_2 kept as a test case and the drawn sbtbuf_2 as a listed miss, side by side (section 3) | yes, by 12 s |
 | Magic, extract | 2 min | inside `stage rebuild` and `stage signoff` | |
-| characterise tt + ss, ten cells and the kit's reference points | 16 min, of which 6.5 min for the four central cells | 236 s for the four central cells (`stage char`, 18 ngspice processes) | no |
+| characterise tt + ss, ten cells and the kit's reference points | 16 min, of which 6.5 min for the four central cells | 271 s for the four central cells (`stage char`, 18 ngspice processes) | no |
 | Vt study case | none of its own | 9 s (`stage study-ci`) | |
-| tile through ORFS | 6 min | 559 s (`stage block`), 498 s of it detailed routing, which needed 14 iterations to clear 177 violations | yes |
-| signoff run, faults included | 8 min | 173 s (`stage signoff`, five faults in 56 s) | |
-| unit tests | 3 min | 212 s (817 tests, `stage unit`) | yes |
-| whole CI | under 50 min (the specification's ceiling is 60) | 1376 s (`stage ci`) | |
+| tile through ORFS | 6 min | 111 s (`stage block`) | |
+| signoff run, faults included | 8 min | 178 s (`stage signoff`, five faults in 60 s) | |
+| unit tests | 3 min | 232 s (817 tests, `stage unit`) | yes |
+| whole CI | under 50 min (the specification's ceiling is 60) | 1103 s (`stage ci`) | |
+
+The run before it, a clone of main at f49f099 on the same cores with the layouts of the staged
+proof before the design studies were drawn, took 1376 s. Its stage block took 559 s, 498 s of it
+in detailed routing, which needed 14 iterations to clear 177 violations around the 12-site
+sbtbuf_2; with the 14-site sbtbuf_2 of row s6 the router clears them in 5.
 
 ## 2. Characterisation
 
@@ -32,8 +37,8 @@ states, and the next level of a latch's constraint sweeps (doc/characterisation.
 1). Each process reads the models once, in about 7 s. The time steps follow the edges, and
 each constraint is found in four levels on the same 0.01 ns lattice as before. Every side state
 is still screened, because states that the function shows alike differ by up to 34 % in delay
-(doc/characterisation.md, section 2). The four drawn cells take 294 s on 2 cores, inside their
-share of 6.5 minutes.
+(doc/characterisation.md, section 2). The four central cells take 271 s on 2 cores in the run of
+section 1, inside their share of 6.5 minutes.
 
 The run time before the change is listed in the following table, by cell and deck kind. It is
 `taskset -c 3,4 omtix char --corner tt --corner ss --out build/timing --jobs 2` at ed6b0e1,
@@ -64,8 +69,9 @@ operating point.
 | sbtbuf_2 | all | 10 | 192 | 102 |
 | all | all | 94 | 5408 | 1859 |
 
-The run time after the change is listed in the following table. It is the `stage char` of the
-run of section 1, from the `build/char/times.csv` that the command wrote, where each process's
+The run time after the change is listed in the following table. It is the `stage char` of a
+clone of the branch charspeed at 1cead23 (`taskset -c 3,4`, 2026-12-21, 294 s), from the
+`build/char/times.csv` that the command wrote, on the layouts of that commit, where each process's
 reading of the models and the netlist is a row of its own. The leakage of cfg_latch_1 holds the
 writes that seed its states, in the first process, and the seeded states, in the second.
 
