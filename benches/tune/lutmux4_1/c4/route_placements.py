@@ -11,16 +11,15 @@ from omtix import cellspec, netlist, tech
 from omtix.place import model, run, solution_io, staged
 
 HERE = Path(__file__).resolve().parent
-CELLS = HERE
 CELL = "lutmux4_1"
 
 
-def sources(folder, entry):
+def sources(cells, folder, entry):
     """The cell's sources, or those of a part: its devices alone, with the part's pins."""
-    cdl = (CELLS / f"{CELL}.cdl").read_text()
-    spec = (CELLS / f"{CELL}.toml").read_text()
+    cdl = (cells / f"{CELL}.cdl").read_text()
+    spec = (cells / f"{CELL}.toml").read_text()
     if "pins" not in entry:
-        return CELLS
+        return cells
     devices = [line for line in cdl.splitlines()
                if line.startswith("X") and line.split()[0] in entry["devices"]]
     nets = {n for line in devices for n in line.split()[1:4]}
@@ -37,9 +36,9 @@ def sources(folder, entry):
     return folder
 
 
-def route(name, entry, margin, units, template, out=None):
+def route(cells, name, entry, margin, units, template, out=None, keep=("OPTIMAL",)):
     with tempfile.TemporaryDirectory() as work:
-        folder = sources(Path(work), entry)
+        folder = sources(cells, Path(work), entry)
         _cdl, spec_path = run.cell_sources(CELL, folder)
         spec = cellspec.read(spec_path)
         spec["place"]["span_margin"] = margin
@@ -49,22 +48,28 @@ def route(name, entry, margin, units, template, out=None):
                                  tuple(devices[d.name][1] for d in prob.devices), -1)
     status, cost, s, enc, work = staged.route(prob, entry["width_sites"], placement,
                                               staged.Budget(units), 1)
+    if status == "FEASIBLE":
+        cost = f"{round(s.ObjectiveValue())} (lower bound {round(s.BestObjectiveBound())})"
     print(f"{name:18} {entry['width_sites']:3} sites  margin {margin}  {status} {cost} "
           f"(work {work})", flush=True)
-    if out is not None and status == "OPTIMAL":
+    if out is not None and status in keep:
         solution = enc.extract(s)
         solution.update(cell=CELL, solver="cpsat")
         solution_io.dump_solution(solution, out, template)
 
 
-if __name__ == "__main__":
+def main(cells, arguments, units, keep=("OPTIMAL",)):
     template = tech.load()
-    placements = json.loads((HERE / "placements.json").read_text())
-    if sys.argv[1:2] == ["--out"]:
+    placements = json.loads((cells / "placements.json").read_text())
+    if arguments[:1] == ["--out"]:
         # one placement at span margin 2, its routing written as a solution file
-        route(sys.argv[3], placements[sys.argv[3]], 2, 150.0, template, Path(sys.argv[2]))
-        sys.exit(0)
-    names = sys.argv[1:] or sorted(placements)
-    for name in names:
+        route(cells, arguments[2], placements[arguments[2]], 2, units, template,
+              Path(arguments[1]), keep)
+        return
+    for name in arguments or sorted(placements):
         for margin in (2, 4):
-            route(name, placements[name], margin, 150.0, template)
+            route(cells, name, placements[name], margin, units, template)
+
+
+if __name__ == "__main__":
+    main(HERE, sys.argv[1:], 150.0)
