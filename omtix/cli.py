@@ -35,7 +35,8 @@ def _prove(args):
 def _draw(args):
     from . import draw, tech
     try:
-        draw.draw(args.solution, args.out, template=tech.load(args.template))
+        draw.draw(args.solution, args.out, template=tech.load(args.template),
+                  cells_dir=args.cells)
     except Exception as exc:           # every failure of the command is a clear message
         print(f"omtix draw {args.solution}: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
@@ -151,6 +152,8 @@ def main(argv=None):
     d = sub.add_parser("draw", help="a solution file drawn as .mag, GDS and LEF, checked first")
     d.add_argument("solution")
     d.add_argument("--out", required=True, help="writes DIR/mag, DIR/gds and DIR/lef")
+    d.add_argument("--cells", default=None, metavar="DIR",
+                   help="the folder of the cell's CDL and spec (default cells/)")
     d.add_argument("--template", default=None, help=argparse.SUPPRESS)
     d.set_defaults(func=_draw)
     h = sub.add_parser("char", help="ngspice characterisation into Liberty and Verilog")

@@ -11,6 +11,7 @@ from omtix.place import solution_io
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "cells" / "lutmux4_1.json"
+STUDY = ROOT / "benches" / "tune" / "lutmux4_1"
 T = tech.load()
 
 
@@ -67,3 +68,19 @@ def test_missing_and_garbled_solution(tmp_path):
 def test_command_reports_failure(tmp_path, capsys):
     assert cli.main(["draw", str(tmp_path / "none.json"), "--out", str(tmp_path)]) == 1
     assert "not found" in capsys.readouterr().err
+
+
+def test_study_layout_is_drawn_from_its_own_folder(tmp_path):
+    sol = draw.draw(STUDY / "c4" / "lutmux4_1.json", tmp_path, template=T,
+                    cells_dir=STUDY / "c4", magic=False, log=quiet)
+    assert sol["width_sites"] == 30
+    assert "flabel locali" in (tmp_path / "mag" / "lutmux4_1.mag").read_text()
+
+
+def test_command_reads_the_given_folder(tmp_path, capsys):
+    # c4's layout against the tree's schematic: the folder is read, and the devices differ
+    solution = str(STUDY / "c4" / "lutmux4_1.json")
+    assert cli.main(["draw", solution, "--out", str(tmp_path / "out"),
+                     "--cells", str(STUDY / "tree")]) == 1
+    assert "tree/lutmux4_1.cdl" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
