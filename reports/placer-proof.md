@@ -135,8 +135,9 @@ routed within its span.
 The design study of lutmux4_1 (reports/tune/lutmux4_1.md) chose row c4, 28 devices of 0.42 um,
 and names row i15, 30 devices, as the transmission-gate tree that the specification asks for.
 c4 was drawn from a solution file and does not gain against mux4_1, so the library keeps the
-tree of sections 1 to 4 as lutmux4_1, and i15 is not drawn (signoff/pending, plan:tune:lutmux4_1). Every run below used one CP-SAT worker,
-seed 1 and the placer of commit df64d8d on 2026-12-21, on core 6 or 7.
+tree of sections 1 to 4 as lutmux4_1. i15 is drawn as a study layout from placement t1
+(signoff/pending, plan:tune:lutmux4_1). Every run below used one CP-SAT worker, seed 1 and the
+placer of commit df64d8d (unchanged at 21addf3) on 2026-12-21, on core 6 or 7.
 
 The staged proof of each, with a budget of 800 units, stopped as the following table gives.
 c4 was proved from its sources (now benches/tune/lutmux4_1/c4) at commit b9c5ac5 and i15 from benches/tune/lutmux4_1/tree (the
@@ -149,7 +150,8 @@ sources of commit 751edf9).
 
 The relaxation of c4 alone is feasible at 20 sites (266.6 units), so its relaxation width is 19
 or 20. The placements that were tried for a layout, each routed with its contacts free (step 3),
-are listed in the following table; the written ones are in benches/tune/lutmux4_1/c4.
+are listed in the following table; the written ones are in benches/tune/lutmux4_1/c4 and
+benches/tune/lutmux4_1/tree.
 
 | design | placement | width | found by | routing |
 |---|---|---|---|---|
@@ -160,7 +162,8 @@ are listed in the following table; the written ones are in benches/tune/lutmux4_
 | c4 | v5 | 30 | written without the solver | INFEASIBLE at span margin 2 |
 | c4 | v6 | 30 | written without the solver | OPTIMAL, 442 units of 10 aF, 102.4 units of work |
 | i15 | bound 994 (lower bound 48) | 27 | step 2's search, 200 units | INFEASIBLE (6.7) |
-| i15 | t1, t2 and t3 (benches/tune/lutmux4_1/tree/placements.json) | 31 | written without the solver | t1 FEASIBLE after 400 units (UNKNOWN after 150), t2 and t3 INFEASIBLE (27.0, 19.7) |
+| i15 | t1 (benches/tune/lutmux4_1/tree/placements.json) | 31 | written without the solver | UNKNOWN after 150; FEASIBLE after 400.0, 417 units of 10 aF against a bound of 410, drawn |
+| i15 | t2 and t3 (the same file) | 31 | written without the solver | INFEASIBLE (27.0, 19.7) |
 
 v6 holds each gate net of a column alone, with the transmission-gate pairs, the inverter pairs,
 S0's inverter and the clocked inverters as islands apart by diffusion breaks, S1's inverter at
@@ -176,3 +179,9 @@ inverter (162 units of 10 aF at 19 sites), the clocked inverters (106 at 8 sites
 with S1's inverter on their right (156 at 11 sites). With that inverter on their left the routing
 is UNKNOWN after 100 units, so the crossing of S1 and S1B at the clocked inverters is where a
 narrower layout should be looked for first.
+
+The routing of t1 (`benches/tune/lutmux4_1/tree/route_placements.py --out`, commit 21addf3,
+400 units at span margin 2, 9 min 20 s) is benches/tune/lutmux4_1/tree/lutmux4_1.json. It is kept
+FEASIBLE, so its capacitance is up to 1.7% over the least routing of t1 and is not proved least.
+`omtix draw` draws it at 31 sites (38.79 um2), and sign-off's drc, abutment, lvs, pex, lef and
+original checks pass on it. Extracted, it gains against mux4_1 at tt (reports/tune/lutmux4_1-drawn.md).
