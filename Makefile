@@ -13,8 +13,8 @@ NPROC := $(shell nproc)
 # record `make prove` keeps in cells/CELL.toml beside the placer's solution cells/CELL.json.
 # DRAWN cells have no staged proof within a sane budget (signoff/pending) and are drawn from
 # their solution file cells/CELL.json by `omtix draw`.
-CELLS := cfg_latch_1 lutmux4_1 sbtbuf_2
-DRAWN := sbmux4_1
+CELLS := cfg_latch_1 sbtbuf_2
+DRAWN := lutmux4_1 sbmux4_1
 # Z3's steps 1 and 3 on every run (`make prove` runs them on every cell it proves): the placed
 # cells that Z3 proves, the cases of tests/cases/z3, and the listed misses, placed cells whose
 # step 3 Z3 leaves undecided within the cell's rlimit (signoff/pending, plan:placer:z3-central).

@@ -116,8 +116,9 @@ weakens a figure's meaning.
      - not shown in layout style 2 yet: the staged proof routes cfg_latch_1 (row l5) at 15
        sites and sbtbuf_2 (row s6) at 14 as the least capacitance over their 2 placements of
        least bound, not over every placement (``make prove``, 2026-12-21; pending
-       ``plan:placer:cfg_latch_1`` and ``plan:placer:sbtbuf_2``); lutmux4_1 is routed only on
-       its committed placement (pending ``plan:placer:lutmux4_1``)
+       ``plan:placer:cfg_latch_1`` and ``plan:placer:sbtbuf_2``); lutmux4_1 (row i15) is drawn
+       from a placement written without the solver, routed FEASIBLE by the model (pending
+       ``plan:placer:lutmux4_1``)
    * - DR-12
      - three swap faults each re-ran the exact placer, about 15 minutes of sign-off
      - medium

@@ -168,7 +168,7 @@ def _set(path, value):
     (("own", "operations", "s0_rise", "delay_ns"), True, "operation s0_rise: delay_ns"),
     (("own", "operations"), {}, "operations is missing or empty"),
     (("kit", "name"), "sky130_fd_sc_hd__mux4_2", "the sides are"),
-    (("gain",), True, "gain is True, but the figures give False"),
+    (("gain",), False, "gain is False, but the figures give True"),
     (("gain",), "no", "gain is missing or not true or false"),
     (("load_ff",), None, "load_ff is missing"),
     (("own", "leakage_worst_nw"), 0.02, "leakage_worst_nw lies below leakage_mean_nw"),
@@ -211,6 +211,8 @@ def test_the_page_follows_every_operation_of_the_figures_file(tmp_path, monkeypa
             values["operations"]["s2_fall"]["energy_fj"] += 2.0
             values["energy_fj"] = sum(o["energy_fj"] for o in values["operations"].values()) / 6
             values["delay_ns"] = max(o["delay_ns"] for o in values["operations"].values())
+        own, kit = pair["own"], pair["kit"]
+        pair["gain"] = own["energy_fj"] < kit["energy_fj"] and own["delay_ns"] <= kit["delay_ns"]
     edit_figures(sources, change)
     first = datasheet.comparebench.SETUPS["lutmux4_1"][0]
     monkeypatch.setitem(datasheet.comparebench.SETUPS, "lutmux4_1",

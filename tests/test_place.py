@@ -279,8 +279,12 @@ def test_configuration_net_costs_nothing(t):
     ("tg_t", CASES, 3),
     # 7 devices a row on 3 trails (2 breaks of 2 columns) and 2 side columns
     ("cfg_latch_1", ROOT / "cells", 13),
-    # 10 devices a row on 5 trails (4 breaks)
-    ("lutmux4_1", ROOT / "cells", 20),
+    # the tree at df64d8d: 10 devices a row on 5 trails (4 breaks)
+    ("lutmux4_1", CASES / "lutmux4_1_ref", 20),
+    # design study row c4: 14 devices a row on 1 trail and 2 side columns
+    ("lutmux4_1", ROOT / "benches" / "tune" / "lutmux4_1" / "c4", 16),
+    # design study row i15, the cell: its relaxation width in its proof's first step
+    ("lutmux4_1", ROOT / "cells", 27),
 ])
 def test_lower_bound(t, cell, cells_dir, sites):
     prob, _spec = _problem(t, cell, cells_dir)

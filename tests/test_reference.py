@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_reference.py: lutmux4_1's reference placement and its routing
+# test_reference.py: the tree lutmux4_1's reference placement and routing
 # ---------------------------------------------------------------------------------------------
 import copy
 import json
@@ -13,9 +13,11 @@ from omtix.layout import geometry
 from omtix.place import checker, solution_io
 
 ROOT = Path(__file__).resolve().parent.parent
-REFERENCE = ROOT / "cells" / "lutmux4_1.json"
+# lutmux4_1 at df64d8d, the transmission-gate tree that the reference was written for
+PINNED = ROOT / "tests" / "cases" / "place" / "lutmux4_1_ref"
+REFERENCE = PINNED / "lutmux4_1.json"
 WRITTEN = ROOT / "tests" / "cases" / "place" / "lutmux4_1_reference.json"
-CDL = ROOT / "cells" / "lutmux4_1.cdl"
+CDL = PINNED / "lutmux4_1.cdl"
 WIDTH_SITES = 22
 T = tech.load()
 
@@ -38,8 +40,8 @@ def findings(sol):
 # ---- the reference ----------------------------------------------------------------------------
 
 def test_reference_keeps_the_written_placement():
-    """cells/lutmux4_1.json is the placement written without the solver, routed by the staged
-    proof with its contacts free ([place] placement = "committed")."""
+    """The placed tree's solution is the placement written without the solver, routed by the
+    staged proof with its contacts free ([place] placement = "committed")."""
     sol, written = load(), load(WRITTEN)
     assert written["solver"] == "reference" and sol["solver"] == "cpsat"
     assert sol["cell"] == written["cell"] == "lutmux4_1"

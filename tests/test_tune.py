@@ -372,7 +372,8 @@ def test_node_extremes_against_a_hand_calculation(tmp_path):
     template, rule_ = tech.load(), estimate.load_rule()
     corner = cornermod.pick(["tt"])[0]
     ports = ["A0", "A1", "A2", "A3", "S0", "S1", "VGND", "VNB", "VPB", "VPWR", "X"]
-    text = (ROOT / "cells" / "lutmux4_1.cdl").read_text()
+    # the transmission-gate tree of df64d8d, without its pFETs
+    text = (ROOT / "tests" / "cases" / "place" / "lutmux4_1_ref" / "lutmux4_1.cdl").read_text()
     text = "\n".join(line for line in text.splitlines()
                      if not line.startswith(("XMP_A", "XMP_N")))
     cell = schematic(tmp_path, text, "lutmux4_1")

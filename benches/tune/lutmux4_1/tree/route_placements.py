@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+CELLS = HERE.parents[3] / "cells"
 
 # Load c4's script by its path, because the same module name here would import this file.
 spec = importlib.util.spec_from_file_location("c4_route_placements",
@@ -15,4 +16,4 @@ spec.loader.exec_module(c4)
 
 if __name__ == "__main__":
     # A FEASIBLE routing is kept as well as an OPTIMAL one, because t1 does not close in 400 units.
-    c4.main(HERE, sys.argv[1:], 400.0, keep=("OPTIMAL", "FEASIBLE"))
+    c4.main(CELLS, sys.argv[1:], 400.0, keep=("OPTIMAL", "FEASIBLE"))

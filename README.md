@@ -89,9 +89,10 @@ places the test netlist brk_t that way).
 Layout style 2 is built: the template, the geometry builder, the geometry checker, the CP-SAT
 model in parts (omtix/place/encoding), the staged proof, the split and the model's Z3 encoding.
 The model and the checker hold the router's access to every pin (pin.access, layout style
-section 9.1). Three central cells are placed by `omtix place` with the staged proof
-(reports/placer-proof.md), and sbmux4_1 is drawn from its solution file, because the tile's
-router finds no access point on A3 of its placed layout (signoff/pending). All four pass
+section 9.1). cfg_latch_1 and sbtbuf_2 are placed by `omtix place` with the staged proof
+(reports/placer-proof.md). lutmux4_1 is drawn from its solution file, because its staged proof
+does not close, and so is sbmux4_1, because the tile's router finds no access point on A3 of its
+placed layout (signoff/pending). All four pass
 sign-off's drc, abutment, lvs, pex, lef and original. They are listed in the following table;
 the cost is the switched wire capacitance in 10 aF units, and sbmux4_1's is that of its placed
 layout.
@@ -99,7 +100,7 @@ layout.
 | cell | sites (relaxation) | area (um2) | kit counterpart (sites) | cost | claim |
 |---|---|---|---|---|---|
 | cfg_latch_1 | 15 (15; 13 and 14 infeasible) | 18.77 | dlxtp_1 (12) | 274 | least over the 2 placements of least bound |
-| lutmux4_1 | 22 (20) | 27.53 | mux4_1 (21) | 406 | least of the committed placement, written without the solver |
+| lutmux4_1 | 31 (27) | 38.79 | mux4_1 (21) | 417 | drawn from its solution file: a placement written without the solver, routed FEASIBLE by the model |
 | sbmux4_1 | 14 (14; 12 and 13 infeasible) | 17.52 | mux4_1 (21) | 300 | drawn from its solution file; its placed layout (not used) is the least of that placement |
 | sbtbuf_2 | 14 (14; 11 to 13 infeasible) | 17.52 | ebufn_2 (9) | 115 | least over the 2 placements of least bound |
 
@@ -108,10 +109,11 @@ reports/tune/cfg_latch_1.md (`make prove CELL=cfg_latch_1` at 90b4609), in place
 choice l11, which missed dlxtp_1's delay once drawn (reports/tune/cfg_latch_1-drawn.md).
 sbtbuf_2 is the study's choice, row s6 (`make prove CELL=sbtbuf_2` at f9d8387); Z3 proves its
 step 1 but not its step 3 within the cell's rlimit, so CI's stage z3 runs it as a listed miss
-beside the 12-site sbtbuf_2 before it (tests/cases/z3). lutmux4_1 stays the transmission-gate
-tree, because the study's choice c4, drawn at 30 sites, gains neither in energy nor in delay
-(reports/tune/lutmux4_1-drawn.md). `make compare` (reports/kit-compare.md) finds that three of
-the four cells gain against their kit counterparts, and lutmux4_1 does not (signoff/pending).
+beside the 12-site sbtbuf_2 before it (tests/cases/z3). lutmux4_1 is the study's row i15, the
+transmission-gate tree that the specification names, because the study's choice c4 (which leaves
+the tree), drawn at 30 sites, gains neither in energy nor in delay (reports/tune/lutmux4_1-drawn.md).
+`make compare` (reports/kit-compare.md) finds that the four cells gain against their kit
+counterparts.
 
 They are characterised by `omtix char` at tt and ss (doc/characterisation.md): `make char-views`
 writes the committed Liberty and Verilog, and `make test` characterises again under build/ for

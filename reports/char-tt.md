@@ -12,9 +12,9 @@ high) where the kit's is over all of them.
 
 | cell | arc | load (fF) | delay (ns) | energy per edge (fJ) | input capacitance (fF) | mean leakage (pW) | worst leakage (pW) | area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| lutmux4_1 (Omtix) | S0 to X | 2 | 0.360 | 16.03 | 5.89 | 20.50 | 36.56 | 27.53 |
+| lutmux4_1 (Omtix) | S0 to X | 2 | 0.362 | 29.38 | 6.68 | 34.79 | 64.94 | 38.79 |
 | sky130_fd_sc_hd__mux4_1 (kit) | S0 to X | 2 | 0.523 | 21.25 | 3.90 | 10.50 | 19.60 | 26.28 |
-| lutmux4_1 (Omtix) | A0 to X | 2 | 0.255 | 6.77 | 8.68 | 20.50 | 36.56 | 27.53 |
+| lutmux4_1 (Omtix) | A0 to X | 2 | 0.304 | 20.38 | 2.59 | 34.79 | 64.94 | 38.79 |
 | sky130_fd_sc_hd__mux4_1 (kit) | A0 to X | 2 | 0.469 | 9.06 | 1.53 | 10.50 | 19.60 | 26.28 |
 | cfg_latch_1 (Omtix) | D to Q | 2 | 0.219 | 12.82 | 7.79 | 9.37 | 12.24 | 18.77 |
 | sky130_fd_sc_hd__dlxtp_1 (kit) | D to Q | 2 | 0.316 | 19.83 | 1.77 | 7.93 | 8.62 | 15.01 |

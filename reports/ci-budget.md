@@ -118,18 +118,19 @@ CI proves again only step 1 and the committed routing of each placed cell's stag
 the work that its record gives. The work of the
 rebuild is listed in the following table; it is the same in every run, because the search is
 deterministic. sbmux4_1's row is that of its staged proof, whose layout the tile's router could
-not use; the cell is drawn from its solution file, which takes no solver work.
+not use, and lutmux4_1's that of the 22-site tree before design study row i15; both cells are
+drawn from their solution files now, which takes no solver work.
 
 | cell | step 1 (widths) | committed routing | recorded total | cap |
 |---|---|---|---|---|
 | cfg_latch_1 | 0.59 (13 to 15) | 9.73 | 10.32 | 15.49 |
-| lutmux4_1 | 1.14 (20) | 3.42 | 4.56 | 6.84 |
+| lutmux4_1 (the tree before row i15) | 1.14 (20) | 3.42 | 4.56 | 6.84 |
 | sbmux4_1 | 13.24 (12 to 14) | 1.23 | 14.47 | 21.71 |
 | sbtbuf_2 | 0.24 (11 to 14) | 1.25 | 1.49 | 2.23 |
 
-The four caps add up to 46.3 units, the three placed cells' to 24.6. At the slowest rate
+The four caps add up to 46.3 units, the two placed cells' to 17.7. At the slowest rate
 measured on this machine, 3.9 s a unit on a loaded core (the joint model of cfg_latch_1, 60
-units in 231.7 s), that is 181 core-seconds, a quarter of the place row's 720. The search over K
+units in 231.7 s), that is 69 core-seconds for the two placed cells, under a tenth of the place row's 720. The search over K
 placements and Z3 on the other cells run in `make prove`, whose work is in
 reports/placer-proof.md. An earlier measurement gave 2.35 s a unit on one worker (`omtix place
 cfg_latch_1 --out DIR` with the joint model, 276.6 units in 652 s, 2026-12-20).

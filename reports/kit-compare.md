@@ -5,33 +5,31 @@
 
 ## 1. Result
 
-The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit b342f4a.
+The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit 5573ca7, with uncommitted changes.
 
 | cell | counterpart | load (fF) | area (um2) | delay (ps) | energy per operation (fJ) | leakage mean (nW) | leakage worst (nW) | gain |
 |---|---|---|---|---|---|---|---|---|
 | cfg_latch_1 | dlxtp_1 | 5 | 18.77 / 15.01 | 398.9 / 419.8 | 82.04 / 97.58 | 0.0094 / 0.0090 | 0.0122 / 0.0124 | yes |
-| lutmux4_1 | mux4_1 | 5 | 27.53 / 26.28 | 488.8 / 531.5 | 52.85 / 43.68 | 0.0205 / 0.0140 | 0.0366 / 0.0249 | no |
+| lutmux4_1 | mux4_1 | 5 | 38.79 / 26.28 | 469.0 / 531.5 | 42.76 / 43.68 | 0.0348 / 0.0140 | 0.0649 / 0.0249 | yes |
 | sbmux4_1 | mux4_1 | 5 | 17.52 / 26.28 | 374.7 / 645.3 | 31.07 / 38.30 | 0.0071 / 0.0140 | 0.0083 / 0.0249 | yes |
 | sbtbuf_2 | ebufn_2 | 20 | 17.52 / 11.26 | 336.5 / 347.4 | 53.42 / 61.43 | 0.0034 / 0.0041 | 0.0052 / 0.0055 | yes |
 
 Each pair of figures gives the Omtix cell first and its counterpart second.
-The share of cells that gain (`energy_gain_share_pct`) is 75%.
+The share of cells that gain (`energy_gain_share_pct`) is 100%.
 
-The cells that do not gain are listed below with their figures.
-
-- lutmux4_1 against mux4_1 at 5 fF, energy 52.85 fJ against 43.68 fJ, delay 488.8 ps against 531.5 ps
+Every cell gains.
 
 ## 2. Method
 
-Each pin that an operation moves is driven through its own sky130_fd_sc_hd__buf_1 from a straight ramp of 100 ps (0 to 100%), and delay runs from that driver's input at 50% to the output at 50%. The energy of an operation is what every source at VDD gives in the operation's window: the cell's VPWR and VPB, the drivers' supply and every input held high. A pass-gate cell therefore pays for the charge that it takes through its data pins. Leakage inside the window is included (at most 0.00022 fJ for any cell). Both cells of a pair are simulated by the same deck on their own extracted netlists (`signoff extract` for every cell) with the combined sky130 model library. Leakage is the DC supply power of every legal input state (a latch's states are seeded with the node voltages of a write).
+Each pin that an operation moves is driven through its own sky130_fd_sc_hd__buf_1 from a straight ramp of 100 ps (0 to 100%), and delay runs from that driver's input at 50% to the output at 50%. The energy of an operation is what every source at VDD gives in the operation's window: the cell's VPWR and VPB, the drivers' supply and every input held high. A pass-gate cell therefore pays for the charge that it takes through its data pins. Leakage inside the window is included (at most 0.00039 fJ for any cell). Both cells of a pair are simulated by the same deck on their own extracted netlists (`signoff extract` for every cell) with the combined sky130 model library. Leakage is the DC supply power of every legal input state (a latch's states are seeded with the node voltages of a write).
 
 An operation is one edge each way of the pin that the cell exists to pass, or one write of each value for a latch. For a LUT mux it is one edge each way on every LUT input in turn, with the other inputs held so that the output moves, because a single input would let the tree's order decide the figure. The operations are listed in the following table, a row for each input that an operation moves.
 
 | cell | operation | pins held |
 |---|---|---|
 | cfg_latch_1 | one write: a GATE pulse that stores the other value of D; driven: GATE, D | none (dlxtp_1: none) |
-| lutmux4_1 | one edge each way on S0 and then on S1, each moving X with the other inputs held (A0..A3 as configuration); energy the mean of the four edges, delay the slowest; driven: S0 | A0=0, A1=1, A2=0, A3=1, S1=0 (mux4_1: A0=0, A1=1, A2=0, A3=1, S1=0) |
-| lutmux4_1 | one edge each way on S0 and then on S1, each moving X with the other inputs held (A0..A3 as configuration); energy the mean of the four edges, delay the slowest; driven: S1 | A0=0, A1=0, A2=1, A3=1, S0=0 (mux4_1: A0=0, A1=0, A2=1, A3=1, S0=0) |
+| lutmux4_1 | one edge each way on S0 and then on S1, each moving X with the other inputs held (A0..A3 as configuration); energy the mean of the four edges, delay the slowest; an edge each way on each of A0..A3 (the A-edge operation) is reported beside it; driven: S0 | A0=0, A1=1, A2=0, A3=1, S1=0 (mux4_1: A0=0, A1=1, A2=0, A3=1, S1=0) |
+| lutmux4_1 | one edge each way on S0 and then on S1, each moving X with the other inputs held (A0..A3 as configuration); energy the mean of the four edges, delay the slowest; an edge each way on each of A0..A3 (the A-edge operation) is reported beside it; driven: S1 | A0=0, A1=0, A2=1, A3=1, S0=0 (mux4_1: A0=0, A1=0, A2=1, A3=1, S0=0) |
 | sbmux4_1 | one data edge on the selected input that moves X (S0..S3 held as configuration); driven: A0 | A1=0, A2=0, A3=0, S0=1, S1=0, S2=0, S3=0 (mux4_1: A1=0, A2=0, A3=0, S0=0, S1=0) |
 | sbtbuf_2 | one data edge on A that moves Z, the driver enabled (TE_B held low as configuration); driven: A | TE_B=0 (ebufn_2: TE_B=0) |
 
@@ -45,10 +43,10 @@ The energy of each operation is split by source in the following table (fJ).
 | cfg_latch_1 | cfg_latch_1 | write1 | 396.3 | 87.58 | 28.52 | 59.06 | 0.00 |
 | cfg_latch_1 | dlxtp_1 | write0 | 382.6 | 93.51 | 58.15 | 35.37 | 0.00 |
 | cfg_latch_1 | dlxtp_1 | write1 | 419.8 | 101.65 | 66.69 | 34.96 | 0.00 |
-| lutmux4_1 | lutmux4_1 | s0_fall | 479.3 | 58.52 | 40.09 | 12.16 | 6.26 |
-| lutmux4_1 | lutmux4_1 | s0_rise | 488.8 | 69.84 | 8.92 | 18.89 | 42.03 |
-| lutmux4_1 | lutmux4_1 | s1_fall | 375.1 | 36.57 | 23.16 | 12.08 | 1.33 |
-| lutmux4_1 | lutmux4_1 | s1_rise | 413.6 | 46.48 | 18.39 | 14.03 | 14.07 |
+| lutmux4_1 | lutmux4_1 | s0_fall | 469.0 | 44.53 | 32.64 | 12.20 | -0.31 |
+| lutmux4_1 | lutmux4_1 | s0_rise | 413.5 | 58.36 | 31.22 | 26.83 | 0.31 |
+| lutmux4_1 | lutmux4_1 | s1_fall | 323.0 | 29.39 | 17.30 | 12.09 | 0.00 |
+| lutmux4_1 | lutmux4_1 | s1_rise | 314.6 | 38.78 | 22.19 | 16.58 | 0.00 |
 | lutmux4_1 | mux4_1 | s0_fall | 531.5 | 44.66 | 32.94 | 12.17 | -0.44 |
 | lutmux4_1 | mux4_1 | s0_rise | 347.0 | 57.66 | 34.90 | 22.16 | 0.61 |
 | lutmux4_1 | mux4_1 | s1_fall | 360.5 | 31.19 | 18.88 | 12.09 | 0.22 |

@@ -17,7 +17,9 @@ CELL=sbtbuf_2` at f9d8387), both on 2026-12-21. Work is in CP-SAT's deterministi
 at the end of the cell spec, but sbmux4_1's: its layout keeps pin.access and passes the cell
 checks, yet the tile's router finds no access point on its A3 (signoff/pending), so the cell
 stays drawn from its solution file and the layout is kept only in the history (commit 1c121ce).
-The kit's cells are 2.72 um high like Omtix's, so areas compare as sites.
+lutmux4_1's rows in sections 1 to 4 are those of the 22-site tree placed before design study
+row i15 replaced it (section 5). The kit's cells are 2.72 um high like Omtix's, so areas
+compare as sites.
 
 | cell | relaxation width | width | K | written cost (units) | claim | area (um2) | kit counterpart (area) |
 |---|---|---|---|---|---|---|---|
@@ -134,9 +136,10 @@ routed within its span.
 
 The design study of lutmux4_1 (reports/tune/lutmux4_1.md) chose row c4, 28 devices of 0.42 um,
 and names row i15, 30 devices, as the transmission-gate tree that the specification asks for.
-c4 was drawn from a solution file and does not gain against mux4_1, so the library keeps the
-tree of sections 1 to 4 as lutmux4_1. i15 is drawn as a study layout from placement t1
-(signoff/pending, plan:tune:lutmux4_1). Every run below used one CP-SAT worker, seed 1 and the
+c4 was drawn from a solution file and does not gain against mux4_1. i15, drawn from placement
+t1, gains, and is lutmux4_1 now, drawn from its solution file (signoff/pending,
+plan:placer:lutmux4_1 and plan:tune:lutmux4_1). Sections 1 to 4 give lutmux4_1 as the 22-site
+tree placed before it, kept as tests/cases/place/lutmux4_1_ref. Every run below used one CP-SAT worker, seed 1 and the
 placer of commit df64d8d (unchanged at 21addf3) on 2026-12-21, on core 6 or 7.
 
 The staged proof of each, with a budget of 800 units, stopped as the following table gives.
@@ -181,7 +184,7 @@ is UNKNOWN after 100 units, so the crossing of S1 and S1B at the clocked inverte
 narrower layout should be looked for first.
 
 The routing of t1 (`benches/tune/lutmux4_1/tree/route_placements.py --out`, commit 21addf3,
-400 units at span margin 2, 9 min 20 s) is benches/tune/lutmux4_1/tree/lutmux4_1.json. It is kept
+400 units at span margin 2, 9 min 20 s) is cells/lutmux4_1.json. It is kept
 FEASIBLE, so its capacitance is up to 1.7% over the least routing of t1 and is not proved least.
 `omtix draw` draws it at 31 sites (38.79 um2), and sign-off's drc, abutment, lvs, pex, lef and
 original checks pass on it. Extracted, it gains against mux4_1 at tt (reports/tune/lutmux4_1-drawn.md).

@@ -54,22 +54,22 @@ Bit 0 is shifted in first and ends in the flop farthest from cfg_in. The bits ma
 
 ## 4. The ORFS run
 
-The figures below come from `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21 at commit
-0a47ea6, on 2 cores, with cfg_latch_1 as design study row l5 (15 sites) and sbtbuf_2 as row s6
-(14 sites).
+The figures below come from `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21, on 2 cores,
+with cfg_latch_1 as design study row l5 (15 sites), lutmux4_1 as row i15 (31 sites) and
+sbtbuf_2 as row s6 (14 sites), the sources of commit TILE_COMMIT.
 
 | figure | value |
 |---|---|
-| die | 70.22 um x 70.22 um (4930.85 um2) |
-| core | 4294.12 um2 |
-| instances at floorplan | 89, 1754.18 um2 |
-| utilisation at floorplan | 40.9% |
-| instances after CTS and at the end | 158 (52 tap cells, 6 clock buffers, 2 clock inverters and 9 buffers of timing repair added by the flow), 1989.41 um2 |
-| utilisation after CTS and at the end | 46.3% |
-| fill cells | 363 |
-| detailed routing | 0 violations after 5 iterations (152 after the first), 2156 um of wire |
-| setup and hold | no violation, worst setup slack 3.68 ns, worst hold slack 0.35 ns |
-| ORFS run time on 2 cores | 110 s wall (82 s summed over the stages below) |
+| die | 71.27 um x 71.27 um (5080.13 um2) |
+| core | 4354.18 um2 |
+| instances at floorplan | 89, 1810.49 um2 |
+| utilisation at floorplan | 41.6% |
+| instances at the end | 157 (52 tap cells and the clock and timing-repair buffers added by the flow), 2066.98 um2 |
+| utilisation at the end | 47.5% |
+| fill cells | 377 |
+| detailed routing | 0 violations after 3 iterations, 2095 um of wire |
+| setup and hold | no violation, worst setup slack 3.51 ns, worst hold slack 0.35 ns |
+| ORFS run time on 2 cores | 68 s wall |
 
 The CI row for the tile is 6 minutes on 2 cores. With the layouts of the staged proof before the
 design studies (sbtbuf_2 at 12 sites), the stage block of CI took 559 s, 498 s of it in detailed
@@ -81,14 +81,14 @@ following table, in seconds.
 | 1_synth (the netlist read in) | 1 |
 | 2_1 to 2_4 floorplan, tap cells, PDN | 4 |
 | 3_1 to 3_5 placement | 6 |
-| 4_1 CTS | 4 |
-| 5_1 global routing | 11 |
-| 5_2 detailed routing | 50 |
-| 5_3, 6_1 fill, merge | 5 |
-| 6_report | 3 |
+| 4_1 CTS | 3 |
+| 5_1 global routing | 8 |
+| 5_2 detailed routing | 19 |
+| 5_3, 6_1 fill, merge | 4 |
+| 6_report | 2 |
 
 `signoff run signoff/omtix.toml --only routed` on the run above passes 7 of 7 items: the tile uses
-cfg_latch_1, lutmux4_1, sbmux4_1 and sbtbuf_2 as now drawn, LVS matches 1898 devices, and Magic's
+cfg_latch_1, lutmux4_1, sbmux4_1 and sbtbuf_2 as now drawn, LVS matches 1989 devices, and Magic's
 and KLayout's DRC find no violation. Sign-off does not check the tile's timing, antennas or
 density.
 

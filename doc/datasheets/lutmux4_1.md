@@ -4,9 +4,10 @@
 
 # lutmux4_1
 
-lutmux4_1 is a transmission-gate 4:1 LUT tree with a buffered output. It belongs to the Omtix
-library for SKY130 (sky130A) and is placed in sky130_fd_sc_hd rows. Its kit counterpart is
-sky130_fd_sc_hd__mux4_1. The cell is 22 sites wide and covers 27.53 um2.
+lutmux4_1 is a transmission-gate 4:1 LUT tree with inverted data and an output inverter (design
+study row i15). It belongs to the Omtix library for SKY130 (sky130A) and is placed in
+sky130_fd_sc_hd rows. Its kit counterpart is sky130_fd_sc_hd__mux4_1. The cell is 31 sites wide and
+covers 38.79 um2.
 
 ## 1. Function
 
@@ -32,12 +33,12 @@ The pins are listed in the following table. The capacitance of an input is the L
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A0 | input | 8.68 | 8.81 |
-| A1 | input | 8.63 | 8.77 |
-| A2 | input | 8.37 | 8.50 |
-| A3 | input | 8.35 | 8.48 |
-| S0 | input | 5.89 | 5.75 |
-| S1 | input | 3.55 | 3.46 |
+| A0 | input | 2.59 | 2.53 |
+| A1 | input | 2.77 | 2.71 |
+| A2 | input | 2.47 | 2.41 |
+| A3 | input | 2.30 | 2.24 |
+| S0 | input | 6.68 | 6.55 |
+| S1 | input | 3.56 | 3.47 |
 | X | output |  |  |
 | VGND | inout (ground) |  |  |
 | VNB | inout (ground) |  |  |
@@ -50,9 +51,9 @@ The size of the cell's abstract (lef/lutmux4_1.lef) is given in the following ta
 
 | figure | value |
 |---|---|
-| width | 22 sites of unithd (10.12 um) |
+| width | 31 sites of unithd (14.26 um) |
 | height | 2.72 um, one row |
-| area | 27.53 um2 |
+| area | 38.79 um2 |
 | mux4_1 | 21 sites, 26.28 um2 |
 
 ## 4. Figures beside mux4_1
@@ -62,30 +63,31 @@ reports/kit-compare.json. Both run at tt (1.80 V, 25 C) on their own `signoff ex
 a load of 5 fF, and each pin that the operation moves is driven through its own
 sky130_fd_sc_hd__buf_1 from a ramp of 100 ps. The operation is one edge each way on S0 and then on
 S1, each moving X with the other inputs held (A0..A3 as configuration); energy the mean of the four
-edges, delay the slowest. Delay runs from the driver's input to the output at 50%, and the energy of
-an operation is everything that the supplies of the drivers and the cell give for it. The figures
-are listed in the following table, with the ratio of the cell's figure to the counterpart's.
+edges, delay the slowest; an edge each way on each of A0..A3 (the A-edge operation) is reported
+beside it. Delay runs from the driver's input to the output at 50%, and the energy of an operation
+is everything that the supplies of the drivers and the cell give for it. The figures are listed in
+the following table, with the ratio of the cell's figure to the counterpart's.
 
 | figure | lutmux4_1 | mux4_1 | ratio |
 |---|---|---|---|
-| area (um2) | 27.53 | 26.28 | 1.05 |
-| delay, `s0_fall` (ps) | 479.3 | 531.5 | 0.90 |
-| delay, `s0_rise` (ps) | 488.8 | 347.0 | 1.41 |
-| delay, `s1_fall` (ps) | 375.1 | 360.5 | 1.04 |
-| delay, `s1_rise` (ps) | 413.6 | 260.5 | 1.59 |
-| delay, slower edge (ps) | 488.8 | 531.5 | 0.92 |
-| energy, `s0_fall` (fJ) | 58.52 | 44.66 | 1.31 |
-| energy, `s0_rise` (fJ) | 69.84 | 57.66 | 1.21 |
-| energy, `s1_fall` (fJ) | 36.57 | 31.19 | 1.17 |
-| energy, `s1_rise` (fJ) | 46.48 | 41.19 | 1.13 |
-| energy per operation, mean (fJ) | 52.85 | 43.68 | 1.21 |
-| leakage, mean of the legal states (pW) | 20.50 | 13.96 | 1.47 |
-| leakage, worst state (pW) | 36.56 | 24.85 | 1.47 |
+| area (um2) | 38.79 | 26.28 | 1.48 |
+| delay, `s0_fall` (ps) | 469.0 | 531.5 | 0.88 |
+| delay, `s0_rise` (ps) | 413.5 | 347.0 | 1.19 |
+| delay, `s1_fall` (ps) | 323.0 | 360.5 | 0.90 |
+| delay, `s1_rise` (ps) | 314.6 | 260.5 | 1.21 |
+| delay, slower edge (ps) | 469.0 | 531.5 | 0.88 |
+| energy, `s0_fall` (fJ) | 44.53 | 44.66 | 1.00 |
+| energy, `s0_rise` (fJ) | 58.36 | 57.66 | 1.01 |
+| energy, `s1_fall` (fJ) | 29.39 | 31.19 | 0.94 |
+| energy, `s1_rise` (fJ) | 38.78 | 41.19 | 0.94 |
+| energy per operation, mean (fJ) | 42.76 | 43.68 | 0.98 |
+| leakage, mean of the legal states (pW) | 34.79 | 13.96 | 2.49 |
+| leakage, worst state (pW) | 64.94 | 24.85 | 2.61 |
 
-The worst leakage state is `!A0&!A1&!A2&!A3&S0&S1` for lutmux4_1 and `!A0&A1&!A2&A3&S0&S1` for
-mux4_1. A cell gains when its energy per operation is lower than its counterpart's and its slower
-edge is no later. lutmux4_1 does not gain against mux4_1, because its energy per operation is 21.0%
-higher, although its slower edge is 42.7 ps earlier.
+The worst leakage state is `A0&A1&A2&A3&S0&S1` for lutmux4_1 and `!A0&A1&!A2&A3&S0&S1` for mux4_1. A
+cell gains when its energy per operation is lower than its counterpart's and its slower edge is no
+later. lutmux4_1 gains against mux4_1, since its energy per operation is 2.1% lower and its slower
+edge is 62.5 ps earlier.
 
 ## 5. Delay
 
@@ -96,14 +98,14 @@ lib/omtix_tt_1v80.lib and ss (1.60 V, 100 C) is lib/omtix_ss_1v60.lib.
 
 | arc | timing type | sense | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|---|---|
-| A0 to X | combinational | positive_unate | 308.6 | 224.1 | 574.2 | 388.6 |
-| A1 to X | combinational | positive_unate | 314.9 | 218.4 | 584.9 | 377.3 |
-| A2 to X | combinational | positive_unate | 306.3 | 214.8 | 564.1 | 370.8 |
-| A3 to X | combinational | positive_unate | 312.5 | 209.8 | 574.5 | 360.5 |
-| S0 to X | combinational | positive_unate | 366.9 | 369.3 | 665.0 | 635.0 |
-| S0 to X | combinational | negative_unate | 413.4 | 229.1 | 721.3 | 395.8 |
-| S1 to X | combinational | positive_unate | 310.8 | 277.3 | 543.6 | 472.5 |
-| S1 to X | combinational | negative_unate | 300.4 | 184.0 | 514.8 | 313.9 |
+| A0 to X | combinational | positive_unate | 308.1 | 338.9 | 539.5 | 643.3 |
+| A1 to X | combinational | positive_unate | 297.2 | 339.6 | 519.4 | 643.1 |
+| A2 to X | combinational | positive_unate | 290.2 | 323.0 | 505.6 | 602.1 |
+| A3 to X | combinational | positive_unate | 279.4 | 317.6 | 485.7 | 591.6 |
+| S0 to X | combinational | positive_unate | 269.2 | 371.8 | 470.2 | 682.2 |
+| S0 to X | combinational | negative_unate | 417.6 | 321.8 | 719.8 | 622.0 |
+| S1 to X | combinational | positive_unate | 207.7 | 218.8 | 352.6 | 391.7 |
+| S1 to X | combinational | negative_unate | 291.6 | 235.5 | 492.2 | 433.6 |
 
 ## 6. Delay against load
 

@@ -1,14 +1,13 @@
 # Drawn designs of lutmux4_1
 
-lutmux4_1 stays the transmission-gate tree that the specification names (22 sites, placed by
-the staged proof on its committed placement). The study's rule chose row c4 (inverted data, a
+lutmux4_1 is row i15 of its design study: the transmission-gate tree that the specification
+names, with inverted data and an output inverter, drawn at 31 sites from placement t1, written
+without the solver and routed with its contacts free (reports/placer-proof.md, section 5;
+benches/tune/lutmux4_1/tree). The study's rule chose row c4 (inverted data, a
 transmission-gate level on S0 and clocked inverters on S1 driving X), which was drawn at 30
-sites and extracted; it does not gain against mux4_1, so it is not shipped. The in-specification
-row i15 (inverted data, the transmission-gate tree and an output inverter) is drawn as a study
-layout at 31 sites, from placement t1 written without the solver and routed with its contacts free
-(reports/placer-proof.md, section 5; benches/tune/lutmux4_1/tree). Extracted, it gains against
-mux4_1 at tt, but it is not in the library (section 1). The study's own report is generated whole
-by `omtix tune`, so these figures are kept apart from it.
+sites and extracted first; it does not gain against mux4_1, so it is not shipped. i15 gains, and
+replaced the 22-site tree placed before it (tests/cases/place/lutmux4_1_ref). The study's own
+report is generated whole by `omtix tune`, so these figures are kept apart from it.
 
 ## 1. Figures at tt
 
@@ -16,7 +15,7 @@ The drawn designs, the estimates of c4 and i15 and mux4_1 are given in the follo
 Every figure is at tt (1.8 V, 25 C) on the kit comparison's bench, the drawn cells and mux4_1 on
 their `signoff extract` netlists, with the operation of one edge each way on S0 and then on S1.
 
-| figure | tree drawn (the cell) | c4 drawn | c4 estimate | i15 drawn | i15 estimate | mux4_1 |
+| figure | tree drawn (before) | c4 drawn | c4 estimate | i15 drawn (the cell) | i15 estimate | mux4_1 |
 |---|---|---|---|---|---|---|
 | energy per operation (fJ) | 52.85 | 44.03 | 40.45 | 42.76 | 42.16 | 43.68 |
 | s0_fall / s0_rise (ps) | 479.3 / 488.8 | 421.4 / 538.0 | 396.3 / 503.5 | 469.0 / 413.5 | 484.7 / 410.6 | 531.5 / 347.0 |
@@ -39,7 +38,7 @@ energy.
 
 Drawn, i15 takes 2.1% less energy than mux4_1 and its slowest edge is 11.8% earlier, so it gains
 at tt. It pays for this with 2.5 times mux4_1's mean leakage and 2.6 times its worst, and with
-48% more area (31 sites against 21). Against the tree that the library keeps, it saves 19% of the
+48% more area (31 sites against 21). Against the tree placed before it, it saves 19% of the
 energy per operation with a slowest edge 4.1% earlier, at 9 more sites. The estimate lies 1.4%
 under the drawn energy and 3.3% over the slowest edge, both inside the study's tolerance of 5%,
 and every edge keeps its place in the order (s0_fall slowest, s1_rise fastest). The leakage
@@ -47,11 +46,10 @@ agrees with the estimate to the third digit, because it does not depend on the w
 routing of t1 is FEASIBLE and not proved least (417 units of 10 aF against a bound of 410), so a
 least routing of t1 saves at most 70 aF of switched wiring capacitance.
 
-i15 is not the library's lutmux4_1. It has no Liberty yet, sign-off's logic, liberty and arcs
-checks have not been run on it, its figures at ss are only estimated, and the tile has not been
-routed with it. Its compare run gives an area of 27.53 um2, because `omtix compare` reads the
-area from the committed lef/lutmux4_1.lef. The area above is sign-off's (`lvs`, 38.787 um2)
-and matches the SIZE of build/tree/lef/lutmux4_1.lef (14.26 by 2.72 um).
+The compare run of the study layout gave an area of 27.53 um2, because `omtix compare` read the
+area from the committed LEF of the tree before it. The area above is sign-off's (`lvs`, 38.787
+um2). `make compare` on the cell itself gives the same figures as that run
+(reports/kit-compare.md), with the area of its own LEF.
 
 ## 2. Runs
 
@@ -59,7 +57,7 @@ The figures come from the runs in the following table.
 
 | figures | run |
 |---|---|
-| tree drawn | `omtix compare` at b342f4a (reports/kit-compare.md) |
+| tree drawn | `omtix compare` at b342f4a (reports/kit-compare.md of that commit) |
 | c4 drawn | `omtix compare --cell lutmux4_1 --jobs 2` on branch draw-lutmux4_1 at 391a86a with its Liberty of 790bad6, 2026-12-21 |
 | c4 estimate | `make tune` (reports/tune/lutmux4_1.md) |
 | c4 arcs | `signoff run signoff/omtix.toml --only logic,liberty,arcs,faults` on branch draw-lutmux4_1 at 5b512d6 |
