@@ -56,7 +56,7 @@ Bit 0 is shifted in first and ends in the flop farthest from cfg_in. The bits ma
 
 The figures below come from `taskset -c 0,1 make block NUM_CORES=2` on 2026-12-21, on 2 cores,
 with cfg_latch_1 as design study row l5 (15 sites), lutmux4_1 as row i15 (31 sites) and
-sbtbuf_2 as row s6 (14 sites), the sources of commit TILE_COMMIT.
+sbtbuf_2 as row s6 (14 sites), the sources of commit ae97483.
 
 | figure | value |
 |---|---|
