@@ -280,7 +280,7 @@ weakens a figure's meaning.
        the rail charge less that of a 1 ps edge, with the rail device's own terminal charge
        added, and under two thirds of the swapped edge's) and
        ``::test_the_crowbar_charge_takes_the_device_of_the_other_edge``; ``make study`` at
-       544a584 (reports/vt/CELL.md section 5, 25 points of slew and load for the kit and
+       b01c29e (reports/vt/CELL.md section 5, 25 points of slew and load for the kit and
        all-low mixes of each central cell and its counterpart)
    * - DR-27
      - the tile's second-level LUT mux is not measured on its A inputs
