@@ -122,8 +122,9 @@ places and routes the logic tile (block/tile.v) with every central cell through 
 routed check passes on it (reports/tile.md). `make study` redoes the first reference document's
 Vt study on each central cell (reports/vt/CELL.md), every mix measured on the extracted netlist
 with the device models swapped; no mix is drawn yet. Sign-off's faults
-check plants the swap and placer faults of architecture section 10 (signoff/omtix.toml).
-Everything else of the plan is a row of `signoff/pending`.
+check plants the swap and placer faults of architecture section 10 (signoff/omtix.toml). `make
+test` on a clean clone of b01c29e ended with SIGNOFF PASS (reports/ci-budget.md). Everything else
+of the plan is a row of `signoff/pending`.
 
 ## Repository
 

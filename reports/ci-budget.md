@@ -6,25 +6,25 @@ not a pass.
 
 ## 1. Stages
 
-The last measured run is listed in the following table. It is `git clone` of main at ae65238,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21, on cores 0 and 1 while other
-cores ran `omtix` for a study branch. It ended with exit 0 and SIGNOFF OPEN (spec, a row of
-signoff/pending).
+The last measured run is listed in the following table. It is `git clone` of main at b01c29e,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21, on cores 0 and 1 while
+other cores ran the Vt study. It ended with exit 0 and SIGNOFF PASS (13 checks passed, lock and
+goals not applicable in the clone).
 
 | stage | budget on 2 cores | measured | over |
 |---|---|---|---|
-| install | 3 min | 34 s (`stage install`) | |
-| place every cell, both placer faults' solves included | 6 min | 16 s for step 1 and the committed routing of the three placed cells and the drawing of sbmux4_1 (`stage rebuild`); the placer faults solve inside the faults check | |
-| Z3's proofs of the central cells' width and cost | 4 min | 252 s (`stage z3`): the 12-site sbtbuf_2 kept as a test case and the drawn sbtbuf_2 as a listed miss, side by side (section 3) | yes, by 12 s |
+| install | 3 min | 40 s (`stage install`) | |
+| place every cell, both placer faults' solves included | 6 min | 15 s for step 1 and the committed routing of the two placed cells and the drawing of lutmux4_1 and sbmux4_1 (`stage rebuild`); the placer faults solve inside the faults check | |
+| Z3's proofs of the central cells' width and cost | 4 min | 249 s (`stage z3`): the 12-site sbtbuf_2 kept as a test case and the drawn sbtbuf_2 as a listed miss, side by side (section 3) | yes, by 9 s |
 | Magic, extract | 2 min | inside `stage rebuild` and `stage signoff` | |
-| characterise tt + ss, ten cells and the kit's reference points | 16 min, of which 6.5 min for the four central cells | 271 s for the four central cells (`stage char`, 18 ngspice processes) | no |
-| Vt study case | none of its own | 9 s (`stage study-ci`) | |
-| tile through ORFS | 6 min | 111 s (`stage block`) | |
-| signoff run, faults included | 8 min | 178 s (`stage signoff`, five faults in 60 s) | |
-| unit tests | 3 min | 232 s (817 tests, `stage unit`) | yes |
-| whole CI | under 50 min (the specification's ceiling is 60) | 1103 s (`stage ci`) | |
+| characterise tt + ss, ten cells and the kit's reference points | 16 min, of which 6.5 min for the four central cells | 266 s for the four central cells (`stage char`, 18 ngspice processes) | no |
+| Vt study case | none of its own | 8 s (`stage study-ci`) | |
+| tile through ORFS | 6 min | 75 s (`stage block`) | |
+| signoff run, faults included | 8 min | 182 s (`stage signoff`, five faults in 63 s) | |
+| unit tests | 3 min | 220 s (821 tests, `stage unit`) | yes |
+| whole CI | under 50 min (the specification's ceiling is 60) | 1055 s (`stage ci`) | |
 
-The run before it, a clone of main at f49f099 on the same cores with the layouts of the staged
+An earlier run, a clone of main at f49f099 on the same cores with the layouts of the staged
 proof before the design studies were drawn, took 1376 s. Its stage block took 559 s, 498 s of it
 in detailed routing, which needed 14 iterations to clear 177 violations around the 12-site
 sbtbuf_2; with the 14-site sbtbuf_2 of row s6 the router clears them in 5.
@@ -37,7 +37,7 @@ states, and the next level of a latch's constraint sweeps (doc/characterisation.
 1). Each process reads the models once, in about 7 s. The time steps follow the edges, and
 each constraint is found in four levels on the same 0.01 ns lattice as before. Every side state
 is still screened, because states that the function shows alike differ by up to 34 % in delay
-(doc/characterisation.md, section 2). The four central cells take 271 s on 2 cores in the run of
+(doc/characterisation.md, section 2). The four central cells take 266 s on 2 cores in the run of
 section 1, inside their share of 6.5 minutes.
 
 The run time before the change is listed in the following table, by cell and deck kind. It is
