@@ -5,7 +5,7 @@
 
 ## 1. Result
 
-The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit 5573ca7, with uncommitted changes.
+The central cells are set beside their sky130_fd_sc_hd counterparts at tt (1.8 V, 25 C), each pair at one load. Delay is the slowest of a cell's operations and energy is the mean of them, as section 2 describes. A cell gains when its energy per operation is below its counterpart's and its delay is no greater. The figures come from `omtix compare` on the sources of commit 31616ec.
 
 | cell | counterpart | load (fF) | area (um2) | delay (ps) | energy per operation (fJ) | leakage mean (nW) | leakage worst (nW) | gain |
 |---|---|---|---|---|---|---|---|---|
