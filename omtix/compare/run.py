@@ -159,8 +159,9 @@ def compare(cells=None, out=None, jobs=None, log=None, netlist=None):
     if unknown:
         raise CompareError(f"no comparison bench for {', '.join(unknown)}")
     corner = cornermod.pick([CORNER])[0]
-    work = Path(out) / "runs" if out else ROOT / "build" / "compare"
-    out = Path(out) if out else ROOT / "reports"
+    # ngspice runs in each task's folder, so every path that a deck includes is absolute
+    work = Path(out).resolve() / "runs" if out else ROOT / "build" / "compare"
+    out = Path(out).resolve() if out else ROOT / "reports"
     if work.exists():
         shutil.rmtree(work)
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
