@@ -123,7 +123,7 @@ routed check passes on it (reports/tile.md). `make study` redoes the first refer
 Vt study on each central cell (reports/vt/CELL.md), every mix measured on the extracted netlist
 with the device models swapped; no mix is drawn yet. Sign-off's faults
 check plants the swap and placer faults of architecture section 10 (signoff/omtix.toml). `make
-test` on a clean clone of b01c29e ended with SIGNOFF PASS (reports/ci-budget.md). Everything else
+test` on a clean clone of be2b1bf ended with SIGNOFF PASS (reports/ci-budget.md). Everything else
 of the plan is a row of `signoff/pending`.
 
 ## Repository

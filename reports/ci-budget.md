@@ -6,23 +6,24 @@ not a pass.
 
 ## 1. Stages
 
-The last measured run is listed in the following table. It is `git clone` of main at b01c29e,
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21, on cores 0 and 1 while
-other cores ran the Vt study. It ended with exit 0 and SIGNOFF PASS (13 checks passed, lock and
-goals not applicable in the clone).
+The last measured run is listed in the following table. It is `git clone` of main at be2b1bf,
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, 2026-12-21, on cores 0 and 1 while the
+other cores were idle. It ended with exit 0 and SIGNOFF PASS (13 checks passed, lock and goals
+not applicable in the clone). The run of b01c29e on the same cores, with the same cells, took
+1055 s; its figures are given beside where they differ by more than 10 s.
 
 | stage | budget on 2 cores | measured | over |
 |---|---|---|---|
-| install | 3 min | 40 s (`stage install`) | |
+| install | 3 min | 31 s (`stage install`) | |
 | place every cell, both placer faults' solves included | 6 min | 15 s for step 1 and the committed routing of the two placed cells and the drawing of lutmux4_1 and sbmux4_1 (`stage rebuild`); the placer faults solve inside the faults check | |
-| Z3's proofs of the central cells' width and cost | 4 min | 249 s (`stage z3`): the 12-site sbtbuf_2 kept as a test case and the drawn sbtbuf_2 as a listed miss, side by side (section 3) | yes, by 9 s |
+| Z3's proofs of the central cells' width and cost | 4 min | 228 s (`stage z3`; 249 s at b01c29e): the 12-site sbtbuf_2 kept as a test case and the drawn sbtbuf_2 as a listed miss, side by side (section 3) | at b01c29e, by 9 s |
 | Magic, extract | 2 min | inside `stage rebuild` and `stage signoff` | |
-| characterise tt + ss, ten cells and the kit's reference points | 16 min, of which 6.5 min for the four central cells | 266 s for the four central cells (`stage char`, 18 ngspice processes) | no |
-| Vt study case | none of its own | 8 s (`stage study-ci`) | |
-| tile through ORFS | 6 min | 75 s (`stage block`) | |
-| signoff run, faults included | 8 min | 182 s (`stage signoff`, five faults in 63 s) | |
-| unit tests | 3 min | 220 s (821 tests, `stage unit`) | yes |
-| whole CI | under 50 min (the specification's ceiling is 60) | 1055 s (`stage ci`) | |
+| characterise tt + ss, ten cells and the kit's reference points | 16 min, of which 6.5 min for the four central cells | 272 s for the four central cells (`stage char`, 18 ngspice processes) | no |
+| Vt study case | none of its own | 7 s (`stage study-ci`) | |
+| tile through ORFS | 6 min | 71 s (`stage block`) | |
+| signoff run, faults included | 8 min | 150 s (`stage signoff`, five faults in 61 s; 182 s at b01c29e) | |
+| unit tests | 3 min | 264 s (822 tests, `stage unit`; 220 s for 821 at b01c29e) | yes |
+| whole CI | under 50 min (the specification's ceiling is 60) | 1038 s (`stage ci`) | |
 
 An earlier run, a clone of main at f49f099 on the same cores with the layouts of the staged
 proof before the design studies were drawn, took 1376 s. Its stage block took 559 s, 498 s of it
@@ -37,7 +38,7 @@ states, and the next level of a latch's constraint sweeps (doc/characterisation.
 1). Each process reads the models once, in about 7 s. The time steps follow the edges, and
 each constraint is found in four levels on the same 0.01 ns lattice as before. Every side state
 is still screened, because states that the function shows alike differ by up to 34 % in delay
-(doc/characterisation.md, section 2). The four central cells take 266 s on 2 cores in the run of
+(doc/characterisation.md, section 2). The four central cells take 272 s on 2 cores in the run of
 section 1, inside their share of 6.5 minutes.
 
 The run time before the change is listed in the following table, by cell and deck kind. It is
