@@ -15,10 +15,9 @@ NPROC := $(shell nproc)
 # their solution file cells/CELL.json by `omtix draw`.
 CELLS := cfg_latch_1 sbtbuf_2
 DRAWN := lutmux4_1 sbmux4_1
-# Z3's steps 1 and 3 on every run (`make prove` runs them on every cell it proves): the placed
-# cells that Z3 proves, the cases of tests/cases/z3, and the listed misses, placed cells whose
-# step 3 Z3 leaves undecided within the cell's rlimit (signoff/pending, plan:placer:z3-central).
-Z3_CELLS :=
+# Z3's steps 1 and 3 on every run (`make prove` runs them on every cell it proves): the cases of
+# tests/cases/z3, and the listed misses, placed cells whose step 3 Z3 leaves undecided within
+# the cell's rlimit (signoff/pending, plan:placer:z3-central). No placed cell is proved by Z3.
 Z3_CASES := sbtbuf_2
 Z3_MISSES := sbtbuf_2
 
@@ -82,10 +81,7 @@ FORCE:
 # Z3's steps 1 and 3 of the staged proof (the second opinion on CP-SAT's width and cost). A
 # listed miss fails the stage when it is proved, so that its row leaves the pending list, and
 # when it ends in anything but a spent rlimit.
-z3: $(Z3_CELLS:%=z3-cell-%) $(Z3_CASES:%=z3-case-%) $(Z3_MISSES:%=z3-miss-%)
-
-z3-cell-%: | $(STAMP)
-	$(OMTIX) place $* --solver z3 --out build/z3/cell
+z3: $(Z3_CASES:%=z3-case-%) $(Z3_MISSES:%=z3-miss-%)
 
 z3-case-%: | $(STAMP)
 	$(OMTIX) place $* --solver z3 --cells tests/cases/z3 --out build/z3/case

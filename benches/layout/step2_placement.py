@@ -8,7 +8,7 @@ import json
 import sys
 
 from omtix import tech
-from omtix.place import cpsat, run, solution_io, split, staged
+from omtix.place import cpsat, run, solution_io, staged
 
 
 def main(argv=None):
@@ -24,20 +24,14 @@ def main(argv=None):
     prob, spec = run.problem_for(args.cell, template)
     seed = int(spec["place"]["seed"])
 
-    # placement bound, as step 2
-    enc = cpsat.Encoding(prob, args.width, routing=False)
-    enc.m.Minimize(split.Bound(enc).total)
-    s, status = cpsat.run_solver(enc.m, args.work, seed, **staged.PLACEMENT_SEARCH)
+    # placement bound, as step 2's first solve
+    placements = staged.Placements(prob, args.width)
+    s, status = cpsat.run_solver(placements.enc.m, args.work, seed, **staged.PLACEMENT_SEARCH)
     print(f"{args.cell}: {args.width} sites, placement {status}, work "
           f"{s.deterministic_time:.1f}")
     if status not in ("FEASIBLE", "OPTIMAL"):
         return 1
-    columns, flips = [], []
-    for d in prob.devices:
-        found = [(c, f) for (i, c, f), v in enc.p.items() if i == d.index and s.BooleanValue(v)]
-        columns.append(found[0][0])
-        flips.append(found[0][1])
-    placement = staged.Placement(tuple(columns), tuple(flips), int(round(s.ObjectiveValue())))
+    placement = placements.read(s)
     print(f"{args.cell}: bound {placement.bound}, lower bound {s.BestObjectiveBound():.0f}")
     print(json.dumps(placement.devices(prob)))
 

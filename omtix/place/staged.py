@@ -103,7 +103,7 @@ class Placements:
         self.solves = 0
         self.work = 0.0
 
-    def _read(self, s):
+    def read(self, s):
         columns, flips = [], []
         for d in self.prob.devices:
             cf = [(c, f) for (i, c, f), v in self.enc.p.items()
@@ -125,7 +125,7 @@ class Placements:
             raise Undecided(f"{self.prob.cell}: {self.width} sites, placement {self.solves}: "
                             f"{status}{found}, lower bound {s.BestObjectiveBound():.0f} after "
                             f"{work} units, within the work budget {budget.total}")
-        found = self._read(s)
+        found = self.read(s)
         p = self.enc.p
         self.enc.m.AddBoolOr([p[d.index, c, f].Not() for d, c, f
                               in zip(self.prob.devices, found.columns, found.flips)])

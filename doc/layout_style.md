@@ -207,11 +207,11 @@ hold them, because every layout that keeps them is also a layout without them.
 | rule | what it allows | why |
 |---|---|---|
 | span | a net's li1, met1, mcons and branches only within its terminal span plus `[place] span_margin` half-columns on each side (2 unless the cell spec says otherwise); the span runs from the net's leftmost to its rightmost stub or covered node of a pad | wiring beyond the terminals joins nothing; one half-column left the placement of least bound of cfg_latch_1 (its schematic before the design study) unroutable under pin.access and two keep its least capacitance; sbmux4_1's committed placement needs four |
-| doglegs | a second trunk only for the nets in `[place] doglegs` | lutmux4_1 needs one for N0 alone; a second trunk for every net was a third of its model |
+| doglegs | a second trunk only for the nets in `[place] doglegs` | the 22-site lutmux4_1 tree (tests/cases/place/lutmux4_1_ref) needs one for N0 alone; a second trunk for every net was a third of its model |
 | joins | a connectivity witness only where two pieces can meet: an interval and a pad on the pad's covered nodes, a stub at its own edge, and any two pieces only inside the net's span | the witnesses of every pair of pieces at every half-column were most of the rest |
 
 With a placement held (section 12) the span of each net is known before the model is built, so
-its routing is made only there: lutmux4_1 at 22 sites has 98,442 variables in the joint model
+its routing is made only there: the 22-site lutmux4_1 tree has 98,442 variables in the joint model
 with doglegs for every net, 69,036 with doglegs for N0 alone and 27,539 with its placement held.
 The joint model holds the span rule by clauses from each node to the net's terminals on either
 side.
@@ -297,8 +297,9 @@ met1.2 from every other piece's met1, rails included, and its mcon keeps mcon.2 
 piece's mcon, by Magic's corner convention.
 
 The rule asks for one access point at the pin's own node, and the router may find others on the
-rest of the pin's shape, so the rule is sufficient but not necessary for the router. The cells
-drawn before the rule show it: the router reached sbmux4_1 A0, S0 and S1, sbtbuf_2 Z and
+rest of the pin's shape, so the rule is not necessary for the router. Nor is it sufficient:
+the staged proof's layout of sbmux4_1 keeps it, and the router finds no access point on its A3
+(signoff/pending, plan:placer:pin-access). The cells drawn before the rule show the first: the router reached sbmux4_1 A0, S0 and S1, sbtbuf_2 Z and
 lutmux4_1 S0 and S1, which the rule finds blocked at their nodes (reports/tile.md, section 5).
 
 ## 10. Solution file
@@ -391,7 +392,7 @@ of least bound. Where the layout is wider than the relaxation width, the differe
 in sites, and that the narrower widths do not route is not proved. Whether a placement outside
 the list routes cheaper is not proved either. A cell spec with `[place] placement = "committed"`
 takes the committed solution's placement in place of step 2, for a cell whose step 2 does not
-close (lutmux4_1); its claim is then the least capacitance of that placement, and its record
+close (the 22-site lutmux4_1 tree, tests/cases/place/lutmux4_1_ref); its claim is then the least capacitance of that placement, and its record
 says so.
 
 The other methods solve the same model in other ways and serve as references for the staged
@@ -509,7 +510,7 @@ spent and fails the stage once it is proved or ends any other way (signoff/pendi
 | cell | step 1 | step 3 (CP-SAT's cost) | rlimit used of the cell's |
 |---|---|---|---|
 | cfg_latch_1 (study row l5, 90b4609, 2026-12-21) | unsat at 14 sites (1.6 M), sat at 15 (2.4 M) | descends from 354 to 295, cost <= 294 undecided (274) | 500 M of 500 M |
-| lutmux4_1 | sat at 20 sites, the lower bound (6.0 M) | descends from 516 to 462, cost <= 461 undecided (406) | 500 M of 500 M |
+| lutmux4_1 (the 22-site tree of df64d8d) | sat at 20 sites, the lower bound (6.0 M) | descends from 516 to 462, cost <= 461 undecided (406) | 500 M of 500 M |
 | sbmux4_1 (its placed layout, which is not used) | unsat at 13 sites (52.9 M), sat at 14 (291.5 M) | 300, unsat under it (300) | 463.6 M of 500 M |
 | sbtbuf_2 | unsat at 13 sites (1.0 M), sat at 14 (0.9 M) | descends from 160 to 120, cost <= 119 undecided (115) | 360 M of 360 M |
 | sbtbuf_2 of df64d8d (tests/cases/z3) | unsat at 11 sites (0.7 M), sat at 12 (0.6 M) | 128, unsat under it (128) | 179.6 M of 360 M |

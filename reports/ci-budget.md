@@ -116,8 +116,8 @@ tt --corner ss --out build/timing --jobs 2` at 986dcdd, whose omtix/char is 1cea
 
 CI proves again only step 1 and the committed routing of each placed cell's staged proof
 (`omtix place CELL --committed --out build`, layout style section 12), each capped at 1.5 times
-the work that its record gives. The work of the
-rebuild is listed in the following table; it is the same in every run, because the search is
+the work that its record gives. The work of the rebuild, from each cell's proof record (the
+tree's in tests/cases/place/lutmux4_1_ref), is listed in the following table; it is the same in every run, because the search is
 deterministic. sbmux4_1's row is that of its staged proof, whose layout the tile's router could
 not use, and lutmux4_1's that of the 22-site tree before design study row i15; both cells are
 drawn from their solution files now, which takes no solver work.
